@@ -1,0 +1,257 @@
+import concurrent.futures
+import fnmatch
+import hashlib
+import json
+import multiprocessing
+import os
+import statistics
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import __version__
+from .kit import paths
+from .kit.corners import check_operating_conditions, corner as find_corner
+from .kit.liberty import read_library
+from .kit.netlist import prepare
+from .liberty import grids as grid_file
+from .liberty.tables import CellTables, Table, TimingGroup
+from .liberty.writer import write_library
+from .measure import criteria, jobs as measure, plan
+from .measure.search import WIDTH_PS
+from .spice.cache import Cache, file_hash
+from .spice.decks import TMAX_PS, subckt_ports
+from .spice.session import Session
+
+FLAVOUR = "_ASAP7_75t_R"
+SAMPLE_CELL = "DFFASRHQNx1" + FLAVOUR
+CACHE = "build/cache.sqlite"
+GRIDS = "lib/grids.toml"
+
+
+def full_name(name):
+    return name if name.endswith(FLAVOUR) else name + FLAVOUR
+
+
+def read_cells(path):
+    names = [line.split("#")[0].strip() for line in Path(path).read_text().splitlines()]
+    return [full_name(name) for name in names if name]
+
+
+def worst(tables):
+    """Entry by entry the largest of equal-shaped tables, the most restrictive constraint."""
+    if not tables:
+        raise ValueError("no table to take the worst of")
+    shapes = {np.shape(table) for table in tables}
+    if len(shapes) != 1:
+        raise ValueError(f"tables of shapes {sorted(shapes)} cannot be compared entry by entry")
+    return np.max(np.stack(tables), axis=0)
+
+
+def slowest(delays, slews):
+    """Entry by entry the largest delay over side states, with the output slew of that same state."""
+    stacked = np.stack(delays)
+    which = np.argmax(stacked, axis=0)
+    return np.take_along_axis(stacked, which[None], 0)[0], np.take_along_axis(np.stack(slews), which[None], 0)[0], which
+
+
+def ngspice_version(osdi, workdir):
+    # read in a child process, since libngspice allows one instance a process
+    with concurrent.futures.ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn")) as pool:
+        return pool.submit(_version, osdi, workdir).result()
+
+
+def _version(osdi, workdir):
+    return Session(osdi, workdir).version
+
+
+def run_id(parts):
+    digest = hashlib.sha256()
+    for key in sorted(parts):
+        digest.update(f"{key}={parts[key]}\0".encode())
+    return digest.hexdigest()[:12]
+
+
+def select(jobs, patterns):
+    if not patterns:
+        return jobs
+    chosen = [job for job in jobs if any(fnmatch.fnmatchcase(job.ident, pattern) for pattern in patterns)]
+    if not chosen:
+        raise SystemExit(f"--arcs {','.join(patterns)} selects no table")
+    return chosen
+
+
+def characterise(corner_name, cells, out, workers, sample=False, arcs=None, cache_path=CACHE, grids_path=GRIDS):
+    corner = find_corner(corner_name)
+    out = Path(out)
+    library = read_library(paths.liberty_path(corner), cells)
+    check_operating_conditions(corner, library)
+    grids = grid_file.load(grids_path, corner.name)
+    osdi = str(paths.osdi_path())
+    version = ngspice_version(osdi, "build/run")
+    cache = Cache(cache_path)
+    failed = []
+    for name in cells:
+        cell = library.cells[name]
+        netlist = prepare(name, paths.netlist_path(), "build/netlists")
+        hashes = {"models": file_hash(paths.models_path(corner)), "netlist": file_hash(netlist), "osdi": file_hash(osdi),
+                  "ngspice": version}
+        context = measure.Context(cell, corner.name, corner.vdd, corner.temp, str(paths.models_path(corner)), str(netlist), osdi,
+                                  tuple(subckt_ports(Path(netlist).read_text(), name)), tuple(sorted(hashes.items())),
+                                  cache_path, "build/run", TMAX_PS)
+        templates = {key: value for key, value in library.templates.items()}
+        missing = {arc_table for arc in cell.arcs for arc_table in arc.tables.values()} - set(grids) - {"scalar"}
+        used = [job for job in plan.sample_jobs(cell, grids)] if not missing else None
+        if used is None:
+            raise SystemExit(f"{grids_path}: no grid for template {', '.join(sorted(missing))}")
+        chosen = select(used, arcs)
+        ident = run_id(hashes | {"kit": file_hash(paths.liberty_path(corner)), "grids": Path(grids_path).read_text(),
+                                 "version": __version__, "cell": name, "sample": sample, "arcs": ",".join(arcs or []),
+                                 "tmax": TMAX_PS})
+        outcomes, seconds = execute(context, chosen, cache, workers)
+        errors = [f"{job}: {outcome.error}" for job, outcome in outcomes.items() if outcome.error]
+        if errors:
+            failed += errors
+            continue
+        tables = assemble(cell, chosen, outcomes, grids, templates)
+        suffix = ".sample.lib" if sample else ".lib"
+        folder = out / corner.name
+        folder.mkdir(parents=True, exist_ok=True)
+        liberty = folder / f"{name}{suffix}"
+        comment = header_lines(name, corner, ident, sample, arcs, version)
+        write_library(liberty, library, f"umpire_{name}_{corner.name}" + ("_sample" if sample else ""), [tables.cell_tables],
+                      comment, {key: type(templates[key])(key, templates[key].variables, grids[key]) for key in grids if key in templates})
+        trace = {"run_id": ident, "cell": name, "corner": corner.name, "tables": tables.trace,
+                 "jobs": {ident_: outcome.trace for ident_, outcome in outcomes.items()}}
+        (folder / f"{name}{suffix.replace('.lib', '.trace.json')}").write_text(json.dumps(trace, indent=1, default=float) + "\n")
+        summary = summarise(outcomes, seconds, workers)
+        summary["run_id"] = ident
+        (folder / f"{name}{suffix.replace('.lib', '.summary.json')}").write_text(json.dumps(summary, indent=1) + "\n")
+        print(f"{liberty}: run {ident}, {summary['simulated']} runs simulated, {summary['cached']} from the cache, "
+              f"{summary['seconds']:.0f} s; runs per constraint entry median {summary['runs_per_entry_median']}, "
+              f"95th percentile {summary['runs_per_entry_p95']}")
+    cache.close()
+    if failed:
+        for line in failed:
+            print(f"failed: {line}", file=sys.stderr)
+        raise SystemExit(1)
+
+
+def execute(context, chosen, cache, workers):
+    order = sorted(chosen, key=lambda job: ({"recovery": 0, "removal": 0, "pulse": 1, "delay": 2}.get(job.kind, 3), job.ident))
+    outcomes, started, done = {}, time.time(), 0
+    pool = concurrent.futures.ProcessPoolExecutor(workers, mp_context=multiprocessing.get_context("spawn"))
+    with pool:
+        futures = {pool.submit(measure.run_job, context, job): job for job in order}
+        for future in concurrent.futures.as_completed(futures):
+            outcome = future.result()
+            cache.put_many(outcome.runs)
+            outcomes[futures[future].ident] = outcome
+            done += 1
+            left = len(order) - done
+            state = f"failed: {outcome.error}" if outcome.error else "done"
+            print(f"[{done}/{len(order)}] {outcome.ident}: {outcome.simulated} runs, {outcome.cached} cached, {state}; "
+                  f"{left} tables left", flush=True)
+    return {job.ident: outcomes[job.ident] for job in chosen}, time.time() - started
+
+
+class Assembled:
+    def __init__(self, cell_tables, trace):
+        self.cell_tables, self.trace = cell_tables, trace
+
+
+def assemble(cell, chosen, outcomes, grids, templates):
+    by_ident = {job.ident: job for job in chosen}
+    timing, trace = {}, {}
+
+    def table(template, values, index):
+        return Table(template, index, values)
+
+    def add(pin, group, sources):
+        timing.setdefault(pin, []).append(group)
+        for name in group.tables:
+            trace[f"{pin}/{group.related_pin}/{group.timing_type}/{group.when or 'any'}/{name}"] = sources
+
+    for arc in cell.arcs:
+        if arc.timing_type in plan.ASYNC_TYPES or arc.timing_type == "min_pulse_width":
+            groups = {}
+            for job in chosen:
+                if job.pin != arc.pin or job.timing_type != arc.timing_type or job.kind == "delay":
+                    continue
+                if arc.when and job.when != arc.when:
+                    continue
+                groups.setdefault(job.group, []).append(job)
+            if not groups or any(name not in groups for name in arc.tables):
+                continue
+            tables = {name: table(arc.tables[name], worst([outcomes[job.ident].values for job in groups[name]]), groups[name][0].index)
+                      for name in sorted(arc.tables)}
+            add(arc.pin, TimingGroup(arc.related_pin, arc.timing_type, None, arc.when, arc.sdf_cond, tables),
+                {name: [job.ident for job in groups[name]] for name in tables})
+        elif arc.timing_type in ("rising_edge", "preset", "clear") and not arc.when:
+            tables, sources = {}, {}
+            for name in sorted(arc.tables):
+                if not name.startswith("cell_"):
+                    continue
+                found = [job for job in chosen if job.kind == "delay" and job.related_pin == arc.related_pin
+                         and job.timing_type == arc.timing_type and job.group == name]
+                if not found:
+                    continue
+                delays, slews, which = slowest([outcomes[job.ident].values for job in found], [outcomes[job.ident].extra for job in found])
+                transition = name.replace("cell_", "") + "_transition"
+                tables[name] = table(arc.tables[name], delays, found[0].index)
+                tables[transition] = table(arc.tables[transition], slews, found[0].index)
+                sources[name] = sources[transition] = [found[at].ident for at in np.unique(which)]
+            if tables:
+                add(arc.pin, TimingGroup(arc.related_pin, arc.timing_type, arc.timing_sense, None, None, tables), sources)
+
+    # an unconditional pulse width where the kit lists only conditional ones
+    for pin, groups in list(timing.items()):
+        pulses = [group for group in groups if group.timing_type == "min_pulse_width" and group.when]
+        if pulses and not any(group.timing_type == "min_pulse_width" and not group.when for group in groups):
+            names = sorted({name for group in pulses for name in group.tables})
+            tables = {name: Table(pulses[0].tables[name].template, pulses[0].tables[name].index,
+                                  worst([group.tables[name].values for group in pulses if name in group.tables])) for name in names}
+            add(pin, TimingGroup(pulses[0].related_pin, "min_pulse_width", None, None, None, tables),
+                {name: [f"{pin}/min_pulse_width/{name}/{group.when}" for group in pulses] for name in names})
+
+    capacitance = {}
+    for pin in (name for name, value in cell.pins.items() if value.direction == "input"):
+        job = by_ident.get(f"{pin}/capacitance")
+        if job is None:
+            raise SystemExit(f"no capacitance job for {pin}")
+        rise, fall = outcomes[job.ident].values
+        capacitance[pin] = (float(rise), float(fall))
+    return Assembled(CellTables(cell, capacitance, timing), trace)
+
+
+def header_lines(name, corner, ident, sample, arcs, version):
+    command = f"umpire-sheets char --corner {corner.name} --cells {name.removesuffix(FLAVOUR)}" + (" --sample" if sample else "")
+    command += f" --arcs {','.join(arcs)}" if arcs else ""
+    return [
+        f"Generated by umpire-sheets {__version__} ({command}); do not edit.",
+        f"Run id {ident}. Simulator {version} through libngspice, BSIM-CMG through OSDI, .options klu method=gear.",
+        f"Constraints are the passing end of a bracketed search narrower than {WIDTH_PS:g} ps.",
+        f"Pushout criterion: the output reaches its new value no more than {100 * criteria.PUSHOUT:g} % later than in the reference run",
+        f"and then stays within {100 * criteria.BAND:g} % of the supply; an output that keeps its value moves less than {100 * criteria.BAND:g} % of the supply.",
+        f"Constraint load {plan.CONSTRAINT_LOAD_FF:g} fF. tmax {TMAX_PS:g} ps (tmax study in doc/tmax.rst).",
+        "Inputs are straight ramps between the rails; no normalized_driver_waveform is given.",
+        f"Kit {corner.name}: {paths.shown(paths.models_path(corner))}, {paths.shown(paths.netlist_path())}.",
+    ]
+
+
+def summarise(outcomes, seconds, workers):
+    per_entry = [len(entry["runs"]) for outcome in outcomes.values() for entry in outcome.trace if "bracket" in entry]
+    simulated = sum(outcome.simulated for outcome in outcomes.values())
+    return {
+        "tables": len(outcomes),
+        "simulated": simulated,
+        "cached": sum(outcome.cached for outcome in outcomes.values()),
+        "constraint_entries": len(per_entry),
+        "runs_per_entry_median": statistics.median(per_entry) if per_entry else None,
+        "runs_per_entry_p95": float(np.percentile(per_entry, 95)) if per_entry else None,
+        "seconds": round(seconds, 1),
+        "workers": workers,
+        "runs_per_table": {ident: outcome.simulated + outcome.cached for ident, outcome in sorted(outcomes.items())},
+    }

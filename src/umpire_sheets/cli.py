@@ -1,0 +1,91 @@
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+from .kit.description import KitError
+
+
+def _workers(value):
+    return int(value) if value else len(os.sched_getaffinity(0))
+
+
+def command_char(options):
+    from . import char
+
+    cells = char.read_cells(options.cells) if options.cells else [char.SAMPLE_CELL]
+    arcs = [part for part in options.arcs.split(",") if part] if options.arcs else None
+    char.characterise(options.corner, cells, options.out, _workers(options.jobs), options.sample, arcs)
+
+
+def command_grids(options):
+    from .kit import paths
+    from .kit.corners import CORNERS
+    from .kit.liberty import read_library
+    from .liberty import grids
+
+    found = {}
+    for name in options.corners.split(","):
+        library = read_library(paths.liberty_path(CORNERS[name]), [])
+        found[name] = library.templates
+    Path(options.out).write_text(grids.render(found))
+
+
+def command_trace(options):
+    folder = Path(options.out)
+    found = []
+    for path in sorted(folder.glob("*/*.trace.json")):
+        trace = json.loads(path.read_text())
+        for job, entries in trace["jobs"].items():
+            if options.id in job:
+                found.append((path, job, entries))
+    if not found:
+        raise SystemExit(f"no table in {folder} matches {options.id}")
+    for path, job, entries in found:
+        print(f"{path}: {job}")
+        for entry in entries:
+            runs = entry["runs"]
+            if "bracket" in entry:
+                print(f"  at {entry['at']}: {entry['value']:.4f} ps, bracket {entry['bracket']}, root {entry['root']:.4f}, "
+                      f"{len(runs)} runs, reference {entry['reference'][:12]}")
+                for offset, passed, margin, key in runs:
+                    print(f"    {offset:10.4f} ps {'pass' if passed else 'fail'} {key[:12]}")
+            else:
+                print(f"  at {entry['at']}: {entry['value']}, runs {' '.join(key[:12] for key in runs)}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="umpire-sheets")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    char = commands.add_parser("char", help="characterise cells at one corner")
+    char.add_argument("--corner", default="TT")
+    char.add_argument("--cells", help="file with one cell a line; default: the sample cell")
+    char.add_argument("--out", default="build/lib")
+    char.add_argument("--jobs", help="worker count (default: the cores this process may use)")
+    char.add_argument("--sample", action="store_true", help="the CI sample's tables, written as CELL.sample.lib")
+    char.add_argument("--arcs", help="comma-separated table patterns (fnmatch on table names)")
+    char.set_defaults(run=command_char)
+
+    grids = commands.add_parser("grids", help="write the index grids from the kit templates")
+    grids.add_argument("--corners", default="TT")
+    grids.add_argument("--out", default="lib/grids.toml")
+    grids.set_defaults(run=command_grids)
+
+    trace = commands.add_parser("trace", help="print the runs behind the tables whose name holds ID")
+    trace.add_argument("id")
+    trace.add_argument("--out", default="build/lib")
+    trace.set_defaults(run=command_trace)
+
+    options = parser.parse_args(argv)
+    try:
+        options.run(options)
+    except KitError as error:
+        print(f"umpire-sheets: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

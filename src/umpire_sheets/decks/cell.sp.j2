@@ -1,0 +1,20 @@
+{% block title %}{{ cell }} transient at {{ corner }}{% endblock %}
+.include {{ models }}
+.include {{ netlist }}
+.temp {{ temp }}
+.options klu method=gear
+
+* supplies
+vdd VDD 0 {{ vdd }}
+vss VSS 0 0
+
+* stimulus
+{% for pin in inputs %}v{{ pin | lower }} {{ pin }} 0 pwl({{ pwl[pin] }})
+{% endfor %}
+* cell and load
+xdut {{ ports | join(" ") }} {{ cell }}
+{% for pin in outputs %}cl{{ pin | lower }} {{ pin }} 0 {{ load }}f
+{% endfor %}
+.save {{ saves | join(" ") }}
+.tran 1p {{ stop }}p 0 {{ tmax }}p
+.end

@@ -1,0 +1,410 @@
+import argparse
+import csv
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..kit.corners import corner as find_corner
+from ..kit.description import KitError
+from ..kit.netlist import prepare
+from ..kit.paths import models_path, netlist_path, osdi_path
+from ..measure.stimulus import Edge, Stimulus, StimulusError, pwl_text, ramp
+from ..measure.waves import first_crossing
+from ..spice.decks import subckt_ports
+from ..spice.session import Session, SpiceError
+
+ROOT = Path(__file__).resolve().parents[3]
+SCRIPT = ROOT / "sta" / "timed_paths.tcl"
+DESIGN = ROOT / "tests" / "cases" / "timed_paths" / "top.v"
+CELL = "DFFASRHQNx1_ASAP7_75t_R"
+CORNER = "TT"
+TOLERANCE = 0.10
+STA_TIMEOUT_S = 120
+SUM_TOLERANCE_PS = 0.002
+WINDOW_PS = 200.0
+STOP_PS = 1800.0
+MAX_SLEW_PS = 80.0
+FIELDS = ("path", "edge", "sta_ps", "spice_ps", "error_pct", "ok")
+
+
+class GateError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Measured:
+    path: str
+    edge: str
+    port: str
+    start_ps: float
+    port_rising: bool
+
+
+# Every measured edge starts from a known state. RESETN is asserted at time zero, so ff1/QN is high
+# after the operating point. The RESETN edge is placed while CLK is high, because OpenSTA takes the
+# slowest preset arc and the kit's slowest one is the one with when "CLK * SETN".
+MEASURED = (
+    Measured("CLK->QN", "fall", "clk", 300.0, True),
+    Measured("CLK->QN", "rise", "clk", 800.0, True),
+    Measured("RESETN->QN", "rise", "rstn", 1500.0, False),
+)
+EVENTS = (
+    ("rstn", 100.0, True),
+    ("clk", 300.0, True),
+    ("d", 425.0, False),
+    ("clk", 550.0, False),
+    ("clk", 800.0, True),
+    ("d", 925.0, True),
+    ("clk", 1050.0, False),
+    ("clk", 1300.0, True),
+    ("rstn", 1500.0, False),
+)
+INITIAL = {"clk": 0, "d": 1, "rstn": 0}
+
+
+# OpenSTA report
+
+@dataclass(frozen=True)
+class Point:
+    pin: str
+    edge: str
+    time: float
+
+
+@dataclass
+class ReportPath:
+    startpoint: str
+    endpoint: str
+    path_type: str
+    points: list[Point] = field(default_factory=list)
+    arrival: float | None = None
+
+
+_NUMBER = re.compile(r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?")
+_PHRASES = (
+    (re.compile(r"clock \S+ \((rise|fall) edge\)"), 2),
+    (re.compile(r"clock source latency"), 2),
+    (re.compile(r"clock network delay \((ideal|propagated)\)"), 2),
+    (re.compile(r"clock reconvergence pessimism"), 2),
+    (re.compile(r"(input|output) external delay"), 2),
+    (re.compile(r"library (setup|hold|recovery|removal) time"), 2),
+    (re.compile(r"data (arrival|required) time"), 1),
+    (re.compile(r"slack \((MET|VIOLATED)\)"), 1),
+)
+_PIN = re.compile(r"([\w/\[\]\.]+) \((in|out|\w+)\)")
+_HEADER = {"Startpoint": "startpoint", "Endpoint": "endpoint", "Path Group": None, "Path Type": "path_type"}
+_COLUMNS = {"Fanout", "Cap", "Slew", "Delay", "Time", "Description"}
+_WARNING = re.compile(r"^\s*(Warning|Error)\b")
+
+
+def check_messages(text):
+    """Refuse the whole report if OpenSTA printed any warning or error."""
+    found = [line.strip() for line in text.splitlines() if _WARNING.match(line)]
+    if found:
+        raise GateError(f"OpenSTA printed {len(found)} warning or error line(s), first: {found[0]}")
+
+
+def _row(line, number):
+    """Split one report row into its numbers, its edge mark and what it describes."""
+    words = line.split()
+    numbers = []
+    while words and _NUMBER.fullmatch(words[0]):
+        numbers.append(float(words.pop(0)))
+    edge = None
+    if words and words[0] in ("^", "v"):
+        edge = "rise" if words.pop(0) == "^" else "fall"
+    description = " ".join(words)
+    for phrase, count in _PHRASES:
+        if phrase.fullmatch(description):
+            if len(numbers) != count:
+                raise GateError(f"OpenSTA report line {number}: {count} number(s) expected for "
+                                f"'{description}', found {len(numbers)}: {line.strip()}")
+            return numbers, edge, description, None
+    pin = _PIN.fullmatch(description)
+    if pin and edge and 1 <= len(numbers) <= 4:
+        return numbers, edge, description, pin.group(1)
+    raise GateError(f"OpenSTA report line {number} is not understood: {line.strip()}")
+
+
+def parse_report(text):
+    """Paths from report_checks -format full_clock; any line outside that format is an error."""
+    paths = []
+    path = None
+    state = "outside"
+    last_time = None
+    for number, line in enumerate(text.splitlines(), start=1):
+        stripped = line.strip()
+        if state == "outside":
+            if not stripped or stripped == "No paths found.":
+                continue
+            if not stripped.startswith("Startpoint:"):
+                raise GateError(f"OpenSTA report line {number} is not understood: {stripped}")
+            path = ReportPath(stripped.split(":", 1)[1].strip(), "", "")
+            paths.append(path)
+            state = "header"
+            continue
+
+        if state == "header":
+            key, _, value = stripped.partition(":")
+            if key in _HEADER and value:
+                if _HEADER[key]:
+                    setattr(path, _HEADER[key], value.strip())
+            elif not stripped:
+                pass
+            elif set(stripped.split()) <= _COLUMNS:
+                state = "columns"
+            else:
+                raise GateError(f"OpenSTA report line {number} is not understood: {stripped}")
+            continue
+
+        if state == "columns":
+            if not set(stripped) == {"-"}:
+                raise GateError(f"OpenSTA report line {number}: a ruled line expected, found: {stripped}")
+            state = "arrival"
+            last_time = None
+            continue
+
+        if not stripped or set(stripped) == {"-"}:
+            continue
+        numbers, edge, description, pin = _row(line, number)
+        if state == "arrival":
+            if description == "data arrival time":
+                if last_time is None or abs(numbers[0] - last_time) > SUM_TOLERANCE_PS:
+                    raise GateError(f"OpenSTA report line {number}: arrival {numbers[0]} does not match "
+                                    f"the last point's time {last_time}")
+                path.arrival = numbers[0]
+                state = "required"
+                continue
+            if len(numbers) < 2:
+                raise GateError(f"OpenSTA report line {number}: a delay and a time expected: {stripped}")
+            delay, time = numbers[-2], numbers[-1]
+            if last_time is not None and abs(last_time + delay - time) > SUM_TOLERANCE_PS:
+                raise GateError(f"OpenSTA report line {number}: {last_time} + {delay} is not {time}")
+            last_time = time
+            if pin:
+                path.points.append(Point(pin, edge, time))
+        elif description.startswith("slack"):
+            state = "outside"
+
+    if state != "outside":
+        raise GateError("the OpenSTA report ends inside a path")
+    return paths
+
+
+def arrival(paths, port, end_pin, edge, path_type="max"):
+    """Arrival at a pin, measured from the input port's own arrival on the same path."""
+    found = []
+    for path in paths:
+        if path.path_type != path_type or not path.points:
+            continue
+        end = path.points[-1]
+        starts = [point for point in path.points if point.pin == port]
+        if end.pin == end_pin and end.edge == edge and len(starts) == 1:
+            found.append(end.time - starts[0].time)
+    if len(found) != 1:
+        raise GateError(f"OpenSTA reported {len(found)} {path_type} path(s) from port {port} "
+                        f"to a {edge} at {end_pin}, not one")
+    return found[0]
+
+
+def run_sta(liberty_path, slew_ps, load_ff):
+    if not shutil.which("sta"):
+        raise GateError("OpenSTA (sta) is not on PATH")
+    for needed in (liberty_path, SCRIPT, DESIGN):
+        if not Path(needed).is_file():
+            raise GateError(f"{needed}: no such file")
+    environment = dict(os.environ, TIMED_PATHS_LIBERTY=str(liberty_path), TIMED_PATHS_NETLIST=str(DESIGN),
+                       TIMED_PATHS_SLEW_PS=f"{slew_ps:g}", TIMED_PATHS_LOAD_FF=f"{load_ff:g}")
+    try:
+        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], env=environment,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=STA_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise GateError(f"OpenSTA did not finish in {STA_TIMEOUT_S} s") from None
+    if done.returncode != 0:
+        tail = done.stdout.strip().splitlines()[-1:] or ["no output"]
+        raise GateError(f"OpenSTA exited with status {done.returncode}: {tail[0]}")
+    return done.stdout
+
+
+def sta_arrivals(text):
+    check_messages(text)
+    paths = parse_report(text)
+    values = {}
+    for measured in MEASURED:
+        try:
+            values[measured.path, measured.edge] = arrival(paths, measured.port, "ff2/D", measured.edge)
+        except GateError as error:
+            values[measured.path, measured.edge] = error
+    return values
+
+
+# transistor level
+
+def stimulus(slew_ps):
+    edges = [Edge(pin, at_ps, rising, slew_ps) for pin, at_ps, rising in EVENTS]
+    return Stimulus(dict(INITIAL), edges)
+
+
+def deck(netlist, ports, vdd, temp, models, pwl, load_ff):
+    nodes = {"VSS": "0", "VDD": "vdd", "CLK": "clk", "SETN": "setn"}
+    ff1 = dict(nodes, D="d", RESETN="rstn", QN="ff2d")
+    ff2 = dict(nodes, D="ff2d", RESETN="rstn2", QN="q")
+    if set(ports) != set(ff1) or len(ports) != len(ff1):
+        raise GateError(f"{CELL} has ports {' '.join(ports)}, expected {' '.join(sorted(ff1))}")
+    lines = [
+        f"timed paths through {CELL}",
+        ".options klu method=gear",
+        f".temp {temp:g}",
+        f".include {models}",
+        f".include {netlist}",
+        "",
+        f"vvdd vdd 0 {vdd:g}",
+        f"vsetn setn 0 {vdd:g}",
+        f"vrstn2 rstn2 0 {vdd:g}",
+    ]
+    lines += [f"v{pin} {pin} 0 pwl({text})" for pin, text in pwl.items()]
+    lines += [
+        f"xff1 {' '.join(ff1[port] for port in ports)} {CELL}",
+        f"xff2 {' '.join(ff2[port] for port in ports)} {CELL}",
+        f"cq q 0 {load_ff:g}f",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+_session = None
+
+
+def session(workdir):
+    # libngspice keeps global state, so one session serves every check in a process
+    global _session
+    if _session is None:
+        _session = Session(str(osdi_path()), str(workdir))
+    return _session
+
+
+def measure(waves, vdd, slew_ps):
+    """Port 50 % crossing to ff2/D 50 % crossing for each measured edge, or the reason it is missing."""
+    time = waves["time"]
+    values = {}
+    for measured in MEASURED:
+        key = measured.path, measured.edge
+        begin = (measured.start_ps - ramp(slew_ps)) * 1e-12
+        start = first_crossing(time, waves[f"v({measured.port})"], vdd / 2, measured.port_rising, begin)
+        if start is None:
+            values[key] = GateError(f"{measured.port} has no 50 % crossing after {begin * 1e12:g} ps")
+            continue
+        end = first_crossing(time, waves["v(ff2d)"], vdd / 2, measured.edge == "rise", start)
+        if end is None or end - start > WINDOW_PS * 1e-12:
+            values[key] = GateError(f"ff2/D does not {measured.edge} within {WINDOW_PS:g} ps of the "
+                                    f"{measured.port} edge at {start * 1e12:.1f} ps")
+            continue
+        values[key] = (end - start) * 1e12
+    return values
+
+
+def spice_arrivals(out_dir, slew_ps, load_ff):
+    corner = find_corner(CORNER)
+    netlist = prepare(CELL, netlist_path(), Path(out_dir) / "netlists")
+    ports = subckt_ports(Path(netlist).read_text(), CELL)
+    vdd = corner.vdd
+    pwl = {pin: pwl_text(stimulus(slew_ps).pwl(pin, vdd)) for pin in INITIAL}
+    text = deck(netlist, ports, vdd, corner.temp, models_path(corner), pwl, load_ff)
+    run = session(Path(out_dir) / "spice").run(text, [f"tran 1p {STOP_PS:g}p 0 1p"], STOP_PS * 1e-12,
+                                                ["v(clk)", "v(rstn)", "v(ff2d)"])
+    if not run.ok:
+        raise GateError(f"ngspice run failed: {run.message}")
+    return measure(run.waves, vdd, slew_ps)
+
+
+# comparison
+
+def compare(sta_ps, spice_ps, tolerance=TOLERANCE):
+    """Relative error in percent and whether it is within the tolerance of the SPICE value."""
+    if sta_ps is None or spice_ps is None or spice_ps <= 0:
+        return None, False
+    error = sta_ps - spice_ps
+    return 100.0 * error / spice_ps, abs(error) <= tolerance * spice_ps
+
+
+def rows(sta, spice):
+    table = []
+    for measured in MEASURED:
+        key = measured.path, measured.edge
+        sta_ps, spice_ps = sta.get(key), spice.get(key)
+        notes = [str(value) for value in (sta_ps, spice_ps) if isinstance(value, Exception)]
+        if key not in sta:
+            notes.append("no OpenSTA number")
+        if key not in spice:
+            notes.append("no ngspice number")
+        sta_ps = sta_ps if isinstance(sta_ps, float) else None
+        spice_ps = spice_ps if isinstance(spice_ps, float) else None
+        error_pct, ok = compare(sta_ps, spice_ps)
+        if error_pct is not None and not ok:
+            notes.append(f"beyond {TOLERANCE * 100:g} %")
+        table.append({"path": measured.path, "edge": measured.edge, "sta_ps": sta_ps, "spice_ps": spice_ps,
+                      "error_pct": error_pct, "ok": ok and not notes, "note": "; ".join(notes)})
+    return table
+
+
+def write_csv(table, out_dir):
+    path = Path(out_dir) / "timed_paths.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=FIELDS + ("note",))
+        writer.writeheader()
+        for row in table:
+            writer.writerow({key: _cell(row[key]) for key in writer.fieldnames})
+    return path
+
+
+def _cell(value):
+    if value is None:
+        return ""
+    if isinstance(value, float):
+        return f"{value:.3f}"
+    return str(value)
+
+
+def check(liberty_path, out_dir, slew_ps=20.0, load_ff=2.0):
+    # the stimulus leaves 125 ps between a clock edge and the next D edge
+    if not 0 < slew_ps <= MAX_SLEW_PS:
+        raise GateError(f"slew {slew_ps:g} ps must be above 0 and at most {MAX_SLEW_PS:g} ps")
+    if load_ff < 0:
+        raise GateError(f"load {load_ff:g} fF is negative")
+    sta = sta_arrivals(run_sta(liberty_path, slew_ps, load_ff))
+    spice = spice_arrivals(out_dir, slew_ps, load_ff)
+    table = rows(sta, spice)
+    write_csv(table, out_dir)
+    return table
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="timed_paths", description="OpenSTA arrivals against ngspice")
+    parser.add_argument("liberty")
+    parser.add_argument("--out-dir", default="build/gates")
+    parser.add_argument("--slew-ps", type=float, default=20.0)
+    parser.add_argument("--load-ff", type=float, default=2.0)
+    options = parser.parse_args(argv)
+    try:
+        table = check(options.liberty, options.out_dir, options.slew_ps, options.load_ff)
+    except (GateError, KitError, SpiceError, StimulusError, OSError) as error:
+        print(f"timed paths: FAIL: {error}")
+        sys.exit(1)
+
+    print(f"{'path':<12}{'edge':<6}{'sta ps':>9}{'spice ps':>10}{'error %':>9}  result")
+    for row in table:
+        print(f"{row['path']:<12}{row['edge']:<6}{_cell(row['sta_ps']):>9}{_cell(row['spice_ps']):>10}"
+              f"{_cell(row['error_pct']):>9}  {'ok' if row['ok'] else 'FAIL ' + row['note']}")
+    failed = [row for row in table if not row["ok"]]
+    print(f"timed paths: {'FAIL' if failed else 'pass'} ({len(table) - len(failed)} of {len(table)} within "
+          f"{TOLERANCE * 100:g} %)")
+    sys.exit(1 if failed else 0)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,80 @@
+from dataclasses import dataclass, field
+
+
+class KitError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    models: str
+    liberty: str
+    characterised: bool
+
+
+@dataclass(frozen=True)
+class Template:
+    name: str
+    variables: tuple[str, ...]
+    index: tuple[tuple[float, ...], ...]
+
+
+@dataclass(frozen=True)
+class Arc:
+    """One timing group of the kit: its kind and conditions, never its values."""
+
+    pin: str
+    related_pin: str
+    timing_type: str
+    timing_sense: str | None
+    when: str | None
+    sdf_cond: str | None
+    tables: dict[str, str]
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str
+    clock: bool = False
+    function: str | None = None
+    max_transition: float | None = None
+    max_capacitance: float | None = None
+    attributes: dict[str, str] = field(default_factory=dict)
+
+
+@dataclass
+class Cell:
+    name: str
+    area: float
+    pg_pins: list[tuple[str, str, str]]
+    pins: dict[str, Pin]
+    arcs: list[Arc]
+    sequential: dict[str, str]
+    sequential_kind: str
+    sequential_names: tuple[str, ...]
+    extra_groups: list[str] = field(default_factory=list)
+
+    def arcs_of(self, timing_type, pin=None, related_pin=None):
+        return [arc for arc in self.arcs
+                if arc.timing_type == timing_type
+                and (pin is None or arc.pin == pin)
+                and (related_pin is None or arc.related_pin == related_pin)]
+
+
+@dataclass
+class Library:
+    path: str
+    name: str
+    attributes: dict[str, str]
+    units: dict[str, str]
+    voltage_map: list[tuple[str, float]]
+    operating_conditions: dict[str, float]
+    operating_conditions_name: str
+    templates: dict[str, Template]
+    voltage_groups: dict[str, tuple[str, dict[str, float]]]
+    cells: dict[str, Cell]

@@ -1,0 +1,298 @@
+import math
+import os
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from ..spice.cache import Cache, run_key
+from ..spice.decks import Setup
+from ..spice.session import Session
+from . import criteria
+from .plan import CONSTRAINT_LOAD_FF, flop_of
+from .search import Probe, search
+from .stimulus import Edge, place, ramp
+
+PARK_PS = 100.0
+TAIL_PS = 100.0
+CAPACITANCE_SLEW_PS = 20.0
+
+
+class RunFailed(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Context:
+    """What a worker needs to render and run the decks of one cell at one corner."""
+
+    cell: object
+    corner: str
+    vdd: float
+    temp: float
+    models: str
+    netlist: str
+    osdi: str
+    ports: tuple[str, ...]
+    hashes: tuple[tuple[str, str], ...]
+    cache: str
+    workdir: str
+    tmax_ps: float
+
+
+@dataclass
+class Outcome:
+    ident: str
+    values: np.ndarray
+    extra: np.ndarray | None
+    trace: list
+    runs: list = field(default_factory=list)
+    simulated: int = 0
+    cached: int = 0
+    error: str | None = None
+
+
+_worker = {}
+
+
+def _session(context):
+    if "session" not in _worker:
+        folder = os.path.join(context.workdir, f"worker-{os.getpid()}")
+        _worker["session"] = Session(context.osdi, folder)
+    if context.cache not in _worker:
+        _worker[context.cache] = Cache(context.cache, writer=False) if os.path.exists(context.cache) else None
+    return _worker["session"], _worker[context.cache]
+
+
+class Runner:
+    """Runs decks for one job, from the cache where it holds them."""
+
+    def __init__(self, context, session, cache):
+        self.context, self.session, self.cache = context, session, cache
+        self.fresh, self.outcome_runs = {}, []
+        self.simulated = self.cached = 0
+        self.inputs = dict(context.hashes)
+
+    def setup(self, kind, job):
+        cell = self.context.cell
+        inputs = tuple(name for name, pin in cell.pins.items() if pin.direction == "input")
+        outputs = tuple(name for name, pin in cell.pins.items() if pin.direction == "output")
+        level = {"rise_constraint": "high", "fall_constraint": "low"}.get(job.group, "") if kind == "pulse" else ""
+        return Setup(kind, cell.name, self.context.corner, self.context.vdd, self.context.temp, self.context.models,
+                     self.context.netlist, self.context.ports, inputs, outputs, job.pin, job.related_pin, level,
+                     self.context.tmax_ps)
+
+    def waves(self, setup, stimulus, load_ff, stop_ps):
+        stop_ps = math.ceil(stop_ps)
+        commands = setup.commands(stimulus, load_ff, stop_ps)
+        key = run_key(setup.render(canonical=True), commands, self.inputs)
+        found = self.fresh.get(key)
+        if found is None and self.cache is not None:
+            found = self.cache.get(key)
+            if found is not None:
+                self.cached += 1
+        if found is None:
+            result = self.session.run(setup.render(), commands, stop_ps * 1e-12, setup.vectors())
+            found = (result.ok, result.message, result.waves)
+            self.fresh[key] = found
+            self.outcome_runs.append((key, *found))
+            self.simulated += 1
+        ok, message, waves = found
+        if not ok:
+            raise RunFailed(f"run {key[:12]} failed: {message}")
+        return key, waves
+
+    def output(self, waves):
+        pin = next(name for name, value in self.context.cell.pins.items() if value.direction == "output")
+        return waves["time"], waves[f"v({pin.lower()})"]
+
+
+def _edge_seconds(stimulus, pin, rising):
+    return next(edge.at_ps for edge in stimulus.edges if edge.pin == pin and edge.rising == rising) * 1e-12
+
+
+def _watch_ps(load_ff, slew_ps):
+    return 100.0 + 15.0 * load_ff + slew_ps
+
+
+def _predict(done, index, at):
+    """Extrapolate the finished entries of a table in its fixed order (index 2 outer, index 1 inner)."""
+    i, j = at
+    if len(index) == 1:
+        if i >= 2:
+            x = index[0]
+            return done[i - 1] + (done[i - 1] - done[i - 2]) * (x[i] - x[i - 1]) / (x[i - 1] - x[i - 2])
+        return done[i - 1] if i == 1 else None
+    first, second = index
+    if i >= 1 and j >= 1:
+        return done[i, j - 1] + done[i - 1, j] - done[i - 1, j - 1]
+    if i == 0 and j >= 2:
+        return done[0, j - 1] + (done[0, j - 1] - done[0, j - 2]) * (second[j] - second[j - 1]) / (second[j - 1] - second[j - 2])
+    if i == 0 and j == 1:
+        return done[0, 0]
+    if i >= 2:
+        return done[i - 1, 0] + (done[i - 1, 0] - done[i - 2, 0]) * (first[i] - first[i - 1]) / (first[i - 1] - first[i - 2])
+    return done[i - 1, 0] if i == 1 else None
+
+
+def _order(index):
+    if len(index) == 1:
+        return [(i, 0) for i in range(len(index[0]))]
+    return [(i, j) for j in range(len(index[1])) for i in range(len(index[0]))]
+
+
+def run_job(context, job):
+    session, cache = _session(context)
+    runner = Runner(context, session, cache)
+    kind = {"recovery": asynchronous, "removal": asynchronous, "pulse": pulse, "delay": delay,
+            "capacitance": capacitance}[job.kind]
+    try:
+        values, extra, trace = kind(runner, job)
+    except Exception as error:
+        # the runs made so far still go to the cache, failed ones as failed
+        return Outcome(job.ident, None, None, [], runner.outcome_runs, runner.simulated, runner.cached,
+                       f"{type(error).__name__}: {error}")
+    return Outcome(job.ident, values, extra, trace, runner.outcome_runs, runner.simulated, runner.cached)
+
+
+def asynchronous(runner, job):
+    flop = flop_of(runner.context.cell)
+    setup = runner.setup(job.kind, job)
+    levels = job.levels
+    asserted = flop.asserted[job.pin]
+    new = flop.captured(levels)
+    initial = levels | {job.pin: 0, flop.clock: 0}
+    index = job.index
+    shape = (len(index[0]), len(index[1]))
+    values, trace, references = np.full(shape, np.nan), [], {}
+
+    def stimulus(offset, constrained, related):
+        clock = Edge(flop.clock, 0.0, True, related)
+        release = Edge(job.pin, offset if job.kind == "removal" else -offset, True, constrained)
+        return place([clock, release], initial)[0]
+
+    def reference(j):
+        if j not in references:
+            constrained, related = index[0][0], index[1][j]
+            park = ramp(constrained) + ramp(related) + PARK_PS
+            drive = stimulus(park if job.kind == "recovery" else -park, constrained, related)
+            stop = drive.last_end() + 2 * _watch_ps(CONSTRAINT_LOAD_FF, related) + TAIL_PS
+            key, waves = runner.waves(setup, drive, CONSTRAINT_LOAD_FF, stop)
+            delay, _ = criteria.delay_and_slew(*runner.output(waves), runner.context.vdd, _edge_seconds(drive, flop.clock, True), bool(new))
+            if delay is None:
+                raise RunFailed(f"reference run {key[:12]} of {job.ident} shows no capture")
+            references[j] = (delay, key)
+        return references[j]
+
+    for i, j in _order(index):
+        constrained, related = index[0][i], index[1][j]
+        reference_delay, reference_key = reference(j)
+
+        def evaluate(offset):
+            drive = stimulus(offset, constrained, related)
+            stop = drive.last_end() + (1 + criteria.PUSHOUT) * reference_delay * 1e12 + TAIL_PS
+            key, waves = runner.waves(setup, drive, CONSTRAINT_LOAD_FF, stop)
+            time, output = runner.output(waves)
+            clock_s = _edge_seconds(drive, flop.clock, True)
+            if job.kind == "recovery":
+                verdict = criteria.captured(time, output, runner.context.vdd, clock_s, bool(new), reference_delay)
+            else:
+                verdict = criteria.held(time, output, runner.context.vdd, 0.0, asserted)
+            margin = None if verdict.margin is None else verdict.margin * (1e12 if job.kind == "recovery" else 1.0)
+            return Probe(offset, verdict.passed, margin, key)
+
+        predicted = _predict(values, index, (i, j))
+        result = search(evaluate, 0.0 if predicted is None else predicted)
+        values[i, j] = result.value
+        trace.append(_entry((constrained, related), result, reference_key))
+    return values, None, trace
+
+
+def pulse(runner, job):
+    flop = flop_of(runner.context.cell)
+    setup = runner.setup("pulse", job)
+    levels = job.levels
+    high = job.group == "rise_constraint"
+    clock_pulse = job.pin == flop.clock
+    index = job.index[0]
+    values, trace = np.full(len(index), np.nan), []
+    if clock_pulse:
+        rising = bool(flop.captured(levels))
+    else:
+        rising = bool(flop.asserted[job.pin])
+    initial = levels | {job.pin: 0 if high else 1}
+
+    def stimulus(width, slew):
+        first = Edge(job.pin, 0.0, high, slew)
+        second = Edge(job.pin, width, not high, slew)
+        drive, _ = place([first, second], initial, job.prelude)
+        # the capture is judged from the clock's rising edge, an asynchronous pulse from its asserting edge
+        watched = first if (not clock_pulse or high) else second
+        return drive, next(edge for edge in drive.edges if edge.pin == job.pin and edge.rising == watched.rising).at_ps * 1e-12
+
+    for i, _ in _order((index,)):
+        slew = index[i]
+        long_width = ramp(slew) + _watch_ps(CONSTRAINT_LOAD_FF, slew) + PARK_PS
+        drive, edge_s = stimulus(long_width, slew)
+        stop = drive.last_end() + _watch_ps(CONSTRAINT_LOAD_FF, slew) + TAIL_PS
+        reference_key, waves = runner.waves(setup, drive, CONSTRAINT_LOAD_FF, stop)
+        reference_delay, _ = criteria.delay_and_slew(*runner.output(waves), runner.context.vdd, edge_s, rising)
+        if reference_delay is None:
+            raise RunFailed(f"reference run {reference_key[:12]} of {job.ident} shows no change at {slew} ps")
+
+        def evaluate(width):
+            drive, edge_s = stimulus(width, slew)
+            stop = drive.last_end() + (1 + criteria.PUSHOUT) * reference_delay * 1e12 + TAIL_PS
+            key, waves = runner.waves(setup, drive, CONSTRAINT_LOAD_FF, stop)
+            verdict = criteria.captured(*runner.output(waves), runner.context.vdd, edge_s, rising, reference_delay)
+            return Probe(width, verdict.passed, None if verdict.margin is None else verdict.margin * 1e12, key)
+
+        predicted = _predict(values, (index,), (i, 0))
+        result = search(evaluate, ramp(slew) if predicted is None else predicted, floor=1.0)
+        values[i] = result.value
+        trace.append(_entry((slew,), result, reference_key))
+    return values, None, trace
+
+
+def delay(runner, job):
+    flop = flop_of(runner.context.cell)
+    setup = runner.setup("delay", job)
+    rising = job.group == "cell_rise"
+    related_rising = job.related_pin == flop.clock
+    initial = job.levels | {job.related_pin: 0 if related_rising else 1}
+    slews, loads = job.index
+    delays, transitions, trace = np.full((len(slews), len(loads)), np.nan), np.full((len(slews), len(loads)), np.nan), []
+    for i, j in _order(job.index):
+        drive, _ = place([Edge(job.related_pin, 0.0, related_rising, slews[i])], initial, job.prelude)
+        edge_s = _edge_seconds(drive, job.related_pin, related_rising)
+        stop = drive.last_end() + 2 * _watch_ps(loads[j], slews[i]) + TAIL_PS
+        key, waves = runner.waves(setup, drive, loads[j], stop)
+        found_delay, found_slew = criteria.delay_and_slew(*runner.output(waves), runner.context.vdd, edge_s, rising)
+        if found_delay is None or found_slew is None:
+            raise RunFailed(f"run {key[:12]} of {job.ident} shows no full output edge at slew {slews[i]} ps, load {loads[j]} fF")
+        delays[i, j], transitions[i, j] = found_delay * 1e12, found_slew * 1e12
+        trace.append({"at": [slews[i], loads[j]], "value": delays[i, j], "slew": transitions[i, j], "runs": [key]})
+    return delays, transitions, trace
+
+
+def capacitance(runner, job):
+    setup = runner.setup("capacitance", job)
+    slew = CAPACITANCE_SLEW_PS
+    rise = Edge(job.pin, 0.0, True, slew)
+    fall = Edge(job.pin, ramp(slew) + PARK_PS, False, slew)
+    drive, _ = place([rise, fall], job.levels | {job.pin: 0})
+    stop = drive.last_end() + PARK_PS
+    key, waves = runner.waves(setup, drive, CONSTRAINT_LOAD_FF, stop)
+    time, current = waves["time"], waves[f"v{job.pin.lower()}#branch"]
+    found = []
+    for edge in (edge for edge in drive.edges if edge.pin == job.pin):
+        window = (time >= edge.start * 1e-12) & (time <= (edge.end + PARK_PS / 2) * 1e-12)
+        charge = -np.trapezoid(current[window], time[window])
+        found.append(abs(charge) / runner.context.vdd * 1e15)
+    values = np.array(found)
+    return values, None, [{"at": [slew], "value": list(values), "runs": [key]}]
+
+
+def _entry(at, result, reference_key):
+    return {"at": list(at), "value": result.value, "bracket": [result.fail_end, result.value], "root": result.root,
+            "runs": [[probe.offset, probe.passed, probe.margin, probe.key] for probe in result.probes],
+            "reference": reference_key}

@@ -1,0 +1,108 @@
+from dataclasses import dataclass, field
+
+PAIR_PS = 0.49
+WIDTH_PS = 0.5
+RUN_LIMIT = 40
+
+
+class SearchError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Probe:
+    offset: float
+    passed: bool
+    margin: float | None
+    key: str
+
+
+@dataclass
+class Result:
+    value: float
+    fail_end: float | None
+    root: float
+    probes: list[Probe] = field(default_factory=list)
+
+    @property
+    def bracket(self):
+        return self.fail_end, self.value
+
+
+def search(evaluate, predict, floor=None, width=WIDTH_PS, limit=RUN_LIMIT, pair=PAIR_PS):
+    """Smallest passing offset of a test that passes above its root and fails below it.
+
+    evaluate(offset) returns a Probe. The result is the passing end of a bracket narrower than width,
+    reached within limit runs; with a floor, a passing floor ends the search at the floor.
+    """
+    probes = []
+
+    def run(offset):
+        if len(probes) >= limit:
+            low = max((p.offset for p in probes if not p.passed), default=None)
+            high = min((p.offset for p in probes if p.passed), default=None)
+            raise SearchError(f"no bracket under {width} ps within {limit} runs (fail end {low}, pass end {high})")
+        probe = evaluate(offset)
+        probes.append(probe)
+        return probe
+
+    low = predict - pair / 2
+    if floor is not None:
+        low = max(low, floor)
+    first, second = run(low), run(low + pair)
+    if first.passed and not second.passed:
+        raise SearchError(f"passes at {first.offset:.4g} ps and fails at {second.offset:.4g} ps, so the test is not monotonic there")
+
+    # outward steps until the ends differ
+    fail, passing = (first, second) if second.passed and not first.passed else (None, None)
+    step = 1.0
+    edge = first if first.passed else second
+    while fail is None:
+        if edge.passed:
+            offset = edge.offset - step
+            if floor is not None and offset < floor:
+                if edge.offset <= floor:
+                    return Result(edge.offset, None, edge.offset, probes)
+                offset = floor
+            probe = run(offset)
+            if probe.passed:
+                edge = probe
+            else:
+                fail, passing = probe, edge
+        else:
+            probe = run(edge.offset + step)
+            if probe.passed:
+                fail, passing = edge, probe
+            else:
+                edge = probe
+        step *= 2
+
+    # regula falsi with the Illinois rule where both ends carry a margin, bisection otherwise
+    fail_margin, pass_margin, kept = fail.margin, passing.margin, None
+    while passing.offset - fail.offset >= width:
+        middle = (fail.offset + passing.offset) / 2
+        offset = middle
+        if fail_margin is not None and pass_margin is not None and pass_margin != fail_margin:
+            guess = fail.offset - fail_margin * (passing.offset - fail.offset) / (pass_margin - fail_margin)
+            guard = min(width / 4, (passing.offset - fail.offset) / 4)
+            offset = min(max(guess, fail.offset + guard), passing.offset - guard)
+        probe = run(offset)
+        if probe.passed:
+            passing, pass_margin = probe, probe.margin
+            if kept == "pass" and fail_margin is not None:
+                fail_margin /= 2
+            kept = "pass"
+        else:
+            fail, fail_margin = probe, probe.margin
+            if kept == "fail" and pass_margin is not None:
+                pass_margin /= 2
+            kept = "fail"
+    return Result(passing.offset, fail.offset, _root(fail, passing), probes)
+
+
+def _root(fail, passing):
+    if fail.margin is not None and passing.margin is not None and passing.margin != fail.margin:
+        root = fail.offset - fail.margin * (passing.offset - fail.offset) / (passing.margin - fail.margin)
+        if fail.offset <= root <= passing.offset:
+            return root
+    return (fail.offset + passing.offset) / 2

@@ -1,0 +1,106 @@
+from dataclasses import dataclass, field
+
+SLEW_SPAN = 0.8
+LEAD_PS = 10.0
+SETTLE_PS = 50.0
+PRELUDE_SLEW_PS = 5.0
+
+
+class StimulusError(ValueError):
+    pass
+
+
+def ramp(slew_ps):
+    """Full 0 to 100 % time of a straight ramp whose 10 to 90 % time is the slew."""
+    return slew_ps / SLEW_SPAN
+
+
+@dataclass(frozen=True)
+class Edge:
+    pin: str
+    at_ps: float
+    rising: bool
+    slew_ps: float
+
+    @property
+    def start(self):
+        return self.at_ps - ramp(self.slew_ps) / 2
+
+    @property
+    def end(self):
+        return self.at_ps + ramp(self.slew_ps) / 2
+
+
+@dataclass
+class Stimulus:
+    """Input levels at time zero and the edges after it, in ps."""
+
+    initial: dict[str, int]
+    edges: list[Edge] = field(default_factory=list)
+
+    def shifted(self, by_ps):
+        return Stimulus(dict(self.initial), [Edge(e.pin, e.at_ps + by_ps, e.rising, e.slew_ps) for e in self.edges])
+
+    def on(self, pin):
+        return [edge for edge in self.edges if edge.pin == pin]
+
+    def last_end(self):
+        return max((edge.end for edge in self.edges), default=0.0)
+
+    def pwl(self, pin, vdd):
+        """PWL pairs in seconds and volts; times that do not increase are refused here, since ngspice only warns."""
+        level = self.initial[pin]
+        points = [(0.0, level * vdd)]
+        previous = None
+        for edge in self.on(pin):
+            if edge.rising == bool(level):
+                raise StimulusError(f"{pin} {'rises' if edge.rising else 'falls'} at {edge.at_ps:.4g} ps from the level it already holds")
+            if previous is not None and edge.start < previous.end and edge.at_ps > previous.at_ps:
+                # a pulse shorter than its ramps turns where the two ramps meet, short of the rail
+                points[-1] = _turn(previous, edge, vdd)
+            else:
+                points.append((edge.start, level * vdd))
+            level = int(edge.rising)
+            points.append((edge.end, level * vdd))
+            previous = edge
+        times = [time for time, _ in points]
+        if times[1:] and times[1] <= 0:
+            raise StimulusError(f"{pin} starts its first edge at {times[1]:.4g} ps, not after time zero")
+        for earlier, later in zip(times, times[1:]):
+            if later <= earlier:
+                raise StimulusError(f"PWL times of {pin} do not increase: {later:.6g} ps after {earlier:.6g} ps")
+        return points
+
+
+def pwl_text(points):
+    return " ".join(f"{time:.6g}p {volts:.6g}" for time, volts in points)
+
+
+def place(events, initial, prelude=None):
+    """Put relative events on an absolute time axis.
+
+    The events are Edges with times relative to any origin. A prelude (pin, asserted level) holds an
+    asynchronous pin asserted from time zero and releases it early, so that the operating point fixes
+    the stored state; the events then start a settling time later.
+    """
+    initial = dict(initial)
+    edges = []
+    start = LEAD_PS
+    if prelude:
+        pin, asserted = prelude
+        initial[pin] = asserted
+        release = Edge(pin, LEAD_PS + ramp(PRELUDE_SLEW_PS) / 2, not asserted, PRELUDE_SLEW_PS)
+        edges.append(release)
+        start = release.end + SETTLE_PS
+    earliest = min(edge.start for edge in events)
+    shift = start - earliest
+    edges += [Edge(edge.pin, edge.at_ps + shift, edge.rising, edge.slew_ps) for edge in events]
+    return Stimulus(initial, edges), shift
+
+
+def _turn(first, second, vdd):
+    """Where the ramp of first meets the ramp of second, both kept through their 50 % times."""
+    slope_first, slope_second = 1 / ramp(first.slew_ps), 1 / ramp(second.slew_ps)
+    time = (first.at_ps * slope_first + second.at_ps * slope_second) / (slope_first + slope_second)
+    share = 0.5 + (time - first.at_ps) * slope_first
+    return time, (share if first.rising else 1 - share) * vdd

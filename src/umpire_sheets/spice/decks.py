@@ -1,0 +1,66 @@
+import re
+from dataclasses import dataclass
+
+import jinja2
+
+from ..measure.stimulus import Stimulus, pwl_text
+
+TMAX_PS = 1.0
+_environment = jinja2.Environment(loader=jinja2.PackageLoader("umpire_sheets", "decks"), undefined=jinja2.StrictUndefined,
+                                  keep_trailing_newline=True)
+
+
+def subckt_ports(netlist_text, cell):
+    found = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", netlist_text, re.M | re.I)
+    if not found:
+        raise ValueError(f"the prepared netlist has no subckt {cell}")
+    return found.group(1).split()
+
+
+@dataclass(frozen=True)
+class Setup:
+    """What stays fixed for one loaded circuit: cell, corner, kind and the files behind them."""
+
+    kind: str
+    cell: str
+    corner: str
+    vdd: float
+    temp: float
+    models: str
+    netlist: str
+    ports: tuple[str, ...]
+    inputs: tuple[str, ...]
+    outputs: tuple[str, ...]
+    pin: str
+    related_pin: str = ""
+    level: str = ""
+    tmax_ps: float = TMAX_PS
+
+    def saves(self):
+        nodes = [f"v({pin.lower()})" for pin in self.outputs]
+        if self.kind == "capacitance":
+            nodes.append(f"i(v{self.pin.lower()})")
+        return nodes
+
+    def vectors(self):
+        names = [f"v({pin.lower()})" for pin in self.outputs]
+        if self.kind == "capacitance":
+            names.append(f"v{self.pin.lower()}#branch")
+        return names
+
+    def render(self, canonical=False, stimulus=None, load_ff=1.0, stop_ps=300.0):
+        """The deck, with paths as placeholders when canonical, so that its hash holds on any machine."""
+        stimulus = stimulus or Stimulus({pin: 0 for pin in self.inputs})
+        return _environment.get_template(f"{self.kind}.sp.j2").render(
+            cell=self.cell, corner=self.corner, pin=self.pin, related_pin=self.related_pin, level=self.level,
+            models="MODELS" if canonical else self.models, netlist="NETLIST" if canonical else self.netlist,
+            temp=f"{self.temp:g}", vdd=f"{self.vdd:g}", inputs=self.inputs, outputs=self.outputs, ports=self.ports,
+            pwl={pin: pwl_text(stimulus.pwl(pin, self.vdd)) for pin in self.inputs},
+            load=f"{load_ff:.6g}", saves=self.saves(), stop=f"{stop_ps:.6g}", tmax=f"{self.tmax_ps:g}")
+
+    def commands(self, stimulus, load_ff, stop_ps):
+        """Every altered value restated, then the transient."""
+        lines = [f"alter @v{pin.lower()}[pwl] = [ {pwl_text(stimulus.pwl(pin, self.vdd))} ]" for pin in self.inputs]
+        lines += [f"alter @cl{pin.lower()}[capacitance] = {load_ff:.6g}f" for pin in self.outputs]
+        lines.append(f"tran 1p {stop_ps:.6g}p 0 {self.tmax_ps:g}p")
+        return lines

@@ -1,0 +1,137 @@
+import ctypes
+import ctypes.util
+import os
+import re
+from dataclasses import dataclass, field
+
+import numpy as np
+
+LIBRARY_NAMES = ("/usr/local/lib/libngspice.so", "libngspice.so.0", "libngspice.so")
+FAILURE = re.compile(r"error|too small|aborted|singular|not converge|cannot|unknown|no such", re.I)
+BENIGN = re.compile(r"Model issue on line|Note:|warning", re.I)
+
+
+class SpiceError(Exception):
+    pass
+
+
+@dataclass
+class Run:
+    ok: bool
+    message: str
+    waves: dict[str, np.ndarray] = field(default_factory=dict)
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [("v_name", ctypes.c_char_p), ("v_type", ctypes.c_int), ("v_flags", ctypes.c_short),
+                ("v_realdata", ctypes.POINTER(ctypes.c_double)), ("v_compdata", ctypes.c_void_p),
+                ("v_length", ctypes.c_int)]
+
+
+_SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+def library_path():
+    for name in LIBRARY_NAMES:
+        if os.path.isabs(name) and os.path.exists(name):
+            return name
+    found = ctypes.util.find_library("ngspice")
+    if not found:
+        raise SpiceError("libngspice is not installed (looked for " + ", ".join(LIBRARY_NAMES) + ")")
+    return found
+
+
+class Session:
+    """One libngspice instance for one worker process, one circuit loaded at a time."""
+
+    _loaded = None
+
+    def __init__(self, osdi, workdir):
+        if Session._loaded is not None:
+            raise SpiceError("libngspice holds global state, so a process has one session")
+        if not os.path.exists(osdi):
+            raise SpiceError(f"{osdi}: no such OSDI file")
+        os.makedirs(workdir, exist_ok=True)
+        self.workdir = workdir
+        self.lines = []
+        self.exited = None
+        self._lib = ctypes.CDLL(library_path())
+        self._lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self._lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+
+        # the callbacks must outlive the library's use of them
+        self._callbacks = (_SEND_CHAR(self._char), _SEND_STAT(lambda *args: 0), _EXIT(self._exit))
+        self._lib.ngSpice_Init(*self._callbacks, None, None, None, None)
+        Session._loaded = self
+        self.command("set num_threads=1")
+        self.command(f"osdi {osdi}")
+        self.lines.clear()
+        self.command("version -s")
+        found = [line.split(" ", 1)[-1].strip() for line in self.lines if "ngspice-" in line]
+        self.version = found[0] if found else ""
+        if not self.version:
+            raise SpiceError("libngspice printed no version")
+        self.deck = None
+
+    def _char(self, text, ident, user):
+        self.lines.append(text.decode(errors="replace"))
+        return 0
+
+    def _exit(self, status, unload, quit_, ident, user):
+        self.exited = status
+        return 0
+
+    def command(self, text):
+        status = self._lib.ngSpice_Command(text.encode())
+        if self.exited is not None:
+            raise SpiceError(f"ngspice exited with status {self.exited} on: {text}")
+        return status
+
+    def load(self, deck_text):
+        if deck_text == self.deck:
+            return
+        if self.deck is not None:
+            self.command("remcirc")
+        path = os.path.join(self.workdir, "deck.sp")
+        with open(path, "w") as handle:
+            handle.write(deck_text)
+        self.lines.clear()
+        self.command(f"source {path}")
+        errors = [line for line in self.lines if FAILURE.search(line) and not BENIGN.search(line)]
+        if errors:
+            self.deck = None
+            raise SpiceError("the deck did not load: " + errors[0].strip())
+        self.deck = deck_text
+
+    def vector(self, name):
+        pointer = self._lib.ngGet_Vec_Info(name.encode())
+        if not pointer:
+            return None
+        info = pointer.contents
+        if not info.v_realdata or info.v_length <= 0:
+            return None
+        return np.ctypeslib.as_array(info.v_realdata, shape=(info.v_length,)).copy()
+
+    def run(self, deck_text, commands, stop, vectors):
+        """Apply the alter commands and the closing tran command, and return the named vectors."""
+        self.load(deck_text)
+        self.lines.clear()
+        try:
+            for text in commands:
+                status = self.command(text)
+                errors = [line.strip() for line in self.lines if FAILURE.search(line) and not BENIGN.search(line)]
+                if status != 0 or errors:
+                    return Run(False, errors[0] if errors else f"ngspice returned {status} on: {text}")
+            waves = {"time": self.vector("time")}
+            for name in vectors:
+                waves[name] = self.vector(name)
+            missing = [name for name, values in waves.items() if values is None]
+            if missing:
+                return Run(False, "no vector " + ", ".join(missing))
+            if waves["time"][-1] < stop * (1 - 1e-9):
+                return Run(False, f"the transient stopped at {waves['time'][-1]:.4g} s of {stop:.4g} s")
+            return Run(True, "", waves)
+        finally:
+            self.command("destroy all")

@@ -1,0 +1,137 @@
+import csv
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from umpire_sheets.gates import timed_paths
+from umpire_sheets.gates.timed_paths import GateError, compare, parse_report, rows, sta_arrivals
+from umpire_sheets.kit.paths import liberty_path
+
+CASES = Path(__file__).parent / "cases" / "timed_paths"
+REPORT = (CASES / "sta_report.txt").read_text()
+
+
+# comparison at the limit
+
+@pytest.mark.parametrize("sta_ps, ok", [(109.9, True), (110.1, False), (90.1, True), (89.9, False)])
+def test_compare_limit(sta_ps, ok):
+    error_pct, passed = compare(sta_ps, 100.0)
+    assert passed is ok
+    assert error_pct == pytest.approx(sta_ps - 100.0)
+
+
+def test_compare_missing_number():
+    assert compare(None, 50.0) == (None, False)
+    assert compare(50.0, None) == (None, False)
+
+
+def test_rows_fail_on_missing_numbers():
+    sta = {("CLK->QN", "fall"): 56.0, ("CLK->QN", "rise"): GateError("no path"), ("RESETN->QN", "rise"): 65.0}
+    spice = {("CLK->QN", "fall"): 57.0, ("CLK->QN", "rise"): 56.0}
+    table = rows(sta, spice)
+    assert [row["ok"] for row in table] == [True, False, False]
+    assert table[1]["sta_ps"] is None and "no path" in table[1]["note"]
+    assert "no ngspice number" in table[2]["note"]
+
+
+# recorded OpenSTA output
+
+def test_parse_recorded_report():
+    values = sta_arrivals(REPORT)
+    assert values[("CLK->QN", "rise")] == pytest.approx(55.222)
+    assert values[("CLK->QN", "fall")] == pytest.approx(56.079)
+    assert values[("RESETN->QN", "rise")] == pytest.approx(64.826)
+
+
+def test_garbled_number_fails():
+    with pytest.raises(GateError, match="not understood"):
+        parse_report((CASES / "sta_report_garbled.txt").read_text())
+
+
+def test_inconsistent_time_fails():
+    changed = REPORT.replace("0.562   17.475   55.222   55.222", "0.562   17.475   55.222   55.322", 1)
+    assert changed != REPORT
+    with pytest.raises(GateError, match="is not"):
+        parse_report(changed)
+
+
+def test_truncated_report_fails():
+    with pytest.raises(GateError, match="ends inside a path"):
+        parse_report(REPORT[:len(REPORT) // 2])
+
+
+def test_missing_path_leaves_no_number():
+    first_two = REPORT[:REPORT.index("Startpoint: rstn")] + "No paths found.\n"
+    values = sta_arrivals(first_two)
+    assert isinstance(values[("RESETN->QN", "rise")], GateError)
+    assert not rows(values, {key: 60.0 for key in values})[2]["ok"]
+
+
+def test_warning_fails():
+    with pytest.raises(GateError, match="Warning 366"):
+        sta_arrivals((CASES / "sta_report_warning.txt").read_text())
+
+
+# transistor-level measurement
+
+def test_missing_crossing_fails():
+    time = np.linspace(0, timed_paths.STOP_PS * 1e-12, 1801)
+    clock = np.where((time > 300e-12) & (time < 550e-12), 0.7, 0.0)
+    waves = {"time": time, "v(clk)": clock, "v(rstn)": np.full_like(time, 0.7), "v(ff2d)": np.full_like(time, 0.7)}
+    values = timed_paths.measure(waves, 0.7, 20.0)
+    assert all(isinstance(value, GateError) for value in values.values())
+
+
+@pytest.mark.parametrize("ports", [["VSS", "VDD", "CLK", "D", "RESETN", "SETN", "Q"],
+                                   ["VSS", "VDD", "CLK", "D", "RESETN", "QN"]])
+def test_deck_refuses_other_ports(ports):
+    with pytest.raises(GateError, match="has ports"):
+        timed_paths.deck("cell.sp", ports, 0.7, 25, "models.pm", {}, 2.0)
+
+
+def test_deck_follows_subckt_order():
+    ports = ["QN", "VSS", "VDD", "CLK", "D", "RESETN", "SETN"]
+    text = timed_paths.deck("cell.sp", ports, 0.7, 25, "models.pm", {}, 2.0)
+    assert f"xff1 ff2d 0 vdd clk d rstn setn {timed_paths.CELL}" in text
+    assert f"xff2 q 0 vdd clk ff2d rstn2 setn {timed_paths.CELL}" in text
+
+
+# stimulus limits
+
+@pytest.mark.parametrize("slew_ps", [0.0, timed_paths.MAX_SLEW_PS + 0.1])
+def test_slew_past_limit_fails(tmp_path, slew_ps):
+    with pytest.raises(GateError, match="slew"):
+        timed_paths.check(liberty_path("TT"), tmp_path, slew_ps=slew_ps)
+
+
+def test_slew_at_limit_is_accepted(tmp_path):
+    # the guard lets it through, so the missing Liberty is what stops it
+    with pytest.raises(GateError, match="no such file"):
+        timed_paths.check(tmp_path / "none.lib", tmp_path, slew_ps=timed_paths.MAX_SLEW_PS)
+
+
+# real runs
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(SystemExit) as raised:
+        timed_paths.main([str(tmp_path / "none.lib"), "--out-dir", str(tmp_path)])
+    assert raised.value.code == 1
+
+
+def test_kit_liberty_through_opensta():
+    values = sta_arrivals(timed_paths.run_sta(liberty_path("TT"), 20.0, 2.0))
+    assert all(isinstance(value, float) for value in values.values())
+
+
+def test_gate_on_kit_liberty(tmp_path):
+    # a separate process, because libngspice allows one session per process
+    done = subprocess.run([sys.executable, "-m", "umpire_sheets.gates.timed_paths", str(liberty_path("TT")),
+                           "--out-dir", str(tmp_path)], capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    with open(tmp_path / "timed_paths.csv") as handle:
+        table = list(csv.DictReader(handle))
+    assert [(row["path"], row["edge"]) for row in table] == [(m.path, m.edge) for m in timed_paths.MEASURED]
+    assert all(row["ok"] == "True" for row in table)
