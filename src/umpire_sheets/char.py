@@ -4,6 +4,7 @@ import hashlib
 import json
 import multiprocessing
 import os
+import resource
 import statistics
 import sys
 import time
@@ -52,6 +53,9 @@ def worst(tables):
 
 def slowest(delays, slews):
     """Entry by entry the largest delay over side states, with the output slew of that same state."""
+    if len(delays) != len(slews):
+        raise ValueError(f"{len(delays)} delay tables against {len(slews)} slew tables")
+    worst(delays)
     stacked = np.stack(delays)
     which = np.argmax(stacked, axis=0)
     return np.take_along_axis(stacked, which[None], 0)[0], np.take_along_axis(np.stack(slews), which[None], 0)[0], which
@@ -75,38 +79,53 @@ def run_id(parts):
 
 
 def select(jobs, patterns):
+    """The tables whose names match a pattern; pin capacitances always, since a library needs them."""
     if not patterns:
         return jobs
     chosen = [job for job in jobs if any(fnmatch.fnmatchcase(job.ident, pattern) for pattern in patterns)]
     if not chosen:
         raise SystemExit(f"--arcs {','.join(patterns)} selects no table")
-    return chosen
+    return chosen + [job for job in jobs if job.kind == "capacitance" and job not in chosen]
+
+
+class Setting:
+    """The kit, grids and simulator facts of one cell at one corner."""
+
+    def __init__(self, corner_name, cells, cache_path=CACHE, grids_path=GRIDS):
+        self.corner = find_corner(corner_name)
+        self.library = read_library(paths.liberty_path(self.corner), cells)
+        check_operating_conditions(self.corner, self.library)
+        self.grids_path = grids_path
+        self.grids = grid_file.load(grids_path, self.corner.name)
+        self.osdi = str(paths.osdi_path())
+        self.version = ngspice_version(self.osdi, "build/run")
+        self.cache_path = cache_path
+
+    def context(self, name):
+        netlist = prepare(name, paths.netlist_path(), "build/netlists")
+        hashes = {"models": file_hash(paths.models_path(self.corner)), "netlist": file_hash(netlist), "osdi": file_hash(self.osdi),
+                  "ngspice": self.version}
+        return measure.Context(self.library.cells[name], self.corner.name, self.corner.vdd, self.corner.temp,
+                               str(paths.models_path(self.corner)), str(netlist), self.osdi,
+                               tuple(subckt_ports(Path(netlist).read_text(), name)), tuple(sorted(hashes.items())),
+                               self.cache_path, "build/run", TMAX_PS)
 
 
 def characterise(corner_name, cells, out, workers, sample=False, arcs=None, cache_path=CACHE, grids_path=GRIDS):
-    corner = find_corner(corner_name)
+    setting = Setting(corner_name, cells, cache_path, grids_path)
+    corner, library, grids, version = setting.corner, setting.library, setting.grids, setting.version
     out = Path(out)
-    library = read_library(paths.liberty_path(corner), cells)
-    check_operating_conditions(corner, library)
-    grids = grid_file.load(grids_path, corner.name)
-    osdi = str(paths.osdi_path())
-    version = ngspice_version(osdi, "build/run")
     cache = Cache(cache_path)
     failed = []
     for name in cells:
         cell = library.cells[name]
-        netlist = prepare(name, paths.netlist_path(), "build/netlists")
-        hashes = {"models": file_hash(paths.models_path(corner)), "netlist": file_hash(netlist), "osdi": file_hash(osdi),
-                  "ngspice": version}
-        context = measure.Context(cell, corner.name, corner.vdd, corner.temp, str(paths.models_path(corner)), str(netlist), osdi,
-                                  tuple(subckt_ports(Path(netlist).read_text(), name)), tuple(sorted(hashes.items())),
-                                  cache_path, "build/run", TMAX_PS)
-        templates = {key: value for key, value in library.templates.items()}
-        missing = {arc_table for arc in cell.arcs for arc_table in arc.tables.values()} - set(grids) - {"scalar"}
-        used = [job for job in plan.sample_jobs(cell, grids)] if not missing else None
-        if used is None:
+        context = setting.context(name)
+        hashes = dict(context.hashes)
+        templates = library.templates
+        missing = {table for arc in cell.arcs for table in arc.tables.values()} - set(grids) - {"scalar"}
+        if missing:
             raise SystemExit(f"{grids_path}: no grid for template {', '.join(sorted(missing))}")
-        chosen = select(used, arcs)
+        chosen = select(plan.sample_jobs(cell, grids), arcs)
         ident = run_id(hashes | {"kit": file_hash(paths.liberty_path(corner)), "grids": Path(grids_path).read_text(),
                                  "version": __version__, "cell": name, "sample": sample, "arcs": ",".join(arcs or []),
                                  "tmax": TMAX_PS})
@@ -252,6 +271,8 @@ def summarise(outcomes, seconds, workers):
         "runs_per_entry_median": statistics.median(per_entry) if per_entry else None,
         "runs_per_entry_p95": float(np.percentile(per_entry, 95)) if per_entry else None,
         "seconds": round(seconds, 1),
+        "seconds_per_run": round(seconds * workers / simulated, 3) if simulated else None,
         "workers": workers,
+        "peak_worker_memory_mb": round(resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024, 1),
         "runs_per_table": {ident: outcome.simulated + outcome.cached for ident, outcome in sorted(outcomes.items())},
     }

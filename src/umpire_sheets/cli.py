@@ -55,8 +55,23 @@ def command_trace(options):
                 print(f"  at {entry['at']}: {entry['value']}, runs {' '.join(key[:12] for key in runs)}")
 
 
+GATES = {
+    "unseen": ("umpire_sheets.gates.unseen", "direct searches at fixed off-grid points against the Liberty"),
+    "sweep": ("umpire_sheets.gates.sweep", "brute-force offset sweeps read back from the waveforms"),
+    "paths": ("umpire_sheets.gates.timed_paths", "OpenSTA arrivals against an ngspice run of whole paths"),
+    "yosys": ("umpire_sheets.gates.yosys_map", "Yosys maps a small design with the Liberty"),
+    "tmax": ("umpire_sheets.study", "the tmax accuracy study against a 0.1 ps step"),
+}
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="umpire-sheets")
+    argv = sys.argv[1:] if argv is None else argv
+    if argv and argv[0] in GATES:
+        import importlib
+
+        result = importlib.import_module(GATES[argv[0]][0]).main(argv[1:])
+        return result or 0
+    parser = argparse.ArgumentParser(prog="umpire-sheets", epilog="gates: " + ", ".join(GATES))
     commands = parser.add_subparsers(dest="command", required=True)
 
     char = commands.add_parser("char", help="characterise cells at one corner")

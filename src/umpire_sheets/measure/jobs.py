@@ -1,5 +1,6 @@
 import math
 import os
+import re
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -11,10 +12,13 @@ from . import criteria
 from .plan import CONSTRAINT_LOAD_FF, flop_of
 from .search import Probe, search
 from .stimulus import Edge, place, ramp
+from .waves import first_crossing
 
 PARK_PS = 100.0
 TAIL_PS = 100.0
 CAPACITANCE_SLEW_PS = 20.0
+LONGER_PS = 1.37
+LAST_STEP = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
 
 
 class RunFailed(Exception):
@@ -83,6 +87,16 @@ class Runner:
 
     def waves(self, setup, stimulus, load_ff, stop_ps):
         stop_ps = math.ceil(stop_ps)
+        key, (ok, message, waves) = self._run(setup, stimulus, load_ff, stop_ps)
+        if not ok and _last_step(message, stop_ps):
+            # ngspice 45 can fail the very last step of a window with "timestep too small" at exactly
+            # the stop time; the run is kept as failed and the window is run again a little longer
+            key, (ok, message, waves) = self._run(setup, stimulus, load_ff, stop_ps + LONGER_PS)
+        if not ok:
+            raise RunFailed(f"run {key[:12]} failed: {message}")
+        return key, waves
+
+    def _run(self, setup, stimulus, load_ff, stop_ps):
         commands = setup.commands(stimulus, load_ff, stop_ps)
         key = run_key(setup.render(canonical=True), commands, self.inputs)
         found = self.fresh.get(key)
@@ -96,14 +110,16 @@ class Runner:
             self.fresh[key] = found
             self.outcome_runs.append((key, *found))
             self.simulated += 1
-        ok, message, waves = found
-        if not ok:
-            raise RunFailed(f"run {key[:12]} failed: {message}")
-        return key, waves
+        return key, found
 
     def output(self, waves):
         pin = next(name for name, value in self.context.cell.pins.items() if value.direction == "output")
         return waves["time"], waves[f"v({pin.lower()})"]
+
+
+def _last_step(message, stop_ps):
+    found = LAST_STEP.search(message or "")
+    return bool(found) and abs(float(found.group(1)) - stop_ps * 1e-12) < 1e-15
 
 
 def _edge_seconds(stimulus, pin, rising):
@@ -143,10 +159,11 @@ def _order(index):
 def run_job(context, job):
     session, cache = _session(context)
     runner = Runner(context, session, cache)
-    kind = {"recovery": asynchronous, "removal": asynchronous, "pulse": pulse, "delay": delay,
-            "capacitance": capacitance}[job.kind]
     try:
-        values, extra, trace = kind(runner, job)
+        if job.kind in TESTS:
+            values, extra, trace = TESTS[job.kind](runner, job).table()
+        else:
+            values, extra, trace = {"delay": delay, "capacitance": capacitance}[job.kind](runner, job)
     except Exception as error:
         # the runs made so far still go to the cache, failed ones as failed
         return Outcome(job.ident, None, None, [], runner.outcome_runs, runner.simulated, runner.cached,
@@ -154,103 +171,146 @@ def run_job(context, job):
     return Outcome(job.ident, values, extra, trace, runner.outcome_runs, runner.simulated, runner.cached)
 
 
-def asynchronous(runner, job):
-    flop = flop_of(runner.context.cell)
-    setup = runner.setup(job.kind, job)
-    levels = job.levels
-    asserted = flop.asserted[job.pin]
-    new = flop.captured(levels)
-    initial = levels | {job.pin: 0, flop.clock: 0}
-    index = job.index
-    shape = (len(index[0]), len(index[1]))
-    values, trace, references = np.full(shape, np.nan), [], {}
+class AsynchronousTest:
+    """Recovery or removal of an asynchronous pin against the clock's rising edge."""
 
-    def stimulus(offset, constrained, related):
-        clock = Edge(flop.clock, 0.0, True, related)
-        release = Edge(job.pin, offset if job.kind == "removal" else -offset, True, constrained)
-        return place([clock, release], initial)[0]
+    def __init__(self, runner, job):
+        self.runner, self.job = runner, job
+        self.flop = flop_of(runner.context.cell)
+        self.setup = runner.setup(job.kind, job)
+        self.asserted = self.flop.asserted[job.pin]
+        self.new = self.flop.captured(job.levels)
+        self.initial = job.levels | {job.pin: 0, self.flop.clock: 0}
+        self.references = {}
 
-    def reference(j):
-        if j not in references:
-            constrained, related = index[0][0], index[1][j]
+    def stimulus(self, offset, constrained, related):
+        clock = Edge(self.flop.clock, 0.0, True, related)
+        release = Edge(self.job.pin, offset if self.job.kind == "removal" else -offset, True, constrained)
+        return place([clock, release], self.initial)[0]
+
+    def read_back(self, drive, waves):
+        """The offset as the simulated waveforms show it, from their 50 % crossings."""
+        vdd = self.runner.context.vdd
+        clock = first_crossing(waves["time"], waves[f"v({self.flop.clock.lower()})"], vdd / 2, True)
+        release = first_crossing(waves["time"], waves[f"v({self.job.pin.lower()})"], vdd / 2, True)
+        if clock is None or release is None:
+            raise RunFailed(f"{self.job.ident}: an input never crosses 50 %")
+        return (release - clock if self.job.kind == "removal" else clock - release) * 1e12
+
+    def reference(self, constrained, related):
+        if related not in self.references:
             park = ramp(constrained) + ramp(related) + PARK_PS
-            drive = stimulus(park if job.kind == "recovery" else -park, constrained, related)
+            drive = self.stimulus(park if self.job.kind == "recovery" else -park, constrained, related)
             stop = drive.last_end() + 2 * _watch_ps(CONSTRAINT_LOAD_FF, related) + TAIL_PS
-            key, waves = runner.waves(setup, drive, CONSTRAINT_LOAD_FF, stop)
-            delay, _ = criteria.delay_and_slew(*runner.output(waves), runner.context.vdd, _edge_seconds(drive, flop.clock, True), bool(new))
+            key, waves = self.runner.waves(self.setup, drive, CONSTRAINT_LOAD_FF, stop)
+            delay, _ = criteria.delay_and_slew(*self.runner.output(waves), self.runner.context.vdd,
+                                               _edge_seconds(drive, self.flop.clock, True), bool(self.new))
             if delay is None:
-                raise RunFailed(f"reference run {key[:12]} of {job.ident} shows no capture")
-            references[j] = (delay, key)
-        return references[j]
+                raise RunFailed(f"reference run {key[:12]} of {self.job.ident} shows no capture")
+            self.references[related] = (delay, key)
+        return self.references[related]
 
-    for i, j in _order(index):
-        constrained, related = index[0][i], index[1][j]
-        reference_delay, reference_key = reference(j)
+    def trial(self, offset, constrained, related, setup=None):
+        reference_delay, _ = self.reference(self.job.index[0][0], related)
+        drive = self.stimulus(offset, constrained, related)
+        stop = drive.last_end() + (1 + criteria.PUSHOUT) * reference_delay * 1e12 + TAIL_PS
+        key, waves = self.runner.waves(setup or self.setup, drive, CONSTRAINT_LOAD_FF, stop)
+        time, output = self.runner.output(waves)
+        if self.job.kind == "recovery":
+            verdict = criteria.captured(time, output, self.runner.context.vdd, _edge_seconds(drive, self.flop.clock, True),
+                                        bool(self.new), reference_delay)
+            margin = None if verdict.margin is None else verdict.margin * 1e12
+        else:
+            verdict = criteria.held(time, output, self.runner.context.vdd, 0.0, self.asserted)
+            margin = verdict.margin
+        return Probe(offset, verdict.passed, margin, key), drive, waves
 
-        def evaluate(offset):
-            drive = stimulus(offset, constrained, related)
-            stop = drive.last_end() + (1 + criteria.PUSHOUT) * reference_delay * 1e12 + TAIL_PS
-            key, waves = runner.waves(setup, drive, CONSTRAINT_LOAD_FF, stop)
-            time, output = runner.output(waves)
-            clock_s = _edge_seconds(drive, flop.clock, True)
-            if job.kind == "recovery":
-                verdict = criteria.captured(time, output, runner.context.vdd, clock_s, bool(new), reference_delay)
-            else:
-                verdict = criteria.held(time, output, runner.context.vdd, 0.0, asserted)
-            margin = None if verdict.margin is None else verdict.margin * (1e12 if job.kind == "recovery" else 1.0)
-            return Probe(offset, verdict.passed, margin, key)
+    def entry(self, at):
+        return self.job.index[0][at[0]], self.job.index[1][at[1]]
 
-        predicted = _predict(values, index, (i, j))
-        result = search(evaluate, 0.0 if predicted is None else predicted)
-        values[i, j] = result.value
-        trace.append(_entry((constrained, related), result, reference_key))
-    return values, None, trace
+    def table(self):
+        index = self.job.index
+        values, trace = np.full((len(index[0]), len(index[1])), np.nan), []
+        for at in _order(index):
+            constrained, related = self.entry(at)
+            predicted = _predict(values, index, at)
+            if predicted is None:
+                predicted = self.job.hint if self.job.hint is not None else 0.0
+            result = search(lambda offset: self.trial(offset, constrained, related)[0], predicted, width=self.job.width)
+            values[at] = result.value
+            trace.append(_entry((constrained, related), result, self.reference(index[0][0], related)[1]))
+        return values, None, trace
 
 
-def pulse(runner, job):
-    flop = flop_of(runner.context.cell)
-    setup = runner.setup("pulse", job)
-    levels = job.levels
-    high = job.group == "rise_constraint"
-    clock_pulse = job.pin == flop.clock
-    index = job.index[0]
-    values, trace = np.full(len(index), np.nan), []
-    if clock_pulse:
-        rising = bool(flop.captured(levels))
-    else:
-        rising = bool(flop.asserted[job.pin])
-    initial = levels | {job.pin: 0 if high else 1}
+class PulseTest:
+    """A single pulse of a clock or asynchronous pin, indexed by the pin's own slew."""
 
-    def stimulus(width, slew):
-        first = Edge(job.pin, 0.0, high, slew)
-        second = Edge(job.pin, width, not high, slew)
-        drive, _ = place([first, second], initial, job.prelude)
-        # the capture is judged from the clock's rising edge, an asynchronous pulse from its asserting edge
-        watched = first if (not clock_pulse or high) else second
-        return drive, next(edge for edge in drive.edges if edge.pin == job.pin and edge.rising == watched.rising).at_ps * 1e-12
+    def __init__(self, runner, job):
+        self.runner, self.job = runner, job
+        self.flop = flop_of(runner.context.cell)
+        self.setup = runner.setup("pulse", job)
+        self.high = job.group == "rise_constraint"
+        self.clock_pulse = job.pin == self.flop.clock
+        self.rising = bool(self.flop.captured(job.levels) if self.clock_pulse else self.flop.asserted[job.pin])
+        self.initial = job.levels | {job.pin: 0 if self.high else 1}
+        self.references = {}
 
-    for i, _ in _order((index,)):
-        slew = index[i]
-        long_width = ramp(slew) + _watch_ps(CONSTRAINT_LOAD_FF, slew) + PARK_PS
-        drive, edge_s = stimulus(long_width, slew)
-        stop = drive.last_end() + _watch_ps(CONSTRAINT_LOAD_FF, slew) + TAIL_PS
-        reference_key, waves = runner.waves(setup, drive, CONSTRAINT_LOAD_FF, stop)
-        reference_delay, _ = criteria.delay_and_slew(*runner.output(waves), runner.context.vdd, edge_s, rising)
-        if reference_delay is None:
-            raise RunFailed(f"reference run {reference_key[:12]} of {job.ident} shows no change at {slew} ps")
+    def stimulus(self, width, slew):
+        first = Edge(self.job.pin, 0.0, self.high, slew)
+        second = Edge(self.job.pin, width, not self.high, slew)
+        drive, _ = place([first, second], self.initial, self.job.prelude)
+        # a clock pulse is judged from the capturing rising edge, an asynchronous one from its asserting edge
+        watched = first if (not self.clock_pulse or self.high) else second
+        edge = next(edge for edge in drive.edges if edge.pin == self.job.pin and edge.rising == watched.rising)
+        return drive, edge.at_ps * 1e-12
 
-        def evaluate(width):
-            drive, edge_s = stimulus(width, slew)
-            stop = drive.last_end() + (1 + criteria.PUSHOUT) * reference_delay * 1e12 + TAIL_PS
-            key, waves = runner.waves(setup, drive, CONSTRAINT_LOAD_FF, stop)
-            verdict = criteria.captured(*runner.output(waves), runner.context.vdd, edge_s, rising, reference_delay)
-            return Probe(width, verdict.passed, None if verdict.margin is None else verdict.margin * 1e12, key)
+    def read_back(self, drive, waves):
+        vdd, time = self.runner.context.vdd, waves["time"]
+        values = waves[f"v({self.job.pin.lower()})"]
+        start = first_crossing(time, values, vdd / 2, self.high)
+        end = None if start is None else first_crossing(time, values, vdd / 2, not self.high, start)
+        if end is None:
+            raise RunFailed(f"{self.job.ident}: the pulse never crosses 50 % twice")
+        return (end - start) * 1e12
 
-        predicted = _predict(values, (index,), (i, 0))
-        result = search(evaluate, ramp(slew) if predicted is None else predicted, floor=1.0)
-        values[i] = result.value
-        trace.append(_entry((slew,), result, reference_key))
-    return values, None, trace
+    def reference(self, slew):
+        if slew not in self.references:
+            long_width = ramp(slew) + _watch_ps(CONSTRAINT_LOAD_FF, slew) + PARK_PS
+            drive, edge_s = self.stimulus(long_width, slew)
+            stop = drive.last_end() + _watch_ps(CONSTRAINT_LOAD_FF, slew) + TAIL_PS
+            key, waves = self.runner.waves(self.setup, drive, CONSTRAINT_LOAD_FF, stop)
+            delay, _ = criteria.delay_and_slew(*self.runner.output(waves), self.runner.context.vdd, edge_s, self.rising)
+            if delay is None:
+                raise RunFailed(f"reference run {key[:12]} of {self.job.ident} shows no change at {slew} ps")
+            self.references[slew] = (delay, key)
+        return self.references[slew]
+
+    def trial(self, width, slew, setup=None):
+        reference_delay, _ = self.reference(slew)
+        drive, edge_s = self.stimulus(width, slew)
+        stop = drive.last_end() + (1 + criteria.PUSHOUT) * reference_delay * 1e12 + TAIL_PS
+        key, waves = self.runner.waves(setup or self.setup, drive, CONSTRAINT_LOAD_FF, stop)
+        verdict = criteria.captured(*self.runner.output(waves), self.runner.context.vdd, edge_s, self.rising, reference_delay)
+        return Probe(width, verdict.passed, None if verdict.margin is None else verdict.margin * 1e12, key), drive, waves
+
+    def entry(self, at):
+        return (self.job.index[0][at[0]],)
+
+    def table(self):
+        index = self.job.index[0]
+        values, trace = np.full(len(index), np.nan), []
+        for at in _order((index,)):
+            slew = index[at[0]]
+            predicted = _predict(values, (index,), at)
+            if predicted is None:
+                predicted = self.job.hint if self.job.hint is not None else ramp(slew)
+            result = search(lambda width: self.trial(width, slew)[0], predicted, floor=1.0, width=self.job.width)
+            values[at[0]] = result.value
+            trace.append(_entry((slew,), result, self.reference(slew)[1]))
+        return values, None, trace
+
+
+TESTS = {"recovery": AsynchronousTest, "removal": AsynchronousTest, "pulse": PulseTest}
 
 
 def delay(runner, job):

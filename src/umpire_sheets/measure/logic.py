@@ -2,40 +2,68 @@ import re
 
 
 def evaluate(expression, levels):
-    """A Liberty boolean expression (! * & + | ^, spaces as AND) at the given pin levels."""
+    """A Liberty boolean expression (! ^ * & + |, a space as AND) at the given pin levels."""
     text = expression.strip().strip('"')
     tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_\[\]]*|[!()*&+|^]|[01]", text)
     if "".join(tokens) != re.sub(r"\s+", "", text):
         raise ValueError(f"cannot read the expression {expression!r}")
-    python, previous = [], None
-    for token in tokens:
-        operand_start = token == "(" or token == "!" or re.match(r"[A-Za-z_01]", token)
-        if previous in ("operand", ")") and operand_start:
-            python.append(" and ")
+    at = 0
+
+    def peek():
+        return tokens[at] if at < len(tokens) else None
+
+    def take():
+        nonlocal at
+        at += 1
+        return tokens[at - 1]
+
+    def factor():
+        token = peek()
+        if token is None or token in ")*&+|^":
+            raise ValueError(f"cannot read the expression {expression!r}")
+        take()
         if token == "!":
-            python.append(" not ")
-            previous = "!"
-        elif token in ("*", "&"):
-            python.append(" and ")
-            previous = "op"
-        elif token in ("+", "|"):
-            python.append(" or ")
-            previous = "op"
-        elif token == "^":
-            python.append(" != ")
-            previous = "op"
-        elif token in "()":
-            python.append(token)
-            previous = token
-        elif token in ("0", "1"):
-            python.append(f"({token == '1'})")
-            previous = "operand"
-        else:
-            if token not in levels:
-                raise ValueError(f"{expression!r} names {token}, which has no level here")
-            python.append(f"({bool(levels[token])})")
-            previous = "operand"
-    return int(eval("".join(python), {"__builtins__": {}}))
+            return 1 - factor()
+        if token == "(":
+            value = either()
+            if take_closing() != ")":
+                raise ValueError(f"unbalanced parentheses in {expression!r}")
+            return value
+        if token in ("0", "1"):
+            return int(token)
+        if token not in levels:
+            raise ValueError(f"{expression!r} names {token}, which has no level here")
+        return int(bool(levels[token]))
+
+    def take_closing():
+        return take() if peek() is not None else None
+
+    def exclusive():
+        value = factor()
+        while peek() == "^":
+            take()
+            value ^= factor()
+        return value
+
+    def both():
+        value = exclusive()
+        while peek() is not None and peek() not in ")+|":
+            if peek() in "*&":
+                take()
+            value &= exclusive()
+        return value
+
+    def either():
+        value = both()
+        while peek() in ("+", "|"):
+            take()
+            value |= both()
+        return value
+
+    value = either()
+    if peek() is not None:
+        raise ValueError(f"cannot read the expression {expression!r}")
+    return value
 
 
 def when_states(when, pins):

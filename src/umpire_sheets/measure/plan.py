@@ -22,6 +22,8 @@ class Job:
     template: str
     index: tuple[tuple[float, ...], ...]
     prelude: tuple[str, int] | None = None
+    hint: float | None = None
+    width: float = 0.5
 
     @property
     def levels(self):

@@ -35,15 +35,20 @@ class Setup:
     related_pin: str = ""
     level: str = ""
     tmax_ps: float = TMAX_PS
+    watch_inputs: bool = False
 
     def saves(self):
         nodes = [f"v({pin.lower()})" for pin in self.outputs]
+        if self.watch_inputs:
+            nodes += [f"v({pin.lower()})" for pin in self.inputs]
         if self.kind == "capacitance":
             nodes.append(f"i(v{self.pin.lower()})")
         return nodes
 
     def vectors(self):
         names = [f"v({pin.lower()})" for pin in self.outputs]
+        if self.watch_inputs:
+            names += [f"v({pin.lower()})" for pin in self.inputs]
         if self.kind == "capacitance":
             names.append(f"v{self.pin.lower()}#branch")
         return names

@@ -69,7 +69,7 @@ class Session:
         self.command(f"osdi {osdi}")
         self.lines.clear()
         self.command("version -s")
-        found = [line.split(" ", 1)[-1].strip() for line in self.lines if "ngspice-" in line]
+        found = [match.group(0) for line in self.lines for match in [re.search(r"ngspice-\S+", line)] if match]
         self.version = found[0] if found else ""
         if not self.version:
             raise SpiceError("libngspice printed no version")

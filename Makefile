@@ -1,0 +1,42 @@
+PYTHON ?= .venv/bin/python
+JOBS ?= $(shell nproc)
+SAMPLE = build/lib/TT/DFFASRHQNx1_ASAP7_75t_R.sample.lib
+# the package is run from src, so that a patched copy of the tree runs its own code
+UMPIRE = PYTHONPATH=src $(PYTHON) -m umpire_sheets.cli
+
+.PHONY: install sample test gates twin grids signoff fault-build
+
+.venv/bin/python:
+	python3 -m venv .venv
+
+install: .venv/bin/python
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+
+sample: install
+	$(UMPIRE) char --sample --jobs $(JOBS)
+
+test: install
+	$(PYTHON) -m pytest -q
+
+gates:
+	$(UMPIRE) unseen $(SAMPLE) --jobs $(JOBS)
+	$(UMPIRE) sweep $(SAMPLE)
+	$(UMPIRE) paths $(SAMPLE) --out-dir build/gates
+	$(UMPIRE) yosys $(SAMPLE) --out-dir build/gates
+
+twin:
+	cp $(SAMPLE) lib/TT/
+
+grids:
+	$(UMPIRE) grids --corners TT --out lib/grids.toml
+
+signoff:
+	signoff run signoff/umpire.toml
+
+# used by the [[fault]] entries: rebuild only the named tables from the cache
+fault-build:
+	$(UMPIRE) char --sample --jobs $(JOBS) --arcs '$(ARCS)'
+
+# the [[fault]] catch for the asynchronous pulse: the waveform-read sweep at 160 ps slew
+fault-sweep:
+	$(UMPIRE) sweep $(SAMPLE) --only RESETN/min_pulse_width

@@ -1,0 +1,92 @@
+Method
+======
+
+Every constraint is the passing end of a bracketed search on the offset between two input events, judged on transistor-level transients of the kit's extracted netlist. Delays and slews are single transients. The decks, the criteria and the search are described here in the order a table is built.
+
+Netlist and simulator
+---------------------
+
+The cell's subcircuit and the ``PM_`` subcircuits it instantiates are cut from ``$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp``. Device lines get a leading ``N`` (ngspice needs it for an OSDI model) and lose ``W``, because BSIM-CMG takes the width from ``nfin``. Nothing else changes, so signoff, which simulates the kit's ``.sp`` with the same model cards, sees the same circuit.
+
+ngspice 45 runs in-process through libngspice, one session per worker process, with ``set num_threads=1`` and ``bsimcmg.osdi`` loaded. A deck template (``src/umpire_sheets/decks/``) holds the supplies, one PWL source per input, the cell and a load on its output, with ``.options klu method=gear``. Between runs every PWL source and the load are restated with ``alter``, and the transient is ``tran 1p STOP 0 1p``; ``tmax`` is chosen in ``doc/tmax.rst``. A run fails on any ngspice error, a transient that stops early or a missing vector, and a failed run ends its table with an error that names the deck hash. The one exception is ngspice 45's failure of the very last step at exactly the stop time: that run is kept as failed and the window is run again 1.37 ps longer.
+
+Runs are cached in ``build/cache.sqlite`` under the SHA-256 of the deck (with the model and netlist paths as placeholders), the alter and tran commands, and the hashes of the model card, the prepared netlist, the OSDI file and the ngspice version. Workers read the cache; the parent process writes it.
+
+Stimulus
+--------
+
+Inputs are straight ramps between the rails. A slew index is the 10 to 90 % time, so the full ramp lasts slew / 0.8, and every event time is the 50 % point of its ramp. A stored state is set by holding an asynchronous pin asserted from time zero and releasing it with a 5 ps ramp; the events follow 50 ps later. Two edges of one pin that overlap (a pulse shorter than its ramps) turn where the two ramps meet, which keeps the 50 % crossings the stated width apart.
+
+Criteria
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Expected output
+     - Passes when
+   * - recovery, clock pulse
+     - QN takes the captured D
+     - QN's last 50 % crossing comes no more than 10 % later than in the reference run, and QN then enters and stays within 10 % of the supply of its new rail until the end of the window
+   * - asynchronous pulse
+     - QN takes the asserted value
+     - as above, with the delay taken from the asserting edge
+   * - removal
+     - QN keeps the asserted value
+     - QN never moves more than 10 % of the supply from it
+
+The reference run parks the constrained event far away (both ramps plus 100 ps) for recovery and removal, and uses a long pulse for pulse widths. One reference serves a row of a recovery or removal table (it depends only on the clock slew); a pulse width has a reference per slew. Constraint runs load the output with 1.44 fF. The window ends 100 ps after the last ramp plus 1.1 times the reference delay.
+
+Search
+------
+
+The first entry of a table is predicted at 0 ps (a pulse at its own ramp); later entries are extrapolated from the finished ones in the table's fixed order, index 2 outer and index 1 inner. Two runs are placed 0.49 ps apart around the prediction. If they agree, the agreeing end steps outward by 1, 2, 4, 8 ps and so on until the ends differ. Inside the bracket, regula falsi with the Illinois rule is used where both ends carry a margin and bisection otherwise, until the bracket is narrower than 0.5 ps. More than 40 runs fail the search. The Liberty value is the passing end, and the regula falsi root is kept in the trace.
+
+Tables
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty group
+     - Searched or measured at
+     - Written as
+   * - ``recovery_rising``, ``removal_rising`` of RESETN and SETN
+     - each kit ``when`` state whose capture changes QN
+     - that state's table, and the unconditional arc as the entry-by-entry maximum
+   * - ``min_pulse_width`` of CLK (high and low), RESETN and SETN (low)
+     - each kit ``when`` state
+     - the same, and an unconditional arc as the maximum
+   * - ``rising_edge`` CLK to QN, ``preset`` RESETN to QN, ``clear`` SETN to QN
+     - every side state that switches QN (four for each asynchronous arc)
+     - the unconditional arc, entry by entry the slowest state's delay with that state's slew
+   * - pin ``capacitance``
+     - one rising and one falling 20 ps edge, charge over swing
+     - ``rise_capacitance``, ``fall_capacitance`` and the larger as ``capacitance``
+
+The index values come from ``lib/grids.toml``, written from the kit templates by ``umpire-sheets grids``. A table is one job, so the written values do not depend on the worker count. Every entry is traced in ``CELL.trace.json`` beside the Liberty in the build folder, with its bracket, root estimate, and the deck hash of each run; ``umpire-sheets trace`` prints them.
+
+Accuracy gates and second computations
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - Bound
+     - Command
+   * - kit median of delays and slews
+     - signoff's ``reference`` check
+     - ``signoff run signoff/umpire.toml``
+   * - unseen points: a direct search at (15, 30) ps and (240, 200) ps of every constraint table, and at 15 and 240 ps of every pulse table
+     - 2 ps from the Liberty interpolation
+     - ``umpire-sheets unseen``
+   * - timed paths: CLK to QN into another flop's D, and RESETN to QN
+     - 10 % between OpenSTA's arrival and ngspice
+     - ``umpire-sheets paths``
+   * - second computation: offsets swept in 0.25 ps steps and read back from the waveforms' 50 % crossings, for recovery and removal of RESETN at (20, 20) ps and for the RESETN and CLK pulses at 160 ps
+     - 0.75 ps between the first passing read-back offset and the Liberty value
+     - ``umpire-sheets sweep``
+
+Yosys maps a small design of asynchronous and plain flops onto the written library with ``dfflibmap`` (``umpire-sheets yosys``).

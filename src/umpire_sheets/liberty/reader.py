@@ -1,0 +1,50 @@
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+from .tables import Table
+
+
+class LibertyError(Exception):
+    pass
+
+
+def _text(value):
+    return str(value).strip().strip('"')
+
+
+def _numbers(text, where):
+    try:
+        return [float(part) for part in _text(text).replace("\\", "").split(",")]
+    except ValueError:
+        raise LibertyError(f"{where}: cannot read the numbers {text!r}") from None
+
+
+def read_tables(path, cell):
+    """The timing tables of one cell of a written library, by (pin, related_pin, timing_type, when, group)."""
+    path = Path(path)
+    try:
+        library = parse_liberty(path.read_text())
+    except FileNotFoundError:
+        raise LibertyError(f"{path}: no such Liberty file") from None
+    except Exception as error:
+        raise LibertyError(f"{path}: cannot be parsed ({error})") from None
+    groups = [group for group in library.get_groups("cell") if _text(group.args[0]) == cell]
+    if not groups:
+        raise LibertyError(f"{path}: no cell {cell}")
+    found = {}
+    for pin in groups[0].get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            when = timing.get("when")
+            key = (_text(pin.args[0]), _text(timing["related_pin"]), _text(timing["timing_type"]),
+                   None if when is None else _text(when))
+            for group in timing.groups:
+                where = f"{path}: {cell}/{key[0]} {key[2]} {group.group_name}"
+                axes = [_numbers(group[name], where) for name in ("index_1", "index_2") if group.get(name) is not None]
+                rows = [_numbers(row, where) for row in group["values"]]
+                values = np.array(rows if len(axes) == 2 else rows[0])
+                found[key + (group.group_name,)] = Table(_text(group.args[0]), tuple(map(tuple, axes)), values)
+    if not found:
+        raise LibertyError(f"{path}: {cell} holds no timing table")
+    return found

@@ -1,0 +1,13 @@
+from pathlib import Path
+
+
+def test_committed_library_holds_no_trace_or_summary():
+    kept = [path.name for path in Path("lib").rglob("*") if path.suffix == ".json"]
+    assert kept == []
+
+
+def test_every_fault_patch_says_it_is_deliberate():
+    patches = sorted(Path("tests/faults").glob("*.patch"))
+    assert len(patches) == 4
+    for patch in patches:
+        assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()

@@ -1,0 +1,53 @@
+import numpy as np
+import pytest
+
+from umpire_sheets.measure.stimulus import LEAD_PS, Edge, Stimulus, StimulusError, place, ramp
+from umpire_sheets.measure.waves import crossings
+
+VDD = 0.7
+
+
+def test_ramp_of_slew():
+    assert ramp(40.0) == pytest.approx(50.0)
+
+
+def test_single_edge():
+    points = Stimulus({"D": 0}, [Edge("D", 100.0, True, 40.0)]).pwl("D", VDD)
+    assert np.array(points) == pytest.approx(np.array([(0.0, 0.0), (75.0, 0.0), (125.0, VDD)]))
+
+
+def test_short_pulse_turns_below_rail():
+    edges = [Edge("CLK", 100.0, True, 80.0), Edge("CLK", 130.0, False, 80.0)]
+    points = Stimulus({"CLK": 0}, edges).pwl("CLK", VDD)
+    times, volts = np.array(points).T
+    assert np.all(np.diff(times) > 0)
+    assert 0.5 * VDD < volts.max() < VDD
+
+    dense = np.linspace(0.0, 250.0, 25001)
+    wave = np.interp(dense, times, volts)
+    rise, = crossings(dense, wave, 0.5 * VDD, True)
+    fall, = crossings(dense, wave, 0.5 * VDD, False)
+    assert fall - rise == pytest.approx(30.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("initial, edges", [
+    ({"D": 0}, [Edge("D", 100.0, True, 40.0), Edge("D", 90.0, False, 40.0)]),
+    ({"D": 0}, [Edge("D", 20.0, True, 40.0)]),
+    ({"D": 1}, [Edge("D", 100.0, True, 40.0)]),
+    ({"D": 0}, [Edge("D", 100.0, True, 40.0), Edge("D", 200.0, True, 40.0)]),
+], ids=["fall_before_rise", "before_zero", "repeats_initial", "repeats_level"])
+def test_refused(initial, edges):
+    with pytest.raises(StimulusError):
+        Stimulus(initial, edges).pwl("D", VDD)
+
+
+def test_place_with_prelude():
+    events = [Edge("RESETN", -20.0, True, 10.0), Edge("CLK", 0.0, True, 10.0)]
+    stimulus, shift = place(events, {"CLK": 0, "RESETN": 0, "SETN": 1}, prelude=("SETN", 0))
+    release = stimulus.edges[0]
+    assert (release.pin, release.rising, release.start) == ("SETN", True, pytest.approx(LEAD_PS))
+    assert stimulus.initial["SETN"] == 0
+    assert stimulus.edges[1].start > release.end
+    assert stimulus.edges[2].at_ps - stimulus.edges[1].at_ps == pytest.approx(20.0)
+    for pin in ("CLK", "RESETN", "SETN"):
+        stimulus.pwl(pin, VDD)

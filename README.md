@@ -1,0 +1,39 @@
+# umpire-sheets
+
+Asynchronous-constraint datasheets for ASAP7 sequential cells. Every recovery, removal and pulse-width number in the written Liberty is the passing end of a bracketed search over ngspice transients of the kit's extracted netlist, and each one traces back to the decks that produced it. ngspice 45 runs in-process through libngspice, with BSIM-CMG loaded from the kit's `bsimcmg.osdi`.
+
+## Set-up
+
+On a fresh machine with the kit installed (`$PDK_ROOT`, `$FLOW_HOME`), one command installs the package and characterises the CI sample (DFFASRHQNx1_ASAP7_75t_R at TT) into `build/`:
+
+    make sample
+
+and one installs and runs the tests:
+
+    make test
+
+## Tools the project needs
+
+| Tool | Used for |
+| --- | --- |
+| ngspice 45 with libngspice | every transient |
+| the ASAP7 kit in `$PDK_ROOT` and the ORFS platform in `$FLOW_HOME` | netlists, model cards, Liberty header and structure |
+| OpenSTA (`sta`) | the timed-paths gate, reading every written Liberty |
+| Yosys | the mapping check |
+| `signoff` | the project's sign-off, `signoff run signoff/umpire.toml` |
+
+Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. SIGNOFF OPEN means that every failing item stands on `signoff/pending`, which lists what is not built yet.
+
+## Commands
+
+| Command | Job |
+| --- | --- |
+| `umpire-sheets char --corner TT --cells cells.txt --out build/lib` | characterise the listed cells at one corner (`--sample` for the CI sample's tables, `--arcs` to select tables) |
+| `umpire-sheets grids` | write `lib/grids.toml` from the kit templates |
+| `umpire-sheets trace ID` | print the brackets and deck hashes behind a table |
+| `umpire-sheets unseen LIB` | direct searches at fixed off-grid points against the Liberty (2 ps) |
+| `umpire-sheets sweep LIB` | brute-force offset sweeps, read back from the waveforms, against the Liberty |
+| `umpire-sheets paths LIB` | OpenSTA arrivals against an ngspice run of whole paths (10 %) |
+| `umpire-sheets yosys LIB` | Yosys maps a small design with the Liberty |
+
+The method, the budgets and the tmax study are in `doc/`, and the project's review table is `doc/design_review.rst`.
