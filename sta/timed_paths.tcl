@@ -19,12 +19,12 @@ set_load $::env(TIMED_PATHS_LOAD_FF) [get_ports q]
 # OpenSTA leaves preset and clear arcs out of timing unless told otherwise
 sta::set_preset_clr_arcs_enabled 1
 
-# clock to QN into ff2/D
+# clock to QN into ff2/D; -unconstrained, since a library without setup of D gives ff2/D no check
 report_checks -path_delay max -from [get_pins ff1/CLK] -rise_to [get_pins ff2/D] \
-  -format full_clock -fields {slew cap} -digits 3
+  -unconstrained -format full_clock -fields {slew cap} -digits 3
 report_checks -path_delay max -from [get_pins ff1/CLK] -fall_to [get_pins ff2/D] \
-  -format full_clock -fields {slew cap} -digits 3
+  -unconstrained -format full_clock -fields {slew cap} -digits 3
 
 # RESETN to QN into ff2/D
 report_checks -path_delay max -from [get_ports rstn] -rise_to [get_pins ff2/D] \
-  -format full_clock -fields {slew cap} -digits 3
+  -unconstrained -format full_clock -fields {slew cap} -digits 3

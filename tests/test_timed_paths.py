@@ -135,3 +135,11 @@ def test_gate_on_kit_liberty(tmp_path):
         table = list(csv.DictReader(handle))
     assert [(row["path"], row["edge"]) for row in table] == [(m.path, m.edge) for m in timed_paths.MEASURED]
     assert all(row["ok"] == "True" for row in table)
+
+
+def test_unconstrained_report_of_a_library_without_setup_is_read():
+    from umpire_sheets.gates.timed_paths import arrival, parse_report
+
+    paths = parse_report((CASES / "sta_report_unconstrained.txt").read_text())
+    assert arrival(paths, "clk", "ff2/D", "rise") == pytest.approx(57.537)
+    assert arrival(paths, "rstn", "ff2/D", "rise") == pytest.approx(67.462)

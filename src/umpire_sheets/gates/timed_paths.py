@@ -170,6 +170,10 @@ def parse_report(text):
 
         if not stripped or set(stripped) == {"-"}:
             continue
+        if state == "required" and stripped == "(Path is unconstrained)":
+            # a library with no setup arc on D leaves ff2/D without a check, so only the arrival is reported
+            state = "outside"
+            continue
         numbers, edge, description, pin = _row(line, number)
         if state == "arrival":
             if description == "data arrival time":

@@ -14,11 +14,11 @@ def _text(value):
     return str(value).strip().strip('"')
 
 
-def _numbers(text, where):
+def _array(group, name, where):
     try:
-        return [float(part) for part in _text(text).replace("\\", "").split(",")]
-    except ValueError:
-        raise LibertyError(f"{where}: cannot read the numbers {text!r}") from None
+        return np.array(group.get_array(name), dtype=float)
+    except (ValueError, TypeError, KeyError) as error:
+        raise LibertyError(f"{where}: cannot read {name} ({error})") from None
 
 
 def read_tables(path, cell):
@@ -41,10 +41,13 @@ def read_tables(path, cell):
                    None if when is None else _text(when))
             for group in timing.groups:
                 where = f"{path}: {cell}/{key[0]} {key[2]} {group.group_name}"
-                axes = [_numbers(group[name], where) for name in ("index_1", "index_2") if group.get(name) is not None]
-                rows = [_numbers(row, where) for row in group["values"]]
-                values = np.array(rows if len(axes) == 2 else rows[0])
-                found[key + (group.group_name,)] = Table(_text(group.args[0]), tuple(map(tuple, axes)), values)
+                axes = [_array(group, name, where).ravel() for name in ("index_1", "index_2") if group.get(name) is not None]
+                values = _array(group, "values", where)
+                values = values if len(axes) == 2 else values.ravel()
+                try:
+                    found[key + (group.group_name,)] = Table(_text(group.args[0]), tuple(map(tuple, axes)), values)
+                except ValueError as error:
+                    raise LibertyError(f"{where}: {error}") from None
     if not found:
         raise LibertyError(f"{path}: {cell} holds no timing table")
     return found
