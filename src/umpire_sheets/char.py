@@ -254,7 +254,8 @@ def header_lines(name, corner, ident, sample, arcs, version):
         f"Constraints are the passing end of a bracketed search narrower than {WIDTH_PS:g} ps.",
         f"Pushout criterion: the output reaches its new value no more than {100 * criteria.PUSHOUT:g} % later than in the reference run",
         f"and then stays within {100 * criteria.BAND:g} % of the supply; an output that keeps its value moves less than {100 * criteria.BAND:g} % of the supply.",
-        f"Constraint load {plan.CONSTRAINT_LOAD_FF:g} fF. tmax {TMAX_PS:g} ps (tmax study in doc/tmax.rst).",
+        f"Constraint load {plan.CONSTRAINT_LOAD_FF:g} fF. tmax {TMAX_PS:g} ps, within 0.03 ps of a 0.099 ps step on CLK to QN",
+        "and on a recovery entry (tmax study, doc/tmax.rst).",
         "Inputs are straight ramps between the rails; no normalized_driver_waveform is given.",
         f"Kit {corner.name}: {paths.shown(paths.models_path(corner))}, {paths.shown(paths.netlist_path())}.",
     ]

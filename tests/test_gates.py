@@ -1,0 +1,56 @@
+import pytest
+
+from umpire_sheets.gates import sweep, unseen
+from umpire_sheets.liberty.reader import LibertyError, read_tables
+
+SAMPLE = "lib/TT/DFFASRHQNx1_ASAP7_75t_R.sample.lib"
+CELL = "DFFASRHQNx1_ASAP7_75t_R"
+
+
+@pytest.mark.parametrize("error, ok", [(1.99, True), (-1.99, True), (2.01, False), (-2.01, False)])
+def test_unseen_limit_in_both_directions(error, ok):
+    assert unseen.compare(10.0, 10.0 + error)[0] is ok
+
+
+def test_sweep_boundary_is_the_first_pass_after_the_last_fail():
+    points = [(1.0, False), (1.25, False), (1.5, True), (1.75, True)]
+    assert sweep.boundary(points) == 1.5
+    assert sweep.boundary(list(reversed(points))) == 1.5
+    assert sweep.boundary([(1.0, False), (1.25, True), (1.5, False), (1.75, True)]) == 1.75
+
+
+@pytest.mark.parametrize("points", [[], [(1.0, True), (2.0, True)], [(1.0, False), (2.0, False)], [(1.0, True), (2.0, False)]])
+def test_an_undecided_sweep_is_an_error(points):
+    with pytest.raises(sweep.SweepError):
+        sweep.boundary(points)
+
+
+def test_sweep_tolerance_is_the_bracket_and_one_step():
+    assert sweep.TOLERANCE_PS == pytest.approx(0.5 + sweep.STEP_PS)
+
+
+def test_committed_sample_reads_back_with_rows_on_index_1():
+    tables = read_tables(SAMPLE, CELL)
+    recovery = tables[("RESETN", "CLK", "recovery_rising", "(D * SETN)", "rise_constraint")]
+    assert recovery.values.shape == (7, 7)
+    removal = tables[("RESETN", "CLK", "removal_rising", "(D * SETN)", "rise_constraint")]
+    assert recovery.index[0] == (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
+    # release may follow the clock at recovery, and must follow it by a margin at removal
+    assert recovery.values[0, 0] < 0 < removal.values[0, 0]
+    # a slower clock edge moves recovery further negative along index 2
+    assert recovery.values[0, 6] < recovery.values[0, 0]
+
+
+def test_unseen_points_lie_off_the_grid_and_one_in_the_last_interval():
+    grid = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
+    for point in unseen.POINTS_2D + unseen.POINTS_1D:
+        assert all(value not in grid for value in point)
+    assert all(160.0 < value < 320.0 for value in unseen.POINTS_2D[1])
+    assert 160.0 < unseen.POINTS_1D[1][0] < 320.0
+
+
+@pytest.mark.parametrize("path, cell", [("tests/cases/reader/missing.lib", CELL), ("tests/cases/reader/truncated.lib", CELL),
+                                        (SAMPLE, "NOKIT_ASAP7_75t_R")])
+def test_missing_garbled_or_wrong_cell_fails(path, cell):
+    with pytest.raises(LibertyError):
+        read_tables(path, cell)
