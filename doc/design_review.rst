@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's review table. Rows 1 to 11 are the findings of the design review of the architecture, each with what the project does about it and the test or run that covers it. Rows 12 to 14 were found while the first cell was built. Rows 15 to 18 are the cases of the second review of the plan, which were found by reading and not by simulation. A row whose part is not built yet says so and stands on ``signoff/pending``.
+This is the project's review table. Rows 1 to 11 are the findings of the design review of the architecture, each with what the project does about it and the test or run that covers it. Rows 12 to 14 were found while the first cell was built. Rows 15 to 18 are the cases of a second reading of the architecture, found without simulation. A row whose part is not built yet says so and stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

@@ -90,3 +90,22 @@ Accuracy gates and second computations
      - ``umpire-sheets sweep``
 
 Yosys maps a small design of asynchronous and plain flops onto the written library with ``dfflibmap`` (``umpire-sheets yosys``).
+
+Rules for the parts not built yet
+---------------------------------
+
+These rules answer rows 15 to 18 of ``doc/design_review.rst`` and bind the parts when they are built. Each stands on ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Rule
+   * - flip-flop hold
+     - Hold is also searched in the state whose capture of the old D toggles QN, under the pushout and hold-to-end criterion, and the larger of the two results is written.
+   * - emit
+     - A negative recovery, removal or hold limit is written as ``$recrem`` or ``$setuphold`` in Verilog and as RECREM or SETUPHOLD in SDF, never as ``$recovery``, ``$removal``, RECOVERY, REMOVAL, SETUP or HOLD. The sample's RESETN recovery is -16.6 ps at 5 ps slews, so the case arises on the first cell.
+   * - latch closing-edge checks
+     - The reference run is keyed by every slew that changes the watched D to Q delay (D's as well as the clock's) and by any parameter shift, so a table row no longer shares one reference.
+   * - ICGx2 pulse widths
+     - A high pulse passes only when GCLK reaches 90 % of the supply and stays above 50 % for a stated least width before it falls; a low pulse passes only when GCLK stays below 10 % of the supply throughout and the next rising edge is passed whole.

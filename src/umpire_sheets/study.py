@@ -1,10 +1,10 @@
 import argparse
-import csv
 import dataclasses
 import sys
 from pathlib import Path
 
 from . import char
+from .report import write_rows
 from .measure import plan
 from .spice.cache import Cache
 
@@ -62,11 +62,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/study")
     options = parser.parse_args(argv)
     rows = run(options.corner, options.jobs)
-    Path(options.out).mkdir(parents=True, exist_ok=True)
-    with open(Path(options.out) / "tmax.csv", "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
-        writer.writeheader()
-        writer.writerows(rows)
+    write_rows(Path(options.out) / "tmax.csv", rows)
     for row in rows:
         print(f"tmax {row['tmax_ps']:5g} ps  {row['quantity']:70s} {row['value_ps']:9.3f} ps  error {row['error_ps']:+.3f} ps")
     return 0

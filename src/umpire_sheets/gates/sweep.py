@@ -1,12 +1,12 @@
 import argparse
 import concurrent.futures
-import csv
 import dataclasses
 import multiprocessing
 import sys
 from pathlib import Path
 
 from .. import char
+from ..report import write_rows
 from ..liberty.interpolate import lookup
 from ..liberty.reader import read_tables
 from ..measure import jobs as measure, plan
@@ -97,11 +97,7 @@ def main(argv=None):
     if not entries:
         raise SystemExit(f"no sweep entry holds {options.only}")
     rows = check(options.liberty, options.corner, entries=entries)
-    Path(options.out).mkdir(parents=True, exist_ok=True)
-    with open(Path(options.out) / "sweep.csv", "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
-        writer.writeheader()
-        writer.writerows(rows)
+    write_rows(Path(options.out) / "sweep.csv", rows)
     misses = 0
     for row in rows:
         found = "none" if row["sweep_ps"] is None else f"{row['sweep_ps']:.3f} ps"

@@ -1,11 +1,11 @@
 import argparse
-import csv
 import dataclasses
 import os
 import sys
 from pathlib import Path
 
 from .. import char
+from ..report import write_rows
 from ..liberty.interpolate import lookup
 from ..liberty.reader import read_tables
 from ..measure import plan
@@ -80,11 +80,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/gates")
     options = parser.parse_args(argv)
     rows = check(options.liberty, options.corner, options.cell, options.jobs, options.out)
-    Path(options.out).mkdir(parents=True, exist_ok=True)
-    with open(Path(options.out) / "unseen.csv", "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
-        writer.writeheader()
-        writer.writerows(rows)
+    write_rows(Path(options.out) / "unseen.csv", rows)
     misses = 0
     for row in rows:
         shown = "failed" if row["direct_ps"] is None else f"{row['direct_ps']:9.3f} {row['liberty_ps']:9.3f} {row['error_ps']:+7.3f}"
