@@ -96,7 +96,7 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
      - One reference per clock slew is wrong for latch closing-edge checks, whose watched delay starts at D and depends on D's slew.
      - high
      - Not built. Latch references will be keyed by every slew that affects the watched delay (D's too) and by any parameter shift.
-     - not built (``project:case:latch-reference``)
+     - not built (``project:case:latch-d-slew``)
    * - 18
      - A clock-gate high pulse shorter than CLK to GCLK passes as a runt GCLK pulse.
      - high
