@@ -28,13 +28,13 @@ Budgets
      - 235 s
      -
    * - sample wall time, 2 workers under ``taskset -c 0,1``
-     - WALL2
+     - 1,000 s (16.7 min), 1.05 s a run, the same run id and bytes as the 8-worker build
      - 9 min
    * - whole ``.ci/run`` under ``taskset -c 0,1``
-     - CIWALL
+     - 30 min 48 s on a clean clone with an empty HOME: install and tests 2.5 min, sample 16.8 min, gates 1.7 min, signoff 9.8 min (its faults 556 s)
      - 30 min, bound 60
    * - peak memory of a worker
-     - MEMORY
+     - 99 MB (largest resident size of any worker, 2-worker build)
      -
 
 The sample takes more runs than the first budget because the delay tables run every side state (four each for RESETN to QN and SETN to QN, 392 runs), and because the pulse-width tables need about 8 runs an entry besides their reference: their first prediction is the ramp, far below the width, and each slew has its own reference run.
