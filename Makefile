@@ -4,7 +4,7 @@ SAMPLE = build/lib/TT/DFFASRHQNx1_ASAP7_75t_R.sample.lib
 # the package is run from src, so that a patched copy of the tree runs its own code
 UMPIRE = PYTHONPATH=src $(PYTHON) -m umpire_sheets.cli
 
-.PHONY: install sample test gates twin grids signoff fault-build
+.PHONY: install sample test gates twin grids signoff fault-build fault-sweep fault-paths
 
 .venv/bin/python:
 	python3 -m venv .venv
@@ -37,6 +37,10 @@ signoff:
 fault-build:
 	$(UMPIRE) char --sample --jobs $(JOBS) --arcs '$(ARCS)'
 
-# the [[fault]] catch for the asynchronous pulse: the waveform-read sweep at 160 ps slew
+# the [[fault]] catch for the asynchronous pulse: the waveform-read sweep at 20 ps slew
 fault-sweep:
 	$(UMPIRE) sweep $(SAMPLE) --only RESETN/min_pulse_width
+
+# the [[fault]] catch for the fastest-state arcs: the min row of the timed-paths gate
+fault-paths:
+	$(UMPIRE) paths $(SAMPLE) --out-dir build/gates

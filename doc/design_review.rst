@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's review table. Rows 1 to 11 are the findings of the design review of the architecture, each with what the project does about it and the test or run that covers it. Rows 12 to 14 were found while the first cell was built. Rows 15 to 18 are the cases of a second reading of the architecture, found without simulation. A row whose part is not built yet says so and stands on ``signoff/pending``.
+This is the project's review table. Rows 1 to 11 are the findings of the design review of the architecture, each with what the project does about it and the test or run that covers it. Rows 12 to 14 were found while the first cell was built. Rows 15 to 18 are the cases of a second reading of the architecture, found without simulation. Rows 19 to 22 are the faults that a review of the landed sample (run ``8261ae50583f``) found in the method, and rows R1 to R5 are the findings of the review of the change that repairs them. A row whose part is not built yet says so and stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,48 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
      - high
      - Not built. ICGx2 high pulses will require GCLK to reach 90 % of the supply and keep a stated 50 % width; the low pulse gets the matching rule.
      - not built (``project:case:icg-runt-pulse``)
+   * - 19
+     - Only the slowest side state of each preset and clear arc was written, so early analysis read a late value. RESETN to QN rise at (5 ps, 0.72 fF) is 50.1 ps with CLK low and 64.4 ps with CLK high, and the sample wrote 64.373 ps alone, so OpenSTA reported 64.4 ps as min and max. A hold-type check after a reset assertion was optimistic by about 14 ps.
+     - high
+     - Every side state is measured, and each kit ``when`` of a preset or clear arc is written as its own arc with ``when`` and ``sdf_cond``, the slowest of the minterms it allows with that minterm's slew. The unconditional arc stays the slowest state. Where the kit lists no ``when`` for an arc of several states, the project's own minterms are written.
+     - ``tests/test_arcs.py`` (slowest allowed state in both orders, a state outside the ``when`` never picked), ``tests/test_plan.py`` (side states), the min row of ``umpire-sheets paths`` (RESETN to QN with CLK low, ``report_checks -path_delay min``, 10 %) in CI, and ``[[fault]] fastest_state_dropped``, which writes every conditional arc as its arc's slowest state and is caught by that row (+28 %)
+   * - 20
+     - At 80, 160 and 320 ps slews the written widths were pulses that turn before the rail (CLK high at 320 ps was 110.25 ps, peaking at 64 % of the supply), which no slew that STA carries can describe.
+     - high
+     - A written pulse width is the larger of the measured tolerance and the slew index, the width at which a straight-ramp pulse reaches 90 % of the supply (a low pulse 10 %). The tolerance is still searched below the floor and kept in the trace. The rule is stated in the Liberty header and in ``doc/method.rst``. The pending row ``project:case:flop-runt-pulse`` is gone.
+     - ``tests/test_stimulus.py`` (a pulse as wide as its slew turns at 90 %, 0.5 ps less turns below), ``tests/test_criteria.py`` (the larger of tolerance and floor, both orders), ``umpire-sheets unseen`` and ``sweep`` in CI
+   * - 21
+     - Each input's capacitance came from one quiet state over a fixed tail. RESETN fall was 0.606 fF there and 0.66 to 0.68 fF where the edge switches QN, while SETN landed on its largest value by chance.
+     - medium
+     - Every edge of every input is measured in every side state (each level of the other inputs, both edge orders, and both stored states where no asserted pin fixes it), integrated until the pin current has died away (less than 0.2 % of the edge's charge in the last 50 ps before the next edge, else the run fails). The largest is written as ``rise_capacitance`` and ``fall_capacitance``, the larger of the two as ``capacitance``, and the least and largest as the ``_range`` attributes.
+     - ``tests/test_capacitance.py`` (settling just inside and just past its limit, and a second simulation with 1.00 fF added at D that reads back 1.000 fF more on both edges, within 2 %), signoff's capacitance item in CI
+   * - 22
+     - The kit's SETN to QN ``preset`` arcs, its ``clear`` arcs with RESETN low and its twelve ``non_seq_setup_rising`` and ``non_seq_hold_rising`` groups were left out of the sample without a word.
+     - high
+     - The build compares the kit cell's timing groups (pin, related pin, timing type, ``when`` matched by logical equivalence) with what it writes, names every group not written in the Liberty header, and fails unless the group is on ``signoff/pending`` under its own name. The sample compares with its declared table list (setup and hold of D are left out on purpose, and its header says so), and an ``--arcs`` build names the groups it did not select. The SETN preset arcs and the clear states with RESETN low are built. The non-sequential checks stand on ``signoff/pending`` by name.
+     - ``tests/test_coverage.py`` (a made-up kit group fails, an equivalent ``when`` in another order matches), ``tests/test_arcs.py`` (a kit group without its pending row fails the build), ``make sample`` in CI
+   * - R1
+     - With the full-swing floor, both pulse entries swept at 160 ps slew are written as 160 ps, every swept width passes, and the sweep fails a correct build while a factor-2 criterion error would still be written as 160 ps.
+     - high
+     - The written value is the larger of tolerance and floor, and the tolerance is still searched and traced. The pulse sweep moved to 20 ps slew, where nothing is floored.
+     - ``umpire-sheets sweep`` in CI at 20 ps, and ``[[fault]] reset_pulse_wrong_edge`` caught there (a 12.5 ps shift)
+   * - R2
+     - The floor begins inside 40 to 80 ps, where linear interpolation between 47.6 ps and the floored 80 ps reads 63.8 ps at 60 ps against a true 60 ps, and no unseen point looked there.
+     - high
+     - The pulse grid gained 50 and 60 ps (``lib/grids.toml``, written by ``umpire-sheets grids``). ``unseen`` gained points at 45 and 55 ps, the centres of the intervals in which the floor now begins, keeps 15 ps below every floor, and compares with the larger of the direct tolerance and the floor.
+     - ``umpire-sheets unseen`` in CI, ``tests/test_gates.py`` (point placement)
+   * - R3
+     - OpenSTA warns on a COND IOPATH for a preset arc and applies a COND-less IOPATH to every conditional arc, so an SDF that copies ``write_sdf``'s slowest entry would undo the fastest-state arcs.
+     - high
+     - Not built. Emit will write the COND-less asynchronous IOPATH with the fastest state as min and the slowest as max, in full triples. The rule stands in ``doc/method.rst``.
+     - not built (``project:command:emit``, ``project:case:sdf-async-iopath``)
+   * - R4
+     - Comparing ``when`` strings fails a correct build, because the kit merges D into ``(CLK * SETN)`` while the project measures four CLK and D minterms, and the sample leaves setup and hold of D out on purpose.
+     - medium
+     - Conditional delay arcs follow the kit's ``when`` list, each the slowest minterm it allows. ``when`` expressions match by truth table. The sample is compared with its declared table list.
+     - ``tests/test_coverage.py`` (a made-up kit group fails, an equivalent ``when`` in another order matches), ``tests/test_arcs.py``
+   * - R5
+     - A floored pulse entry has no failing end, so a step that lifts the tolerance near the floor gives a one-sided shift twice the central one and fails the sign and scale check on a correct build. The nominal-plus-sensitivity sum can also fall below the floor.
+     - medium
+     - Not built. Sensitivities will be taken from the tolerance, the floor applied after the sum, and entries where the floor binds at minus one step, nominal or plus one step marked and kept out of the sign and scale check. The rule stands in ``doc/method.rst``.
+     - not built (``project:command:sens``, ``project:check:sign-and-scale``)

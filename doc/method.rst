@@ -36,6 +36,8 @@ Criteria
      - QN keeps the asserted value
      - QN never moves more than 10 % of the supply from it
 
+An input pulse must cross the upper slew threshold before it turns: a high pulse reaches 90 % of the supply and a low pulse falls to 10 %, because a pulse that turns earlier has no 10 to 90 % transition that STA could carry. With straight ramps that is a width of at least the slew index. The search still finds the tolerance below that floor, and the trace keeps it as ``tolerance`` beside the written ``value``, which is the larger of the tolerance and the slew index. On the sample the floor binds at 40 ps and above for every pulse table except CLK high with D set and SETN low, where it begins between 40 and 60 ps.
+
 The reference run parks the constrained event far away (both ramps plus 100 ps) for recovery and removal, and uses a long pulse for pulse widths. One reference serves a row of a recovery or removal table (it depends only on the clock slew); a pulse width has a reference per slew. Constraint runs load the output with 1.44 fF. The window ends 100 ps after the last ramp plus 1.1 times the reference delay.
 
 Search
@@ -57,15 +59,19 @@ Tables
      - that state's table, and the unconditional arc as the entry-by-entry maximum
    * - ``min_pulse_width`` of CLK (high and low), RESETN and SETN (low)
      - each kit ``when`` state
-     - the same, and an unconditional arc as the maximum
-   * - ``rising_edge`` CLK to QN, ``preset`` RESETN to QN, ``clear`` SETN to QN
-     - every side state that switches QN (four for each asynchronous arc)
-     - the unconditional arc, entry by entry the slowest state's delay with that state's slew
+     - the larger of the tolerance and the slew index, and an unconditional arc as the maximum
+   * - ``rising_edge`` CLK to QN, ``preset`` RESETN to QN, ``clear`` SETN to QN, ``preset`` SETN to QN
+     - every side state that the kit's ``when`` list allows: four for RESETN to QN (SETN high), eight for the SETN clear (RESETN either level), four for the SETN preset (RESETN low)
+     - one arc for each kit ``when``, the slowest minterm it allows with that minterm's slew, and the unconditional arc as the slowest state
    * - pin ``capacitance``
-     - one rising and one falling 20 ps edge, charge over swing
-     - ``rise_capacitance``, ``fall_capacitance`` and the larger as ``capacitance``
+     - a rising and a falling 20 ps edge in every side state: each level of the other inputs, both edge orders, and both stored states where no asserted pin fixes it (20 runs for each pin of DFFASRHQNx1)
+     - the largest of each edge as ``rise_capacitance`` and ``fall_capacitance``, the larger as ``capacitance``, and the least and largest as ``rise_capacitance_range`` and ``fall_capacitance_range``
 
-The index values come from ``lib/grids.toml``, written from the kit templates by ``umpire-sheets grids``. A table is one job, so the written values do not depend on the worker count. Every entry is traced in ``CELL.trace.json`` beside the Liberty in the build folder, with its bracket, root estimate, and the deck hash of each run; ``umpire-sheets trace`` prints them.
+A delay arc whose kit cell lists no ``when`` but which has several side states is written with the project's own minterms as ``when`` and ``sdf_cond``. The charge of a capacitance edge is integrated from the start of its ramp until 300 ps later, just before the next edge, and the run fails unless the last 50 ps hold less than 0.2 % of it.
+
+The build compares the kit cell's timing groups (pin, related pin, timing type and ``when``, matched by truth table) with the groups it writes. Every kit group that is not written is named in the Liberty header. A group that the sample leaves out on purpose (setup and hold of D) or that an ``--arcs`` build did not select is named as such, and every other one must stand on ``signoff/pending`` as ``project:arc:CELL/PIN/TIMING_TYPE/RELATED@WHEN``, or the build fails.
+
+The index values come from ``lib/grids.toml``, written from the kit templates by ``umpire-sheets grids``, with 50 and 60 ps added to the pulse-width grid where the floor begins. A table is one job, so the written values do not depend on the worker count. Every entry is traced in ``CELL.trace.json`` beside the Liberty in the build folder, with its bracket, root estimate, and the deck hash of each run; ``umpire-sheets trace`` prints them.
 
 Accuracy gates and second computations
 --------------------------------------
@@ -79,22 +85,25 @@ Accuracy gates and second computations
    * - kit median of delays and slews
      - signoff's ``reference`` check
      - ``signoff run signoff/umpire.toml``
-   * - unseen points: a direct search at (15, 30) ps and (240, 200) ps of every constraint table, and at 15 and 240 ps of every pulse table
+   * - unseen points: a direct search at (15, 30) ps and (240, 200) ps of every constraint table, and at 15, 45, 55 and 240 ps of every pulse table (a pulse compared as the larger of its direct tolerance and the slew)
      - 2 ps from the Liberty interpolation
      - ``umpire-sheets unseen``
-   * - timed paths: CLK to QN into another flop's D, and RESETN to QN
+   * - timed paths: CLK to QN into another flop's D, RESETN to QN with CLK high (max) and with CLK low (min)
      - 10 % between OpenSTA's arrival and ngspice
      - ``umpire-sheets paths``
-   * - second computation: offsets swept in 0.25 ps steps and read back from the waveforms' 50 % crossings, for recovery and removal of RESETN at (20, 20) ps and for the RESETN and CLK pulses at 160 ps
+   * - second computation: offsets swept in 0.25 ps steps and read back from the waveforms' 50 % crossings, for recovery and removal of RESETN at (20, 20) ps and for the RESETN and CLK pulses at 20 ps, where no entry is floored
      - 0.75 ps between the first passing read-back offset and the Liberty value
      - ``umpire-sheets sweep``
+   * - second computation of pin capacitance: a second simulation with 1.00 fF added at D (CLK low, QN low)
+     - the added capacitor reads back within 2 % on both edges
+     - ``tests/test_capacitance.py``
 
 Yosys maps a small design of asynchronous and plain flops onto the written library with ``dfflibmap`` (``umpire-sheets yosys``).
 
 Rules for the parts not built yet
 ---------------------------------
 
-These rules answer rows 15 to 18 of ``doc/design_review.rst`` and bind the parts when they are built. Each stands on ``signoff/pending`` until then.
+These rules answer rows 15 to 18, R3 and R5 of ``doc/design_review.rst`` and bind the parts when they are built. Each stands on ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -109,3 +118,7 @@ These rules answer rows 15 to 18 of ``doc/design_review.rst`` and bind the parts
      - The reference run is keyed by every slew that changes the watched D to Q delay (D's as well as the clock's) and by any parameter shift, so a table row no longer shares one reference.
    * - ICGx2 pulse widths
      - A high pulse passes only when GCLK reaches 90 % of the supply and stays above 50 % for a stated least width before it falls; a low pulse passes only when GCLK stays below 10 % of the supply throughout and the next rising edge is passed whole.
+   * - emit, asynchronous IOPATH
+     - OpenSTA applies a COND-less IOPATH to every conditional preset and clear arc, so the COND-less asynchronous IOPATH carries the fastest state as min and the slowest as max, in full triples. After ``read_sdf`` the min and max RESETN and SETN to QN paths must equal the Liberty-only results within 0.01 ps.
+   * - sensitivities of a pulse width
+     - A sensitivity is taken from the tolerance, not from the written width. The floor is applied after the nominal-plus-sensitivity sum, and an entry whose floor binds at minus one step, at nominal or at plus one step is marked and kept out of the sign and scale check, because its one-sided shift is twice the central one.

@@ -25,6 +25,10 @@ report_checks -path_delay max -from [get_pins ff1/CLK] -rise_to [get_pins ff2/D]
 report_checks -path_delay max -from [get_pins ff1/CLK] -fall_to [get_pins ff2/D] \
   -unconstrained -format full_clock -fields {slew cap} -digits 3
 
-# RESETN to QN into ff2/D
+# RESETN to QN into ff2/D, slowest preset arc (CLK high)
 report_checks -path_delay max -from [get_ports rstn] -rise_to [get_pins ff2/D] \
+  -unconstrained -format full_clock -fields {slew cap} -digits 3
+
+# RESETN to QN into ff2/D, fastest preset arc (CLK low)
+report_checks -path_delay min -from [get_ports rstn] -rise_to [get_pins ff2/D] \
   -unconstrained -format full_clock -fields {slew cap} -digits 3

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from umpire_sheets.measure.criteria import captured, delay_and_slew, held
+from umpire_sheets.measure.criteria import captured, delay_and_slew, full_swing, held
 
 VDD = 0.7
 EDGE = 100e-12
@@ -65,3 +65,8 @@ def test_delay_and_slew_of_ramp(rising):
     delay, slew = delay_and_slew(TIME, ramp(130e-12, 180e-12, rising), VDD, EDGE, rising)
     assert delay == pytest.approx(55e-12, abs=1e-15)
     assert slew == pytest.approx(40e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("tolerance, slew, written", [(47.6, 40.0, 47.6), (38.4, 40.0, 40.0), (40.0, 40.0, 40.0)])
+def test_written_width_is_the_larger_either_way(tolerance, slew, written):
+    assert full_swing(tolerance, slew) == written

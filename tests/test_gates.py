@@ -1,6 +1,7 @@
 import pytest
 
 from umpire_sheets.gates import sweep, unseen
+from umpire_sheets.liberty.grids import load
 from umpire_sheets.liberty.reader import LibertyError, read_tables
 
 SAMPLE = "lib/TT/DFFASRHQNx1_ASAP7_75t_R.sample.lib"
@@ -42,11 +43,21 @@ def test_committed_sample_reads_back_with_rows_on_index_1():
 
 
 def test_unseen_points_lie_off_the_grid_and_one_in_the_last_interval():
-    grid = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
-    for point in unseen.POINTS_2D + unseen.POINTS_1D:
-        assert all(value not in grid for value in point)
-    assert all(160.0 < value < 320.0 for value in unseen.POINTS_2D[1])
-    assert 160.0 < unseen.POINTS_1D[1][0] < 320.0
+    grids = load("lib/grids.toml", "TT")
+    constraint, pulse = grids["constraint_template_7x7"], grids["mpw_constraint_template_7x7"][0]
+    for point in unseen.POINTS_2D:
+        assert all(value not in axis for value, axis in zip(point, constraint))
+    assert all(axis[-2] < value < axis[-1] for value, axis in zip(unseen.POINTS_2D[-1], constraint))
+    assert all(point[0] not in pulse for point in unseen.POINTS_1D)
+    assert pulse[-2] < unseen.POINTS_1D[-1][0] < pulse[-1]
+
+
+def test_unseen_pulse_points_below_and_at_the_floor_interval():
+    pulse = load("lib/grids.toml", "TT")["mpw_constraint_template_7x7"][0]
+    slews = [point[0] for point in unseen.POINTS_1D]
+    # the lowest floored entry of the sample is at 40 ps, so 15 ps is measured, never floored
+    assert slews[0] < 40.0
+    assert {45.0, 55.0} <= set(slews) and {40.0, 50.0, 60.0} <= set(pulse)
 
 
 @pytest.mark.parametrize("path, cell", [("tests/cases/reader/missing.lib", CELL), ("tests/cases/reader/truncated.lib", CELL),

@@ -44,3 +44,12 @@ def test_select_keeps_capacitances_and_refuses_an_empty_choice():
     assert [job.ident for job in char.select(found, ["CLK/QN/*"])] == ["CLK/QN/rising_edge/cell_fall/x", "D/capacitance"]
     with pytest.raises(SystemExit):
         char.select(found, ["NOKIT/*"])
+
+
+def test_arcs_pattern_cannot_close_the_header_comment():
+    from umpire_sheets.kit.corners import corner
+
+    lines = char.header_lines(char.SAMPLE_CELL, corner("TT"), "0" * 12, True, ["*/QN/*", "RESETN/*"], "ngspice-45")
+    assert not any("*/" in line for line in lines)
+    assert "--arcs *[/]QN/*,RESETN/*" in lines[0]
+    assert char.select([type("Job", (), {"ident": "RESETN/QN/preset/cell_rise/x", "kind": "delay"})()], ["*[/]QN/*"])

@@ -3,7 +3,7 @@ import pytest
 from umpire_sheets.kit import paths
 from umpire_sheets.kit.description import KitError
 from umpire_sheets.kit.liberty import read_library
-from umpire_sheets.measure.plan import flop_of, sample_jobs
+from umpire_sheets.measure.plan import capacitance_states, flop_of, sample_jobs, side_states
 
 DFF = "DFFASRHQNx1_ASAP7_75t_R"
 
@@ -52,12 +52,37 @@ def test_delays(jobs):
     clocked = {(job.group, job.levels["D"]) for job in delays if job.related_pin == "CLK"}
     assert clocked == {("cell_rise", 0), ("cell_fall", 1)}
 
-    for pin, timing_type, group, other in (("RESETN", "preset", "cell_rise", "SETN"),
-                                           ("SETN", "clear", "cell_fall", "RESETN")):
-        arcs = [job for job in delays if job.related_pin == pin]
-        assert {(job.pin, job.timing_type, job.group) for job in arcs} == {("QN", timing_type, group)}
-        assert sorted(job.state for job in arcs) == [
-            (("CLK", clock), ("D", data), (other, 1)) for clock in (0, 1) for data in (0, 1)]
+    found = {}
+    for job in delays:
+        if job.related_pin != "CLK":
+            found.setdefault((job.related_pin, job.timing_type, job.group, job.related_rising), []).append(
+                (job.state, job.prelude))
+    both = [(clock, data) for clock in (0, 1) for data in (0, 1)]
+    assert found == {
+        ("RESETN", "preset", "cell_rise", False): [((("CLK", clock), ("D", data), ("SETN", 1)), ("SETN", 0)) for clock, data in both],
+        ("SETN", "clear", "cell_fall", False): [((("CLK", clock), ("D", data), ("RESETN", reset)), ("RESETN", 0) if reset else None)
+                                                for clock, data in both for reset in (0, 1)],
+        ("SETN", "preset", "cell_rise", True): [((("CLK", clock), ("D", data), ("RESETN", 0)), None) for clock, data in both],
+    }
+
+
+def test_own_side_states_without_kit_whens(library):
+    flop = flop_of(library.cells[DFF])
+    arcs = [arc for arc in library.cells[DFF].arcs if arc.related_pin == "RESETN" and arc.timing_type == "preset"]
+    unconditional = [arc for arc in arcs if not arc.when]
+    # the kit's when list and the own minterms with SETN released give the same four states here
+    assert side_states(flop, unconditional, "RESETN") == side_states(flop, arcs, "RESETN")
+    assert len(side_states(flop, arcs, "RESETN")) == 4
+
+
+def test_capacitance_states(library):
+    flop = flop_of(library.cells[DFF])
+    states = capacitance_states(flop, "RESETN")
+    # start low holds RESETN asserted; start high with SETN released needs both stored states
+    assert sum(1 for levels, start, prelude in states if prelude) == 8
+    assert all(prelude is None for levels, start, prelude in states if start == 0 or levels["SETN"] == 0)
+    assert len(states) == 20
+    assert {prelude for _, _, prelude in states if prelude} == {("SETN", 0), ("RESETN", 0)}
 
 
 def test_capacitance(jobs):

@@ -51,3 +51,16 @@ def test_place_with_prelude():
     assert stimulus.edges[2].at_ps - stimulus.edges[1].at_ps == pytest.approx(20.0)
     for pin in ("CLK", "RESETN", "SETN"):
         stimulus.pwl(pin, VDD)
+
+
+@pytest.mark.parametrize("slew, high", [(80.0, True), (320.0, True), (160.0, False)])
+def test_full_swing_pulse_turns_at_the_upper_threshold(slew, high):
+    # a pulse as wide as its slew index turns at 90 % (a low one at 10 %); 0.5 ps less turns short of it
+    def turn(width):
+        edges = [Edge("CLK", 500.0, high, slew), Edge("CLK", 500.0 + width, not high, slew)]
+        volts = np.array(Stimulus({"CLK": int(not high)}, edges).pwl("CLK", VDD))[:, 1]
+        return (volts.max() if high else volts.min()) / VDD
+
+    level = 0.9 if high else 0.1
+    assert turn(slew) == pytest.approx(level, abs=1e-9)
+    assert (turn(slew - 0.5) < level) if high else (turn(slew - 0.5) > level)

@@ -12,6 +12,10 @@ from umpire_sheets.kit.paths import liberty_path
 
 CASES = Path(__file__).parent / "cases" / "timed_paths"
 REPORT = (CASES / "sta_report.txt").read_text()
+CLK_FALL = ("CLK->QN", "fall", "max")
+CLK_RISE = ("CLK->QN", "rise", "max")
+RESET_MAX = ("RESETN->QN", "rise", "max")
+RESET_MIN = ("RESETN->QN", "rise", "min")
 
 
 # comparison at the limit
@@ -29,21 +33,43 @@ def test_compare_missing_number():
 
 
 def test_rows_fail_on_missing_numbers():
-    sta = {("CLK->QN", "fall"): 56.0, ("CLK->QN", "rise"): GateError("no path"), ("RESETN->QN", "rise"): 65.0}
-    spice = {("CLK->QN", "fall"): 57.0, ("CLK->QN", "rise"): 56.0}
+    sta = {CLK_FALL: 56.0, CLK_RISE: GateError("no path"), RESET_MAX: 65.0, RESET_MIN: 51.0}
+    spice = {CLK_FALL: 57.0, CLK_RISE: 56.0, RESET_MAX: 64.0}
     table = rows(sta, spice)
-    assert [row["ok"] for row in table] == [True, False, False]
+    assert [row["ok"] for row in table] == [True, False, True, False]
     assert table[1]["sta_ps"] is None and "no path" in table[1]["note"]
-    assert "no ngspice number" in table[2]["note"]
+    assert "no ngspice number" in table[3]["note"]
+    assert [row["delay"] for row in table] == ["max", "max", "max", "min"]
 
 
 # recorded OpenSTA output
 
 def test_parse_recorded_report():
     values = sta_arrivals(REPORT)
-    assert values[("CLK->QN", "rise")] == pytest.approx(55.222)
-    assert values[("CLK->QN", "fall")] == pytest.approx(56.079)
-    assert values[("RESETN->QN", "rise")] == pytest.approx(64.826)
+    assert values[CLK_RISE] == pytest.approx(57.566)
+    assert values[CLK_FALL] == pytest.approx(59.211)
+    assert values[RESET_MAX] == pytest.approx(67.488)
+    assert values[RESET_MIN] == pytest.approx(52.968)
+
+
+def test_min_row_reads_the_min_path():
+    values = sta_arrivals(REPORT)
+    assert values[RESET_MIN] == pytest.approx(52.968)
+    assert values[RESET_MAX] == pytest.approx(67.488)
+
+    # with both paths labelled max, neither row may pick one
+    relabelled = REPORT.replace("Path Type: min", "Path Type: max")
+    values = sta_arrivals(relabelled)
+    assert isinstance(values[RESET_MAX], GateError)
+    assert isinstance(values[RESET_MIN], GateError)
+
+
+def test_constrained_report_with_hold_check_is_read():
+    values = sta_arrivals((CASES / "sta_report_constrained.txt").read_text())
+    assert values[CLK_RISE] == pytest.approx(55.222)
+    assert values[CLK_FALL] == pytest.approx(56.079)
+    assert values[RESET_MAX] == pytest.approx(64.826)
+    assert values[RESET_MIN] == pytest.approx(51.907)
 
 
 def test_garbled_number_fails():
@@ -52,7 +78,7 @@ def test_garbled_number_fails():
 
 
 def test_inconsistent_time_fails():
-    changed = REPORT.replace("0.562   17.475   55.222   55.222", "0.562   17.475   55.222   55.322", 1)
+    changed = REPORT.replace("0.563   18.099   57.566   57.566", "0.563   18.099   57.566   57.666", 1)
     assert changed != REPORT
     with pytest.raises(GateError, match="is not"):
         parse_report(changed)
@@ -66,8 +92,20 @@ def test_truncated_report_fails():
 def test_missing_path_leaves_no_number():
     first_two = REPORT[:REPORT.index("Startpoint: rstn")] + "No paths found.\n"
     values = sta_arrivals(first_two)
-    assert isinstance(values[("RESETN->QN", "rise")], GateError)
-    assert not rows(values, {key: 60.0 for key in values})[2]["ok"]
+    assert isinstance(values[RESET_MAX], GateError)
+    assert isinstance(values[RESET_MIN], GateError)
+    assert [row["ok"] for row in rows(values, {key: 60.0 for key in values})] == [True, True, False, False]
+
+
+def test_missing_min_path_fails_the_min_row():
+    max_only = REPORT[:REPORT.rindex("Startpoint: rstn")] + "No paths found.\n"
+    values = sta_arrivals(max_only)
+    assert values[RESET_MAX] == pytest.approx(67.488)
+    assert isinstance(values[RESET_MIN], GateError)
+    spice = {CLK_FALL: 57.483, CLK_RISE: 56.109, RESET_MAX: 65.294, RESET_MIN: 51.976}
+    table = rows(values, spice)
+    assert [row["ok"] for row in table] == [True, True, True, False]
+    assert table[3]["sta_ps"] is None and "min path" in table[3]["note"]
 
 
 def test_warning_fails():
@@ -78,7 +116,7 @@ def test_warning_fails():
 # transistor-level measurement
 
 def test_missing_crossing_fails():
-    time = np.linspace(0, timed_paths.STOP_PS * 1e-12, 1801)
+    time = np.linspace(0, timed_paths.STOP_PS * 1e-12, int(timed_paths.STOP_PS) + 1)
     clock = np.where((time > 300e-12) & (time < 550e-12), 0.7, 0.0)
     waves = {"time": time, "v(clk)": clock, "v(rstn)": np.full_like(time, 0.7), "v(ff2d)": np.full_like(time, 0.7)}
     values = timed_paths.measure(waves, 0.7, 20.0)
@@ -133,7 +171,7 @@ def test_gate_on_kit_liberty(tmp_path):
     assert done.returncode == 0, done.stdout + done.stderr
     with open(tmp_path / "timed_paths.csv") as handle:
         table = list(csv.DictReader(handle))
-    assert [(row["path"], row["edge"]) for row in table] == [(m.path, m.edge) for m in timed_paths.MEASURED]
+    assert [(row["path"], row["edge"], row["delay"]) for row in table] == [m.key for m in timed_paths.MEASURED]
     assert all(row["ok"] == "True" for row in table)
 
 

@@ -10,7 +10,7 @@ from liberty.types import select_cell, select_pin
 
 from umpire_sheets.kit.description import Template
 from umpire_sheets.kit.liberty import read_library
-from umpire_sheets.liberty.tables import CellTables, Table, TimingGroup
+from umpire_sheets.liberty.tables import CellTables, PinCapacitance, Table, TimingGroup
 from umpire_sheets.liberty.writer import measured, render_library, write_library
 
 CASES = Path(__file__).parent / "cases" / "liberty"
@@ -60,8 +60,10 @@ def cell_tables(kit, templates=None):
         "rise_constraint": table(kit, pulse, 21.0), "fall_constraint": table(kit, pulse, 24.0)})
     return CellTables(
         cell=kit.cells[CELL],
-        capacitance={"CLK": (0.46291, 0.46107), "D": (0.55873, 0.56171),
-                     "RESETN": (0.73981, 0.73729), "SETN": (1.0772, 1.0795)},
+        capacitance={"CLK": PinCapacitance((0.33596, 0.46291), (0.33386, 0.46107)),
+                     "D": PinCapacitance((0.49639, 0.55873), (0.48387, 0.56171)),
+                     "RESETN": PinCapacitance((0.6305, 0.73981), (0.59413, 0.73729)),
+                     "SETN": PinCapacitance((0.81908, 1.0772), (0.80716, 1.0795))},
         timing={"QN": [clock_to_output, preset, clear], "RESETN": [recovery, removal], "CLK": [width]},
     )
 
@@ -195,6 +197,23 @@ def test_capacitance_is_the_larger(kit):
     assert select_pin(cell, "D")["rise_capacitance"] == pytest.approx(0.55873, abs=0)
 
 
+def test_capacitance_ranges_least_then_largest(kit):
+    cell = parsed_cell(render(kit))
+    assert [float(value) for value in select_pin(cell, "D")["rise_capacitance_range"]] == [0.49639, 0.55873]
+    assert [float(value) for value in select_pin(cell, "SETN")["fall_capacitance_range"]] == [0.80716, 1.0795]
+
+
+@pytest.mark.parametrize("rise, fall", [((0.5, 0.4), (0.3, 0.4)), ((0.3, 0.4), (0.5, 0.4))])
+def test_unordered_capacitance_range(rise, fall):
+    with pytest.raises(ValueError, match="not ordered"):
+        PinCapacitance(rise, fall)
+
+
+@pytest.mark.parametrize("rise, fall, larger", [((0.1, 0.5), (0.1, 0.4), 0.5), ((0.1, 0.4), (0.1, 0.5), 0.5)])
+def test_larger_edge_either_way(rise, fall, larger):
+    assert PinCapacitance(rise, fall).largest == larger
+
+
 # layout
 
 def test_header_order(kit):
@@ -267,7 +286,7 @@ def test_missing_capacitance(kit):
 
 def test_capacitance_on_output(kit):
     entry = cell_tables(kit)
-    entry.capacitance["QN"] = (1.0, 1.0)
+    entry.capacitance["QN"] = PinCapacitance((1.0, 1.0), (1.0, 1.0))
     with pytest.raises(ValueError, match="QN"):
         render(kit, entry)
 

@@ -17,10 +17,11 @@ from .kit import paths
 from .kit.corners import check_operating_conditions, corner as find_corner
 from .kit.liberty import read_library
 from .kit.netlist import prepare
-from .liberty import grids as grid_file
-from .liberty.tables import CellTables, Table, TimingGroup
+from .liberty import coverage, grids as grid_file
+from .liberty.tables import CellTables, PinCapacitance, Table, TimingGroup
 from .liberty.writer import write_library
 from .measure import criteria, jobs as measure, plan
+from .measure.logic import evaluate
 from .measure.search import WIDTH_PS
 from .spice.cache import Cache, file_hash
 from .spice.decks import TMAX_PS, subckt_ports
@@ -30,6 +31,9 @@ FLAVOUR = "_ASAP7_75t_R"
 SAMPLE_CELL = "DFFASRHQNx1" + FLAVOUR
 CACHE = "build/cache.sqlite"
 GRIDS = "lib/grids.toml"
+PENDING = "signoff/pending"
+# the sample leaves setup and hold of D out on purpose
+SAMPLE_LEAVES_OUT = ("setup_rising", "hold_rising")
 
 
 def full_name(name):
@@ -111,7 +115,9 @@ class Setting:
                                self.cache_path, "build/run", TMAX_PS)
 
 
-def characterise(corner_name, cells, out, workers, sample=False, arcs=None, cache_path=CACHE, grids_path=GRIDS):
+def characterise(corner_name, cells, out, workers, sample=False, arcs=None, cache_path=CACHE, grids_path=GRIDS,
+                 pending_path=PENDING):
+    pending_keys = coverage.read_pending(pending_path)
     setting = Setting(corner_name, cells, cache_path, grids_path)
     corner, library, grids, version = setting.corner, setting.library, setting.grids, setting.version
     out = Path(out)
@@ -125,7 +131,8 @@ def characterise(corner_name, cells, out, workers, sample=False, arcs=None, cach
         missing = {table for arc in cell.arcs for table in arc.tables.values()} - set(grids) - {"scalar"}
         if missing:
             raise SystemExit(f"{grids_path}: no grid for template {', '.join(sorted(missing))}")
-        chosen = select(plan.sample_jobs(cell, grids), arcs)
+        planned = plan.sample_jobs(cell, grids)
+        chosen = select(planned, arcs)
         ident = run_id(hashes | {"kit": file_hash(paths.liberty_path(corner)), "grids": Path(grids_path).read_text(),
                                  "version": __version__, "cell": name, "sample": sample, "arcs": ",".join(arcs or []),
                                  "tmax": TMAX_PS})
@@ -135,11 +142,12 @@ def characterise(corner_name, cells, out, workers, sample=False, arcs=None, cach
             failed += errors
             continue
         tables = assemble(cell, chosen, outcomes, grids, templates)
+        left_out = coverage_lines(cell, tables.cell_tables, planned, sample, arcs, pending_keys)
         suffix = ".sample.lib" if sample else ".lib"
         folder = out / corner.name
         folder.mkdir(parents=True, exist_ok=True)
         liberty = folder / f"{name}{suffix}"
-        comment = header_lines(name, corner, ident, sample, arcs, version)
+        comment = header_lines(name, corner, ident, sample, arcs, version) + left_out
         write_library(liberty, library, f"umpire_{name}_{corner.name}" + ("_sample" if sample else ""), [tables.cell_tables],
                       comment, {key: type(templates[key])(key, templates[key].variables, grids[key]) for key in grids if key in templates})
         trace = {"run_id": ident, "cell": name, "corner": corner.name, "tables": tables.trace,
@@ -176,6 +184,37 @@ def execute(context, chosen, cache, workers):
     return {job.ident: outcomes[job.ident] for job in chosen}, time.time() - started
 
 
+def allows(when, levels):
+    return when is None or bool(evaluate(when, levels))
+
+
+def minterm_conditions(state):
+    """A when and an sdf_cond naming every side pin of one state."""
+    when = " * ".join(pin if level else f"!{pin}" for pin, level in state)
+    sdf_cond = " & ".join(pin if level else f"~{pin}" for pin, level in state)
+    return f"({when})", f"({sdf_cond})"
+
+
+def delay_group(arc, when, sdf_cond, chosen, outcomes):
+    """The delay group of one arc under when: entry by entry the slowest side state it allows, with that state's slew."""
+    tables, sources = {}, {}
+    for name in sorted(arc.tables):
+        if not name.startswith("cell_"):
+            continue
+        found = [job for job in chosen if job.kind == "delay" and job.related_pin == arc.related_pin
+                 and job.timing_type == arc.timing_type and job.group == name and allows(when, job.levels)]
+        if not found:
+            continue
+        delays, slews, which = slowest([outcomes[job.ident].values for job in found], [outcomes[job.ident].extra for job in found])
+        transition = name.replace("cell_", "") + "_transition"
+        tables[name] = Table(arc.tables[name], found[0].index, delays)
+        tables[transition] = Table(arc.tables[transition], found[0].index, slews)
+        sources[name] = sources[transition] = [found[at].ident for at in np.unique(which)]
+    if not tables:
+        return None
+    return TimingGroup(arc.related_pin, arc.timing_type, arc.timing_sense, when, sdf_cond, tables), sources
+
+
 class Assembled:
     def __init__(self, cell_tables, trace):
         self.cell_tables, self.trace = cell_tables, trace
@@ -208,22 +247,23 @@ def assemble(cell, chosen, outcomes, grids, templates):
                       for name in sorted(arc.tables)}
             add(arc.pin, TimingGroup(arc.related_pin, arc.timing_type, None, arc.when, arc.sdf_cond, tables),
                 {name: [job.ident for job in groups[name]] for name in tables})
-        elif arc.timing_type in ("rising_edge", "preset", "clear") and not arc.when:
-            tables, sources = {}, {}
-            for name in sorted(arc.tables):
-                if not name.startswith("cell_"):
-                    continue
-                found = [job for job in chosen if job.kind == "delay" and job.related_pin == arc.related_pin
-                         and job.timing_type == arc.timing_type and job.group == name]
-                if not found:
-                    continue
-                delays, slews, which = slowest([outcomes[job.ident].values for job in found], [outcomes[job.ident].extra for job in found])
-                transition = name.replace("cell_", "") + "_transition"
-                tables[name] = table(arc.tables[name], delays, found[0].index)
-                tables[transition] = table(arc.tables[transition], slews, found[0].index)
-                sources[name] = sources[transition] = [found[at].ident for at in np.unique(which)]
-            if tables:
-                add(arc.pin, TimingGroup(arc.related_pin, arc.timing_type, arc.timing_sense, None, None, tables), sources)
+        elif arc.timing_type in plan.DELAY_TYPES:
+            found = delay_group(arc, arc.when, arc.sdf_cond, chosen, outcomes)
+            if found:
+                add(arc.pin, *found)
+
+    # the project's own minterms where the kit lists no when for a delay arc of several side states
+    for (related, timing_type), arcs in plan.delay_arcs(cell).items():
+        if any(arc.when for arc in arcs):
+            continue
+        states = {job.state for job in chosen if job.kind == "delay" and job.related_pin == related and job.timing_type == timing_type}
+        if len(states) < 2:
+            continue
+        for state in sorted(states):
+            when, sdf_cond = minterm_conditions(state)
+            found = delay_group(arcs[0], when, sdf_cond, chosen, outcomes)
+            if found:
+                add(arcs[0].pin, *found)
 
     # an unconditional pulse width where the kit lists only conditional ones
     for pin, groups in list(timing.items()):
@@ -241,13 +281,39 @@ def assemble(cell, chosen, outcomes, grids, templates):
         if job is None:
             raise SystemExit(f"no capacitance job for {pin}")
         rise, fall = outcomes[job.ident].values
-        capacitance[pin] = (float(rise), float(fall))
+        capacitance[pin] = PinCapacitance((float(min(rise)), float(max(rise))), (float(min(fall)), float(max(fall))))
     return Assembled(CellTables(cell, capacitance, timing), trace)
+
+
+def coverage_lines(cell, cell_tables, planned, sample, arcs, pending_keys):
+    """Header lines naming every kit timing group that is not written. A group left out by the sample's
+    declaration or not selected by --arcs is named as such; any other must stand on signoff/pending."""
+    written = [(pin, group.related_pin, group.timing_type, group.when) for pin, groups in cell_tables.timing.items() for group in groups]
+    absent = coverage.missing(cell.arcs, written)
+    planned_arcs = {(job.pin, job.related_pin, job.timing_type) for job in planned}
+    declared, unselected, owed = [], [], []
+    for group in absent:
+        if sample and group.timing_type in SAMPLE_LEAVES_OUT:
+            declared.append(group)
+        elif arcs and (group.pin, group.related_pin, group.timing_type) in planned_arcs:
+            unselected.append(group)
+        else:
+            owed.append(group)
+    coverage.check(cell.name, owed, [], pending_keys)
+
+    lines = []
+    for title, groups in (("Kit timing groups not built, each on signoff/pending:", owed),
+                          ("Kit timing groups left out of the sample on purpose:", declared),
+                          ("Kit timing groups not selected by --arcs:", unselected)):
+        if groups:
+            lines += [title] + ["  " + line for line in coverage.header_lines(cell.name, groups)]
+    return lines
 
 
 def header_lines(name, corner, ident, sample, arcs, version):
     command = f"umpire-sheets char --corner {corner.name} --cells {name.removesuffix(FLAVOUR)}" + (" --sample" if sample else "")
-    command += f" --arcs {','.join(arcs)}" if arcs else ""
+    # fnmatch reads [/] as /, and the pattern can then never close the Liberty comment
+    command += f" --arcs {','.join(arcs).replace('*/', '*[/]')}" if arcs else ""
     return [
         f"Generated by umpire-sheets {__version__} ({command}); do not edit.",
         f"Run id {ident}. Simulator {version} through libngspice, BSIM-CMG through OSDI, .options klu method=gear.",
@@ -257,6 +323,11 @@ def header_lines(name, corner, ident, sample, arcs, version):
         f"Constraint load {plan.CONSTRAINT_LOAD_FF:g} fF. tmax {TMAX_PS:g} ps, within 0.03 ps of a 0.099 ps step on CLK to QN",
         "and on a recovery entry (tmax study, doc/tmax.rst).",
         "Inputs are straight ramps between the rails; no normalized_driver_waveform is given.",
+        "A pulse width is the larger of the measured tolerance and the slew index, so every written pulse reaches",
+        "90 % of the supply (a low pulse 10 %) before it turns; the tolerance itself is kept in the trace.",
+        "Pin capacitance is charge over swing of each edge in every side state, integrated until the pin current",
+        "has died away; rise_capacitance and fall_capacitance are the largest, the ranges the least and largest.",
+        "Delay arcs: the unconditional arc is the slowest side state with its slew; each when arc the slowest it allows.",
         f"Kit {corner.name}: {paths.shown(paths.models_path(corner))}, {paths.shown(paths.netlist_path())}.",
     ]
 

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from .kit.description import KitError
+from .liberty.coverage import CoverageError
 
 
 def _workers(value):
@@ -47,7 +48,8 @@ def command_trace(options):
         for entry in entries:
             runs = entry["runs"]
             if "bracket" in entry:
-                print(f"  at {entry['at']}: {entry['value']:.4f} ps, bracket {entry['bracket']}, root {entry['root']:.4f}, "
+                floor = f" (tolerance {entry['tolerance']:.4f} ps, floor {entry['floor']:g} ps)" if "tolerance" in entry else ""
+                print(f"  at {entry['at']}: {entry['value']:.4f} ps{floor}, bracket {entry['bracket']}, root {entry['root']:.4f}, "
                       f"{len(runs)} runs, reference {entry['reference'][:12]}")
                 for offset, passed, margin, key in runs:
                     print(f"    {offset:10.4f} ps {'pass' if passed else 'fail'} {key[:12]}")
@@ -96,7 +98,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         options.run(options)
-    except KitError as error:
+    except (KitError, CoverageError) as error:
         print(f"umpire-sheets: {error}", file=sys.stderr)
         return 2
     return 0

@@ -19,8 +19,8 @@ TOLERANCE_PS = 0.75
 ENTRIES = (
     ("recovery", "RESETN/recovery_rising/(D * SETN)", (20.0, 20.0)),
     ("removal", "RESETN/removal_rising/(D * SETN)", (20.0, 20.0)),
-    ("pulse", "RESETN/min_pulse_width/fall_constraint/(CLK * SETN)", (160.0,)),
-    ("pulse", "CLK/min_pulse_width/rise_constraint/(D * RESETN * SETN)", (160.0,)),
+    ("pulse", "RESETN/min_pulse_width/fall_constraint/(CLK * SETN)", (20.0,)),
+    ("pulse", "CLK/min_pulse_width/rise_constraint/(D * RESETN * SETN)", (20.0,)),
 )
 
 

@@ -26,9 +26,9 @@ TOLERANCE = 0.10
 STA_TIMEOUT_S = 120
 SUM_TOLERANCE_PS = 0.002
 WINDOW_PS = 200.0
-STOP_PS = 1800.0
+STOP_PS = 2500.0
 MAX_SLEW_PS = 80.0
-FIELDS = ("path", "edge", "sta_ps", "spice_ps", "error_pct", "ok")
+FIELDS = ("path", "edge", "delay", "sta_ps", "spice_ps", "error_pct", "ok")
 
 
 class GateError(Exception):
@@ -42,15 +42,23 @@ class Measured:
     port: str
     start_ps: float
     port_rising: bool
+    delay: str
+
+    @property
+    def key(self):
+        return self.path, self.edge, self.delay
 
 
 # Every measured edge starts from a known state. RESETN is asserted at time zero, so ff1/QN is high
-# after the operating point. The RESETN edge is placed while CLK is high, because OpenSTA takes the
-# slowest preset arc and the kit's slowest one is the one with when "CLK * SETN".
+# after the operating point. The max path takes the slowest preset arc (when "CLK * SETN"), so the
+# first RESETN edge is placed while CLK is high. The min path takes the fastest one, with CLK low, so
+# RESETN is released, a clock edge with D high brings QN low again, and RESETN is asserted once more
+# while CLK is low.
 MEASURED = (
-    Measured("CLK->QN", "fall", "clk", 300.0, True),
-    Measured("CLK->QN", "rise", "clk", 800.0, True),
-    Measured("RESETN->QN", "rise", "rstn", 1500.0, False),
+    Measured("CLK->QN", "fall", "clk", 300.0, True, "max"),
+    Measured("CLK->QN", "rise", "clk", 800.0, True, "max"),
+    Measured("RESETN->QN", "rise", "rstn", 1500.0, False, "max"),
+    Measured("RESETN->QN", "rise", "rstn", 2200.0, False, "min"),
 )
 EVENTS = (
     ("rstn", 100.0, True),
@@ -62,6 +70,12 @@ EVENTS = (
     ("clk", 1050.0, False),
     ("clk", 1300.0, True),
     ("rstn", 1500.0, False),
+    # CLK falls 150 ps after RESETN, because a CLK edge while QN is still rising moves the delay by 1 to 2 %
+    ("clk", 1650.0, False),
+    ("rstn", 1700.0, True),
+    ("clk", 1800.0, True),
+    ("clk", 2050.0, False),
+    ("rstn", 2200.0, False),
 )
 INITIAL = {"clk": 0, "d": 1, "rstn": 0}
 
@@ -240,9 +254,9 @@ def sta_arrivals(text):
     values = {}
     for measured in MEASURED:
         try:
-            values[measured.path, measured.edge] = arrival(paths, measured.port, "ff2/D", measured.edge)
+            values[measured.key] = arrival(paths, measured.port, "ff2/D", measured.edge, measured.delay)
         except GateError as error:
-            values[measured.path, measured.edge] = error
+            values[measured.key] = error
     return values
 
 
@@ -296,7 +310,7 @@ def measure(waves, vdd, slew_ps):
     time = waves["time"]
     values = {}
     for measured in MEASURED:
-        key = measured.path, measured.edge
+        key = measured.key
         begin = (measured.start_ps - ramp(slew_ps)) * 1e-12
         start = first_crossing(time, waves[f"v({measured.port})"], vdd / 2, measured.port_rising, begin)
         if start is None:
@@ -338,7 +352,7 @@ def compare(sta_ps, spice_ps, tolerance=TOLERANCE):
 def rows(sta, spice):
     table = []
     for measured in MEASURED:
-        key = measured.path, measured.edge
+        key = measured.key
         sta_ps, spice_ps = sta.get(key), spice.get(key)
         notes = [str(value) for value in (sta_ps, spice_ps) if isinstance(value, Exception)]
         if key not in sta:
@@ -350,8 +364,9 @@ def rows(sta, spice):
         error_pct, ok = compare(sta_ps, spice_ps)
         if error_pct is not None and not ok:
             notes.append(f"beyond {TOLERANCE * 100:g} %")
-        table.append({"path": measured.path, "edge": measured.edge, "sta_ps": sta_ps, "spice_ps": spice_ps,
-                      "error_pct": error_pct, "ok": ok and not notes, "note": "; ".join(notes)})
+        table.append({"path": measured.path, "edge": measured.edge, "delay": measured.delay, "sta_ps": sta_ps,
+                      "spice_ps": spice_ps, "error_pct": error_pct, "ok": ok and not notes,
+                      "note": "; ".join(notes)})
     return table
 
 
@@ -400,10 +415,11 @@ def main(argv):
         print(f"timed paths: FAIL: {error}")
         sys.exit(1)
 
-    print(f"{'path':<12}{'edge':<6}{'sta ps':>9}{'spice ps':>10}{'error %':>9}  result")
+    print(f"{'path':<12}{'edge':<6}{'delay':<7}{'sta ps':>9}{'spice ps':>10}{'error %':>9}  result")
     for row in table:
-        print(f"{row['path']:<12}{row['edge']:<6}{_cell(row['sta_ps']):>9}{_cell(row['spice_ps']):>10}"
-              f"{_cell(row['error_pct']):>9}  {'ok' if row['ok'] else 'FAIL ' + row['note']}")
+        print(f"{row['path']:<12}{row['edge']:<6}{row['delay']:<7}{_cell(row['sta_ps']):>9}"
+              f"{_cell(row['spice_ps']):>10}{_cell(row['error_pct']):>9}  "
+              f"{'ok' if row['ok'] else 'FAIL ' + row['note']}")
     failed = [row for row in table if not row["ok"]]
     print(f"timed paths: {'FAIL' if failed else 'pass'} ({len(table) - len(failed)} of {len(table)} within "
           f"{TOLERANCE * 100:g} %)")

@@ -12,9 +12,10 @@ from ..measure import plan
 from ..spice.cache import Cache
 
 LIMIT_PS = 2.0
-# the second point of each sits in the last interval of every axis
+# the last point of each sits in the last interval of every axis; 15 ps lies below every pulse floor, and
+# 45 and 55 ps are the centres of the intervals in which the floor begins for CLK high and SETN low
 POINTS_2D = ((15.0, 30.0), (240.0, 200.0))
-POINTS_1D = ((15.0,), (240.0,))
+POINTS_1D = ((15.0,), (45.0,), (55.0,), (240.0,))
 
 
 def direct_jobs(cell, grids, tables):

@@ -21,6 +21,23 @@ class Table:
 
 
 @dataclass
+class PinCapacitance:
+    """Least and largest charge over swing of each edge over the side states."""
+
+    rise: tuple[float, float]
+    fall: tuple[float, float]
+
+    def __post_init__(self):
+        for edge, (least, largest) in (("rise", self.rise), ("fall", self.fall)):
+            if not least <= largest:
+                raise ValueError(f"{edge} capacitance range ({least}, {largest}) is not ordered")
+
+    @property
+    def largest(self):
+        return max(self.rise[1], self.fall[1])
+
+
+@dataclass
 class TimingGroup:
     related_pin: str
     timing_type: str
@@ -33,5 +50,5 @@ class TimingGroup:
 @dataclass
 class CellTables:
     cell: Cell
-    capacitance: dict[str, tuple[float, float]]
+    capacitance: dict[str, PinCapacitance]
     timing: dict[str, list[TimingGroup]]

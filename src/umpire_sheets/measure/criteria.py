@@ -72,3 +72,9 @@ def delay_and_slew(time, values, vdd, edge_s, rising):
     if not len(starts) or not len(ends):
         return float(middle[0] - edge_s), None
     return float(middle[0] - edge_s), float(ends[0] - starts[-1])
+
+
+def full_swing(tolerance_ps, slew_ps):
+    """The written pulse width: the measured tolerance, but never less than the slew index, because a
+    narrower straight-ramp pulse turns before it crosses the upper slew threshold."""
+    return max(tolerance_ps, slew_ps)

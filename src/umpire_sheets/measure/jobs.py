@@ -9,7 +9,7 @@ from ..spice.cache import Cache, run_key
 from ..spice.decks import Setup
 from ..spice.session import Session
 from . import criteria
-from .plan import CONSTRAINT_LOAD_FF, flop_of
+from .plan import CONSTRAINT_LOAD_FF, capacitance_states, flop_of
 from .search import Probe, search
 from .stimulus import Edge, place, ramp
 from .waves import first_crossing
@@ -17,6 +17,9 @@ from .waves import first_crossing
 PARK_PS = 100.0
 TAIL_PS = 100.0
 CAPACITANCE_SLEW_PS = 20.0
+CAPACITANCE_GAP_PS = 300.0
+SETTLED_PS = 50.0
+SETTLED_SHARE = 0.002
 LONGER_PS = 1.37
 LAST_STEP = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
 
@@ -298,26 +301,27 @@ class PulseTest:
 
     def table(self):
         index = self.job.index[0]
-        values, trace = np.full(len(index), np.nan), []
+        values, tolerance, trace = np.full(len(index), np.nan), np.full(len(index), np.nan), []
         for at in _order((index,)):
             slew = index[at[0]]
-            predicted = _predict(values, (index,), at)
+            predicted = _predict(tolerance, (index,), at)
             if predicted is None:
                 predicted = self.job.hint if self.job.hint is not None else ramp(slew)
             result = search(lambda width: self.trial(width, slew)[0], predicted, floor=1.0, width=self.job.width)
-            values[at[0]] = result.value
-            trace.append(_entry((slew,), result, self.reference(slew)[1]))
-        return values, None, trace
+            tolerance[at[0]] = result.value
+            values[at[0]] = criteria.full_swing(result.value, slew)
+            trace.append(_entry((slew,), result, self.reference(slew)[1]) | {"value": values[at[0]], "tolerance": result.value,
+                                                                            "floor": slew})
+        return values, tolerance, trace
 
 
 TESTS = {"recovery": AsynchronousTest, "removal": AsynchronousTest, "pulse": PulseTest}
 
 
 def delay(runner, job):
-    flop = flop_of(runner.context.cell)
     setup = runner.setup("delay", job)
     rising = job.group == "cell_rise"
-    related_rising = job.related_pin == flop.clock
+    related_rising = job.related_rising
     initial = job.levels | {job.related_pin: 0 if related_rising else 1}
     slews, loads = job.index
     delays, transitions, trace = np.full((len(slews), len(loads)), np.nan), np.full((len(slews), len(loads)), np.nan), []
@@ -335,21 +339,41 @@ def delay(runner, job):
 
 
 def capacitance(runner, job):
+    """Charge over swing of each edge of the pin in every side state; the rise row and the fall row."""
     setup = runner.setup("capacitance", job)
     slew = CAPACITANCE_SLEW_PS
-    rise = Edge(job.pin, 0.0, True, slew)
-    fall = Edge(job.pin, ramp(slew) + PARK_PS, False, slew)
-    drive, _ = place([rise, fall], job.levels | {job.pin: 0})
-    stop = drive.last_end() + PARK_PS
-    key, waves = runner.waves(setup, drive, CONSTRAINT_LOAD_FF, stop)
-    time, current = waves["time"], waves[f"v{job.pin.lower()}#branch"]
-    found = []
-    for edge in (edge for edge in drive.edges if edge.pin == job.pin):
-        window = (time >= edge.start * 1e-12) & (time <= (edge.end + PARK_PS / 2) * 1e-12)
+    found, trace = {True: [], False: []}, []
+    for levels, start, prelude in capacitance_states(flop_of(runner.context.cell), job.pin):
+        first = Edge(job.pin, 0.0, not start, slew)
+        second = Edge(job.pin, ramp(slew) + CAPACITANCE_GAP_PS, bool(start), slew)
+        drive, _ = place([first, second], levels | {job.pin: start}, prelude)
+        stop = drive.last_end() + CAPACITANCE_GAP_PS
+        key, waves = runner.waves(setup, drive, CONSTRAINT_LOAD_FF, stop)
+        charges = edge_charges(waves["time"], waves[f"v{job.pin.lower()}#branch"], drive.on(job.pin), stop)
+        for edge, charge in zip(drive.on(job.pin)[-2:], charges):
+            found[edge.rising].append(abs(charge) / runner.context.vdd * 1e15)
+        trace.append({"at": [slew], "state": sorted(levels.items()), "start": start,
+                      "prelude": list(prelude) if prelude else None,
+                      "value": [found[first.rising][-1], found[second.rising][-1]], "runs": [key]})
+    return np.array([found[True], found[False]]), None, trace
+
+
+def edge_charges(time, current, edges, stop_ps):
+    """The charge each of the last two edges draws, integrated from its start until just before the next
+    edge (or the window's end); the current must have died away by then."""
+    edges = edges[-2:]
+    charges = []
+    for at, edge in enumerate(edges):
+        end = edges[at + 1].start if at + 1 < len(edges) else stop_ps
+        window = (time >= edge.start * 1e-12) & (time <= end * 1e-12)
         charge = -np.trapezoid(current[window], time[window])
-        found.append(abs(charge) / runner.context.vdd * 1e15)
-    values = np.array(found)
-    return values, None, [{"at": [slew], "value": list(values), "runs": [key]}]
+        tail = window & (time >= (end - SETTLED_PS) * 1e-12)
+        late = -np.trapezoid(current[tail], time[tail])
+        if not charge or abs(late) > SETTLED_SHARE * abs(charge):
+            raise RunFailed(f"the pin current of the {'rising' if edge.rising else 'falling'} edge at {edge.at_ps:.4g} ps "
+                            f"has not settled: {abs(late):.3g} C in the last {SETTLED_PS:g} ps of {abs(charge):.3g} C")
+        charges.append(charge)
+    return charges
 
 
 def _entry(at, result, reference_key):

@@ -1,10 +1,12 @@
 import re
 
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_\[\]]*")
+
 
 def evaluate(expression, levels):
     """A Liberty boolean expression (! ^ * & + |, a space as AND) at the given pin levels."""
     text = expression.strip().strip('"')
-    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_\[\]]*|[!()*&+|^]|[01]", text)
+    tokens = re.findall(NAME.pattern + r"|[!()*&+|^]|[01]", text)
     if "".join(tokens) != re.sub(r"\s+", "", text):
         raise ValueError(f"cannot read the expression {expression!r}")
     at = 0
@@ -66,12 +68,16 @@ def evaluate(expression, levels):
     return value
 
 
-def when_states(when, pins):
-    """Every assignment of the named pins that satisfies when, as dicts; pins outside when are left out."""
-    names = [pin for pin in pins if re.search(rf"\b{pin}\b", when or "")]
+def minterms(when, pins):
+    """Every full assignment of the pins that satisfies when (all of them for None)."""
     states = []
-    for number in range(2 ** len(names)):
-        levels = {pin: (number >> at) & 1 for at, pin in enumerate(reversed(names))}
+    for number in range(2 ** len(pins)):
+        levels = {pin: (number >> at) & 1 for at, pin in enumerate(reversed(pins))}
         if when is None or evaluate(when, levels):
             states.append(levels)
     return states
+
+
+def when_states(when, pins):
+    """Every assignment of the named pins that satisfies when, as dicts; pins outside when are left out."""
+    return minterms(when, [pin for pin in pins if re.search(rf"\b{pin}\b", when or "")])

@@ -1,9 +1,10 @@
 from dataclasses import dataclass, field
 
-from .logic import evaluate, when_states
+from .logic import evaluate, minterms, when_states
 
 CONSTRAINT_LOAD_FF = 1.44
 ASYNC_TYPES = ("recovery_rising", "removal_rising")
+DELAY_TYPES = ("rising_edge", "preset", "clear")
 
 
 @dataclass(frozen=True)
@@ -24,6 +25,7 @@ class Job:
     prelude: tuple[str, int] | None = None
     hint: float | None = None
     width: float = 0.5
+    related_rising: bool = True
 
     @property
     def levels(self):
@@ -126,44 +128,81 @@ def pulse_jobs(cell, grids):
     return jobs
 
 
-def delay_jobs(cell, grids):
-    """Clock and asynchronous delays at every side state that switches the output; the slowest is written."""
-    flop, jobs = flop_of(cell), []
+def delay_arcs(cell):
+    """The kit's clock and asynchronous delay arcs, grouped by related pin and timing type."""
+    found = {}
     for arc in cell.arcs:
-        if arc.timing_type not in ("rising_edge", "preset", "clear") or arc.when:
-            continue
-        for group in sorted(name for name in arc.tables if name.startswith("cell_")):
-            template, rising = arc.tables[group], int(group == "cell_rise")
-            prelude = flop.prelude_for(1 - rising)
-            if arc.timing_type == "rising_edge":
+        if arc.timing_type in DELAY_TYPES:
+            found.setdefault((arc.related_pin, arc.timing_type), []).append(arc)
+    return found
+
+
+def delay_jobs(cell, grids):
+    """Clock and asynchronous delays at every side state that the kit's when list allows."""
+    flop, jobs = flop_of(cell), []
+    for (related, timing_type), arcs in sorted(delay_arcs(cell).items()):
+        groups = sorted({name for arc in arcs for name in arc.tables if name.startswith("cell_")})
+        for group in groups:
+            template = next(arc.tables[group] for arc in arcs if group in arc.tables)
+            rising = int(group == "cell_rise")
+            if timing_type == "rising_edge":
                 levels = {pin: 1 for pin in flop.asserted}
                 levels[flop.data] = next(data for data in (0, 1) if flop.captured(levels | {flop.data: data}) == rising)
-                jobs.append(_delay_job(arc, group, template, grids, levels, prelude))
-            elif flop.asserted.get(arc.related_pin) == rising:
-                other = flop.other_async(arc.related_pin)
-                for clock in (0, 1):
-                    for data in (0, 1):
-                        levels = {flop.clock: clock, flop.data: data, other: 1}
-                        jobs.append(_delay_job(arc, group, template, grids, levels, prelude))
+                jobs.append(_delay_job(related, arcs[0].pin, timing_type, group, template, grids, levels, True,
+                                       flop.prelude_for(1 - rising)))
+                continue
+            sense = next(arc.timing_sense for arc in arcs)
+            related_rising = bool(rising) if sense == "positive_unate" else not rising
+            for levels in side_states(flop, arcs, related):
+                before = levels | {related: int(not related_rising)}
+                # an asynchronous pin asserted in the side state holds the stored state, so no prelude sets it
+                forced = any(before[pin] == 0 for pin in flop.asserted)
+                prelude = None if forced else flop.prelude_for(1 - rising)
+                jobs.append(_delay_job(related, arcs[0].pin, timing_type, group, template, grids, levels,
+                                       related_rising, prelude))
     return jobs
 
 
-def _delay_job(arc, group, template, grids, levels, prelude):
+def side_states(flop, arcs, related):
+    """The union of the minterms of the kit's conditional arcs, or, with none, those with the other
+    asynchronous pins released."""
+    free = [pin for pin in flop.inputs if pin != related]
+    whens = [arc.when for arc in arcs if arc.when]
+    if not whens:
+        return [levels for levels in minterms(None, free)
+                if all(levels[pin] for pin in flop.asserted if pin != related)]
+    found = []
+    for when in whens:
+        found += [levels for levels in minterms(when, free) if levels not in found]
+    return sorted(found, key=lambda levels: tuple(levels[pin] for pin in free))
+
+
+def _delay_job(related, pin, timing_type, group, template, grids, levels, related_rising, prelude):
     state = tuple(sorted(levels.items()))
-    side = "".join(f"{pin}{level}" for pin, level in state)
-    return Job(_ident(arc.related_pin, arc.pin, arc.timing_type, group, side), "delay", arc.pin, arc.related_pin,
-               arc.timing_type, group, None, None, state, template, grids[template], prelude)
+    side = "".join(f"{name}{level}" for name, level in state)
+    return Job(_ident(related, pin, timing_type, group, side), "delay", pin, related, timing_type, group, None, None,
+               state, template, grids[template], prelude, related_rising=related_rising)
+
+
+def capacitance_states(flop, pin):
+    """Every level of the other inputs, both edge orders of the pin, and both stored states where no
+    asserted pin fixes it, as (levels, starting level of the pin, prelude)."""
+    others = [name for name in flop.inputs if name != pin]
+    states = []
+    for levels in minterms(None, others):
+        for start in (0, 1):
+            before = levels | {pin: start}
+            if any(before[name] == 0 for name in flop.asserted):
+                states.append((levels, start, None))
+            else:
+                states += [(levels, start, flop.prelude_for(stored)) for stored in (0, 1)]
+    return states
 
 
 def capacitance_jobs(cell):
     flop = flop_of(cell)
-    jobs = []
-    for pin in flop.inputs:
-        levels = {other: 1 for other in flop.asserted if other != pin}
-        levels |= {other: 0 for other in (flop.clock, flop.data) if other != pin}
-        jobs.append(Job(_ident(pin, "capacitance"), "capacitance", pin, "", "", "capacitance", None, None,
-                        tuple(sorted(levels.items())), "", ()))
-    return jobs
+    return [Job(_ident(pin, "capacitance"), "capacitance", pin, "", "", "capacitance", None, None, (), "", ())
+            for pin in flop.inputs]
 
 
 def sample_jobs(cell, grids):

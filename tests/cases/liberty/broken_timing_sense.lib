@@ -208,7 +208,9 @@ library (umpire_test_lib) {
       clock : true;
       capacitance : 0.46291;
       rise_capacitance : 0.46291;
+      rise_capacitance_range (0.33596, 0.46291);
       fall_capacitance : 0.46107;
+      fall_capacitance_range (0.33386, 0.46107);
       max_transition : 320;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -232,7 +234,9 @@ library (umpire_test_lib) {
       direction : input;
       capacitance : 0.56171;
       rise_capacitance : 0.55873;
+      rise_capacitance_range (0.49639, 0.55873);
       fall_capacitance : 0.56171;
+      fall_capacitance_range (0.48387, 0.56171);
       max_transition : 320;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -242,7 +246,9 @@ library (umpire_test_lib) {
       direction : input;
       capacitance : 0.73981;
       rise_capacitance : 0.73981;
+      rise_capacitance_range (0.6305, 0.73981);
       fall_capacitance : 0.73729;
+      fall_capacitance_range (0.59413, 0.73729);
       max_transition : 320;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -288,7 +294,9 @@ library (umpire_test_lib) {
       direction : input;
       capacitance : 1.0795;
       rise_capacitance : 1.0772;
+      rise_capacitance_range (0.81908, 1.0772);
       fall_capacitance : 1.0795;
+      fall_capacitance_range (0.80716, 1.0795);
       max_transition : 320;
       related_power_pin : VDD;
       related_ground_pin : VSS;

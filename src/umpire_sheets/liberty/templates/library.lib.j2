@@ -74,10 +74,12 @@ library ({{ name }}) {
       clock : true;
 {% endif %}
 {% if pin.name in entry.capacitance %}
-{% set rise, fall = entry.capacitance[pin.name] %}
-      capacitance : {{ [rise, fall] | max | measured }};
-      rise_capacitance : {{ rise | measured }};
-      fall_capacitance : {{ fall | measured }};
+{% set found = entry.capacitance[pin.name] %}
+      capacitance : {{ found.largest | measured }};
+      rise_capacitance : {{ found.rise[1] | measured }};
+      rise_capacitance_range ({{ found.rise[0] | measured }}, {{ found.rise[1] | measured }});
+      fall_capacitance : {{ found.fall[1] | measured }};
+      fall_capacitance_range ({{ found.fall[0] | measured }}, {{ found.fall[1] | measured }});
 {% endif %}
 {% if pin.function %}
       function : {{ pin.function | quoted("function") }};

@@ -1,0 +1,106 @@
+import numpy as np
+import pytest
+
+from umpire_sheets import char
+from umpire_sheets.kit import paths
+from umpire_sheets.kit.description import Arc
+from umpire_sheets.kit.liberty import read_library
+from umpire_sheets.liberty.coverage import CoverageError
+from umpire_sheets.liberty.tables import CellTables, TimingGroup
+from umpire_sheets.measure.jobs import Outcome
+from umpire_sheets.measure.plan import Job, sample_jobs
+
+DFF = "DFFASRHQNx1_ASAP7_75t_R"
+INDEX = ((5.0, 10.0), (0.72, 1.44))
+PRESET = Arc("QN", "RESETN", "preset", "negative_unate", "(CLK * SETN)", "(CLK & SETN)",
+             {"cell_rise": "delay_template_7x7", "rise_transition": "delay_template_7x7"})
+
+
+def delay_job(clock, data, delay, slew):
+    state = (("CLK", clock), ("D", data), ("SETN", 1))
+    job = Job(f"RESETN/QN/preset/cell_rise/CLK{clock}D{data}SETN1", "delay", "QN", "RESETN", "preset", "cell_rise",
+              None, None, state, "delay_template_7x7", INDEX)
+    return job, Outcome(job.ident, np.array(delay, dtype=float), np.array(slew, dtype=float), [])
+
+
+@pytest.fixture(scope="module")
+def kit_cell():
+    return read_library(paths.liberty_path("TT"), cells=[DFF]).cells[DFF]
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_when_takes_the_slowest_state_it_allows(order):
+    states = [delay_job(1, 0, [[60, 61], [62, 63]], [[10, 11], [12, 13]]),
+              delay_job(1, 1, [[64, 59], [62.5, 70]], [[20, 21], [22, 23]]),
+              # CLK low is outside the when and slower still, so it must not be picked
+              delay_job(0, 0, [[90, 90], [90, 90]], [[30, 31], [32, 33]])]
+    chosen = [states[at][0] for at in order]
+    outcomes = {job.ident: outcome for job, outcome in states}
+    group, sources = char.delay_group(PRESET, PRESET.when, PRESET.sdf_cond, chosen, outcomes)
+    assert np.array_equal(group.tables["cell_rise"].values, [[64, 61], [62.5, 70]])
+    assert np.array_equal(group.tables["rise_transition"].values, [[20, 11], [22, 23]])
+    assert (group.when, group.sdf_cond) == ("(CLK * SETN)", "(CLK & SETN)")
+    assert sorted(sources["cell_rise"]) == [states[0][0].ident, states[1][0].ident]
+
+    everything, _ = char.delay_group(PRESET, None, None, chosen, outcomes)
+    assert np.array_equal(everything.tables["cell_rise"].values, np.full((2, 2), 90.0))
+
+
+def test_a_when_that_allows_no_measured_state_writes_nothing():
+    job, outcome = delay_job(0, 0, [[1, 1], [1, 1]], [[1, 1], [1, 1]])
+    assert char.delay_group(PRESET, PRESET.when, PRESET.sdf_cond, [job], {job.ident: outcome}) is None
+
+
+def test_own_minterm_conditions():
+    assert char.minterm_conditions((("CLK", 0), ("D", 1), ("SETN", 1))) == ("(!CLK * D * SETN)", "(~CLK & D & SETN)")
+
+
+def written_groups(kit_cell, leave_out=()):
+    timing = {}
+    for arc in kit_cell.arcs:
+        if (arc.pin, arc.related_pin, arc.timing_type, arc.when) not in leave_out:
+            timing.setdefault(arc.pin, []).append(TimingGroup(arc.related_pin, arc.timing_type, arc.timing_sense,
+                                                              arc.when, arc.sdf_cond, {}))
+    return CellTables(kit_cell, {}, timing)
+
+
+def non_sequential(kit_cell):
+    return [(arc.pin, arc.related_pin, arc.timing_type, arc.when) for arc in kit_cell.arcs if arc.timing_type.startswith("non_seq")]
+
+
+def test_sample_names_what_it_leaves_out(kit_cell):
+    grids = {name: template.index for name, template in read_library(paths.liberty_path("TT"), cells=[DFF]).templates.items()}
+    planned = sample_jobs(kit_cell, grids)
+    setup_hold = [(arc.pin, arc.related_pin, arc.timing_type, arc.when) for arc in kit_cell.arcs
+                  if arc.timing_type in ("setup_rising", "hold_rising")]
+    tables = written_groups(kit_cell, leave_out=setup_hold + non_sequential(kit_cell))
+    pending = char.coverage.read_pending("signoff/pending")
+    lines = char.coverage_lines(kit_cell, tables, planned, True, None, pending)
+    assert sum(line.startswith("  project:arc:") for line in lines) == len(setup_hold) + 12
+    assert "Kit timing groups left out of the sample on purpose:" in lines
+
+    # a full library may not leave setup and hold out, since they are on no pending row by name
+    with pytest.raises(CoverageError, match="setup_rising"):
+        char.coverage_lines(kit_cell, tables, planned, False, None, pending)
+
+
+def test_a_kit_group_without_a_pending_row_fails(kit_cell):
+    tables = written_groups(kit_cell, leave_out=non_sequential(kit_cell))
+    pending = char.coverage.read_pending("signoff/pending")
+    dropped = "project:arc:DFFASRHQNx1_ASAP7_75t_R/SETN/non_seq_hold_rising/RESETN@!CLK"
+    with pytest.raises(CoverageError, match=r"non_seq_hold_rising/RESETN@!CLK"):
+        char.coverage_lines(kit_cell, tables, [], False, None, pending - {dropped})
+    assert char.coverage_lines(kit_cell, tables, [], False, None, pending)[0].startswith("Kit timing groups not built")
+
+
+def test_a_written_when_in_another_order_covers_the_kit_group(kit_cell):
+    tables = written_groups(kit_cell, leave_out=non_sequential(kit_cell))
+    preset = next(group for group in tables.timing["QN"] if group.when == "(!CLK * D * SETN)")
+    preset.when = "SETN & D & !CLK"
+    lines = char.coverage_lines(kit_cell, tables, [], False, None, char.coverage.read_pending("signoff/pending"))
+    assert not any("preset" in line for line in lines)
+
+
+def test_missing_pending_file_fails(tmp_path):
+    with pytest.raises(CoverageError, match="pending"):
+        char.characterise("TT", [DFF], tmp_path, 1, sample=True, pending_path=str(tmp_path / "pending"))
