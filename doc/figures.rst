@@ -22,7 +22,7 @@ Budgets
      - 2,437 (1,914 at ``8261ae50583f``)
      - about 1,300
    * - sample wall time, 2 workers under ``taskset -c 6,7``, empty cache
-     - TWO_CORE_TIME
+     - 1,137 s (19.0 min), 0.93 s a run, the same bytes as the committed twin, which was built with 7 workers (16.7 min for 1,914 runs at ``8261ae50583f``)
      - 9 min
    * - peak memory of a worker
      - 98 MB

@@ -36,7 +36,7 @@ Criteria
      - QN keeps the asserted value
      - QN never moves more than 10 % of the supply from it
 
-An input pulse must cross the upper slew threshold before it turns: a high pulse reaches 90 % of the supply and a low pulse falls to 10 %, because a pulse that turns earlier has no 10 to 90 % transition that STA could carry. With straight ramps that is a width of at least the slew index. The search still finds the tolerance below that floor, and the trace keeps it as ``tolerance`` beside the written ``value``, which is the larger of the tolerance and the slew index. On the sample the floor binds at 40 ps and above for every pulse table except CLK high with D set and SETN low, where it begins between 40 and 60 ps.
+An input pulse must cross the upper slew threshold before it turns: a high pulse reaches 90 % of the supply and a low pulse falls to 10 %, because a pulse that turns earlier has no 10 to 90 % transition that STA could carry. With straight ramps that is a width of at least the slew index. The search still finds the tolerance below that floor, and the trace keeps it as ``tolerance`` beside the written ``value``, which is the larger of the tolerance and the slew index. On the sample of run ``02625e9d76a5`` the floor binds at 40 ps and above for every pulse table except CLK high with D set and SETN low, where it begins between 40 and 60 ps.
 
 The reference run parks the constrained event far away (both ramps plus 100 ps) for recovery and removal, and uses a long pulse for pulse widths. One reference serves a row of a recovery or removal table (it depends only on the clock slew); a pulse width has a reference per slew. Constraint runs load the output with 1.44 fF. The window ends 100 ps after the last ramp plus 1.1 times the reference delay.
 
@@ -97,6 +97,9 @@ Accuracy gates and second computations
    * - second computation of pin capacitance: a second simulation with 1.00 fF added at D (CLK low, QN low)
      - the added capacitor reads back within 2 % on both edges
      - ``tests/test_capacitance.py``
+   * - second computation of the SETN to QN arcs with RESETN low, which signoff cannot simulate: ngspice's own ``.meas`` in a batch run outside the loaded session, at (20 ps, 2.88 fF) with CLK high and D low
+     - 2 % of the written ``(CLK * !RESETN)`` entry, rise and fall
+     - ``tests/test_second_delay.py``
 
 Yosys maps a small design of asynchronous and plain flops onto the written library with ``dfflibmap`` (``umpire-sheets yosys``).
 

@@ -104,3 +104,24 @@ def test_a_written_when_in_another_order_covers_the_kit_group(kit_cell):
 def test_missing_pending_file_fails(tmp_path):
     with pytest.raises(CoverageError, match="pending"):
         char.characterise("TT", [DFF], tmp_path, 1, sample=True, pending_path=str(tmp_path / "pending"))
+
+
+def test_own_minterms_where_the_kit_lists_no_when(kit_cell):
+    import dataclasses
+
+    # the kit cell with the conditional RESETN to QN arcs taken away
+    arcs = [arc for arc in kit_cell.arcs if not (arc.related_pin == "RESETN" and arc.timing_type == "preset" and arc.when)]
+    cell = dataclasses.replace(kit_cell, arcs=arcs)
+    states = [delay_job(clock, data, [[50 + 10 * clock + data, 51], [52, 53]], [[15, 16], [17, 18]])
+              for clock in (0, 1) for data in (0, 1)]
+    capacitances = [Job(f"{pin}/capacitance", "capacitance", pin, "", "", "capacitance", None, None, (), "", ())
+                    for pin in ("CLK", "D", "RESETN", "SETN")]
+    outcomes = {job.ident: outcome for job, outcome in states}
+    outcomes |= {job.ident: Outcome(job.ident, np.array([[0.4, 0.5], [0.4, 0.45]]), None, []) for job in capacitances}
+    built = char.assemble(cell, [job for job, _ in states] + capacitances, outcomes, {}, {})
+    groups = [group for group in built.cell_tables.timing["QN"] if group.related_pin == "RESETN"]
+    assert sorted(group.when for group in groups if group.when) == [
+        "(!CLK * !D * SETN)", "(!CLK * D * SETN)", "(CLK * !D * SETN)", "(CLK * D * SETN)"]
+    slowest = next(group for group in groups if group.when is None)
+    assert slowest.tables["cell_rise"].values[0, 0] == 61
+    assert built.cell_tables.capacitance["D"].rise == (0.4, 0.5)
