@@ -1,3 +1,4 @@
+import tomllib
 from pathlib import Path
 
 
@@ -8,6 +9,9 @@ def test_committed_library_holds_no_trace_or_summary():
 
 def test_every_fault_patch_says_it_is_deliberate():
     patches = sorted(Path("tests/faults").glob("*.patch"))
-    assert len(patches) == 4
+    faults = tomllib.loads(Path("signoff/umpire.toml").read_text())["fault"]
+    # every patch is planted by exactly one [[fault]] entry
+    assert sorted(Path(fault["patch"]) for fault in faults) == patches
+    assert len(patches) == 5
     for patch in patches:
         assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
