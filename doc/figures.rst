@@ -24,6 +24,9 @@ Budgets
    * - sample wall time, 2 workers under ``taskset -c 6,7``, empty cache
      - 1,137 s (19.0 min), 0.93 s a run, the same bytes as the committed twin, which was built with 7 workers (16.7 min for 1,914 runs at ``8261ae50583f``)
      - 9 min
+   * - whole ``.ci/run`` under ``taskset -c 0,1``
+     - 38 min 14 s on a clean clone with an empty HOME: install and tests 4.0 min, sample 20.4 min, gates 3.5 min, signoff 10.4 min (its five faults 593 s); 17 min 58 s with 8 cores (30 min 48 s on 2 cores at ``8261ae50583f``)
+     - 30 min, bound 60
    * - peak memory of a worker
      - 98 MB
      -
