@@ -33,9 +33,11 @@ grids:
 signoff:
 	signoff run signoff/umpire.toml
 
-# used by the [[fault]] entries: rebuild only the named tables from the cache
+# used by the [[fault]] entries: rebuild only the named tables from the cache, in signoff's copy of the tree,
+# and put the narrowed library where signoff reads the sample
 fault-build:
 	$(UMPIRE) char --sample --jobs $(JOBS) --arcs '$(ARCS)'
+	cp $(SAMPLE:.lib=.arcs.lib) $(SAMPLE)
 
 # the [[fault]] catch for the asynchronous pulse: the waveform-read sweep at 20 ps slew
 fault-sweep:

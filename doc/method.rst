@@ -71,6 +71,8 @@ A delay arc whose kit cell lists no ``when`` but which has several side states i
 
 The build compares the kit cell's timing groups (pin, related pin, timing type and ``when``, matched by truth table) with the groups it writes. Every kit group that is not written is named in the Liberty header. A group that the sample leaves out on purpose (setup and hold of D) or that an ``--arcs`` build did not select is named as such, and every other one must stand on ``signoff/pending`` as ``project:arc:CELL/PIN/TIMING_TYPE/RELATED@WHEN``, or the build fails.
 
+A library is written as ``CELL.lib`` only when it holds every kit timing group of the cell. A build without ``--sample`` that lacks any group is written as ``CELL.partial.lib``, the sample as ``CELL.sample.lib``, and an ``--arcs`` build as ``CELL.arcs.lib`` or ``CELL.sample.arcs.lib``, so a narrowed build never replaces a whole one. The header of each names the groups it lacks.
+
 The index values come from ``lib/grids.toml``, written from the kit templates by ``umpire-sheets grids``, with 50 and 60 ps added to the pulse-width grid where the floor begins. A table is one job, so the written values do not depend on the worker count. Every entry is traced in ``CELL.trace.json`` beside the Liberty in the build folder, with its bracket, root estimate, and the deck hash of each run; ``umpire-sheets trace`` prints them.
 
 Accuracy gates and second computations
@@ -85,13 +87,13 @@ Accuracy gates and second computations
    * - kit median of delays and slews
      - signoff's ``reference`` check
      - ``signoff run signoff/umpire.toml``
-   * - unseen points: a direct search at (15, 30) ps and (240, 200) ps of every constraint table, and at 15, 45, 55 and 240 ps of every pulse table (a pulse compared as the larger of its direct tolerance and the slew)
-     - 2 ps from the Liberty interpolation
+   * - unseen points: a direct search at (15, 30) ps and (240, 200) ps of every constraint table, and at 15, 45, 55 and 240 ps of every pulse table (a pulse compared as the larger of its direct tolerance and the slew); the unconditional table against the largest of its ``when`` states
+     - 2 ps from the Liberty interpolation; a planned table that the Liberty lacks fails by name
      - ``umpire-sheets unseen``
    * - timed paths: CLK to QN into another flop's D, RESETN to QN with CLK high (max) and with CLK low (min)
      - 10 % between OpenSTA's arrival and ngspice
      - ``umpire-sheets paths``
-   * - second computation: offsets swept in 0.25 ps steps and read back from the waveforms' 50 % crossings, for recovery and removal of RESETN at (20, 20) ps and for the RESETN and CLK pulses at 20 ps, where no entry is floored
+   * - second computation: offsets swept in 0.25 ps steps for recovery and removal of RESETN at (20, 20) ps and for the RESETN and CLK pulses at 20 ps, where no entry is floored, each run as an ngspice batch deck outside the loaded session and read only through its ``.meas`` results
      - 0.75 ps between the first passing read-back offset and the Liberty value
      - ``umpire-sheets sweep``
    * - second computation of pin capacitance: a second simulation with 1.00 fF added at D (CLK low, QN low)
@@ -100,6 +102,8 @@ Accuracy gates and second computations
    * - second computation of the SETN to QN arcs with RESETN low, which signoff cannot simulate: ngspice's own ``.meas`` in a batch run outside the loaded session, at (20 ps, 2.88 fF) with CLK high and D low
      - 2 % of the written ``(CLK * !RESETN)`` entry, rise and fall
      - ``tests/test_second_delay.py``
+
+The sweep shares the search's stimulus and deck templates and none of its measurement code. Each of its runs is the rendered deck with ``.meas`` lines added, run by ``ngspice -b`` in a folder of its own. The offset is read back from the measured 50 % crossings of the two inputs (or of the pulse's two edges). The verdict is the sweep's own arithmetic on the measured times, with the specification's figures stated again in ``gates/sweep.py``: a capture passes when the output's last 50 % crossing towards its new value lies within 1.1 times the reference delay of the watched edge, and no crossing of the 10 % band edge away from the new value follows it. A removal passes when the output's minimum and maximum stay within 10 % of the supply of its old level. The reference delay is the batch run's own, measured to the output's first 50 % crossing with the constrained event 300 ps away. A criterion error in ``measure/criteria.py`` therefore moves the Liberty and not the sweep (``[[fault]] pushout_doubled``).
 
 Yosys maps a small design of asynchronous and plain flops onto the written library with ``dfflibmap`` (``umpire-sheets yosys``).
 

@@ -75,13 +75,15 @@ def test_sample_names_what_it_leaves_out(kit_cell):
                   if arc.timing_type in ("setup_rising", "hold_rising")]
     tables = written_groups(kit_cell, leave_out=setup_hold + non_sequential(kit_cell))
     pending = char.coverage.read_pending("signoff/pending")
-    lines = char.coverage_lines(kit_cell, tables, planned, True, None, pending)
+    lines, complete = char.coverage_lines(kit_cell, tables, planned, True, None, pending)
     assert sum(line.startswith("  project:arc:") for line in lines) == len(setup_hold) + 12
     assert "Kit timing groups left out of the sample on purpose:" in lines
+    assert not complete
 
-    # a full library may not leave setup and hold out, since they are on no pending row by name
-    with pytest.raises(CoverageError, match="setup_rising"):
-        char.coverage_lines(kit_cell, tables, planned, False, None, pending)
+    # without --sample the same groups are named, and the library is written as partial
+    lines, complete = char.coverage_lines(kit_cell, tables, planned, False, None, pending)
+    assert "Kit timing groups this version does not build, so the library is written as partial:" in lines
+    assert not complete
 
 
 def test_a_kit_group_without_a_pending_row_fails(kit_cell):
@@ -90,14 +92,14 @@ def test_a_kit_group_without_a_pending_row_fails(kit_cell):
     dropped = "project:arc:DFFASRHQNx1_ASAP7_75t_R/SETN/non_seq_hold_rising/RESETN@!CLK"
     with pytest.raises(CoverageError, match=r"non_seq_hold_rising/RESETN@!CLK"):
         char.coverage_lines(kit_cell, tables, [], False, None, pending - {dropped})
-    assert char.coverage_lines(kit_cell, tables, [], False, None, pending)[0].startswith("Kit timing groups not built")
+    assert char.coverage_lines(kit_cell, tables, [], False, None, pending)[0][0].startswith("Kit timing groups not built")
 
 
 def test_a_written_when_in_another_order_covers_the_kit_group(kit_cell):
     tables = written_groups(kit_cell, leave_out=non_sequential(kit_cell))
     preset = next(group for group in tables.timing["QN"] if group.when == "(!CLK * D * SETN)")
     preset.when = "SETN & D & !CLK"
-    lines = char.coverage_lines(kit_cell, tables, [], False, None, char.coverage.read_pending("signoff/pending"))
+    lines, _ = char.coverage_lines(kit_cell, tables, [], False, None, char.coverage.read_pending("signoff/pending"))
     assert not any("preset" in line for line in lines)
 
 
@@ -125,3 +127,51 @@ def test_own_minterms_where_the_kit_lists_no_when(kit_cell):
     slowest = next(group for group in groups if group.when is None)
     assert slowest.tables["cell_rise"].values[0, 0] == 61
     assert built.cell_tables.capacitance["D"].rise == (0.4, 0.5)
+
+
+def test_a_library_with_every_kit_group_is_complete(kit_cell):
+    lines, complete = char.coverage_lines(kit_cell, written_groups(kit_cell), [], False, None, set())
+    assert complete and lines == []
+
+
+@pytest.mark.parametrize("sample, arcs, complete, name", [
+    (False, None, True, "CELL.lib"),
+    (False, None, False, "CELL.partial.lib"),
+    (True, None, False, "CELL.sample.lib"),
+    (True, ["CLK/QN/*"], False, "CELL.sample.arcs.lib"),
+    (False, ["CLK/QN/*"], False, "CELL.arcs.lib"),
+    (False, ["*"], True, "CELL.arcs.lib"),
+])
+def test_only_a_complete_unnarrowed_build_carries_the_full_name(sample, arcs, complete, name):
+    assert ".".join(["CELL", *char.liberty_parts(sample, arcs, complete), "lib"]) == name
+
+
+def fake_execute(context, chosen, cache, workers):
+    outcomes = {}
+    for job in chosen:
+        shape = tuple(len(axis) for axis in job.index)
+        if job.kind == "capacitance":
+            outcomes[job.ident] = Outcome(job.ident, np.ones((2, 20)), None, [])
+        else:
+            outcomes[job.ident] = Outcome(job.ident, np.full(shape, 30.0), np.full(shape, 20.0), [])
+    return outcomes, 0.0
+
+
+def test_a_build_without_sample_is_written_as_partial(tmp_path, monkeypatch):
+    monkeypatch.setattr(char, "execute", fake_execute)
+    char.characterise("TT", [DFF], tmp_path, 1, cache_path=str(tmp_path / "cache.sqlite"))
+    written = sorted(path.name for path in (tmp_path / "TT").glob("*.lib"))
+    assert written == [f"{DFF}.partial.lib"]
+    header = (tmp_path / "TT" / f"{DFF}.partial.lib").read_text().split("*/")[0]
+    assert "so the library is written as partial" in header and "setup_rising" in header
+
+
+def test_a_narrowed_build_leaves_the_sample_alone(tmp_path, monkeypatch):
+    monkeypatch.setattr(char, "execute", fake_execute)
+    sample = tmp_path / "TT" / f"{DFF}.sample.lib"
+    sample.parent.mkdir()
+    sample.write_text("the whole sample\n")
+    char.characterise("TT", [DFF], tmp_path, 1, sample=True, arcs=["CLK/QN/*"], cache_path=str(tmp_path / "cache.sqlite"))
+    assert sample.read_text() == "the whole sample\n"
+    assert (tmp_path / "TT" / f"{DFF}.sample.arcs.lib").exists()
+    assert (tmp_path / "TT" / f"{DFF}.sample.arcs.trace.json").exists()

@@ -32,7 +32,7 @@ SAMPLE_CELL = "DFFASRHQNx1" + FLAVOUR
 CACHE = "build/cache.sqlite"
 GRIDS = "lib/grids.toml"
 PENDING = "signoff/pending"
-# the sample leaves setup and hold of D out on purpose
+# the sample leaves setup and hold of D out on purpose, and this version builds them for no cell
 SAMPLE_LEAVES_OUT = ("setup_rising", "hold_rising")
 
 
@@ -142,20 +142,21 @@ def characterise(corner_name, cells, out, workers, sample=False, arcs=None, cach
             failed += errors
             continue
         tables = assemble(cell, chosen, outcomes, grids, templates)
-        left_out = coverage_lines(cell, tables.cell_tables, planned, sample, arcs, pending_keys)
-        suffix = ".sample.lib" if sample else ".lib"
+        left_out, complete = coverage_lines(cell, tables.cell_tables, planned, sample, arcs, pending_keys)
+        parts = liberty_parts(sample, arcs, complete)
         folder = out / corner.name
         folder.mkdir(parents=True, exist_ok=True)
-        liberty = folder / f"{name}{suffix}"
+        stem = ".".join([name, *parts])
+        liberty = folder / f"{stem}.lib"
         comment = header_lines(name, corner, ident, sample, arcs, version) + left_out
-        write_library(liberty, library, f"umpire_{name}_{corner.name}" + ("_sample" if sample else ""), [tables.cell_tables],
+        write_library(liberty, library, "_".join(["umpire", name, corner.name, *parts]), [tables.cell_tables],
                       comment, {key: type(templates[key])(key, templates[key].variables, grids[key]) for key in grids if key in templates})
         trace = {"run_id": ident, "cell": name, "corner": corner.name, "tables": tables.trace,
                  "jobs": {ident_: outcome.trace for ident_, outcome in outcomes.items()}}
-        (folder / f"{name}{suffix.replace('.lib', '.trace.json')}").write_text(json.dumps(trace, indent=1, default=float) + "\n")
+        (folder / f"{stem}.trace.json").write_text(json.dumps(trace, indent=1, default=float) + "\n")
         summary = summarise(outcomes, seconds, workers)
         summary["run_id"] = ident
-        (folder / f"{name}{suffix.replace('.lib', '.summary.json')}").write_text(json.dumps(summary, indent=1) + "\n")
+        (folder / f"{stem}.summary.json").write_text(json.dumps(summary, indent=1) + "\n")
         print(f"{liberty}: run {ident}, {summary['simulated']} runs simulated, {summary['cached']} from the cache, "
               f"{summary['seconds']:.0f} s; runs per constraint entry median {summary['runs_per_entry_median']}, "
               f"95th percentile {summary['runs_per_entry_p95']}")
@@ -285,15 +286,26 @@ def assemble(cell, chosen, outcomes, grids, templates):
     return Assembled(CellTables(cell, capacitance, timing), trace)
 
 
+def liberty_parts(sample, arcs, complete):
+    """The name parts after the cell's: CELL.lib is kept for a library that holds every kit timing group."""
+    parts = ["sample"] if sample else []
+    if arcs:
+        parts.append("arcs")
+    elif not sample and not complete:
+        parts.append("partial")
+    return parts
+
+
 def coverage_lines(cell, cell_tables, planned, sample, arcs, pending_keys):
-    """Header lines naming every kit timing group that is not written. A group left out by the sample's
-    declaration or not selected by --arcs is named as such; any other must stand on signoff/pending."""
+    """Header lines naming every kit timing group that is not written, and whether none is missing. A group
+    of a type this version does not build, or not selected by --arcs, is named as such; any other must stand
+    on signoff/pending."""
     written = [(pin, group.related_pin, group.timing_type, group.when) for pin, groups in cell_tables.timing.items() for group in groups]
     absent = coverage.missing(cell.arcs, written)
     planned_arcs = {(job.pin, job.related_pin, job.timing_type) for job in planned}
     declared, unselected, owed = [], [], []
     for group in absent:
-        if sample and group.timing_type in SAMPLE_LEAVES_OUT:
+        if group.timing_type in SAMPLE_LEAVES_OUT:
             declared.append(group)
         elif arcs and (group.pin, group.related_pin, group.timing_type) in planned_arcs:
             unselected.append(group)
@@ -302,12 +314,14 @@ def coverage_lines(cell, cell_tables, planned, sample, arcs, pending_keys):
     coverage.check(cell.name, owed, [], pending_keys)
 
     lines = []
+    declared_title = ("Kit timing groups left out of the sample on purpose:" if sample else
+                      "Kit timing groups this version does not build, so the library is written as partial:")
     for title, groups in (("Kit timing groups not built, each on signoff/pending:", owed),
-                          ("Kit timing groups left out of the sample on purpose:", declared),
+                          (declared_title, declared),
                           ("Kit timing groups not selected by --arcs:", unselected)):
         if groups:
             lines += [title] + ["  " + line for line in coverage.header_lines(cell.name, groups)]
-    return lines
+    return lines, not absent
 
 
 def header_lines(name, corner, ident, sample, arcs, version):

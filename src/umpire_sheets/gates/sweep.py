@@ -1,8 +1,13 @@
 import argparse
-import concurrent.futures
+import ctypes
 import dataclasses
-import multiprocessing
+import math
+import os
+import re
+import signal
+import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from .. import char
@@ -10,7 +15,7 @@ from ..report import write_rows
 from ..liberty.interpolate import lookup
 from ..liberty.reader import read_tables
 from ..measure import jobs as measure, plan
-from ..spice.cache import Cache
+from ..measure.stimulus import ramp
 
 STEP_PS = 0.25
 SPAN_PS = 2.0
@@ -22,6 +27,15 @@ ENTRIES = (
     ("pulse", "RESETN/min_pulse_width/fall_constraint/(CLK * SETN)", (20.0,)),
     ("pulse", "CLK/min_pulse_width/rise_constraint/(D * RESETN * SETN)", (20.0,)),
 )
+
+# the capture rule of the specification, stated again here: the sweep judges its runs with its own
+# arithmetic on ngspice's .meas results and shares no code with the criteria or waveform modules
+PUSHOUT = 0.10
+BAND = 0.10
+PARK_PS = 300.0
+WINDOW_PS = 400.0
+LONGER_PS = 1.37
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class SweepError(Exception):
@@ -41,48 +55,247 @@ def boundary(points):
     return ordered[last_fail + 1][0]
 
 
-def sweep_entry(context, job, at, value):
-    """Runs at the table value plus and minus the span in fixed steps, judged by the search's own test."""
-    session, cache = measure._session(context)
-    runner = measure.Runner(context, session, cache)
-    test = measure.TESTS[job.kind](runner, job)
-    setup = dataclasses.replace(test.setup, watch_inputs=True)
-    rows = []
-    for step in range(-int(SPAN_PS / STEP_PS), int(SPAN_PS / STEP_PS) + 1):
-        nominal = round(value / STEP_PS) * STEP_PS + step * STEP_PS
-        probe, drive, waves = test.trial(nominal, *at, setup=setup)
-        rows.append((nominal, test.read_back(drive, waves), probe.passed))
-    return rows, runner.outcome_runs
+def agrees(liberty_ps, sweep_ps, tolerance=TOLERANCE_PS):
+    return abs(liberty_ps - sweep_ps) <= tolerance
 
 
-def check(liberty_path, corner="TT", cell=char.SAMPLE_CELL, workers=4, entries=ENTRIES):
+# judging from .meas results, times in seconds
+
+def capture(found, reference_s, rising, vdd, pushout=PUSHOUT, band=BAND):
+    """The output's last 50 % crossing towards its new value comes after the watched edge and within the
+    pushout of the reference delay, after it the output enters the band and never crosses back out, and it
+    never overshoots the new rail by more than the band."""
+    edge, arrival, inside, outside = (found.get(name) for name in ("edge", "arrival", "inside", "outside"))
+    if edge is None:
+        raise SweepError("the watched input never crosses 50 %")
+    if found.get("low") is None or found.get("high") is None:
+        raise SweepError("no extremes of the output were measured")
+    if arrival is None or arrival < edge:
+        return False
+    if inside is None or inside < arrival:
+        return False
+    if outside is not None and outside > arrival:
+        return False
+    if (found["high"] > (1 + band) * vdd) if rising else (found["low"] < -band * vdd):
+        return False
+    return arrival - edge <= (1 + pushout) * reference_s
+
+
+def hold(found, vdd, old_level, band=BAND):
+    """The output never moves more than the band from its old level."""
+    low, high = found.get("low"), found.get("high")
+    if low is None or high is None:
+        raise SweepError("no extremes of the output were measured")
+    old = vdd if old_level else 0.0
+    return max(abs(high - old), abs(low - old)) <= band * vdd
+
+
+def measures(output, rising, vdd, after_s):
+    """The .meas lines of a capture: the output's last 50 % crossing towards the new value and the last
+    crossings of the band edge in both directions."""
+    toward, away = ("rise", "fall") if rising else ("fall", "rise")
+    band_level = vdd * (1 - BAND) if rising else vdd * BAND
+    node = f"v({output.lower()})"
+    return {
+        "first": f"when {node}={vdd / 2:g} {toward}=1 td={after_s:.6g}",
+        "arrival": f"when {node}={vdd / 2:g} {toward}=last",
+        "inside": f"when {node}={band_level:g} {toward}=last",
+        "outside": f"when {node}={band_level:g} {away}=last",
+        "low": f"min {node}",
+        "high": f"max {node}",
+    }
+
+
+def crossing(pin, vdd, rising, after_s=0.0):
+    return f"when v({pin.lower()})={vdd / 2:g} {'rise' if rising else 'fall'}=1 td={after_s:.6g}"
+
+
+# ngspice batch runs
+
+def _die_with_parent():
+    # PR_SET_PDEATHSIG: the batch run ends with the worker that started it
+    ctypes.CDLL(None, use_errno=True).prctl(1, signal.SIGKILL)
+
+
+class Batch:
+    """ngspice -b runs in a folder of their own, read through .meas and nothing else."""
+
+    def __init__(self, osdi, folder):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+        self.runs = 0
+
+    def run(self, deck, wanted, stop_ps):
+        found = self._run(deck, wanted, stop_ps)
+        if found is None:
+            # ngspice 45 can fail the very last step of a window; the window is run again a little longer
+            found = self._run(deck, wanted, stop_ps + LONGER_PS)
+            if found is None:
+                raise SweepError(f"the batch run failed on its last step twice, at {stop_ps + LONGER_PS:g} ps")
+        return found
+
+    def _run(self, deck, wanted, stop_ps):
+        lines = [f".meas tran {name} {body}" for name, body in wanted.items()]
+        tran = f".tran 1p {stop_ps:.6g}p"
+        text, count = re.subn(r"^\.tran 1p \S+p", tran, deck, count=1, flags=re.M)
+        if not count or not text.rstrip().endswith(".end"):
+            raise SweepError("the rendered deck has no .tran line or no .end")
+        text = text.rstrip()[:-len(".end")] + "\n".join(lines) + "\n.end\n"
+        (self.folder / "sweep.sp").write_text(text)
+        self.runs += 1
+        done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=self.folder, capture_output=True, text=True,
+                              preexec_fn=_die_with_parent)
+        return parse(done.returncode, done.stdout, done.stderr, wanted, stop_ps)
+
+
+def parse(status, stdout, stderr, wanted, stop_ps):
+    """The measured values by name, None for a measurement that found no crossing; None for a run that
+    stopped on its last step."""
+    if re.search(r"timestep too small", stdout + stderr, re.I):
+        at = re.search(rf"time = ({NUMBER})", stdout + stderr)
+        if at and abs(float(at.group(1)) - stop_ps * 1e-12) < 1e-15:
+            return None
+        raise SweepError("ngspice stopped: timestep too small")
+    if status != 0:
+        raise SweepError(f"ngspice -b exited with status {status}: {(stderr or stdout).strip().splitlines()[-1:]}")
+    failed = set(re.findall(r"^Error: measure\s+(\S+)\s", stderr, re.M))
+    others = [line for line in stderr.splitlines() if re.match(r"\s*(error|fatal)", line, re.I) and "measure" not in line]
+    if others:
+        raise SweepError(f"ngspice reported: {others[0].strip()}")
+    values = {}
+    for name in wanted:
+        value = re.search(rf"^{re.escape(name)}\s*=\s*({NUMBER})", stdout, re.M | re.I)
+        if value:
+            values[name] = float(value.group(1))
+        elif name in failed:
+            values[name] = None
+        else:
+            raise SweepError(f"ngspice printed no result for measurement {name}")
+    return values
+
+
+# one entry
+
+@dataclass
+class Probe:
+    nominal: float
+    read_back: float
+    passed: bool
+
+
+class Entry:
+    """A sweep of one constraint entry: the stimulus of the search's own test, run as batch decks."""
+
+    def __init__(self, context, job, batch):
+        runner = measure.Runner(context, None, None)
+        self.test = measure.TESTS[job.kind](runner, job)
+        # the batch runs in a folder of its own, so every path in the deck is absolute
+        self.setup = dataclasses.replace(self.test.setup, watch_inputs=True, models=os.path.abspath(context.models),
+                                         netlist=os.path.abspath(context.netlist))
+        self.job, self.batch, self.vdd = job, batch, context.vdd
+        self.flop = plan.flop_of(context.cell)
+        self.output = self.flop.output
+
+    def deck(self, drive, stop_ps):
+        return self.setup.render(stimulus=drive, load_ff=plan.CONSTRAINT_LOAD_FF, stop_ps=math.ceil(stop_ps))
+
+    def asynchronous(self, offset, constrained, related, reference_s=None):
+        drive = self.test.stimulus(offset, constrained, related)
+        clock = next(edge for edge in drive.edges if edge.pin == self.flop.clock)
+        release = next(edge for edge in drive.edges if edge.pin == self.job.pin)
+        wanted = {"clock": crossing(self.flop.clock, self.vdd, True), "release": crossing(self.job.pin, self.vdd, True)}
+        recovery = self.job.kind == "recovery"
+        wanted |= measures(self.output, bool(self.test.new), self.vdd, clock.start * 1e-12)
+        stop = drive.last_end() + WINDOW_PS
+        found = self.batch.run(self.deck(drive, stop), wanted, stop)
+        if found["clock"] is None or found["release"] is None:
+            raise SweepError(f"{self.job.ident}: an input never crosses 50 %")
+        read_back = (found["clock"] - found["release"] if recovery else found["release"] - found["clock"]) * 1e12
+        if reference_s is None:
+            return read_back, found, found["clock"]
+        if recovery:
+            passed = capture(found | {"edge": found["clock"]}, reference_s, bool(self.test.new), self.vdd)
+        else:
+            passed = hold(found, self.vdd, self.test.asserted)
+        return read_back, passed
+
+    def pulse(self, width, slew, reference_s=None):
+        drive, _ = self.test.stimulus(width, slew)
+        first, second = drive.on(self.job.pin)[-2:]
+        watched = first if (not self.test.clock_pulse or self.test.high) else second
+        after = first.start * 1e-12
+        wanted = {"start": crossing(self.job.pin, self.vdd, first.rising, after),
+                  "end": crossing(self.job.pin, self.vdd, second.rising, after),
+                  "edge": crossing(self.job.pin, self.vdd, watched.rising, after)}
+        wanted |= measures(self.output, self.test.rising, self.vdd, watched.start * 1e-12)
+        stop = drive.last_end() + WINDOW_PS
+        found = self.batch.run(self.deck(drive, stop), wanted, stop)
+        if found["start"] is None or found["end"] is None or found["edge"] is None:
+            raise SweepError(f"{self.job.ident}: the pulse never crosses 50 % twice")
+        read_back = (found["end"] - found["start"]) * 1e12
+        if reference_s is None:
+            return read_back, found, found["edge"]
+        return read_back, capture(found, reference_s, self.test.rising, self.vdd)
+
+    def reference(self, at):
+        """The delay to the output's first 50 % crossing with the constrained event far away."""
+        if self.job.kind == "pulse":
+            _, found, edge = self.pulse(ramp(at[0]) + PARK_PS, at[0])
+        else:
+            park = ramp(at[0]) + ramp(at[1]) + PARK_PS
+            _, found, edge = self.asynchronous(park if self.job.kind == "recovery" else -park, *at)
+        if found["first"] is None:
+            raise SweepError(f"{self.job.ident}: the reference run shows no output edge")
+        return found["first"] - edge
+
+    def sweep(self, at, value):
+        reference_s = self.reference(at)
+        probes = []
+        for step in range(-int(SPAN_PS / STEP_PS), int(SPAN_PS / STEP_PS) + 1):
+            nominal = round(value / STEP_PS) * STEP_PS + step * STEP_PS
+            if self.job.kind == "pulse":
+                read_back, passed = self.pulse(nominal, at[0], reference_s)
+            else:
+                read_back, passed = self.asynchronous(nominal, *at, reference_s)
+            probes.append(Probe(nominal, read_back, passed))
+        return reference_s, probes
+
+
+def sweep_entry(context, job, at, value, folder):
+    batch = Batch(context.osdi, folder)
+    reference_s, probes = Entry(context, job, batch).sweep(at, value)
+    return reference_s, probes, batch.runs
+
+
+def check(liberty_path, corner="TT", cell=char.SAMPLE_CELL, workers=None, entries=ENTRIES, out="build/gates"):
+    from .. import workers as pool
+
     setting = char.Setting(corner, [cell])
     context = setting.context(cell)
     tables = read_tables(liberty_path, cell)
     known = {job.ident: job for job in plan.sample_jobs(setting.library.cells[cell], setting.grids)}
-    results, cache = [], Cache(setting.cache_path)
-    pool = concurrent.futures.ProcessPoolExecutor(workers, mp_context=multiprocessing.get_context("spawn"))
-    with pool:
-        futures = []
-        for kind, ident, at in entries:
-            job = known[ident]
-            key = (job.pin, job.related_pin, job.timing_type, job.when, job.group)
-            if key not in tables:
-                raise SystemExit(f"{liberty_path}: no table for {ident}")
-            value = lookup(tables[key], *at)
-            futures.append((kind, ident, at, value, pool.submit(sweep_entry, context, job, at, value)))
-        for kind, ident, at, value, future in futures:
-            points, runs = future.result()
-            cache.put_many(runs)
-            try:
-                found = boundary([(actual, passed) for _, actual, passed in points])
-                ok, note = abs(value - found) <= TOLERANCE_PS, ""
-            except SweepError as error:
-                found, ok, note = None, False, str(error)
-            shift = max(abs(actual - nominal) for nominal, actual, _ in points)
-            results.append({"kind": kind, "table": ident, "at": at, "liberty_ps": value, "sweep_ps": found, "ok": ok,
-                            "largest_readback_shift_ps": shift, "runs": len(points), "note": note})
-    cache.close()
+    tasks, looked_up = [], []
+    for number, (kind, ident, at) in enumerate(entries):
+        job = known[ident]
+        key = (job.pin, job.related_pin, job.timing_type, job.when, job.group)
+        if key not in tables:
+            raise SweepError(f"{liberty_path}: no table for {ident}")
+        value = lookup(tables[key], *at)
+        looked_up.append((kind, ident, at, value))
+        tasks.append((sweep_entry, (context, job, at, value, str(Path(out) / "sweep" / f"entry-{number}"))))
+    done = pool.run(tasks, min(workers or len(os.sched_getaffinity(0)), len(tasks)))
+
+    results = []
+    for (kind, ident, at, value), (reference_s, probes, runs) in zip(looked_up, done):
+        try:
+            found = boundary([(probe.read_back, probe.passed) for probe in probes])
+            ok, note = agrees(value, found), ""
+        except SweepError as error:
+            found, ok, note = None, False, str(error)
+        shift = max(abs(probe.read_back - probe.nominal) for probe in probes)
+        results.append({"kind": kind, "table": ident, "at": at, "liberty_ps": value, "sweep_ps": found, "ok": ok,
+                        "reference_ps": reference_s * 1e12, "largest_readback_shift_ps": shift, "runs": runs, "note": note})
     return results
 
 
@@ -91,18 +304,20 @@ def main(argv=None):
     parser.add_argument("liberty")
     parser.add_argument("--corner", default="TT")
     parser.add_argument("--only", help="check only the entries whose table name holds this text")
+    parser.add_argument("--jobs", type=int)
     parser.add_argument("--out", default="build/gates")
     options = parser.parse_args(argv)
     entries = tuple(entry for entry in ENTRIES if not options.only or options.only in entry[1])
     if not entries:
         raise SystemExit(f"no sweep entry holds {options.only}")
-    rows = check(options.liberty, options.corner, entries=entries)
+    rows = check(options.liberty, options.corner, workers=options.jobs, entries=entries, out=options.out)
     write_rows(Path(options.out) / "sweep.csv", rows)
     misses = 0
     for row in rows:
         found = "none" if row["sweep_ps"] is None else f"{row['sweep_ps']:.3f} ps"
         print(f"{'ok  ' if row['ok'] else 'MISS'} {row['kind']:8s} {row['table']} at {row['at']}: Liberty {row['liberty_ps']:.3f} ps, "
-              f"sweep {found} (read-back shift up to {row['largest_readback_shift_ps']:.3f} ps) {row['note']}")
+              f"sweep {found} (reference {row['reference_ps']:.2f} ps, read-back shift up to {row['largest_readback_shift_ps']:.3f} ps, "
+              f"{row['runs']} batch runs) {row['note']}")
         misses += not row["ok"]
     if misses:
         print(f"sweep check: {misses} of {len(rows)} entries differ from the sweep by more than {TOLERANCE_PS:g} ps")

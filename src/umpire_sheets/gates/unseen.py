@@ -18,18 +18,41 @@ POINTS_2D = ((15.0, 30.0), (240.0, 200.0))
 POINTS_1D = ((15.0,), (45.0,), (55.0,), (240.0,))
 
 
+def planned_tables(cell, grids):
+    """Every constraint table the sample writes: one per planned job, and the unconditional table of each
+    arc that the sample writes as the worst of its when states."""
+    jobs = plan.asynchronous_jobs(cell, grids) + plan.pulse_jobs(cell, grids)
+    keys = {(job.pin, job.related_pin, job.timing_type, job.when, job.group): job for job in jobs}
+    for job in jobs:
+        keys.setdefault((job.pin, job.related_pin, job.timing_type, None, job.group), None)
+    return keys
+
+
 def direct_jobs(cell, grids, tables):
-    """A one-entry job at each fixed off-grid point of every constraint table the Liberty holds."""
-    found = []
-    for job in plan.asynchronous_jobs(cell, grids) + plan.pulse_jobs(cell, grids):
-        key = (job.pin, job.related_pin, job.timing_type, job.when, job.group)
+    """A one-entry job at each fixed off-grid point of every planned constraint table, and the planned
+    tables the Liberty lacks."""
+    found, missing = [], []
+    for key, job in sorted(planned_tables(cell, grids).items(), key=lambda item: str(item[0])):
         if key not in tables:
+            missing.append(key)
+            continue
+        if job is None:
             continue
         for point in POINTS_2D if len(job.index) == 2 else POINTS_1D:
             hint = lookup(tables[key], *point)
             found.append((key, point, dataclasses.replace(job, ident=f"{job.ident}@{','.join(f'{x:g}' for x in point)}",
                                                           index=tuple((x,) for x in point), hint=hint)))
-    return found
+    return found, missing
+
+
+def unconditional(by_point, tables):
+    """The unconditional table at each point against the largest of its when states, the most restrictive."""
+    rows = []
+    for (pin, related, timing_type, group, point), values in sorted(by_point.items()):
+        key = (pin, related, timing_type, None, group)
+        if key in tables:
+            rows.append(_row(key, point, max(values), lookup(tables[key], *point)))
+    return rows
 
 
 def compare(direct, liberty, limit=LIMIT_PS):
@@ -41,34 +64,34 @@ def check(liberty_path, corner="TT", cell=char.SAMPLE_CELL, workers=None, out="b
     setting = char.Setting(corner, [cell])
     context = setting.context(cell)
     tables = read_tables(liberty_path, cell)
-    planned = direct_jobs(setting.library.cells[cell], setting.grids, tables)
+    planned, missing = direct_jobs(setting.library.cells[cell], setting.grids, tables)
+    rows = [{"table": _name(key), "point": None, "direct_ps": None, "liberty_ps": None, "error_ps": None, "ok": False,
+             "note": "planned table missing from the Liberty"} for key in missing]
     if not planned:
-        raise SystemExit(f"{liberty_path}: no constraint table of {cell} to check")
+        return rows
     cache = Cache(setting.cache_path)
     outcomes, _ = char.execute(context, [job for _, _, job in planned], cache, workers or len(os.sched_getaffinity(0)))
     cache.close()
-    rows, by_point = [], {}
+    by_point = {}
     for key, point, job in planned:
         outcome = outcomes[job.ident]
         if outcome.error:
-            rows.append({"table": "/".join(str(part) for part in key), "point": point, "direct_ps": None,
-                         "liberty_ps": lookup(tables[key], *point), "error_ps": None, "ok": False, "note": outcome.error})
+            rows.append({"table": _name(key), "point": point, "direct_ps": None, "liberty_ps": lookup(tables[key], *point),
+                         "error_ps": None, "ok": False, "note": outcome.error})
             continue
         direct = float(outcome.values.flat[0])
         by_point.setdefault((key[0], key[1], key[2], key[4], point), []).append(direct)
         rows.append(_row(key, point, direct, lookup(tables[key], *point)))
+    return rows + unconditional(by_point, tables)
 
-    # the unconditional table against the worst of its when states
-    for (pin, related, timing_type, group, point), values in sorted(by_point.items()):
-        key = (pin, related, timing_type, None, group)
-        if key in tables:
-            rows.append(_row(key, point, max(values), lookup(tables[key], *point)))
-    return rows
+
+def _name(key):
+    return "/".join(str(part) for part in key if part is not None)
 
 
 def _row(key, point, direct, liberty):
     ok, error = compare(direct, liberty)
-    return {"table": "/".join(str(part) for part in key if part is not None), "point": point, "direct_ps": direct,
+    return {"table": _name(key), "point": point, "direct_ps": direct,
             "liberty_ps": liberty, "error_ps": error, "ok": ok, "note": ""}
 
 
@@ -84,7 +107,7 @@ def main(argv=None):
     write_rows(Path(options.out) / "unseen.csv", rows)
     misses = 0
     for row in rows:
-        shown = "failed" if row["direct_ps"] is None else f"{row['direct_ps']:9.3f} {row['liberty_ps']:9.3f} {row['error_ps']:+7.3f}"
+        shown = ("missing" if row["point"] is None else "failed") if row["direct_ps"] is None else f"{row['direct_ps']:9.3f} {row['liberty_ps']:9.3f} {row['error_ps']:+7.3f}"
         print(f"{'ok  ' if row['ok'] else 'MISS'} {row['table']:60s} at {row['point']}: {shown} {row['note']}")
         misses += not row["ok"]
     print(f"unseen points: {len(rows) - misses} passed, {misses} failed (direct search against the Liberty, limit {LIMIT_PS:g} ps)")

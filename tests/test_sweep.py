@@ -1,0 +1,135 @@
+import ast
+import shutil
+
+import pytest
+
+from umpire_sheets.gates import sweep
+from umpire_sheets.kit import paths
+
+VDD = 0.7
+PS = 1e-12
+
+
+@pytest.mark.parametrize("difference, ok", [(0.74, True), (-0.74, True), (0.76, False), (-0.76, False)])
+def test_sweep_limit_on_both_sides(difference, ok):
+    assert sweep.agrees(-24.0 + difference, -24.0) is ok
+    assert sweep.agrees(-24.0, -24.0 + difference) is ok
+
+
+def capture_found(arrival_ps, inside_ps=None, outside_ps=None, low=0.0, high=VDD):
+    return {"edge": 100 * PS, "arrival": None if arrival_ps is None else arrival_ps * PS,
+            "inside": None if inside_ps is None else inside_ps * PS, "outside": None if outside_ps is None else outside_ps * PS,
+            "low": low, "high": high}
+
+
+def judge(found, **options):
+    return sweep.capture(found, 50 * PS, False, VDD, **options)
+
+
+@pytest.mark.parametrize("arrival, passed", [(100 + 54.9, True), (100 + 55.1, False)])
+def test_capture_pushout_on_both_sides(arrival, passed):
+    # a 50 ps reference allows 55 ps
+    assert judge(capture_found(arrival, arrival + 5)) is passed
+
+
+def test_capture_pushout_is_the_sweeps_own():
+    found = capture_found(100 + 58.0, 170.0)
+    assert judge(found) is False
+    assert judge(found, pushout=0.20) is True
+
+
+@pytest.mark.parametrize("found", [
+    capture_found(None),                 # never reaches the new value
+    capture_found(90.0, 95.0),           # its last crossing lies before the edge
+    capture_found(140.0),                # never enters the band
+    capture_found(140.0, 130.0),         # enters the band only before its last crossing
+    capture_found(140.0, 145.0, 160.0),  # leaves the band again
+])
+def test_capture_failures(found):
+    assert judge(found) is False
+
+
+def test_capture_that_left_the_band_before_arriving_passes():
+    assert judge(capture_found(140.0, 145.0, 120.0)) is True
+
+
+@pytest.mark.parametrize("rising, low, high, passed", [
+    (False, -0.069, 0.7, True), (False, -0.071, 0.7, False),
+    (True, 0.0, 0.769, True), (True, 0.0, 0.771, False),
+])
+def test_capture_overshoot_past_the_rail_on_both_sides(rising, low, high, passed):
+    found = capture_found(140.0, 145.0, low=low, high=high)
+    assert sweep.capture(found, 50 * PS, rising, VDD) is passed
+
+
+@pytest.mark.parametrize("missing", ["edge", "low", "high"])
+def test_capture_without_a_measurement_it_needs_is_an_error(missing):
+    with pytest.raises(sweep.SweepError):
+        judge(capture_found(140.0, 145.0) | {missing: None})
+
+
+@pytest.mark.parametrize("old, low, high, held", [
+    (1, 0.631, 0.7, True), (1, 0.629, 0.7, False), (1, 0.65, 0.771, False),
+    (0, 0.0, 0.069, True), (0, 0.0, 0.071, False), (0, -0.071, 0.0, False),
+])
+def test_hold_band_on_both_sides(old, low, high, held):
+    assert sweep.hold({"low": low, "high": high}, VDD, old) is held
+
+
+def test_hold_without_extremes_is_an_error():
+    with pytest.raises(sweep.SweepError):
+        sweep.hold({"low": None, "high": 0.7}, VDD, 1)
+
+
+WANTED = {"clock": "", "arrival": ""}
+
+
+def test_parse_values_and_failed_measurements():
+    stdout = "  Measurements for Transient Analysis\n\nclock               =   1.21000e-10\n"
+    stderr = "Error: measure  arrival  when(WHEN) : out of interval\n .meas tran arrival when v(qn)=0.35 fall=last failed!\n"
+    assert sweep.parse(0, stdout, stderr, WANTED, 500.0) == {"clock": 1.21e-10, "arrival": None}
+
+
+@pytest.mark.parametrize("status, stdout, stderr", [
+    (0, "clock = 1e-10\n", ""),                                                 # no word on arrival
+    (1, "", "ERROR: fatal error in ngspice, exit(1)\n"),                        # ngspice failed
+    (0, "clock = 1e-10\narrival = 2e-10\n", "Error: unknown subckt: xdut\n"),   # an error beside the results
+    (0, "clock = garbled\narrival = 2e-10\n", ""),                              # an unreadable value
+    (0, "", "doAnalyses: TRAN:  Timestep too small; time = 2.5e-10, timestep = 1.25e-22: trouble with node\n"),
+])
+def test_parse_refuses_what_it_cannot_read(status, stdout, stderr):
+    with pytest.raises(sweep.SweepError):
+        sweep.parse(status, stdout, stderr, WANTED, 500.0)
+
+
+def test_parse_gives_none_for_a_last_step_failure():
+    stderr = "doAnalyses: TRAN:  Timestep too small; time = 5e-10, timestep = 1.25e-22: trouble with node\n"
+    assert sweep.parse(0, "", stderr, WANTED, 500.0) is None
+
+
+RC = """rc step for the batch reader
+v1 a 0 pwl(0 0 10p 0 30p 0.7)
+r1 a b 1k
+c1 b 0 10f
+.tran 1p 200p 0 1p
+.end
+"""
+
+
+def test_a_real_batch_run_reads_back(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    batch = sweep.Batch(str(paths.osdi_path()), tmp_path)
+    found = batch.run(RC, {"half": "when v(b)=0.35 rise=1", "never": "when v(b)=0.35 fall=1", "top": "max v(b)"}, 200.0)
+    # a 20 ps ramp from 10 ps into a 10 ps RC: t + 10 exp(-t / 10) = 20 gives t = 18.4 ps into the ramp
+    assert found["half"] == pytest.approx(28.4e-12, abs=0.2e-12)
+    assert found["never"] is None
+    assert found["top"] == pytest.approx(0.7, abs=0.01)
+    assert batch.runs == 1
+
+
+def test_the_sweep_judges_with_no_code_of_the_criteria_or_waveform_modules():
+    tree = ast.parse(open(sweep.__file__).read())
+    names = {alias.name for node in ast.walk(tree) if isinstance(node, (ast.Import, ast.ImportFrom)) for alias in node.names}
+    modules = {node.module for node in ast.walk(tree) if isinstance(node, ast.ImportFrom) and node.module}
+    assert not {"criteria", "waves"} & (names | {module.split(".")[-1] for module in modules})
+    assert "criteria." not in open(sweep.__file__).read()
