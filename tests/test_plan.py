@@ -1,9 +1,12 @@
+import dataclasses
+
 import pytest
 
 from umpire_sheets.kit import paths
 from umpire_sheets.kit.description import KitError
 from umpire_sheets.kit.liberty import read_library
-from umpire_sheets.measure.plan import capacitance_states, flop_of, sample_jobs, side_states
+from umpire_sheets.measure.plan import (PLANNED, PlanError, capacitance_states, cell_class, check_class, flop_of, sample_jobs,
+                                       side_states)
 
 DFF = "DFFASRHQNx1_ASAP7_75t_R"
 
@@ -98,3 +101,51 @@ def test_grids_follow_templates(library, jobs):
 def test_wrong_kit_cell():
     with pytest.raises(KitError, match="NOKIT_ASAP7_75t_R"):
         read_library(paths.liberty_path("TT"), cells=["NOKIT_ASAP7_75t_R"])
+
+
+# cell classes
+
+KIT_CLASSES = {
+    "DFFASRHQNx1": "asynchronous flip-flop",
+    "DFFHQNx2": "flip-flop",
+    "SDFHx1": "flip-flop",
+    "DHLx1": "latch",
+    "DLLx1": "latch",
+    "ICGx2": "clock gate",
+}
+
+
+@pytest.fixture(scope="module")
+def kit_cells():
+    names = [name + "_ASAP7_75t_R" for name in KIT_CLASSES]
+    return read_library(paths.liberty_path("TT"), cells=names).cells
+
+
+@pytest.mark.parametrize("short, expected", KIT_CLASSES.items())
+def test_kit_cell_classes(kit_cells, short, expected):
+    cell = kit_cells[short + "_ASAP7_75t_R"]
+    assert cell_class(cell) == expected
+    if expected in PLANNED:
+        assert check_class(cell) == expected
+    else:
+        with pytest.raises(PlanError) as raised:
+            check_class(cell)
+        assert str(raised.value) == f"{cell.name}: a {expected}; the {expected} class is not built yet"
+
+
+@pytest.mark.parametrize("kept", ["clear", "preset"])
+def test_one_asynchronous_pin_is_enough(kit_cells, kept):
+    cell = kit_cells[DFF]
+    sequential = {key: value for key, value in cell.sequential.items() if key not in ("clear", "preset") or key == kept}
+    assert cell_class(dataclasses.replace(cell, sequential=sequential)) == "asynchronous flip-flop"
+
+
+@pytest.mark.parametrize("short", ["DHLx1", "DFFHQNx2"])
+def test_clock_gating_attribute_wins_over_the_storage_group(kit_cells, short):
+    cell = dataclasses.replace(kit_cells[short + "_ASAP7_75t_R"], clock_gating="latch_posedge_precontrol")
+    assert cell_class(cell) == "clock gate"
+
+
+def test_kit_clock_gate_carries_its_attribute(kit_cells):
+    assert kit_cells["ICGx2_ASAP7_75t_R"].clock_gating == "latch_posedge_precontrol"
+    assert kit_cells["DHLx1_ASAP7_75t_R"].clock_gating is None

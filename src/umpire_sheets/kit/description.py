@@ -58,6 +58,7 @@ class Cell:
     sequential_kind: str
     sequential_names: tuple[str, ...]
     extra_groups: list[str] = field(default_factory=list)
+    clock_gating: str | None = None
 
     def arcs_of(self, timing_type, pin=None, related_pin=None):
         return [arc for arc in self.arcs

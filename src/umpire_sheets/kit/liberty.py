@@ -167,8 +167,10 @@ class _Reader:
                 for timing in pin_group.get_groups("timing"):
                     arcs.append(self.arc(timing, pin_name, where, templates, start, pin_line))
         kind, names, sequential = self.sequential(group, where, line)
+        clock_gating = self.value(group, "clock_gating_integrated_cell", where, line=line)
         return Cell(name=name, area=area, pg_pins=pg_pins, pins=pins, arcs=arcs,
-                    sequential=sequential, sequential_kind=kind, sequential_names=names)
+                    sequential=sequential, sequential_kind=kind, sequential_names=names,
+                    clock_gating=None if clock_gating is None else _text(clock_gating))
 
     def pin(self, group, name, where, line):
         where = f"{where} pin ({name})"

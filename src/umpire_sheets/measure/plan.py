@@ -7,6 +7,14 @@ ASYNC_TYPES = ("recovery_rising", "removal_rising")
 DELAY_TYPES = ("rising_edge", "preset", "clear")
 
 
+# the cell classes that have a planner
+PLANNED = ("asynchronous flip-flop",)
+
+
+class PlanError(Exception):
+    pass
+
+
 @dataclass(frozen=True)
 class Job:
     """One table: searched or measured entry by entry in a fixed order by one worker."""
@@ -60,6 +68,25 @@ class Flop:
     def prelude_for(self, shown_level):
         """The asynchronous pin that leaves the output at a level, asserted low at time zero."""
         return next((pin, 0) for pin, level in self.asserted.items() if level == shown_level)
+
+
+def cell_class(cell):
+    """The class of a sequential cell from its kit Liberty structure."""
+    if cell.clock_gating or cell.sequential_kind == "statetable":
+        return "clock gate"
+    if cell.sequential_kind == "latch":
+        return "latch"
+    if cell.sequential.get("clear") or cell.sequential.get("preset"):
+        return "asynchronous flip-flop"
+    return "flip-flop"
+
+
+def check_class(cell):
+    found = cell_class(cell)
+    if found not in PLANNED:
+        article = "an" if found[0] in "aeiou" else "a"
+        raise PlanError(f"{cell.name}: {article} {found}; the {found} class is not built yet")
+    return found
 
 
 def flop_of(cell):
