@@ -20,8 +20,8 @@ test: install
 
 gates:
 	$(UMPIRE) unseen $(SAMPLE) --jobs $(JOBS)
-	$(UMPIRE) sweep $(SAMPLE)
-	$(UMPIRE) paths $(SAMPLE) --out-dir build/gates
+	$(UMPIRE) sweep $(SAMPLE) --jobs $(JOBS)
+	$(UMPIRE) paths $(SAMPLE) --out-dir build/gates --jobs $(JOBS)
 	$(UMPIRE) yosys $(SAMPLE) --out-dir build/gates
 
 twin:

@@ -23,6 +23,7 @@ from .liberty.writer import write_library
 from .measure import criteria, jobs as measure, plan
 from .measure.logic import evaluate
 from .measure.search import WIDTH_PS
+from .options import InputError
 from .spice.cache import Cache, file_hash
 from .spice.decks import TMAX_PS, subckt_ports
 from .spice.session import Session
@@ -41,8 +42,15 @@ def full_name(name):
 
 
 def read_cells(path):
-    names = [line.split("#")[0].strip() for line in Path(path).read_text().splitlines()]
-    return [full_name(name) for name in names if name]
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"{path}: cannot read the cells file ({getattr(error, 'strerror', None) or error})") from None
+    names = [line.split("#")[0].strip() for line in text.splitlines()]
+    cells = [full_name(name) for name in names if name]
+    if not cells:
+        raise InputError(f"{path}: no cell in the cells file, only blank lines and comments")
+    return cells
 
 
 def worst(tables):
@@ -98,6 +106,8 @@ class Setting:
     def __init__(self, corner_name, cells, cache_path=CACHE, grids_path=GRIDS):
         self.corner = find_corner(corner_name)
         self.library = read_library(paths.liberty_path(self.corner), cells)
+        for name in cells:
+            plan.check_class(self.library.cells[name])
         check_operating_conditions(self.corner, self.library)
         self.grids_path = grids_path
         self.grids = grid_file.load(grids_path, self.corner.name)

@@ -4,12 +4,27 @@ import os
 import sys
 from pathlib import Path
 
+from .kit.corners import corner as find_corner
 from .kit.description import KitError
 from .liberty.coverage import CoverageError
+from .liberty.reader import LibertyError
+from .measure.plan import PlanError
+from .options import InputError, add_jobs
+from .spice.cache import CacheError
+
+# the errors that stand for bad input, reported in one line without a traceback
+INPUT_ERRORS = (InputError, KitError, CoverageError, LibertyError, CacheError, PlanError)
 
 
-def _workers(value):
-    return int(value) if value else len(os.sched_getaffinity(0))
+def output_folder(out, corner_name):
+    """The folder char writes to, checked but not made, so that a refused run leaves nothing behind."""
+    folder = Path(out) / find_corner(corner_name).name
+    existing = next(path for path in (folder, *folder.parents) if path.exists())
+    if not existing.is_dir():
+        raise InputError(f"--out {out}: {existing} is a file, so the output folder {folder} cannot be made")
+    if not os.access(existing, os.W_OK | os.X_OK):
+        raise InputError(f"--out {out}: {existing} is not writable, so the output folder {folder} cannot be made")
+    return folder
 
 
 def command_char(options):
@@ -17,44 +32,62 @@ def command_char(options):
 
     cells = char.read_cells(options.cells) if options.cells else [char.SAMPLE_CELL]
     arcs = [part for part in options.arcs.split(",") if part] if options.arcs else None
-    char.characterise(options.corner, cells, options.out, _workers(options.jobs), options.sample, arcs)
+    output_folder(options.out, options.corner)
+    char.characterise(options.corner, cells, options.out, options.jobs, options.sample, arcs)
 
 
 def command_grids(options):
     from .kit import paths
-    from .kit.corners import CORNERS
     from .kit.liberty import read_library
     from .liberty import grids
 
     found = {}
     for name in options.corners.split(","):
-        library = read_library(paths.liberty_path(CORNERS[name]), [])
-        found[name] = library.templates
-    Path(options.out).write_text(grids.render(found))
+        corner = find_corner(name)
+        found[corner.name] = read_library(paths.liberty_path(corner), []).templates
+    try:
+        Path(options.out).write_text(grids.render(found))
+    except OSError as error:
+        raise InputError(f"{options.out}: cannot write the grid file ({error.strerror})") from None
+
+
+def trace_lines(path, ident):
+    """The printed runs of every job in one trace file whose name holds ident."""
+    try:
+        trace = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, ValueError) as error:
+        raise InputError(f"{path}: cannot be read as a trace file ({error})") from None
+
+    # any missing key or wrong type below means the file is not a trace of this version
+    lines = []
+    try:
+        for job, entries in trace["jobs"].items():
+            if ident not in job:
+                continue
+            lines.append(f"{path}: {job}")
+            for entry in entries:
+                runs = entry["runs"]
+                if "bracket" in entry:
+                    floor = f" (tolerance {entry['tolerance']:.4f} ps, floor {entry['floor']:g} ps)" if "tolerance" in entry else ""
+                    lines.append(f"  at {entry['at']}: {entry['value']:.4f} ps{floor}, bracket {entry['bracket']}, "
+                                 f"root {entry['root']:.4f}, {len(runs)} runs, reference {entry['reference'][:12]}")
+                    for offset, passed, margin, key in runs:
+                        lines.append(f"    {offset:10.4f} ps {'pass' if passed else 'fail'} {key[:12]}")
+                else:
+                    lines.append(f"  at {entry['at']}: {entry['value']}, runs {' '.join(key[:12] for key in runs)}")
+    except (KeyError, TypeError, ValueError, AttributeError, IndexError) as error:
+        raise InputError(f"{path}: not a trace file of this version ({type(error).__name__}: {error})") from None
+    return lines
 
 
 def command_trace(options):
     folder = Path(options.out)
-    found = []
+    lines = []
     for path in sorted(folder.glob("*/*.trace.json")):
-        trace = json.loads(path.read_text())
-        for job, entries in trace["jobs"].items():
-            if options.id in job:
-                found.append((path, job, entries))
-    if not found:
-        raise SystemExit(f"no table in {folder} matches {options.id}")
-    for path, job, entries in found:
-        print(f"{path}: {job}")
-        for entry in entries:
-            runs = entry["runs"]
-            if "bracket" in entry:
-                floor = f" (tolerance {entry['tolerance']:.4f} ps, floor {entry['floor']:g} ps)" if "tolerance" in entry else ""
-                print(f"  at {entry['at']}: {entry['value']:.4f} ps{floor}, bracket {entry['bracket']}, root {entry['root']:.4f}, "
-                      f"{len(runs)} runs, reference {entry['reference'][:12]}")
-                for offset, passed, margin, key in runs:
-                    print(f"    {offset:10.4f} ps {'pass' if passed else 'fail'} {key[:12]}")
-            else:
-                print(f"  at {entry['at']}: {entry['value']}, runs {' '.join(key[:12] for key in runs)}")
+        lines += trace_lines(path, options.id)
+    if not lines:
+        raise InputError(f"no table in {folder} matches {options.id}")
+    print("\n".join(lines))
 
 
 GATES = {
@@ -66,13 +99,20 @@ GATES = {
 }
 
 
+def reported(run, *arguments):
+    try:
+        return run(*arguments) or 0
+    except INPUT_ERRORS as error:
+        print(f"umpire-sheets: {error}", file=sys.stderr)
+        return 2
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv and argv[0] in GATES:
         import importlib
 
-        result = importlib.import_module(GATES[argv[0]][0]).main(argv[1:])
-        return result or 0
+        return reported(importlib.import_module(GATES[argv[0]][0]).main, argv[1:])
     parser = argparse.ArgumentParser(prog="umpire-sheets", epilog="gates: " + ", ".join(GATES))
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -80,7 +120,7 @@ def main(argv=None):
     char.add_argument("--corner", default="TT")
     char.add_argument("--cells", help="file with one cell a line; default: the sample cell")
     char.add_argument("--out", default="build/lib")
-    char.add_argument("--jobs", help="worker count (default: the cores this process may use)")
+    add_jobs(char)
     char.add_argument("--sample", action="store_true", help="the CI sample's tables, written as CELL.sample.lib")
     char.add_argument("--arcs", help="comma-separated table patterns (fnmatch on table names)")
     char.set_defaults(run=command_char)
@@ -96,12 +136,7 @@ def main(argv=None):
     trace.set_defaults(run=command_trace)
 
     options = parser.parse_args(argv)
-    try:
-        options.run(options)
-    except (KitError, CoverageError) as error:
-        print(f"umpire-sheets: {error}", file=sys.stderr)
-        return 2
-    return 0
+    return reported(options.run, options)
 
 
 if __name__ == "__main__":

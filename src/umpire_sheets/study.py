@@ -6,6 +6,7 @@ from pathlib import Path
 from . import char
 from .report import write_rows
 from .measure import plan
+from .options import add_jobs
 from .spice.cache import Cache
 
 # 0.1 ps exactly ends some transients with "timestep too small" at their last point in ngspice 45
@@ -58,7 +59,7 @@ def _value(outcome):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="umpire-sheets tmax")
     parser.add_argument("--corner", default="TT")
-    parser.add_argument("--jobs", type=int, default=4)
+    add_jobs(parser)
     parser.add_argument("--out", default="build/study")
     options = parser.parse_args(argv)
     rows = run(options.corner, options.jobs)

@@ -6,10 +6,12 @@ import sys
 from pathlib import Path
 
 from .. import char
+from ..kit.description import KitError
 from ..report import write_rows
 from ..liberty.interpolate import lookup
-from ..liberty.reader import read_tables
+from ..liberty.reader import LibertyError, read_tables
 from ..measure import jobs as measure, plan
+from ..options import InputError, add_jobs
 from ..spice.cache import Cache
 
 STEP_PS = 0.25
@@ -60,6 +62,15 @@ def check(liberty_path, corner="TT", cell=char.SAMPLE_CELL, workers=4, entries=E
     context = setting.context(cell)
     tables = read_tables(liberty_path, cell)
     known = {job.ident: job for job in plan.sample_jobs(setting.library.cells[cell], setting.grids)}
+
+    # every entry is looked up before the first run starts
+    for _, ident, _ in entries:
+        job = known.get(ident)
+        if job is None:
+            raise KitError(f"{cell}: the kit arcs hold no table {ident} to sweep")
+        if (job.pin, job.related_pin, job.timing_type, job.when, job.group) not in tables:
+            raise LibertyError(f"{liberty_path}: no table for {ident}")
+
     results, cache = [], Cache(setting.cache_path)
     pool = concurrent.futures.ProcessPoolExecutor(workers, mp_context=multiprocessing.get_context("spawn"))
     with pool:
@@ -67,8 +78,6 @@ def check(liberty_path, corner="TT", cell=char.SAMPLE_CELL, workers=4, entries=E
         for kind, ident, at in entries:
             job = known[ident]
             key = (job.pin, job.related_pin, job.timing_type, job.when, job.group)
-            if key not in tables:
-                raise SystemExit(f"{liberty_path}: no table for {ident}")
             value = lookup(tables[key], *at)
             futures.append((kind, ident, at, value, pool.submit(sweep_entry, context, job, at, value)))
         for kind, ident, at, value, future in futures:
@@ -90,13 +99,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="umpire-sheets sweep")
     parser.add_argument("liberty")
     parser.add_argument("--corner", default="TT")
+    parser.add_argument("--cell", type=char.full_name, default=char.SAMPLE_CELL)
+    add_jobs(parser)
     parser.add_argument("--only", help="check only the entries whose table name holds this text")
     parser.add_argument("--out", default="build/gates")
     options = parser.parse_args(argv)
     entries = tuple(entry for entry in ENTRIES if not options.only or options.only in entry[1])
     if not entries:
-        raise SystemExit(f"no sweep entry holds {options.only}")
-    rows = check(options.liberty, options.corner, entries=entries)
+        raise InputError(f"--only {options.only}: no sweep entry holds it")
+    rows = check(options.liberty, options.corner, options.cell, options.jobs, entries)
     write_rows(Path(options.out) / "sweep.csv", rows)
     misses = 0
     for row in rows:

@@ -14,6 +14,7 @@ from ..kit.netlist import prepare
 from ..kit.paths import models_path, netlist_path, osdi_path
 from ..measure.stimulus import Edge, Stimulus, StimulusError, pwl_text, ramp
 from ..measure.waves import first_crossing
+from ..options import add_jobs
 from ..spice.decks import subckt_ports
 from ..spice.session import Session, SpiceError
 
@@ -408,6 +409,7 @@ def main(argv):
     parser.add_argument("--out-dir", default="build/gates")
     parser.add_argument("--slew-ps", type=float, default=20.0)
     parser.add_argument("--load-ff", type=float, default=2.0)
+    add_jobs(parser, help="worker processes, checked as for the other commands; the one ngspice run is made in this process")
     options = parser.parse_args(argv)
     try:
         table = check(options.liberty, options.out_dir, options.slew_ps, options.load_ff)

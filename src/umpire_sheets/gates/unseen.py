@@ -7,8 +7,9 @@ from pathlib import Path
 from .. import char
 from ..report import write_rows
 from ..liberty.interpolate import lookup
-from ..liberty.reader import read_tables
+from ..liberty.reader import LibertyError, read_tables
 from ..measure import plan
+from ..options import add_jobs
 from ..spice.cache import Cache
 
 LIMIT_PS = 2.0
@@ -43,7 +44,7 @@ def check(liberty_path, corner="TT", cell=char.SAMPLE_CELL, workers=None, out="b
     tables = read_tables(liberty_path, cell)
     planned = direct_jobs(setting.library.cells[cell], setting.grids, tables)
     if not planned:
-        raise SystemExit(f"{liberty_path}: no constraint table of {cell} to check")
+        raise LibertyError(f"{liberty_path}: no constraint table of {cell} to check")
     cache = Cache(setting.cache_path)
     outcomes, _ = char.execute(context, [job for _, _, job in planned], cache, workers or len(os.sched_getaffinity(0)))
     cache.close()
@@ -76,8 +77,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="umpire-sheets unseen")
     parser.add_argument("liberty")
     parser.add_argument("--corner", default="TT")
-    parser.add_argument("--cell", default=char.SAMPLE_CELL)
-    parser.add_argument("--jobs", type=int)
+    parser.add_argument("--cell", type=char.full_name, default=char.SAMPLE_CELL)
+    add_jobs(parser)
     parser.add_argument("--out", default="build/gates")
     options = parser.parse_args(argv)
     rows = check(options.liberty, options.corner, options.cell, options.jobs, options.out)

@@ -25,9 +25,15 @@ def read_tables(path, cell):
     """The timing tables of one cell of a written library, by (pin, related_pin, timing_type, when, group)."""
     path = Path(path)
     try:
-        library = parse_liberty(path.read_text())
+        text = path.read_text()
     except FileNotFoundError:
         raise LibertyError(f"{path}: no such Liberty file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise LibertyError(f"{path}: cannot be read ({error})") from None
+    if not text.strip():
+        raise LibertyError(f"{path}: the Liberty file is empty")
+    try:
+        library = parse_liberty(text)
     except Exception as error:
         raise LibertyError(f"{path}: cannot be parsed ({error})") from None
     groups = [group for group in library.get_groups("cell") if _text(group.args[0]) == cell]

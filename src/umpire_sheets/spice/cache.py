@@ -62,7 +62,7 @@ class Cache:
                 self.db.execute("insert into meta values ('schema', ?)", (str(SCHEMA),))
                 self.db.commit()
             elif found[0] != str(SCHEMA):
-                raise CacheError(f"{path}: cache schema {found[0]}, this version reads {SCHEMA}; remove the file to start again")
+                raise CacheError(f"{path}: cache schema {found[0]}, this version reads {SCHEMA}; delete the file to start a new cache")
         else:
             if not os.path.exists(path):
                 raise CacheError(f"{path}: no such cache")
@@ -77,7 +77,7 @@ class Cache:
             db.execute("select 1 from sqlite_master").fetchall()
             return db
         except sqlite3.DatabaseError as error:
-            raise CacheError(f"{self.path}: cannot be read as a cache ({error})") from error
+            raise CacheError(f"{self.path}: cannot be read as a cache ({error}); delete the file to start a new cache") from error
 
     def _read(self, query, arguments=()):
         try:

@@ -1,0 +1,302 @@
+import argparse
+import json
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from umpire_sheets import char, cli, study
+from umpire_sheets.gates import sweep, timed_paths, unseen
+from umpire_sheets.options import jobs
+from umpire_sheets.spice.cache import Cache, CacheError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SAMPLE = str(ROOT / "lib" / "TT" / "DFFASRHQNx1_ASAP7_75t_R.sample.lib")
+TRUNCATED = str(CASES / "liberty" / "truncated.lib")
+CORES = len(os.sched_getaffinity(0))
+SIMULATING = [["char"], ["unseen", SAMPLE], ["sweep", SAMPLE], ["paths", SAMPLE], ["tmax"]]
+
+
+def one_error(capsys, argv):
+    """Runs the command, which must stop with exit 2 and one stderr line; returns that line."""
+    assert cli.main(argv) == 2
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert len(lines) == 1, lines
+    assert lines[0].startswith("umpire-sheets: ")
+    return lines[0]
+
+
+# cells file
+
+def test_missing_cells_file(tmp_path, capsys):
+    path = tmp_path / "none.txt"
+    line = one_error(capsys, ["char", "--cells", str(path), "--out", str(tmp_path / "out")])
+    assert str(path) in line
+
+
+@pytest.mark.parametrize("text", ["", "\n\n", "# DFFASRHQNx1\n  # only comments\n\n"])
+def test_cells_file_without_a_cell(tmp_path, capsys, text):
+    path = tmp_path / "cells.txt"
+    path.write_text(text)
+    line = one_error(capsys, ["char", "--cells", str(path), "--out", str(tmp_path / "out")])
+    assert str(path) in line and "no cell" in line
+    assert not (tmp_path / "out").exists()
+
+
+def test_cells_file_names_read(tmp_path):
+    path = tmp_path / "cells.txt"
+    path.write_text("# list\nDFFASRHQNx1  # sample\n\nDHLx1_ASAP7_75t_R\n")
+    assert char.read_cells(path) == ["DFFASRHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R"]
+
+
+# cell classes without a planner
+
+@pytest.mark.parametrize("short, kind", [("DFFHQNx2", "flip-flop"), ("SDFHx1", "flip-flop"), ("DHLx1", "latch"),
+                                         ("DLLx1", "latch"), ("ICGx2", "clock gate")])
+def test_cell_without_a_planner_is_refused(tmp_path, capsys, short, kind):
+    # the sample cell comes first, so the refusal must come before any cell is simulated
+    path = tmp_path / "cells.txt"
+    path.write_text(f"DFFASRHQNx1\n{short}\n")
+    line = one_error(capsys, ["char", "--cells", str(path), "--out", str(tmp_path / "out"), "--jobs", "1"])
+    assert line == f"umpire-sheets: {short}_ASAP7_75t_R: a {kind}; the {kind} class is not built yet"
+
+
+# grids corners
+
+@pytest.mark.parametrize("corners", ["nokit", "TT,nokit", "TT,"])
+def test_grids_unknown_corner(tmp_path, capsys, corners):
+    out = tmp_path / "grids.toml"
+    line = one_error(capsys, ["grids", "--corners", corners, "--out", str(out)])
+    assert "unknown corner" in line and repr(corners.split(",")[-1]) in line
+    assert not out.exists()
+
+
+def test_grids_corner_names_as_char_takes_them(tmp_path):
+    written = {}
+    for corners in ("TT", "tt"):
+        out = tmp_path / f"{corners}.toml"
+        assert cli.main(["grids", "--corners", corners, "--out", str(out)]) == 0
+        written[corners] = out.read_text()
+    assert written["tt"] == written["TT"]
+    assert "[TT.constraint_template_7x7]" in written["tt"]
+
+
+def test_grids_unwritable_output(tmp_path, capsys):
+    out = tmp_path / "none" / "grids.toml"
+    assert str(out) in one_error(capsys, ["grids", "--corners", "TT", "--out", str(out)])
+
+
+# gates
+
+@pytest.mark.parametrize("gate", ["unseen", "sweep"])
+@pytest.mark.parametrize("case", ["missing", "empty", "truncated"])
+def test_gate_on_bad_liberty(tmp_path, capsys, gate, case):
+    path = {"missing": str(tmp_path / "none.lib"), "empty": str(tmp_path / "empty.lib"), "truncated": TRUNCATED}[case]
+    (tmp_path / "empty.lib").write_text("")
+    line = one_error(capsys, [gate, path, "--jobs", "1", "--out", str(tmp_path / "gates")])
+    assert path in line
+    assert not (tmp_path / "gates").exists()
+
+
+@pytest.mark.parametrize("gate", ["unseen", "sweep"])
+@pytest.mark.parametrize("option, value, shown", [("--corner", "nokit", "'nokit'"), ("--cell", "NOKIT", "NOKIT_ASAP7_75t_R")])
+def test_gate_on_bad_corner_or_cell(tmp_path, capsys, gate, option, value, shown):
+    line = one_error(capsys, [gate, SAMPLE, option, value, "--jobs", "1", "--out", str(tmp_path)])
+    assert shown in line
+
+
+@pytest.mark.parametrize("gate", ["unseen", "sweep"])
+def test_gate_without_flow_home(tmp_path, capsys, monkeypatch, gate):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    line = one_error(capsys, [gate, SAMPLE, "--jobs", "1", "--out", str(tmp_path)])
+    assert "FLOW_HOME is not set" in line
+
+
+@pytest.mark.parametrize("gate", ["unseen", "sweep"])
+def test_gate_refuses_cell_without_a_planner(tmp_path, capsys, gate):
+    line = one_error(capsys, [gate, SAMPLE, "--cell", "DHLx1", "--jobs", "1", "--out", str(tmp_path)])
+    assert line.endswith("DHLx1_ASAP7_75t_R: a latch; the latch class is not built yet")
+
+
+def test_sweep_only_without_an_entry(tmp_path, capsys):
+    assert "--only nokit" in one_error(capsys, ["sweep", SAMPLE, "--only", "nokit", "--out", str(tmp_path)])
+
+
+def test_sweep_liberty_without_a_swept_table(tmp_path, capsys):
+    # a Liberty that holds the cell with none of the swept tables stops before the first run
+    line = one_error(capsys, ["sweep", str(CASES / "liberty" / "made_up_dffasrhqn.lib"), "--jobs", "1",
+                              "--out", str(tmp_path)])
+    assert "made_up_dffasrhqn.lib" in line
+
+
+def test_unexpected_error_keeps_its_traceback(monkeypatch, tmp_path):
+    def broken(*arguments, **keywords):
+        raise RuntimeError("not an input error")
+
+    monkeypatch.setattr(unseen, "check", broken)
+    with pytest.raises(RuntimeError):
+        cli.main(["unseen", SAMPLE, "--out", str(tmp_path)])
+    monkeypatch.setattr(cli, "command_trace", broken)
+    with pytest.raises(RuntimeError):
+        cli.main(["trace", "x", "--out", str(tmp_path)])
+
+
+# output folder
+
+@pytest.mark.parametrize("below", ["", "sub"])
+def test_output_under_a_file(tmp_path, capsys, below):
+    blocker = tmp_path / "blocker"
+    blocker.write_text("")
+    out = blocker / below if below else blocker
+    line = one_error(capsys, ["char", "--out", str(out), "--jobs", "1"])
+    assert f"{blocker} is a file" in line
+
+
+@pytest.mark.parametrize("made", [False, True])
+def test_output_folder_is_checked_and_not_made(tmp_path, made):
+    if made:
+        (tmp_path / "out" / "TT").mkdir(parents=True)
+    assert cli.output_folder(tmp_path / "out", "tt") == tmp_path / "out" / "TT"
+    assert (tmp_path / "out").exists() == made
+
+
+def test_refused_run_leaves_no_output_folder(tmp_path, capsys):
+    cells = tmp_path / "cells.txt"
+    cells.write_text("DHLx1\n")
+    one_error(capsys, ["char", "--cells", str(cells), "--out", str(tmp_path / "out")])
+    assert not (tmp_path / "out").exists()
+
+
+# --jobs
+
+@pytest.mark.parametrize("text, value", [("1", 1), ("2", 2), ("16", 16)])
+def test_jobs_accepts_a_positive_count(text, value):
+    assert jobs(text) == value
+
+
+@pytest.mark.parametrize("text", ["0", "-1", "three", "2.5", ""])
+def test_jobs_refuses_anything_else(text):
+    with pytest.raises(argparse.ArgumentTypeError):
+        jobs(text)
+
+
+@pytest.mark.parametrize("argv", SIMULATING, ids=lambda argv: argv[0])
+@pytest.mark.parametrize("value", ["0", "three"])
+def test_every_simulating_command_refuses_bad_jobs(capsys, argv, value):
+    with pytest.raises(SystemExit) as raised:
+        cli.main(argv + ["--jobs", value])
+    assert raised.value.code == 2
+    assert "argument --jobs" in capsys.readouterr().err.strip().splitlines()[-1]
+
+
+@pytest.fixture
+def workers(monkeypatch):
+    """The worker count each command hands on, with its simulation replaced by a stub."""
+    found = {}
+    row = {"ok": True, "note": ""}
+
+    def characterise(corner, cells, out, count, *rest):
+        found["char"] = count
+
+    def unseen_check(liberty, corner, cell, count, out):
+        found["unseen"] = count
+        return [row | {"table": "t", "point": (1.0,), "direct_ps": 1.0, "liberty_ps": 1.0, "error_ps": 0.0}]
+
+    def sweep_check(liberty, corner, cell, count, entries):
+        found["sweep"] = count
+        return [row | {"kind": "pulse", "table": "t", "at": (1.0,), "liberty_ps": 1.0, "sweep_ps": 1.0,
+                       "largest_readback_shift_ps": 0.0, "runs": 1}]
+
+    def study_run(corner, count):
+        found["tmax"] = count
+        return [{"tmax_ps": 1.0, "quantity": "q", "value_ps": 1.0, "reference_ps": 1.0, "error_ps": 0.0}]
+
+    def paths_check(liberty, out_dir, slew_ps, load_ff):
+        found["paths"] = None
+        raise timed_paths.GateError("stub")
+
+    monkeypatch.setattr(char, "characterise", characterise)
+    monkeypatch.setattr(unseen, "check", unseen_check)
+    monkeypatch.setattr(sweep, "check", sweep_check)
+    monkeypatch.setattr(study, "run", study_run)
+    monkeypatch.setattr(timed_paths, "check", paths_check)
+    return found
+
+
+@pytest.mark.parametrize("given, expected", [([], CORES), (["--jobs", "1"], 1), (["--jobs", "3"], 3)])
+def test_jobs_reach_the_workers(tmp_path, workers, given, expected):
+    for argv in SIMULATING:
+        out = ["--out-dir" if argv[0] == "paths" else "--out", str(tmp_path / argv[0])]
+        try:
+            assert cli.main(argv + out + given) == 0
+        except SystemExit as stopped:
+            # the paths stub stops the gate after the options are read
+            assert argv[0] == "paths" and stopped.code == 1
+    assert workers == {"char": expected, "unseen": expected, "sweep": expected, "tmax": expected, "paths": None}
+
+
+# trace
+
+def trace_folder(tmp_path, content):
+    (tmp_path / "TT").mkdir()
+    path = tmp_path / "TT" / "CELL.trace.json"
+    path.write_text(content)
+    return path
+
+
+GOOD = {"jobs": {"RESETN/recovery_rising": [
+    {"at": [20.0, 20.0], "value": 12.5, "bracket": [12.0, 12.5], "root": 12.2, "reference": "a" * 64,
+     "runs": [[12.0, False, -0.1, "b" * 64], [12.5, True, 0.1, "c" * 64]]}],
+    "CLK/capacitance": [{"at": "CLK", "value": [0.5, 0.6], "runs": ["d" * 64]}]}}
+
+
+def test_trace_prints_a_good_file(tmp_path, capsys):
+    path = trace_folder(tmp_path, json.dumps(GOOD))
+    assert cli.main(["trace", "recovery", "--out", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0] == f"{path}: RESETN/recovery_rising"
+    assert len(printed) == 4
+
+
+@pytest.mark.parametrize("content", [
+    json.dumps(GOOD)[:-10],
+    "",
+    "[]",
+    json.dumps({"jobs": []}),
+    json.dumps({"runs": {}}),
+    json.dumps({"jobs": {"RESETN/recovery_rising": "abc"}}),
+    json.dumps({"jobs": {"RESETN/recovery_rising": [{"at": 1, "value": 1}]}}),
+    json.dumps({"jobs": {"RESETN/recovery_rising": [GOOD["jobs"]["RESETN/recovery_rising"][0] | {"root": "x"}]}}),
+    json.dumps({"jobs": {"RESETN/recovery_rising": [GOOD["jobs"]["RESETN/recovery_rising"][0] | {"runs": [[1.0]]}]}}),
+], ids=["truncated", "empty", "list", "jobs-list", "no-jobs", "entries-text", "no-runs", "root-text", "short-run"])
+def test_trace_on_a_bad_file(tmp_path, capsys, content):
+    path = trace_folder(tmp_path, content)
+    assert str(path) in one_error(capsys, ["trace", "recovery", "--out", str(tmp_path)])
+
+
+def test_trace_without_a_match(tmp_path, capsys):
+    trace_folder(tmp_path, json.dumps(GOOD))
+    assert "nokit" in one_error(capsys, ["trace", "nokit", "--out", str(tmp_path)])
+
+
+# cache
+
+def test_malformed_cache_names_the_file(tmp_path):
+    path = tmp_path / "cache.sqlite"
+    shutil.copy(CASES / "measure" / "not_a_cache.sqlite", path)
+    with pytest.raises(CacheError) as raised:
+        Cache(str(path))
+    assert str(path) in str(raised.value) and "delete" in str(raised.value)
+
+
+def test_malformed_cache_stops_a_gate_in_one_line(tmp_path, capsys, monkeypatch):
+    # the cache and grid paths are relative to the working folder
+    (tmp_path / "lib").mkdir()
+    shutil.copy(ROOT / "lib" / "grids.toml", tmp_path / "lib" / "grids.toml")
+    (tmp_path / "build").mkdir()
+    shutil.copy(CASES / "measure" / "not_a_cache.sqlite", tmp_path / "build" / "cache.sqlite")
+    monkeypatch.chdir(tmp_path)
+    line = one_error(capsys, ["unseen", SAMPLE, "--jobs", "1", "--out", str(tmp_path / "gates")])
+    assert "build/cache.sqlite" in line and "delete" in line
