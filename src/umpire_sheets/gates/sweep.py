@@ -11,11 +11,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import char
+from ..kit.description import KitError
 from ..report import write_rows
 from ..liberty.interpolate import lookup
-from ..liberty.reader import read_tables
+from ..liberty.reader import LibertyError, read_tables
 from ..measure import jobs as measure, plan
 from ..measure.stimulus import ramp
+from ..options import InputError, add_jobs
 
 STEP_PS = 0.25
 SPAN_PS = 2.0
@@ -275,12 +277,16 @@ def check(liberty_path, corner="TT", cell=char.SAMPLE_CELL, workers=None, entrie
     context = setting.context(cell)
     tables = read_tables(liberty_path, cell)
     known = {job.ident: job for job in plan.sample_jobs(setting.library.cells[cell], setting.grids)}
+
+    # every entry is looked up before the first run starts
     tasks, looked_up = [], []
     for number, (kind, ident, at) in enumerate(entries):
-        job = known[ident]
+        job = known.get(ident)
+        if job is None:
+            raise KitError(f"{cell}: the kit arcs hold no table {ident} to sweep")
         key = (job.pin, job.related_pin, job.timing_type, job.when, job.group)
         if key not in tables:
-            raise SweepError(f"{liberty_path}: no table for {ident}")
+            raise LibertyError(f"{liberty_path}: no table for {ident}")
         value = lookup(tables[key], *at)
         looked_up.append((kind, ident, at, value))
         tasks.append((sweep_entry, (context, job, at, value, str(Path(out) / "sweep" / f"entry-{number}"))))
@@ -303,14 +309,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="umpire-sheets sweep")
     parser.add_argument("liberty")
     parser.add_argument("--corner", default="TT")
+    parser.add_argument("--cell", type=char.full_name, default=char.SAMPLE_CELL)
+    add_jobs(parser)
     parser.add_argument("--only", help="check only the entries whose table name holds this text")
-    parser.add_argument("--jobs", type=int)
     parser.add_argument("--out", default="build/gates")
     options = parser.parse_args(argv)
     entries = tuple(entry for entry in ENTRIES if not options.only or options.only in entry[1])
     if not entries:
-        raise SystemExit(f"no sweep entry holds {options.only}")
-    rows = check(options.liberty, options.corner, workers=options.jobs, entries=entries, out=options.out)
+        raise InputError(f"--only {options.only}: no sweep entry holds it")
+    rows = check(options.liberty, options.corner, options.cell, options.jobs, entries, options.out)
     write_rows(Path(options.out) / "sweep.csv", rows)
     misses = 0
     for row in rows:

@@ -7,8 +7,9 @@ from pathlib import Path
 from .. import char
 from ..report import write_rows
 from ..liberty.interpolate import lookup
-from ..liberty.reader import read_tables
+from ..liberty.reader import LibertyError, read_tables
 from ..measure import plan
+from ..options import add_jobs
 from ..spice.cache import Cache
 
 LIMIT_PS = 2.0
@@ -99,8 +100,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="umpire-sheets unseen")
     parser.add_argument("liberty")
     parser.add_argument("--corner", default="TT")
-    parser.add_argument("--cell", default=char.SAMPLE_CELL)
-    parser.add_argument("--jobs", type=int)
+    parser.add_argument("--cell", type=char.full_name, default=char.SAMPLE_CELL)
+    add_jobs(parser)
     parser.add_argument("--out", default="build/gates")
     options = parser.parse_args(argv)
     rows = check(options.liberty, options.corner, options.cell, options.jobs, options.out)
