@@ -63,6 +63,22 @@ def test_cell_without_a_planner_is_refused(tmp_path, capsys, short, kind):
     assert line == f"umpire-sheets: {short}_ASAP7_75t_R: a {kind}; the {kind} class is not built yet"
 
 
+def test_arcs_selecting_nothing_stops_before_any_run(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(char, "execute", lambda *args: pytest.fail("simulated"))
+    line = one_error(capsys, ["char", "--sample", "--arcs", "NOKIT/*", "--out", str(tmp_path / "out"), "--jobs", "1"])
+    assert "--arcs NOKIT/* selects no table" in line
+
+
+def test_grid_without_a_kit_template_stops_before_any_run(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(char, "execute", lambda *args: pytest.fail("simulated"))
+    grids = tmp_path / "grids.toml"
+    text = (ROOT / "lib" / "grids.toml").read_text()
+    grids.write_text(text.replace("[TT.constraint_template_7x7]", "[TT.renamed_template]"))
+    with pytest.raises(char.InputError, match="constraint_template_7x7"):
+        char.characterise("TT", [char.SAMPLE_CELL], tmp_path / "out", 1, sample=True, grids_path=str(grids),
+                          cache_path=str(tmp_path / "cache.sqlite"))
+
+
 # grids corners
 
 @pytest.mark.parametrize("corners", ["nokit", "TT,nokit", "TT,"])
@@ -204,10 +220,10 @@ def workers(monkeypatch):
         found["unseen"] = count
         return [row | {"table": "t", "point": (1.0,), "direct_ps": 1.0, "liberty_ps": 1.0, "error_ps": 0.0}]
 
-    def sweep_check(liberty, corner, cell, count, entries):
+    def sweep_check(liberty, corner, cell, count, entries, out):
         found["sweep"] = count
         return [row | {"kind": "pulse", "table": "t", "at": (1.0,), "liberty_ps": 1.0, "sweep_ps": 1.0,
-                       "largest_readback_shift_ps": 0.0, "runs": 1}]
+                       "reference_ps": 50.0, "largest_readback_shift_ps": 0.0, "runs": 1}]
 
     def study_run(corner, count):
         found["tmax"] = count

@@ -3,6 +3,7 @@ import pytest
 
 from umpire_sheets import char
 from umpire_sheets.measure import jobs
+from umpire_sheets.options import InputError
 
 
 def test_last_step_failure_is_recognised_only_at_the_stop_time():
@@ -42,7 +43,7 @@ def test_select_keeps_capacitances_and_refuses_an_empty_choice():
 
     found = [Job("CLK/QN/rising_edge/cell_fall/x", "delay"), Job("D/capacitance", "capacitance")]
     assert [job.ident for job in char.select(found, ["CLK/QN/*"])] == ["CLK/QN/rising_edge/cell_fall/x", "D/capacitance"]
-    with pytest.raises(SystemExit):
+    with pytest.raises(InputError, match="NOKIT"):
         char.select(found, ["NOKIT/*"])
 
 

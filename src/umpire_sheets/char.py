@@ -96,7 +96,7 @@ def select(jobs, patterns):
         return jobs
     chosen = [job for job in jobs if any(fnmatch.fnmatchcase(job.ident, pattern) for pattern in patterns)]
     if not chosen:
-        raise SystemExit(f"--arcs {','.join(patterns)} selects no table")
+        raise InputError(f"--arcs {','.join(patterns)} selects no table")
     return chosen + [job for job in jobs if job.kind == "capacitance" and job not in chosen]
 
 
@@ -131,6 +131,14 @@ def characterise(corner_name, cells, out, workers, sample=False, arcs=None, cach
     setting = Setting(corner_name, cells, cache_path, grids_path)
     corner, library, grids, version = setting.corner, setting.library, setting.grids, setting.version
     out = Path(out)
+
+    # grids and --arcs of every cell before the first run
+    for name in cells:
+        missing = {table for arc in library.cells[name].arcs for table in arc.tables.values()} - set(grids) - {"scalar"}
+        if missing:
+            raise InputError(f"{grids_path}: no grid for template {', '.join(sorted(missing))}")
+        select(plan.sample_jobs(library.cells[name], grids), arcs)
+
     cache = Cache(cache_path)
     failed = []
     for name in cells:
@@ -138,9 +146,6 @@ def characterise(corner_name, cells, out, workers, sample=False, arcs=None, cach
         context = setting.context(name)
         hashes = dict(context.hashes)
         templates = library.templates
-        missing = {table for arc in cell.arcs for table in arc.tables.values()} - set(grids) - {"scalar"}
-        if missing:
-            raise SystemExit(f"{grids_path}: no grid for template {', '.join(sorted(missing))}")
         planned = plan.sample_jobs(cell, grids)
         chosen = select(planned, arcs)
         ident = run_id(hashes | {"kit": file_hash(paths.liberty_path(corner)), "grids": Path(grids_path).read_text(),
@@ -290,7 +295,7 @@ def assemble(cell, chosen, outcomes, grids, templates):
     for pin in (name for name, value in cell.pins.items() if value.direction == "input"):
         job = by_ident.get(f"{pin}/capacitance")
         if job is None:
-            raise SystemExit(f"no capacitance job for {pin}")
+            raise ValueError(f"no capacitance job for {pin}")
         rise, fall = outcomes[job.ident].values
         capacitance[pin] = PinCapacitance((float(min(rise)), float(max(rise))), (float(min(fall)), float(max(fall))))
     return Assembled(CellTables(cell, capacitance, timing), trace)
