@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's review table. Rows 1 to 11 are the findings of the design review of the architecture, each with what the project does about it and the test or run that covers it. Rows 12 to 14 were found while the first cell was built. Rows 15 to 18 are the cases of a second reading of the architecture, found without simulation. Rows 19 to 22 are the faults that a review of the landed sample (run ``8261ae50583f``) found in the method, and rows R1 to R5 are the findings of the review of the change that repairs them. A row whose part is not built yet says so and stands on ``signoff/pending``.
+This is the project's review table. Rows 1 to 11 are the findings of the design review of the architecture, each with what the project does about it and the test or run that covers it. Rows 12 to 14 were found while the first cell was built. Rows 15 to 18 are the cases of a second reading of the architecture, found without simulation. Rows 19 to 22 are the faults that a review of the landed sample (run ``8261ae50583f``) found in the method, and rows R1 to R5 are the findings of the review of the change that repairs them. Rows 23 to 29 are the faults that a probe of the landed tree, used as a new user would, found in the gates, the file names, interrupts and input handling, and rows R6 to R8 are the findings of the review of their repair. A row whose part is not built yet says so and stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,53 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
      - medium
      - Not built. Sensitivities will be taken from the tolerance, the floor applied after the sum, and entries where the floor binds at minus one step, nominal or plus one step marked and kept out of the sign and scale check. The rule stands in ``doc/method.rst``.
      - not built (``project:command:sens``, ``project:check:sign-and-scale``)
+   * - 23
+     - ``umpire-sheets unseen`` skipped every planned table that the Liberty lacked, so the sample with 15 of its 16 constraint tables deleted gave "2 passed, 0 failed" and exit 0.
+     - high
+     - The gate lists the tables the sample plans (every recovery, removal and pulse-width job, and the unconditional table of each of those arcs) and writes a failed row naming each one the Liberty lacks. The unconditional row is compared with the largest of its ``when`` states.
+     - ``tests/test_unseen.py`` (the sample with the RESETN recovery ``(D * SETN)`` table deleted fails by name, the committed sample holds all 40 planned tables, the unconditional pick with unequal states in both orders), ``umpire-sheets unseen`` in CI
+   * - 24
+     - The sweep called the search's own trial, reference and criterion code, so an error in the criterion moved both. With ``PUSHOUT = 0.20``, RESETN recovery at (20, 20) ps moved from -24.06 to -26.16 ps and the sweep still agreed within 0.09 ps.
+     - high
+     - The sweep runs each offset as an ngspice batch deck outside the loaded session, reads the offsets and the output's crossing times from ngspice's own ``.meas``, and judges them with its own arithmetic, which restates the 10 % pushout and the 10 % band and imports nothing from the criteria or waveform modules. Its reference delay is measured in its own batch run. ``[[fault]] pushout_doubled`` doubles the pushout fraction in a copy.
+     - ``tests/test_sweep.py`` (the 0.75 ps limit, the pushout, the band and the overshoot each just inside and just past, unreadable ngspice output refused, a real batch run of an RC step against a hand calculation, no import of the criteria or waveform modules); ``[[fault]] pushout_doubled``, caught by ``make fault-sweep`` (RESETN low pulse at 20 ps written as 29.585 ps against the sweep's 30.750 ps in fault build ``9dedb9c74f54``); ``[[fault]] reset_pulse_wrong_edge`` still caught there (12.5 ps read-back shift); ``umpire-sheets sweep`` in CI
+   * - 25
+     - ``char`` without ``--sample`` could write the sample's tables under the full library name ``DFFASRHQNx1_ASAP7_75t_R.lib``, with no setup or hold of D.
+     - high
+     - ``CELL.lib`` is written only when the library holds every kit timing group of the cell. A build without ``--sample`` that lacks any group is written as ``CELL.partial.lib`` with the missing groups named in its header.
+     - ``tests/test_arcs.py`` (the name in every combination of ``--sample``, ``--arcs`` and completeness, and a build without ``--sample`` written as ``.partial.lib`` whose header names ``setup_rising``)
+   * - 26
+     - An ``--arcs`` build overwrote the whole sample Liberty under the same name (20,824 bytes shrank to 3,934 with ``--arcs D/capacitance``).
+     - medium
+     - A narrowed build is written as ``CELL.arcs.lib`` or ``CELL.sample.arcs.lib``. ``make fault-build``, which runs in signoff's copy of the tree, copies the narrowed library to the path where signoff reads the sample.
+     - ``tests/test_arcs.py`` (a narrowed build leaves an existing ``.sample.lib`` as it was), the ``faults`` check of ``signoff run signoff/umpire.toml`` in CI
+   * - 27
+     - INTERRUPTS
+     - medium
+     - INTERRUPTS
+     - INTERRUPTS
+   * - 28
+     - Bad input gave a traceback, a bare ``StopIteration`` or a silent success: a missing cells file, an empty or comment-only one, ``grids --corners nokit`` or ``tt``, a missing, empty or truncated Liberty or an unknown corner or cell in ``unseen`` and ``sweep``, FLOW_HOME unset, a cell whose class has no planner yet, ``--out`` under a regular file, ``--jobs 0`` or ``three``, a truncated trace file and a malformed cache. ``sweep`` had no ``--jobs`` and always started four workers.
+     - medium
+     - One handler in ``cli.py`` turns the input error types into a one-line message and exit 2 for every command, the gates included, and leaves a traceback for anything else. Cells, corners, grids, ``--arcs``, the cell's class and the output folder are checked before the first run. Every command that simulates takes ``--jobs`` of one positive-integer type, and ``make gates JOBS=N`` passes it on.
+     - ``tests/test_cli.py`` (one test for each input above, and the worker count of every simulating command)
+   * - 29
+     - Several limits were tested on one side only or not at all: the sweep's 0.75 ps, the unconditional pick of ``unseen``, the 40-run search limit (only by a search that never passes), the timed-paths slew bound, the operating-conditions tolerance and the last-step retry.
+     - medium
+     - Each limit is tested just inside and just past, and every worst pick with unequal values in both orders.
+     - LIMITS
+   * - R6
+     - The sweep's window runs 400 ps past the last ramp, longer than the search's 1.1 times the reference plus 100 ps, so a late disturbance of the output that the search never sees would fail the sweep's run.
+     - low
+     - None. A longer window can only fail more runs, so it makes the sweep stricter than the search and never more lenient.
+     - ``umpire-sheets sweep`` on the clean sample in CI (every entry within 0.75 ps)
+   * - R7
+     - ``[[fault]] pushout_doubled`` moves the swept RESETN pulse entry by 1.17 ps against the 0.75 ps limit, a thin margin, while the recovery entry moves by about 2 ps.
+     - low
+     - None. The runs are deterministic, so the catch repeats exactly, and the pulse build (two tables of nine entries) costs a fraction of the 49-entry recovery table in every CI run.
+     - ``[[fault]] pushout_doubled`` in CI
+   * - R8
+     - The sweep's batch runs are not cached, so every CI run repeats its 72 runs.
+     - low
+     - None. The four entries take 36 s with four workers on the committed twin of run ``02625e9d76a5``, which does not pay for a cache keyed on batch decks.
+     - ``umpire-sheets sweep`` in CI

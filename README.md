@@ -32,12 +32,14 @@ Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. SIGNOFF
 | `umpire-sheets grids` | write `lib/grids.toml` from the kit templates |
 | `umpire-sheets trace ID` | print the brackets and deck hashes behind a table |
 | `umpire-sheets unseen LIB` | direct searches at fixed off-grid points against the Liberty (2 ps) |
-| `umpire-sheets sweep LIB` | brute-force offset sweeps, read back from the waveforms, against the Liberty (`--cell`, `--only` to select) |
+| `umpire-sheets sweep LIB` | brute-force offset sweeps as ngspice batch runs, read back and judged from their own `.meas` results, against the Liberty (0.75 ps; `--cell`, `--only` to select) |
 | `umpire-sheets paths LIB` | OpenSTA arrivals against an ngspice run of whole paths (10 %) |
 | `umpire-sheets yosys LIB` | Yosys maps a small design with the Liberty |
 
 Every command that simulates (`char`, `unseen`, `sweep`, `paths` and `tmax`) takes `--jobs N`, the number of worker processes, which defaults to the cores the process may use. `paths` makes its one ngspice run inside the command process, so there the count is only checked. `make gates JOBS=N` passes the count on to the gates.
 
 A cells file, Liberty, corner, cell, cache, trace file or output folder that cannot be used stops the command before any simulation, with one line on stderr and exit status 2. A cell is refused when its class (flip-flop, latch or clock gate) has no planner yet. Only the asynchronous flip-flop has one.
+
+A library is written as `CELL.lib` only when it holds every kit timing group of the cell. Otherwise it is `CELL.partial.lib`, the CI sample is `CELL.sample.lib`, and an `--arcs` build is `CELL.arcs.lib` or `CELL.sample.arcs.lib`, so a narrowed build never replaces a whole one.
 
 The method, the budgets and the tmax study are in `doc/`, and the project's review table is `doc/design_review.rst`.
