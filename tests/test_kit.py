@@ -61,6 +61,35 @@ def test_operating_conditions_mismatch(change):
         check_operating_conditions(dataclasses.replace(CORNERS["TT"], **change), library)
 
 
+def shifted_conditions(name, key, delta):
+    library = read_library(paths.liberty_path(name), cells=[])
+    conditions = dict(library.operating_conditions)
+    conditions[key] += delta
+    return dataclasses.replace(library, operating_conditions=conditions)
+
+
+# the tolerance is the larger of 1e-9 and 1e-9 of the value (1e-9 V at 0.7 V, 2.5e-8 C at 25 C, 1e-9 C at 0 C)
+@pytest.mark.parametrize("name, key, delta", [
+    ("TT", "voltage", 0.9e-9), ("TT", "voltage", -0.9e-9),
+    ("TT", "temperature", 2.4e-8), ("TT", "temperature", -2.4e-8),
+    ("FF", "temperature", 0.9e-9), ("FF", "temperature", -0.9e-9),
+])
+def test_kit_conditions_within_tolerance(name, key, delta):
+    check_operating_conditions(CORNERS[name], shifted_conditions(name, key, delta))
+
+
+@pytest.mark.parametrize("name, key, delta", [
+    ("TT", "voltage", 1.1e-9), ("TT", "voltage", -1.1e-9),
+    ("TT", "temperature", 2.6e-8), ("TT", "temperature", -2.6e-8),
+    ("FF", "temperature", 1.1e-9), ("FF", "temperature", -1.1e-9),
+])
+def test_kit_conditions_past_tolerance(name, key, delta):
+    library = shifted_conditions(name, key, delta)
+    with pytest.raises(KitError) as raised:
+        check_operating_conditions(CORNERS[name], library)
+    assert str(raised.value).endswith(f"has {key} {library.operating_conditions[key]:.12g}")
+
+
 # kit paths
 
 def test_kit_paths_exist():
@@ -172,6 +201,13 @@ def test_library_cut_matches_whole_read(tt_library):
     assert whole.cells[DFF] == tt_library.cells[DFF]
     assert whole.templates == tt_library.templates
     assert whole.attributes == tt_library.attributes
+
+
+@pytest.mark.parametrize("cells", [["SDFLx2_ASAP7_75t_R", "DFFHQNx2_ASAP7_75t_R"],
+                                   ["DFFHQNx2_ASAP7_75t_R", "SDFLx2_ASAP7_75t_R"]])
+def test_library_cut_header_ends_at_the_first_cell(cells):
+    library = read_library(paths.liberty_path("TT"), cells)
+    assert sorted(library.cells) == sorted(cells)
 
 
 def test_library_small_case():

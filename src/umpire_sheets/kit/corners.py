@@ -39,5 +39,5 @@ def check_operating_conditions(corner, library):
         theirs = conditions[key]
         if not math.isclose(ours, theirs, rel_tol=1e-9, abs_tol=1e-9):
             raise KitError(
-                f"{library.path}: corner {corner.name} has {quantity} {ours:g} but "
-                f"operating_conditions ({library.operating_conditions_name}) has {key} {theirs:g}")
+                f"{library.path}: corner {corner.name} has {quantity} {ours:.12g} but "
+                f"operating_conditions ({library.operating_conditions_name}) has {key} {theirs:.12g}")
