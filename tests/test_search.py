@@ -1,6 +1,6 @@
 import pytest
 
-from umpire_sheets.measure.search import RUN_LIMIT, Probe, SearchError, search
+from umpire_sheets.measure.search import PAIR_PS, RUN_LIMIT, WIDTH_PS, Probe, SearchError, search
 
 
 def step(root, with_margin=True, runs=None):
@@ -73,3 +73,71 @@ def test_missing_measurement_propagates(failing_run):
 def test_inverted_test_refused(root):
     with pytest.raises(SearchError):
         search(lambda offset: Probe(offset, offset < root, None, ""), 0.0)
+
+
+# run limit, from a pair at 0 and 0.49 ps that both pass
+
+def straight(root, runs):
+    def evaluate(offset):
+        runs.append(offset)
+        return Probe(offset, offset >= root, offset - root, f"{offset:.6g}")
+    return evaluate
+
+
+def test_forty_runs_pass_at_the_default_limit():
+    # outward steps to -1, -3, ... -(2**36 - 1) ps, the 36th failing; regula falsi on a straight margin
+    # lands on the root, and the guard puts the last run 0.125 ps below it: 2 + 36 + 2 runs
+    root = -2.0 ** 35
+    runs = []
+    result = search(straight(root, runs), PAIR_PS / 2)
+    assert len(result.probes) == len(runs) == RUN_LIMIT == 40
+    assert result.bracket == (root - 0.125, root)
+
+    with pytest.raises(SearchError):
+        search(straight(root, []), PAIR_PS / 2, limit=39)
+
+
+def test_forty_one_runs_exceed_the_default_limit():
+    # one outward step more than above
+    root = -2.0 ** 36
+    runs = []
+    with pytest.raises(SearchError, match=r"within 40 runs \(fail end -137438953471\.0, pass end -68719476736\.0\)"):
+        search(straight(root, runs), PAIR_PS / 2)
+    assert len(runs) == 40
+    assert runs[-1] == root
+
+    result = search(straight(root, []), PAIR_PS / 2, limit=41)
+    assert len(result.probes) == 41
+    assert result.bracket == (root - 0.125, root)
+
+
+@pytest.mark.parametrize("root, needed", [(-2.0 ** 17, 39), (-2.0 ** 18, 41)])
+def test_bisection_takes_an_odd_number_of_runs(root, needed):
+    # k outward steps leave a bracket of 2**(k - 1) ps, which takes k + 1 halvings, so 2k + 3 runs and
+    # never exactly 40
+    result = search(step(root, with_margin=False), PAIR_PS / 2, limit=needed)
+    assert len(result.probes) == needed
+    with pytest.raises(SearchError):
+        search(step(root, with_margin=False), PAIR_PS / 2, limit=needed - 1)
+
+
+# first pair and bracket width
+
+@pytest.mark.parametrize("root", [0.2449, -0.2449])
+def test_root_inside_the_default_pair_ends_in_two_runs(root):
+    result = search(step(root), 0.0)
+    assert len(result.probes) == 2
+    assert result.bracket == pytest.approx((-PAIR_PS / 2, PAIR_PS / 2))
+
+
+@pytest.mark.parametrize("root", [0.2451, -0.2451])
+def test_root_outside_the_default_pair_searches_on(root):
+    result = search(step(root), 0.0)
+    assert len(result.probes) > 2
+    assert result.fail_end < root <= result.value
+
+
+def test_bracket_as_wide_as_width_searches_on():
+    result = search(step(0.0, with_margin=False), 0.0, pair=WIDTH_PS)
+    assert len(result.probes) > 2
+    assert result.value - result.fail_end < WIDTH_PS
