@@ -1,8 +1,11 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
 from umpire_sheets import char
 from umpire_sheets.measure import jobs
+from umpire_sheets.spice.session import Run, Session
 
 
 def test_last_step_failure_is_recognised_only_at_the_stop_time():
@@ -12,6 +15,103 @@ def test_last_step_failure_is_recognised_only_at_the_stop_time():
     assert not jobs._last_step(message.replace("1.578e-09", "1.2e-09"), 1578)
     assert not jobs._last_step("stderr Error: no such vector", 1578)
     assert not jobs._last_step(None, 1578)
+
+
+def last_step_message(time_s):
+    return f'stderr doAnalyses: TRAN:  Timestep too small; time = {time_s!r}, timestep = 6.25e-25: trouble with node "vclk#branch"'
+
+
+@pytest.mark.parametrize("away_s", [0.0, 0.9e-15, -0.9e-15])
+def test_last_step_within_a_femtosecond_of_the_stop(away_s):
+    assert jobs._last_step(last_step_message(1578e-12 + away_s), 1578)
+
+
+@pytest.mark.parametrize("away_s", [1.1e-15, -1.1e-15])
+def test_last_step_beyond_a_femtosecond_of_the_stop(away_s):
+    assert not jobs._last_step(last_step_message(1578e-12 + away_s), 1578)
+
+
+class FakeSetup:
+    def render(self, canonical=False):
+        return "deck"
+
+    def commands(self, stimulus, load_ff, stop_ps):
+        return [f"tran 1p {stop_ps:.6g}p"]
+
+    def vectors(self):
+        return ["v(qn)"]
+
+
+class FakeSession:
+    """Answers each run with the next of its results and keeps the stop times it was asked for."""
+
+    def __init__(self, *results):
+        self.results, self.stops = list(results), []
+
+    def run(self, deck, commands, stop_s, vectors):
+        self.stops.append(stop_s)
+        return self.results.pop(0)
+
+
+def run_waves(session, stop_ps):
+    runner = jobs.Runner(SimpleNamespace(hashes=()), session, None)
+    return runner.waves(FakeSetup(), None, 1.44, stop_ps)
+
+
+WAVES = {"time": np.array([0.0, 1.0]), "v(qn)": np.array([0.0, 0.7])}
+
+
+@pytest.mark.parametrize("stop_ps", [1578.0, 1577.2])
+def test_last_step_failure_is_run_once_more_a_little_longer(stop_ps):
+    session = FakeSession(Run(False, last_step_message(1578e-12)), Run(True, "", WAVES))
+    _, waves = run_waves(session, stop_ps)
+    assert waves is WAVES
+    assert session.stops == pytest.approx([1578e-12, (1578 + jobs.LONGER_PS) * 1e-12], rel=1e-12)
+
+
+def test_failure_just_before_the_stop_is_not_run_again():
+    session = FakeSession(Run(False, last_step_message(1578e-12 - 1.1e-15)), Run(True, "", WAVES))
+    with pytest.raises(jobs.RunFailed, match="Timestep too small"):
+        run_waves(session, 1578.0)
+    assert session.stops == [1578e-12]
+
+
+@pytest.mark.parametrize("second_s", [1578e-12, (1578 + jobs.LONGER_PS) * 1e-12])
+def test_second_last_step_failure_fails(second_s):
+    session = FakeSession(Run(False, last_step_message(1578e-12)), Run(False, last_step_message(second_s)),
+                          Run(True, "", WAVES))
+    with pytest.raises(jobs.RunFailed, match="Timestep too small"):
+        run_waves(session, 1578.0)
+    assert len(session.stops) == 2
+
+
+def test_other_failure_is_not_run_again():
+    session = FakeSession(Run(False, "stderr Error: no such vector"), Run(True, "", WAVES))
+    with pytest.raises(jobs.RunFailed, match="no such vector"):
+        run_waves(session, 1578.0)
+    assert len(session.stops) == 1
+
+
+def unloaded_session(last_s):
+    """A Session that never loads libngspice, whose transient ends at last_s."""
+    session = Session.__new__(Session)
+    session.lines = []
+    session.load = lambda deck_text: None
+    session.command = lambda text: 0
+    session.vector = {"time": np.array([0.0, last_s]), "v(qn)": np.array([0.0, 0.7])}.get
+    return session
+
+
+@pytest.mark.parametrize("short", [0.0, 0.9e-9])
+def test_transient_ending_at_the_stop_is_kept(short):
+    run = unloaded_session(1578e-12 * (1 - short)).run("deck", ["tran"], 1578e-12, ["v(qn)"])
+    assert run.ok, run.message
+
+
+def test_transient_ending_short_of_the_stop_fails():
+    run = unloaded_session(1578e-12 * (1 - 1.1e-9)).run("deck", ["tran"], 1578e-12, ["v(qn)"])
+    assert not run.ok
+    assert run.message.startswith("the transient stopped at")
 
 
 def test_prediction_follows_the_table_order():
