@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from umpire_sheets.gates import timed_paths
-from umpire_sheets.gates.timed_paths import GateError, compare, parse_report, rows, sta_arrivals
+from umpire_sheets.gates.timed_paths import GateError, arrival, compare, parse_report, rows, sta_arrivals
 from umpire_sheets.kit.paths import liberty_path
 
 CASES = Path(__file__).parent / "cases" / "timed_paths"
@@ -30,6 +30,15 @@ def test_compare_limit(sta_ps, ok):
 def test_compare_missing_number():
     assert compare(None, 50.0) == (None, False)
     assert compare(50.0, None) == (None, False)
+
+
+@pytest.mark.parametrize("spice_ps", [0.0, -1.0])
+def test_compare_needs_a_positive_spice_delay(spice_ps):
+    assert compare(spice_ps, spice_ps) == (None, False)
+
+
+def test_compare_takes_any_positive_spice_delay():
+    assert compare(0.001, 0.001) == (0.0, True)
 
 
 def test_rows_fail_on_missing_numbers():
@@ -80,6 +89,43 @@ def test_inconsistent_time_fails():
         parse_report(changed)
 
 
+@pytest.mark.parametrize("time", ["57.565", "57.567"])
+def test_point_time_within_sum_tolerance(time):
+    changed = REPORT.replace("0.563   18.099   57.566   57.566", f"0.563   18.099   57.566   {time}", 1)
+    assert changed != REPORT
+    assert sta_arrivals(changed)[CLK_RISE] == pytest.approx(57.566)
+
+
+@pytest.mark.parametrize("time", ["57.563", "57.569"])
+def test_point_time_past_sum_tolerance(time):
+    changed = REPORT.replace("0.563   18.099   57.566   57.566", f"0.563   18.099   57.566   {time}", 1)
+    with pytest.raises(GateError, match="is not"):
+        parse_report(changed)
+
+
+@pytest.mark.parametrize("time", ["57.565", "57.567"])
+def test_arrival_within_sum_tolerance(time):
+    changed = REPORT.replace("57.566   data arrival time", f"{time}   data arrival time", 1)
+    assert changed != REPORT
+    assert parse_report(changed)[0].arrival == float(time)
+
+
+@pytest.mark.parametrize("time", ["57.563", "57.569"])
+def test_arrival_past_sum_tolerance(time):
+    changed = REPORT.replace("57.566   data arrival time", f"{time}   data arrival time", 1)
+    with pytest.raises(GateError, match="does not match"):
+        parse_report(changed)
+
+
+def test_paths_in_either_order_give_the_same_arrivals():
+    paths = parse_report(REPORT)
+    for order in (paths, paths[::-1]):
+        assert arrival(order, "clk", "ff2/D", "rise") == pytest.approx(57.566)
+        assert arrival(order, "clk", "ff2/D", "fall") == pytest.approx(59.211)
+        assert arrival(order, "rstn", "ff2/D", "rise", "max") == pytest.approx(67.488)
+        assert arrival(order, "rstn", "ff2/D", "rise", "min") == pytest.approx(52.968)
+
+
 def test_truncated_report_fails():
     with pytest.raises(GateError, match="ends inside a path"):
         parse_report(REPORT[:len(REPORT) // 2])
@@ -119,6 +165,25 @@ def test_missing_crossing_fails():
     assert all(isinstance(value, GateError) for value in values.values())
 
 
+def clock_to_d(delay_ps):
+    """A clock rise through 50 % at 300 ps and ff2/D falling through 50 % delay_ps later."""
+    time = np.linspace(0, timed_paths.STOP_PS * 1e-12, 10 * int(timed_paths.STOP_PS) + 1)
+    clock = np.interp(time, [290e-12, 310e-12], [0.0, 0.7])
+    middle = (300.0 + delay_ps) * 1e-12
+    data = np.interp(time, [middle - 1e-12, middle + 1e-12], [0.7, 0.0])
+    return {"time": time, "v(clk)": clock, "v(rstn)": np.full_like(time, 0.7), "v(ff2d)": data}
+
+
+def test_crossing_inside_window_is_measured():
+    values = timed_paths.measure(clock_to_d(199.0), 0.7, 20.0)
+    assert values[CLK_FALL] == pytest.approx(199.0, abs=1e-6)
+
+
+def test_crossing_past_window_fails():
+    values = timed_paths.measure(clock_to_d(201.0), 0.7, 20.0)
+    assert isinstance(values[CLK_FALL], GateError)
+
+
 @pytest.mark.parametrize("ports", [["VSS", "VDD", "CLK", "D", "RESETN", "SETN", "Q"],
                                    ["VSS", "VDD", "CLK", "D", "RESETN", "QN"]])
 def test_deck_refuses_other_ports(ports):
@@ -145,6 +210,41 @@ def test_slew_at_limit_is_accepted(tmp_path):
     # the guard lets it through, so the missing Liberty is what stops it
     with pytest.raises(GateError, match="no such file"):
         timed_paths.check(tmp_path / "none.lib", tmp_path, slew_ps=timed_paths.MAX_SLEW_PS)
+
+
+class Reached(Exception):
+    pass
+
+
+@pytest.fixture
+def no_opensta(monkeypatch):
+    def refuse(*args):
+        raise Reached(args)
+    monkeypatch.setattr(timed_paths, "run_sta", refuse)
+
+
+@pytest.mark.parametrize("slew_ps, load_ff", [(0.1, 2.0), (79.9, 2.0), (80.0, 2.0), (20.0, 0.0)])
+def test_stimulus_inside_limits_reaches_opensta(tmp_path, no_opensta, slew_ps, load_ff):
+    with pytest.raises(Reached):
+        timed_paths.check(tmp_path / "none.lib", tmp_path, slew_ps=slew_ps, load_ff=load_ff)
+
+
+@pytest.mark.parametrize("slew_ps, load_ff, reason", [(-0.1, 2.0, "slew"), (0.0, 2.0, "slew"), (80.1, 2.0, "slew"),
+                                                      (20.0, -0.1, "load")])
+def test_stimulus_past_limits_is_refused(tmp_path, no_opensta, slew_ps, load_ff, reason):
+    with pytest.raises(GateError, match=reason):
+        timed_paths.check(tmp_path / "none.lib", tmp_path, slew_ps=slew_ps, load_ff=load_ff)
+
+
+def test_largest_slew_keeps_clock_ramps_clear_of_data_ramps():
+    # at 80 ps a ramp takes 100 ps, so a clock ramp ends 25 ps before the next D ramp starts
+    edges = timed_paths.stimulus(timed_paths.MAX_SLEW_PS).edges
+    clocks = [edge for edge in edges if edge.pin == "clk"]
+    gaps = [edge.start - max(clock.end for clock in clocks if clock.at_ps < edge.at_ps)
+            for edge in edges if edge.pin == "d"]
+    assert min(gaps) == pytest.approx(25.0)
+    for pin in timed_paths.INITIAL:
+        timed_paths.stimulus(timed_paths.MAX_SLEW_PS).pwl(pin, 0.7)
 
 
 # real runs
