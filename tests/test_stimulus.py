@@ -64,3 +64,20 @@ def test_full_swing_pulse_turns_at_the_upper_threshold(slew, high):
     level = 0.9 if high else 0.1
     assert turn(slew) == pytest.approx(level, abs=1e-9)
     assert (turn(slew - 0.5) < level) if high else (turn(slew - 0.5) > level)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_last_end_is_the_latest_ramp_end_either_order(reverse):
+    # the slow edge at 100 ps ends after the fast one at 110 ps
+    edges = [Edge("CLK", 100.0, True, 80.0), Edge("D", 110.0, True, 8.0)]
+    stimulus = Stimulus({"CLK": 0, "D": 0}, edges[::-1] if reverse else edges)
+    assert stimulus.last_end() == pytest.approx(150.0)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_place_starts_at_the_earliest_ramp_start_either_order(reverse):
+    # the slow edge at 0 ps starts before the fast one at -20 ps
+    events = [Edge("CLK", 0.0, True, 80.0), Edge("RESETN", -20.0, True, 8.0)]
+    stimulus, shift = place(events[::-1] if reverse else events, {"CLK": 0, "RESETN": 0})
+    assert shift == pytest.approx(LEAD_PS + 50.0)
+    assert min(edge.start for edge in stimulus.edges) == pytest.approx(LEAD_PS)
