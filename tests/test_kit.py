@@ -90,6 +90,14 @@ def test_kit_conditions_past_tolerance(name, key, delta):
     assert str(raised.value).endswith(f"has {key} {library.operating_conditions[key]:.12g}")
 
 
+@pytest.mark.parametrize("key", ["voltage", "temperature"])
+def test_kit_conditions_without_a_value(key):
+    library = read_library(paths.liberty_path("TT"), cells=[])
+    conditions = {name: value for name, value in library.operating_conditions.items() if name != key}
+    with pytest.raises(KitError, match=f"gives no {key}"):
+        check_operating_conditions(CORNERS["TT"], dataclasses.replace(library, operating_conditions=conditions))
+
+
 # kit paths
 
 def test_kit_paths_exist():

@@ -36,7 +36,9 @@ def corner(name):
 def check_operating_conditions(corner, library):
     conditions = library.operating_conditions
     for quantity, ours, key in (("vdd", corner.vdd, "voltage"), ("temp", corner.temp, "temperature")):
-        theirs = conditions[key]
+        theirs = conditions.get(key)
+        if theirs is None:
+            raise KitError(f"{library.path}: operating_conditions ({library.operating_conditions_name}) gives no {key}")
         if not math.isclose(ours, theirs, rel_tol=1e-9, abs_tol=1e-9):
             raise KitError(
                 f"{library.path}: corner {corner.name} has {quantity} {ours:.12g} but "
