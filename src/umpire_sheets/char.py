@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import __version__
+from . import __version__, workers as pool
 from .kit import paths
 from .kit.corners import check_operating_conditions, corner as find_corner
 from .kit.liberty import read_library
@@ -168,19 +168,20 @@ def characterise(corner_name, cells, out, workers, sample=False, arcs=None, cach
 
 def execute(context, chosen, cache, workers):
     order = sorted(chosen, key=lambda job: ({"recovery": 0, "removal": 0, "pulse": 1, "delay": 2}.get(job.kind, 3), job.ident))
-    outcomes, started, done = {}, time.time(), 0
-    pool = concurrent.futures.ProcessPoolExecutor(workers, mp_context=multiprocessing.get_context("spawn"))
-    with pool:
-        futures = {pool.submit(measure.run_job, context, job): job for job in order}
-        for future in concurrent.futures.as_completed(futures):
-            outcome = future.result()
-            cache.put_many(outcome.runs)
-            outcomes[futures[future].ident] = outcome
-            done += 1
-            left = len(order) - done
-            state = f"failed: {outcome.error}" if outcome.error else "done"
-            print(f"[{done}/{len(order)}] {outcome.ident}: {outcome.simulated} runs, {outcome.cached} cached, {state}; "
-                  f"{left} tables left", flush=True)
+    started, finished = time.time(), 0
+
+    def report(index, outcome):
+        nonlocal finished
+        finished += 1
+        state = f"failed: {outcome.error}" if outcome.error else "done"
+        print(f"[{finished}/{len(order)}] {outcome.ident}: {outcome.simulated} runs, {outcome.cached} cached, {state}; "
+              f"{len(order) - finished} tables left", flush=True)
+
+    try:
+        found = pool.run([(measure.run_job, (context, job)) for job in order], workers, report)
+    except pool.Interrupted:
+        raise pool.Interrupted(f"{cache.count()} runs are in the cache {cache.path}, and the same command resumes from them") from None
+    outcomes = {job.ident: outcome for job, outcome in zip(order, found)}
     return {job.ident: outcomes[job.ident] for job in chosen}, time.time() - started
 
 

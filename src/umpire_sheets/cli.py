@@ -6,6 +6,7 @@ from pathlib import Path
 
 from .kit.description import KitError
 from .liberty.coverage import CoverageError
+from .workers import Interrupted
 
 
 def _workers(value):
@@ -71,7 +72,10 @@ def main(argv=None):
     if argv and argv[0] in GATES:
         import importlib
 
-        result = importlib.import_module(GATES[argv[0]][0]).main(argv[1:])
+        try:
+            result = importlib.import_module(GATES[argv[0]][0]).main(argv[1:])
+        except Interrupted as error:
+            return interrupted(error)
         return result or 0
     parser = argparse.ArgumentParser(prog="umpire-sheets", epilog="gates: " + ", ".join(GATES))
     commands = parser.add_subparsers(dest="command", required=True)
@@ -101,7 +105,14 @@ def main(argv=None):
     except (KitError, CoverageError) as error:
         print(f"umpire-sheets: {error}", file=sys.stderr)
         return 2
+    except Interrupted as error:
+        return interrupted(error)
     return 0
+
+
+def interrupted(error):
+    print(f"umpire-sheets: interrupted; {error}", file=sys.stderr)
+    return 130
 
 
 if __name__ == "__main__":
