@@ -66,7 +66,7 @@ def _session(context):
         folder = os.path.join(context.workdir, f"worker-{os.getpid()}")
         _worker["session"] = Session(context.osdi, folder)
     if context.cache not in _worker:
-        _worker[context.cache] = Cache(context.cache, writer=False) if os.path.exists(context.cache) else None
+        _worker[context.cache] = Cache(context.cache)
     return _worker["session"], _worker[context.cache]
 
 
@@ -113,6 +113,8 @@ class Runner:
             self.fresh[key] = found
             self.outcome_runs.append((key, *found))
             self.simulated += 1
+            if self.cache is not None:
+                self.cache.put_many([(key, *found)])
         return key, found
 
     def output(self, waves):

@@ -47,7 +47,8 @@ def unpack(header, blob):
 
 
 class Cache:
-    """Run results by deck hash. The parent process writes; workers open it read-only."""
+    """Run results by deck hash. Every worker writes its own runs as they finish, one transaction a run;
+    WAL mode and the busy timeout queue the writers of several processes."""
 
     def __init__(self, path, writer=True):
         self.path = path
@@ -101,6 +102,7 @@ class Cache:
             self.db.executemany("insert or replace into runs values (?, ?, ?, ?, ?)", rows)
             self.db.commit()
         except sqlite3.DatabaseError as error:
+            self.db.rollback()
             raise CacheError(f"{self.path}: {error}") from error
 
     def count(self):
