@@ -10,7 +10,7 @@ The cell's subcircuit and the ``PM_`` subcircuits it instantiates are cut from `
 
 ngspice 45 runs in-process through libngspice, one session per worker process, with ``set num_threads=1`` and ``bsimcmg.osdi`` loaded. A deck template (``src/umpire_sheets/decks/``) holds the supplies, one PWL source per input, the cell and a load on its output, with ``.options klu method=gear``. Between runs every PWL source and the load are restated with ``alter``, and the transient is ``tran 1p STOP 0 1p``; ``tmax`` is chosen in ``doc/tmax.rst``. A run fails on any ngspice error, a transient that stops early or a missing vector, and a failed run ends its table with an error that names the deck hash. The one exception is ngspice 45's failure of the very last step at exactly the stop time: that run is kept as failed and the window is run again 1.37 ps longer.
 
-Runs are cached in ``build/cache.sqlite`` under the SHA-256 of the deck (with the model and netlist paths as placeholders), the alter and tran commands, and the hashes of the model card, the prepared netlist, the OSDI file and the ngspice version. Workers read the cache; the parent process writes it.
+Runs are cached in ``build/cache.sqlite`` under the SHA-256 of the deck (with the model and netlist paths as placeholders), the alter and tran commands, and the hashes of the model card, the prepared netlist, the OSDI file and the ngspice version. Every worker reads the cache and writes each of its runs to it as the run ends.
 
 Stimulus
 --------
@@ -72,6 +72,15 @@ A delay arc whose kit cell lists no ``when`` but which has several side states i
 The build compares the kit cell's timing groups (pin, related pin, timing type and ``when``, matched by truth table) with the groups it writes. Every kit group that is not written is named in the Liberty header. A group that the sample leaves out on purpose (setup and hold of D) or that an ``--arcs`` build did not select is named as such, and every other one must stand on ``signoff/pending`` as ``project:arc:CELL/PIN/TIMING_TYPE/RELATED@WHEN``, or the build fails.
 
 The index values come from ``lib/grids.toml``, written from the kit templates by ``umpire-sheets grids``, with 50 and 60 ps added to the pulse-width grid where the floor begins. A table is one job, so the written values do not depend on the worker count. Every entry is traced in ``CELL.trace.json`` beside the Liberty in the build folder, with its bracket, root estimate, and the deck hash of each run; ``umpire-sheets trace`` prints them.
+
+Interrupts and resuming
+-----------------------
+
+A build runs its tables as tasks in ``--jobs`` worker processes. Each worker writes every run to ``build/cache.sqlite`` when the run ends, in a transaction of its own (SQLite in WAL mode queues the writers), so the cache holds every finished run at any moment and a run cut short leaves no row.
+
+On SIGINT (Ctrl-C) the parent cancels the tables not yet started, kills the workers at once and exits with status 130 after one line that gives the count of runs in the cache and its path. The same command then resumes: it takes every finished run from the cache, simulates only the rest, and writes the same Liberty and trace as a build that was never interrupted. The workers ignore SIGINT, because a Ctrl-C at a terminal reaches the whole process group and must be handled by the parent alone.
+
+Every worker asks the kernel to kill it when its parent dies (``prctl(PR_SET_PDEATHSIG, SIGKILL)``) and exits at start if the parent is already gone. A parent that is killed therefore leaves no worker running. The cache stays consistent, because a transaction that a kill cuts short is never committed and SQLite ignores it when the file is next opened.
 
 Accuracy gates and second computations
 --------------------------------------
