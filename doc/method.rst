@@ -10,7 +10,7 @@ The cell's subcircuit and the ``PM_`` subcircuits it instantiates are cut from `
 
 ngspice 45 runs in-process through libngspice, one session per worker process, with ``set num_threads=1`` and ``bsimcmg.osdi`` loaded. A deck template (``src/umpire_sheets/decks/``) holds the supplies, one PWL source per input, the cell and a load on its output, with ``.options klu method=gear``. Between runs every PWL source and the load are restated with ``alter``, and the transient is ``tran 1p STOP 0 1p``; ``tmax`` is chosen in ``doc/tmax.rst``. A run fails on any ngspice error, a transient that stops early or a missing vector, and a failed run ends its table with an error that names the deck hash. The one exception is ngspice 45's failure of the very last step at exactly the stop time: that run is kept as failed and the window is run again 1.37 ps longer.
 
-Runs are cached in ``build/cache.sqlite`` under the SHA-256 of the deck (with the model and netlist paths as placeholders), the alter and tran commands, and the hashes of the model card, the prepared netlist, the OSDI file and the ngspice version. Workers read the cache; the parent process writes it.
+Runs are cached in ``build/cache.sqlite`` under the SHA-256 of the deck (with the model and netlist paths as placeholders), the alter and tran commands, and the hashes of the model card, the prepared netlist, the OSDI file and the ngspice version. Every worker reads the cache and writes each of its runs to it as the run ends.
 
 Stimulus
 --------
@@ -74,6 +74,15 @@ The build compares the kit cell's timing groups (pin, related pin, timing type a
 A library is written as ``CELL.lib`` only when it holds every kit timing group of the cell. A build without ``--sample`` that lacks any group is written as ``CELL.partial.lib``, the sample as ``CELL.sample.lib``, and an ``--arcs`` build as ``CELL.arcs.lib`` or ``CELL.sample.arcs.lib``, so a narrowed build never replaces a whole one. The header of each names the groups it lacks.
 
 The index values come from ``lib/grids.toml``, written from the kit templates by ``umpire-sheets grids``, with 50 and 60 ps added to the pulse-width grid where the floor begins. A table is one job, so the written values do not depend on the worker count. Every entry is traced in ``CELL.trace.json`` beside the Liberty in the build folder, with its bracket, root estimate, and the deck hash of each run; ``umpire-sheets trace`` prints them.
+
+Interrupts and resuming
+-----------------------
+
+A build runs its tables as tasks in ``--jobs`` worker processes. Each worker writes every run to ``build/cache.sqlite`` when the run ends, in a transaction of its own (SQLite in WAL mode queues the writers), so the cache holds every finished run at any moment and a run cut short leaves no row.
+
+On SIGINT (Ctrl-C) the parent cancels the tables not yet started, kills the workers at once and exits with status 130 after one line that gives the count of runs in the cache and its path. The same command then resumes: it takes every finished run from the cache, simulates only the rest, and writes the same Liberty and trace as a build that was never interrupted. The workers ignore SIGINT, because a Ctrl-C at a terminal reaches the whole process group and must be handled by the parent alone.
+
+Every worker asks the kernel to kill it when its parent dies (``prctl(PR_SET_PDEATHSIG, SIGKILL)``) and exits at start if the parent is already gone. A parent that is killed therefore leaves no worker running. The cache stays consistent, because a transaction that a kill cuts short is never committed and SQLite ignores it when the file is next opened.
 
 Accuracy gates and second computations
 --------------------------------------

@@ -11,6 +11,7 @@ from .liberty.reader import LibertyError
 from .measure.plan import PlanError
 from .options import InputError, add_jobs
 from .spice.cache import CacheError
+from .workers import Interrupted
 
 # the errors that stand for bad input, reported in one line without a traceback
 INPUT_ERRORS = (InputError, KitError, CoverageError, LibertyError, CacheError, PlanError)
@@ -105,6 +106,9 @@ def reported(run, *arguments):
     except INPUT_ERRORS as error:
         print(f"umpire-sheets: {error}", file=sys.stderr)
         return 2
+    except Interrupted as error:
+        print(f"umpire-sheets: interrupted; {error}", file=sys.stderr)
+        return 130
 
 
 def main(argv=None):

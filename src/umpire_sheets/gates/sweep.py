@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import char
+from ..workers import run as run_tasks
 from ..kit.description import KitError
 from ..report import write_rows
 from ..liberty.interpolate import lookup
@@ -271,8 +272,6 @@ def sweep_entry(context, job, at, value, folder):
 
 
 def check(liberty_path, corner="TT", cell=char.SAMPLE_CELL, workers=None, entries=ENTRIES, out="build/gates"):
-    from .. import workers as pool
-
     setting = char.Setting(corner, [cell])
     context = setting.context(cell)
     tables = read_tables(liberty_path, cell)
@@ -290,7 +289,7 @@ def check(liberty_path, corner="TT", cell=char.SAMPLE_CELL, workers=None, entrie
         value = lookup(tables[key], *at)
         looked_up.append((kind, ident, at, value))
         tasks.append((sweep_entry, (context, job, at, value, str(Path(out) / "sweep" / f"entry-{number}"))))
-    done = pool.run(tasks, min(workers or len(os.sched_getaffinity(0)), len(tasks)))
+    done = run_tasks(tasks, min(workers or len(os.sched_getaffinity(0)), len(tasks)))
 
     results = []
     for (kind, ident, at, value), (reference_s, probes, runs) in zip(looked_up, done):

@@ -1,7 +1,7 @@
 import math
 import os
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -52,7 +52,6 @@ class Outcome:
     values: np.ndarray
     extra: np.ndarray | None
     trace: list
-    runs: list = field(default_factory=list)
     simulated: int = 0
     cached: int = 0
     error: str | None = None
@@ -66,7 +65,7 @@ def _session(context):
         folder = os.path.join(context.workdir, f"worker-{os.getpid()}")
         _worker["session"] = Session(context.osdi, folder)
     if context.cache not in _worker:
-        _worker[context.cache] = Cache(context.cache, writer=False) if os.path.exists(context.cache) else None
+        _worker[context.cache] = Cache(context.cache)
     return _worker["session"], _worker[context.cache]
 
 
@@ -75,7 +74,7 @@ class Runner:
 
     def __init__(self, context, session, cache):
         self.context, self.session, self.cache = context, session, cache
-        self.fresh, self.outcome_runs = {}, []
+        self.fresh = {}
         self.simulated = self.cached = 0
         self.inputs = dict(context.hashes)
 
@@ -111,8 +110,9 @@ class Runner:
             result = self.session.run(setup.render(), commands, stop_ps * 1e-12, setup.vectors())
             found = (result.ok, result.message, result.waves)
             self.fresh[key] = found
-            self.outcome_runs.append((key, *found))
             self.simulated += 1
+            if self.cache is not None:
+                self.cache.put_many([(key, *found)])
         return key, found
 
     def output(self, waves):
@@ -168,10 +168,10 @@ def run_job(context, job):
         else:
             values, extra, trace = {"delay": delay, "capacitance": capacitance}[job.kind](runner, job)
     except Exception as error:
-        # the runs made so far still go to the cache, failed ones as failed
-        return Outcome(job.ident, None, None, [], runner.outcome_runs, runner.simulated, runner.cached,
+        # the runs made so far are already in the cache, failed ones as failed
+        return Outcome(job.ident, None, None, [], runner.simulated, runner.cached,
                        f"{type(error).__name__}: {error}")
-    return Outcome(job.ident, values, extra, trace, runner.outcome_runs, runner.simulated, runner.cached)
+    return Outcome(job.ident, values, extra, trace, runner.simulated, runner.cached)
 
 
 class AsynchronousTest:
