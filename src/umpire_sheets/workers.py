@@ -67,8 +67,13 @@ def stop(pool):
     """Cancel the queued tasks and kill the workers at once, without waiting for the running tasks."""
     # the executor has no public way to end its workers before Python 3.14
     processes = list((pool._processes or {}).values())
+    manager = pool._executor_manager_thread
     pool.shutdown(wait=False, cancel_futures=True)
     for process in processes:
         process.kill()
     for process in processes:
         process.join()
+
+    # the manager thread also joins the workers, and reaps them only once it has seen them die
+    if manager is not None:
+        manager.join()
