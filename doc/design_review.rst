@@ -168,10 +168,10 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
      - A narrowed build is written as ``CELL.arcs.lib`` or ``CELL.sample.arcs.lib``. ``make fault-build``, which runs in signoff's copy of the tree, copies the narrowed library to the path where signoff reads the sample.
      - ``tests/test_arcs.py`` (a narrowed build leaves an existing ``.sample.lib`` as it was), the ``faults`` check of ``signoff run signoff/umpire.toml`` in CI
    * - 27
-     - INTERRUPTS
+     - After SIGINT the workers kept simulating queued tables for minutes and the parent ended in a traceback. About 7 minutes of three-worker runs were lost, because the cache was written only when a table ended. After SIGKILL of the parent its workers ran on.
      - medium
-     - INTERRUPTS
-     - INTERRUPTS
+     - Each worker writes every run to the cache as it finishes, in a transaction of its own. Workers ignore SIGINT and ask the kernel to kill them when their parent dies. On SIGINT the parent cancels the queued tables, kills the workers and stops with one line that gives the runs in the cache, and exit status 130. The same command resumes from the cache.
+     - ``tests/test_interrupt.py`` (a build interrupted after 12 finished runs resumes, simulates exactly the runs the cache lacks and writes the same bytes as an uninterrupted build; the workers of a killed parent are gone and the cache reads back whole; the worker start-up in a child process)
    * - 28
      - Bad input gave a traceback, a bare ``StopIteration`` or a silent success: a missing cells file, an empty or comment-only one, ``grids --corners nokit`` or ``tt``, a missing, empty or truncated Liberty or an unknown corner or cell in ``unseen`` and ``sweep``, FLOW_HOME unset, a cell whose class has no planner yet, ``--out`` under a regular file, ``--jobs 0`` or ``three``, a truncated trace file and a malformed cache. ``sweep`` had no ``--jobs`` and always started four workers.
      - medium
@@ -181,7 +181,7 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
      - Several limits were tested on one side only or not at all: the sweep's 0.75 ps, the unconditional pick of ``unseen``, the 40-run search limit (only by a search that never passes), the timed-paths slew bound, the operating-conditions tolerance and the last-step retry.
      - medium
      - Each limit is tested just inside and just past, and every worst pick with unequal values in both orders.
-     - LIMITS
+     - ``tests/test_search.py`` (a search of exactly 40 runs passes, one of 41 fails), ``tests/test_timed_paths.py`` (slew and load just inside and past, paths in either order), ``tests/test_kit.py`` (the operating-conditions tolerance above and below), ``tests/test_jobs.py`` (the last-step match within and beyond 1 fs, one retry with a fake session), ``tests/test_sweep.py`` (0.75 ps both ways), ``tests/test_unseen.py`` (the unconditional pick in both orders), ``tests/test_worst.py``, ``tests/test_criteria.py`` and ``tests/test_stimulus.py`` (the other picks in both orders)
    * - R6
      - The sweep's window runs 400 ps past the last ramp, longer than the search's 1.1 times the reference plus 100 ps, so a late disturbance of the output that the search never sees would fail the sweep's run.
      - low

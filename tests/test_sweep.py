@@ -133,3 +133,23 @@ def test_the_sweep_judges_with_no_code_of_the_criteria_or_waveform_modules():
     modules = {node.module for node in ast.walk(tree) if isinstance(node, ast.ImportFrom) and node.module}
     assert not {"criteria", "waves"} & (names | {module.split(".")[-1] for module in modules})
     assert "criteria." not in open(sweep.__file__).read()
+
+
+SAMPLE = "lib/TT/DFFASRHQNx1_ASAP7_75t_R.sample.lib"
+
+
+def test_an_undecided_entry_is_a_miss(tmp_path, monkeypatch, capsys):
+    class Failing:
+        def __init__(self, context, job, batch):
+            pass
+
+        def sweep(self, at, value):
+            raise sweep.SweepError("ngspice stopped: timestep too small")
+
+    monkeypatch.setattr(sweep, "Entry", Failing)
+    monkeypatch.setattr(sweep, "run_tasks", lambda tasks, count: [function(*args) for function, args in tasks])
+    status = sweep.main([SAMPLE, "--only", "RESETN/min_pulse_width", "--out", str(tmp_path), "--jobs", "1"])
+    shown = capsys.readouterr().out
+    assert status == 1
+    assert "MISS pulse" in shown and "no reference" in shown and "timestep too small" in shown
+    assert "sweep: 0 passed, 1 failed" in shown

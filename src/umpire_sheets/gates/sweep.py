@@ -266,9 +266,13 @@ class Entry:
 
 
 def sweep_entry(context, job, at, value, folder):
+    """The reference delay and the probes of one entry, or the reason the sweep could not decide it."""
     batch = Batch(context.osdi, folder)
-    reference_s, probes = Entry(context, job, batch).sweep(at, value)
-    return reference_s, probes, batch.runs
+    try:
+        reference_s, probes = Entry(context, job, batch).sweep(at, value)
+    except SweepError as error:
+        return None, [], batch.runs, str(error)
+    return reference_s, probes, batch.runs, ""
 
 
 def check(liberty_path, corner="TT", cell=char.SAMPLE_CELL, workers=None, entries=ENTRIES, out="build/gates"):
@@ -292,15 +296,18 @@ def check(liberty_path, corner="TT", cell=char.SAMPLE_CELL, workers=None, entrie
     done = run_tasks(tasks, min(workers or len(os.sched_getaffinity(0)), len(tasks)))
 
     results = []
-    for (kind, ident, at, value), (reference_s, probes, runs) in zip(looked_up, done):
-        try:
-            found = boundary([(probe.read_back, probe.passed) for probe in probes])
-            ok, note = agrees(value, found), ""
-        except SweepError as error:
-            found, ok, note = None, False, str(error)
-        shift = max(abs(probe.read_back - probe.nominal) for probe in probes)
+    for (kind, ident, at, value), (reference_s, probes, runs, note) in zip(looked_up, done):
+        found, ok = None, False
+        if not note:
+            try:
+                found = boundary([(probe.read_back, probe.passed) for probe in probes])
+                ok = agrees(value, found)
+            except SweepError as error:
+                note = str(error)
+        shift = max((abs(probe.read_back - probe.nominal) for probe in probes), default=None)
         results.append({"kind": kind, "table": ident, "at": at, "liberty_ps": value, "sweep_ps": found, "ok": ok,
-                        "reference_ps": reference_s * 1e12, "largest_readback_shift_ps": shift, "runs": runs, "note": note})
+                        "reference_ps": None if reference_s is None else reference_s * 1e12,
+                        "largest_readback_shift_ps": shift, "runs": runs, "note": note})
     return results
 
 
@@ -321,9 +328,10 @@ def main(argv=None):
     misses = 0
     for row in rows:
         found = "none" if row["sweep_ps"] is None else f"{row['sweep_ps']:.3f} ps"
+        measured = "no reference" if row["reference_ps"] is None else (
+            f"reference {row['reference_ps']:.2f} ps, read-back shift up to {row['largest_readback_shift_ps']:.3f} ps")
         print(f"{'ok  ' if row['ok'] else 'MISS'} {row['kind']:8s} {row['table']} at {row['at']}: Liberty {row['liberty_ps']:.3f} ps, "
-              f"sweep {found} (reference {row['reference_ps']:.2f} ps, read-back shift up to {row['largest_readback_shift_ps']:.3f} ps, "
-              f"{row['runs']} batch runs) {row['note']}")
+              f"sweep {found} ({measured}, {row['runs']} batch runs) {row['note']}")
         misses += not row["ok"]
     if misses:
         print(f"sweep check: {misses} of {len(rows)} entries differ from the sweep by more than {TOLERANCE_PS:g} ps")
