@@ -94,8 +94,8 @@ def hold(found, vdd, old_level, band=BAND):
 
 
 def measures(output, rising, vdd, after_s):
-    """The .meas lines of a capture: the output's last 50 % crossing towards the new value and the last
-    crossings of the band edge in both directions."""
+    """The .meas lines of a capture: the output's first 50 % crossing after the watched edge starts, its last
+    one towards the new value, the last crossings of the band edge in both directions, and its extremes."""
     toward, away = ("rise", "fall") if rising else ("fall", "rise")
     band_level = vdd * (1 - BAND) if rising else vdd * BAND
     node = f"v({output.lower()})"
@@ -206,7 +206,6 @@ class Entry:
     def asynchronous(self, offset, constrained, related, reference_s=None):
         drive = self.test.stimulus(offset, constrained, related)
         clock = next(edge for edge in drive.edges if edge.pin == self.flop.clock)
-        release = next(edge for edge in drive.edges if edge.pin == self.job.pin)
         wanted = {"clock": crossing(self.flop.clock, self.vdd, True), "release": crossing(self.job.pin, self.vdd, True)}
         recovery = self.job.kind == "recovery"
         wanted |= measures(self.output, bool(self.test.new), self.vdd, clock.start * 1e-12)
