@@ -82,7 +82,7 @@ A build runs its tables as tasks in ``--jobs`` worker processes. Each worker wri
 
 On SIGINT (Ctrl-C) the parent cancels the tables not yet started, kills the workers at once and exits with status 130 after one line that gives the count of runs in the cache and its path. The same command then resumes: it takes every finished run from the cache, simulates only the rest, and writes the same Liberty and trace as a build that was never interrupted. The workers ignore SIGINT, because a Ctrl-C at a terminal reaches the whole process group and must be handled by the parent alone.
 
-Every worker asks the kernel to kill it when its parent dies (``prctl(PR_SET_PDEATHSIG, SIGKILL)``) and exits at start if the parent is already gone. A parent that is killed therefore leaves no worker running. The cache stays consistent, because a transaction that a kill cuts short is never committed and SQLite ignores it when the file is next opened.
+Every worker asks the kernel to kill it when its parent dies (``prctl(PR_SET_PDEATHSIG, SIGKILL)``) and exits at start if the parent is already gone. A parent that is killed therefore leaves no worker running, and the sweep's ``ngspice -b`` runs carry the same signal towards the worker that started them. The cache stays consistent, because a transaction that a kill cuts short is never committed and SQLite ignores it when the file is next opened.
 
 Accuracy gates and second computations
 --------------------------------------
