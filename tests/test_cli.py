@@ -159,6 +159,15 @@ def test_unexpected_error_keeps_its_traceback(monkeypatch, tmp_path):
         cli.main(["trace", "x", "--out", str(tmp_path)])
 
 
+def test_interrupt_outside_a_pool_is_one_line(monkeypatch, tmp_path, capsys):
+    def interrupted(*arguments, **keywords):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(timed_paths, "check", interrupted)
+    assert cli.main(["paths", SAMPLE, "--out-dir", str(tmp_path)]) == 130
+    assert capsys.readouterr().err == "umpire-sheets: interrupted\n"
+
+
 # output folder
 
 @pytest.mark.parametrize("below", ["", "sub"])

@@ -109,6 +109,10 @@ def reported(run, *arguments):
     except Interrupted as error:
         print(f"umpire-sheets: interrupted; {error}", file=sys.stderr)
         return 130
+    except KeyboardInterrupt:
+        # outside a worker pool (the version check, the timed-paths run) nothing is left to stop
+        print("umpire-sheets: interrupted", file=sys.stderr)
+        return 130
 
 
 def main(argv=None):
