@@ -82,13 +82,6 @@ def test_garbled_number_fails():
         parse_report((CASES / "sta_report_garbled.txt").read_text())
 
 
-def test_inconsistent_time_fails():
-    changed = REPORT.replace("0.563   18.099   57.566   57.566", "0.563   18.099   57.566   57.666", 1)
-    assert changed != REPORT
-    with pytest.raises(GateError, match="is not"):
-        parse_report(changed)
-
-
 @pytest.mark.parametrize("time", ["57.565", "57.567"])
 def test_point_time_within_sum_tolerance(time):
     changed = REPORT.replace("0.563   18.099   57.566   57.566", f"0.563   18.099   57.566   {time}", 1)
@@ -96,9 +89,10 @@ def test_point_time_within_sum_tolerance(time):
     assert sta_arrivals(changed)[CLK_RISE] == pytest.approx(57.566)
 
 
-@pytest.mark.parametrize("time", ["57.563", "57.569"])
+@pytest.mark.parametrize("time", ["57.563", "57.569", "57.666"])
 def test_point_time_past_sum_tolerance(time):
     changed = REPORT.replace("0.563   18.099   57.566   57.566", f"0.563   18.099   57.566   {time}", 1)
+    assert changed != REPORT
     with pytest.raises(GateError, match="is not"):
         parse_report(changed)
 
