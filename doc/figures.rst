@@ -25,7 +25,7 @@ Budgets
      - 1,137 s (19.0 min), 0.93 s a run, the same bytes as the committed twin, which was built with 7 workers (16.7 min for 1,914 runs at ``8261ae50583f``)
      - 9 min
    * - whole ``.ci/run`` under ``taskset -c 0,1``
-     - 38 min 14 s on a clean clone with an empty HOME: install and tests 4.0 min, sample 20.4 min, gates 3.5 min, signoff 10.4 min (its five faults 593 s); 17 min 58 s with 8 cores (30 min 48 s on 2 cores at ``8261ae50583f``)
+     - 41 min 4 s on a clean clone of commit ``1739e4a`` with an empty HOME: install and tests 7.0 min (the interrupt tests add two builds of 94 runs), sample 21.6 min, gates 3.1 min, signoff 9.3 min (its six faults 529 s); 17 min 13 s with 8 cores (38 min 14 s before the repairs of the gates and interrupts, 30 min 48 s at ``8261ae50583f``)
      - 30 min, bound 60
    * - peak memory of a worker
      - 98 MB
@@ -109,9 +109,9 @@ Gates
      - 72 of 72 items pass; the SETN preset arcs and the clear arcs with RESETN low are not simulated by signoff, which cannot reach a state with both asynchronous pins asserted, so ``tests/test_second_delay.py`` compares one entry of each with an ngspice batch run
    * - unseen points, 64 comparisons
      - all within 2 ps; largest 0.98 ps (SETN low pulse with CLK high at 55 ps)
-   * - sweep, 4 entries
-     - all within 0.75 ps; read-back shifts 0.000 ps
+   * - sweep, 4 entries, 18 batch runs each judged from ngspice's ``.meas``
+     - all within 0.75 ps (recovery -24.302 ps against -24.000, removal 28.747 against 28.500, RESETN low pulse 30.929 against 30.750, CLK high pulse 44.540 against 44.250); read-back shifts 0.000 ps
    * - timed paths
      - CLK to QN fall +3.01 %, rise +2.60 %, RESETN to QN rise max +3.36 %, min +1.91 %
    * - faults
-     - 5 of 5 caught
+     - 6 of 6 caught; ``pushout_doubled`` writes the RESETN low pulse at 20 ps as 29.585 ps against the sweep's 30.750 ps
