@@ -3,7 +3,6 @@ import fnmatch
 import hashlib
 import json
 import multiprocessing
-import os
 import resource
 import statistics
 import sys

@@ -7,7 +7,7 @@ from pathlib import Path
 from .. import char
 from ..report import write_rows
 from ..liberty.interpolate import lookup
-from ..liberty.reader import LibertyError, read_tables
+from ..liberty.reader import read_tables
 from ..measure import plan
 from ..options import add_jobs
 from ..spice.cache import Cache
