@@ -234,3 +234,12 @@ def capacitance_jobs(cell):
 
 def sample_jobs(cell, grids):
     return asynchronous_jobs(cell, grids) + pulse_jobs(cell, grids) + delay_jobs(cell, grids) + capacitance_jobs(cell)
+
+
+def cell_jobs(cell, grids):
+    """Every table of the cell's whole library."""
+    return sample_jobs(cell, grids)
+
+
+def constraint_jobs(cell, grids):
+    return [job for job in cell_jobs(cell, grids) if job.kind not in ("delay", "capacitance")]
