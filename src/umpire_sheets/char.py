@@ -32,7 +32,7 @@ SAMPLE_CELL = "DFFASRHQNx1" + FLAVOUR
 CACHE = "build/cache.sqlite"
 GRIDS = "lib/grids.toml"
 PENDING = "signoff/pending"
-# the sample leaves setup and hold of D out on purpose, and this version builds them for no cell
+# the sample leaves setup and hold of D out on purpose; the whole library holds them
 SAMPLE_LEAVES_OUT = ("setup_rising", "hold_rising")
 
 
@@ -136,7 +136,7 @@ def characterise(corner_name, cells, out, workers, sample=False, arcs=None, cach
         missing = {table for arc in library.cells[name].arcs for table in arc.tables.values()} - set(grids) - {"scalar"}
         if missing:
             raise InputError(f"{grids_path}: no grid for template {', '.join(sorted(missing))}")
-        select(plan.sample_jobs(library.cells[name], grids), arcs)
+        select(plan.cell_jobs(library.cells[name], grids, sample), arcs)
 
     cache = Cache(cache_path)
     failed = []
@@ -145,7 +145,7 @@ def characterise(corner_name, cells, out, workers, sample=False, arcs=None, cach
         context = setting.context(name)
         hashes = dict(context.hashes)
         templates = library.templates
-        planned = plan.sample_jobs(cell, grids)
+        planned = plan.cell_jobs(cell, grids, sample)
         chosen = select(planned, arcs)
         ident = run_id(hashes | {"kit": file_hash(paths.liberty_path(corner)), "grids": Path(grids_path).read_text(),
                                  "version": __version__, "cell": name, "sample": sample, "arcs": ",".join(arcs or []),
@@ -162,7 +162,7 @@ def characterise(corner_name, cells, out, workers, sample=False, arcs=None, cach
         folder.mkdir(parents=True, exist_ok=True)
         stem = ".".join([name, *parts])
         liberty = folder / f"{stem}.lib"
-        comment = header_lines(name, corner, ident, sample, arcs, version) + left_out
+        comment = header_lines(name, corner, ident, sample, arcs, version, plan.cell_class(cell)) + left_out
         write_library(liberty, library, "_".join(["umpire", name, corner.name, *parts]), [tables.cell_tables],
                       comment, {key: type(templates[key])(key, templates[key].variables, grids[key]) for key in grids if key in templates})
         trace = {"run_id": ident, "cell": name, "corner": corner.name, "tables": tables.trace,
@@ -182,7 +182,8 @@ def characterise(corner_name, cells, out, workers, sample=False, arcs=None, cach
 
 
 def execute(context, chosen, cache, workers):
-    order = sorted(chosen, key=lambda job: ({"recovery": 0, "removal": 0, "pulse": 1, "delay": 2}.get(job.kind, 3), job.ident))
+    order = sorted(chosen, key=lambda job: ({"recovery": 0, "removal": 0, "setup": 0, "hold": 0, "pulse": 1, "delay": 2}.get(job.kind, 3),
+                                            job.ident))
     started, finished = time.time(), 0
 
     def report(index, outcome):
@@ -217,8 +218,11 @@ def delay_group(arc, when, sdf_cond, chosen, outcomes):
     for name in sorted(arc.tables):
         if not name.startswith("cell_"):
             continue
+        measured_as = plan.MEASURED_AS.get(arc.timing_type, arc.timing_type)
+        if measured_as != arc.timing_type and not any(job.timing_type == measured_as for job in chosen):
+            measured_as = arc.timing_type
         found = [job for job in chosen if job.kind == "delay" and job.related_pin == arc.related_pin
-                 and job.timing_type == arc.timing_type and job.group == name and allows(when, job.levels)]
+                 and job.timing_type == measured_as and job.group == name and allows(when, job.levels)]
         if not found:
             continue
         delays, slews, which = slowest([outcomes[job.ident].values for job in found], [outcomes[job.ident].extra for job in found])
@@ -249,7 +253,7 @@ def assemble(cell, chosen, outcomes, grids, templates):
             trace[f"{pin}/{group.related_pin}/{group.timing_type}/{group.when or 'any'}/{name}"] = sources
 
     for arc in cell.arcs:
-        if arc.timing_type in plan.ASYNC_TYPES or arc.timing_type == "min_pulse_width":
+        if arc.timing_type in plan.ASYNC_TYPES + plan.CLOCKED_TYPES or arc.timing_type == "min_pulse_width":
             groups = {}
             for job in chosen:
                 if job.pin != arc.pin or job.timing_type != arc.timing_type or job.kind == "delay":
@@ -339,7 +343,20 @@ def coverage_lines(cell, cell_tables, planned, sample, arcs, pending_keys):
     return lines, not absent
 
 
-def header_lines(name, corner, ident, sample, arcs, version):
+CLASS_LINES = {
+    "asynchronous flip-flop": ["Setup and hold are judged on QN from the clock edge, as recovery and removal are.",
+                               "Hold is searched with QN static and with QN toggling, and the larger is written."],
+    "flip-flop": ["Setup and hold are judged on QN from the clock edge.",
+                  "Hold is searched with QN static and with QN toggling, and the larger is written."],
+    "latch": ["Setup and hold at the closing edge are judged on Q from D's 50 % point; the new D must still be held",
+              "after the latch closes, and the reference D to Q run is made at each pair of slews."],
+    "clock gate": ["Setup and hold are judged on GCLK up to the clock's falling edge: enabled, GCLK rises within the pushout",
+                   "and stays high; disabled, GCLK stays low. A high pulse must bring GCLK to 90 % of the supply before",
+                   "the clock's falling edge, and a low pulse must bring it to 10 % and rise again within the pushout."],
+}
+
+
+def header_lines(name, corner, ident, sample, arcs, version, cell_class="asynchronous flip-flop"):
     command = f"umpire-sheets char --corner {corner.name} --cells {name.removesuffix(FLAVOUR)}" + (" --sample" if sample else "")
     # fnmatch reads [/] as /, and the pattern can then never close the Liberty comment
     command += f" --arcs {','.join(arcs).replace('*/', '*[/]')}" if arcs else ""
@@ -351,6 +368,7 @@ def header_lines(name, corner, ident, sample, arcs, version):
         f"and then stays within {100 * criteria.BAND:g} % of the supply; an output that keeps its value moves less than {100 * criteria.BAND:g} % of the supply.",
         f"Constraint load {plan.CONSTRAINT_LOAD_FF:g} fF. tmax {TMAX_PS:g} ps, within 0.03 ps of a 0.099 ps step on CLK to QN",
         "and on a recovery entry (tmax study, doc/tmax.rst).",
+        *([] if sample else CLASS_LINES[cell_class]),
         "Inputs are straight ramps between the rails; no normalized_driver_waveform is given.",
         "A pulse width is the larger of the measured tolerance and the slew index, so every written pulse reaches",
         "90 % of the supply (a low pulse 10 %) before it turns; the tolerance itself is kept in the trace.",

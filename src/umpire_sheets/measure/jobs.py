@@ -9,7 +9,7 @@ from ..spice.cache import Cache, run_key
 from ..spice.decks import Setup
 from ..spice.session import Session
 from . import criteria
-from .plan import CONSTRAINT_LOAD_FF, capacitance_states, flop_of
+from .plan import CONSTRAINT_LOAD_FF, Flop, Gate, Latch, capacitance_states, flop_of, logic_of
 from .search import Probe, search
 from .stimulus import Edge, place, ramp
 from .waves import first_crossing
@@ -82,7 +82,11 @@ class Runner:
         cell = self.context.cell
         inputs = tuple(name for name, pin in cell.pins.items() if pin.direction == "input")
         outputs = tuple(name for name, pin in cell.pins.items() if pin.direction == "output")
-        level = {"rise_constraint": "high", "fall_constraint": "low"}.get(job.group, "") if kind == "pulse" else ""
+        level = ""
+        if kind == "pulse":
+            level = {"rise_constraint": "high", "fall_constraint": "low"}.get(job.group, "")
+        elif kind in ("setup", "hold"):
+            level = "rise" if job.timing_type.endswith("_rising") else "fall"
         return Setup(kind, cell.name, self.context.corner, self.context.vdd, self.context.temp, self.context.models,
                      self.context.netlist, self.context.ports, inputs, outputs, job.pin, job.related_pin, level,
                      self.context.tmax_ps)
@@ -222,10 +226,10 @@ class AsynchronousTest:
         if self.job.kind == "recovery":
             verdict = criteria.captured(time, output, self.runner.context.vdd, _edge_seconds(drive, self.flop.clock, True),
                                         bool(self.new), reference_delay)
-            margin = None if verdict.margin is None else verdict.margin * 1e12
+            margin = _search_margin(verdict, 1e12)
         else:
             verdict = criteria.held(time, output, self.runner.context.vdd, 0.0, self.asserted)
-            margin = verdict.margin
+            margin = _search_margin(verdict)
         return Probe(offset, verdict.passed, margin, key), drive, waves
 
     def entry(self, at):
@@ -250,11 +254,24 @@ class PulseTest:
 
     def __init__(self, runner, job):
         self.runner, self.job = runner, job
-        self.flop = flop_of(runner.context.cell)
+        self.logic = logic_of(runner.context.cell)
         self.setup = runner.setup("pulse", job)
         self.high = job.group == "rise_constraint"
-        self.clock_pulse = job.pin == self.flop.clock
-        self.rising = bool(self.flop.captured(job.levels) if self.clock_pulse else self.flop.asserted[job.pin])
+        self.clock_pulse = job.pin == self.logic.clock
+        self.gated_off = False
+        if isinstance(self.logic, Flop):
+            self.rising = bool(self.logic.captured(job.levels) if self.clock_pulse else self.logic.asserted[job.pin])
+            # a clock pulse is judged from the capturing rising edge, an asynchronous one from its asserting edge
+            self.watch_first = not self.clock_pulse or self.high
+        elif isinstance(self.logic, Latch):
+            # the transparent phase, judged from its opening edge
+            self.rising = bool(self.logic.passed(job.levels))
+            self.watch_first = True
+        else:
+            # GCLK follows the clock's rising edge: the first of a high pulse, the second of a low one
+            self.rising = True
+            self.watch_first = self.high
+            self.gated_off = not self.logic.enable(job.levels | {self.logic.clock: 0})
         self.initial = job.levels | {job.pin: 0 if self.high else 1}
         self.references = {}
 
@@ -262,9 +279,8 @@ class PulseTest:
         first = Edge(self.job.pin, 0.0, self.high, slew)
         second = Edge(self.job.pin, width, not self.high, slew)
         drive, _ = place([first, second], self.initial, self.job.prelude)
-        # a clock pulse is judged from the capturing rising edge, an asynchronous one from its asserting edge
-        watched = first if (not self.clock_pulse or self.high) else second
-        edge = next(edge for edge in drive.edges if edge.pin == self.job.pin and edge.rising == watched.rising)
+        # the pulse is the last two edges; a prelude may have moved the same pin before it
+        edge = drive.edges[-2] if self.watch_first else drive.edges[-1]
         return drive, edge.at_ps * 1e-12
 
     def read_back(self, drive, waves):
@@ -277,6 +293,8 @@ class PulseTest:
         return (end - start) * 1e12
 
     def reference(self, slew):
+        if self.gated_off:
+            return None, ""
         if slew not in self.references:
             long_width = ramp(slew) + _watch_ps(CONSTRAINT_LOAD_FF, slew) + PARK_PS
             drive, edge_s = self.stimulus(long_width, slew)
@@ -291,10 +309,25 @@ class PulseTest:
     def trial(self, width, slew, setup=None):
         reference_delay, _ = self.reference(slew)
         drive, edge_s = self.stimulus(width, slew)
+        vdd = self.runner.context.vdd
+        if self.gated_off:
+            # a gate holding its enable off keeps GCLK low through any pulse
+            stop = drive.last_end() + 2 * _watch_ps(CONSTRAINT_LOAD_FF, slew) + TAIL_PS
+            key, waves = self.runner.waves(setup or self.setup, drive, CONSTRAINT_LOAD_FF, stop)
+            verdict = criteria.held(*self.runner.output(waves), vdd, 0.0, 0)
+            return Probe(width, verdict.passed, _search_margin(verdict), key), drive, waves
         stop = drive.last_end() + (1 + criteria.PUSHOUT) * reference_delay * 1e12 + TAIL_PS
         key, waves = self.runner.waves(setup or self.setup, drive, CONSTRAINT_LOAD_FF, stop)
-        verdict = criteria.captured(*self.runner.output(waves), self.runner.context.vdd, edge_s, self.rising, reference_delay)
-        return Probe(width, verdict.passed, None if verdict.margin is None else verdict.margin * 1e12, key), drive, waves
+        time, output = self.runner.output(waves)
+        if isinstance(self.logic, Gate) and self.high:
+            # GCLK must reach the upper band before the clock's falling edge crosses 50 %
+            time, output = _before(time, output, drive.edges[-1].at_ps * 1e-12)
+        verdict = criteria.captured(time, output, vdd, edge_s, self.rising, reference_delay)
+        if isinstance(self.logic, Gate) and not self.high and verdict.passed:
+            # GCLK must also have fallen into the lower band during the low pulse
+            low = criteria.reached(time, output, vdd, drive.edges[-2].at_ps * 1e-12, 0)
+            verdict = low if not low.passed else verdict
+        return Probe(width, verdict.passed, _search_margin(verdict, 1e12), key), drive, waves
 
     def entry(self, at):
         return (self.job.index[0][at[0]],)
@@ -315,7 +348,150 @@ class PulseTest:
         return values, tolerance, trace
 
 
-TESTS = {"recovery": AsynchronousTest, "removal": AsynchronousTest, "pulse": PulseTest}
+class ClockedTest(AsynchronousTest):
+    """Setup or hold of a data, select or enable pin against the clock edge that closes the storage.
+
+    What counts as a pass depends on the cell class. A flip-flop must show the captured value on QN within
+    the pushout of the clock to QN reference, or keep QN still where the captured value is the stored one.
+    A latch at its closing edge must pass a new D to Q within the pushout of the D to Q reference and keep
+    it, or keep the old Q still. A clock gate must let GCLK rise with the clock and stay high until the
+    clock falls, or keep GCLK low, judged only up to the clock's falling edge.
+    """
+
+    def __init__(self, runner, job):
+        self.runner, self.job = runner, job
+        self.logic = logic_of(runner.context.cell)
+        self.setup = runner.setup(job.kind, job)
+        self.references = {}
+        rising = job.group == "rise_constraint"
+        self.clock_rising = job.timing_type.endswith("_rising")
+        old, new = int(not rising), int(rising)
+        expected = new if job.kind == "setup" else old
+        self.initial = job.levels | {job.pin: old, self.logic.clock: int(not self.clock_rising)}
+        self.watch_data = False
+        if isinstance(self.logic, Flop):
+            self.level = self.logic.captured(job.levels | {job.pin: expected})
+            self.capture = job.stored != self.level
+        elif isinstance(self.logic, Latch):
+            self.level = self.logic.shown(expected)
+            self.capture = job.kind == "setup"
+            self.watch_data = True
+        else:
+            self.level = self.logic.enable(job.levels | {job.pin: expected, self.logic.clock: 0})
+            self.capture = bool(self.level)
+        self.gate = isinstance(self.logic, Gate)
+        self.events = 3 if self.gate else 2
+
+    def stimulus(self, offset, constrained, related):
+        clock = Edge(self.logic.clock, 0.0, self.clock_rising, related)
+        change = Edge(self.job.pin, -offset if self.job.kind == "setup" else offset, self.job.group == "rise_constraint",
+                      constrained)
+        events = [clock, change]
+        if self.gate:
+            events.append(Edge(self.logic.clock, _high_ps(related), not self.clock_rising, related))
+        drive = place(events, self.initial, self.job.prelude)[0]
+        drive.edges[-len(events):] = sorted(drive.edges[-len(events):], key=lambda edge: edge.start)
+        return drive
+
+    def read_back(self, drive, waves):
+        vdd = self.runner.context.vdd
+        clock = first_crossing(waves["time"], waves[f"v({self.logic.clock.lower()})"], vdd / 2, self.clock_rising)
+        change = first_crossing(waves["time"], waves[f"v({self.job.pin.lower()})"], vdd / 2,
+                                self.job.group == "rise_constraint")
+        if clock is None or change is None:
+            raise RunFailed(f"{self.job.ident}: an input never crosses 50 %")
+        return (clock - change if self.job.kind == "setup" else change - clock) * 1e12
+
+    def event(self, drive, pin, rising):
+        """An edge of the check itself, never one of the prelude's, in seconds."""
+        return next(edge.at_ps for edge in drive.edges[-self.events:] if edge.pin == pin and edge.rising == rising) * 1e-12
+
+    def watched_edge(self, drive):
+        if self.watch_data:
+            return self.event(drive, self.job.pin, self.job.group == "rise_constraint")
+        return self.event(drive, self.logic.clock, self.clock_rising)
+
+    def window(self, drive, waves):
+        time, output = self.runner.output(waves)
+        if self.gate:
+            time, output = _before(time, output, self.event(drive, self.logic.clock, not self.clock_rising))
+        return time, output
+
+    def reference_key(self, constrained, related):
+        # a latch's watched delay starts at D, so its slew counts too
+        return (constrained, related) if self.watch_data else related
+
+    def reference(self, constrained, related):
+        if not self.capture:
+            return None, ""
+        key = self.reference_key(constrained, related)
+        if key not in self.references:
+            slew = constrained if self.watch_data else self.job.index[0][0]
+            drive = self.stimulus(ramp(slew) + ramp(related) + PARK_PS, slew, related)
+            stop = drive.last_end() + 2 * _watch_ps(CONSTRAINT_LOAD_FF, related) + TAIL_PS
+            run, waves = self.runner.waves(self.setup, drive, CONSTRAINT_LOAD_FF, stop)
+            delay, _ = criteria.delay_and_slew(*self.window(drive, waves), self.runner.context.vdd,
+                                               self.watched_edge(drive), bool(self.level))
+            if delay is None:
+                raise RunFailed(f"reference run {run[:12]} of {self.job.ident} shows no change of the output")
+            self.references[key] = (delay, run)
+        return self.references[key]
+
+    def trial(self, offset, constrained, related, setup=None):
+        vdd = self.runner.context.vdd
+        drive = self.stimulus(offset, constrained, related)
+        if self.capture:
+            reference_delay, _ = self.reference(constrained, related)
+            stop = drive.last_end() + (1 + criteria.PUSHOUT) * reference_delay * 1e12 + TAIL_PS
+            key, waves = self.runner.waves(setup or self.setup, drive, CONSTRAINT_LOAD_FF, stop)
+            verdict = criteria.captured(*self.window(drive, waves), vdd, self.watched_edge(drive), bool(self.level),
+                                        reference_delay)
+            margin = _search_margin(verdict, 1e12)
+        else:
+            stop = drive.last_end() + 2 * _watch_ps(CONSTRAINT_LOAD_FF, max(constrained, related)) + TAIL_PS
+            key, waves = self.runner.waves(setup or self.setup, drive, CONSTRAINT_LOAD_FF, stop)
+            # judged from the first event, after any prelude has set the stored state
+            verdict = criteria.held(*self.window(drive, waves), vdd, drive.edges[-self.events].start * 1e-12, self.level)
+            margin = _search_margin(verdict)
+        return Probe(offset, verdict.passed, margin, key), drive, waves
+
+    def table(self):
+        index = self.job.index
+        values, trace = np.full((len(index[0]), len(index[1])), np.nan), []
+        for at in _order(index):
+            constrained, related = self.entry(at)
+            predicted = _predict(values, index, at)
+            if predicted is None:
+                predicted = self.job.hint if self.job.hint is not None else 0.0
+            result = search(lambda offset: self.trial(offset, constrained, related)[0], predicted, width=self.job.width)
+            values[at] = result.value
+            trace.append(_entry((constrained, related), result, self.reference(constrained, related)[1]))
+        return values, None, trace
+
+
+def _search_margin(verdict, scale=1.0):
+    """The verdict's margin for regula falsi, or None where its sign disagrees with the verdict: a run that
+    arrives in time but never settles fails on something the margin does not measure, so it is bisected."""
+    if verdict.margin is None or verdict.passed != (verdict.margin >= 0):
+        return None
+    return verdict.margin * scale
+
+
+def _high_ps(related):
+    """How long a clock gate's clock stays high: long enough for any pushed-out GCLK edge to settle."""
+    return ramp(related) + _watch_ps(CONSTRAINT_LOAD_FF, related) + PARK_PS
+
+
+def _before(time, values, end_s):
+    """The part of a waveform before a time."""
+    kept = time <= end_s
+    if kept.sum() < 2:
+        raise RunFailed(f"the window before {end_s * 1e12:.4g} ps holds no waveform")
+    return time[kept], values[kept]
+
+
+TESTS = {"recovery": AsynchronousTest, "removal": AsynchronousTest, "pulse": PulseTest, "setup": ClockedTest,
+         "hold": ClockedTest}
 
 
 def delay(runner, job):
@@ -327,7 +503,8 @@ def delay(runner, job):
     delays, transitions, trace = np.full((len(slews), len(loads)), np.nan), np.full((len(slews), len(loads)), np.nan), []
     for i, j in _order(job.index):
         drive, _ = place([Edge(job.related_pin, 0.0, related_rising, slews[i])], initial, job.prelude)
-        edge_s = _edge_seconds(drive, job.related_pin, related_rising)
+        # the measured edge is the last; a prelude may have moved the same pin before it
+        edge_s = drive.edges[-1].at_ps * 1e-12
         stop = drive.last_end() + 2 * _watch_ps(loads[j], slews[i]) + TAIL_PS
         key, waves = runner.waves(setup, drive, loads[j], stop)
         found_delay, found_slew = criteria.delay_and_slew(*runner.output(waves), runner.context.vdd, edge_s, rising)
@@ -343,7 +520,7 @@ def capacitance(runner, job):
     setup = runner.setup("capacitance", job)
     slew = CAPACITANCE_SLEW_PS
     found, trace = {True: [], False: []}, []
-    for levels, start, prelude in capacitance_states(flop_of(runner.context.cell), job.pin):
+    for levels, start, prelude in capacitance_states(logic_of(runner.context.cell), job.pin):
         first = Edge(job.pin, 0.0, not start, slew)
         second = Edge(job.pin, ramp(slew) + CAPACITANCE_GAP_PS, bool(start), slew)
         drive, _ = place([first, second], levels | {job.pin: start}, prelude)

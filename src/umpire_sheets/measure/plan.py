@@ -1,14 +1,19 @@
 from dataclasses import dataclass, field
 
+import re
+
 from .logic import evaluate, minterms, when_states
+from .stimulus import Prelude
 
 CONSTRAINT_LOAD_FF = 1.44
 ASYNC_TYPES = ("recovery_rising", "removal_rising")
-DELAY_TYPES = ("rising_edge", "preset", "clear")
-
+CLOCKED_TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
+DELAY_TYPES = ("rising_edge", "falling_edge", "preset", "clear", "combinational", "combinational_fall", "combinational_rise")
+# a one-edge combinational arc is the same measurement as the matching group of the plain arc
+MEASURED_AS = {"combinational_fall": "combinational", "combinational_rise": "combinational"}
 
 # the cell classes that have a planner
-PLANNED = ("asynchronous flip-flop",)
+PLANNED = ("asynchronous flip-flop", "flip-flop", "latch", "clock gate")
 
 
 class PlanError(Exception):
@@ -30,10 +35,11 @@ class Job:
     state: tuple[tuple[str, int], ...]
     template: str
     index: tuple[tuple[float, ...], ...]
-    prelude: tuple[str, int] | None = None
+    prelude: tuple[str, int] | Prelude | None = None
     hint: float | None = None
     width: float = 0.5
     related_rising: bool = True
+    stored: int | None = None
 
     @property
     def levels(self):
@@ -65,9 +71,73 @@ class Flop:
     def other_async(self, pin):
         return next(other for other in self.asserted if other != pin)
 
+    @property
+    def data_pins(self):
+        return tuple(pin for pin in self.inputs if pin != self.clock and pin not in self.asserted)
+
+    def released(self, levels):
+        return all(levels.get(pin, 1) for pin in self.asserted)
+
     def prelude_for(self, shown_level):
-        """The asynchronous pin that leaves the output at a level, asserted low at time zero."""
-        return next((pin, 0) for pin, level in self.asserted.items() if level == shown_level)
+        """The asynchronous pin that leaves the output at a level, asserted low at time zero; without one, a
+        clock pulse that captures data levels giving that level."""
+        if self.asserted:
+            return next((pin, 0) for pin, level in self.asserted.items() if level == shown_level)
+        levels = next(levels for levels in minterms(None, list(self.data_pins)) if self.captured(levels) == shown_level)
+        return Prelude(tuple(levels.items()), (self.clock, self.clock))
+
+
+@dataclass
+class Latch:
+    """A level-sensitive latch from its latch group: transparent while the enable expression holds."""
+
+    clock: str
+    data: str
+    output: str
+    open_level: int
+    output_function: str
+    names: tuple[str, ...]
+    inputs: tuple[str, ...]
+
+    def shown(self, stored):
+        return evaluate(self.output_function, {self.names[0]: stored, self.names[1]: 1 - stored})
+
+    def passed(self, levels):
+        """The output level that the open latch passes from D."""
+        return self.shown(levels[self.data])
+
+    def prelude_for(self, shown_level):
+        """Open the latch with D at the level that shows, then close it."""
+        data = next(level for level in (0, 1) if self.shown(level) == shown_level)
+        return Prelude(((self.clock, self.open_level), (self.data, data)))
+
+
+@dataclass
+class Gate:
+    """A latch-based clock gate from its statetable: the latch is open while the clock is low and the output is
+    the clock ANDed with the latched enable."""
+
+    clock: str
+    output: str
+    enables: tuple[str, ...]
+    rows: tuple[tuple[tuple[str, ...], str], ...]
+    columns: tuple[str, ...]
+    inputs: tuple[str, ...]
+    open_level: int = 0
+
+    def enable(self, levels):
+        """The latched value that the open latch takes from the enable pins."""
+        for pattern, value in self.rows:
+            if value in ("L", "H") and all(mark == "-" or (mark == "H") == bool(levels[pin])
+                                           for pin, mark in zip(self.columns, pattern)):
+                return int(value == "H")
+        raise ValueError(f"the statetable gives no value for {levels}")
+
+    def prelude_for_enable(self, stored):
+        """Open the latch with enable levels that store a value, then close it with the clock's rising edge."""
+        free = [pin for pin in self.enables]
+        levels = next(levels for levels in minterms(None, free) if self.enable(levels | {self.clock: 0}) == stored)
+        return Prelude(((self.clock, 0), *levels.items()))
 
 
 def cell_class(cell):
@@ -79,6 +149,60 @@ def cell_class(cell):
     if cell.sequential.get("clear") or cell.sequential.get("preset"):
         return "asynchronous flip-flop"
     return "flip-flop"
+
+
+def statetable_rows(text):
+    """The rows of a statetable as (input marks, next value), current-state marks dropped."""
+    rows = []
+    for row in text.replace("\\", " ").strip().strip('"').split(","):
+        parts = [part.split() for part in row.split(":")]
+        if len(parts) != 3 or not parts[0] or len(parts[2]) != 1:
+            raise ValueError(f"cannot read the statetable row {row.strip()!r}")
+        rows.append((tuple(parts[0]), parts[2][0]))
+    return tuple(rows)
+
+
+def gate_of(cell):
+    names = cell.sequential_names
+    if cell.sequential_kind != "statetable" or len(names) != 2:
+        raise ValueError(f"{cell.name} holds no statetable")
+    columns = tuple(names[0].strip('"').split())
+    rows = statetable_rows(cell.sequential["table"])
+    clock = next(name for name, pin in cell.pins.items() if pin.direction == "input" and pin.clock)
+    if clock not in columns:
+        raise ValueError(f"{cell.name}: the statetable does not name the clock {clock}")
+    output = next(name for name, pin in cell.pins.items() if pin.direction == "output")
+    inputs = tuple(name for name, pin in cell.pins.items() if pin.direction == "input")
+    gate = Gate(clock, output, tuple(pin for pin in columns if pin != clock), rows, columns, inputs)
+    for levels in minterms(None, list(columns)):
+        if levels[clock]:
+            if any(value != "N" for pattern, value in rows if pattern[columns.index(clock)] == "H"):
+                raise ValueError(f"{cell.name}: the statetable does not hold its state while {clock} is high")
+        else:
+            gate.enable(levels)
+    return gate
+
+
+def latch_of(cell):
+    if cell.sequential_kind != "latch":
+        raise ValueError(f"{cell.name} holds no latch group")
+    outputs = [pin for pin in cell.pins.values() if pin.direction == "output"]
+    enable = cell.sequential["enable"].strip('"').replace(" ", "")
+    clock = enable.lstrip("!")
+    if not re.fullmatch(r"\w+", clock) or clock not in cell.pins:
+        raise ValueError(f"{cell.name}: enable {enable} is not a clock pin or its inverse")
+    inputs = tuple(name for name, pin in cell.pins.items() if pin.direction == "input")
+    return Latch(clock, cell.sequential["data_in"].strip('"'), outputs[0].name, 0 if enable.startswith("!") else 1,
+                 outputs[0].function, cell.sequential_names, inputs)
+
+
+def logic_of(cell):
+    kind = cell_class(cell)
+    if kind == "clock gate":
+        return gate_of(cell)
+    if kind == "latch":
+        return latch_of(cell)
+    return flop_of(cell)
 
 
 def check_class(cell):
@@ -134,25 +258,85 @@ def asynchronous_jobs(cell, grids):
 
 
 def pulse_jobs(cell, grids):
-    flop, jobs = flop_of(cell), []
+    logic, jobs = logic_of(cell), []
     for arc in cell.arcs_of("min_pulse_width"):
         if not arc.when:
             continue
-        free = [pin for pin in flop.inputs if pin != arc.pin]
+        free = [pin for pin in logic.inputs if pin != arc.pin]
         for group, template in sorted(arc.tables.items()):
             states = when_states(arc.when, free)
             levels = {pin: 1 for pin in free} | states[0]
-            if arc.pin == flop.clock:
-                prelude = flop.prelude_for(1 - flop.captured(levels))
-            else:
-                # the data level that the released flop would capture against the asserted value
-                prelude = flop.prelude_for(1 - flop.asserted[arc.pin])
-                levels[flop.data] = next(level for level in (0, 1)
-                                         if flop.captured(levels | {flop.data: level}) != flop.asserted[arc.pin])
+            prelude = _pulse_prelude(logic, arc.pin, group, levels)
             jobs.append(Job(_ident(arc.pin, "min_pulse_width", group, arc.when), "pulse", arc.pin, arc.related_pin,
                             "min_pulse_width", group, arc.when, arc.sdf_cond, tuple(sorted(levels.items())), template,
                             grids[template], prelude))
     return jobs
+
+
+def _pulse_prelude(logic, pin, group, levels):
+    """The stored state before a pulse, opposite to what the pulse must bring about; levels may be set here."""
+    high = group == "rise_constraint"
+    if isinstance(logic, Gate):
+        # a low pulse starts from a high clock, so the latch must hold the enable of the side state
+        return None if high else Prelude(((logic.clock, 0),))
+    if isinstance(logic, Latch):
+        return logic.prelude_for(1 - logic.passed(levels))
+    if pin == logic.clock:
+        return logic.prelude_for(1 - logic.captured(levels))
+    # the data level that the released flop would capture against the asserted value
+    prelude = logic.prelude_for(1 - logic.asserted[pin])
+    levels[logic.data] = next(level for level in (0, 1)
+                              if logic.captured(levels | {logic.data: level}) != logic.asserted[pin])
+    return prelude
+
+
+def clocked_jobs(cell, grids):
+    """Setup and hold of every data, select and enable pin against its clock edge, one job per side state of
+    the kit's when list (or of every state in which the pin matters where the kit lists none)."""
+    logic, jobs = logic_of(cell), []
+    arcs = [arc for arc in cell.arcs if arc.timing_type in CLOCKED_TYPES]
+    conditional = {(arc.pin, arc.timing_type) for arc in arcs if arc.when}
+    for arc in arcs:
+        if not arc.when and (arc.pin, arc.timing_type) in conditional:
+            continue
+        kind = arc.timing_type.split("_")[0]
+        free = [pin for pin in logic.inputs if pin not in (arc.pin, arc.related_pin)]
+        states = minterms(arc.when, free) if arc.when else minterms(None, free)
+        states = [levels for levels in states if _matters(logic, arc.pin, levels)]
+        for levels in states:
+            side = "".join(f"{name}{level}" for name, level in sorted(levels.items())) if len(states) > 1 else ""
+            for group, template in sorted(arc.tables.items()):
+                for stored, variant, prelude in _clocked_variants(logic, kind, arc.pin, group, levels):
+                    jobs.append(Job(_ident(arc.pin, arc.timing_type, arc.when, group, side, variant), kind, arc.pin,
+                                    arc.related_pin, arc.timing_type, group, arc.when, arc.sdf_cond,
+                                    tuple(sorted(levels.items())), template, grids[template], prelude, stored=stored))
+    return jobs
+
+
+def _matters(logic, pin, levels):
+    if isinstance(logic, Gate):
+        return logic.enable(levels | {pin: 0, logic.clock: 0}) != logic.enable(levels | {pin: 1, logic.clock: 0})
+    if isinstance(logic, Latch):
+        return pin == logic.data
+    return logic.released(levels) and logic.captured(levels | {pin: 0}) != logic.captured(levels | {pin: 1})
+
+
+def _clocked_variants(logic, kind, pin, group, levels):
+    """(shown output level before the clock edge, name, prelude) for each stored state searched.
+
+    A flip-flop's setup starts from the state opposite to the new capture, so that the capture shows as a
+    QN edge. Its hold is searched in both stored states, since holding a value that toggles QN can need
+    longer than holding one that leaves QN alone; the larger is written. A latch and a clock gate start
+    open, so the operating point stores the old value.
+    """
+    if not isinstance(logic, Flop):
+        return [(None, "", None)]
+    rising = group == "rise_constraint"
+    if kind == "setup":
+        stored = 1 - logic.captured(levels | {pin: int(rising)})
+        return [(stored, "", logic.prelude_for(stored))]
+    kept = logic.captured(levels | {pin: int(not rising)})
+    return [(kept, "static", logic.prelude_for(kept)), (1 - kept, "toggle", logic.prelude_for(1 - kept))]
 
 
 def delay_arcs(cell):
@@ -166,28 +350,62 @@ def delay_arcs(cell):
 
 def delay_jobs(cell, grids):
     """Clock and asynchronous delays at every side state that the kit's when list allows."""
-    flop, jobs = flop_of(cell), []
+    logic, jobs = logic_of(cell), []
     for (related, timing_type), arcs in sorted(delay_arcs(cell).items()):
+        if timing_type in MEASURED_AS and (related, MEASURED_AS[timing_type]) in delay_arcs(cell):
+            continue
         groups = sorted({name for arc in arcs for name in arc.tables if name.startswith("cell_")})
         for group in groups:
             template = next(arc.tables[group] for arc in arcs if group in arc.tables)
             rising = int(group == "cell_rise")
-            if timing_type == "rising_edge":
-                levels = {pin: 1 for pin in flop.asserted}
-                levels[flop.data] = next(data for data in (0, 1) if flop.captured(levels | {flop.data: data}) == rising)
+            if not isinstance(logic, Flop):
+                for levels, related_rising, prelude in _storage_delay_states(logic, related, timing_type, rising):
+                    jobs.append(_delay_job(related, arcs[0].pin, timing_type, group, template, grids, levels,
+                                           related_rising, prelude))
+                continue
+            if timing_type == "rising_edge" and logic.asserted:
+                levels = {pin: 1 for pin in logic.asserted}
+                levels[logic.data] = next(data for data in (0, 1) if logic.captured(levels | {logic.data: data}) == rising)
                 jobs.append(_delay_job(related, arcs[0].pin, timing_type, group, template, grids, levels, True,
-                                       flop.prelude_for(1 - rising)))
+                                       logic.prelude_for(1 - rising)))
+                continue
+            if timing_type == "rising_edge":
+                for levels in minterms(None, list(logic.data_pins)):
+                    if logic.captured(levels) == rising:
+                        jobs.append(_delay_job(related, arcs[0].pin, timing_type, group, template, grids, levels, True,
+                                               logic.prelude_for(1 - rising)))
                 continue
             sense = next(arc.timing_sense for arc in arcs)
             related_rising = bool(rising) if sense == "positive_unate" else not rising
-            for levels in side_states(flop, arcs, related):
+            for levels in side_states(logic, arcs, related):
                 before = levels | {related: int(not related_rising)}
                 # an asynchronous pin asserted in the side state holds the stored state, so no prelude sets it
-                forced = any(before[pin] == 0 for pin in flop.asserted)
-                prelude = None if forced else flop.prelude_for(1 - rising)
+                forced = any(before[pin] == 0 for pin in logic.asserted)
+                prelude = None if forced else logic.prelude_for(1 - rising)
                 jobs.append(_delay_job(related, arcs[0].pin, timing_type, group, template, grids, levels,
                                        related_rising, prelude))
     return jobs
+
+
+def _storage_delay_states(logic, related, timing_type, rising):
+    """(side levels, related pin rising, prelude) of each delay measurement of a latch or a clock gate."""
+    if isinstance(logic, Latch):
+        if related == logic.data:
+            # D to Q while the latch is open
+            return [({logic.clock: logic.open_level}, bool(rising), None)]
+        # the opening edge, with the latch closed on the other value and D already at the new one
+        data = next(level for level in (0, 1) if logic.shown(level) == rising)
+        return [({logic.data: data}, bool(logic.open_level), logic.prelude_for(1 - rising))]
+    found = []
+    for levels in minterms(None, list(logic.enables)):
+        if rising:
+            # the clock's rising edge passes through only when the open latch takes an enable
+            if logic.enable(levels | {logic.clock: 0}):
+                found.append((levels, True, None))
+        else:
+            # the falling edge after a gated-on high phase, the enable pins moved to the side state since
+            found.append((levels, False, logic.prelude_for_enable(1)))
+    return found
 
 
 def side_states(flop, arcs, related):
@@ -211,34 +429,46 @@ def _delay_job(related, pin, timing_type, group, template, grids, levels, relate
                state, template, grids[template], prelude, related_rising=related_rising)
 
 
-def capacitance_states(flop, pin):
+def capacitance_states(logic, pin):
     """Every level of the other inputs, both edge orders of the pin, and both stored states where no
-    asserted pin fixes it, as (levels, starting level of the pin, prelude)."""
-    others = [name for name in flop.inputs if name != pin]
+    asserted pin or open latch fixes it, as (levels, starting level of the pin, prelude)."""
+    others = [name for name in logic.inputs if name != pin]
     states = []
     for levels in minterms(None, others):
         for start in (0, 1):
             before = levels | {pin: start}
-            if any(before[name] == 0 for name in flop.asserted):
+            if isinstance(logic, Flop):
+                if any(before[name] == 0 for name in logic.asserted):
+                    states.append((levels, start, None))
+                else:
+                    states += [(levels, start, logic.prelude_for(stored)) for stored in (0, 1)]
+            elif before[logic.clock] == logic.open_level:
                 states.append((levels, start, None))
+            elif isinstance(logic, Latch):
+                states += [(levels, start, logic.prelude_for(stored)) for stored in (0, 1)]
             else:
-                states += [(levels, start, flop.prelude_for(stored)) for stored in (0, 1)]
+                states += [(levels, start, logic.prelude_for_enable(stored)) for stored in (0, 1)]
     return states
 
 
 def capacitance_jobs(cell):
-    flop = flop_of(cell)
     return [Job(_ident(pin, "capacitance"), "capacitance", pin, "", "", "capacitance", None, None, (), "", ())
-            for pin in flop.inputs]
+            for pin in logic_of(cell).inputs]
 
 
 def sample_jobs(cell, grids):
     return asynchronous_jobs(cell, grids) + pulse_jobs(cell, grids) + delay_jobs(cell, grids) + capacitance_jobs(cell)
 
 
-def cell_jobs(cell, grids):
-    """Every table of the cell's whole library."""
-    return sample_jobs(cell, grids)
+def cell_jobs(cell, grids, sample=False):
+    """Every table of the cell's whole library, or of the CI sample, which leaves setup and hold out."""
+    if sample:
+        return sample_jobs(cell, grids)
+    logic = logic_of(cell)
+    found = clocked_jobs(cell, grids) + pulse_jobs(cell, grids) + delay_jobs(cell, grids) + capacitance_jobs(cell)
+    if isinstance(logic, Flop) and logic.asserted:
+        found = asynchronous_jobs(cell, grids) + found
+    return found
 
 
 def constraint_jobs(cell, grids):

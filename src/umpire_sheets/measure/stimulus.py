@@ -76,17 +76,44 @@ def pwl_text(points):
     return " ".join(f"{time:.6g}p {volts:.6g}" for time, volts in points)
 
 
+@dataclass(frozen=True)
+class Prelude:
+    """Levels held from time zero, pins toggled one after another, and then every pin that differs from the
+    test's own initial level returned to it, in the order of start."""
+
+    start: tuple[tuple[str, int], ...]
+    toggles: tuple[str, ...] = ()
+
+    def __iter__(self):
+        return iter((list(self.start), list(self.toggles)))
+
+
 def place(events, initial, prelude=None):
     """Put relative events on an absolute time axis.
 
     The events are Edges with times relative to any origin. A prelude (pin, asserted level) holds an
     asynchronous pin asserted from time zero and releases it early, so that the operating point fixes
-    the stored state; the events then start a settling time later.
+    the stored state; a Prelude sets the state through the cell's own clock or transparent phase. The
+    events then start a settling time later.
     """
     initial = dict(initial)
     edges = []
     start = LEAD_PS
-    if prelude:
+    if isinstance(prelude, Prelude):
+        levels = initial | dict(prelude.start)
+        steps = [(pin, None) for pin in prelude.toggles] + [(pin, initial[pin]) for pin, _ in prelude.start]
+        at = LEAD_PS
+        for pin, wanted in steps:
+            level = 1 - levels[pin] if wanted is None else wanted
+            if level == levels[pin]:
+                continue
+            edge = Edge(pin, at + ramp(PRELUDE_SLEW_PS) / 2, bool(level), PRELUDE_SLEW_PS)
+            edges.append(edge)
+            levels[pin] = level
+            at = edge.end + SETTLE_PS
+        initial |= dict(prelude.start)
+        start = at
+    elif prelude:
         pin, asserted = prelude
         initial[pin] = asserted
         release = Edge(pin, LEAD_PS + ramp(PRELUDE_SLEW_PS) / 2, not asserted, PRELUDE_SLEW_PS)

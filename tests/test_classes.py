@@ -1,0 +1,184 @@
+import dataclasses
+
+import pytest
+
+from umpire_sheets.kit import paths
+from umpire_sheets.kit.liberty import read_library
+from umpire_sheets.liberty import grids as grid_file
+from umpire_sheets.measure import plan
+from umpire_sheets.measure.stimulus import LEAD_PS, PRELUDE_SLEW_PS, SETTLE_PS, Edge, Prelude, place, ramp
+
+NAMES = {short: short + "_ASAP7_75t_R" for short in ("DFFASRHQNx1", "DFFHQNx2", "SDFHx1", "DHLx1", "DLLx1", "ICGx2")}
+
+
+@pytest.fixture(scope="module")
+def cells():
+    return read_library(paths.liberty_path("TT"), cells=list(NAMES.values())).cells
+
+
+@pytest.fixture(scope="module")
+def grids():
+    return grid_file.load("lib/grids.toml", "TT")
+
+
+def jobs_of(cells, grids, short, kind=None):
+    found = plan.cell_jobs(cells[NAMES[short]], grids)
+    return [job for job in found if kind is None or job.kind == kind]
+
+
+# statetable
+
+TABLE = 'L L L : - : L , \\\n   L L H : - : H ,\\\n   L H L : - : H ,\\\n   L H H : - : H ,\\\n   H - - : - : N '
+
+
+def test_statetable_rows():
+    rows = plan.statetable_rows(TABLE)
+    assert rows[0] == (("L", "L", "L"), "L")
+    assert rows[-1] == (("H", "-", "-"), "N")
+    assert len(rows) == 5
+
+
+@pytest.mark.parametrize("garbled", ["L L L : L , H - - : - : N", "L L L : - : , H - - : - : N", ""])
+def test_garbled_statetable_fails(garbled):
+    with pytest.raises(ValueError, match="statetable row"):
+        plan.statetable_rows(garbled)
+
+
+def test_gate_enable_is_ena_or_se(cells):
+    gate = plan.gate_of(cells[NAMES["ICGx2"]])
+    assert (gate.clock, gate.output, gate.enables) == ("CLK", "GCLK", ("ENA", "SE"))
+    for ena in (0, 1):
+        for se in (0, 1):
+            assert gate.enable({"CLK": 0, "ENA": ena, "SE": se}) == int(ena or se)
+
+
+def test_gate_that_does_not_hold_while_high_is_refused(cells):
+    cell = cells[NAMES["ICGx2"]]
+    sequential = dict(cell.sequential, table=TABLE.replace("H - - : - : N", "H - - : - : L"))
+    with pytest.raises(ValueError, match="does not hold its state"):
+        plan.gate_of(dataclasses.replace(cell, sequential=sequential))
+
+
+def test_latches(cells):
+    high, low = plan.latch_of(cells[NAMES["DHLx1"]]), plan.latch_of(cells[NAMES["DLLx1"]])
+    assert (high.clock, high.data, high.output, high.open_level) == ("CLK", "D", "Q", 1)
+    assert low.open_level == 0
+    assert [high.shown(stored) for stored in (0, 1)] == [0, 1]
+
+
+def test_latch_enable_that_is_no_pin_is_refused(cells):
+    cell = cells[NAMES["DHLx1"]]
+    with pytest.raises(ValueError, match="not a clock pin"):
+        plan.latch_of(dataclasses.replace(cell, sequential=dict(cell.sequential, enable='"CLK * D"')))
+
+
+# preludes
+
+def test_clocked_prelude_captures_then_returns():
+    events = [Edge("CLK", 0.0, True, 20.0)]
+    drive, _ = place(events, {"CLK": 0, "D": 1}, Prelude((("D", 0),), ("CLK", "CLK")))
+    assert drive.initial == {"CLK": 0, "D": 0}
+    found = [(edge.pin, edge.rising) for edge in drive.edges]
+    assert found == [("CLK", True), ("CLK", False), ("D", True), ("CLK", True)]
+    first = drive.edges[0]
+    assert first.start == pytest.approx(LEAD_PS)
+    assert drive.edges[1].start == pytest.approx(first.end + SETTLE_PS)
+    assert drive.edges[3].start == pytest.approx(drive.edges[2].end + SETTLE_PS)
+    for pin in ("CLK", "D"):
+        drive.pwl(pin, 0.7)
+
+
+def test_latch_prelude_closes_before_data_returns():
+    drive, _ = place([Edge("CLK", 0.0, True, 10.0)], {"CLK": 0, "D": 1}, Prelude((("CLK", 1), ("D", 0))))
+    assert [(edge.pin, edge.rising) for edge in drive.edges] == [("CLK", False), ("D", True), ("CLK", True)]
+    assert drive.edges[0].slew_ps == PRELUDE_SLEW_PS
+
+
+def test_asynchronous_prelude_is_unchanged():
+    drive, shift = place([Edge("CLK", 0.0, True, 10.0)], {"CLK": 0, "RESETN": 1}, ("RESETN", 0))
+    release = drive.edges[0]
+    assert (release.pin, release.rising, release.start) == ("RESETN", True, LEAD_PS)
+    assert drive.edges[1].start == pytest.approx(release.end + SETTLE_PS)
+    assert shift == pytest.approx(release.end + SETTLE_PS + ramp(10.0) / 2)
+
+
+# jobs per class
+
+def test_every_class_is_planned(cells):
+    for name in NAMES.values():
+        assert plan.check_class(cells[name]) == plan.cell_class(cells[name])
+
+
+def test_flop_hold_is_searched_in_both_stored_states(cells, grids):
+    holds = jobs_of(cells, grids, "DFFHQNx2", "hold")
+    for group in ("rise_constraint", "fall_constraint"):
+        found = {job.ident.rsplit("/", 1)[1]: job for job in holds if job.group == group}
+        assert set(found) == {"static", "toggle"}
+        assert found["static"].stored + found["toggle"].stored == 1
+    flop = plan.flop_of(cells[NAMES["DFFHQNx2"]])
+    # holding D low after the clock keeps QN high (next_state !D)
+    static = next(job for job in holds if job.group == "rise_constraint" and job.ident.endswith("static"))
+    assert static.stored == flop.captured({"D": 0}) == 1
+
+
+def test_flop_setup_starts_from_the_other_state(cells, grids):
+    flop = plan.flop_of(cells[NAMES["DFFHQNx2"]])
+    for job in jobs_of(cells, grids, "DFFHQNx2", "setup"):
+        new = int(job.group == "rise_constraint")
+        assert job.stored == 1 - flop.captured({"D": new})
+        assert isinstance(job.prelude, Prelude) and job.prelude.toggles == ("CLK", "CLK")
+
+
+def test_scan_flop_follows_the_kit_when_list(cells, grids):
+    setups = jobs_of(cells, grids, "SDFHx1", "setup")
+    found = sorted({(job.pin, job.when, job.state) for job in setups})
+    assert found == [
+        ("D", "(!SE * !SI)", (("SE", 0), ("SI", 0))), ("D", "(!SE * SI)", (("SE", 0), ("SI", 1))),
+        ("SE", "(!D * SI)", (("D", 0), ("SI", 1))), ("SE", "(D * !SI)", (("D", 1), ("SI", 0))),
+        ("SI", "(!D * SE)", (("D", 0), ("SE", 1))), ("SI", "(D * SE)", (("D", 1), ("SE", 1))),
+    ]
+    assert len(jobs_of(cells, grids, "SDFHx1", "hold")) == 2 * len(setups)
+
+
+def test_latch_and_gate_checks_have_no_prelude(cells, grids):
+    for short, edge in (("DHLx1", "falling"), ("DLLx1", "rising"), ("ICGx2", "rising")):
+        found = [job for job in jobs_of(cells, grids, short) if job.kind in ("setup", "hold")]
+        assert len(found) == (4 if short != "ICGx2" else 8)
+        assert all(job.prelude is None and job.timing_type.endswith(edge) for job in found)
+
+
+def test_gate_delays(cells, grids):
+    delays = jobs_of(cells, grids, "ICGx2", "delay")
+    assert {job.timing_type for job in delays} == {"combinational"}
+    rises = sorted(job.state for job in delays if job.group == "cell_rise")
+    assert rises == [(("ENA", 0), ("SE", 1)), (("ENA", 1), ("SE", 0)), (("ENA", 1), ("SE", 1))]
+    falls = [job for job in delays if job.group == "cell_fall"]
+    assert len(falls) == 4 and all(job.prelude.start[0] == ("CLK", 0) for job in falls)
+
+
+def test_latch_delays(cells, grids):
+    found = {(job.related_pin, job.timing_type, job.group): job for job in jobs_of(cells, grids, "DLLx1", "delay")}
+    assert set(found) == {("CLK", "falling_edge", "cell_rise"), ("CLK", "falling_edge", "cell_fall"),
+                          ("D", "combinational", "cell_rise"), ("D", "combinational", "cell_fall")}
+    opening = found[("CLK", "falling_edge", "cell_rise")]
+    assert opening.related_rising is False and opening.levels == {"D": 1}
+    assert opening.prelude == Prelude((("CLK", 0), ("D", 0)))
+    assert found[("D", "combinational", "cell_fall")].levels == {"CLK": 0}
+
+
+def test_capacitance_states_per_class(cells):
+    gate = plan.gate_of(cells[NAMES["ICGx2"]])
+    states = plan.capacitance_states(gate, "ENA")
+    # with CLK high the latch holds either value; with CLK low it is open
+    assert len(states) == 4 * 2 + 4
+    latch = plan.latch_of(cells[NAMES["DHLx1"]])
+    assert len(plan.capacitance_states(latch, "D")) == 2 + 2 * 2
+    flop = plan.flop_of(cells[NAMES["SDFHx1"]])
+    assert len(plan.capacitance_states(flop, "SE")) == 8 * 2 * 2
+
+
+def test_sample_is_unchanged_by_the_whole_library(cells, grids):
+    sample = plan.cell_jobs(cells[NAMES["DFFASRHQNx1"]], grids, sample=True)
+    whole = plan.cell_jobs(cells[NAMES["DFFASRHQNx1"]], grids)
+    assert {job.ident for job in sample} < {job.ident for job in whole}
+    assert {job.kind for job in whole} - {job.kind for job in sample} == {"setup", "hold"}
