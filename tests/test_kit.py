@@ -227,6 +227,31 @@ def test_library_small_case():
     assert library.templates["constraint_template_2x2"].index == ((5.0, 10.0), (5.0, 10.0))
 
 
+def test_library_clock_gate_and_latches():
+    library = read_library(paths.liberty_path("TT"), ["ICGx2_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "DLLx1_ASAP7_75t_R"])
+    gate = library.cells["ICGx2_ASAP7_75t_R"]
+    assert gate.clock_gating == "latch_posedge_precontrol"
+    assert gate.sequential_kind == "statetable"
+    assert gate.sequential_names == ("CLK ENA SE", "IQ")
+    assert gate.sequential == {"table": "L L L : - : L, L L H : - : H, L H L : - : H, L H H : - : H, H - - : - : N"}
+    assert gate.pins["IQ"].direction == "internal"
+    assert gate.pins["IQ"].attributes == {"internal_node": "IQ"}
+    assert gate.pins["GCLK"].function is None
+    assert gate.pins["GCLK"].attributes["state_function"] == "CLK & IQ"
+    for pin, flag in (("GCLK", "clock_gate_out_pin"), ("CLK", "clock_gate_clock_pin"),
+                      ("ENA", "clock_gate_enable_pin"), ("SE", "clock_gate_test_pin")):
+        assert gate.pins[pin].attributes[flag] == "true"
+    assert library.cells["DHLx1_ASAP7_75t_R"].sequential == {"data_in": "D", "enable": "CLK"}
+    assert library.cells["DLLx1_ASAP7_75t_R"].sequential == {"data_in": "D", "enable": "!CLK"}
+    assert library.cells["DLLx1_ASAP7_75t_R"].clock_gating is None
+
+
+def test_library_statetable_continuation_lines():
+    cell = read_library(CASES / "clock_gate.lib").cells["ICGTEST_ASAP7_75t_R"]
+    assert cell.sequential == {"table": "L L : - : L, L H : - : H, H - : - : N"}
+    assert cell.pins["EN"].attributes == {"clock_gate_enable_pin": "true"}
+
+
 # kit liberty, failures
 
 def test_library_missing_file():
@@ -257,6 +282,13 @@ def test_library_missing_group(name, pattern):
     for cells in (None, ["DFFTEST_ASAP7_75t_R"]):
         with pytest.raises(KitError, match=pattern):
             read_library(CASES / name, cells)
+
+
+def test_library_short_statetable_row():
+    pattern = r"short_statetable_row\.lib \(line 30\): cell ICGTEST_ASAP7_75t_R statetable row 2 has 1 input values"
+    for cells in (None, ["ICGTEST_ASAP7_75t_R"]):
+        with pytest.raises(KitError, match=pattern):
+            read_library(CASES / "short_statetable_row.lib", cells)
 
 
 # netlist preparation

@@ -1,8 +1,33 @@
 from dataclasses import dataclass, field
 
+STATETABLE_INPUTS = {"L", "H", "-", "L/H", "H/L", "R", "F", "~R", "~F"}
+STATETABLE_STATES = {"L", "H", "-", "L/H", "H/L"}
+STATETABLE_NEXT = STATETABLE_STATES | {"X", "N"}
+
 
 class KitError(Exception):
     pass
+
+
+def statetable(table, inputs, nodes):
+    """A statetable's table on one line, every row checked against the group's input and node names."""
+    rows = []
+    for number, row in enumerate(table.split(","), 1):
+        parts = row.split(":")
+        if len(parts) != 3:
+            raise ValueError(f"statetable row {number} ({row.strip()!r}) is not inputs : state : next state")
+        fields = [part.split() for part in parts]
+        for values, names, allowed, what in zip(fields, (inputs, nodes, nodes),
+                                                (STATETABLE_INPUTS, STATETABLE_STATES, STATETABLE_NEXT),
+                                                ("input", "state", "next state")):
+            if len(values) != len(names):
+                raise ValueError(f"statetable row {number} has {len(values)} {what} values "
+                                 f"for {' '.join(names)}")
+            unknown = [value for value in values if value not in allowed]
+            if unknown:
+                raise ValueError(f"statetable row {number} has {what} value {unknown[0]!r}")
+        rows.append(" : ".join(" ".join(values) for values in fields))
+    return ", ".join(rows)
 
 
 @dataclass(frozen=True)

@@ -4,7 +4,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.types import ArithExpression, EscapedString, WithUnit
 
-from .description import Arc, Cell, KitError, Library, Pin, Template
+from .description import Arc, Cell, KitError, Library, Pin, Template, statetable
 
 UNITS = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
          "leakage_power_unit", "capacitive_load_unit")
@@ -19,7 +19,9 @@ ATTRIBUTES = (
     "default_cell_leakage_power", "in_place_swap_mode",
 )
 PIN_ATTRIBUTES = ("related_power_pin", "related_ground_pin", "input_voltage",
-                  "output_voltage", "power_down_function")
+                  "output_voltage", "power_down_function", "state_function", "internal_node",
+                  "clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_test_pin",
+                  "clock_gate_out_pin")
 SEQUENTIAL_KINDS = ("ff", "latch", "statetable")
 
 _CELL = re.compile(r'^[ \t]*cell\s*\(\s*"?([^\s")]+)"?\s*\)\s*\{', re.M)
@@ -225,9 +227,21 @@ class _Reader:
         if len(found) != 1:
             self.fail(f"{where} has {len(found)} ff/latch/statetable groups, needs one", line)
         item = found[0]
+        names = tuple(map(_text, item.args))
         attributes = {attribute.name: _text(attribute.value) for attribute in item.attributes
                       if attribute.name != "power_down_function"}
-        return item.group_name, tuple(map(_text, item.args)), attributes
+        if item.group_name == "statetable":
+            if len(names) != 2:
+                self.fail(f"{where} statetable has {len(names)} name lists, needs inputs and nodes", line)
+            if "table" not in attributes:
+                self.fail(f"{where} statetable has no table", line)
+            # the kit continues the table string over lines with a backslash, which is dropped here
+            joined = re.sub(r"\\[ \t]*\r?\n", " ", attributes["table"].strip('"'))
+            try:
+                attributes["table"] = statetable(joined, names[0].split(), names[1].split())
+            except ValueError as error:
+                self.fail(f"{where} {error}", line)
+        return item.group_name, names, attributes
 
 
 def _cut(text, cells, path):
