@@ -61,6 +61,9 @@ library ({{ name }}) {
 {% set cell = entry.cell %}
   cell ({{ cell.name }}) {
     area : {{ cell.area | number }};
+{% if cell.clock_gating %}
+    clock_gating_integrated_cell : {{ cell.clock_gating }};
+{% endif %}
 {% for pg_name, pg_type, voltage_name in cell.pg_pins %}
     pg_pin ({{ pg_name }}) {
       pg_type : {{ pg_type }};
@@ -113,13 +116,12 @@ library ({{ name }}) {
 {% endfor %}
     }
 {% endfor %}
-{% if cell.sequential_kind %}
-    {{ cell.sequential_kind }} ({{ cell.sequential_names | join(',') }}) {
-{% for key, value in cell.sequential.items() %}
-      {{ key }} : {{ value | quoted(key) }};
+{% set storage_names, storage_attributes = storage[cell.name] %}
+    {{ cell.sequential_kind }} ({{ storage_names }}) {
+{% for key, value in storage_attributes %}
+      {{ key }} : {{ value }};
 {% endfor %}
     }
-{% endif %}
   }
 {% endfor %}
 }
