@@ -22,7 +22,7 @@ gates:
 	$(UMPIRE) unseen $(SAMPLE) --jobs $(JOBS)
 	$(UMPIRE) sweep $(SAMPLE) --jobs $(JOBS)
 	$(UMPIRE) paths $(SAMPLE) --out-dir build/gates --jobs $(JOBS)
-	$(UMPIRE) yosys $(SAMPLE) --out-dir build/gates
+	$(UMPIRE) yosys $(SAMPLE) $(filter-out lib/TT/$(notdir $(SAMPLE)),$(wildcard lib/TT/*.lib)) --out-dir build/gates
 
 twin:
 	cp $(SAMPLE) lib/TT/

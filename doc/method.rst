@@ -114,7 +114,7 @@ Accuracy gates and second computations
 
 The sweep shares the search's stimulus and deck templates and none of its measurement code. Each of its runs is the rendered deck with ``.meas`` lines added, run by ``ngspice -b`` in a folder of its own. The offset is read back from the measured 50 % crossings of the two inputs (or of the pulse's two edges). The verdict is the sweep's own arithmetic on the measured times, with the specification's figures stated again in ``gates/sweep.py``: a capture passes when the output's last 50 % crossing towards its new value lies within 1.1 times the reference delay of the watched edge, and no crossing of the 10 % band edge away from the new value follows it. A removal passes when the output's minimum and maximum stay within 10 % of the supply of its old level. The reference delay is the batch run's own, measured to the output's first 50 % crossing with the constrained event 300 ps away. A criterion error in ``measure/criteria.py`` therefore moves the Liberty and not the sweep (``[[fault]] pushout_doubled``).
 
-Yosys maps a small design of asynchronous and plain flops onto the written library with ``dfflibmap`` (``umpire-sheets yosys``).
+Yosys maps a small design of asynchronous and plain flops with ``dfflibmap`` onto the given libraries that hold DFFASRHQNx1 or DFFHQNx2 (``umpire-sheets yosys``). A second design instantiates DHLx1, DLLx1, SDFHx1 and ICGx2 by name and is read against the libraries that hold them, checked with ``hierarchy -check``. Each design takes in only the cells that the given libraries hold, and each of those must appear in its netlist. A library that holds none of the six cells, or that Yosys cannot read, fails the check.
 
 Rules for the parts not built yet
 ---------------------------------

@@ -95,7 +95,7 @@ GATES = {
     "unseen": ("umpire_sheets.gates.unseen", "direct searches at fixed off-grid points against the Liberty"),
     "sweep": ("umpire_sheets.gates.sweep", "brute-force offset sweeps read back from the waveforms"),
     "paths": ("umpire_sheets.gates.timed_paths", "OpenSTA arrivals against an ngspice run of whole paths"),
-    "yosys": ("umpire_sheets.gates.yosys_map", "Yosys maps a small design with the Liberty"),
+    "yosys": ("umpire_sheets.gates.yosys_map", "Yosys maps small designs onto the Liberty files"),
     "tmax": ("umpire_sheets.study", "the tmax accuracy study against a 0.1 ps step"),
 }
 

@@ -7,11 +7,14 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
-DESIGN = ROOT / "tests" / "cases" / "yosys" / "flops.v"
-TOP = "flops"
-CELL = "DFFASRHQNx1_ASAP7_75t_R"
+DESIGNS = ROOT / "tests" / "cases" / "yosys"
+SUFFIX = "_ASAP7_75t_R"
+FLOP_CELLS = ("DFFASRHQNx1" + SUFFIX, "DFFHQNx2" + SUFFIX)
+NAMED_CELLS = tuple(short + SUFFIX for short in ("DHLx1", "DLLx1", "SDFHx1", "ICGx2"))
+CELLS = FLOP_CELLS + NAMED_CELLS
 YOSYS_TIMEOUT_S = 300
 _MESSAGE = re.compile(r"^\s*(Warning|ERROR):\s*(.*)")
+_CELL = re.compile(r'^[ \t]*cell\s*\(\s*"?([^\s")]+)"?\s*\)', re.M)
 
 # yosys warns about every process with both an asynchronous set and reset, whatever the library
 EXPECTED_WARNINGS = (re.compile(r"Complex async reset for dff `\\q_async'\."),)
@@ -21,17 +24,48 @@ class MappingError(Exception):
     pass
 
 
-def script(liberty_path, stat_path, netlist_path):
-    liberty = f'"{liberty_path}"'
-    return "; ".join([
-        f"read_liberty -lib {liberty}",
-        f'read_verilog "{DESIGN}"',
-        f"synth -top {TOP}",
-        f"dfflibmap -liberty {liberty}",
-        f"hierarchy -check -top {TOP}",
-        f'tee -q -o "{stat_path}" stat -json',
-        f'write_verilog -noattr "{netlist_path}"',
-    ])
+def define(cell):
+    """The Verilog macro that puts the cell's part of a design in."""
+    return "HAS_" + cell.removesuffix(SUFFIX)
+
+
+def held_cells(liberty_path):
+    path = Path(liberty_path)
+    if not path.is_file():
+        raise MappingError(f"{path}: no such file")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MappingError(f"{path}: cannot be read ({error})") from None
+    names = set(_CELL.findall(text))
+    held = [cell for cell in CELLS if cell in names]
+    if not held:
+        raise MappingError(f"{path}: holds none of {', '.join(CELLS)}")
+    return held
+
+
+def runs(liberty_paths):
+    """Each design with the libraries that hold one of its cells, and the cells it must show."""
+    held = {Path(path).resolve(): held_cells(path) for path in liberty_paths}
+    found = []
+    for top, cells in (("flops", FLOP_CELLS), ("named", NAMED_CELLS)):
+        libraries = [path for path, names in held.items() if set(names) & set(cells)]
+        expected = [cell for cell in cells if any(cell in names for names in held.values())]
+        if libraries:
+            found.append((top, libraries, expected))
+    return found
+
+
+def script(top, liberty_paths, expected, stat_path, netlist_path):
+    defines = " ".join(f"-D{define(cell)}" for cell in expected)
+    commands = [f'read_liberty -lib "{path}"' for path in liberty_paths]
+    commands.append(f'read_verilog {defines} "{DESIGNS / f"{top}.v"}"')
+    if top == "flops":
+        commands += [f"synth -top {top}", "dfflibmap " + " ".join(f'-liberty "{path}"' for path in liberty_paths)]
+    commands += [f"hierarchy -check -top {top}",
+                 f'tee -q -o "{stat_path}" stat -json',
+                 f'write_verilog -noattr "{netlist_path}"']
+    return "; ".join(commands)
 
 
 def check_messages(text):
@@ -46,38 +80,39 @@ def check_messages(text):
         raise MappingError(f"yosys {'error' if kind == 'ERROR' else 'warning'}: {message.strip()}")
 
 
-def cell_counts(stat_text):
+def cell_counts(stat_text, top):
     try:
         design = json.loads(stat_text)["modules"]
-        counts = design[f"\\{TOP}"]["num_cells_by_type"]
+        counts = design[f"\\{top}"]["num_cells_by_type"]
     except (ValueError, KeyError, TypeError) as error:
         raise MappingError(f"the yosys stat report cannot be read ({type(error).__name__}: {error})") from None
     if not isinstance(counts, dict) or not all(isinstance(value, int) for value in counts.values()):
-        raise MappingError("the yosys stat report has no cell counts for the top module")
+        raise MappingError(f"the yosys stat report has no cell counts for {top}")
     return counts
 
 
-def check_counts(counts):
+def check_counts(counts, expected):
     flops = [name for name in counts if name.startswith("$") and re.search(r"dff|latch|^\$_?sr", name, re.I)]
     if flops:
         raise MappingError(f"flip-flops left unmapped after dfflibmap: {', '.join(sorted(flops))}")
-    if counts.get(CELL, 0) < 1:
+    missing = [cell for cell in expected if counts.get(cell, 0) < 1]
+    if missing:
         mapped = ", ".join(f"{name} {count}" for name, count in sorted(counts.items())) or "no cells"
-        raise MappingError(f"{CELL} is missing from the mapped netlist ({mapped})")
+        raise MappingError(f"{', '.join(missing)} missing from the mapped netlist ({mapped})")
 
 
-def run_yosys(liberty_path, out_dir):
+def run_yosys(top, liberty_paths, expected, out_dir):
     if not shutil.which("yosys"):
         raise MappingError("yosys is not on PATH")
-    for needed in (liberty_path, DESIGN):
-        if not Path(needed).is_file():
-            raise MappingError(f"{needed}: no such file")
+    design = DESIGNS / f"{top}.v"
+    if not design.is_file():
+        raise MappingError(f"{design}: no such file")
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    stat_path = out_dir / "yosys_stat.json"
+    stat_path = out_dir / f"{top}_stat.json"
     stat_path.unlink(missing_ok=True)
-    command = ["yosys", "-q", "-l", str(out_dir / "yosys_map.log"),
-               "-p", script(Path(liberty_path).resolve(), stat_path, out_dir / "flops_mapped.v")]
+    command = ["yosys", "-q", "-l", str(out_dir / f"yosys_{top}.log"),
+               "-p", script(top, liberty_paths, expected, stat_path, out_dir / f"{top}_mapped.v")]
     try:
         done = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                               timeout=YOSYS_TIMEOUT_S)
@@ -92,21 +127,26 @@ def run_yosys(liberty_path, out_dir):
     return stat_path.read_text()
 
 
-def check(liberty_path, out_dir):
-    check_counts(cell_counts(run_yosys(liberty_path, out_dir)))
+def check(liberty_paths, out_dir):
+    """Run each design that a given library has cells for, and return the cells found."""
+    found = []
+    for top, libraries, expected in runs(liberty_paths):
+        check_counts(cell_counts(run_yosys(top, libraries, expected, out_dir), top), expected)
+        found += expected
+    return found
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="yosys_map", description=f"map flops onto {CELL} with yosys")
-    parser.add_argument("liberty")
+    parser = argparse.ArgumentParser(prog="yosys_map", description="map small designs onto the Liberty files with yosys")
+    parser.add_argument("liberty", nargs="+")
     parser.add_argument("--out-dir", default="build/gates")
     options = parser.parse_args(argv)
     try:
-        check(options.liberty, options.out_dir)
+        found = check(options.liberty, options.out_dir)
     except (MappingError, OSError) as error:
         print(f"yosys map: FAIL: {error}")
         sys.exit(1)
-    print(f"yosys map: pass ({CELL} in the mapped netlist)")
+    print(f"yosys map: pass ({', '.join(found)} in the netlists)")
     sys.exit(0)
 
 

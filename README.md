@@ -34,7 +34,7 @@ Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. SIGNOFF
 | `umpire-sheets unseen LIB` | direct searches at fixed off-grid points against the Liberty (2 ps) |
 | `umpire-sheets sweep LIB` | brute-force offset sweeps as ngspice batch runs, read back and judged from their own `.meas` results, against the Liberty (0.75 ps; `--cell`, `--only` to select) |
 | `umpire-sheets paths LIB` | OpenSTA arrivals against an ngspice run of whole paths (10 %) |
-| `umpire-sheets yosys LIB` | Yosys maps a small design with the Liberty |
+| `umpire-sheets yosys LIB [LIB ...]` | Yosys maps small designs onto the Liberty files |
 
 Every command that simulates (`char`, `unseen`, `sweep`, `paths` and `tmax`) takes `--jobs N`, the number of worker processes, which defaults to the cores the process may use. `paths` makes its one ngspice run inside the command process, so there the count is only checked. `make gates JOBS=N` passes the count on to the gates.
 
