@@ -1,0 +1,2 @@
+[TT.mpw_constraint_template_7x7]
+index_1 = ["5", "10"]
