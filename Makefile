@@ -1,10 +1,14 @@
 PYTHON ?= .venv/bin/python
 JOBS ?= $(shell nproc)
 SAMPLE = build/lib/TT/DFFASRHQNx1_ASAP7_75t_R.sample.lib
+# the cells of lib/cells.txt
+RELEASE_LIBS = build/lib/TT/DFFASRHQNx1_ASAP7_75t_R.lib build/lib/TT/DFFHQNx2_ASAP7_75t_R.lib \
+	build/lib/TT/SDFHx1_ASAP7_75t_R.lib build/lib/TT/DHLx1_ASAP7_75t_R.lib build/lib/TT/DLLx1_ASAP7_75t_R.lib \
+	build/lib/TT/ICGx2_ASAP7_75t_R.lib
 # the package is run from src, so that a patched copy of the tree runs its own code
 UMPIRE = PYTHONPATH=src $(PYTHON) -m umpire_sheets.cli
 
-.PHONY: install sample test gates twin grids signoff fault-build fault-sweep fault-paths
+.PHONY: install sample test gates twin grids release signoff fault-build fault-sweep fault-paths
 
 .venv/bin/python:
 	python3 -m venv .venv
@@ -29,6 +33,14 @@ twin:
 
 grids:
 	$(UMPIRE) grids --corners TT --out lib/grids.toml
+
+# the sample is rebuilt as well, so that the committed sample stays on the committed grids
+release: install
+	$(UMPIRE) char --corner TT --cells lib/cells.txt --out build/lib --jobs $(JOBS)
+	$(UMPIRE) refine --corner TT --cells lib/cells.txt --lib build/lib --jobs $(JOBS)
+	$(UMPIRE) char --corner TT --cells lib/cells.txt --out build/lib --jobs $(JOBS)
+	$(UMPIRE) char --sample --jobs $(JOBS)
+	cp $(RELEASE_LIBS) $(SAMPLE) lib/TT/
 
 signoff:
 	signoff run signoff/umpire.toml

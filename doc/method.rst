@@ -73,7 +73,14 @@ The build compares the kit cell's timing groups (pin, related pin, timing type a
 
 A library is written as ``CELL.lib`` only when it holds every kit timing group of the cell. A build without ``--sample`` that lacks any group is written as ``CELL.partial.lib``, the sample as ``CELL.sample.lib``, and an ``--arcs`` build as ``CELL.arcs.lib`` or ``CELL.sample.arcs.lib``, so a narrowed build never replaces a whole one. The header of each names the groups it lacks.
 
-The index values come from ``lib/grids.toml``, written from the kit templates by ``umpire-sheets grids``, with 50 and 60 ps added to the pulse-width grid where the floor begins. A table is one job, so the written values do not depend on the worker count. Every entry is traced in ``CELL.trace.json`` beside the Liberty in the build folder, with its bracket, root estimate, and the deck hash of each run; ``umpire-sheets trace`` prints them.
+The index values come from ``lib/grids.toml``, written from the kit templates by ``umpire-sheets grids``, with 50 and 60 ps added to the pulse-width grid where the floor begins. Every build searches exactly the committed points. A table is one job, so the written values do not depend on the worker count. Every entry is traced in ``CELL.trace.json`` beside the Liberty in the build folder, with its bracket, root estimate, and the deck hash of each run; ``umpire-sheets trace`` prints them.
+
+Grid refinement
+---------------
+
+The grids are kept per corner and per table template, and every cell and table of a template shares them. ``make release`` builds the cells of ``lib/cells.txt``, and ``umpire-sheets refine`` then searches each constraint table directly at the centre of every grid cell (the midpoint of each interval of a 1-D pulse-width table). Each search is one entry of the table's own job, hinted with the Liberty's value there. Where the bilinear value of the written table misses the direct value by more than 1 ps, both intervals of that grid cell miss, and each gains its midpoint as an index point. An unconditional table is compared with the largest direct value of its states. One release run adds at most one round of midpoints to an axis, and an axis is refined at most twice, counted by ``refined`` in ``lib/grids.toml``. An interval that misses on an axis already refined twice keeps its width and is reported as refused. The cells and the sample are then rebuilt on the refined grids and copied to ``lib/TT``.
+
+``refine`` reads ``CELL.lib`` of each cell and stops with exit status 2 when a Liberty or a planned table is missing, or when a table is not on the grid of the grid file. A failed search stops it with exit status 1 after naming the search, and the grid file is then left as it was. The worst miss of every interval, where it was found and whether the interval gained a point are written to ``refine.csv`` beside the Liberty.
 
 Interrupts and resuming
 -----------------------

@@ -52,6 +52,12 @@ def command_grids(options):
         raise InputError(f"{options.out}: cannot write the grid file ({error.strerror})") from None
 
 
+def command_refine(options):
+    from . import char, release
+
+    return release.refine(options.corner, char.read_cells(options.cells), options.lib, options.jobs, options.grids)
+
+
 def trace_lines(path, ident):
     """The printed runs of every job in one trace file whose name holds ident."""
     try:
@@ -137,6 +143,14 @@ def main(argv=None):
     grids.add_argument("--corners", default="TT")
     grids.add_argument("--out", default="lib/grids.toml")
     grids.set_defaults(run=command_grids)
+
+    refine = commands.add_parser("refine", help="add grid midpoints where interpolation misses a direct search")
+    refine.add_argument("--corner", default="TT")
+    refine.add_argument("--cells", required=True, help="file with one cell a line")
+    refine.add_argument("--lib", default="build/lib", help="folder of the built Liberty, by corner")
+    add_jobs(refine)
+    refine.add_argument("--grids", default="lib/grids.toml")
+    refine.set_defaults(run=command_refine)
 
     trace = commands.add_parser("trace", help="print the runs behind the tables whose name holds ID")
     trace.add_argument("id")

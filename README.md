@@ -30,13 +30,14 @@ Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. SIGNOFF
 | --- | --- |
 | `umpire-sheets char --corner TT --cells cells.txt --out build/lib` | characterise the listed cells at one corner (`--sample` for the CI sample's tables, `--arcs` to select tables) |
 | `umpire-sheets grids` | write `lib/grids.toml` from the kit templates |
+| `umpire-sheets refine --corner TT --cells cells.txt --lib build/lib` | add index points to `lib/grids.toml` where interpolation of the built constraint tables misses a direct search by more than 1 ps |
 | `umpire-sheets trace ID` | print the brackets and deck hashes behind a table |
 | `umpire-sheets unseen LIB` | direct searches at fixed off-grid points against the Liberty (2 ps) |
 | `umpire-sheets sweep LIB` | brute-force offset sweeps as ngspice batch runs, read back and judged from their own `.meas` results, against the Liberty (0.75 ps; `--cell`, `--only` to select) |
 | `umpire-sheets paths LIB` | OpenSTA arrivals against an ngspice run of whole paths (10 %) |
 | `umpire-sheets yosys LIB` | Yosys maps a small design with the Liberty |
 
-Every command that simulates (`char`, `unseen`, `sweep`, `paths` and `tmax`) takes `--jobs N`, the number of worker processes, which defaults to the cores the process may use. `paths` makes its one ngspice run inside the command process, so there the count is only checked. `make gates JOBS=N` passes the count on to the gates.
+Every command that simulates (`char`, `refine`, `unseen`, `sweep`, `paths` and `tmax`) takes `--jobs N`, the number of worker processes, which defaults to the cores the process may use. `paths` makes its one ngspice run inside the command process, so there the count is only checked. `make gates JOBS=N` passes the count on to the gates.
 
 A cells file, Liberty, corner, cell, cache, trace file or output folder that cannot be used stops the command before any simulation, with one line on stderr and exit status 2. A cell is refused when its class (flip-flop, latch or clock gate) has no planner yet. Only the asynchronous flip-flop has one.
 
