@@ -80,10 +80,9 @@ def test_sample_names_what_it_leaves_out(kit_cell):
     assert "Kit timing groups left out of the sample on purpose:" in lines
     assert not complete
 
-    # without --sample the same groups are named, and the library is written as partial
-    lines, complete = char.coverage_lines(kit_cell, tables, planned, False, None, pending)
-    assert "Kit timing groups this version does not build, so the library is written as partial:" in lines
-    assert not complete
+    # a whole build plans setup and hold, so without --sample their absence must stand on signoff/pending
+    with pytest.raises(CoverageError, match="setup_rising"):
+        char.coverage_lines(kit_cell, tables, planned, False, None, pending)
 
 
 def test_a_kit_group_without_a_pending_row_fails(kit_cell):
@@ -163,7 +162,8 @@ def test_a_build_without_sample_is_written_as_partial(tmp_path, monkeypatch):
     written = sorted(path.name for path in (tmp_path / "TT").glob("*.lib"))
     assert written == [f"{DFF}.partial.lib"]
     header = (tmp_path / "TT" / f"{DFF}.partial.lib").read_text().split("*/")[0]
-    assert "so the library is written as partial" in header and "setup_rising" in header
+    assert "Kit timing groups not built, each on signoff/pending:" in header and "non_seq_setup_rising" in header
+    assert "setup_rising (" not in header.replace("non_seq_setup_rising", "")
 
 
 def test_a_narrowed_build_leaves_the_sample_alone(tmp_path, monkeypatch):

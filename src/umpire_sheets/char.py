@@ -324,7 +324,7 @@ def coverage_lines(cell, cell_tables, planned, sample, arcs, pending_keys):
     planned_arcs = {(job.pin, job.related_pin, job.timing_type) for job in planned}
     declared, unselected, owed = [], [], []
     for group in absent:
-        if group.timing_type in SAMPLE_LEAVES_OUT:
+        if sample and group.timing_type in SAMPLE_LEAVES_OUT:
             declared.append(group)
         elif arcs and (group.pin, group.related_pin, group.timing_type) in planned_arcs:
             unselected.append(group)
@@ -333,10 +333,8 @@ def coverage_lines(cell, cell_tables, planned, sample, arcs, pending_keys):
     coverage.check(cell.name, owed, [], pending_keys)
 
     lines = []
-    declared_title = ("Kit timing groups left out of the sample on purpose:" if sample else
-                      "Kit timing groups this version does not build, so the library is written as partial:")
     for title, groups in (("Kit timing groups not built, each on signoff/pending:", owed),
-                          (declared_title, declared),
+                          ("Kit timing groups left out of the sample on purpose:", declared),
                           ("Kit timing groups not selected by --arcs:", unselected)):
         if groups:
             lines += [title] + ["  " + line for line in coverage.header_lines(cell.name, groups)]
