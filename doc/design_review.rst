@@ -16,7 +16,7 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
      - DFFASRHQNx1 recovery is negative at small slews, so a bracket that starts at zero passes at both ends and the table cannot be built. Pulse searches could reach negative widths.
      - high
      - Searches start from a prediction with a 0.49 ps probe pair and step outward in both directions. Pulse widths stop at a 1 ps floor. PWL times that do not increase are refused before ngspice.
-     - ``tests/test_search.py`` (roots at -13.5 ps and +40 ps, the floor), ``tests/test_stimulus.py`` (refused PWL), the sample's recovery tables built by ``make sample`` in CI (-16.6 ps at 5 ps slews)
+     - ``tests/test_search.py`` (roots at -13.5 ps and +40 ps, the floor), ``tests/test_stimulus.py`` (refused PWL), the sample's recovery tables built by ``make sample`` in CI (-16.6 ps at 5 ps slews), ``tests/test_class_runs.py`` (the SDFHx1 SE and ICGx2 SE holds at 5 ps slews, negative in the kit, searched to a negative value), and the hold tables of SDFHx1, DHLx1, DLLx1 and ICGx2 in the committed library
    * - 2
      - The SS-labelled-TT and doubled-length faults change the model and netlist hashes, so their builds would re-simulate the whole cell, and a ``fails = "arcs"`` re-check would simulate every cell.
      - high
@@ -30,8 +30,8 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
    * - 4
      - One clock-to-output criterion cannot judge latch closing-edge checks or clock-gate hold.
      - high
-     - The flip-flop criterion is built and tested; the latch and clock-gate criteria come with those cells.
-     - ``tests/test_criteria.py`` for the flip-flop class; latch and clock-gate classes not built (the ``umpire:liberty`` rows of DHLx1, DLLx1 and ICGx2 on ``signoff/pending``)
+     - A criterion per cell class (``ClockedTest`` and ``PulseTest`` in ``measure/jobs.py``): a flip-flop is judged on QN from the clock edge, a latch's closing-edge checks on Q from D's 50 % point with the new D held after closing, and the clock gate on GCLK up to the clock's falling edge, enabled (GCLK rises and stays high) or disabled (GCLK stays low). The rules are in ``doc/method.rst``.
+     - ``tests/test_criteria.py`` (the flip-flop class on made waveforms), ``tests/test_class_runs.py`` (a passing and a failing run each for the latch closing edge, setup and hold, the clock gate enabled and disabled, the SDFHx1 scan select, and the clock-gate high and low pulses), and the DHLx1, DLLx1 and ICGx2 tables in the committed library
    * - 5
      - OpenSTA's ``write_sdf`` writes preset and clear IOPATHs as zero unless those arcs are enabled, and ``read_sdf`` warns on COND IOPATHs for them.
      - medium
@@ -41,7 +41,7 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
      - Warm starts from the nearest finished neighbour depend on the worker count, so a 2-core build could differ from an 8-core one.
      - medium
      - A table is one job searched in a fixed order (index 2 outer, index 1 inner); the grid is committed in ``lib/grids.toml``.
-     - ``tests/test_determinism.py`` (one and three workers, byte-identical), ``[[rebuilt]]`` in CI
+     - ``tests/test_determinism.py`` (one and three workers, byte-identical), ``[[rebuilt]]`` in CI; the six cells of the committed library are built on the committed grid of ``lib/grids.toml``
    * - 7
      - A positive DELVTRAND lowers the threshold magnitude of both device types, so a +vtn step applied as +DELVTRAND has the wrong sign.
      - high
@@ -85,8 +85,8 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
    * - 15
      - Flip-flop hold searched only with QN static can be too short when capturing the old D must toggle QN.
      - high
-     - Not built. Hold will also be searched in the state whose capture of the old D toggles QN, under the pushout and hold-to-end criterion, and the larger result written.
-     - not built (``project:case:flop-hold-toggle``)
+     - Every flip-flop hold table is searched twice, with QN static (QN never moves more than 10 % of the supply) and with QN toggling to the old D (pushout and hold to the end), and the larger is written.
+     - ``tests/test_classes.py`` (both stored states planned for every hold table), ``tests/test_unseen.py`` (the unseen point of a hold table is the larger of the two), the hold tables of DFFASRHQNx1, DFFHQNx2 and SDFHx1 in the committed library
    * - 16
      - Negative recovery, removal and hold limits written as ``$recovery``, ``$removal``, RECOVERY or REMOVAL, which take only non-negative values. The sample's recovery is -16.6 ps at 5 ps slews, so the case holds.
      - high
@@ -95,13 +95,13 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
    * - 17
      - One reference per clock slew is wrong for latch closing-edge checks, whose watched delay starts at D and depends on D's slew.
      - high
-     - Not built. Latch references will be keyed by every slew that affects the watched delay (D's too) and by any parameter shift.
-     - not built (``project:case:latch-d-slew``)
+     - A latch's closing-edge reference run is made at every pair of slews (D's and the clock's). Parameter shifts come with sensitivities, which are not built.
+     - ``ClockedTest.reference_key`` in ``measure/jobs.py``, exercised by ``tests/test_class_runs.py`` and the DHLx1 and DLLx1 tables in the committed library
    * - 18
      - A clock-gate high pulse shorter than CLK to GCLK passes as a runt GCLK pulse.
      - high
-     - Not built. ICGx2 high pulses will require GCLK to reach 90 % of the supply and keep a stated 50 % width; the low pulse gets the matching rule.
-     - not built (``project:case:icg-runt-pulse``)
+     - A high pulse passes only when GCLK is inside the upper band (90 % of the supply) before the clock's falling edge crosses 50 %, within the pushout of the long-pulse CLK to GCLK delay. That bounds GCLK's 50 % width from below by the time from its own 50 % crossing to the clock's fall plus its fall delay, so no separate width is stated. A low pulse passes only when GCLK comes within 10 % of the supply of ground after the clock falls and the next rise passes under the pushout.
+     - ``tests/test_class_runs.py`` (an 8 ps high pulse at 10 ps slew fails as a runt and a 60 ps one passes, likewise for the low pulse), the ICGx2 pulse tables in the committed library
    * - 19
      - Only the slowest side state of each preset and clear arc was written, so early analysis read a late value. RESETN to QN rise at (5 ps, 0.72 fF) is 50.1 ps with CLK low and 64.4 ps with CLK high, and the sample wrote 64.373 ps alone, so OpenSTA reported 64.4 ps as min and max. A hold-type check after a reset assertion was optimistic by about 14 ps.
      - high

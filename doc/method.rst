@@ -15,7 +15,25 @@ Runs are cached in ``build/cache.sqlite`` under the SHA-256 of the deck (with th
 Stimulus
 --------
 
-Inputs are straight ramps between the rails. A slew index is the 10 to 90 % time, so the full ramp lasts slew / 0.8, and every event time is the 50 % point of its ramp. A stored state is set by holding an asynchronous pin asserted from time zero and releasing it with a 5 ps ramp; the events follow 50 ps later. Two edges of one pin that overlap (a pulse shorter than its ramps) turn where the two ramps meet, which keeps the 50 % crossings the stated width apart.
+Inputs are straight ramps between the rails. A slew index is the 10 to 90 % time, so the full ramp lasts slew / 0.8, and every event time is the 50 % point of its ramp. Two edges of one pin that overlap (a pulse shorter than its ramps) turn where the two ramps meet, which keeps the 50 % crossings the stated width apart.
+
+A stored state is set before the events by a prelude of 5 ps edges, 50 ps apart, and the events follow 50 ps after its last edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell class
+     - Prelude
+   * - flip-flop with asynchronous pins (DFFASRHQNx1)
+     - the pin that forces the wanted state is held asserted from time zero and released
+   * - flip-flop (DFFHQNx2, SDFHx1)
+     - the data pins start at levels that capture the wanted state, CLK makes one full pulse, and the data pins return to the check's own levels
+   * - latch (DHLx1, DLLx1)
+     - CLK starts at its open level with D at the wanted state, closes, and D returns; a check that starts open needs none
+   * - clock gate (ICGx2)
+     - CLK starts low with the enable pins at levels that latch the wanted enable, rises, and the enable pins return; a check that starts with CLK low needs none
+
+The measured edges of a check are always its own, never one of the prelude's, so a prelude that moves the clock cannot shift a delay.
 
 Criteria
 --------
@@ -35,10 +53,42 @@ Criteria
    * - removal
      - QN keeps the asserted value
      - QN never moves more than 10 % of the supply from it
+   * - flip-flop setup
+     - QN takes the new D (SE, SI), starting from the other state
+     - as for recovery, with the delay taken from the clock edge
+   * - flip-flop hold
+     - QN takes the old D, searched twice: with QN already at that value and with QN at the other one
+     - static: QN never moves more than 10 % of the supply from the first check edge on; toggling: as for setup. The larger of the two is written
+   * - latch setup at the closing edge
+     - Q takes the new D and keeps it after the latch closes
+     - Q's last 50 % crossing, timed from D's 50 % point, comes no more than 10 % later than in a reference run with D moved long before the closing edge, and Q stays in the band until the end of the window
+   * - latch hold at the closing edge
+     - Q keeps the old D
+     - Q never moves more than 10 % of the supply from it
+   * - clock-gate setup and hold, enabled
+     - GCLK rises with CLK and stays high until CLK falls
+     - as for recovery, timed from the CLK rise, on the waveform up to CLK's falling 50 % crossing
+   * - clock-gate setup and hold, disabled
+     - GCLK stays low
+     - GCLK never rises above 10 % of the supply before CLK's falling 50 % crossing
+   * - latch pulse (the open phase)
+     - Q takes the new D
+     - as for recovery, timed from the opening edge, and Q holds after the latch closes
+   * - clock-gate high pulse
+     - GCLK makes a full pulse
+     - GCLK's last 50 % crossing comes within 1.1 times the long-pulse CLK to GCLK delay and GCLK is inside the upper band before CLK's falling 50 % crossing, so a runt pulse fails
+   * - clock-gate low pulse, enabled
+     - GCLK falls and rises again
+     - GCLK comes within 10 % of the supply of ground after CLK falls, and the next rise passes as for recovery
+   * - clock-gate low pulse, disabled
+     - GCLK stays low
+     - GCLK never rises above 10 % of the supply; no width fails, so the written value is the floor
 
 An input pulse must cross the upper slew threshold before it turns: a high pulse reaches 90 % of the supply and a low pulse falls to 10 %, because a pulse that turns earlier has no 10 to 90 % transition that STA could carry. With straight ramps that is a width of at least the slew index. The search still finds the tolerance below that floor, and the trace keeps it as ``tolerance`` beside the written ``value``, which is the larger of the tolerance and the slew index. On the sample of run ``02625e9d76a5`` the floor binds at 40 ps and above for every pulse table except CLK high with D set and SETN low, where it begins between 40 and 60 ps.
 
-The reference run parks the constrained event far away (both ramps plus 100 ps) for recovery and removal, and uses a long pulse for pulse widths. One reference serves a row of a recovery or removal table (it depends only on the clock slew); a pulse width has a reference per slew. Constraint runs load the output with 1.44 fF. The window ends 100 ps after the last ramp plus 1.1 times the reference delay.
+The reference run parks the constrained event far away (both ramps plus 100 ps) for recovery, removal, setup and hold, and uses a long pulse for pulse widths. One reference serves a row of a flip-flop or clock-gate table (it depends only on the clock slew). A latch's watched delay starts at D, so its reference is made at every pair of slews. A pulse width has a reference per slew. Constraint runs load the output with 1.44 fF. The window ends 100 ps after the last ramp plus 1.1 times the reference delay, or, for a check that only watches an output stay still, twice the expected clock-to-output delay after the last ramp. The clock gate's CLK stays high for its ramp plus 100 ps plus that delay.
+
+A run that fails for a reason other than its delay (the output arrives in time but does not settle, or a runt GCLK pulse) carries no margin into the search, so its bracket is closed by bisection.
 
 Search
 ------
@@ -63,8 +113,20 @@ Tables
    * - ``rising_edge`` CLK to QN, ``preset`` RESETN to QN, ``clear`` SETN to QN, ``preset`` SETN to QN
      - every side state that the kit's ``when`` list allows: four for RESETN to QN (SETN high), eight for the SETN clear (RESETN either level), four for the SETN preset (RESETN low)
      - one arc for each kit ``when``, the slowest minterm it allows with that minterm's slew, and the unconditional arc as the slowest state
+   * - ``setup_rising``, ``hold_rising`` of D (DFFASRHQNx1, DFFHQNx2), of D, SE and SI (SDFHx1), of ENA and SE (ICGx2); ``setup_falling``, ``hold_falling`` of D (DHLx1); ``setup_rising``, ``hold_rising`` of D (DLLx1)
+     - each kit ``when`` state, or, where the kit lists none, every state in which the pin decides the stored value; a flip-flop's hold in both stored states
+     - that state's table (the larger of the two stored states for a flip-flop's hold), and the unconditional arc as the entry-by-entry maximum
+   * - ``rising_edge`` CLK to Q of DHLx1, ``falling_edge`` CLK to Q of DLLx1
+     - the opening edge, with the latch closed on the other value and D at the new one
+     - as measured, with the project's minterms of D as ``when``
+   * - ``combinational`` D to Q of DHLx1 and DLLx1
+     - the open latch
+     - as measured
+   * - ``combinational`` CLK to GCLK of ICGx2, and its ``combinational_fall`` arcs under their kit ``when``
+     - every level of ENA and SE: a rise where the open latch takes an enable (three states), a fall after a gated-on high phase with ENA and SE moved to the state during it (four states)
+     - the slowest state with its slew; each ``combinational_fall`` arc is the slowest fall its ``when`` allows
    * - pin ``capacitance``
-     - a rising and a falling 20 ps edge in every side state: each level of the other inputs, both edge orders, and both stored states where no asserted pin fixes it (20 runs for each pin of DFFASRHQNx1)
+     - a rising and a falling 20 ps edge in every side state: each level of the other inputs, both edge orders, and both stored states where no asserted pin or open latch fixes it (20 runs for each pin of DFFASRHQNx1)
      - the largest of each edge as ``rise_capacitance`` and ``fall_capacitance``, the larger as ``capacitance``, and the least and largest as ``rise_capacitance_range`` and ``fall_capacitance_range``
 
 A delay arc whose kit cell lists no ``when`` but which has several side states is written with the project's own minterms as ``when`` and ``sdf_cond``. The charge of a capacitance edge is integrated from the start of its ramp until 300 ps later, just before the next edge, and the run fails unless the last 50 ps hold less than 0.2 % of it.
@@ -126,21 +188,15 @@ Yosys maps a small design of asynchronous and plain flops with ``dfflibmap`` ont
 Rules for the parts not built yet
 ---------------------------------
 
-These rules answer rows 15 to 18, R3 and R5 of ``doc/design_review.rst`` and bind the parts when they are built. Each stands on ``signoff/pending`` until then.
+These rules answer rows 16, R3 and R5 of ``doc/design_review.rst`` and bind the parts when they are built. Each stands on ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - Rule
-   * - flip-flop hold
-     - Hold is also searched in the state whose capture of the old D toggles QN, under the pushout and hold-to-end criterion, and the larger of the two results is written.
    * - emit
      - A negative recovery, removal or hold limit is written as ``$recrem`` or ``$setuphold`` in Verilog and as RECREM or SETUPHOLD in SDF, never as ``$recovery``, ``$removal``, RECOVERY, REMOVAL, SETUP or HOLD. The sample's RESETN recovery is -16.6 ps at 5 ps slews, so the case arises on the first cell.
-   * - latch closing-edge checks
-     - The reference run is keyed by every slew that changes the watched D to Q delay (D's as well as the clock's) and by any parameter shift, so a table row no longer shares one reference.
-   * - ICGx2 pulse widths
-     - A high pulse passes only when GCLK reaches 90 % of the supply and stays above 50 % for a stated least width before it falls; a low pulse passes only when GCLK stays below 10 % of the supply throughout and the next rising edge is passed whole.
    * - emit, asynchronous IOPATH
      - OpenSTA applies a COND-less IOPATH to every conditional preset and clear arc, so the COND-less asynchronous IOPATH carries the fastest state as min and the slowest as max, in full triples. After ``read_sdf`` the min and max RESETN and SETN to QN paths must equal the Liberty-only results within 0.01 ps.
    * - sensitivities of a pulse width

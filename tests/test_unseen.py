@@ -46,14 +46,23 @@ def fake_execute(context, jobs, cache, workers):
 
 
 def test_committed_sample_holds_every_planned_table(setting):
-    planned, missing = unseen.direct_jobs(setting.library.cells[CELL], setting.grids, read_tables(SAMPLE, CELL))
+    searches, compared, missing = unseen.direct_jobs(setting.library.cells[CELL], setting.grids, read_tables(SAMPLE, CELL))
     assert missing == []
     # 4 recovery and removal tables at 2 points, 8 pulse tables at 4
-    assert len(planned) == 40
+    assert len(searches) == 40
+    # and their 3 unconditional tables (recovery and removal of RESETN and SETN, pulses of CLK, RESETN and SETN)
+    assert len(compared) == 4 + 8 + 4 + 4
+
+
+def test_whole_library_plans_setup_and_hold_in_both_stored_states(setting):
+    planned = unseen.planned_tables(setting.library.cells[CELL], setting.grids, sample=False)
+    hold = planned[("D", "CLK", "hold_rising", "(RESETN * SETN)", "rise_constraint")]
+    assert sorted(job.ident.rsplit("/", 1)[1] for job in hold) == ["static", "toggle"]
+    assert len(planned[("D", "CLK", "hold_rising", None, "rise_constraint")]) == 2
 
 
 def test_one_table_deleted_fails_by_name(setting, tmp_path, monkeypatch, capsys):
-    liberty = tmp_path / "one_deleted.lib"
+    liberty = tmp_path / "one_deleted.sample.lib"
     liberty.write_text(without_group(open(SAMPLE).read(), "recovery_rising", "(D * SETN)"))
     assert RECOVERY not in read_tables(liberty, CELL)
     monkeypatch.setattr(char, "execute", fake_execute)
@@ -75,7 +84,6 @@ def test_full_sample_passes_with_equal_values(tmp_path, monkeypatch, capsys):
 def test_unconditional_row_takes_the_largest_state_either_way(values):
     key = ("RESETN", "CLK", "recovery_rising", None, "rise_constraint")
     table = Table("constraint_template_7x7", ((10.0, 20.0), (10.0, 20.0)), np.full((2, 2), -21.5))
-    by_point = {("RESETN", "CLK", "recovery_rising", "rise_constraint", (15.0, 15.0)): values}
-    rows = unseen.unconditional(by_point, {key: table})
-    assert rows[0]["direct_ps"] == -21.0
-    assert rows[0]["error_ps"] == pytest.approx(-0.5)
+    row = unseen.largest_row(key, (15.0, 15.0), values, table)
+    assert row["direct_ps"] == -21.0
+    assert row["error_ps"] == pytest.approx(-0.5)

@@ -102,6 +102,7 @@ GATES = {
     "sweep": ("umpire_sheets.gates.sweep", "brute-force offset sweeps read back from the waveforms"),
     "paths": ("umpire_sheets.gates.timed_paths", "OpenSTA arrivals against an ngspice run of whole paths"),
     "yosys": ("umpire_sheets.gates.yosys_map", "Yosys maps small designs onto the Liberty files"),
+    "kit": ("umpire_sheets.gates.kit_median", "errors against the kit's tables, by arc class"),
     "tmax": ("umpire_sheets.study", "the tmax accuracy study against a 0.1 ps step"),
 }
 

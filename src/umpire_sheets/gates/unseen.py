@@ -19,41 +19,49 @@ POINTS_2D = ((15.0, 30.0), (240.0, 200.0))
 POINTS_1D = ((15.0,), (45.0,), (55.0,), (240.0,))
 
 
-def planned_tables(cell, grids):
-    """Every constraint table the sample writes: one per planned job, and the unconditional table of each
-    arc that the sample writes as the worst of its when states."""
-    jobs = plan.asynchronous_jobs(cell, grids) + plan.pulse_jobs(cell, grids)
-    keys = {(job.pin, job.related_pin, job.timing_type, job.when, job.group): job for job in jobs}
+def _key(job):
+    return job.pin, job.related_pin, job.timing_type, job.when, job.group
+
+
+def planned_tables(cell, grids, sample=True):
+    """Every constraint table the Liberty must hold, each with the jobs whose largest it is: a table for each
+    when, and the unconditional table of each arc as the largest of its states. A flip-flop's hold table is
+    the larger of its two stored states."""
+    jobs = [job for job in plan.cell_jobs(cell, grids, sample) if job.kind not in ("delay", "capacitance")]
+    planned = {}
     for job in jobs:
-        keys.setdefault((job.pin, job.related_pin, job.timing_type, None, job.group), None)
-    return keys
+        planned.setdefault(_key(job), []).append(job)
+    whole = {}
+    for key, found in planned.items():
+        unconditional = key[:3] + (None, key[4])
+        if unconditional not in planned:
+            whole.setdefault(unconditional, []).extend(found)
+    return planned | whole
 
 
-def direct_jobs(cell, grids, tables):
-    """A one-entry job at each fixed off-grid point of every planned constraint table, and the planned
-    tables the Liberty lacks."""
-    found, missing = [], []
-    for key, job in sorted(planned_tables(cell, grids).items(), key=lambda item: str(item[0])):
+def direct_jobs(cell, grids, tables, sample=True):
+    """A one-entry job at each fixed off-grid point of every planned job, the planned tables with their
+    points, and the planned tables the Liberty lacks."""
+    searches, compared, missing = {}, {}, []
+    for key, jobs in sorted(planned_tables(cell, grids, sample).items(), key=lambda item: str(item[0])):
         if key not in tables:
             missing.append(key)
             continue
-        if job is None:
-            continue
-        for point in POINTS_2D if len(job.index) == 2 else POINTS_1D:
-            hint = lookup(tables[key], *point)
-            found.append((key, point, dataclasses.replace(job, ident=f"{job.ident}@{','.join(f'{x:g}' for x in point)}",
-                                                          index=tuple((x,) for x in point), hint=hint)))
-    return found, missing
+        points = POINTS_2D if len(jobs[0].index) == 2 else POINTS_1D
+        compared[key] = (jobs, points)
+        for job in jobs:
+            for point in points:
+                if (job.ident, point) not in searches:
+                    hint = lookup(tables[_key(job)] if _key(job) in tables else tables[key], *point)
+                    searches[job.ident, point] = dataclasses.replace(
+                        job, ident=f"{job.ident}@{','.join(f'{x:g}' for x in point)}", index=tuple((x,) for x in point),
+                        hint=hint)
+    return searches, compared, missing
 
 
-def unconditional(by_point, tables):
-    """The unconditional table at each point against the largest of its when states, the most restrictive."""
-    rows = []
-    for (pin, related, timing_type, group, point), values in sorted(by_point.items()):
-        key = (pin, related, timing_type, None, group)
-        if key in tables:
-            rows.append(_row(key, point, max(values), lookup(tables[key], *point)))
-    return rows
+def largest_row(key, point, directs, table):
+    """The table at a point against the largest direct value of its jobs, the most restrictive."""
+    return _row(key, point, max(directs), lookup(table, *point))
 
 
 def compare(direct, liberty, limit=LIMIT_PS):
@@ -65,25 +73,26 @@ def check(liberty_path, corner="TT", cell=char.SAMPLE_CELL, workers=None, out="b
     setting = char.Setting(corner, [cell])
     context = setting.context(cell)
     tables = read_tables(liberty_path, cell)
-    planned, missing = direct_jobs(setting.library.cells[cell], setting.grids, tables)
+    # the sample's file name says it holds the sample's tables only
+    sample = ".sample." in Path(liberty_path).name
+    searches, compared, missing = direct_jobs(setting.library.cells[cell], setting.grids, tables, sample)
     rows = [{"table": _name(key), "point": None, "direct_ps": None, "liberty_ps": None, "error_ps": None, "ok": False,
              "note": "planned table missing from the Liberty"} for key in missing]
-    if not planned:
+    if not searches:
         return rows
     cache = Cache(setting.cache_path)
-    outcomes, _ = char.execute(context, [job for _, _, job in planned], cache, workers or len(os.sched_getaffinity(0)))
+    outcomes, _ = char.execute(context, list(searches.values()), cache, workers or len(os.sched_getaffinity(0)))
     cache.close()
-    by_point = {}
-    for key, point, job in planned:
-        outcome = outcomes[job.ident]
-        if outcome.error:
-            rows.append({"table": _name(key), "point": point, "direct_ps": None, "liberty_ps": lookup(tables[key], *point),
-                         "error_ps": None, "ok": False, "note": outcome.error})
-            continue
-        direct = float(outcome.values.flat[0])
-        by_point.setdefault((key[0], key[1], key[2], key[4], point), []).append(direct)
-        rows.append(_row(key, point, direct, lookup(tables[key], *point)))
-    return rows + unconditional(by_point, tables)
+    for key, (jobs, points) in compared.items():
+        for point in points:
+            found = [outcomes[searches[job.ident, point].ident] for job in jobs]
+            errors = [outcome.error for outcome in found if outcome.error]
+            if errors:
+                rows.append({"table": _name(key), "point": point, "direct_ps": None, "liberty_ps": lookup(tables[key], *point),
+                             "error_ps": None, "ok": False, "note": errors[0]})
+                continue
+            rows.append(largest_row(key, point, [float(outcome.values.flat[0]) for outcome in found], tables[key]))
+    return rows
 
 
 def _name(key):
