@@ -1,14 +1,14 @@
 PYTHON ?= .venv/bin/python
 JOBS ?= $(shell nproc)
 SAMPLE = build/lib/TT/DFFASRHQNx1_ASAP7_75t_R.sample.lib
-# the cells of lib/cells.txt
-RELEASE_LIBS = build/lib/TT/DFFASRHQNx1_ASAP7_75t_R.lib build/lib/TT/DFFHQNx2_ASAP7_75t_R.lib \
+# the cells of lib/cells.txt; DFFASRHQNx1 lacks its non-sequential checks, so its whole build is partial
+RELEASE_LIBS = build/lib/TT/DFFASRHQNx1_ASAP7_75t_R.partial.lib build/lib/TT/DFFHQNx2_ASAP7_75t_R.lib \
 	build/lib/TT/SDFHx1_ASAP7_75t_R.lib build/lib/TT/DHLx1_ASAP7_75t_R.lib build/lib/TT/DLLx1_ASAP7_75t_R.lib \
 	build/lib/TT/ICGx2_ASAP7_75t_R.lib
 # the package is run from src, so that a patched copy of the tree runs its own code
 UMPIRE = PYTHONPATH=src $(PYTHON) -m umpire_sheets.cli
 
-.PHONY: install sample test gates twin grids release signoff fault-build fault-sweep fault-paths
+.PHONY: install sample test gates twin grids release release-gates signoff fault-build fault-sweep fault-paths
 
 .venv/bin/python:
 	python3 -m venv .venv
@@ -41,6 +41,18 @@ release: install
 	$(UMPIRE) char --corner TT --cells lib/cells.txt --out build/lib --jobs $(JOBS)
 	$(UMPIRE) char --sample --jobs $(JOBS)
 	cp $(RELEASE_LIBS) $(SAMPLE) lib/TT/
+
+# the release's own gates: unseen points of every constraint table of the committed library, and signoff on
+# the committed whole DFFASRHQNx1 with the five other cells
+RELEASE_UNSEEN = DFFASRHQNx1_ASAP7_75t_R.partial DFFHQNx2_ASAP7_75t_R SDFHx1_ASAP7_75t_R DHLx1_ASAP7_75t_R \
+	DLLx1_ASAP7_75t_R ICGx2_ASAP7_75t_R
+release-gates:
+	$(foreach lib,$(RELEASE_UNSEEN),$(UMPIRE) unseen lib/TT/$(lib).lib --cell $(basename $(lib)) --jobs $(JOBS) --out build/gates/release/$(basename $(lib)) &&) true
+	signoff run signoff/umpire.toml -D dff=lib/TT/DFFASRHQNx1_ASAP7_75t_R.partial.lib > build/signoff-release.log || true
+	tail -n 1 build/signoff-release.log
+	$(UMPIRE) signoff-summary build/signoff/umpire/report.json --out reports/signoff-release.md \
+		--command "signoff run signoff/umpire.toml -D dff=lib/TT/DFFASRHQNx1_ASAP7_75t_R.partial.lib" \
+		--lib $(addprefix lib/TT/,$(addsuffix .lib,$(RELEASE_UNSEEN)))
 
 signoff:
 	signoff run signoff/umpire.toml

@@ -372,7 +372,7 @@ def test_missing_liberty_fails_before_any_search(built, monkeypatch, capsys):
     (built / "lib" / "TT" / f"{CELL}.lib").unlink()
     before = (built / "grids.toml").read_text()
     line = one_error(capsys, arguments(built))
-    assert line == f"umpire-sheets: {built / 'lib' / 'TT' / CELL}.lib: no Liberty to refine the grids from"
+    assert line == f"umpire-sheets: {built / 'lib' / 'TT' / CELL}.lib: no Liberty to refine the grids from, and no {CELL}.partial.lib"
     assert (built / "grids.toml").read_text() == before
 
 
@@ -406,11 +406,11 @@ def test_failed_search_fails_the_command_by_name(built, monkeypatch, capsys):
     assert not (built / "lib" / "TT" / "refine.csv").exists()
 
 
-def test_partial_liberty_is_named(built, monkeypatch, capsys):
-    monkeypatch.setattr(char, "execute", lambda *args: pytest.fail("searched"))
+def test_partial_liberty_is_read(built, monkeypatch, capsys):
+    monkeypatch.setattr(char, "execute", faking())
     folder = built / "lib" / "TT"
     (folder / f"{CELL}.lib").rename(folder / f"{CELL}.partial.lib")
-    assert one_error(capsys, arguments(built)).endswith(f"; {CELL}.partial.lib is there, but it lacks kit timing groups")
+    assert cli.main(arguments(built)) == 0
 
 
 def test_jobs_reach_the_search(monkeypatch):

@@ -103,6 +103,7 @@ GATES = {
     "paths": ("umpire_sheets.gates.timed_paths", "OpenSTA arrivals against an ngspice run of whole paths"),
     "yosys": ("umpire_sheets.gates.yosys_map", "Yosys maps small designs onto the Liberty files"),
     "kit": ("umpire_sheets.gates.kit_median", "errors against the kit's tables, by arc class"),
+    "signoff-summary": ("umpire_sheets.signoff_summary", "a short report of a signoff run for reports/"),
     "tmax": ("umpire_sheets.study", "the tmax accuracy study against a 0.1 ps step"),
 }
 

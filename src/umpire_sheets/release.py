@@ -27,10 +27,13 @@ def shown(point):
 
 
 def liberty_tables(path, cell):
+    """The tables of a whole build: CELL.lib, or CELL.partial.lib, whose missing kit groups a build only
+    leaves out when they stand on signoff/pending and are planned by no job."""
     if not path.exists():
         partial = path.with_suffix(".partial.lib")
-        note = f"; {partial.name} is there, but it lacks kit timing groups" if partial.exists() else ""
-        raise InputError(f"{path}: no Liberty to refine the grids from{note}")
+        if not partial.exists():
+            raise InputError(f"{path}: no Liberty to refine the grids from, and no {partial.name}")
+        path = partial
     try:
         return read_tables(path, cell)
     except LibertyError as error:

@@ -1,6 +1,6 @@
 # umpire-sheets
 
-Asynchronous-constraint datasheets for ASAP7 sequential cells. Every recovery, removal and pulse-width number in the written Liberty is the passing end of a bracketed search over ngspice transients of the kit's extracted netlist, and each one traces back to the decks that produced it. ngspice 45 runs in-process through libngspice, with BSIM-CMG loaded from the kit's `bsimcmg.osdi`.
+Asynchronous-constraint datasheets for ASAP7 sequential cells: DFFASRHQNx1, DFFHQNx2, SDFHx1, DHLx1, DLLx1 and ICGx2, R flavour, at TT. Every recovery, removal, setup, hold and pulse-width number in the written Liberty is the passing end of a bracketed search over ngspice transients of the kit's extracted netlist, and each one traces back to the decks that produced it. ngspice 45 runs in-process through libngspice, with BSIM-CMG loaded from the kit's `bsimcmg.osdi`.
 
 ## Set-up
 
@@ -11,6 +11,8 @@ On a fresh machine with the kit installed (`$PDK_ROOT`, `$FLOW_HOME`), one comma
 and one installs and runs the tests:
 
     make test
+
+`make release` builds the whole first release (the six cells of `lib/cells.txt`), refines the grids, rebuilds the cells and the sample on them, and copies the libraries to `lib/TT/`. `make release-gates` then runs the unseen points of every committed table and the release run of signoff, whose summary goes to `reports/`.
 
 ## Tools the project needs
 
@@ -36,11 +38,12 @@ Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. SIGNOFF
 | `umpire-sheets sweep LIB` | brute-force offset sweeps as ngspice batch runs, read back and judged from their own `.meas` results, against the Liberty (0.75 ps; `--cell`, `--only` to select) |
 | `umpire-sheets paths LIB` | OpenSTA arrivals against an ngspice run of whole paths (10 %) |
 | `umpire-sheets yosys LIB [LIB ...]` | Yosys maps small designs onto the Liberty files |
+| `umpire-sheets kit LIB [LIB ...]` | the error of every table entry against the kit's table at the same index, with the median per arc class |
 
 Every command that simulates (`char`, `refine`, `unseen`, `sweep`, `paths` and `tmax`) takes `--jobs N`, the number of worker processes, which defaults to the cores the process may use. `paths` makes its one ngspice run inside the command process, so there the count is only checked. `make gates JOBS=N` passes the count on to the gates.
 
-A cells file, Liberty, corner, cell, cache, trace file or output folder that cannot be used stops the command before any simulation, with one line on stderr and exit status 2. A cell is refused when its class (flip-flop, latch or clock gate) has no planner yet. Only the asynchronous flip-flop has one.
+A cells file, Liberty, corner, cell, cache, trace file or output folder that cannot be used stops the command before any simulation, with one line on stderr and exit status 2. A cell is refused when its class has no planner. The flip-flop (with and without asynchronous pins), the latch and the latch-based clock gate have one.
 
-A library is written as `CELL.lib` only when it holds every kit timing group of the cell. Otherwise it is `CELL.partial.lib`, the CI sample is `CELL.sample.lib`, and an `--arcs` build is `CELL.arcs.lib` or `CELL.sample.arcs.lib`, so a narrowed build never replaces a whole one.
+A library is written as `CELL.lib` only when it holds every kit timing group of the cell. Otherwise it is `CELL.partial.lib` (the committed DFFASRHQNx1 is one, because its non-sequential checks are not built), the CI sample is `CELL.sample.lib`, and an `--arcs` build is `CELL.arcs.lib` or `CELL.sample.arcs.lib`, so a narrowed build never replaces a whole one.
 
 The method, the budgets and the tmax study are in `doc/`, and the project's review table is `doc/design_review.rst`.
