@@ -182,3 +182,12 @@ def test_sample_is_unchanged_by_the_whole_library(cells, grids):
     whole = plan.cell_jobs(cells[NAMES["DFFASRHQNx1"]], grids)
     assert {job.ident for job in sample} < {job.ident for job in whole}
     assert {job.kind for job in whole} - {job.kind for job in sample} == {"setup", "hold"}
+
+
+def test_a_loaded_prelude_waits_longer():
+    events = [Edge("CLK", 0.0, True, 20.0)]
+    short, _ = place(events, {"CLK": 0, "D": 1}, Prelude((("D", 0),), ("CLK", "CLK")))
+    long, _ = place(events, {"CLK": 0, "D": 1}, Prelude((("D", 0),), ("CLK", "CLK")), settle_ps=200.0)
+    assert long.edges[-1].start - long.edges[-2].end == pytest.approx(200.0)
+    assert short.edges[-1].start - short.edges[-2].end == pytest.approx(SETTLE_PS)
+    assert [edge.at_ps for edge in long.edges[:-1]] == [edge.at_ps for edge in short.edges[:-1]]

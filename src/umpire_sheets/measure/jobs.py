@@ -11,7 +11,7 @@ from ..spice.session import Session
 from . import criteria
 from .plan import CONSTRAINT_LOAD_FF, Flop, Gate, Latch, capacitance_states, flop_of, logic_of
 from .search import Probe, search
-from .stimulus import Edge, place, ramp
+from .stimulus import PRELUDE_SLEW_PS, SETTLE_PS, Edge, Prelude, place, ramp
 from .waves import first_crossing
 
 PARK_PS = 100.0
@@ -502,7 +502,9 @@ def delay(runner, job):
     slews, loads = job.index
     delays, transitions, trace = np.full((len(slews), len(loads)), np.nan), np.full((len(slews), len(loads)), np.nan), []
     for i, j in _order(job.index):
-        drive, _ = place([Edge(job.related_pin, 0.0, related_rising, slews[i])], initial, job.prelude)
+        # a prelude through the clock moves the loaded output, which must settle before the measured edge
+        settle = SETTLE_PS + _watch_ps(loads[j], PRELUDE_SLEW_PS) if isinstance(job.prelude, Prelude) else SETTLE_PS
+        drive, _ = place([Edge(job.related_pin, 0.0, related_rising, slews[i])], initial, job.prelude, settle)
         # the measured edge is the last; a prelude may have moved the same pin before it
         edge_s = drive.edges[-1].at_ps * 1e-12
         stop = drive.last_end() + 2 * _watch_ps(loads[j], slews[i]) + TAIL_PS

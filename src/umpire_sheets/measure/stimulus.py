@@ -88,13 +88,14 @@ class Prelude:
         return iter((list(self.start), list(self.toggles)))
 
 
-def place(events, initial, prelude=None):
+def place(events, initial, prelude=None, settle_ps=SETTLE_PS):
     """Put relative events on an absolute time axis.
 
     The events are Edges with times relative to any origin. A prelude (pin, asserted level) holds an
     asynchronous pin asserted from time zero and releases it early, so that the operating point fixes
     the stored state; a Prelude sets the state through the cell's own clock or transparent phase. The
-    events then start a settling time later.
+    events then start a settling time later, which a caller lengthens where the prelude moves a loaded
+    output.
     """
     initial = dict(initial)
     edges = []
@@ -112,7 +113,7 @@ def place(events, initial, prelude=None):
             levels[pin] = level
             at = edge.end + SETTLE_PS
         initial |= dict(prelude.start)
-        start = at
+        start = at - SETTLE_PS + settle_ps if edges else at
     elif prelude:
         pin, asserted = prelude
         initial[pin] = asserted
