@@ -3,6 +3,7 @@ import dataclasses
 import pytest
 
 from umpire_sheets.kit import paths
+from umpire_sheets.kit.description import KitError
 from umpire_sheets.kit.liberty import read_library
 from umpire_sheets.liberty import grids as grid_file
 from umpire_sheets.measure import plan
@@ -191,3 +192,42 @@ def test_a_loaded_prelude_waits_longer():
     assert long.edges[-1].start - long.edges[-2].end == pytest.approx(200.0)
     assert short.edges[-1].start - short.edges[-2].end == pytest.approx(SETTLE_PS)
     assert [edge.at_ps for edge in long.edges[:-1]] == [edge.at_ps for edge in short.edges[:-1]]
+
+
+# index values of a cell's own
+
+def test_x2_cells_take_the_kit_load_index(cells):
+    assert grid_file.cell_indexes(cells[NAMES["DFFHQNx2"]])["delay_template_7x7"][1][-1] == 92.16
+    assert grid_file.cell_indexes(cells[NAMES["DHLx1"]]) == {}
+    found = grid_file.load("lib/grids.toml", "TT", NAMES["ICGx2"])
+    assert found["delay_template_7x7"][1] == (1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16)
+    assert grid_file.load("lib/grids.toml", "TT", NAMES["DHLx1"]) == grid_file.load("lib/grids.toml", "TT")
+
+
+def test_delay_jobs_of_an_x2_cell_reach_its_max_capacitance(cells):
+    grids = grid_file.load("lib/grids.toml", "TT", NAMES["DFFHQNx2"])
+    delays = jobs_of(cells, grids, "DFFHQNx2", "delay")
+    assert all(job.index[1][-1] == cells[NAMES["DFFHQNx2"]].pins["QN"].max_capacitance for job in delays)
+
+
+@pytest.mark.parametrize("section, message", [
+    ("[TT.cells.X.delay_template_7x7]\nindex_1 = [5, 10]\n", "has 1 axes"),
+    ("[TT.cells.X.nokit_template]\nindex_1 = [5, 10]\nindex_2 = [1, 2]\n", "names template nokit_template"),
+    ("[TT.cells.X.delay_template_7x7]\nindex_1 = [5, 10]\nindex_2 = [1, 2]\nrefined = [0, 0]\n", "refined with its template"),
+    ("[TT.cells.X.delay_template_7x7]\nindex_1 = [10, 5]\nindex_2 = [1, 2]\n", "does not increase"),
+])
+def test_garbled_cell_section_fails(tmp_path, section, message):
+    path = tmp_path / "grids.toml"
+    path.write_text(open("lib/grids.toml").read() + "\n" + section)
+    with pytest.raises(KitError, match=message):
+        grid_file.load(path, "TT", "X")
+
+
+def test_a_cell_with_two_load_indexes_for_one_template_fails(cells):
+    cell = cells[NAMES["DFFHQNx2"]]
+    arcs = list(cell.arcs)
+    first = next(at for at, arc in enumerate(arcs) if arc.indexes)
+    index = arcs[first].indexes["cell_rise"]
+    arcs[first] = dataclasses.replace(arcs[first], indexes=arcs[first].indexes | {"cell_rise": (index[0], index[1][:-1] + (100.0,))})
+    with pytest.raises(KitError, match="two sets of index values"):
+        grid_file.cell_indexes(dataclasses.replace(cell, arcs=arcs))

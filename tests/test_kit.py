@@ -195,10 +195,13 @@ def test_library_arcs(tt_library):
 
 def test_library_holds_no_table_values(tt_library):
     fields = {item.name for item in dataclasses.fields(Arc)}
-    assert fields == {"pin", "related_pin", "timing_type", "timing_sense", "when", "sdf_cond", "tables"}
+    assert fields == {"pin", "related_pin", "timing_type", "timing_sense", "when", "sdf_cond", "tables", "indexes"}
     for arc in tt_library.cells[DFF].arcs:
         assert all(isinstance(template, str) and template in tt_library.templates
                    for template in arc.tables.values())
+        # index values only, and only where a table gives its own
+        for group, index in arc.indexes.items():
+            assert len(index) == len(tt_library.templates[arc.tables[group]].index)
         for value in (arc.when, arc.sdf_cond, arc.timing_sense):
             assert value is None or isinstance(value, str)
 

@@ -110,6 +110,7 @@ class Setting:
         check_operating_conditions(self.corner, self.library)
         self.grids_path = grids_path
         self.grids = grid_file.load(grids_path, self.corner.name)
+        self.cell_grids = {name: grid_file.load(grids_path, self.corner.name, name) for name in cells}
         self.osdi = str(paths.osdi_path())
         self.version = ngspice_version(self.osdi, "build/run")
         self.cache_path = cache_path
@@ -136,7 +137,7 @@ def characterise(corner_name, cells, out, workers, sample=False, arcs=None, cach
         missing = {table for arc in library.cells[name].arcs for table in arc.tables.values()} - set(grids) - {"scalar"}
         if missing:
             raise InputError(f"{grids_path}: no grid for template {', '.join(sorted(missing))}")
-        select(plan.cell_jobs(library.cells[name], grids, sample), arcs)
+        select(plan.cell_jobs(library.cells[name], setting.cell_grids[name], sample), arcs)
 
     cache = Cache(cache_path)
     failed = []
@@ -145,7 +146,7 @@ def characterise(corner_name, cells, out, workers, sample=False, arcs=None, cach
         context = setting.context(name)
         hashes = dict(context.hashes)
         templates = library.templates
-        planned = plan.cell_jobs(cell, grids, sample)
+        planned = plan.cell_jobs(cell, setting.cell_grids[name], sample)
         chosen = select(planned, arcs)
         ident = run_id(hashes | {"kit": file_hash(paths.liberty_path(corner)), "grids": Path(grids_path).read_text(),
                                  "version": __version__, "cell": name, "sample": sample, "arcs": ",".join(arcs or []),

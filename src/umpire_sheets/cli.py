@@ -42,12 +42,17 @@ def command_grids(options):
     from .kit.liberty import read_library
     from .liberty import grids
 
-    found = {}
+    from . import char
+
+    names = char.read_cells(options.cells)
+    found, cells = {}, {}
     for name in options.corners.split(","):
         corner = find_corner(name)
-        found[corner.name] = read_library(paths.liberty_path(corner), []).templates
+        library = read_library(paths.liberty_path(corner), names)
+        found[corner.name] = library.templates
+        cells[corner.name] = {cell: own for cell in names if (own := grids.cell_indexes(library.cells[cell]))}
     try:
-        Path(options.out).write_text(grids.render(found))
+        Path(options.out).write_text(grids.render(found, cells))
     except OSError as error:
         raise InputError(f"{options.out}: cannot write the grid file ({error.strerror})") from None
 
@@ -143,6 +148,7 @@ def main(argv=None):
 
     grids = commands.add_parser("grids", help="write the index grids from the kit templates")
     grids.add_argument("--corners", default="TT")
+    grids.add_argument("--cells", default="lib/cells.txt", help="cells whose kit tables carry their own index values")
     grids.add_argument("--out", default="lib/grids.toml")
     grids.set_defaults(run=command_grids)
 

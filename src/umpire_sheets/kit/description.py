@@ -59,6 +59,8 @@ class Arc:
     when: str | None
     sdf_cond: str | None
     tables: dict[str, str]
+    # a table's own index values where the kit overrides its template's
+    indexes: dict[str, tuple[tuple[float, ...], ...]] = field(default_factory=dict)
 
 
 @dataclass

@@ -201,7 +201,7 @@ class _Reader:
             value = self.value(timing, key, where, line=line)
             return None if value is None else _text(value)
 
-        tables = {}
+        tables, indexes = {}, {}
         for table in timing.groups:
             if not table.args:
                 continue
@@ -212,6 +212,10 @@ class _Reader:
                 self.fail(f"{where} {table.group_name} names lu_table_template "
                           f"{template}, which is not in the library", table_line)
             tables[table.group_name] = template
+            if template in templates:
+                index = self.table_index(table, f"{where} {table.group_name}", templates[template], line)
+                if index != templates[template].index:
+                    indexes[table.group_name] = index
         return Arc(
             pin=pin,
             related_pin=_text(self.value(timing, "related_pin", where, required=True, line=line)),
@@ -220,7 +224,20 @@ class _Reader:
             when=optional("when"),
             sdf_cond=optional("sdf_cond"),
             tables=tables,
+            indexes=indexes,
         )
+
+    def table_index(self, table, where, template, line):
+        """A table's index values: its own where it gives them, else its template's."""
+        index = []
+        for number, default in enumerate(template.index, 1):
+            values = self.value(table, f"index_{number}", where, line=line)
+            if values is None:
+                index.append(default)
+                continue
+            items = _text(values).replace(",", " ").split()
+            index.append(tuple(self.number(item, f"{where} index_{number}", line) for item in items))
+        return tuple(index)
 
     def sequential(self, group, where, line):
         found = [item for item in group.groups if item.group_name in SEQUENTIAL_KINDS]

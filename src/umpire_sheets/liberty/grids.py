@@ -10,6 +10,8 @@ HEADER = """# Index values that every build searches, by corner and table templa
 # full-swing floor begins (FLOOR_POINTS in liberty/grids.py), and rewritten by `umpire-sheets refine` at
 # `make release`, which adds the midpoint of every interval whose interpolation misses a direct search by
 # more than 1 ps. The refined key counts the release runs that added points to each axis, at most 2.
+# A cell whose kit tables carry index values of their own (the loads of the x2 cells' delays) has them
+# in a cells section, which the same command writes from the kit.
 """
 
 # Pulse widths meet the full-swing floor (width equal to the slew) inside 40 to 80 ps on DFFASRHQNx1 at TT, where
@@ -31,8 +33,9 @@ def _numbers(values):
     return "[" + ", ".join(f"{value:.12g}" for value in values) + "]"
 
 
-def render(templates_by_corner):
-    """The grid file text; a template without refinement counts (a kit template) is written as never refined."""
+def render(templates_by_corner, cells_by_corner=None):
+    """The grid file text; a template without refinement counts (a kit template) is written as never refined.
+    A cell whose kit tables carry their own index values for a template gets a section of its own."""
     lines = [HEADER]
     for corner, templates in sorted(templates_by_corner.items()):
         for name, template in sorted(templates.items()):
@@ -44,6 +47,12 @@ def render(templates_by_corner):
             refined = getattr(template, "refined", None) or (0,) * len(template.index)
             lines.append(f"refined = [{', '.join(str(count) for count in refined)}]")
             lines.append("")
+    for corner, cells in sorted((cells_by_corner or {}).items()):
+        for cell, templates in sorted(cells.items()):
+            for name, index in sorted(templates.items()):
+                lines.append(f"[{corner}.cells.{cell}.{name}]")
+                lines += [f"index_{axis} = {_numbers(values)}" for axis, values in enumerate(index, 1)]
+                lines.append("")
     return "\n".join(lines)
 
 
@@ -92,13 +101,53 @@ def read(path):
     for corner, templates in found.items():
         if not isinstance(templates, dict):
             raise KitError(f"{path}: {corner} is not a corner of template grids")
-        grids[corner] = {name: _grid(path, corner, name, axes) for name, axes in templates.items()}
+        grids[corner] = {name: _grid(path, corner, name, axes) for name, axes in templates.items() if name != "cells"}
     return grids
 
 
-def load(path, corner):
-    """The index values of one corner, by template."""
+def read_cells(path):
+    """The index values that single cells take in place of their template's, by corner, cell and template."""
+    found = tomllib.loads(Path(path).read_text())
+    cells = {}
+    for corner, templates in found.items():
+        sections = templates.get("cells", {})
+        if not isinstance(sections, dict):
+            raise KitError(f"{path}: [{corner}.cells] is not a table of cells")
+        for cell, grids in sections.items():
+            if not isinstance(grids, dict):
+                raise KitError(f"{path}: [{corner}.cells.{cell}] is not a table of templates")
+            for name, axes in grids.items():
+                if isinstance(axes, dict) and "refined" in axes:
+                    raise KitError(f"{path}: [{corner}.cells.{cell}.{name}] is refined with its template, not on its own")
+                grid = _grid(path, f"{corner}.cells.{cell}", name, axes)
+                cells.setdefault(corner, {}).setdefault(cell, {})[name] = grid.index
+    return cells
+
+
+def load(path, corner, cell=None):
+    """The index values of one corner by template, with a cell's own where it has them."""
     grids = read(path)
     if corner not in grids:
         raise KitError(f"{path}: no grids for corner {corner}")
-    return {name: grid.index for name, grid in grids[corner].items()}
+    found = {name: grid.index for name, grid in grids[corner].items()}
+    if cell is not None:
+        own = read_cells(path).get(corner, {}).get(cell, {})
+        unknown = set(own) - set(found)
+        if unknown:
+            raise KitError(f"{path}: [{corner}.cells.{cell}] names template {', '.join(sorted(unknown))}, which has no grid")
+        for name, index in own.items():
+            if len(index) != len(found[name]):
+                raise KitError(f"{path}: [{corner}.cells.{cell}.{name}] has {len(index)} axes, its template {len(found[name])}")
+        found |= own
+    return found
+
+
+def cell_indexes(cell):
+    """The index values that a kit cell's tables give in place of their template's, by template."""
+    found = {}
+    for arc in cell.arcs:
+        for group, index in arc.indexes.items():
+            template = arc.tables[group]
+            if found.setdefault(template, index) != index:
+                raise KitError(f"{cell.name}: tables of {template} carry two sets of index values")
+    return found
