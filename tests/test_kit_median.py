@@ -54,3 +54,11 @@ def test_cell_unknown_to_the_kit_fails(tmp_path, capsys):
     liberty.write_text(open(SAMPLE).read().replace("DFFASRHQNx1_ASAP7_75t_R", "NOKIT_ASAP7_75t_R"))
     assert kit_median.main([str(liberty), "--out", str(tmp_path)]) == 1
     assert "NOKIT_ASAP7_75t_R" in capsys.readouterr().out
+
+
+def test_timing_group_without_timing_type_is_combinational(tmp_path):
+    from umpire_sheets.kit import paths
+    from umpire_sheets.liberty.reader import read_tables
+
+    found = read_tables(paths.liberty_path("TT"), "ICGx2_ASAP7_75t_R")
+    assert ("GCLK", "CLK", "combinational", None, "cell_rise") in found

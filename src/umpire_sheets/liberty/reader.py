@@ -43,8 +43,10 @@ def read_tables(path, cell):
     for pin in groups[0].get_groups("pin"):
         for timing in pin.get_groups("timing"):
             when = timing.get("when")
-            key = (_text(pin.args[0]), _text(timing["related_pin"]), _text(timing["timing_type"]),
-                   None if when is None else _text(when))
+            # a timing group without timing_type is combinational, as Liberty defines it
+            timing_type = timing.get("timing_type")
+            key = (_text(pin.args[0]), _text(timing["related_pin"]),
+                   "combinational" if timing_type is None else _text(timing_type), None if when is None else _text(when))
             for group in timing.groups:
                 where = f"{path}: {cell}/{key[0]} {key[2]} {group.group_name}"
                 axes = [_array(group, name, where).ravel() for name in ("index_1", "index_2") if group.get(name) is not None]
