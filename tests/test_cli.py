@@ -53,8 +53,7 @@ def test_cells_file_names_read(tmp_path):
 
 # cell classes without a planner
 
-@pytest.mark.parametrize("short, kind", [("DFFHQNx2", "flip-flop"), ("SDFHx1", "flip-flop"), ("DHLx1", "latch"),
-                                         ("DLLx1", "latch"), ("ICGx2", "clock gate")])
+@pytest.mark.parametrize("short, kind", [("DFFLQNx1", "falling-edge flip-flop"), ("DFFLQNx2", "falling-edge flip-flop")])
 def test_cell_without_a_planner_is_refused(tmp_path, capsys, short, kind):
     # the sample cell comes first, so the refusal must come before any cell is simulated
     path = tmp_path / "cells.txt"
@@ -132,8 +131,8 @@ def test_gate_without_flow_home(tmp_path, capsys, monkeypatch, gate):
 
 @pytest.mark.parametrize("gate", ["unseen", "sweep"])
 def test_gate_refuses_cell_without_a_planner(tmp_path, capsys, gate):
-    line = one_error(capsys, [gate, SAMPLE, "--cell", "DHLx1", "--jobs", "1", "--out", str(tmp_path)])
-    assert line.endswith("DHLx1_ASAP7_75t_R: a latch; the latch class is not built yet")
+    line = one_error(capsys, [gate, SAMPLE, "--cell", "DFFLQNx1", "--jobs", "1", "--out", str(tmp_path)])
+    assert line.endswith("DFFLQNx1_ASAP7_75t_R: a falling-edge flip-flop; the falling-edge flip-flop class is not built yet")
 
 
 def test_sweep_only_without_an_entry(tmp_path, capsys):
@@ -189,7 +188,7 @@ def test_output_folder_is_checked_and_not_made(tmp_path, made):
 
 def test_refused_run_leaves_no_output_folder(tmp_path, capsys):
     cells = tmp_path / "cells.txt"
-    cells.write_text("DHLx1\n")
+    cells.write_text("DFFLQNx1\n")
     one_error(capsys, ["char", "--cells", str(cells), "--out", str(tmp_path / "out")])
     assert not (tmp_path / "out").exists()
 

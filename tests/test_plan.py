@@ -112,6 +112,7 @@ KIT_CLASSES = {
     "DHLx1": "latch",
     "DLLx1": "latch",
     "ICGx2": "clock gate",
+    "DFFLQNx1": "falling-edge flip-flop",
 }
 
 

@@ -146,6 +146,8 @@ def cell_class(cell):
         return "clock gate"
     if cell.sequential_kind == "latch":
         return "latch"
+    if cell.sequential.get("clocked_on", "").strip('"').startswith("!"):
+        return "falling-edge flip-flop"
     if cell.sequential.get("clear") or cell.sequential.get("preset"):
         return "asynchronous flip-flop"
     return "flip-flop"

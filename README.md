@@ -42,7 +42,7 @@ Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. SIGNOFF
 
 Every command that simulates (`char`, `refine`, `unseen`, `sweep`, `paths` and `tmax`) takes `--jobs N`, the number of worker processes, which defaults to the cores the process may use. `paths` makes its one ngspice run inside the command process, so there the count is only checked. `make gates JOBS=N` passes the count on to the gates.
 
-A cells file, Liberty, corner, cell, cache, trace file or output folder that cannot be used stops the command before any simulation, with one line on stderr and exit status 2. A cell is refused when its class has no planner. The flip-flop (with and without asynchronous pins), the latch and the latch-based clock gate have one.
+A cells file, Liberty, corner, cell, cache, trace file or output folder that cannot be used stops the command before any simulation, with one line on stderr and exit status 2. A cell is refused when its class has no planner. The rising-edge flip-flop (with and without asynchronous pins), the latch and the latch-based clock gate have one; a falling-edge flip-flop has none yet.
 
 A library is written as `CELL.lib` only when it holds every kit timing group of the cell. Otherwise it is `CELL.partial.lib` (the committed DFFASRHQNx1 is one, because its non-sequential checks are not built), the CI sample is `CELL.sample.lib`, and an `--arcs` build is `CELL.arcs.lib` or `CELL.sample.arcs.lib`, so a narrowed build never replaces a whole one.
 
