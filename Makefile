@@ -5,6 +5,8 @@ SAMPLE = build/lib/TT/DFFASRHQNx1_ASAP7_75t_R.sample.lib
 RELEASE_LIBS = build/lib/TT/DFFASRHQNx1_ASAP7_75t_R.partial.lib build/lib/TT/DFFHQNx2_ASAP7_75t_R.lib \
 	build/lib/TT/SDFHx1_ASAP7_75t_R.lib build/lib/TT/DHLx1_ASAP7_75t_R.lib build/lib/TT/DLLx1_ASAP7_75t_R.lib \
 	build/lib/TT/ICGx2_ASAP7_75t_R.lib
+# the latch and clock gate of the timed-paths netlist, beside the sample
+PATH_LIBS = lib/TT/DHLx1_ASAP7_75t_R.lib lib/TT/ICGx2_ASAP7_75t_R.lib
 # the package is run from src, so that a patched copy of the tree runs its own code
 UMPIRE = PYTHONPATH=src $(PYTHON) -m umpire_sheets.cli
 
@@ -22,10 +24,10 @@ sample: install
 test: install
 	$(PYTHON) -m pytest -q
 
-gates:
+gates: $(PATH_LIBS)
 	$(UMPIRE) unseen $(SAMPLE) --jobs $(JOBS)
 	$(UMPIRE) sweep $(SAMPLE) --jobs $(JOBS)
-	$(UMPIRE) paths $(SAMPLE) --out-dir build/gates --jobs $(JOBS)
+	$(UMPIRE) paths $(SAMPLE) $(PATH_LIBS) --out-dir build/gates --jobs $(JOBS)
 	$(UMPIRE) yosys $(SAMPLE) $(filter-out lib/TT/$(notdir $(SAMPLE)),$(wildcard lib/TT/*.lib)) --out-dir build/gates
 
 twin:
@@ -67,6 +69,11 @@ fault-build:
 fault-sweep:
 	$(UMPIRE) sweep $(SAMPLE) --only RESETN/min_pulse_width
 
-# the [[fault]] catch for the fastest-state arcs: the min row of the timed-paths gate
-fault-paths:
-	$(UMPIRE) paths $(SAMPLE) --out-dir build/gates
+# the [[fault]] catch for the fastest-state arcs: the min row of the timed-paths gate, counted on the flop line
+fault-paths: $(PATH_LIBS)
+	$(UMPIRE) paths $(SAMPLE) $(PATH_LIBS) --out-dir build/gates
+
+# stop before any gate runs when a Liberty of the timed-paths netlist has not been committed
+$(PATH_LIBS):
+	@echo "$@ is missing: make release copies it to lib/TT" >&2
+	@exit 1

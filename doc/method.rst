@@ -168,9 +168,9 @@ Accuracy gates and second computations
    * - unseen points: a direct search at (15, 30) ps and (240, 200) ps of every constraint table, and at 15, 45, 55 and 240 ps of every pulse table (a pulse compared as the larger of its direct tolerance and the slew); the unconditional table against the largest of its ``when`` states
      - 2 ps from the Liberty interpolation; a planned table that the Liberty lacks fails by name
      - ``umpire-sheets unseen``
-   * - timed paths: CLK to QN into another flop's D, RESETN to QN with CLK high (max) and with CLK low (min)
-     - 10 % between OpenSTA's arrival and ngspice
-     - ``umpire-sheets paths``
+   * - timed paths on one netlist: CLK to QN into another flop's D, RESETN to QN with CLK high (max) and with CLK low (min), the port clock through the enabled ICGx2 into a flop's CLK and on to its QN (propagated clock), and DHLx1 CLK to Q at the opening edge and D to Q while open. OpenSTA reports the latch's D to Q as a path that starts at the latch with the D arrival as time given to the startpoint, so that delay is read from the latch/D point.
+     - 10 % between OpenSTA's arrival and ngspice on every row, with the four DFFASRHQNx1 rows also counted on a line of their own
+     - ``umpire-sheets paths`` on the sample and the DHLx1 and ICGx2 Liberty
    * - second computation: offsets swept in 0.25 ps steps for recovery and removal of RESETN at (20, 20) ps and for the RESETN and CLK pulses at 20 ps, where no entry is floored, each run as an ngspice batch deck outside the loaded session and read only through its ``.meas`` results
      - 0.75 ps between the first passing read-back offset and the Liberty value
      - ``umpire-sheets sweep``

@@ -22,6 +22,9 @@ ROOT = Path(__file__).resolve().parents[3]
 SCRIPT = ROOT / "sta" / "timed_paths.tcl"
 DESIGN = ROOT / "tests" / "cases" / "timed_paths" / "top.v"
 CELL = "DFFASRHQNx1_ASAP7_75t_R"
+LATCH = "DHLx1_ASAP7_75t_R"
+CLOCK_GATE = "ICGx2_ASAP7_75t_R"
+CELLS = (CELL, LATCH, CLOCK_GATE)
 CORNER = "TT"
 TOLERANCE = 0.10
 STA_TIMEOUT_S = 120
@@ -29,7 +32,8 @@ SUM_TOLERANCE_PS = 0.002
 WINDOW_PS = 200.0
 STOP_PS = 2500.0
 MAX_SLEW_PS = 80.0
-FIELDS = ("path", "edge", "delay", "sta_ps", "spice_ps", "error_pct", "ok")
+FIELDS = ("group", "path", "edge", "delay", "sta_ps", "spice_ps", "error_pct", "ok")
+GROUPS = ("flop", "clock gate", "latch")
 
 
 class GateError(Exception):
@@ -44,32 +48,58 @@ class Measured:
     start_ps: float
     port_rising: bool
     delay: str
+    group: str = "flop"
+    node: str = "ff2d"
+    route: tuple[str, ...] = ()
 
     @property
     def key(self):
         return self.path, self.edge, self.delay
+
+    @property
+    def start_pin(self):
+        return self.route[0] if self.route else self.port
+
+    @property
+    def end_pin(self):
+        return self.route[-1] if self.route else "ff2/D"
 
 
 # Every measured edge starts from a known state. RESETN is asserted at time zero, so ff1/QN is high
 # after the operating point. The max path takes the slowest preset arc (when "CLK * SETN"), so the
 # first RESETN edge is placed while CLK is high. The min path takes the fastest one, with CLK low, so
 # RESETN is released, a clock edge with D high brings QN low again, and RESETN is asserted once more
-# while CLK is low.
+# while CLK is low. ff3 repeats ff1 behind the clock gate, whose enable is held high. The latch's ld starts
+# high, so the first open phase sets Q high, and each later ld edge falls either in an open phase (D to Q)
+# or in a closed one, to be passed on at the next opening edge (CLK to Q).
+GATED = ("clk", "icg/GCLK", "ff3/CLK", "ff3/QN", "gq")
+OPENING = ("clk", "latch/CLK", "latch/Q", "lq")
+TRANSPARENT = ("latch/D", "latch/Q", "lq")
 MEASURED = (
     Measured("CLK->QN", "fall", "clk", 300.0, True, "max"),
     Measured("CLK->QN", "rise", "clk", 800.0, True, "max"),
     Measured("RESETN->QN", "rise", "rstn", 1500.0, False, "max"),
     Measured("RESETN->QN", "rise", "rstn", 2200.0, False, "min"),
+    Measured("CLK->GCLK->QN", "fall", "clk", 300.0, True, "max", "clock gate", "gq", GATED),
+    Measured("CLK->GCLK->QN", "rise", "clk", 800.0, True, "max", "clock gate", "gq", GATED),
+    Measured("CLK->Q", "rise", "clk", 800.0, True, "max", "latch", "lq", OPENING),
+    Measured("CLK->Q", "fall", "clk", 1300.0, True, "max", "latch", "lq", OPENING),
+    Measured("D->Q", "fall", "ld", 425.0, False, "max", "latch", "lq", TRANSPARENT),
+    Measured("D->Q", "rise", "ld", 1425.0, True, "max", "latch", "lq", TRANSPARENT),
 )
 EVENTS = (
     ("rstn", 100.0, True),
     ("clk", 300.0, True),
     ("d", 425.0, False),
+    ("ld", 425.0, False),
     ("clk", 550.0, False),
+    ("ld", 675.0, True),
     ("clk", 800.0, True),
     ("d", 925.0, True),
     ("clk", 1050.0, False),
+    ("ld", 1175.0, False),
     ("clk", 1300.0, True),
+    ("ld", 1425.0, True),
     ("rstn", 1500.0, False),
     # CLK falls 150 ps after RESETN, because a CLK edge while QN is still rising moves the delay by 1 to 2 %
     ("clk", 1650.0, False),
@@ -78,7 +108,16 @@ EVENTS = (
     ("clk", 2050.0, False),
     ("rstn", 2200.0, False),
 )
-INITIAL = {"clk": 0, "d": 1, "rstn": 0}
+INITIAL = {"clk": 0, "d": 1, "rstn": 0, "ld": 1}
+INSTANCES = {
+    "ff1": (CELL, {"CLK": "clk", "D": "d", "RESETN": "rstn", "SETN": "setn", "QN": "ff2d"}),
+    "ff2": (CELL, {"CLK": "clk", "D": "ff2d", "RESETN": "rstn2", "SETN": "setn", "QN": "q"}),
+    "icg": (CLOCK_GATE, {"CLK": "clk", "ENA": "en", "SE": "se", "GCLK": "gclk"}),
+    "ff3": (CELL, {"CLK": "gclk", "D": "d", "RESETN": "rstn", "SETN": "setn", "QN": "gq"}),
+    "latch": (LATCH, {"CLK": "clk", "D": "ld", "Q": "lq"}),
+}
+SUPPLIES = {"VSS": "0", "VDD": "vdd"}
+LOADS = ("q", "gq", "lq")
 
 
 # OpenSTA report
@@ -106,6 +145,7 @@ _PHRASES = (
     (re.compile(r"clock network delay \((ideal|propagated)\)"), 2),
     (re.compile(r"clock reconvergence pessimism"), 2),
     (re.compile(r"(input|output) external delay"), 2),
+    (re.compile(r"time given to startpoint"), 2),
     (re.compile(r"library (setup|hold|recovery|removal) time"), 2),
     (re.compile(r"data (arrival|required) time"), 1),
     (re.compile(r"slack \((MET|VIOLATED)\)"), 1),
@@ -214,30 +254,78 @@ def parse_report(text):
     return paths
 
 
-def arrival(paths, port, end_pin, edge, path_type="max"):
-    """Arrival at a pin, measured from the input port's own arrival on the same path."""
+def arrival(paths, port, end_pin, edge, path_type="max", route=()):
+    """Arrival at a pin, measured from the start pin's own arrival on the same path.
+
+    A route names every pin of the path from the start pin to the end pin, so that a latch's CLK to Q path
+    cannot be taken for its D to Q path, which passes latch/CLK as well.
+    """
     found = []
     for path in paths:
         if path.path_type != path_type or not path.points:
             continue
         end = path.points[-1]
-        starts = [point for point in path.points if point.pin == port]
-        if end.pin == end_pin and end.edge == edge and len(starts) == 1:
-            found.append(end.time - starts[0].time)
+        starts = [index for index, point in enumerate(path.points) if point.pin == port]
+        if end.pin != end_pin or end.edge != edge or len(starts) != 1:
+            continue
+        if route and tuple(point.pin for point in path.points[starts[0]:]) != tuple(route):
+            continue
+        found.append(end.time - path.points[starts[0]].time)
     if len(found) != 1:
-        raise GateError(f"OpenSTA reported {len(found)} {path_type} path(s) from port {port} "
-                        f"to a {edge} at {end_pin}, not one")
+        along = f" along {' '.join(route)}" if route else ""
+        raise GateError(f"OpenSTA reported {len(found)} {path_type} path(s) from {port} "
+                        f"to a {edge} at {end_pin}{along}, not one")
     return found[0]
 
 
-def run_sta(liberty_path, slew_ps, load_ff):
-    if not shutil.which("sta"):
-        raise GateError("OpenSTA (sta) is not on PATH")
-    for needed in (liberty_path, SCRIPT, DESIGN):
+_CELL = re.compile(r'^[ \t]*cell\s*\(\s*"?([^\s")]+)"?\s*\)', re.M)
+_INSTANCE = re.compile(r"^\s*(\w+)\s+(\w+)\s*\((\s*\..*)\);", re.M)
+_CONNECTION = re.compile(r"\.(\w+)\((\w+)\)")
+
+
+def design_instances(text):
+    """Cell and pin connections of every instance in the Verilog netlist."""
+    return {name: (cell, dict(_CONNECTION.findall(pins))) for cell, name, pins in _INSTANCE.findall(text)}
+
+
+def liberty_cells(liberty_paths):
+    """The given Liberty file that holds each cell of the netlist; every cell must be in exactly one."""
+    try:
+        needed = sorted({cell for cell, _ in design_instances(Path(DESIGN).read_text()).values()})
+    except OSError as error:
+        raise GateError(f"{DESIGN}: cannot be read ({error.strerror})") from None
+    held = {}
+    for path in map(Path, liberty_paths):
+        if "\n" in str(path):
+            raise GateError(f"{str(path)!r}: a Liberty path with a line break cannot be passed to OpenSTA")
+        if not path.is_file():
+            raise GateError(f"{path}: no such file")
+        try:
+            names = set(_CELL.findall(path.read_text()))
+        except (OSError, UnicodeDecodeError) as error:
+            raise GateError(f"{path}: cannot be read ({error})") from None
+        if not names & set(needed):
+            raise GateError(f"{path}: holds none of {', '.join(needed)}")
+        for name in sorted(names & set(needed)):
+            if name in held:
+                raise GateError(f"{name} is in both {held[name]} and {path}")
+            held[name] = path
+    missing = [cell for cell in needed if cell not in held]
+    if missing:
+        raise GateError(f"{', '.join(missing)} of the netlist is in none of the given Liberty files")
+    return held
+
+
+def run_sta(liberty_paths, slew_ps, load_ff):
+    for needed in (SCRIPT, DESIGN):
         if not Path(needed).is_file():
             raise GateError(f"{needed}: no such file")
-    environment = dict(os.environ, TIMED_PATHS_LIBERTY=str(liberty_path), TIMED_PATHS_NETLIST=str(DESIGN),
-                       TIMED_PATHS_SLEW_PS=f"{slew_ps:g}", TIMED_PATHS_LOAD_FF=f"{load_ff:g}")
+    liberty_cells(liberty_paths)
+    if not shutil.which("sta"):
+        raise GateError("OpenSTA (sta) is not on PATH")
+    environment = dict(os.environ, TIMED_PATHS_LIBERTIES="\n".join(map(str, liberty_paths)),
+                       TIMED_PATHS_NETLIST=str(DESIGN), TIMED_PATHS_SLEW_PS=f"{slew_ps:g}",
+                       TIMED_PATHS_LOAD_FF=f"{load_ff:g}")
     try:
         done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], env=environment,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=STA_TIMEOUT_S)
@@ -255,7 +343,8 @@ def sta_arrivals(text):
     values = {}
     for measured in MEASURED:
         try:
-            values[measured.key] = arrival(paths, measured.port, "ff2/D", measured.edge, measured.delay)
+            values[measured.key] = arrival(paths, measured.start_pin, measured.end_pin, measured.edge,
+                                           measured.delay, measured.route)
         except GateError as error:
             values[measured.key] = error
     return values
@@ -268,30 +357,33 @@ def stimulus(slew_ps):
     return Stimulus(dict(INITIAL), edges)
 
 
-def deck(netlist, ports, vdd, temp, models, pwl, load_ff):
-    nodes = {"VSS": "0", "VDD": "vdd", "CLK": "clk", "SETN": "setn"}
-    ff1 = dict(nodes, D="d", RESETN="rstn", QN="ff2d")
-    ff2 = dict(nodes, D="ff2d", RESETN="rstn2", QN="q")
-    if set(ports) != set(ff1) or len(ports) != len(ff1):
-        raise GateError(f"{CELL} has ports {' '.join(ports)}, expected {' '.join(sorted(ff1))}")
+def deck(netlists, ports, vdd, temp, models, pwl, load_ff):
+    """The netlist of top.v as a deck; netlists and ports are keyed by cell, ports in subckt order."""
+    for cell, connections in INSTANCES.values():
+        wanted = set(SUPPLIES) | set(connections)
+        if set(ports[cell]) != wanted or len(ports[cell]) != len(wanted):
+            raise GateError(f"{cell} has ports {' '.join(ports[cell])}, expected {' '.join(sorted(wanted))}")
     lines = [
-        f"timed paths through {CELL}",
+        f"timed paths through {', '.join(CELLS)}",
         ".options klu method=gear",
         f".temp {temp:g}",
         f".include {models}",
-        f".include {netlist}",
+    ]
+    lines += [f".include {netlists[cell]}" for cell in CELLS]
+    lines += [
         "",
         f"vvdd vdd 0 {vdd:g}",
         f"vsetn setn 0 {vdd:g}",
         f"vrstn2 rstn2 0 {vdd:g}",
+        f"ven en 0 {vdd:g}",
+        "vse se 0 0",
     ]
     lines += [f"v{pin} {pin} 0 pwl({text})" for pin, text in pwl.items()]
-    lines += [
-        f"xff1 {' '.join(ff1[port] for port in ports)} {CELL}",
-        f"xff2 {' '.join(ff2[port] for port in ports)} {CELL}",
-        f"cq q 0 {load_ff:g}f",
-        ".end",
-    ]
+    for name, (cell, connections) in INSTANCES.items():
+        nodes = SUPPLIES | connections
+        lines.append(f"x{name} {' '.join(nodes[port] for port in ports[cell])} {cell}")
+    lines += [f"c{node} {node} 0 {load_ff:g}f" for node in LOADS]
+    lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
@@ -307,7 +399,7 @@ def session(workdir):
 
 
 def measure(waves, vdd, slew_ps):
-    """Port 50 % crossing to ff2/D 50 % crossing for each measured edge, or the reason it is missing."""
+    """Port 50 % crossing to the output's 50 % crossing for each measured edge, or the reason it is missing."""
     time = waves["time"]
     values = {}
     for measured in MEASURED:
@@ -317,9 +409,9 @@ def measure(waves, vdd, slew_ps):
         if start is None:
             values[key] = GateError(f"{measured.port} has no 50 % crossing after {begin * 1e12:g} ps")
             continue
-        end = first_crossing(time, waves["v(ff2d)"], vdd / 2, measured.edge == "rise", start)
+        end = first_crossing(time, waves[f"v({measured.node})"], vdd / 2, measured.edge == "rise", start)
         if end is None or end - start > WINDOW_PS * 1e-12:
-            values[key] = GateError(f"ff2/D does not {measured.edge} within {WINDOW_PS:g} ps of the "
+            values[key] = GateError(f"{measured.end_pin} does not {measured.edge} within {WINDOW_PS:g} ps of the "
                                     f"{measured.port} edge at {start * 1e12:.1f} ps")
             continue
         values[key] = (end - start) * 1e12
@@ -328,13 +420,18 @@ def measure(waves, vdd, slew_ps):
 
 def spice_arrivals(out_dir, slew_ps, load_ff):
     corner = find_corner(CORNER)
-    netlist = prepare(CELL, netlist_path(), Path(out_dir) / "netlists")
-    ports = subckt_ports(Path(netlist).read_text(), CELL)
+    netlists, ports = {}, {}
+    for cell in CELLS:
+        netlists[cell] = prepare(cell, netlist_path(), Path(out_dir) / "netlists")
+        try:
+            ports[cell] = subckt_ports(Path(netlists[cell]).read_text(), cell)
+        except ValueError as error:
+            raise GateError(f"{netlists[cell]}: {error}") from None
     vdd = corner.vdd
     pwl = {pin: pwl_text(stimulus(slew_ps).pwl(pin, vdd)) for pin in INITIAL}
-    text = deck(netlist, ports, vdd, corner.temp, models_path(corner), pwl, load_ff)
-    run = session(Path(out_dir) / "spice").run(text, [f"tran 1p {STOP_PS:g}p 0 1p"], STOP_PS * 1e-12,
-                                                ["v(clk)", "v(rstn)", "v(ff2d)"])
+    text = deck(netlists, ports, vdd, corner.temp, models_path(corner), pwl, load_ff)
+    vectors = sorted({f"v({node})" for measured in MEASURED for node in (measured.port, measured.node)})
+    run = session(Path(out_dir) / "spice").run(text, [f"tran 1p {STOP_PS:g}p 0 1p"], STOP_PS * 1e-12, vectors)
     if not run.ok:
         raise GateError(f"ngspice run failed: {run.message}")
     return measure(run.waves, vdd, slew_ps)
@@ -365,9 +462,9 @@ def rows(sta, spice):
         error_pct, ok = compare(sta_ps, spice_ps)
         if error_pct is not None and not ok:
             notes.append(f"beyond {TOLERANCE * 100:g} %")
-        table.append({"path": measured.path, "edge": measured.edge, "delay": measured.delay, "sta_ps": sta_ps,
-                      "spice_ps": spice_ps, "error_pct": error_pct, "ok": ok and not notes,
-                      "note": "; ".join(notes)})
+        table.append({"group": measured.group, "path": measured.path, "edge": measured.edge,
+                      "delay": measured.delay, "sta_ps": sta_ps, "spice_ps": spice_ps, "error_pct": error_pct,
+                      "ok": ok and not notes, "note": "; ".join(notes)})
     return table
 
 
@@ -390,22 +487,35 @@ def _cell(value):
     return str(value)
 
 
-def check(liberty_path, out_dir, slew_ps=20.0, load_ff=2.0):
+def check(liberty_paths, out_dir, slew_ps=20.0, load_ff=2.0):
     # the stimulus leaves 125 ps between a clock edge and the next D edge
     if not 0 < slew_ps <= MAX_SLEW_PS:
         raise GateError(f"slew {slew_ps:g} ps must be above 0 and at most {MAX_SLEW_PS:g} ps")
     if load_ff < 0:
         raise GateError(f"load {load_ff:g} fF is negative")
-    sta = sta_arrivals(run_sta(liberty_path, slew_ps, load_ff))
+    sta = sta_arrivals(run_sta(liberty_paths, slew_ps, load_ff))
     spice = spice_arrivals(out_dir, slew_ps, load_ff)
     table = rows(sta, spice)
     write_csv(table, out_dir)
     return table
 
 
+def summary(table):
+    """One line for each group of rows, and the verdict over all of them."""
+    lines = []
+    for group in GROUPS:
+        members = [row for row in table if row["group"] == group]
+        passed = sum(row["ok"] for row in members)
+        lines.append(f"{group} paths: {passed} of {len(members)} within {TOLERANCE * 100:g} %")
+    failed = [row for row in table if not row["ok"]]
+    lines.append(f"timed paths: {'FAIL' if failed else 'pass'} ({len(table) - len(failed)} of {len(table)} within "
+                 f"{TOLERANCE * 100:g} %)")
+    return lines
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="timed_paths", description="OpenSTA arrivals against ngspice")
-    parser.add_argument("liberty")
+    parser.add_argument("liberty", nargs="+")
     parser.add_argument("--out-dir", default="build/gates")
     parser.add_argument("--slew-ps", type=float, default=20.0)
     parser.add_argument("--load-ff", type=float, default=2.0)
@@ -417,15 +527,14 @@ def main(argv):
         print(f"timed paths: FAIL: {error}")
         sys.exit(1)
 
-    print(f"{'path':<12}{'edge':<6}{'delay':<7}{'sta ps':>9}{'spice ps':>10}{'error %':>9}  result")
+    print(f"{'path':<15}{'edge':<6}{'delay':<7}{'sta ps':>9}{'spice ps':>10}{'error %':>9}  result")
     for row in table:
-        print(f"{row['path']:<12}{row['edge']:<6}{row['delay']:<7}{_cell(row['sta_ps']):>9}"
+        print(f"{row['path']:<15}{row['edge']:<6}{row['delay']:<7}{_cell(row['sta_ps']):>9}"
               f"{_cell(row['spice_ps']):>10}{_cell(row['error_pct']):>9}  "
               f"{'ok' if row['ok'] else 'FAIL ' + row['note']}")
-    failed = [row for row in table if not row["ok"]]
-    print(f"timed paths: {'FAIL' if failed else 'pass'} ({len(table) - len(failed)} of {len(table)} within "
-          f"{TOLERANCE * 100:g} %)")
-    sys.exit(1 if failed else 0)
+    for line in summary(table):
+        print(line)
+    sys.exit(0 if all(row["ok"] for row in table) else 1)
 
 
 if __name__ == "__main__":

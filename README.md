@@ -36,7 +36,7 @@ Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. SIGNOFF
 | `umpire-sheets trace ID` | print the brackets and deck hashes behind a table |
 | `umpire-sheets unseen LIB` | direct searches at fixed off-grid points against the Liberty (2 ps) |
 | `umpire-sheets sweep LIB` | brute-force offset sweeps as ngspice batch runs, read back and judged from their own `.meas` results, against the Liberty (0.75 ps; `--cell`, `--only` to select) |
-| `umpire-sheets paths LIB` | OpenSTA arrivals against an ngspice run of whole paths (10 %) |
+| `umpire-sheets paths LIB [LIB ...]` | OpenSTA arrivals against an ngspice run of whole paths through the flop, the latch and the clock gate, read from the Liberty files that hold them (10 %) |
 | `umpire-sheets yosys LIB [LIB ...]` | Yosys maps small designs onto the Liberty files |
 | `umpire-sheets kit LIB [LIB ...]` | the error of every table entry against the kit's table at the same index, with the median per arc class |
 
