@@ -78,11 +78,11 @@ Criteria
      - GCLK makes a full pulse
      - GCLK's last 50 % crossing comes within 1.1 times the long-pulse CLK to GCLK delay and GCLK is inside the upper band before CLK's falling 50 % crossing, so a runt pulse fails
    * - clock-gate low pulse, enabled
-     - GCLK falls and rises again
-     - GCLK comes within 10 % of the supply of ground after CLK falls, and the next rise passes as for recovery
+     - the open latch takes the enable in place of the off value it held, and GCLK rises with the next clock edge
+     - as for recovery, timed from the clock's rising edge at the end of the pulse
    * - clock-gate low pulse, disabled
-     - GCLK stays low
-     - GCLK never rises above 10 % of the supply; no width fails, so the written value is the floor
+     - the open latch takes the off value in place of the enable it held
+     - GCLK stays within 10 % of the supply of ground from the clock's rising 50 % crossing at the end of the pulse
 
 An input pulse must cross the upper slew threshold before it turns: a high pulse reaches 90 % of the supply and a low pulse falls to 10 %, because a pulse that turns earlier has no 10 to 90 % transition that STA could carry. With straight ramps that is a width of at least the slew index. The search still finds the tolerance below that floor, and the trace keeps it as ``tolerance`` beside the written ``value``, which is the larger of the tolerance and the slew index. On the sample of run ``02625e9d76a5`` the floor binds at 40 ps and above for every pulse table except CLK high with D set and SETN low, where it begins between 40 and 60 ps.
 
@@ -107,9 +107,9 @@ Tables
    * - ``recovery_rising``, ``removal_rising`` of RESETN and SETN
      - each kit ``when`` state whose capture changes QN
      - that state's table, and the unconditional arc as the entry-by-entry maximum
-   * - ``min_pulse_width`` of CLK (high and low), RESETN and SETN (low)
-     - each kit ``when`` state
-     - the larger of the tolerance and the slew index, and an unconditional arc as the maximum
+   * - ``min_pulse_width`` of CLK (high and low), RESETN and SETN (low); of CLK for the other five cells
+     - every minterm of each kit ``when`` (four for each of SDFHx1's, three for ICGx2's enabled state)
+     - the larger of the tolerance and the slew index, each ``when`` as the maximum of its minterms, and an unconditional arc as the maximum of all
    * - ``rising_edge`` CLK to QN, ``preset`` RESETN to QN, ``clear`` SETN to QN, ``preset`` SETN to QN
      - every side state that the kit's ``when`` list allows: four for RESETN to QN (SETN high), eight for the SETN clear (RESETN either level), four for the SETN preset (RESETN low)
      - one arc for each kit ``when``, the slowest minterm it allows with that minterm's slew, and the unconditional arc as the slowest state

@@ -50,8 +50,11 @@ CASES = {
     "clock gate enabled": ("ICGx2", "ENA/setup_rising/!SE/rise_constraint", [(90.0, 10.0, 10.0), (-40.0, 10.0, 10.0)]),
     "clock gate disabled": ("ICGx2", "ENA/setup_rising/!SE/fall_constraint", [(90.0, 10.0, 10.0), (-40.0, 10.0, 10.0)]),
     "scan select": ("SDFHx1", "SE/setup_rising/(D * !SI)/rise_constraint", [(90.0, 10.0, 10.0), (-40.0, 10.0, 10.0)]),
-    "clock gate high pulse": ("ICGx2", "CLK/min_pulse_width/rise_constraint/(ENA) + (!ENA * SE)", [(60.0, 10.0), (8.0, 10.0)]),
-    "clock gate low pulse": ("ICGx2", "CLK/min_pulse_width/fall_constraint/(ENA) + (!ENA * SE)", [(60.0, 10.0), (8.0, 10.0)]),
+    "clock gate high pulse": ("ICGx2", "CLK/min_pulse_width/rise_constraint/(ENA) + (!ENA * SE)/ENA1SE0",
+                              [(60.0, 10.0), (8.0, 10.0)]),
+    "clock gate low pulse": ("ICGx2", "CLK/min_pulse_width/fall_constraint/(ENA) + (!ENA * SE)/ENA1SE0",
+                             [(60.0, 10.0), (15.0, 10.0)]),
+    "clock gate low pulse, disabled": ("ICGx2", "CLK/min_pulse_width/fall_constraint/(!ENA * !SE)", [(60.0, 10.0), (12.0, 10.0)]),
 }
 
 
@@ -70,3 +73,24 @@ def test_negative_holds_build(short, ident, kit_ps):
     # the kit's value at (5 ps, 5 ps) is the order of magnitude, not a bound
     assert value < -5.0
     assert abs(value - kit_ps) < 15.0
+
+
+def _hold_margin(short, ident, constrained, related, earlier):
+    value, _ = _entry(short, ident, constrained, related)
+    return value, _trials(short, ident, [(value - earlier, constrained, related)])[0]
+
+
+# listed misses: each fails today and is named in doc/design_review.rst
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss R9: the clock-gate disabled hold sits on the latch's cliff, so 1 ps "
+                                       "short of the written value GCLK makes a full pulse")
+def test_gate_disabled_hold_keeps_a_picosecond_of_margin():
+    value, passed = in_child(_hold_margin, "ICGx2", "ENA/hold_rising/!SE/rise_constraint", 10.0, 10.0, 1.0)
+    assert passed, f"written {value:.3f} ps, and GCLK pulses at {value - 1.0:.3f} ps"
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss R10: the clock-gate high pulse is judged up to the clock's falling "
+                                       "edge, which fails a full-rail 18 ps GCLK pulse")
+def test_gate_high_pulse_of_a_full_rail_gclk_passes():
+    assert in_child(_trials, "ICGx2", "CLK/min_pulse_width/rise_constraint/(ENA) + (!ENA * SE)/ENA1SE0", [(18.0, 10.0)]) == [True]

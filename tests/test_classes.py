@@ -231,3 +231,27 @@ def test_a_cell_with_two_load_indexes_for_one_template_fails(cells):
     arcs[first] = dataclasses.replace(arcs[first], indexes=arcs[first].indexes | {"cell_rise": (index[0], index[1][:-1] + (100.0,))})
     with pytest.raises(KitError, match="two sets of index values"):
         grid_file.cell_indexes(dataclasses.replace(cell, arcs=arcs))
+
+
+def test_every_minterm_of_a_pulse_when_gets_a_job(cells, grids):
+    pulses = jobs_of(cells, grids, "SDFHx1", "pulse")
+    for group in ("rise_constraint", "fall_constraint"):
+        found = sorted(job.when for job in pulses if job.group == group)
+        assert found.count("(D * SE * SI) + (D * !SE) + (!D * SE * SI)") == 4
+        assert found.count("(D * SE * !SI) + (!D * SE * !SI) + (!D * !SE)") == 4
+    gate = jobs_of(cells, grids, "ICGx2", "pulse")
+    assert len(gate) == 3 + 3 + 1
+    # a when of one minterm keeps its plain name
+    names = {job.ident for job in jobs_of(cells, grids, "DFFASRHQNx1", "pulse")}
+    assert "CLK/min_pulse_width/rise_constraint/(D * RESETN * SETN)" in names
+
+
+def test_gate_low_pulse_starts_from_the_other_enable(cells, grids):
+    gate = plan.gate_of(cells[NAMES["ICGx2"]])
+    for job in jobs_of(cells, grids, "ICGx2", "pulse"):
+        if job.group == "rise_constraint":
+            assert job.prelude is None
+            continue
+        start = dict(job.prelude.start)
+        assert start["CLK"] == 0 and job.prelude.start[0] == ("CLK", 0)
+        assert gate.enable(start) == 1 - gate.enable(job.levels | {"CLK": 0})

@@ -58,19 +58,6 @@ def held(time, values, vdd, from_s, old_level, band=BAND):
     return Verdict(True, margin, None, "")
 
 
-def reached(time, values, vdd, from_s, level, band=BAND):
-    """The output comes within the band of a rail at some time after from_s, as a full swing must."""
-    target = vdd if level else 0.0
-    window = time >= from_s
-    if not window.any():
-        raise ValueError("the window holds no point after the event")
-    closest = float(np.min(np.abs(values[window] - target))) / vdd
-    if closest > band:
-        rail = "high" if level else "low"
-        return Verdict(False, None, None, f"the output comes no nearer than {100 * closest:.1f} % of the supply to its {rail} rail")
-    return Verdict(True, None, None, "")
-
-
 def delay_and_slew(time, values, vdd, edge_s, rising):
     """50 % delay from edge_s and 10 to 90 % slew of the output's first edge after it."""
     middle = crossings(time, values, 0.5 * vdd, rising)

@@ -12,7 +12,6 @@ from . import criteria
 from .plan import CONSTRAINT_LOAD_FF, Flop, Gate, Latch, capacitance_states, flop_of, logic_of
 from .search import Probe, search
 from .stimulus import PRELUDE_SLEW_PS, SETTLE_PS, Edge, Prelude, place, ramp
-from .waves import first_crossing
 
 PARK_PS = 100.0
 TAIL_PS = 100.0
@@ -195,15 +194,6 @@ class AsynchronousTest:
         release = Edge(self.job.pin, offset if self.job.kind == "removal" else -offset, True, constrained)
         return place([clock, release], self.initial)[0]
 
-    def read_back(self, drive, waves):
-        """The offset as the simulated waveforms show it, from their 50 % crossings."""
-        vdd = self.runner.context.vdd
-        clock = first_crossing(waves["time"], waves[f"v({self.flop.clock.lower()})"], vdd / 2, True)
-        release = first_crossing(waves["time"], waves[f"v({self.job.pin.lower()})"], vdd / 2, True)
-        if clock is None or release is None:
-            raise RunFailed(f"{self.job.ident}: an input never crosses 50 %")
-        return (release - clock if self.job.kind == "removal" else clock - release) * 1e12
-
     def reference(self, constrained, related):
         if related not in self.references:
             park = ramp(constrained) + ramp(related) + PARK_PS
@@ -283,15 +273,6 @@ class PulseTest:
         edge = drive.edges[-2] if self.watch_first else drive.edges[-1]
         return drive, edge.at_ps * 1e-12
 
-    def read_back(self, drive, waves):
-        vdd, time = self.runner.context.vdd, waves["time"]
-        values = waves[f"v({self.job.pin.lower()})"]
-        start = first_crossing(time, values, vdd / 2, self.high)
-        end = None if start is None else first_crossing(time, values, vdd / 2, not self.high, start)
-        if end is None:
-            raise RunFailed(f"{self.job.ident}: the pulse never crosses 50 % twice")
-        return (end - start) * 1e12
-
     def reference(self, slew):
         if self.gated_off:
             return None, ""
@@ -311,10 +292,10 @@ class PulseTest:
         drive, edge_s = self.stimulus(width, slew)
         vdd = self.runner.context.vdd
         if self.gated_off:
-            # a gate holding its enable off keeps GCLK low through any pulse
+            # the low pulse must let the latch take the off enable, so GCLK stays low once the clock rises again
             stop = drive.last_end() + 2 * _watch_ps(CONSTRAINT_LOAD_FF, slew) + TAIL_PS
             key, waves = self.runner.waves(setup or self.setup, drive, CONSTRAINT_LOAD_FF, stop)
-            verdict = criteria.held(*self.runner.output(waves), vdd, 0.0, 0)
+            verdict = criteria.held(*self.runner.output(waves), vdd, drive.edges[-1].at_ps * 1e-12, 0)
             return Probe(width, verdict.passed, _search_margin(verdict), key), drive, waves
         stop = drive.last_end() + (1 + criteria.PUSHOUT) * reference_delay * 1e12 + TAIL_PS
         key, waves = self.runner.waves(setup or self.setup, drive, CONSTRAINT_LOAD_FF, stop)
@@ -323,10 +304,6 @@ class PulseTest:
             # GCLK must reach the upper band before the clock's falling edge crosses 50 %
             time, output = _before(time, output, drive.edges[-1].at_ps * 1e-12)
         verdict = criteria.captured(time, output, vdd, edge_s, self.rising, reference_delay)
-        if isinstance(self.logic, Gate) and not self.high and verdict.passed:
-            # GCLK must also have fallen into the lower band during the low pulse
-            low = criteria.reached(time, output, vdd, drive.edges[-2].at_ps * 1e-12, 0)
-            verdict = low if not low.passed else verdict
         return Probe(width, verdict.passed, _search_margin(verdict, 1e12), key), drive, waves
 
     def entry(self, at):
@@ -392,15 +369,6 @@ class ClockedTest(AsynchronousTest):
         drive = place(events, self.initial, self.job.prelude)[0]
         drive.edges[-len(events):] = sorted(drive.edges[-len(events):], key=lambda edge: edge.start)
         return drive
-
-    def read_back(self, drive, waves):
-        vdd = self.runner.context.vdd
-        clock = first_crossing(waves["time"], waves[f"v({self.logic.clock.lower()})"], vdd / 2, self.clock_rising)
-        change = first_crossing(waves["time"], waves[f"v({self.job.pin.lower()})"], vdd / 2,
-                                self.job.group == "rise_constraint")
-        if clock is None or change is None:
-            raise RunFailed(f"{self.job.ident}: an input never crosses 50 %")
-        return (clock - change if self.job.kind == "setup" else change - clock) * 1e12
 
     def event(self, drive, pin, rising):
         """An edge of the check itself, never one of the prelude's, in seconds."""

@@ -260,18 +260,21 @@ def asynchronous_jobs(cell, grids):
 
 
 def pulse_jobs(cell, grids):
+    """A pulse width for every minterm of each kit when, so that the when's table is the widest of them."""
     logic, jobs = logic_of(cell), []
     for arc in cell.arcs_of("min_pulse_width"):
         if not arc.when:
             continue
         free = [pin for pin in logic.inputs if pin != arc.pin]
+        states = when_states(arc.when, free)
         for group, template in sorted(arc.tables.items()):
-            states = when_states(arc.when, free)
-            levels = {pin: 1 for pin in free} | states[0]
-            prelude = _pulse_prelude(logic, arc.pin, group, levels)
-            jobs.append(Job(_ident(arc.pin, "min_pulse_width", group, arc.when), "pulse", arc.pin, arc.related_pin,
-                            "min_pulse_width", group, arc.when, arc.sdf_cond, tuple(sorted(levels.items())), template,
-                            grids[template], prelude))
+            for state in states:
+                levels = {pin: 1 for pin in free} | state
+                prelude = _pulse_prelude(logic, arc.pin, group, levels)
+                side = "".join(f"{name}{level}" for name, level in sorted(state.items())) if len(states) > 1 else ""
+                jobs.append(Job(_ident(arc.pin, "min_pulse_width", group, arc.when, side), "pulse", arc.pin,
+                                arc.related_pin, "min_pulse_width", group, arc.when, arc.sdf_cond,
+                                tuple(sorted(levels.items())), template, grids[template], prelude))
     return jobs
 
 
@@ -279,8 +282,8 @@ def _pulse_prelude(logic, pin, group, levels):
     """The stored state before a pulse, opposite to what the pulse must bring about; levels may be set here."""
     high = group == "rise_constraint"
     if isinstance(logic, Gate):
-        # a low pulse starts from a high clock, so the latch must hold the enable of the side state
-        return None if high else Prelude(((logic.clock, 0),))
+        # a low pulse opens the latch, which must then take the side state's enable in place of the other one
+        return None if high else logic.prelude_for_enable(1 - logic.enable(levels | {logic.clock: 0}))
     if isinstance(logic, Latch):
         return logic.prelude_for(1 - logic.passed(levels))
     if pin == logic.clock:
