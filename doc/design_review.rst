@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's review table. Rows 1 to 11 are the findings of the design review of the architecture, each with what the project does about it and the test or run that covers it. Rows 12 to 14 were found while the first cell was built. Rows 15 to 18 are the cases of a second reading of the architecture, found without simulation. Rows 19 to 22 are the faults that a review of the landed sample (run ``8261ae50583f``) found in the method, and rows R1 to R5 are the findings of the review of the change that repairs them. Rows 23 to 29 are the faults that a probe of the landed tree, used as a new user would, found in the gates, the file names, interrupts and input handling, and rows R6 to R8 are the findings of the review of their repair. A row whose part is not built yet says so and stands on ``signoff/pending``.
+This is the project's review table. Rows 1 to 11 are the findings of the design review of the architecture, each with what the project does about it and the test or run that covers it. Rows 12 to 14 were found while the first cell was built. Rows 15 to 18 are the cases of a second reading of the architecture, found without simulation. Rows 19 to 22 are the faults that a review of the landed sample (run ``8261ae50583f``) found in the method, and rows R1 to R5 are the findings of the review of the change that repairs them. Rows 23 to 29 are the faults that a probe of the landed tree, used as a new user would, found in the gates, the file names, interrupts and input handling, and rows R6 to R8 are the findings of the review of their repair. Rows R9 to R15 are the findings of the review of the change that adds the five other cells (the cell classes, the stored-state preludes and the per-cell load index), made with the requirements, the architecture and the built tree, and each checked by a run or by reading as it says. A row whose part is not built yet says so and stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,38 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
      - low
      - None. The four entries take 36 s with four workers on the committed twin of run ``02625e9d76a5``, which does not pay for a cache keyed on batch decks.
      - ``umpire-sheets sweep`` in CI
+   * - R9
+     - The clock-gate disabled hold (ENA or SE rising after the clock with the other pin low) is judged only on GCLK staying within 10 % of ground, which puts the written value on the latch's cliff. At (10, 10) ps the search writes -32.15 ps with a 0.8 % glitch; at -32.53 ps GCLK makes a full pulse 54 ps after the clock. The kit writes -16.53 ps. Checked by a run.
+     - medium
+     - None in this change. The criterion is the specification's, on the cell's output. A margin would need the latch's own node of the extracted netlist, whose name differs from cell to cell. The written value is the passing end of the bracket and signoff's arcs check simulates it; the case stands as a listed miss.
+     - ``tests/test_class_runs.py::test_gate_disabled_hold_keeps_a_picosecond_of_margin`` (listed miss, expected to fail)
+   * - R10
+     - The clock-gate high pulse is judged on GCLK up to the clock's falling 50 % crossing, which fails a GCLK pulse that is full-rail but rises after that point. An 18 ps pulse at 10 ps slew gives a GCLK pulse peaking at 102 % and fails; the written width is 23 ps against the kit's 13.4 ps. Checked by a run.
+     - low
+     - None in this change. The rule errs on the long side, so the written width is pessimistic and never lets a runt through. The case stands as a listed miss.
+     - ``tests/test_class_runs.py::test_gate_high_pulse_of_a_full_rail_gclk_passes`` (listed miss, expected to fail)
+   * - R11
+     - The clock-gate low pulse started with the latch already holding the side state's enable, so it never had to take a new one. The enabled width came out near half the true one (15.75 ps against 30.67 ps at 10 ps slew), and the disabled width was written at the floor while a 20 ps pulse let a full GCLK pulse through. Checked by a run.
+     - high
+     - The low pulse now starts with the latch holding the other enable, taken while the clock was low, and the side state is set while the clock is high. The enabled check times GCLK's rise from the clock's rising edge at the end of the pulse; the disabled check requires GCLK within 10 % of ground from that edge on.
+     - ``tests/test_classes.py::test_gate_low_pulse_starts_from_the_other_enable``, ``tests/test_class_runs.py`` (the low pulse, enabled and disabled, passing and failing)
+   * - R12
+     - A conditional pulse width was measured at the first minterm of its ``when`` only. SDFHx1's CLK low pulse is 28.09 ps at the measured minterm and 33.75 ps at the slowest (10 ps slew), so the unconditional width was 5 ps short. Checked by a run.
+     - high
+     - Every minterm of each kit ``when`` has a pulse job; the ``when``'s table is the largest of its minterms and the unconditional one the largest of all.
+     - ``tests/test_classes.py::test_every_minterm_of_a_pulse_when_gets_a_job``, ``tests/test_unseen.py`` (a table against the largest of its jobs)
+   * - R13
+     - A clocked prelude moves the loaded output, and at 11.5 fF and above the output was still moving when a delay's measured edge came, so the ICGx2 fall delays had no full output edge. Found by the release build.
+     - high
+     - A delay whose prelude goes through the clock waits the expected clock-to-output delay at its load before the measured edge.
+     - ``tests/test_classes.py::test_a_loaded_prelude_waits_longer``, the DFFHQNx2 and ICGx2 delay tables in the committed library
+   * - R14
+     - No check confirms that a prelude left the intended stored level before the first event. A constraint or delay search would fail loudly, but a capacitance state could be measured in the wrong stored state. Found by reading; a risk at SS rather than at TT.
+     - low
+     - None in this change; it comes with the SS corner (``umpire:liberty:ss/present``).
+     - not built
+   * - R15
+     - The x2 cells' kit tables carry a load index of their own, 1.44 to 92.16 fF, up to their ``max_capacitance``, while the template stops at 46.08 fF, so loads above 46.08 fF were extrapolated.
+     - medium
+     - ``umpire-sheets grids`` writes a cells section for every cell whose kit tables carry index values of their own, and those cells' delay tables take them.
+     - ``tests/test_classes.py`` (the x2 cells reach their ``max_capacitance``, a garbled cells section fails), the DFFHQNx2 and ICGx2 delay tables in the committed library
