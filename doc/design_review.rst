@@ -232,3 +232,8 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
      - medium
      - ``umpire-sheets grids`` writes a cells section for every cell whose kit tables carry index values of their own, and those cells' delay tables take them.
      - ``tests/test_classes.py`` (the x2 cells reach their ``max_capacitance``, a garbled cells section fails), the DFFHQNx2 and ICGx2 delay tables in the committed library
+   * - R16
+     - DFFHQNx2's clock high pulse with D set meets the full-swing floor at 55 ps (tolerance 54.33 ps at 50, 55.70 ps at 60), so the table read 57.17 ps at 55 ps against a direct 55 ps, 2.17 ps over the bound. Found by the release's unseen points (run ``bf038eec9865``).
+     - medium
+     - The pulse grid gained 55 ps, and ``unseen`` gained the centres of the two new intervals, 52.5 and 57.5 ps. It keeps 55 ps, now a grid point.
+     - ``umpire-sheets unseen`` on every committed library at release, ``tests/test_gates.py`` (point placement)

@@ -135,7 +135,7 @@ The build compares the kit cell's timing groups (pin, related pin, timing type a
 
 A library is written as ``CELL.lib`` only when it holds every kit timing group of the cell. A build without ``--sample`` that lacks any group is written as ``CELL.partial.lib``, the sample as ``CELL.sample.lib``, and an ``--arcs`` build as ``CELL.arcs.lib`` or ``CELL.sample.arcs.lib``, so a narrowed build never replaces a whole one. The header of each names the groups it lacks.
 
-The index values come from ``lib/grids.toml``, written from the kit templates by ``umpire-sheets grids``, with 50 and 60 ps added to the pulse-width grid where the floor begins. Every build searches exactly the committed points. A table is one job, so the written values do not depend on the worker count. Every entry is traced in ``CELL.trace.json`` beside the Liberty in the build folder, with its bracket, root estimate, and the deck hash of each run; ``umpire-sheets trace`` prints them.
+The index values come from ``lib/grids.toml``, written from the kit templates by ``umpire-sheets grids``, with 50, 55 and 60 ps added to the pulse-width grid where the floor begins (55 ps for DFFHQNx2's clock high pulse). Every build searches exactly the committed points. A table is one job, so the written values do not depend on the worker count. Every entry is traced in ``CELL.trace.json`` beside the Liberty in the build folder, with its bracket, root estimate, and the deck hash of each run; ``umpire-sheets trace`` prints them.
 
 Grid refinement
 ---------------
@@ -165,7 +165,7 @@ Accuracy gates and second computations
    * - kit median of delays and slews
      - signoff's ``reference`` check
      - ``signoff run signoff/umpire.toml``
-   * - unseen points: a direct search at (15, 30) ps and (240, 200) ps of every constraint table, and at 15, 45, 55 and 240 ps of every pulse table (a pulse compared as the larger of its direct tolerance and the slew); the unconditional table against the largest of its ``when`` states
+   * - unseen points: a direct search at (15, 30) ps and (240, 200) ps of every constraint table, and at 15, 45, 52.5, 55, 57.5 and 240 ps of every pulse table (a pulse compared as the larger of its direct tolerance and the slew); the unconditional table against the largest of its ``when`` states
      - 2 ps from the Liberty interpolation; a planned table that the Liberty lacks fails by name
      - ``umpire-sheets unseen``
    * - timed paths on one netlist: CLK to QN into another flop's D, RESETN to QN with CLK high (max) and with CLK low (min), the port clock through the enabled ICGx2 into a flop's CLK and on to its QN (propagated clock), and DHLx1 CLK to Q at the opening edge and D to Q while open. OpenSTA reports the latch's D to Q as a path that starts at the latch with the D arrival as time given to the startpoint, so that delay is read from the latch/D point.

@@ -48,7 +48,8 @@ def test_unseen_points_lie_off_the_grid_and_one_in_the_last_interval():
     for point in unseen.POINTS_2D:
         assert all(value not in axis for value, axis in zip(point, constraint))
     assert all(axis[-2] < value < axis[-1] for value, axis in zip(unseen.POINTS_2D[-1], constraint))
-    assert all(point[0] not in pulse for point in unseen.POINTS_1D)
+    # 55 ps was the centre where the floor begins until the release made it a point of the grid
+    assert [point[0] for point in unseen.POINTS_1D if point[0] in pulse] == [55.0]
     assert pulse[-2] < unseen.POINTS_1D[-1][0] < pulse[-1]
 
 
@@ -57,7 +58,7 @@ def test_unseen_pulse_points_below_and_at_the_floor_interval():
     slews = [point[0] for point in unseen.POINTS_1D]
     # the lowest floored entry of the sample is at 40 ps, so 15 ps is measured, never floored
     assert slews[0] < 40.0
-    assert {45.0, 55.0} <= set(slews) and {40.0, 50.0, 60.0} <= set(pulse)
+    assert {45.0, 52.5, 57.5} <= set(slews) and {40.0, 50.0, 55.0, 60.0} <= set(pulse)
 
 
 @pytest.mark.parametrize("path, cell", [("tests/cases/reader/missing.lib", CELL), ("tests/cases/reader/truncated.lib", CELL),

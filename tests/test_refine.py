@@ -221,7 +221,7 @@ def test_refine_arguments_that_do_not_fit_fail(misses, refined):
 def test_refined_count_round_trips(tmp_path):
     written = {"TT": {"constraint_template_7x7": grids.Grid(((5.0, 6.25, 7.5, 10.0), (5.0, 12.5, 20.0)), (2, 1)),
                       "delay_template_7x7": grids.Grid(((5.0, 10.0), (0.72, 1.08, 1.44)), (0, 1)),
-                      "mpw_constraint_template_7x7": grids.Grid(((5.0, 40.0, 45.0, 50.0, 60.0),), (1,))}}
+                      "mpw_constraint_template_7x7": grids.Grid(((5.0, 40.0, 45.0, 50.0, 55.0, 60.0),), (1,))}}
     path = tmp_path / "grids.toml"
     path.write_text(grids.render(written))
     assert grids.read(path) == written

@@ -48,8 +48,8 @@ def fake_execute(context, jobs, cache, workers):
 def test_committed_sample_holds_every_planned_table(setting):
     searches, compared, missing = unseen.direct_jobs(setting.library.cells[CELL], setting.grids, read_tables(SAMPLE, CELL))
     assert missing == []
-    # 4 recovery and removal tables at 2 points, 8 pulse tables at 4
-    assert len(searches) == 40
+    # 4 recovery and removal tables at 2 points, 8 pulse tables at 6
+    assert len(searches) == 4 * 2 + 8 * 6
     # and their 3 unconditional tables (recovery and removal of RESETN and SETN, pulses of CLK, RESETN and SETN)
     assert len(compared) == 4 + 8 + 4 + 4
 

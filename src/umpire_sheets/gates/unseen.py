@@ -14,9 +14,10 @@ from ..spice.cache import Cache
 
 LIMIT_PS = 2.0
 # the last point of each sits in the last interval of every axis; 15 ps lies below every pulse floor, and
-# 45 and 55 ps are the centres of the intervals in which the floor begins for CLK high and SETN low
+# 45, 52.5 and 57.5 ps are the centres of the intervals in which the floor begins for the clock's high pulse and
+# SETN low; 55 ps, once such a centre, is kept although it is now a grid point
 POINTS_2D = ((15.0, 30.0), (240.0, 200.0))
-POINTS_1D = ((15.0,), (45.0,), (55.0,), (240.0,))
+POINTS_1D = ((15.0,), (45.0,), (52.5,), (55.0,), (57.5,), (240.0,))
 
 
 def _key(job):

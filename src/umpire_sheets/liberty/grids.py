@@ -17,8 +17,10 @@ HEADER = """# Index values that every build searches, by corner and table templa
 # Pulse widths meet the full-swing floor (width equal to the slew) inside 40 to 80 ps on DFFASRHQNx1 at TT, where
 # linear interpolation between 40 ps and the floored 80 ps read up to 5 ps over the true width (run 8261ae50583f).
 # With these points the floor begins at 49.9 ps for CLK high with D set and near 52.5 and 56 ps for SETN low
-# (run 02625e9d76a5), and the interpolation stays within 1.4 ps of the tolerances joined linearly.
-FLOOR_POINTS = {("TT", "mpw_constraint_template_7x7"): (50.0, 60.0)}
+# (run 02625e9d76a5), and the interpolation stays within 1.4 ps of the tolerances joined linearly. DFFHQNx2's CLK
+# high pulse with D set meets the floor at 55 ps (54.33 ps at 50, 55.70 ps at 60), where the table between 50 and
+# 60 ps read 57.17 ps against 55 ps in the release's unseen points (run bf038eec9865), so 55 ps is a point too.
+FLOOR_POINTS = {("TT", "mpw_constraint_template_7x7"): (50.0, 55.0, 60.0)}
 
 AXES = (["index_1"], ["index_1", "index_2"])
 
