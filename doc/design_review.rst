@@ -237,3 +237,8 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
      - medium
      - The pulse grid gained 55 ps, and ``unseen`` gained the centres of the two new intervals, 52.5 and 57.5 ps. It keeps 55 ps, now a grid point.
      - ``umpire-sheets unseen`` on every committed library at release, ``tests/test_gates.py`` (point placement)
+   * - R17
+     - One of SDFHx1's 32 SE capacitance states (SI, D and CLK low, SE rising first, QN stored high) failed at 461 ps with "timestep too small" on an internal node, which failed the whole cell. The same run passes with a ``tmax`` of 0.5 or 0.9 ps. Found by the release build.
+     - medium
+     - A run that fails with "timestep too small" inside its window is kept as failed and made once more with half the ``tmax``; a second failure fails the run. The smaller step can only be more accurate (``doc/tmax.rst``).
+     - ``tests/test_jobs.py`` (a failure inside the window is made again at half the tmax, a second one fails), the SDFHx1 capacitance in the committed library

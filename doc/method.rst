@@ -8,7 +8,7 @@ Netlist and simulator
 
 The cell's subcircuit and the ``PM_`` subcircuits it instantiates are cut from ``$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp``. Device lines get a leading ``N`` (ngspice needs it for an OSDI model) and lose ``W``, because BSIM-CMG takes the width from ``nfin``. Nothing else changes, so signoff, which simulates the kit's ``.sp`` with the same model cards, sees the same circuit.
 
-ngspice 45 runs in-process through libngspice, one session per worker process, with ``set num_threads=1`` and ``bsimcmg.osdi`` loaded. A deck template (``src/umpire_sheets/decks/``) holds the supplies, one PWL source per input, the cell and a load on its output, with ``.options klu method=gear``. Between runs every PWL source and the load are restated with ``alter``, and the transient is ``tran 1p STOP 0 1p``; ``tmax`` is chosen in ``doc/tmax.rst``. A run fails on any ngspice error, a transient that stops early or a missing vector, and a failed run ends its table with an error that names the deck hash. The one exception is ngspice 45's failure of the very last step at exactly the stop time: that run is kept as failed and the window is run again 1.37 ps longer.
+ngspice 45 runs in-process through libngspice, one session per worker process, with ``set num_threads=1`` and ``bsimcmg.osdi`` loaded. A deck template (``src/umpire_sheets/decks/``) holds the supplies, one PWL source per input, the cell and a load on its output, with ``.options klu method=gear``. Between runs every PWL source and the load are restated with ``alter``, and the transient is ``tran 1p STOP 0 1p``; ``tmax`` is chosen in ``doc/tmax.rst``. A run fails on any ngspice error, a transient that stops early or a missing vector, and a failed run ends its table with an error that names the deck hash. There are two exceptions, both for ngspice's "timestep too small". At exactly the stop time, ngspice 45 can fail the very last step: that run is kept as failed and the window is run again 1.37 ps longer. Inside the window the failure is a step the solver cannot close at that ``tmax``: the run is kept as failed and made once more with half the ``tmax``. A second failure of either kind fails the run.
 
 Runs are cached in ``build/cache.sqlite`` under the SHA-256 of the deck (with the model and netlist paths as placeholders), the alter and tran commands, and the hashes of the model card, the prepared netlist, the OSDI file and the ngspice version. Every worker reads the cache and writes each of its runs to it as the run ends.
 

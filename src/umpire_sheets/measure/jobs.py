@@ -97,6 +97,10 @@ class Runner:
             # ngspice 45 can fail the very last step of a window with "timestep too small" at exactly
             # the stop time; the run is kept as failed and the window is run again a little longer
             key, (ok, message, waves) = self._run(setup, stimulus, load_ff, stop_ps + LONGER_PS)
+        elif not ok and LAST_STEP.search(message or ""):
+            # inside the window the same failure is a step that the solver cannot close at that tmax (seen on
+            # one SDFHx1 capacitance state); the run is kept as failed and made once more with half the tmax
+            key, (ok, message, waves) = self._run(setup.finer(), stimulus, load_ff, stop_ps)
         if not ok:
             raise RunFailed(f"run {key[:12]} failed: {message}")
         return key, waves

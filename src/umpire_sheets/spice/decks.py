@@ -1,5 +1,5 @@
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import jinja2
 
@@ -36,6 +36,10 @@ class Setup:
     level: str = ""
     tmax_ps: float = TMAX_PS
     watch_inputs: bool = False
+
+    def finer(self):
+        """The same setup with half the largest time step."""
+        return replace(self, tmax_ps=self.tmax_ps / 2)
 
     def saves(self):
         nodes = [f"v({pin.lower()})" for pin in self.outputs]
