@@ -242,3 +242,8 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
      - medium
      - A run that fails with "timestep too small" inside its window is kept as failed and made once more with half the ``tmax``; a second failure fails the run. The smaller step can only be more accurate (``doc/tmax.rst``).
      - ``tests/test_jobs.py`` (a failure inside the window is made again at half the tmax, a second one fails), the SDFHx1 capacitance in the committed library
+   * - R18
+     - SDFHx1's SI capacitance failed its settling check in four states (SE low, D high, SI rising while the mux does not select it): the last 50 ps of the 300 ps window held 0.20 to 0.26 % of the edge's charge against 0.2 %, decaying by about a fifth every 50 ps. Found by the release build.
+     - medium
+     - The capacitance window is 600 ps for every pin and cell, which leaves such a tail near 0.06 %. The settling bound is unchanged.
+     - ``tests/test_capacitance.py`` (settling just inside and past the bound, the 1.00 fF read-back), the SDFHx1 capacitances in the committed library

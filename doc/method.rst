@@ -129,7 +129,7 @@ Tables
      - a rising and a falling 20 ps edge in every side state: each level of the other inputs, both edge orders, and both stored states where no asserted pin or open latch fixes it (20 runs for each pin of DFFASRHQNx1)
      - the largest of each edge as ``rise_capacitance`` and ``fall_capacitance``, the larger as ``capacitance``, and the least and largest as ``rise_capacitance_range`` and ``fall_capacitance_range``
 
-A delay arc whose kit cell lists no ``when`` but which has several side states is written with the project's own minterms as ``when`` and ``sdf_cond``. The charge of a capacitance edge is integrated from the start of its ramp until 300 ps later, just before the next edge, and the run fails unless the last 50 ps hold less than 0.2 % of it.
+A delay arc whose kit cell lists no ``when`` but which has several side states is written with the project's own minterms as ``when`` and ``sdf_cond``. The charge of a capacitance edge is integrated from the start of its ramp until 600 ps later, just before the next edge, and the run fails unless the last 50 ps hold less than 0.2 % of it. The window is that long because SDFHx1's SI, rising while SE is low and D high, still draws 0.26 % of its charge in the last 50 of 300 ps, decaying by a fifth every 50 ps.
 
 The build compares the kit cell's timing groups (pin, related pin, timing type and ``when``, matched by truth table) with the groups it writes. Every kit group that is not written is named in the Liberty header. A group that the sample leaves out on purpose (setup and hold of D) or that an ``--arcs`` build did not select is named as such, and every other one must stand on ``signoff/pending`` as ``project:arc:CELL/PIN/TIMING_TYPE/RELATED@WHEN``, or the build fails.
 
