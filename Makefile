@@ -7,6 +7,9 @@ RELEASE_LIBS = build/lib/TT/DFFASRHQNx1_ASAP7_75t_R.partial.lib build/lib/TT/DFF
 	build/lib/TT/ICGx2_ASAP7_75t_R.lib
 # the latch and clock gate of the timed-paths netlist, beside the sample
 PATH_LIBS = lib/TT/DHLx1_ASAP7_75t_R.lib lib/TT/ICGx2_ASAP7_75t_R.lib
+# the committed Liberty of the cells that CI judges together with the fresh sample; SDFHx1 has none yet
+OTHER_LIBS = lib/TT/DFFHQNx2_ASAP7_75t_R.lib lib/TT/DHLx1_ASAP7_75t_R.lib lib/TT/DLLx1_ASAP7_75t_R.lib \
+	lib/TT/ICGx2_ASAP7_75t_R.lib
 # the package is run from src, so that a patched copy of the tree runs its own code
 UMPIRE = PYTHONPATH=src $(PYTHON) -m umpire_sheets.cli
 
@@ -28,7 +31,8 @@ gates: $(PATH_LIBS)
 	$(UMPIRE) unseen $(SAMPLE) --jobs $(JOBS)
 	$(UMPIRE) sweep $(SAMPLE) --jobs $(JOBS)
 	$(UMPIRE) paths $(SAMPLE) $(PATH_LIBS) --out-dir build/gates --jobs $(JOBS)
-	$(UMPIRE) yosys $(SAMPLE) $(filter-out lib/TT/$(notdir $(SAMPLE)),$(wildcard lib/TT/*.lib)) --out-dir build/gates
+	$(UMPIRE) yosys $(SAMPLE) $(OTHER_LIBS) --out-dir build/gates
+	$(UMPIRE) kit $(SAMPLE) $(OTHER_LIBS) --out build/gates
 
 twin:
 	cp $(SAMPLE) lib/TT/
@@ -46,8 +50,8 @@ release: install
 
 # the release's own gates: unseen points of every constraint table of the committed library, and signoff on
 # the committed whole DFFASRHQNx1 with the five other cells
-RELEASE_UNSEEN = DFFASRHQNx1_ASAP7_75t_R.partial DFFHQNx2_ASAP7_75t_R SDFHx1_ASAP7_75t_R DHLx1_ASAP7_75t_R \
-	DLLx1_ASAP7_75t_R ICGx2_ASAP7_75t_R
+RELEASE_UNSEEN = DFFASRHQNx1_ASAP7_75t_R.partial DFFHQNx2_ASAP7_75t_R DHLx1_ASAP7_75t_R DLLx1_ASAP7_75t_R \
+	ICGx2_ASAP7_75t_R
 release-gates:
 	$(foreach lib,$(RELEASE_UNSEEN),$(UMPIRE) unseen lib/TT/$(lib).lib --cell $(basename $(lib)) --jobs $(JOBS) --out build/gates/release/$(basename $(lib)) &&) true
 	signoff run signoff/umpire.toml -D dff=lib/TT/DFFASRHQNx1_ASAP7_75t_R.partial.lib > build/signoff-release.log || true

@@ -241,9 +241,14 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
      - One of SDFHx1's 32 SE capacitance states (SI, D and CLK low, SE rising first, QN stored high) failed at 461 ps with "timestep too small" on an internal node, which failed the whole cell. The same run passes with a ``tmax`` of 0.5 or 0.9 ps. Found by the release build.
      - medium
      - A run that fails with "timestep too small" inside its window is kept as failed and made once more with half the ``tmax``; a second failure fails the run. The smaller step can only be more accurate (``doc/tmax.rst``).
-     - ``tests/test_jobs.py`` (a failure inside the window is made again at half the tmax, a second one fails), the SDFHx1 capacitance in the committed library
+     - ``tests/test_jobs.py`` (a failure inside the window is made again at half the tmax, a second one fails); SDFHx1 itself is not written (R19)
    * - R18
      - SDFHx1's SI capacitance failed its settling check in four states (SE low, D high, SI rising while the mux does not select it): the last 50 ps of the 300 ps window held 0.20 to 0.26 % of the edge's charge against 0.2 %, decaying by about a fifth every 50 ps. Found by the release build.
      - medium
      - The capacitance window is 600 ps for every pin and cell, which leaves such a tail near 0.06 %. The settling bound is unchanged.
-     - ``tests/test_capacitance.py`` (settling just inside and past the bound, the 1.00 fF read-back), the SDFHx1 capacitances in the committed library
+     - ``tests/test_capacitance.py`` (settling just inside and past the bound, the 1.00 fF read-back), the capacitances of the committed library; SDFHx1 itself is not written (R19)
+   * - R19
+     - One SDFHx1 SI capacitance state (SE, D and CLK low, SI rising first, from the other stored state) fails with "timestep too small" on an internal node at every ``tmax`` tried (at 922 ps with 1 ps and 0.5 ps, at 591 ps with 0.9 ps, at 7 ps with 0.25 ps), in a worker and in a fresh process alike. The cell's build therefore fails, and no SDFHx1 Liberty is written.
+     - high
+     - None in this change. SDFHx1 stands on ``signoff/pending`` (``umpire:liberty:SDFHx1_ASAP7_75t_R/tt/present``) with this reason; its setup, hold, pulse and delay tables are searched and cached.
+     - not built
