@@ -64,10 +64,12 @@ signoff:
 	signoff run signoff/umpire.toml
 
 # used by the [[fault]] entries: rebuild only the named tables from the cache, in signoff's copy of the tree,
-# and put the narrowed library where signoff reads the sample
+# and put the narrowed library where signoff reads DFFASRHQNx1, the sample at every landing and the committed
+# whole cell in the release run
 fault-build:
 	$(UMPIRE) char --sample --jobs $(JOBS) --arcs '$(ARCS)'
 	cp $(SAMPLE:.lib=.arcs.lib) $(SAMPLE)
+	cp $(SAMPLE:.lib=.arcs.lib) lib/TT/DFFASRHQNx1_ASAP7_75t_R.partial.lib
 
 # the [[fault]] catch for the asynchronous pulse: the waveform-read sweep at 20 ps slew
 fault-sweep:

@@ -1,5 +1,5 @@
-Figures of the sample
-=====================
+Figures
+=======
 
 These figures belong to the sample of run ``02625e9d76a5`` (DFFASRHQNx1_ASAP7_75t_R at TT, the asynchronous tables and every delay arc of the kit's ``when`` list, written by ``make sample``) and to the signoff and gate runs made on it. The run before the method repairs, ``8261ae50583f``, is quoted where a figure moved. Budgets are held by run counts; the times are what the runs took on this project's machine.
 
@@ -115,3 +115,101 @@ Gates
      - CLK to QN fall +3.01 %, rise +2.60 %, RESETN to QN rise max +3.36 %, min +1.91 %
    * - faults
      - 6 of 6 caught; ``pushout_doubled`` writes the RESETN low pulse at 20 ps as 29.585 ps against the sweep's 30.750 ps
+
+First release at TT
+-------------------
+
+The committed library in ``lib/TT/`` holds five of the six cells of the first release, built by ``umpire-sheets char`` on the committed grid. DFFASRHQNx1 is written as ``.partial.lib``, because its twelve non-sequential groups are not built. SDFHx1 is not written, because one of its SI capacitance runs fails (row R19 of ``doc/design_review.rst``). Grid refinement was not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Run
+     - Tables
+     - Runs
+     - Constraint entries
+     - Runs per entry, median and 95th percentile
+   * - DFFASRHQNx1 (partial)
+     - ``94c2d8fc6789``
+     - 40
+     - 3,814
+     - 570
+     - 4, 10
+   * - DFFHQNx2
+     - ``994335a37a61``
+     - 14
+     - 1,773
+     - 334
+     - 5, 10
+   * - DHLx1
+     - ``dcaffcf6ccbc``
+     - 12
+     - 1,310
+     - 216
+     - 4, 9
+   * - DLLx1
+     - ``562246c3db2d``
+     - 12
+     - 1,293
+     - 216
+     - 4, 9
+   * - ICGx2
+     - ``9b6c5332e388``
+     - 25
+     - 2,664
+     - 462
+     - 4, 11
+   * - SDFHx1, not written
+     -
+     - 64
+     - not counted; every table but one capacitance is searched and cached
+     -
+     -
+
+The five written cells take 10,854 runs in all. On this machine a run of DHLx1, DLLx1 or DFFHQNx2 costs about 0.7 to 1 s on one core, and their first builds took 116 to 246 s with 7 workers. An SDFHx1 run costs about 7 s (two SE hold runs took 19.4 s with the start-up of a session, against 6.7 s for DFFHQNx2), so its 36 setup and hold tables took close to two hours of 6 to 7 workers while a second build shared the machine. The first builds of the other cells shared it too, so their wall times are upper bounds.
+
+Errors against the kit's tables at the same index, from ``umpire-sheets kit`` on the five committed libraries (delays and slews in per cent, constraints in ps, the sign being this library less the kit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class
+     - Entries
+     - Median of the error's size
+     - Median error
+   * - delay
+     - 1,519
+     - 3.89 %
+     - +3.89 %
+   * - slew
+     - 1,519
+     - 2.38 %
+     - +2.35 %
+   * - setup
+     - 882
+     - 2.18 ps
+     - +0.01 ps
+   * - hold
+     - 882
+     - 4.77 ps
+     - -4.51 ps
+   * - recovery
+     - 196
+     - 3.14 ps
+     - -3.14 ps
+   * - removal
+     - 196
+     - 2.24 ps
+     - +0.04 ps
+   * - pulse width
+     - 133
+     - 1.05 ps
+     - -0.57 ps
+
+The holds are shorter than the kit's, most of all ICGx2's (median -12.4 ps), whose disabled hold sits on the latch's cliff (row R9).
+
+The release's unseen points (``make release-gates``: two off-grid pairs of every constraint table, six slews of every pulse table, and each unconditional table against the largest of its states) give 262 comparisons on the five libraries, all within 2 ps. The largest errors per cell are 0.91 ps (DFFASRHQNx1, D hold fall at (240, 200) ps), 0.82 ps (DFFHQNx2, D hold fall, same point), 0.45 ps (DHLx1, D setup fall), 0.37 ps (DLLx1, CLK low pulse with D low at 15 ps) and 1.62 ps (ICGx2, SE hold rise at (240, 200) ps).
+
+The release run of signoff, ``signoff run signoff/umpire.toml -D dff=lib/TT/DFFASRHQNx1_ASAP7_75t_R.partial.lib``, judges the committed whole DFFASRHQNx1 with the four other committed cells and ends SIGNOFF OPEN: ``arcs`` 240 of 240 (setup, hold and pulse widths of every written cell among them), ``logic`` 5 of 5, ``reference`` with a kit median of 3.62 % for delays and slews (10.8 % for constraints, not judged), the six faults caught, and ``liberty`` open only on SDFHx1 and the SS and FF corners. Its summary is ``reports/signoff-release.md``, which names the run of every library.
+

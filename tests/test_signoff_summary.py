@@ -56,3 +56,12 @@ def test_missing_report_and_liberty_without_run_id_fail(tmp_path, capsys):
     assert signoff_summary.main([str(report(tmp_path)), "--lib", str(liberty), "--command", COMMAND,
                                  "--out", str(tmp_path / "out.md")]) == 1
     assert "no run id" in capsys.readouterr().out
+
+
+def test_failing_items_of_an_open_check_are_marked_pending(tmp_path):
+    path = report(tmp_path, checks={"liberty": {"status": "open", "seconds": 1.0, "items": [
+        {"name": "ss/present", "status": "fail", "text": "corner ss has no lib"}]}})
+    out = tmp_path / "signoff.md"
+    assert signoff_summary.main(arguments(path, out)) == 0
+    assert "| liberty | ss/present | fail, on signoff/pending | corner ss has no lib |" in out.read_text()
+

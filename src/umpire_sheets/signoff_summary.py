@@ -49,7 +49,10 @@ def render(report, libraries, command):
         items = check.get("items", [])
         passed = sum(item.get("status") == "pass" for item in items)
         lines.append(f"| {name} | {check.get('status')} | {passed} of {len(items)} | {check.get('seconds', 0):.0f} |")
-        failing += [(name, item) for item in items if item.get("status") != "pass"]
+        # an open check is one whose every failing item stands on the pending list
+        shown = "fail, on signoff/pending" if check.get("status") == "open" else None
+        failing += [(name, item | ({"status": shown} if shown and item.get("status") == "fail" else {}))
+                    for item in items if item.get("status") != "pass"]
     if report["not_run"]:
         lines += ["", "Not run: " + ", ".join(report["not_run"]) + "."]
     if failing:

@@ -1,6 +1,6 @@
 # umpire-sheets
 
-Asynchronous-constraint datasheets for ASAP7 sequential cells: DFFASRHQNx1, DFFHQNx2, SDFHx1, DHLx1, DLLx1 and ICGx2, R flavour, at TT. Every recovery, removal, setup, hold and pulse-width number in the written Liberty is the passing end of a bracketed search over ngspice transients of the kit's extracted netlist, and each one traces back to the decks that produced it. ngspice 45 runs in-process through libngspice, with BSIM-CMG loaded from the kit's `bsimcmg.osdi`.
+Asynchronous-constraint datasheets for ASAP7 sequential cells: DFFASRHQNx1, DFFHQNx2, SDFHx1, DHLx1, DLLx1 and ICGx2, R flavour, at TT. The committed library in `lib/TT/` holds all but SDFHx1, whose build fails on one capacitance run (`signoff/pending`). Every recovery, removal, setup, hold and pulse-width number in the written Liberty is the passing end of a bracketed search over ngspice transients of the kit's extracted netlist, and each one traces back to the decks that produced it. ngspice 45 runs in-process through libngspice, with BSIM-CMG loaded from the kit's `bsimcmg.osdi`.
 
 ## Set-up
 
