@@ -239,8 +239,12 @@ class AsynchronousTest:
                 predicted = self.job.hint if self.job.hint is not None else 0.0
             result = search(lambda offset: self.trial(offset, constrained, related)[0], predicted, width=self.job.width)
             values[at] = result.value
-            trace.append(_entry((constrained, related), result, self.reference(index[0][0], related)[1]))
+            trace.append(_entry((constrained, related), result, self.reference_run(constrained, related)))
         return values, None, trace
+
+    def reference_run(self, constrained, related):
+        """The deck hash of the reference run that an entry was judged against."""
+        return self.reference(self.job.index[0][0], related)[1]
 
 
 class PulseTest:
@@ -427,18 +431,8 @@ class ClockedTest(AsynchronousTest):
             margin = _search_margin(verdict)
         return Probe(offset, verdict.passed, margin, key), drive, waves
 
-    def table(self):
-        index = self.job.index
-        values, trace = np.full((len(index[0]), len(index[1])), np.nan), []
-        for at in _order(index):
-            constrained, related = self.entry(at)
-            predicted = _predict(values, index, at)
-            if predicted is None:
-                predicted = self.job.hint if self.job.hint is not None else 0.0
-            result = search(lambda offset: self.trial(offset, constrained, related)[0], predicted, width=self.job.width)
-            values[at] = result.value
-            trace.append(_entry((constrained, related), result, self.reference(constrained, related)[1]))
-        return values, None, trace
+    def reference_run(self, constrained, related):
+        return self.reference(constrained, related)[1]
 
 
 def _search_margin(verdict, scale=1.0):
