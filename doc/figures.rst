@@ -213,3 +213,39 @@ The release's unseen points (``make release-gates``: two off-grid pairs of every
 
 The release run of signoff, ``signoff run signoff/umpire.toml -D dff=lib/TT/DFFASRHQNx1_ASAP7_75t_R.partial.lib``, judges the committed whole DFFASRHQNx1 with the four other committed cells and ends SIGNOFF OPEN: ``arcs`` 240 of 240 (setup, hold and pulse widths of every written cell among them), ``logic`` 5 of 5, ``reference`` with a kit median of 3.62 % for delays and slews (10.8 % for constraints, not judged), the six faults caught, and ``liberty`` open only on SDFHx1 and the SS and FF corners. Its summary is ``reports/signoff-release.md``, which names the run of every library.
 
+CI at commit ``83fe163``, on a clean clone under ``taskset -c 0,1`` with an empty HOME, took 55 min 30 s against the 30 min target and the 60 min bound: install and tests 11.0 min (723 tests and 2 listed misses), sample 23.6 min, gates 6.2 min, signoff 14.7 min (its six faults 801 s). It ended SIGNOFF OPEN with ``arcs`` 232 of 232 on the fresh sample and the four other committed cells. Its timed paths on the sample with the committed DHLx1 and ICGx2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Edge
+     - OpenSTA (ps)
+     - ngspice (ps)
+     - Error
+   * - CLK to QN
+     - fall, rise
+     - 59.226, 57.576
+     - 57.483, 56.109
+     - +3.03 %, +2.61 %
+   * - RESETN to QN, max and min
+     - rise
+     - 67.497, 52.976
+     - 65.294, 51.976
+     - +3.37 %, +1.92 %
+   * - CLK through ICGx2 to GCLK, then CLK to QN
+     - fall, rise
+     - 83.403, 80.421
+     - 83.093, 80.226
+     - +0.37 %, +0.24 %
+   * - DHLx1 CLK to Q
+     - rise, fall
+     - 47.837, 45.168
+     - 47.921, 45.180
+     - -0.17 %, -0.03 %
+   * - DHLx1 D to Q
+     - fall, rise
+     - 35.405, 32.180
+     - 35.201, 31.635
+     - +0.58 %, +1.72 %
+
