@@ -7,13 +7,14 @@ RELEASE_LIBS = build/lib/TT/DFFASRHQNx1_ASAP7_75t_R.partial.lib build/lib/TT/DFF
 	build/lib/TT/ICGx2_ASAP7_75t_R.lib
 # the latch and clock gate of the timed-paths netlist, beside the sample
 PATH_LIBS = lib/TT/DHLx1_ASAP7_75t_R.lib lib/TT/ICGx2_ASAP7_75t_R.lib
-# the committed Liberty of the cells that CI judges together with the fresh sample; SDFHx1 has none yet
-OTHER_LIBS = lib/TT/DFFHQNx2_ASAP7_75t_R.lib lib/TT/DHLx1_ASAP7_75t_R.lib lib/TT/DLLx1_ASAP7_75t_R.lib \
-	lib/TT/ICGx2_ASAP7_75t_R.lib
+# the committed Liberty of the cells that CI judges together with the fresh sample
+OTHER_LIBS = lib/TT/DFFHQNx2_ASAP7_75t_R.lib lib/TT/SDFHx1_ASAP7_75t_R.lib lib/TT/DHLx1_ASAP7_75t_R.lib \
+	lib/TT/DLLx1_ASAP7_75t_R.lib lib/TT/ICGx2_ASAP7_75t_R.lib
 # the package is run from src, so that a patched copy of the tree runs its own code
 UMPIRE = PYTHONPATH=src $(PYTHON) -m umpire_sheets.cli
 
-.PHONY: install sample test gates twin grids release release-gates signoff fault-build fault-sweep fault-paths
+.PHONY: install sample test gates twin grids release release-gates signoff fault-build fault-sweep fault-sweep-removal \
+	fault-sweep-clock fault-paths
 
 .venv/bin/python:
 	python3 -m venv .venv
@@ -50,8 +51,8 @@ release: install
 
 # the release's own gates: unseen points of every constraint table of the committed library, and signoff on
 # the committed whole DFFASRHQNx1 with the five other cells
-RELEASE_UNSEEN = DFFASRHQNx1_ASAP7_75t_R.partial DFFHQNx2_ASAP7_75t_R DHLx1_ASAP7_75t_R DLLx1_ASAP7_75t_R \
-	ICGx2_ASAP7_75t_R
+RELEASE_UNSEEN = DFFASRHQNx1_ASAP7_75t_R.partial DFFHQNx2_ASAP7_75t_R SDFHx1_ASAP7_75t_R DHLx1_ASAP7_75t_R \
+	DLLx1_ASAP7_75t_R ICGx2_ASAP7_75t_R
 release-gates:
 	$(foreach lib,$(RELEASE_UNSEEN),$(UMPIRE) unseen lib/TT/$(lib).lib --cell $(basename $(lib)) --jobs $(JOBS) --out build/gates/release/$(basename $(lib)) &&) true
 	signoff run signoff/umpire.toml -D dff=lib/TT/DFFASRHQNx1_ASAP7_75t_R.partial.lib > build/signoff-release.log || true
@@ -74,6 +75,13 @@ fault-build:
 # the [[fault]] catch for the asynchronous pulse: the waveform-read sweep at 20 ps slew
 fault-sweep:
 	$(UMPIRE) sweep $(SAMPLE) --only RESETN/min_pulse_width
+
+# the [[fault]] catches for the storage nodes of a kept value and for the band entry of a capture
+fault-sweep-removal:
+	$(UMPIRE) sweep $(SAMPLE) --only RESETN/removal_rising
+
+fault-sweep-clock:
+	$(UMPIRE) sweep $(SAMPLE) --only CLK/min_pulse_width
 
 # the [[fault]] catch for the fastest-state arcs: the min row of the timed-paths gate, counted on the flop line
 fault-paths: $(PATH_LIBS)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's review table. Rows 1 to 11 are the findings of the design review of the architecture, each with what the project does about it and the test or run that covers it. Rows 12 to 14 were found while the first cell was built. Rows 15 to 18 are the cases of a second reading of the architecture, found without simulation. Rows 19 to 22 are the faults that a review of the landed sample (run ``8261ae50583f``) found in the method, and rows R1 to R5 are the findings of the review of the change that repairs them. Rows 23 to 29 are the faults that a probe of the landed tree, used as a new user would, found in the gates, the file names, interrupts and input handling, and rows R6 to R8 are the findings of the review of their repair. Rows R9 to R15 are the findings of the review of the change that adds the five other cells (the cell classes, the stored-state preludes and the per-cell load index), made with the requirements, the architecture and the built tree, and each checked by a run or by reading as it says. A row whose part is not built yet says so and stands on ``signoff/pending``.
+This is the project's review table. Rows 1 to 11 are the findings of the design review of the architecture, each with what the project does about it and the test or run that covers it. Rows 12 to 14 were found while the first cell was built. Rows 15 to 18 are the cases of a second reading of the architecture, found without simulation. Rows 19 to 22 are the faults that a review of the landed sample (run ``8261ae50583f``) found in the method, and rows R1 to R5 are the findings of the review of the change that repairs them. Rows 23 to 29 are the faults that a probe of the landed tree, used as a new user would, found in the gates, the file names, interrupts and input handling, and rows R6 to R8 are the findings of the review of their repair. Rows R9 to R15 are the findings of the review of the change that adds the five other cells (the cell classes, the stored-state preludes and the per-cell load index), made with the requirements, the architecture and the built tree, and each checked by a run or by reading as it says. Rows 30 to 32 are the faults of kept values judged on the output alone, of captures accepted while the output hangs and of SDFHx1's floating nets, found in the committed libraries of ``deffbd0``, and rows K1 and K2 are the traps of the new rule that the review of that change to the architecture found. Rows R20 to R33 are the findings of building that change, of the review of the built change made with the issue, the architecture and the tree, of its abstol study and of its run of signoff, each checked by a run or by reading as it says. A row whose part is not built yet says so and stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -200,8 +200,8 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
    * - R9
      - The clock-gate disabled hold (ENA or SE rising after the clock with the other pin low) is judged only on GCLK staying within 10 % of ground, which puts the written value on the latch's cliff. At (10, 10) ps the search writes -32.15 ps with a 0.8 % glitch; at -32.53 ps GCLK makes a full pulse 54 ps after the clock. The kit writes -16.53 ps. Checked by a run.
      - medium
-     - None in this change. The criterion is the specification's, on the cell's output. A margin would need the latch's own node of the extracted netlist, whose name differs from cell to cell. The written value is the passing end of the bracket and signoff's arcs check simulates it; the case stands as a listed miss.
-     - ``tests/test_class_runs.py::test_gate_disabled_hold_keeps_a_picosecond_of_margin`` (listed miss, expected to fail)
+     - Answered by row 30: a disabled hold is a kept value judged on the latch's storage nodes as well. The hold at (10, 10) ps is now -15.83 ps, and 1 ps short of it GCLK stays low.
+     - ``tests/test_class_runs.py::test_gate_disabled_hold_keeps_a_picosecond_of_margin`` (no longer a listed miss), ``tests/test_class_runs.py::test_kept_values_leave_the_storage_nodes_within_the_band``
    * - R10
      - The clock-gate high pulse is judged on GCLK up to the clock's falling 50 % crossing, which fails a GCLK pulse that is full-rail but rises after that point. An 18 ps pulse at 10 ps slew gives a GCLK pulse peaking at 102 % and fails; the written width is 23 ps against the kit's 13.4 ps. Checked by a run.
      - low
@@ -240,15 +240,110 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
    * - R17
      - One of SDFHx1's 32 SE capacitance states (SI, D and CLK low, SE rising first, QN stored high) failed at 461 ps with "timestep too small" on an internal node, which failed the whole cell. The same run passes with a ``tmax`` of 0.5 or 0.9 ps. Found by the release build.
      - medium
-     - A run that fails with "timestep too small" inside its window is kept as failed and made once more with half the ``tmax``; a second failure fails the run. The smaller step can only be more accurate (``doc/tmax.rst``).
-     - ``tests/test_jobs.py`` (a failure inside the window is made again at half the tmax, a second one fails); SDFHx1 itself is not written (R19)
+     - A run that failed with "timestep too small" inside its window was made once more with half the ``tmax``. That retry is gone: at ``abstol`` 1e-11 (row 32) no run of the six cells' builds needed it, so such a failure now fails the run at once.
+     - ``tests/test_jobs.py::test_failure_inside_the_window_is_not_run_again``, the six builds of row 32
    * - R18
      - SDFHx1's SI capacitance failed its settling check in four states (SE low, D high, SI rising while the mux does not select it): the last 50 ps of the 300 ps window held 0.20 to 0.26 % of the edge's charge against 0.2 %, decaying by about a fifth every 50 ps. Found by the release build.
      - medium
      - The capacitance window is 600 ps for every pin and cell, which leaves such a tail near 0.06 %. The settling bound is unchanged.
-     - ``tests/test_capacitance.py`` (settling just inside and past the bound, the 1.00 fF read-back), the capacitances of the committed library; SDFHx1 itself is not written (R19)
+     - ``tests/test_capacitance.py`` (settling just inside and past the bound, the 1.00 fF read-back), the capacitances of the committed library, SDFHx1's included
    * - R19
      - One SDFHx1 SI capacitance state (SE, D and CLK low, SI rising first, from the other stored state) fails with "timestep too small" on an internal node at every ``tmax`` tried (at 922 ps with 1 ps and 0.5 ps, at 591 ps with 0.9 ps, at 7 ps with 0.25 ps), in a worker and in a fresh process alike. The cell's build therefore fails, and no SDFHx1 Liberty is written.
      - high
-     - None in this change. SDFHx1 stands on ``signoff/pending`` (``umpire:liberty:SDFHx1_ASAP7_75t_R/tt/present``) with this reason; its setup, hold, pulse and delay tables are searched and cached.
-     - not built
+     - Answered by row 32: at ``abstol`` 1e-11 every run of SDFHx1 converges, and its Liberty is written and committed.
+     - the SDFHx1 build of this change (9,720 runs, none failed), ``lib/TT/SDFHx1_ASAP7_75t_R.lib``
+   * - 30
+     - A kept value (removal, a flip-flop hold in the static state, a latch hold, the setup and hold of a disabled clock gate) was judged on the output alone, which cannot see the stored node behind a buffer or an AND gate. ICGx2 ENA ``hold_rising`` rise with SE low at (10, 10) ps was written -32.0 ps, where GCLK moved 0.7 % while the latch node reached 69 % of the supply, 0.45 ps from a full GCLK pulse (kit -16.53 ps). ENA ``setup_rising`` fall, disabled, was written 33.23 ps, 0.23 ps from a full upset. DHLx1 D ``hold_falling`` rise at (5, 5) ps was written 2.28 ps, with the storage node dipping to 40 % of the supply, 1.4 ps from a full upset (kit 6.08 ps). Against the kit the holds were 4.51 ps shorter on the median. Checked by a run.
+     - high
+     - The storage nodes of each cell are found from its prepared netlist, listed in ``lib/storage_nodes.toml`` and saved by every kept-value deck. A kept value passes when the output moves less than 10 % of the supply from its old rail and every judged storage node stays within 10 % of the supply of what a parked reference run predicts for it (``doc/method.rst``, Criteria). In the committed library (runs ``527f2a782e1e`` and ``4cc1ce098b88``) the three cases are -15.66 ps, 40.69 ps and 8.94 ps, where the latch node ``N_M3_d`` departs 9.4 %, 9.4 % and 9.9 % of the supply from its prediction.
+     - ``tests/test_criteria.py`` (a node at 9.9 % and 10.1 %, only judged nodes counting, unequal departures in both orders), ``tests/test_recorded.py`` (the same on a recorded DHLx1 hold), ``tests/test_parked.py`` (the prediction and the choice of judged nodes), ``tests/test_storage.py`` and ``tests/test_storage_force.py`` (the rule, the file, and every listed node flipping its cell's output when forced), ``tests/test_class_runs.py::test_kept_values_leave_the_storage_nodes_within_the_band`` (the three cases, departures read from the waveforms), ``[[fault]] storage_nodes_unjudged``, the rebuilt libraries in ``lib/TT/``
+   * - 31
+     - A capture was timed at the output's 50 % crossing only. DFFHQNx2's CLK high pulses at the written widths crossed 50 % in time and entered their band 135 to 233 ps after the edge, against 72 to 84 ps in the reference run, and 0.125 ps narrower QN moved about 66 % and fell back. DFFASRHQNx1's SETN low pulse with CLK and RESETN high did the same (band at 85.4 ps against 59.8 ps). Checked by a run.
+     - high
+     - A capture must also enter its far band (above 90 % of the supply for a rise, below 10 % for a fall) no more than 10 % later than in the reference run, whose band entry is measured with its delay.
+     - ``tests/test_criteria.py`` (a band entry 10 % late and just past, the margin of the tighter rule), ``tests/test_recorded.py`` (the recorded DFFHQNx2 pulse of 50.24 ps at 10 ps slew enters its band 73.3 % late), ``tests/test_sweep.py`` (the sweep's own band rule), ``[[fault]] band_entry_ignored``, the rebuilt libraries
+   * - 32
+     - SDFHx1's ``noxref_15``, ``noxref_17`` and ``noxref_21`` (NMOS stack nodes of the scan multiplexer) carry no extracted capacitor. With SE and SI low they were driven to -0.18 V and 0.86 V, one capacitance run stopped with "timestep too small" at every ``tmax``, and Newton took about 13 iterations a time point against 2.5 on DFFHQNx2.
+     - high
+     - Preparation can place a capacitor to ground on every net without one, and its study (``doc/floating.rst``) tried none to 0.05 fF. At ngspice's default ``abstol`` no value made every SDFHx1 run converge: the failures moved between pins and Newton stayed at 13 to 14 iterations a time point. The decks take ``abstol`` 1e-11 A after a study over every cell (``doc/abstol.rst``: 193 figures, delays within 0.0064 ps and constraints within 0.06 ps of the default), at which every run of the study converges with no capacitor at 2.2 iterations a time point, so none is placed.
+     - ``tests/test_floating.py``, ``umpire-sheets floating`` and ``umpire-sheets abstol`` (``doc/floating.rst``, ``doc/abstol.rst``), the SDFHx1 build
+   * - K1
+     - With a latch setup among the kept values, DHLx1 rising-D setup at (5, 5) ps compares its storage node with a reference in which D moved 113 ps earlier, so no offset passes and the search never brackets.
+     - high
+     - A latch setup is a capture. A node that changes level in the parked run is never judged, so a legitimate edge at another time is never compared.
+     - the DHLx1 and DLLx1 setup tables in ``lib/TT/``, ``tests/test_parked.py::test_a_node_that_changes_level_in_the_parked_run_is_not_judged``
+   * - K2
+     - Listing every hold as a kept value fails every run of a flip-flop hold in its toggling state, where QN must switch.
+     - high
+     - The toggling state is a capture judged on the output; the kept-value rule applies to the static state.
+     - the hold tables of DFFASRHQNx1 and DFFHQNx2 in both states in ``lib/TT/``, ``tests/test_classes.py`` (both stored states planned for every hold table)
+   * - R20
+     - Judged from the enable's change, the storage nodes of a disabled clock gate's setup differ from the parked run at once, because the latch must take the off value that the parked run took long before, so no offset would pass. Judged from the closing clock edge instead, ICGx2 ENA ``setup_rising`` fall at (10, 10) ps came out 52.48 ps against the kit's 33.11 ps, because at 40 ps the latch node still stood at 26 % of the supply at the closing edge and settled about 20 ps later with GCLK flat. Found while building row 30, by runs.
+     - high
+     - The nodes of a disabled clock gate's setup are judged from the clock's 50 % crossing plus 1.1 times the CLK to GCLK delay of a run in which the enable is kept, since from then on the AND gate shows the latch: 40.69 ps at (10, 10) ps in run ``527f2a782e1e``.
+     - ``tests/test_class_runs.py::test_kept_values_leave_the_storage_nodes_within_the_band`` (within 10 ps of the kit), the ICGx2 setup tables in ``lib/TT/``
+   * - R21
+     - The clock's feedthrough lifts DHLx1's storage node ``N_M3_d`` about 10 % over the rail in the parked run itself. Judged against a constant level, the node was left out as moving and its 40 % dip went unjudged (2.62 ps written at (5, 5) ps). Found while building row 30, by a run.
+     - high
+     - Each node is compared with the parked run's prediction instant by instant, so what both runs share drops out: 8.94 ps.
+     - ``tests/test_criteria.py::test_what_the_prediction_holds_is_left_out``, ``tests/test_recorded.py``
+   * - R22
+     - The parked run was aligned on the clock edge, but a flip-flop's check events start 50 ps after its prelude, so a hold whose change leads the clock by more than about 44 ps started its window in the parked run's prelude settling. DFFHQNx2's static hold at (320, 5) ps was written 161.7 ps (kit -20.0 ps), every offset from 0 to 150 ps failing on ``N_M3_d`` 17 % off. ICGx2's ENA hold, with no prelude, started before the parked run's first point. Found by the review of this change, by runs.
+     - high
+     - The parked run's check events come a further both ramps plus 100 ps after its prelude, and a window that would start before the parked run rests fails the run instead of reading the prelude: 4.99 ps at (320, 5) ps.
+     - ``tests/test_parked.py::test_the_window_must_start_where_the_parked_run_rests``, the DFFHQNx2 hold tables in ``lib/TT/``
+   * - R23
+     - The sweep sampled the storage nodes up to the stop time itself, where ngspice's ``find ... at=`` can fall past the end of the transient, so the removal entry ended as undecided on a correct build (RESETN at 31.75 ps). Found by the review of this change, by a run.
+     - high
+     - The samples stop short of the stop time.
+     - ``tests/test_sweep.py::test_samples_stop_short_of_the_end_of_the_run``, ``umpire-sheets sweep`` in CI
+   * - R24
+     - The constrained edge's own coupling onto a storage node counted as a disturbance: DFFASRHQNx1's SETN release moves ``N_M8_d`` by 8.4 % even 100 ps after the clock, which left 1.6 % of the band for a real disturbance, and SETN ``removal_rising`` ``(!D * RESETN)`` at (5, 5) ps came out 56.61 ps (kit 27.07 ps). Found by the review of this change, by runs.
+     - high
+     - The prediction of a hold or a removal is the parked run's response to the clock, up to its own constrained edge, plus its response to that edge moved onto the run's own, and the parked run is made at each pair of slews, since that response depends on the constrained slew: 38.66 ps.
+     - ``tests/test_parked.py::test_a_hold_is_predicted_from_both_of_its_edges``, the sweep's own prediction in ``gates/sweep.py`` (``tests/test_sweep.py``), the removal tables in ``lib/TT/``
+   * - R25
+     - Nodes were left out where the superposed prediction crossed half the supply, which depends on the offset tried, so DFFASRHQNx1's master node ``N_M3_d`` was judged at some offsets and not at others. RESETN ``removal_rising`` ``(D * SETN)`` at (10, 5) ps then passed at 28.21 ps, failed from 28.7 to 29.7 ps and passed again at 29.93 ps, and the whole table failed its search as not monotonic. Found while building row 30, by a run.
+     - high
+     - A node is left out when the parked run itself changes level after its rest (the master takes the new D at the clock while the slave is held), which does not depend on the offset: 26.10 ps. The sweep makes the same choice from the parked run's extremes.
+     - ``tests/test_parked.py`` (the choice, and half the supply on both sides), ``tests/test_sweep.py::test_a_node_that_crosses_half_the_supply_in_the_parked_run_is_not_judged``, the removal tables in ``lib/TT/``
+   * - R26
+     - The disabled CLK low pulse of ICGx2 never looked at its latch: at the written 20.44 ps (10 ps slew) ``N_M3_d`` stood at 49 % of the supply when the clock rose and hovered at 41 to 43 % for 40 ps. Found by the review of this change, by a run.
+     - medium
+     - It is a kept value too, with the nodes judged from the clock's rising 50 % crossing plus 1.1 times the CLK to GCLK delay of a long pulse that keeps the enable, against a long pulse: 27.54 ps in run ``527f2a782e1e``.
+     - ``tests/test_class_runs.py`` (the disabled low pulse passing and failing), the ICGx2 pulse tables in ``lib/TT/``
+   * - R27
+     - A kept value could fall back to its output alone without a word: a context without storage nodes, a setup without them, or a parked run in which every node changes level. Found by the review of this change, by reading.
+     - medium
+     - A kept value whose context names no storage node stops, and a check that would judge no node fails, in the search and in the sweep.
+     - ``tests/test_criteria.py::test_a_check_that_judges_no_node_fails``, ``tests/test_sweep.py::test_a_sweep_that_judges_no_storage_node_cannot_decide``
+   * - R28
+     - Some tests could not fail: the class-run check of the three cases read its node departure from the passing end's own margin, and the floating-net test added capacitors to a netlist that already had them. Found by the review of this change, by reading.
+     - low
+     - The departure is read from the waveforms against the prediction, with the kit's value as a bound of 10 ps, and the floating-net test compares every other cell with hashes taken before the change.
+     - ``tests/test_class_runs.py::test_kept_values_leave_the_storage_nodes_within_the_band``, ``tests/test_floating.py``
+   * - R29
+     - The sweep states the storage-node rule again only on the sample's removal entry. No clocked kept value (a static hold, a latch hold, a disabled clock gate) has a second computation, and sampling every 1 ps can miss a sub-picosecond peak. Found by the review of this change, by reading.
+     - low
+     - None in this change. The sweep runs on the CI sample, which has no setup or hold table, and the rule is one function for every kept value. The removal entry costs 34 batch runs of about 1,700 ``.meas`` lines each.
+     - ``umpire-sheets sweep`` in CI
+   * - R30
+     - A pulse exactly as wide as its ramp (25 ps at 20 ps slew) ended its first ramp where its second began, and the stimulus refused the equal PWL times, so DFFHQNx2's CLK low pulse search failed when a step landed there. Found by the abstol study.
+     - medium
+     - Two ramps that meet turn at their shared point.
+     - ``tests/test_stimulus.py::test_pulse_whose_ramps_meet_exactly_reaches_the_rail_once``
+   * - R31
+     - With slow data the storage-node rule writes holds far above the kit's: DHLx1 D ``hold_falling`` rise at (320, 5) ps is -6.58 ps against the kit's -22.4 ps, and DFFHQNx2's static rise hold at (320, 5) ps 4.99 ps against -20.0 ps. The 400 ps data ramp starts while the latch is still open, so the storage node follows its first part. Found by the review of this change, by runs.
+     - low
+     - None. The rule is the specification's, and the stored value is disturbed by more than 10 % of the supply below these values. The kit comparison per class reports the shift.
+     - the kit comparison of the hold class in the closing note of this change
+   * - R32
+     - A prelude's clock edges leave a slave node settling for about 100 ps: 50 ps after DFFHQNx2's prelude, ``N_M7_d`` stood 23 % of the supply from where the parked run, which rests far longer, predicted it, and fell to 3.4 % only about 86 ps after it. A static hold whose change starts soon after the prelude was failed by that tail, not by its change, so DFFHQNx2's D fall hold at (80, 10) ps came out 62.33 ps, where signoff finds the output working at 43.63 ps. Found by signoff's arcs check on this change, and by a run.
+     - high
+     - The check events of a kept value start 250 ps after its prelude (the events of a capture keep 50 ps), and an asynchronous pin's prelude takes the same settling time as a clocked one.
+     - ``tests/test_stimulus.py::test_events_start_the_settling_time_after_either_kind_of_prelude``, the static hold tables of DFFASRHQNx1, DFFHQNx2 and SDFHx1 in ``lib/TT/``
+   * - R33
+     - Signoff's arcs check counts a hold as working with no glitch and under 1 % push-out on the output, and a setup likewise, and fails a table entry that is more than 30 % longer than that. Every hold judged on the storage nodes is longer by design, so 18 hold items failed as too much (DHLx1 D fall at (10, 40) ps: 9.15 ps written, the output working at 5.45 ps). One SDFHx1 setup with a 160 ps D ramp, written at 9.8 % push-out, still pushed out 6.7 % 2 ps later, which signoff reads as not working. Found by signoff on this change.
+     - medium
+     - ``signoff/umpire.toml`` declares the hold's definition under ``[models] differs``, so signoff still checks that the cell works at every hold but not how long it is. The SDFHx1 setup stands on ``signoff/pending`` with a ``tool:`` reason, because the 10 % push-out is the specification's, and a test of its own stands in.
+     - ``signoff run signoff/umpire.toml`` in CI, ``tests/test_class_runs.py::test_scan_flop_setup_with_a_slow_d_is_the_ten_percent_pushout``

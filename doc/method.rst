@@ -6,9 +6,9 @@ Every constraint is the passing end of a bracketed search on the offset between 
 Netlist and simulator
 ---------------------
 
-The cell's subcircuit and the ``PM_`` subcircuits it instantiates are cut from ``$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp``. Device lines get a leading ``N`` (ngspice needs it for an OSDI model) and lose ``W``, because BSIM-CMG takes the width from ``nfin``. Nothing else changes, so signoff, which simulates the kit's ``.sp`` with the same model cards, sees the same circuit.
+The cell's subcircuit and the ``PM_`` subcircuits it instantiates are cut from ``$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp``. Device lines get a leading ``N`` (ngspice needs it for an OSDI model) and lose ``W``, because BSIM-CMG takes the width from ``nfin``. Preparation can also place a capacitor to ground on every net that no extracted capacitor touches (SDFHx1's scan multiplexer stack nodes), at the value its study sets in ``doc/floating.rst``, which is none. Nothing else changes, so signoff, which simulates the kit's ``.sp`` with the same model cards, sees the same circuit.
 
-ngspice 45 runs in-process through libngspice, one session per worker process, with ``set num_threads=1`` and ``bsimcmg.osdi`` loaded. A deck template (``src/umpire_sheets/decks/``) holds the supplies, one PWL source per input, the cell and a load on its output, with ``.options klu method=gear``. Between runs every PWL source and the load are restated with ``alter``, and the transient is ``tran 1p STOP 0 1p``; ``tmax`` is chosen in ``doc/tmax.rst``. A run fails on any ngspice error, a transient that stops early or a missing vector, and a failed run ends its table with an error that names the deck hash. There are two exceptions, both for ngspice's "timestep too small". At exactly the stop time, ngspice 45 can fail the very last step: that run is kept as failed and the window is run again 1.37 ps longer. Inside the window the failure is a step the solver cannot close at that ``tmax``: the run is kept as failed and made once more with half the ``tmax``. A second failure of either kind fails the run.
+ngspice 45 runs in-process through libngspice, one session per worker process, with ``set num_threads=1`` and ``bsimcmg.osdi`` loaded. A deck template (``src/umpire_sheets/decks/``) holds the supplies, one PWL source per input, the cell and a load on its output, with ``.options klu method=gear abstol=1e-11``. The current tolerance is ten times ngspice's default, because at the default SDFHx1's leakage-only stack nodes keep Newton at 13 to 14 iterations a time point and end some runs with "timestep too small"; ``doc/abstol.rst`` shows that it moves no delay of any cell by more than 0.01 ps and no constraint by more than 0.06 ps. Between runs every PWL source and the load are restated with ``alter``, and the transient is ``tran 1p STOP 0 1p``; ``tmax`` is chosen in ``doc/tmax.rst``. A run fails on any ngspice error, a transient that stops early or a missing vector, and a failed run ends its table with an error that names the deck hash. There is one exception. At exactly the stop time, ngspice 45 can fail the very last step with "timestep too small": that run is kept as failed and the window is run again 1.37 ps longer, and a second failure fails the run. The same failure inside the window fails the run at once. It was once made again at half the ``tmax`` for SDFHx1, but at ``abstol`` 1e-11 no run of the six cells needs that (builds of this change).
 
 Runs are cached in ``build/cache.sqlite`` under the SHA-256 of the deck (with the model and netlist paths as placeholders), the alter and tran commands, and the hashes of the model card, the prepared netlist, the OSDI file and the ngspice version. Every worker reads the cache and writes each of its runs to it as the run ends.
 
@@ -46,49 +46,77 @@ Criteria
      - Passes when
    * - recovery, clock pulse
      - QN takes the captured D
-     - QN's last 50 % crossing comes no more than 10 % later than in the reference run, and QN then enters and stays within 10 % of the supply of its new rail until the end of the window
+     - a capture: QN's last 50 % crossing and its entry into the band within 10 % of the supply of its new rail each come no more than 10 % later than in the reference run, and QN then stays in the band until the end of the window
    * - asynchronous pulse
      - QN takes the asserted value
-     - as above, with the delay taken from the asserting edge
+     - a capture, with the delays taken from the asserting edge
    * - removal
      - QN keeps the asserted value
-     - QN never moves more than 10 % of the supply from it
+     - a kept value: QN never moves more than 10 % of the supply from it, and the storage nodes stay with the reference from the start of the release
    * - flip-flop setup
      - QN takes the new D (SE, SI), starting from the other state
-     - as for recovery, with the delay taken from the clock edge
+     - a capture, with the delays taken from the clock edge
    * - flip-flop hold
      - QN takes the old D, searched twice: with QN already at that value and with QN at the other one
-     - static: QN never moves more than 10 % of the supply from the first check edge on; toggling: as for setup. The larger of the two is written
+     - static: a kept value, with QN judged from the first check edge and the storage nodes from the start of D's change; toggling: a capture. The larger of the two is written
    * - latch setup at the closing edge
      - Q takes the new D and keeps it after the latch closes
-     - Q's last 50 % crossing, timed from D's 50 % point, comes no more than 10 % later than in a reference run with D moved long before the closing edge, and Q stays in the band until the end of the window
+     - a capture, with the delays timed from D's 50 % point and the reference run's D moved long before the closing edge
    * - latch hold at the closing edge
      - Q keeps the old D
-     - Q never moves more than 10 % of the supply from it
+     - a kept value, with the storage nodes judged from the start of D's change
    * - clock-gate setup and hold, enabled
      - GCLK rises with CLK and stays high until CLK falls
-     - as for recovery, timed from the CLK rise, on the waveform up to CLK's falling 50 % crossing
-   * - clock-gate setup and hold, disabled
+     - a capture, timed from the CLK rise, on the waveform up to CLK's falling 50 % crossing
+   * - clock-gate hold, disabled
      - GCLK stays low
-     - GCLK never rises above 10 % of the supply before CLK's falling 50 % crossing
+     - a kept value on the waveform up to CLK's falling 50 % crossing, with the storage nodes judged from the start of the enable's change
+   * - clock-gate setup, disabled
+     - GCLK stays low, and the latch has taken the off value when it closes
+     - a kept value on the waveform up to CLK's falling 50 % crossing, with the storage nodes judged from 1.1 times the enabled CLK to GCLK delay after CLK's rising 50 % crossing
    * - latch pulse (the open phase)
      - Q takes the new D
-     - as for recovery, timed from the opening edge, and Q holds after the latch closes
+     - a capture, timed from the opening edge, and Q holds after the latch closes
    * - clock-gate high pulse
      - GCLK makes a full pulse
-     - GCLK's last 50 % crossing comes within 1.1 times the long-pulse CLK to GCLK delay and GCLK is inside the upper band before CLK's falling 50 % crossing, so a runt pulse fails
+     - a capture timed from the CLK rise, in which GCLK must also be inside the upper band before CLK's falling 50 % crossing, so a runt pulse fails
    * - clock-gate low pulse, enabled
      - the open latch takes the enable in place of the off value it held, and GCLK rises with the next clock edge
-     - as for recovery, timed from the clock's rising edge at the end of the pulse
+     - a capture, timed from the clock's rising edge at the end of the pulse
    * - clock-gate low pulse, disabled
      - the open latch takes the off value in place of the enable it held
-     - GCLK stays within 10 % of the supply of ground from the clock's rising 50 % crossing at the end of the pulse
+     - a kept value: GCLK stays within 10 % of the supply of ground from the clock's rising 50 % crossing at the end of the pulse, and the storage nodes from 1.1 times the enabled CLK to GCLK delay after it, against a long pulse
 
-An input pulse must cross the upper slew threshold before it turns: a high pulse reaches 90 % of the supply and a low pulse falls to 10 %, because a pulse that turns earlier has no 10 to 90 % transition that STA could carry. With straight ramps that is a width of at least the slew index. The search still finds the tolerance below that floor, and the trace keeps it as ``tolerance`` beside the written ``value``, which is the larger of the tolerance and the slew index. On the sample of run ``02625e9d76a5`` the floor binds at 40 ps and above for every pulse table except CLK high with D set and SETN low, where it begins between 40 and 60 ps.
+A capture is judged on the output alone. Its 50 % crossing is not enough, because an output can cross 50 % in time and then hang near mid-rail: DFFHQNx2's CLK high pulses near the width that the 50 % rule alone wrote entered their band 135 to 233 ps after the edge, against 72 to 84 ps in the reference run, and 0.125 ps narrower QN moved about 66 % and fell back. The band entry is the last crossing into the band, and the reference run's is its first.
 
-The reference run parks the constrained event far away (both ramps plus 100 ps) for recovery, removal, setup and hold, and uses a long pulse for pulse widths. One reference serves a row of a flip-flop or clock-gate table (it depends only on the clock slew). A latch's watched delay starts at D, so its reference is made at every pair of slews. A pulse width has a reference per slew. Constraint runs load the output with 1.44 fF. The window ends 100 ps after the last ramp plus 1.1 times the reference delay, or, for a check that only watches an output stay still, twice the expected clock-to-output delay after the last ramp. The clock gate's CLK stays high for its ramp plus 100 ps plus that delay.
+A kept value is judged on the output and on the cell's storage nodes, because the stored value can sit behind a buffer or an AND gate that the output never shows. At holds written on the output alone, DHLx1's storage node dipped to 40 % of the supply and the latch node of ICGx2 reached 69 % of the supply 0.45 ps before GCLK made a full pulse. A kept value therefore passes when the output never moves more than 10 % of the supply from its old rail and every judged storage node stays within 10 % of the supply of what a parked reference run predicts for it, at each instant of the check's window.
 
-A run that fails for a reason other than its delay (the output arrives in time but does not settle, or a runt GCLK pulse) carries no margin into the search, so its bracket is closed by bisection.
+The parked run has the constrained edge far from the clock edge (both ramps plus 100 ps after it, or before it for a setup), and its check events come a further both ramps plus 100 ps after the prelude, so that it rests in the stored state over a long stretch before them. It is made at each pair of slews, because the constrained edge's own coupling onto the nodes depends on its slew. For a hold or a removal the prediction is the parked run's response to the clock edge, aligned on the run's clock edge, up to the start of its own constrained edge, plus its response to that edge, aligned on the run's constrained edge. The coupling of either edge onto a node therefore never counts as a disturbance: the clock's feedthrough alone lifts DHLx1's storage node about 10 % over the rail, and the release of SETN moves a node of DFFASRHQNx1 by 8.4 % even 100 ps after the clock. A node that crosses half the supply anywhere in the parked run after its rest (a master latch that takes the new D at the clock edge while the slave is held by an asynchronous pin) is not judged, since its own legitimate edge would only differ by a time shift, and the choice never depends on the offset being tried. A check that would judge no node fails.
+
+The window of the nodes starts at the start of the constrained edge for a hold and a removal. It ends where the run ends, or where the parked run meets a later event of its own (the clock gate's falling clock edge, which would reopen its latch). A hold whose change starts before the parked run's rest would begin fails, so no part of a window is ever judged against a prelude.
+
+A disabled clock gate's setup is a kept value whose latch must take a new value, and so is its disabled low clock pulse. Their nodes are judged from the clock's rising 50 % crossing plus 1.1 times the CLK to GCLK delay of a run in which the enable is kept, because the AND gate shows the latch from then on, and only the clock's alignment is used. ICGx2 ENA ``setup_rising`` fall at (10, 10) ps is 40.69 ps on this rule (run ``527f2a782e1e``), against 52.48 ps when the nodes were judged from the closing edge itself, where the latch node still stood at 26 % of the supply and was settling.
+
+Storage nodes
+-------------
+
+The storage nodes of each cell are the nets of its cross-coupled loops, found in the prepared netlist by ``umpire-sheets storage`` and listed in ``lib/storage_nodes.toml``, which the command writes and which the build reads (a missing or garbled file, a cell without an entry, or a node the netlist lacks stops it with one line). Nodes joined by an extracted-net instance (``PM_``) are one net. A transistor drives the nets reached from its source and drain through channels, where the rails, the ports and every net on a gate stop the search, so series stacks are crossed and transmission gates are not. The net on the gate points to every net the transistor drives, and each strongly connected component of two or more nets is a loop. A net is named by its first source or drain node in netlist order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Loops
+   * - DFFASRHQNx1
+     - master ``N_M3_d``, ``N_M8_d``; slave ``N_M9_d``, ``N_M14_d``
+   * - DFFHQNx2
+     - master ``N_M3_d``, ``N_M6_d``; slave ``N_M7_d``, ``N_M10_d``
+   * - SDFHx1
+     - master ``N_M6_d``, ``N_M9_d``; slave ``N_M10_d``, ``N_M13_d``
+   * - DHLx1, DLLx1, ICGx2
+     - latch ``N_M3_d``, ``N_M6_d``
+
+``tests/test_storage_force.py`` pulls each listed node to the other rail for 45 ps through a switch placed inside the cell, with the clock at the level that closes its loop, and the output must flip and stay flipped. A kept-value deck saves these nodes beside the output.
 
 Search
 ------

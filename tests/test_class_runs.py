@@ -76,21 +76,79 @@ def test_negative_holds_build(short, ident, kit_ps):
 
 
 def _hold_margin(short, ident, constrained, related, earlier):
-    value, _ = _entry(short, ident, constrained, related)
-    return value, _trials(short, ident, [(value - earlier, constrained, related)])[0]
+    """The written hold, and the output's largest move from ground (a share of the supply) in a run that
+    much earlier."""
+    setting, runner = _runner(short)
+    job = dataclasses.replace(_job(setting, short, ident), index=((constrained,), (related,)))
+    test = jobs.TESTS[job.kind](runner, job)
+    value = float(test.table()[0][0, 0])
+    _, drive, waves = test.trial(value - earlier, constrained, related)
+    time, output = runner.output(waves)
+    kept = test.window(drive, time)
+    return value, float(output[kept].max()) / runner.context.vdd
+
+
+def _kept_entry(short, ident, constrained, related):
+    """The written value of one kept-value entry, and the largest departure of a storage node from the parked
+    run's prediction there over the check's window, a share of the supply, taken from the waveforms."""
+    setting, runner = _runner(short)
+    job = dataclasses.replace(_job(setting, short, ident), index=((constrained,), (related,)))
+    test = jobs.TESTS[job.kind](runner, job)
+    value = float(test.table()[0][0, 0])
+    _, drive, waves = test.trial(value, constrained, related)
+    time = waves["time"]
+    change_s, clock_s = test.own_edge(drive).start * 1e-12, test.related_s(drive)
+    start = change_s if job.kind == "hold" else clock_s + 1.1 * test.enabled(related) * 1e-12
+    predicted, end = jobs._predicted(test.kept_reference(constrained, related), time, clock_s, change_s, start)
+    inside = (time >= start) & (time <= end) & test.window(drive, time)
+    nodes = runner.nodes(test.setup, waves)
+    return value, max(float(abs(nodes[name][inside] - predicted[name][inside]).max()) for name in nodes) / runner.context.vdd
+
+
+# the kept values once written at a full upset, with the offset at which the cell was upset and the kit's value
+@pytest.mark.parametrize("short, ident, slews, upset_ps, kit_ps", [
+    ("ICGx2", "ENA/hold_rising/!SE/rise_constraint", (10.0, 10.0), -32.45, -16.53),
+    ("ICGx2", "ENA/setup_rising/!SE/fall_constraint", (10.0, 10.0), 33.00, 33.11),
+    ("DHLx1", "D/hold_falling/rise_constraint", (5.0, 5.0), 0.90, 6.08),
+])
+def test_kept_values_leave_the_storage_nodes_within_the_band(short, ident, slews, upset_ps, kit_ps):
+    value, moved = in_child(_kept_entry, short, ident, *slews)
+    assert moved <= 0.1
+    assert value > upset_ps + 1.0
+    # the kit's value is the order of magnitude, not a bound
+    assert abs(value - kit_ps) < 10.0
+
+
+def test_gate_disabled_hold_keeps_a_picosecond_of_margin():
+    # row R9: judged on the latch's own nodes, the written hold keeps GCLK low 1 ps short of it
+    value, peak = in_child(_hold_margin, "ICGx2", "ENA/hold_rising/!SE/rise_constraint", 10.0, 10.0, 1.0)
+    assert peak < 0.1, f"written {value:.3f} ps, and GCLK reaches {100 * peak:.1f} % of the supply at {value - 1.0:.3f} ps"
 
 
 # listed misses: each fails today and is named in doc/design_review.rst
-
-
-@pytest.mark.xfail(strict=True, reason="listed miss R9: the clock-gate disabled hold sits on the latch's cliff, so 1 ps "
-                                       "short of the written value GCLK makes a full pulse")
-def test_gate_disabled_hold_keeps_a_picosecond_of_margin():
-    value, passed = in_child(_hold_margin, "ICGx2", "ENA/hold_rising/!SE/rise_constraint", 10.0, 10.0, 1.0)
-    assert passed, f"written {value:.3f} ps, and GCLK pulses at {value - 1.0:.3f} ps"
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss R10: the clock-gate high pulse is judged up to the clock's falling "
                                        "edge, which fails a full-rail 18 ps GCLK pulse")
 def test_gate_high_pulse_of_a_full_rail_gclk_passes():
     assert in_child(_trials, "ICGx2", "CLK/min_pulse_width/rise_constraint/(ENA) + (!ENA * SE)/ENA1SE0", [(18.0, 10.0)]) == [True]
+
+
+def _written_setup(short, ident, constrained, related):
+    """The committed setup at one grid point, and whether the search's own trial passes there and 0.5 ps short."""
+    from umpire_sheets.liberty.reader import read_tables
+
+    setting, runner = _runner(short)
+    job = _job(setting, short, ident)
+    tables = read_tables(f"lib/TT/{short}{FLAVOUR}.lib", short + FLAVOUR)
+    table = tables[(job.pin, job.related_pin, job.timing_type, job.when, job.group)]
+    value = float(table.values[table.index[0].index(constrained), table.index[1].index(related)])
+    test = jobs.TESTS[job.kind](runner, job)
+    return value, [test.trial(offset, constrained, related)[0].passed for offset in (value, value - 0.5)]
+
+
+def test_scan_flop_setup_with_a_slow_d_is_the_ten_percent_pushout():
+    # the entry that signoff judges by its own 1 % push-out (signoff/pending); the written value is the passing
+    # end of the specification's 10 % and half a picosecond less fails it
+    value, passed = in_child(_written_setup, "SDFHx1", "D/setup_rising/(!SE * !SI)/fall_constraint", 160.0, 5.0)
+    assert passed == [True, False], f"written {value:.3f} ps"

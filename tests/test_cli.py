@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from umpire_sheets import char, cli, study
+from umpire_sheets import char, cli, floating, solver, study
 from umpire_sheets.gates import sweep, timed_paths, unseen
 from umpire_sheets.options import jobs
 from umpire_sheets.spice.cache import Cache, CacheError
@@ -16,7 +16,7 @@ CASES = ROOT / "tests" / "cases"
 SAMPLE = str(ROOT / "lib" / "TT" / "DFFASRHQNx1_ASAP7_75t_R.sample.lib")
 TRUNCATED = str(CASES / "liberty" / "truncated.lib")
 CORES = len(os.sched_getaffinity(0))
-SIMULATING = [["char"], ["unseen", SAMPLE], ["sweep", SAMPLE], ["paths", SAMPLE], ["tmax"]]
+SIMULATING = [["char"], ["unseen", SAMPLE], ["sweep", SAMPLE], ["paths", SAMPLE], ["tmax"], ["abstol"], ["floating"]]
 
 
 def one_error(capsys, argv):
@@ -231,11 +231,24 @@ def workers(monkeypatch):
     def sweep_check(liberty, corner, cell, count, entries, out):
         found["sweep"] = count
         return [row | {"kind": "pulse", "table": "t", "at": (1.0,), "liberty_ps": 1.0, "sweep_ps": 1.0,
-                       "reference_ps": 50.0, "largest_readback_shift_ps": 0.0, "runs": 1}]
+                       "reference_ps": 50.0, "reference_band_ps": 60.0, "largest_readback_shift_ps": 0.0, "runs": 1}]
 
     def study_run(corner, count):
         found["tmax"] = count
         return [{"tmax_ps": 1.0, "quantity": "q", "value_ps": 1.0, "reference_ps": 1.0, "error_ps": 0.0}]
+
+    def abstol_run(corner, count, cells):
+        found["abstol"] = count
+        return [{"cell": "c", "kind": "delay", "quantity": "q", "default_ps": 1.0, "chosen_ps": 1.0, "difference_ps": 0.0,
+                 "limit_ps": 0.01, "ok": True, "note": ""}]
+
+    def floating_run(corner, count, candidates, out, abstol):
+        found["floating"] = count
+        summary = {"floating_ff": 0.0, "runs": 1, "failed_runs": 0, "failed_jobs": 0, "cpu_s_capacitance": 1.0,
+                   "cpu_s_delay": 1.0, "iterations_per_point": 2.0, "wall_s": 1.0, "workers": count, "errors": "",
+                   "failures": "", "delay_change_ps": None, "capacitance_change_ff": None}
+        row = {"floating_ff": 0.0, "quantity": "q", "converged": True, "value": 1.0, "next_ff": None, "change": None}
+        return [summary], [row], [{"floating_ff": 0.0, "job": "j", "key": "k", "ok": True}]
 
     def paths_check(liberty, out_dir, slew_ps, load_ff):
         found["paths"] = None
@@ -245,6 +258,8 @@ def workers(monkeypatch):
     monkeypatch.setattr(unseen, "check", unseen_check)
     monkeypatch.setattr(sweep, "check", sweep_check)
     monkeypatch.setattr(study, "run", study_run)
+    monkeypatch.setattr(solver, "run", abstol_run)
+    monkeypatch.setattr(floating, "run", floating_run)
     monkeypatch.setattr(timed_paths, "check", paths_check)
     return found
 
@@ -258,7 +273,8 @@ def test_jobs_reach_the_workers(tmp_path, workers, given, expected):
         except SystemExit as stopped:
             # the paths stub stops the gate after the options are read
             assert argv[0] == "paths" and stopped.code == 1
-    assert workers == {"char": expected, "unseen": expected, "sweep": expected, "tmax": expected, "paths": None}
+    assert workers == {"char": expected, "unseen": expected, "sweep": expected, "tmax": expected, "abstol": expected,
+                       "floating": expected, "paths": None}
 
 
 # trace
@@ -319,6 +335,7 @@ def test_malformed_cache_stops_a_gate_in_one_line(tmp_path, capsys, monkeypatch)
     # the cache and grid paths are relative to the working folder
     (tmp_path / "lib").mkdir()
     shutil.copy(ROOT / "lib" / "grids.toml", tmp_path / "lib" / "grids.toml")
+    shutil.copy(ROOT / "lib" / "storage_nodes.toml", tmp_path / "lib" / "storage_nodes.toml")
     (tmp_path / "build").mkdir()
     shutil.copy(CASES / "measure" / "not_a_cache.sqlite", tmp_path / "build" / "cache.sqlite")
     monkeypatch.chdir(tmp_path)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from umpire_sheets.measure.criteria import captured, delay_and_slew, full_swing, held
+from umpire_sheets.measure.criteria import Reference, captured, delay_and_slew, full_swing, held, kept, reference_of
 
 VDD = 0.7
 EDGE = 100e-12
@@ -13,6 +13,11 @@ def ramp(start, stop, rising=True):
     return values if rising else VDD - values
 
 
+def loose(delay_s):
+    """A reference whose band entry is far later than any in these waveforms, so only the 50 % rule binds."""
+    return Reference(delay_s, 1e-9)
+
+
 def arriving(delay, rising=True):
     middle = EDGE + delay
     return ramp(middle - 10e-12, middle + 10e-12, rising)
@@ -21,7 +26,7 @@ def arriving(delay, rising=True):
 @pytest.mark.parametrize("rising", [True, False])
 @pytest.mark.parametrize("delay, passed", [(54.95e-12, True), (55.05e-12, False)])
 def test_pushout_limit(rising, delay, passed):
-    verdict = captured(TIME, arriving(delay, rising), VDD, EDGE, rising, 50e-12)
+    verdict = captured(TIME, arriving(delay, rising), VDD, EDGE, rising, loose(50e-12))
     assert verdict.passed is passed
     assert verdict.delay == pytest.approx(delay, abs=1e-18)
     assert verdict.margin == pytest.approx(55e-12 - delay, abs=1e-18)
@@ -30,18 +35,18 @@ def test_pushout_limit(rising, delay, passed):
 def test_falls_back_out_of_band():
     values = arriving(40e-12)
     values[TIME > 300e-12] = 0.85 * VDD
-    verdict = captured(TIME, values, VDD, EDGE, True, 50e-12)
+    verdict = captured(TIME, values, VDD, EDGE, True, loose(50e-12))
     assert not verdict.passed
     assert verdict.margin > 0
 
 
 def test_never_crosses():
-    verdict = captured(TIME, np.zeros_like(TIME), VDD, EDGE, True, 50e-12)
+    verdict = captured(TIME, np.zeros_like(TIME), VDD, EDGE, True, loose(50e-12))
     assert not verdict.passed
     assert verdict.margin is None
 
 
-@pytest.mark.parametrize("reference", [0.0, None])
+@pytest.mark.parametrize("reference", [Reference(0.0, 60e-12), Reference(50e-12, 0.0), None])
 def test_capture_needs_reference(reference):
     with pytest.raises(ValueError):
         captured(TIME, arriving(40e-12), VDD, EDGE, True, reference)
@@ -83,7 +88,7 @@ def settling(level, rising=True):
 @pytest.mark.parametrize("rising", [True, False])
 @pytest.mark.parametrize("level, passed", [(0.91, True), (0.89, False)])
 def test_settling_band_limit(rising, level, passed):
-    verdict = captured(TIME, settling(level, rising), VDD, EDGE, rising, 50e-12)
+    verdict = captured(TIME, settling(level, rising), VDD, EDGE, rising, loose(50e-12))
     assert verdict.passed is passed
     assert verdict.reason == ("" if passed else "the output never settles at its new value")
 
@@ -94,7 +99,7 @@ def test_falling_back_band_limit(rising, level, passed):
     values = settling(1.0, rising)
     late = TIME > 300e-12
     values[late] = level * VDD if rising else (1 - level) * VDD
-    verdict = captured(TIME, values, VDD, EDGE, rising, 50e-12)
+    verdict = captured(TIME, values, VDD, EDGE, rising, loose(50e-12))
     assert verdict.passed is passed
     assert verdict.margin == pytest.approx(5e-12, abs=1e-18)
 
@@ -103,13 +108,13 @@ def test_falling_back_band_limit(rising, level, passed):
 def test_capture_times_the_last_crossing(rising):
     # a glitch through 50 % at 20 ps would pass; the edge proper at 60 ps is pushed out
     values = np.interp(TIME, [115e-12, 120e-12, 125e-12, 150e-12, 170e-12], [0.0, 0.7 * VDD, 0.0, 0.0, VDD])
-    verdict = captured(TIME, values if rising else VDD - values, VDD, EDGE, rising, 50e-12)
+    verdict = captured(TIME, values if rising else VDD - values, VDD, EDGE, rising, loose(50e-12))
     assert verdict.delay == pytest.approx(60e-12, abs=1e-18)
     assert verdict.reason == "pushed out 20.0 %"
 
 
 def test_capture_takes_any_positive_reference():
-    verdict = captured(TIME, arriving(40e-12), VDD, EDGE, True, 1e-18)
+    verdict = captured(TIME, arriving(40e-12), VDD, EDGE, True, loose(1e-18))
     assert not verdict.passed
     assert verdict.reason.startswith("pushed out")
 
@@ -159,3 +164,116 @@ def test_slew_runs_from_the_last_lower_crossing(rising):
     delay, slew = delay_and_slew(TIME, values if rising else VDD - values, VDD, EDGE, rising)
     assert delay == pytest.approx(80e-12, abs=1e-15)
     assert slew == pytest.approx(40e-12, abs=1e-15)
+
+
+# band entry against the reference
+
+def hanging(entry, rising=True):
+    """Crosses 50 % 40 ps after the edge, crawls from 80 % of the swing and enters the band entry after it."""
+    values = np.interp(TIME, EDGE + np.array([30e-12, 40e-12, 45e-12, entry, entry + 5e-12]),
+                       [0.0, 0.5 * VDD, 0.8 * VDD, 0.9 * VDD, VDD])
+    return values if rising else VDD - values
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("entry, passed", [(65.9e-12, True), (66.1e-12, False)])
+def test_band_entry_limit(rising, entry, passed):
+    verdict = captured(TIME, hanging(entry, rising), VDD, EDGE, rising, Reference(50e-12, 60e-12))
+    assert verdict.passed is passed
+    assert verdict.margin == pytest.approx(66e-12 - entry, abs=1e-16)
+    assert verdict.reason == ("" if passed else "enters its band 10.2 % late")
+
+
+def test_margin_is_the_tighter_rule():
+    # 50 % crossing 15 ps under its limit, band entry 1 ps under its own
+    verdict = captured(TIME, hanging(65e-12), VDD, EDGE, True, Reference(50e-12, 60e-12))
+    assert verdict.margin == pytest.approx(1e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_reference_of_a_ramp(rising):
+    found = reference_of(TIME, ramp(130e-12, 180e-12, rising), VDD, EDGE, rising)
+    assert found.delay == pytest.approx(55e-12, abs=1e-15)
+    assert found.band == pytest.approx(75e-12, abs=1e-15)
+
+
+def test_reference_without_band_entry_is_none():
+    assert reference_of(TIME, settling(0.85), VDD, EDGE, True) is None
+
+
+# storage nodes of a kept value
+
+def bump(height, at=200e-12, level=0.0):
+    """A node resting at a share of the supply with a bump of height (a share, either sign) at a time."""
+    return level * VDD + np.interp(TIME, [at - 10e-12, at, at + 10e-12], [0.0, height * VDD, 0.0])
+
+
+STILL = np.zeros_like(TIME)
+WINDOW = (EDGE, TIME[-1])
+
+
+@pytest.mark.parametrize("level", [0.0, 1.0])
+@pytest.mark.parametrize("height, passed", [(0.099, True), (0.101, False)])
+def test_storage_node_limit(level, height, passed):
+    sign = -1 if level else 1
+    nodes = {"n_a": bump(sign * height, level=level)}
+    verdict = kept(TIME, STILL, VDD, EDGE, 0, nodes, {"n_a": bump(0.0, level=level)}, WINDOW)
+    assert verdict.passed is passed
+    assert verdict.margin == pytest.approx((0.1 - height) * VDD, abs=1e-9)
+    if not passed:
+        assert verdict.reason == "n_a moves 10.1 % of the supply"
+
+
+def test_a_check_that_judges_no_node_fails():
+    with pytest.raises(ValueError, match="none is judged"):
+        kept(TIME, STILL, VDD, EDGE, 0, {"n_a": STILL}, {}, WINDOW)
+
+
+def test_only_the_judged_nodes_count():
+    verdict = kept(TIME, STILL, VDD, EDGE, 0, {"n_a": bump(0.5), "n_b": STILL}, {"n_b": STILL}, WINDOW)
+    assert verdict.passed
+
+
+@pytest.mark.parametrize("height, passed", [(0.249, True), (0.251, False)])
+def test_what_the_prediction_holds_is_left_out(height, passed):
+    # the clock couples a 15 % bump onto the node in both runs; only the difference counts
+    verdict = kept(TIME, STILL, VDD, EDGE, 0, {"n_a": bump(height, at=150e-12)}, {"n_a": bump(0.15, at=150e-12)}, WINDOW)
+    assert verdict.passed is passed
+
+
+def test_node_is_judged_against_its_predicted_level():
+    verdict = kept(TIME, STILL, VDD, EDGE, 0, {"n_a": bump(0.0, level=0.52)}, {"n_a": bump(0.0, level=0.4)}, WINDOW)
+    assert not verdict.passed
+    assert verdict.reason == "n_a moves 12.0 % of the supply"
+
+
+@pytest.mark.parametrize("first, second", [(0.15, 0.3), (0.3, 0.15)])
+def test_the_larger_departure_is_reported_in_either_order(first, second):
+    nodes = {"n_a": bump(first), "n_b": bump(second, at=250e-12)}
+    verdict = kept(TIME, STILL, VDD, EDGE, 0, nodes, {"n_a": STILL, "n_b": STILL}, WINDOW)
+    assert verdict.reason == f"{'n_a' if first > second else 'n_b'} moves 30.0 % of the supply"
+    assert verdict.margin == pytest.approx(-0.2 * VDD, abs=1e-9)
+
+
+@pytest.mark.parametrize("output, node", [(0.05, 0.08), (0.08, 0.05)])
+def test_output_and_nodes_share_the_margin(output, node):
+    verdict = kept(TIME, bump(output), VDD, EDGE, 0, {"n_a": bump(node)}, {"n_a": STILL}, WINDOW)
+    assert verdict.passed
+    assert verdict.margin == pytest.approx(0.02 * VDD, abs=1e-9)
+
+
+@pytest.mark.parametrize("start, end, passed", [(150e-12, 400e-12, False), (215e-12, 400e-12, True),
+                                                (100e-12, 185e-12, True)])
+def test_nodes_are_judged_inside_the_window_only(start, end, passed):
+    verdict = kept(TIME, STILL, VDD, EDGE, 0, {"n_a": bump(0.5)}, {"n_a": STILL}, (start, end))
+    assert verdict.passed is passed
+
+
+def test_an_empty_window_fails():
+    with pytest.raises(ValueError, match="holds no point"):
+        kept(TIME, STILL, VDD, EDGE, 0, {"n_a": STILL}, {"n_a": STILL}, (500e-12, 600e-12))
+
+
+def test_a_judged_node_missing_from_the_run_fails():
+    with pytest.raises(ValueError, match="no waveform of n_b"):
+        kept(TIME, STILL, VDD, EDGE, 0, {"n_a": STILL}, {"n_a": STILL, "n_b": STILL}, WINDOW)

@@ -3,6 +3,7 @@ import pytest
 from umpire_sheets.gates import sweep, unseen
 from umpire_sheets.liberty.grids import load
 from umpire_sheets.liberty.reader import LibertyError, read_tables
+from umpire_sheets.liberty.tables import Table
 
 SAMPLE = "lib/TT/DFFASRHQNx1_ASAP7_75t_R.sample.lib"
 CELL = "DFFASRHQNx1_ASAP7_75t_R"
@@ -66,3 +67,16 @@ def test_unseen_pulse_points_below_and_at_the_floor_interval():
 def test_missing_garbled_or_wrong_cell_fails(path, cell):
     with pytest.raises(LibertyError):
         read_tables(path, cell)
+
+
+@pytest.mark.parametrize("values, centres", [
+    # measured below 40 ps, floored from 40 ps on
+    ([11.0, 16.0, 27.0, 40.0, 50.0, 55.0, 60.0, 80.0, 160.0, 320.0], [(30.0,), (240.0,)]),
+    # measured up to 55 ps, floored at 60 ps and above
+    ([11.0, 16.0, 27.0, 46.0, 51.0, 55.7, 60.0, 80.0, 160.0, 320.0], [(57.5,), (240.0,)]),
+    # never floored: only the last interval
+    ([11.0, 16.0, 27.0, 46.0, 51.0, 55.7, 60.5, 80.5, 160.5, 320.5], [(240.0,)]),
+])
+def test_unseen_gains_the_floor_interval_and_the_last_one(values, centres):
+    slews = (5.0, 10.0, 20.0, 40.0, 50.0, 55.0, 60.0, 80.0, 160.0, 320.0)
+    assert unseen.floor_points(Table("mpw_constraint_template_7x7", (slews,), values)) == centres

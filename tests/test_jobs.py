@@ -36,9 +36,6 @@ class FakeSetup:
     def __init__(self, tmax_ps=1.0):
         self.tmax_ps = tmax_ps
 
-    def finer(self):
-        return FakeSetup(self.tmax_ps / 2)
-
     def render(self, canonical=False):
         return f"deck at tmax {self.tmax_ps:g}p"
 
@@ -77,20 +74,13 @@ def test_last_step_failure_is_run_once_more_a_little_longer(stop_ps):
     assert session.stops == pytest.approx([1578e-12, (1578 + jobs.LONGER_PS) * 1e-12], rel=1e-12)
 
 
-def test_failure_just_before_the_stop_is_run_again_with_half_the_tmax():
-    session = FakeSession(Run(False, last_step_message(1578e-12 - 1.1e-15)), Run(True, "", WAVES))
-    _, waves = run_waves(session, 1578.0)
-    assert waves is WAVES
-    assert session.stops == [1578e-12, 1578e-12]
-    assert session.decks == ["deck at tmax 1p", "deck at tmax 0.5p"]
-
-
-def test_failure_inside_the_window_twice_fails():
-    session = FakeSession(Run(False, last_step_message(461e-12)), Run(False, last_step_message(463e-12)),
-                          Run(True, "", WAVES))
+@pytest.mark.parametrize("at_s", [1578e-12 - 1.1e-15, 461e-12])
+def test_failure_inside_the_window_is_not_run_again(at_s):
+    # the half-tmax retry is gone, since no run of the six cells at abstol 1e-11 needed it
+    session = FakeSession(Run(False, last_step_message(at_s)), Run(True, "", WAVES))
     with pytest.raises(jobs.RunFailed, match="Timestep too small"):
         run_waves(session, 1578.0)
-    assert len(session.stops) == 2
+    assert len(session.stops) == 1
 
 
 @pytest.mark.parametrize("second_s", [1578e-12, (1578 + jobs.LONGER_PS) * 1e-12])

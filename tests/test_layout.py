@@ -12,6 +12,6 @@ def test_every_fault_patch_says_it_is_deliberate():
     faults = tomllib.loads(Path("signoff/umpire.toml").read_text())["fault"]
     # every patch is planted by exactly one [[fault]] entry
     assert sorted(Path(fault["patch"]) for fault in faults) == patches
-    assert len(patches) == 6
+    assert len(patches) == 8
     for patch in patches:
         assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from umpire_sheets.measure.stimulus import LEAD_PS, Edge, Stimulus, StimulusError, place, ramp
+from umpire_sheets.measure.stimulus import LEAD_PS, Edge, Prelude, Stimulus, StimulusError, place, ramp
 from umpire_sheets.measure.waves import crossings
 
 VDD = 0.7
@@ -28,6 +28,15 @@ def test_short_pulse_turns_below_rail():
     rise, = crossings(dense, wave, 0.5 * VDD, True)
     fall, = crossings(dense, wave, 0.5 * VDD, False)
     assert fall - rise == pytest.approx(30.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("width, peak", [(24.9, 0.998), (25.0, 1.0), (25.1, 1.0)])
+def test_pulse_whose_ramps_meet_exactly_reaches_the_rail_once(width, peak):
+    # at 20 ps slew each ramp lasts 25 ps, so a 25 ps low pulse ends its fall where its rise begins
+    edges = [Edge("CLK", 100.0, False, 20.0), Edge("CLK", 100.0 + width, True, 20.0)]
+    times, volts = np.array(Stimulus({"CLK": 1}, edges).pwl("CLK", VDD)).T
+    assert np.all(np.diff(times) > 0)
+    assert 1 - volts.min() / VDD == pytest.approx(peak, abs=1e-9)
 
 
 @pytest.mark.parametrize("initial, edges", [
@@ -81,3 +90,12 @@ def test_place_starts_at_the_earliest_ramp_start_either_order(reverse):
     stimulus, shift = place(events[::-1] if reverse else events, {"CLK": 0, "RESETN": 0})
     assert shift == pytest.approx(LEAD_PS + 50.0)
     assert min(edge.start for edge in stimulus.edges) == pytest.approx(LEAD_PS)
+
+
+@pytest.mark.parametrize("prelude", [("SETN", 0), Prelude((("D", 1),), ("CLK", "CLK"))])
+@pytest.mark.parametrize("settle", [50.0, 250.0])
+def test_events_start_the_settling_time_after_either_kind_of_prelude(prelude, settle):
+    events = [Edge("CLK", 0.0, True, 10.0), Edge("D", 5.0, True, 10.0)]
+    stimulus, _ = place(events, {"CLK": 0, "D": 0, "RESETN": 1, "SETN": 1}, prelude, settle)
+    last_prelude = stimulus.edges[-3]
+    assert stimulus.edges[-2].start == pytest.approx(last_prelude.end + settle)

@@ -23,7 +23,8 @@ def capture_found(arrival_ps, inside_ps=None, outside_ps=None, low=0.0, high=VDD
 
 
 def judge(found, **options):
-    return sweep.capture(found, 50 * PS, False, VDD, **options)
+    # a 50 ps reference delay and a band entry that never binds unless a test says so
+    return sweep.capture(found, options.pop("reference", (50 * PS, 500 * PS)), False, VDD, **options)
 
 
 @pytest.mark.parametrize("arrival, passed", [(100 + 54.9, True), (100 + 55.1, False)])
@@ -49,6 +50,18 @@ def test_capture_failures(found):
     assert judge(found) is False
 
 
+@pytest.mark.parametrize("inside, passed", [(100 + 65.9, True), (100 + 66.1, False)])
+def test_capture_band_entry_on_both_sides(inside, passed):
+    # a 60 ps band entry in the reference allows 66 ps
+    assert judge(capture_found(140.0, inside), reference=(50 * PS, 60 * PS)) is passed
+
+
+def test_capture_band_entry_is_the_sweeps_own():
+    found = capture_found(140.0, 100 + 70.0)
+    assert judge(found, reference=(50 * PS, 60 * PS)) is False
+    assert judge(found, reference=(50 * PS, 60 * PS), pushout=0.20) is True
+
+
 def test_capture_that_left_the_band_before_arriving_passes():
     assert judge(capture_found(140.0, 145.0, 120.0)) is True
 
@@ -59,7 +72,7 @@ def test_capture_that_left_the_band_before_arriving_passes():
 ])
 def test_capture_overshoot_past_the_rail_on_both_sides(rising, low, high, passed):
     found = capture_found(140.0, 145.0, low=low, high=high)
-    assert sweep.capture(found, 50 * PS, rising, VDD) is passed
+    assert sweep.capture(found, (50 * PS, 500 * PS), rising, VDD) is passed
 
 
 @pytest.mark.parametrize("missing", ["edge", "low", "high"])
@@ -74,6 +87,68 @@ def test_capture_without_a_measurement_it_needs_is_an_error(missing):
 ])
 def test_hold_band_on_both_sides(old, low, high, held):
     assert sweep.hold({"low": low, "high": high}, VDD, old) is held
+
+
+def nodes_found(*series):
+    return {f"n{node}_{instant}": value for node, values in enumerate(series) for instant, value in enumerate(values)}
+
+
+@pytest.mark.parametrize("low, passed", [(0.631, True), (0.629, False)])
+def test_storage_node_band_on_both_sides(low, passed):
+    assert sweep.stored(nodes_found([0.7, low, 0.7]), nodes_found([0.7, 0.7, 0.7]), [0], 3, VDD) is passed
+
+
+def test_storage_node_is_compared_instant_by_instant():
+    # a bump that the parked run predicts is no departure
+    predicted = nodes_found([0.7, 0.77, 0.7])
+    assert sweep.stored(nodes_found([0.7, 0.78, 0.7]), predicted, [0], 3, VDD) is True
+    assert sweep.stored(nodes_found([0.7, 0.7, 0.6]), predicted, [0], 3, VDD) is False
+
+
+def test_only_the_judged_storage_nodes_count():
+    predicted = nodes_found([0.0, 0.0, 0.0], [0.7, 0.7, 0.7])
+    assert sweep.stored(nodes_found([0.0, 0.5, 0.0], [0.7, 0.65, 0.7]), predicted, [1], 3, VDD) is True
+    assert sweep.stored(nodes_found([0.0, 0.5, 0.0], [0.7, 0.65, 0.7]), predicted, [0, 1], 3, VDD) is False
+
+
+@pytest.mark.parametrize("low, high, judged", [(0.0, 0.349, [0]), (0.0, 0.351, []), (0.351, 0.7, [0]), (0.349, 0.7, [])])
+def test_a_node_that_crosses_half_the_supply_in_the_parked_run_is_not_judged(low, high, judged):
+    assert sweep.steady({"lo0": low, "hi0": high}, 1, VDD) == judged
+
+
+def test_unmeasured_extremes_are_an_error():
+    with pytest.raises(sweep.SweepError):
+        sweep.steady({"lo0": 0.0, "hi0": None}, 1, VDD)
+
+
+@pytest.mark.parametrize("first, second", [([0.0, 0.2], [0.0, 0.05]), ([0.0, 0.05], [0.0, 0.2])])
+def test_storage_nodes_fail_on_either_in_either_order(first, second):
+    predicted = nodes_found([0.0, 0.0], [0.0, 0.0])
+    assert sweep.stored(nodes_found(first, second), predicted, [0, 1], 2, VDD) is False
+
+
+def test_a_sweep_that_judges_no_storage_node_cannot_decide():
+    with pytest.raises(sweep.SweepError):
+        sweep.stored(nodes_found([0.0, 0.7]), nodes_found([0.0, 0.7]), [], 2, VDD)
+
+
+@pytest.mark.parametrize("start, stop, count", [(0.0, 5.0, 5), (0.0, 4.5, 5), (10.25, 13.0, 3)])
+def test_samples_stop_short_of_the_end_of_the_run(start, stop, count):
+    instants = sweep._samples(start, stop)
+    assert len(instants) == count and instants[0] == start and instants[-1] < stop
+
+
+@pytest.mark.parametrize("where", ["found", "reference"])
+def test_storage_node_not_measured_is_an_error(where):
+    found, reference = nodes_found([0.7, 0.7]), nodes_found([0.7, 0.7])
+    (found if where == "found" else reference)["n0_1"] = None
+    with pytest.raises(sweep.SweepError):
+        sweep.stored(found, reference, [0], 2, VDD)
+
+
+def test_storage_node_lines_for_ngspice():
+    wanted = sweep.node_measures(["v(xdut.n_m3_d)"], [100e-12, 101e-12])
+    assert wanted == {"n0_0": "find v(xdut.n_m3_d) at=1e-10", "n0_1": "find v(xdut.n_m3_d) at=1.01e-10"}
 
 
 def test_hold_without_extremes_is_an_error():

@@ -48,8 +48,16 @@ def fake_execute(context, jobs, cache, workers):
 def test_committed_sample_holds_every_planned_table(setting):
     searches, compared, missing = unseen.direct_jobs(setting.library.cells[CELL], setting.grids, read_tables(SAMPLE, CELL))
     assert missing == []
-    # 4 recovery and removal tables at 2 points, 8 pulse tables at 6
-    assert len(searches) == 4 * 2 + 8 * 6
+    # 4 recovery and removal tables at 2 points, and 8 pulse tables at the 6 fixed points and at the centres of
+    # the intervals of each table that holds them where the floor begins
+    tables = read_tables(SAMPLE, CELL)
+    pulse_jobs = {job.ident for key, (jobs, _) in compared.items() if key[2] == "min_pulse_width" for job in jobs}
+    assert len(pulse_jobs) == 8
+    wanted = {(job.ident, point) for key, (jobs, _) in compared.items() if key[2] == "min_pulse_width" for job in jobs
+              for point in set(unseen.POINTS_1D) | set(unseen.floor_points(tables[key]))}
+    assert {(ident, point) for ident, point in searches if ident in pulse_jobs} == wanted
+    assert len(wanted) > 8 * 6
+    assert len(searches) == 4 * 2 + len(wanted)
     # and their 3 unconditional tables (recovery and removal of RESETN and SETN, pulses of CLK, RESETN and SETN)
     assert len(compared) == 4 + 8 + 4 + 4
 

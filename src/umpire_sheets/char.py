@@ -16,6 +16,7 @@ from .kit import paths
 from .kit.corners import check_operating_conditions, corner as find_corner
 from .kit.liberty import read_library
 from .kit.netlist import prepare
+from .kit import storage
 from .liberty import coverage, grids as grid_file
 from .liberty.tables import CellTables, PinCapacitance, Table, TimingGroup
 from .liberty.writer import write_library
@@ -24,13 +25,14 @@ from .measure.logic import evaluate
 from .measure.search import WIDTH_PS
 from .options import InputError
 from .spice.cache import Cache, file_hash
-from .spice.decks import TMAX_PS, subckt_ports
+from .spice.decks import ABSTOL, TMAX_PS, subckt_ports
 from .spice.session import Session
 
 FLAVOUR = "_ASAP7_75t_R"
 SAMPLE_CELL = "DFFASRHQNx1" + FLAVOUR
 CACHE = "build/cache.sqlite"
 GRIDS = "lib/grids.toml"
+STORAGE = "lib/storage_nodes.toml"
 PENDING = "signoff/pending"
 # the sample leaves setup and hold of D out on purpose; the whole library holds them
 SAMPLE_LEAVES_OUT = ("setup_rising", "hold_rising")
@@ -102,7 +104,7 @@ def select(jobs, patterns):
 class Setting:
     """The kit, grids and simulator facts of one cell at one corner."""
 
-    def __init__(self, corner_name, cells, cache_path=CACHE, grids_path=GRIDS):
+    def __init__(self, corner_name, cells, cache_path=CACHE, grids_path=GRIDS, storage_path=STORAGE):
         self.corner = find_corner(corner_name)
         self.library = read_library(paths.liberty_path(self.corner), cells)
         for name in cells:
@@ -114,15 +116,17 @@ class Setting:
         self.osdi = str(paths.osdi_path())
         self.version = ngspice_version(self.osdi, "build/run")
         self.cache_path = cache_path
+        self.storage_path = storage_path
 
     def context(self, name):
         netlist = prepare(name, paths.netlist_path(), "build/netlists")
+        nodes = storage.load(self.storage_path, name, Path(netlist).read_text())
         hashes = {"models": file_hash(paths.models_path(self.corner)), "netlist": file_hash(netlist), "osdi": file_hash(self.osdi),
                   "ngspice": self.version}
         return measure.Context(self.library.cells[name], self.corner.name, self.corner.vdd, self.corner.temp,
                                str(paths.models_path(self.corner)), str(netlist), self.osdi,
                                tuple(subckt_ports(Path(netlist).read_text(), name)), tuple(sorted(hashes.items())),
-                               self.cache_path, "build/run", TMAX_PS)
+                               self.cache_path, "build/run", TMAX_PS, tuple(nodes))
 
 
 def characterise(corner_name, cells, out, workers, sample=False, arcs=None, cache_path=CACHE, grids_path=GRIDS,
@@ -150,7 +154,7 @@ def characterise(corner_name, cells, out, workers, sample=False, arcs=None, cach
         chosen = select(planned, arcs)
         ident = run_id(hashes | {"kit": file_hash(paths.liberty_path(corner)), "grids": Path(grids_path).read_text(),
                                  "version": __version__, "cell": name, "sample": sample, "arcs": ",".join(arcs or []),
-                                 "tmax": TMAX_PS})
+                                 "tmax": TMAX_PS, "abstol": ABSTOL})
         outcomes, seconds = execute(context, chosen, cache, workers)
         errors = [f"{job}: {outcome.error}" for job, outcome in outcomes.items() if outcome.error]
         if errors:
@@ -344,14 +348,16 @@ def coverage_lines(cell, cell_tables, planned, sample, arcs, pending_keys):
 
 CLASS_LINES = {
     "asynchronous flip-flop": ["Setup and hold are judged on QN from the clock edge, as recovery and removal are.",
-                               "Hold is searched with QN static and with QN toggling, and the larger is written."],
+                               "Hold is searched with QN static (a kept value) and with QN toggling (a capture), and the larger is written."],
     "flip-flop": ["Setup and hold are judged on QN from the clock edge.",
-                  "Hold is searched with QN static and with QN toggling, and the larger is written."],
-    "latch": ["Setup and hold at the closing edge are judged on Q from D's 50 % point; the new D must still be held",
-              "after the latch closes, and the reference D to Q run is made at each pair of slews."],
+                  "Hold is searched with QN static (a kept value) and with QN toggling (a capture), and the larger is written."],
+    "latch": ["Setup at the closing edge is a capture judged on Q from D's 50 % point; the new D must still be held",
+              "after the latch closes, and the reference D to Q run is made at each pair of slews. Hold is a kept value."],
     "clock gate": ["Setup and hold are judged on GCLK up to the clock's falling edge: enabled, GCLK rises within the pushout",
-                   "and stays high; disabled, GCLK stays low. A high pulse must bring GCLK to 90 % of the supply before",
-                   "the clock's falling edge, and a low pulse must bring it to 10 % and rise again within the pushout."],
+                   "and stays high; disabled, a kept value, whose latch nodes a setup and a low pulse judge from 1.1 times",
+                   "the enabled CLK to GCLK delay after the clock's rising edge on.",
+                   "A high pulse must bring GCLK to 90 % of the supply before the clock's falling edge, and a low pulse",
+                   "must bring it to 10 % and rise again within the pushout."],
 }
 
 
@@ -361,10 +367,13 @@ def header_lines(name, corner, ident, sample, arcs, version, cell_class="asynchr
     command += f" --arcs {','.join(arcs).replace('*/', '*[/]')}" if arcs else ""
     return [
         f"Generated by umpire-sheets {__version__} ({command}); do not edit.",
-        f"Run id {ident}. Simulator {version} through libngspice, BSIM-CMG through OSDI, .options klu method=gear.",
+        f"Run id {ident}. Simulator {version} through libngspice, BSIM-CMG through OSDI, .options klu method=gear abstol={ABSTOL:g}",
+        "(abstol study, doc/abstol.rst).",
         f"Constraints are the passing end of a bracketed search narrower than {WIDTH_PS:g} ps.",
-        f"Pushout criterion: the output reaches its new value no more than {100 * criteria.PUSHOUT:g} % later than in the reference run",
-        f"and then stays within {100 * criteria.BAND:g} % of the supply; an output that keeps its value moves less than {100 * criteria.BAND:g} % of the supply.",
+        f"Pushout criterion: a capture crosses 50 % and enters the band within {100 * criteria.BAND:g} % of the supply of its new rail",
+        f"each no more than {100 * criteria.PUSHOUT:g} % later than in the reference run, and stays in the band. A kept value moves",
+        f"its output less than {100 * criteria.BAND:g} % of the supply, and every storage node (lib/storage_nodes.toml) that keeps",
+        f"its level in a parked reference run stays within {100 * criteria.BAND:g} % of the supply of what that run predicts for it.",
         f"Constraint load {plan.CONSTRAINT_LOAD_FF:g} fF. tmax {TMAX_PS:g} ps, within 0.03 ps of a 0.099 ps step on CLK to QN",
         "and on a recovery entry (tmax study, doc/tmax.rst).",
         *([] if sample else CLASS_LINES[cell_class]),

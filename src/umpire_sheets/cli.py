@@ -57,6 +57,20 @@ def command_grids(options):
         raise InputError(f"{options.out}: cannot write the grid file ({error.strerror})") from None
 
 
+def command_storage(options):
+    from . import char
+    from .kit import netlist, paths, storage
+
+    found = {}
+    for cell in char.read_cells(options.cells):
+        prepared = netlist.prepare(cell, paths.netlist_path(), "build/netlists")
+        found[cell] = storage.loops(prepared.read_text(), cell)
+    try:
+        Path(options.out).write_text(storage.render(found))
+    except OSError as error:
+        raise InputError(f"{options.out}: cannot write the storage node file ({error.strerror})") from None
+
+
 def command_refine(options):
     from . import char, release
 
@@ -110,6 +124,8 @@ GATES = {
     "kit": ("umpire_sheets.gates.kit_median", "errors against the kit's tables, by arc class"),
     "signoff-summary": ("umpire_sheets.signoff_summary", "a short report of a signoff run for reports/"),
     "tmax": ("umpire_sheets.study", "the tmax accuracy study against a 0.1 ps step"),
+    "abstol": ("umpire_sheets.solver", "the abstol study against ngspice's default on every cell"),
+    "floating": ("umpire_sheets.floating", "the capacitance study for SDFHx1's floating scan stack nets"),
 }
 
 
@@ -151,6 +167,11 @@ def main(argv=None):
     grids.add_argument("--cells", default="lib/cells.txt", help="cells whose kit tables carry their own index values")
     grids.add_argument("--out", default="lib/grids.toml")
     grids.set_defaults(run=command_grids)
+
+    storage = commands.add_parser("storage", help="write the storage nodes of each cell from its prepared netlist")
+    storage.add_argument("--cells", default="lib/cells.txt")
+    storage.add_argument("--out", default="lib/storage_nodes.toml")
+    storage.set_defaults(run=command_storage)
 
     refine = commands.add_parser("refine", help="add grid midpoints where interpolation misses a direct search")
     refine.add_argument("--corner", default="TT")

@@ -2,7 +2,7 @@
 .include {{ models }}
 .include {{ netlist }}
 .temp {{ temp }}
-.options klu method=gear
+.options klu method=gear{{ options }}
 
 * supplies
 vdd VDD 0 {{ vdd }}

@@ -37,6 +37,7 @@ PUSHOUT = 0.10
 BAND = 0.10
 PARK_PS = 300.0
 WINDOW_PS = 400.0
+SAMPLE_PS = 1.0
 LONGER_PS = 1.37
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -66,8 +67,10 @@ def agrees(liberty_ps, sweep_ps, tolerance=TOLERANCE_PS):
 
 def capture(found, reference_s, rising, vdd, pushout=PUSHOUT, band=BAND):
     """The output's last 50 % crossing towards its new value comes after the watched edge and within the
-    pushout of the reference delay, after it the output enters the band and never crosses back out, and it
-    never overshoots the new rail by more than the band."""
+    pushout of the reference delay, after it the output enters the band no more than the pushout later than
+    in the reference and never crosses back out, and it never overshoots the new rail by more than the band.
+    reference_s is the reference run's (delay, band entry) from the watched edge."""
+    delay_s, band_s = reference_s
     edge, arrival, inside, outside = (found.get(name) for name in ("edge", "arrival", "inside", "outside"))
     if edge is None:
         raise SweepError("the watched input never crosses 50 %")
@@ -81,7 +84,9 @@ def capture(found, reference_s, rising, vdd, pushout=PUSHOUT, band=BAND):
         return False
     if (found["high"] > (1 + band) * vdd) if rising else (found["low"] < -band * vdd):
         return False
-    return arrival - edge <= (1 + pushout) * reference_s
+    if inside - edge > (1 + pushout) * band_s:
+        return False
+    return arrival - edge <= (1 + pushout) * delay_s
 
 
 def hold(found, vdd, old_level, band=BAND):
@@ -93,6 +98,34 @@ def hold(found, vdd, old_level, band=BAND):
     return max(abs(high - old), abs(low - old)) <= band * vdd
 
 
+def stored(found, predicted, judged, instants, vdd, band=BAND):
+    """Every judged storage node keeps within the band of the value that the parked run predicts for it at
+    each sampled instant; a check that judges no node cannot decide."""
+    if not judged:
+        raise SweepError("no storage node can be judged")
+    for node in judged:
+        names = [f"n{node}_{instant}" for instant in range(instants)]
+        expected = [predicted.get(name) for name in names]
+        seen = [found.get(name) for name in names]
+        if None in expected or None in seen:
+            raise SweepError(f"storage node {node} was not measured at every instant")
+        if max(abs(value - level) for value, level in zip(seen, expected)) > band * vdd:
+            return False
+    return True
+
+
+def steady(found, nodes, vdd):
+    """The storage nodes whose extremes over the parked run lie on one side of half the supply."""
+    judged = []
+    for node in range(nodes):
+        low, high = found.get(f"lo{node}"), found.get(f"hi{node}")
+        if low is None or high is None:
+            raise SweepError(f"the extremes of storage node {node} were not measured")
+        if not low < vdd / 2 < high:
+            judged.append(node)
+    return judged
+
+
 def measures(output, rising, vdd, after_s):
     """The .meas lines of a capture: the output's first 50 % crossing after the watched edge starts, its last
     one towards the new value, the last crossings of the band edge in both directions, and its extremes."""
@@ -101,6 +134,7 @@ def measures(output, rising, vdd, after_s):
     node = f"v({output.lower()})"
     return {
         "first": f"when {node}={vdd / 2:g} {toward}=1 td={after_s:.6g}",
+        "entry": f"when {node}={band_level:g} {toward}=1 td={after_s:.6g}",
         "arrival": f"when {node}={vdd / 2:g} {toward}=last",
         "inside": f"when {node}={band_level:g} {toward}=last",
         "outside": f"when {node}={band_level:g} {away}=last",
@@ -109,8 +143,20 @@ def measures(output, rising, vdd, after_s):
     }
 
 
+def node_measures(vectors, instants_s):
+    """Each storage node's value at each sampled instant."""
+    return {f"n{node}_{instant}": f"find {vector} at={at:.6g}" for node, vector in enumerate(vectors)
+            for instant, at in enumerate(instants_s)}
+
+
 def crossing(pin, vdd, rising, after_s=0.0):
     return f"when v({pin.lower()})={vdd / 2:g} {'rise' if rising else 'fall'}=1 td={after_s:.6g}"
+
+
+def _samples(start_ps, stop_ps):
+    """Instants every SAMPLE_PS from start_ps, all short of stop_ps, where ngspice may not reach."""
+    count = math.ceil((stop_ps - start_ps) / SAMPLE_PS)
+    return [start_ps + SAMPLE_PS * step for step in range(count)]
 
 
 # ngspice batch runs
@@ -210,17 +256,52 @@ class Entry:
         recovery = self.job.kind == "recovery"
         wanted |= measures(self.output, bool(self.test.new), self.vdd, clock.start * 1e-12)
         stop = drive.last_end() + WINDOW_PS
+        if not recovery:
+            # the storage nodes are sampled from the start of the release to the end of the run
+            release = next(edge for edge in drive.edges if edge.pin == self.job.pin)
+            instants = _samples(release.start, stop)
+            wanted |= node_measures(self.setup.storage_vectors(), [at * 1e-12 for at in instants])
         found = self.batch.run(self.deck(drive, stop), wanted, stop)
         if found["clock"] is None or found["release"] is None:
             raise SweepError(f"{self.job.ident}: an input never crosses 50 %")
         read_back = (found["clock"] - found["release"] if recovery else found["release"] - found["clock"]) * 1e12
-        if reference_s is None:
-            return read_back, found, found["clock"]
         if recovery:
-            passed = capture(found | {"edge": found["clock"]}, reference_s, bool(self.test.new), self.vdd)
-        else:
-            passed = hold(found, self.vdd, self.test.asserted)
-        return read_back, passed
+            if reference_s is None:
+                return read_back, found, found["clock"]
+            return read_back, capture(found | {"edge": found["clock"]}, reference_s, bool(self.test.new), self.vdd)
+        predicted, judged = self.parked(constrained, related, clock.at_ps, release.start, instants)
+        return read_back, (hold(found, self.vdd, self.test.asserted)
+                           and stored(found, predicted, judged, len(instants), self.vdd))
+
+    def parked(self, constrained, related, clock_ps, release_ps, instants):
+        """What a removal run with the release 300 ps after the clock predicts for each storage node at each
+        instant of a run whose clock is at clock_ps and whose release starts at release_ps (its response to
+        the clock up to the start of its own release, plus its response to the release moved onto the run's),
+        and the nodes that keep to one side of half the supply from its clock edge on, which alone are judged."""
+        drive = self.test.stimulus(ramp(constrained) + ramp(related) + PARK_PS, constrained, related)
+        clock = next(edge for edge in drive.edges if edge.pin == self.flop.clock)
+        rest = next(edge for edge in drive.edges if edge.pin == self.job.pin).start
+        stop = drive.last_end() + WINDOW_PS
+        by_clock = [min(at - clock_ps + clock.at_ps, rest) for at in instants]
+        by_release = [max(at - release_ps + rest, rest) for at in instants]
+        needed = sorted(set(by_clock + by_release + [rest]))
+        if needed[-1] >= stop:
+            raise SweepError(f"{self.job.ident}: the parked run ends before the window")
+        vectors = self.setup.storage_vectors()
+        wanted = node_measures(vectors, [at * 1e-12 for at in needed])
+        for node, vector in enumerate(vectors):
+            span = f"from={clock.start * 1e-12:.6g} to={(stop - SAMPLE_PS) * 1e-12:.6g}"
+            wanted |= {f"lo{node}": f"min {vector} {span}", f"hi{node}": f"max {vector} {span}"}
+        found = self.batch.run(self.deck(drive, stop), wanted, stop)
+        where = {at: number for number, at in enumerate(needed)}
+        predicted = {}
+        for node in range(len(vectors)):
+            value = {at: found[f"n{node}_{number}"] for at, number in where.items()}
+            if None in value.values():
+                raise SweepError(f"{self.job.ident}: the parked run lacks storage node {node} at an instant")
+            for instant, (early, late) in enumerate(zip(by_clock, by_release)):
+                predicted[f"n{node}_{instant}"] = value[early] + value[late] - value[rest]
+        return predicted, steady(found, len(vectors), self.vdd)
 
     def pulse(self, width, slew, reference_s=None):
         drive, _ = self.test.stimulus(width, slew)
@@ -241,15 +322,18 @@ class Entry:
         return read_back, capture(found, reference_s, self.test.rising, self.vdd)
 
     def reference(self, at):
-        """The delay to the output's first 50 % crossing with the constrained event far away."""
+        """The delay to the output's first 50 % crossing and to its first entry into the band, with the
+        constrained event far away; None for a removal, which is judged against parked runs of its own."""
+        if self.job.kind == "removal":
+            return None
         if self.job.kind == "pulse":
             _, found, edge = self.pulse(ramp(at[0]) + PARK_PS, at[0])
         else:
             park = ramp(at[0]) + ramp(at[1]) + PARK_PS
-            _, found, edge = self.asynchronous(park if self.job.kind == "recovery" else -park, *at)
-        if found["first"] is None:
-            raise SweepError(f"{self.job.ident}: the reference run shows no output edge")
-        return found["first"] - edge
+            _, found, edge = self.asynchronous(park, *at)
+        if found["first"] is None or found["entry"] is None:
+            raise SweepError(f"{self.job.ident}: the reference run shows no full output edge")
+        return found["first"] - edge, found["entry"] - edge
 
     def sweep(self, at, value):
         reference_s = self.reference(at)
@@ -305,7 +389,8 @@ def check(liberty_path, corner="TT", cell=char.SAMPLE_CELL, workers=None, entrie
                 note = str(error)
         shift = max((abs(probe.read_back - probe.nominal) for probe in probes), default=None)
         results.append({"kind": kind, "table": ident, "at": at, "liberty_ps": value, "sweep_ps": found, "ok": ok,
-                        "reference_ps": None if reference_s is None else reference_s * 1e12,
+                        "reference_ps": None if reference_s is None else reference_s[0] * 1e12,
+                        "reference_band_ps": None if reference_s is None else reference_s[1] * 1e12,
                         "largest_readback_shift_ps": shift, "runs": runs, "note": note})
     return results
 
@@ -327,8 +412,10 @@ def main(argv=None):
     misses = 0
     for row in rows:
         found = "none" if row["sweep_ps"] is None else f"{row['sweep_ps']:.3f} ps"
-        measured = "no reference" if row["reference_ps"] is None else (
-            f"reference {row['reference_ps']:.2f} ps, read-back shift up to {row['largest_readback_shift_ps']:.3f} ps")
+        measured = ("storage nodes against parked runs" if row["kind"] == "removal" else "no reference") if row["reference_ps"] is None else (
+            f"reference {row['reference_ps']:.2f} ps, band at {row['reference_band_ps']:.2f} ps")
+        if row["largest_readback_shift_ps"] is not None:
+            measured += f", read-back shift up to {row['largest_readback_shift_ps']:.3f} ps"
         print(f"{'ok  ' if row['ok'] else 'MISS'} {row['kind']:8s} {row['table']} at {row['at']}: Liberty {row['liberty_ps']:.3f} ps, "
               f"sweep {found} ({measured}, {row['runs']} batch runs) {row['note']}")
         misses += not row["ok"]

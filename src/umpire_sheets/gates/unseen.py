@@ -24,6 +24,18 @@ def _key(job):
     return job.pin, job.related_pin, job.timing_type, job.when, job.group
 
 
+FLOORED_PS = 1e-3
+
+
+def floor_points(table):
+    """The centres of a pulse table's intervals in which the written value goes from the measured tolerance
+    to the floor (the slew index), and of its last interval."""
+    slews, values = table.index[0], table.values
+    floored = [abs(value - slew) <= FLOORED_PS for slew, value in zip(slews, values)]
+    points = [((slews[at] + slews[at + 1]) / 2,) for at in range(len(slews) - 1) if floored[at + 1] and not floored[at]]
+    return points + [((slews[-2] + slews[-1]) / 2,)]
+
+
 def planned_tables(cell, grids, sample=True):
     """Every constraint table the Liberty must hold, each with the jobs whose largest it is: a table for each
     when, and the unconditional table of each arc as the largest of its states. A flip-flop's hold table is
@@ -48,7 +60,7 @@ def direct_jobs(cell, grids, tables, sample=True):
         if key not in tables:
             missing.append(key)
             continue
-        points = POINTS_2D if len(jobs[0].index) == 2 else POINTS_1D
+        points = POINTS_2D if len(jobs[0].index) == 2 else tuple(sorted(set(POINTS_1D) | set(floor_points(tables[key]))))
         compared[key] = (jobs, points)
         for job in jobs:
             for point in points:

@@ -1,8 +1,22 @@
+import tomllib
 from dataclasses import dataclass, field
+from pathlib import Path
 
 STATETABLE_INPUTS = {"L", "H", "-", "L/H", "H/L", "R", "F", "~R", "~F"}
 STATETABLE_STATES = {"L", "H", "-", "L/H", "H/L"}
 STATETABLE_NEXT = STATETABLE_STATES | {"X", "N"}
+
+
+def read_toml(path, missing):
+    """A TOML file of the project's as a dict; missing is what to say when it does not exist."""
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise KitError(f"{path}: {missing}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise KitError(f"{path}: cannot be read ({getattr(error, 'strerror', None) or error})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"{path}: {error}") from None
 
 
 class KitError(Exception):

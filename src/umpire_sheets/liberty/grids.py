@@ -2,7 +2,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..kit.description import KitError
+from ..kit.description import KitError, read_toml
 from .refine import MOST_REFINEMENTS
 
 HEADER = """# Index values that every build searches, by corner and table template.
@@ -91,14 +91,7 @@ def _grid(path, corner, name, axes):
 def read(path):
     """Every grid of the file, by corner and template."""
     path = Path(path)
-    try:
-        found = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise KitError(f"{path}: no grid file; `umpire-sheets grids` writes it") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise KitError(f"{path}: cannot be read ({error})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise KitError(f"{path}: {error}") from None
+    found = read_toml(path, "no grid file; `umpire-sheets grids` writes it")
     grids = {}
     for corner, templates in found.items():
         if not isinstance(templates, dict):

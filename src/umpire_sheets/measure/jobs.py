@@ -6,18 +6,19 @@ from dataclasses import dataclass
 import numpy as np
 
 from ..spice.cache import Cache, run_key
-from ..spice.decks import Setup
+from ..spice.decks import ABSTOL, Setup
 from ..spice.session import Session
 from . import criteria
 from .plan import CONSTRAINT_LOAD_FF, Flop, Gate, Latch, capacitance_states, flop_of, logic_of
 from .search import Probe, search
-from .stimulus import PRELUDE_SLEW_PS, SETTLE_PS, Edge, Prelude, place, ramp
+from .stimulus import PRELUDE_SLEW_PS, SETTLE_PS, Edge, Prelude, Stimulus, place, ramp
 
 PARK_PS = 100.0
 TAIL_PS = 100.0
 CAPACITANCE_SLEW_PS = 20.0
 CAPACITANCE_GAP_PS = 600.0
 SETTLED_PS = 50.0
+KEPT_SETTLE_PS = 250.0
 SETTLED_SHARE = 0.002
 LONGER_PS = 1.37
 LAST_STEP = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
@@ -43,6 +44,8 @@ class Context:
     cache: str
     workdir: str
     tmax_ps: float
+    storage: tuple[str, ...] = ()
+    abstol: float | None = ABSTOL
 
 
 @dataclass
@@ -77,7 +80,10 @@ class Runner:
         self.simulated = self.cached = 0
         self.inputs = dict(context.hashes)
 
-    def setup(self, kind, job):
+    def setup(self, kind, job, kept=False):
+        """The fixed part of a job's decks; a kept-value check also saves the cell's storage nodes."""
+        if kept and not self.context.storage:
+            raise ValueError(f"{job.ident} is a kept value, and the context names no storage node of {self.context.cell.name}")
         cell = self.context.cell
         inputs = tuple(name for name, pin in cell.pins.items() if pin.direction == "input")
         outputs = tuple(name for name, pin in cell.pins.items() if pin.direction == "output")
@@ -88,7 +94,7 @@ class Runner:
             level = "rise" if job.timing_type.endswith("_rising") else "fall"
         return Setup(kind, cell.name, self.context.corner, self.context.vdd, self.context.temp, self.context.models,
                      self.context.netlist, self.context.ports, inputs, outputs, job.pin, job.related_pin, level,
-                     self.context.tmax_ps)
+                     self.context.tmax_ps, storage=self.context.storage if kept else (), abstol=self.context.abstol)
 
     def waves(self, setup, stimulus, load_ff, stop_ps):
         stop_ps = math.ceil(stop_ps)
@@ -97,10 +103,6 @@ class Runner:
             # ngspice 45 can fail the very last step of a window with "timestep too small" at exactly
             # the stop time; the run is kept as failed and the window is run again a little longer
             key, (ok, message, waves) = self._run(setup, stimulus, load_ff, stop_ps + LONGER_PS)
-        elif not ok and LAST_STEP.search(message or ""):
-            # inside the window the same failure is a step that the solver cannot close at that tmax (seen on
-            # one SDFHx1 capacitance state); the run is kept as failed and made once more with half the tmax
-            key, (ok, message, waves) = self._run(setup.finer(), stimulus, load_ff, stop_ps)
         if not ok:
             raise RunFailed(f"run {key[:12]} failed: {message}")
         return key, waves
@@ -125,6 +127,9 @@ class Runner:
     def output(self, waves):
         pin = next(name for name, value in self.context.cell.pins.items() if value.direction == "output")
         return waves["time"], waves[f"v({pin.lower()})"]
+
+    def nodes(self, setup, waves):
+        return {node: waves[vector] for node, vector in zip(setup.storage, setup.storage_vectors())}
 
 
 def _last_step(message, stop_ps):
@@ -187,11 +192,13 @@ class AsynchronousTest:
     def __init__(self, runner, job):
         self.runner, self.job = runner, job
         self.flop = flop_of(runner.context.cell)
-        self.setup = runner.setup(job.kind, job)
+        self.setup = runner.setup(job.kind, job, kept=job.kind == "removal")
         self.asserted = self.flop.asserted[job.pin]
         self.new = self.flop.captured(job.levels)
         self.initial = job.levels | {job.pin: 0, self.flop.clock: 0}
         self.references = {}
+        self.kept_references = {}
+        self.events = 2
 
     def stimulus(self, offset, constrained, related):
         clock = Edge(self.flop.clock, 0.0, True, related)
@@ -199,30 +206,52 @@ class AsynchronousTest:
         return place([clock, release], self.initial)[0]
 
     def reference(self, constrained, related):
+        """The clock to QN capture with the pin released long before the clock."""
         if related not in self.references:
             park = ramp(constrained) + ramp(related) + PARK_PS
             drive = self.stimulus(park if self.job.kind == "recovery" else -park, constrained, related)
             stop = drive.last_end() + 2 * _watch_ps(CONSTRAINT_LOAD_FF, related) + TAIL_PS
             key, waves = self.runner.waves(self.setup, drive, CONSTRAINT_LOAD_FF, stop)
-            delay, _ = criteria.delay_and_slew(*self.runner.output(waves), self.runner.context.vdd,
-                                               _edge_seconds(drive, self.flop.clock, True), bool(self.new))
-            if delay is None:
+            found = criteria.reference_of(*self.runner.output(waves), self.runner.context.vdd,
+                                          _edge_seconds(drive, self.flop.clock, True), bool(self.new))
+            if found is None:
                 raise RunFailed(f"reference run {key[:12]} of {self.job.ident} shows no capture")
-            self.references[related] = (delay, key)
+            self.references[related] = (found, key)
         return self.references[related]
 
+    def parked_stimulus(self, park, constrained, related):
+        return self.stimulus(park, constrained, related)
+
+    def related_s(self, drive):
+        return _edge_seconds(drive, self.flop.clock, True)
+
+    def own_edge(self, drive):
+        return next(edge for edge in drive.edges[-self.events:] if edge.pin == self.job.pin)
+
+    def kept_reference(self, constrained, related):
+        """The parked run of a kept-value check, made at each pair of slews because the constrained edge's
+        own coupling onto the storage nodes depends on its slew."""
+        if (constrained, related) not in self.kept_references:
+            self.kept_references[constrained, related] = _parked(self, constrained, related)
+        return self.kept_references[constrained, related]
+
     def trial(self, offset, constrained, related, setup=None):
-        reference_delay, _ = self.reference(self.job.index[0][0], related)
+        reference, _ = self.reference(self.job.index[0][0], related)
         drive = self.stimulus(offset, constrained, related)
-        stop = drive.last_end() + (1 + criteria.PUSHOUT) * reference_delay * 1e12 + TAIL_PS
-        key, waves = self.runner.waves(setup or self.setup, drive, CONSTRAINT_LOAD_FF, stop)
+        setup = setup or self.setup
+        stop = drive.last_end() + (1 + criteria.PUSHOUT) * reference.delay * 1e12 + TAIL_PS
+        key, waves = self.runner.waves(setup, drive, CONSTRAINT_LOAD_FF, stop)
         time, output = self.runner.output(waves)
+        clock_s = self.related_s(drive)
         if self.job.kind == "recovery":
-            verdict = criteria.captured(time, output, self.runner.context.vdd, _edge_seconds(drive, self.flop.clock, True),
-                                        bool(self.new), reference_delay)
+            verdict = criteria.captured(time, output, self.runner.context.vdd, clock_s, bool(self.new), reference)
             margin = _search_margin(verdict, 1e12)
         else:
-            verdict = criteria.held(time, output, self.runner.context.vdd, 0.0, self.asserted)
+            start, parked = self.own_edge(drive).start * 1e-12, self.kept_reference(constrained, related)
+            predicted, end = _predicted(parked, time, clock_s, start, start)
+            verdict = criteria.kept(time, output, self.runner.context.vdd, 0.0, self.asserted,
+                                    self.runner.nodes(setup, waves),
+                                    _judged(parked, predicted, parked.quiet_s, self.runner.context.vdd), (start, end))
             margin = _search_margin(verdict)
         return Probe(offset, verdict.passed, margin, key), drive, waves
 
@@ -244,7 +273,85 @@ class AsynchronousTest:
 
     def reference_run(self, constrained, related):
         """The deck hash of the reference run that an entry was judged against."""
+        if self.job.kind == "removal":
+            return self.kept_reference(constrained, related).key
         return self.reference(self.job.index[0][0], related)[1]
+
+
+@dataclass
+class Parked:
+    """A kept-value reference run, its constrained edge parked long after the clock edge (long before it for a
+    setup), and its check events moved a lead later, so that it rests in the stored state over a long stretch
+    from quiet_s to its first event. Times in seconds on its own axis."""
+
+    time: np.ndarray
+    nodes: dict
+    related_s: float
+    own_s: float
+    quiet_s: float
+    until_s: float
+    key: str
+
+
+def _parked(test, constrained, related):
+    # the check events move later by as much again as the change is parked
+    park = lead = ramp(constrained) + ramp(related) + PARK_PS
+    placed = test.parked_stimulus(park, constrained, related)
+    own = len(placed.edges) - test.events
+    drive = Stimulus(placed.initial, placed.edges[:own] + [Edge(edge.pin, edge.at_ps + lead, edge.rising, edge.slew_ps)
+                                                          for edge in placed.edges[own:]])
+    stop = drive.last_end() + 2 * _watch_ps(CONSTRAINT_LOAD_FF, max(constrained, related)) + TAIL_PS
+    key, waves = test.runner.waves(test.setup, drive, CONSTRAINT_LOAD_FF, stop)
+    change = test.own_edge(drive)
+    # a clock gate's falling clock edge follows the parked change and the clock edge, and would reopen the latch
+    after = max(change.start, test.related_s(drive) * 1e12)
+    later = [edge.start for edge in drive.edges[own:] if edge is not change and edge.start > after]
+    until = min(later) * 1e-12 if later else float(waves["time"][-1])
+    return Parked(waves["time"], test.runner.nodes(test.setup, waves), test.related_s(drive), change.start * 1e-12,
+                  (drive.edges[own].start - lead) * 1e-12, until, key)
+
+
+def _steady(parked, from_s, vdd):
+    """The storage nodes that the parked run shows on one side of half the supply from from_s to the end of what
+    it predicts. A node that changes level there is not judged, since its own legitimate edge would only differ
+    by a time shift; the choice never depends on the offset being tried."""
+    span = (parked.time >= from_s) & (parked.time <= parked.until_s)
+    return sorted(name for name, values in parked.nodes.items()
+                  if not values[span].min() < 0.5 * vdd < values[span].max())
+
+
+def _judged(parked, predicted, from_s, vdd):
+    return {name: predicted[name] for name in _steady(parked, from_s, vdd)}
+
+
+def _predicted(parked, time, related_s, own_s, start_s):
+    """What the parked run predicts for each storage node of a run on time, whose related edge is at related_s
+    and whose own constrained edge starts at own_s, and the last time it covers.
+
+    Where the constrained edge follows the clock edge, the run is taken as the parked run's response to the
+    clock up to the start of its own edge, plus its response to that edge moved onto the run's own edge, so
+    that the coupling of the constrained edge itself is never counted as a disturbance. A setup's window
+    starts long after its own edge, so there only the clock's alignment is used. The prediction ends where the
+    parked run meets an event of its own after its constrained edge.
+    """
+    by_clock = time - related_s + parked.related_s
+    if start_s - related_s + parked.related_s < parked.quiet_s:
+        raise ValueError(f"the parked run rests only from {(parked.quiet_s - parked.related_s) * 1e12:.4g} ps "
+                         f"before its clock edge, after the window's start")
+    end = related_s + parked.until_s - parked.related_s
+    after = parked.own_s > parked.related_s
+    if after:
+        by_edge = time - own_s + parked.own_s
+        end = min(end, own_s + parked.until_s - parked.own_s)
+    predicted = {}
+    for name, values in parked.nodes.items():
+        if after:
+            rest = np.interp(parked.own_s, parked.time, values)
+            predicted[name] = (np.interp(np.minimum(by_clock, parked.own_s), parked.time, values)
+                               + np.interp(np.maximum(by_edge, parked.own_s), parked.time, values) - rest)
+        else:
+            predicted[name] = np.interp(by_clock, parked.time, values)
+    return predicted, end
 
 
 class PulseTest:
@@ -253,7 +360,6 @@ class PulseTest:
     def __init__(self, runner, job):
         self.runner, self.job = runner, job
         self.logic = logic_of(runner.context.cell)
-        self.setup = runner.setup("pulse", job)
         self.high = job.group == "rise_constraint"
         self.clock_pulse = job.pin == self.logic.clock
         self.gated_off = False
@@ -270,8 +376,11 @@ class PulseTest:
             self.rising = True
             self.watch_first = self.high
             self.gated_off = not self.logic.enable(job.levels | {self.logic.clock: 0})
+        self.setup = runner.setup("pulse", job, kept=self.gated_off)
         self.initial = job.levels | {job.pin: 0 if self.high else 1}
         self.references = {}
+        self.kept_references = {}
+        self.enables = {}
 
     def stimulus(self, width, slew):
         first = Edge(self.job.pin, 0.0, self.high, slew)
@@ -283,36 +392,70 @@ class PulseTest:
 
     def reference(self, slew):
         if self.gated_off:
-            return None, ""
+            return None, self.kept_reference(slew).key
         if slew not in self.references:
             long_width = ramp(slew) + _watch_ps(CONSTRAINT_LOAD_FF, slew) + PARK_PS
             drive, edge_s = self.stimulus(long_width, slew)
             stop = drive.last_end() + _watch_ps(CONSTRAINT_LOAD_FF, slew) + TAIL_PS
             key, waves = self.runner.waves(self.setup, drive, CONSTRAINT_LOAD_FF, stop)
-            delay, _ = criteria.delay_and_slew(*self.runner.output(waves), self.runner.context.vdd, edge_s, self.rising)
-            if delay is None:
+            found = criteria.reference_of(*self.runner.output(waves), self.runner.context.vdd, edge_s, self.rising)
+            if found is None:
                 raise RunFailed(f"reference run {key[:12]} of {self.job.ident} shows no change at {slew} ps")
-            self.references[slew] = (delay, key)
+            self.references[slew] = (found, key)
         return self.references[slew]
 
     def trial(self, width, slew, setup=None):
-        reference_delay, _ = self.reference(slew)
+        reference, _ = self.reference(slew)
         drive, edge_s = self.stimulus(width, slew)
         vdd = self.runner.context.vdd
         if self.gated_off:
-            # the low pulse must let the latch take the off enable, so GCLK stays low once the clock rises again
+            # the low pulse must let the latch take the off enable, so GCLK stays low once the clock rises again,
+            # and the latch must hold the off value by the time an enabled GCLK would have crossed 50 %
+            setup = setup or self.setup
             stop = drive.last_end() + 2 * _watch_ps(CONSTRAINT_LOAD_FF, slew) + TAIL_PS
-            key, waves = self.runner.waves(setup or self.setup, drive, CONSTRAINT_LOAD_FF, stop)
-            verdict = criteria.held(*self.runner.output(waves), vdd, drive.edges[-1].at_ps * 1e-12, 0)
+            key, waves = self.runner.waves(setup, drive, CONSTRAINT_LOAD_FF, stop)
+            time, output = self.runner.output(waves)
+            rise_s, parked = drive.edges[-1].at_ps * 1e-12, self.kept_reference(slew)
+            lag = (1 + criteria.PUSHOUT) * self.enabled(slew) * 1e-12
+            predicted, end = _predicted(parked, time, rise_s, drive.edges[-2].start * 1e-12, rise_s + lag)
+            verdict = criteria.kept(time, output, vdd, rise_s, 0, self.runner.nodes(setup, waves),
+                                    _judged(parked, predicted, parked.related_s + lag, vdd), (rise_s + lag, end))
             return Probe(width, verdict.passed, _search_margin(verdict), key), drive, waves
-        stop = drive.last_end() + (1 + criteria.PUSHOUT) * reference_delay * 1e12 + TAIL_PS
+        stop = drive.last_end() + (1 + criteria.PUSHOUT) * reference.delay * 1e12 + TAIL_PS
         key, waves = self.runner.waves(setup or self.setup, drive, CONSTRAINT_LOAD_FF, stop)
         time, output = self.runner.output(waves)
         if isinstance(self.logic, Gate) and self.high:
             # GCLK must reach the upper band before the clock's falling edge crosses 50 %
             time, output = _before(time, output, drive.edges[-1].at_ps * 1e-12)
-        verdict = criteria.captured(time, output, vdd, edge_s, self.rising, reference_delay)
+        verdict = criteria.captured(time, output, vdd, edge_s, self.rising, reference)
         return Probe(width, verdict.passed, _search_margin(verdict, 1e12), key), drive, waves
+
+    def kept_reference(self, slew):
+        """A disabled clock gate's long low pulse, aligned on the clock's rising edge at its end."""
+        if slew not in self.kept_references:
+            drive, _ = self.stimulus(ramp(slew) + _watch_ps(CONSTRAINT_LOAD_FF, slew) + PARK_PS, slew)
+            stop = drive.last_end() + 2 * _watch_ps(CONSTRAINT_LOAD_FF, slew) + TAIL_PS
+            key, waves = self.runner.waves(self.setup, drive, CONSTRAINT_LOAD_FF, stop)
+            fall = drive.edges[-2].start * 1e-12
+            self.kept_references[slew] = Parked(waves["time"], self.runner.nodes(self.setup, waves),
+                                                drive.edges[-1].at_ps * 1e-12, fall, fall, float(waves["time"][-1]), key)
+        return self.kept_references[slew]
+
+    def enabled(self, slew):
+        """CLK to GCLK in ps after a long low pulse that keeps the enable its prelude latched."""
+        if slew not in self.enables:
+            kept = {pin: level for pin, level in self.job.prelude.start if pin != self.logic.clock}
+            long_width = ramp(slew) + _watch_ps(CONSTRAINT_LOAD_FF, slew) + PARK_PS
+            drive, _ = place([Edge(self.job.pin, 0.0, False, slew), Edge(self.job.pin, long_width, True, slew)],
+                             self.initial | kept, self.job.prelude)
+            stop = drive.last_end() + _watch_ps(CONSTRAINT_LOAD_FF, slew) + TAIL_PS
+            key, waves = self.runner.waves(self.setup, drive, CONSTRAINT_LOAD_FF, stop)
+            found = criteria.reference_of(*self.runner.output(waves), self.runner.context.vdd,
+                                          drive.edges[-1].at_ps * 1e-12, True)
+            if found is None:
+                raise RunFailed(f"enabled run {key[:12]} of {self.job.ident} shows no GCLK edge at {slew} ps")
+            self.enables[slew] = found.delay * 1e12
+        return self.enables[slew]
 
     def entry(self, at):
         return (self.job.index[0][at[0]],)
@@ -337,17 +480,18 @@ class ClockedTest(AsynchronousTest):
     """Setup or hold of a data, select or enable pin against the clock edge that closes the storage.
 
     What counts as a pass depends on the cell class. A flip-flop must show the captured value on QN within
-    the pushout of the clock to QN reference, or keep QN still where the captured value is the stored one.
-    A latch at its closing edge must pass a new D to Q within the pushout of the D to Q reference and keep
-    it, or keep the old Q still. A clock gate must let GCLK rise with the clock and stay high until the
-    clock falls, or keep GCLK low, judged only up to the clock's falling edge.
+    the pushout of the clock to QN reference, or keep its stored value where the captured value is the stored
+    one. A latch at its closing edge must pass a new D to Q within the pushout of the D to Q reference and
+    keep it, or keep its stored value. A clock gate must let GCLK rise with the clock and stay high until the
+    clock falls, or keep its latch and GCLK low, judged only up to the clock's falling edge.
     """
 
     def __init__(self, runner, job):
         self.runner, self.job = runner, job
         self.logic = logic_of(runner.context.cell)
-        self.setup = runner.setup(job.kind, job)
         self.references = {}
+        self.kept_references = {}
+        self.enables = {}
         rising = job.group == "rise_constraint"
         self.clock_rising = job.timing_type.endswith("_rising")
         old, new = int(not rising), int(rising)
@@ -364,17 +508,21 @@ class ClockedTest(AsynchronousTest):
         else:
             self.level = self.logic.enable(job.levels | {job.pin: expected, self.logic.clock: 0})
             self.capture = bool(self.level)
+        self.setup = runner.setup(job.kind, job, kept=not self.capture)
         self.gate = isinstance(self.logic, Gate)
         self.events = 3 if self.gate else 2
 
-    def stimulus(self, offset, constrained, related):
+    def stimulus(self, offset, constrained, related, high_ps=None):
         clock = Edge(self.logic.clock, 0.0, self.clock_rising, related)
         change = Edge(self.job.pin, -offset if self.job.kind == "setup" else offset, self.job.group == "rise_constraint",
                       constrained)
         events = [clock, change]
         if self.gate:
-            events.append(Edge(self.logic.clock, _high_ps(related), not self.clock_rising, related))
-        drive = place(events, self.initial, self.job.prelude)[0]
+            events.append(Edge(self.logic.clock, high_ps or _high_ps(related), not self.clock_rising, related))
+        # a kept value judges the storage nodes from the check's first edge, and a prelude's clock edges leave
+        # a slave node settling for about 100 ps (23 % of the supply 50 ps after DFFHQNx2's)
+        settle = SETTLE_PS if self.capture else KEPT_SETTLE_PS
+        drive = place(events, self.initial, self.job.prelude, settle)[0]
         drive.edges[-len(events):] = sorted(drive.edges[-len(events):], key=lambda edge: edge.start)
         return drive
 
@@ -382,16 +530,23 @@ class ClockedTest(AsynchronousTest):
         """An edge of the check itself, never one of the prelude's, in seconds."""
         return next(edge.at_ps for edge in drive.edges[-self.events:] if edge.pin == pin and edge.rising == rising) * 1e-12
 
+    def parked_stimulus(self, park, constrained, related):
+        """A clock gate's clock stays high until its parked change has settled, so that the latch stays closed."""
+        return self.stimulus(park, constrained, related, park + ramp(constrained) + _high_ps(related) if self.gate else None)
+
+    def related_s(self, drive):
+        return self.event(drive, self.logic.clock, self.clock_rising)
+
     def watched_edge(self, drive):
         if self.watch_data:
             return self.event(drive, self.job.pin, self.job.group == "rise_constraint")
-        return self.event(drive, self.logic.clock, self.clock_rising)
+        return self.related_s(drive)
 
-    def window(self, drive, waves):
-        time, output = self.runner.output(waves)
+    def window(self, drive, time):
+        """The part of a run that the check judges: a clock gate's ends at the clock's falling edge."""
         if self.gate:
-            time, output = _before(time, output, self.event(drive, self.logic.clock, not self.clock_rising))
-        return time, output
+            return time <= self.event(drive, self.logic.clock, not self.clock_rising)
+        return np.ones(len(time), dtype=bool)
 
     def reference_key(self, constrained, related):
         # a latch's watched delay starts at D, so its slew counts too
@@ -406,32 +561,71 @@ class ClockedTest(AsynchronousTest):
             drive = self.stimulus(ramp(slew) + ramp(related) + PARK_PS, slew, related)
             stop = drive.last_end() + 2 * _watch_ps(CONSTRAINT_LOAD_FF, related) + TAIL_PS
             run, waves = self.runner.waves(self.setup, drive, CONSTRAINT_LOAD_FF, stop)
-            delay, _ = criteria.delay_and_slew(*self.window(drive, waves), self.runner.context.vdd,
-                                               self.watched_edge(drive), bool(self.level))
-            if delay is None:
+            time, output = self.runner.output(waves)
+            kept = self.window(drive, time)
+            found = criteria.reference_of(time[kept], output[kept], self.runner.context.vdd, self.watched_edge(drive),
+                                          bool(self.level))
+            if found is None:
                 raise RunFailed(f"reference run {run[:12]} of {self.job.ident} shows no change of the output")
-            self.references[key] = (delay, run)
+            self.references[key] = (found, run)
         return self.references[key]
 
     def trial(self, offset, constrained, related, setup=None):
         vdd = self.runner.context.vdd
+        setup = setup or self.setup
         drive = self.stimulus(offset, constrained, related)
         if self.capture:
-            reference_delay, _ = self.reference(constrained, related)
-            stop = drive.last_end() + (1 + criteria.PUSHOUT) * reference_delay * 1e12 + TAIL_PS
-            key, waves = self.runner.waves(setup or self.setup, drive, CONSTRAINT_LOAD_FF, stop)
-            verdict = criteria.captured(*self.window(drive, waves), vdd, self.watched_edge(drive), bool(self.level),
-                                        reference_delay)
-            margin = _search_margin(verdict, 1e12)
+            reference, _ = self.reference(constrained, related)
+            stop = drive.last_end() + (1 + criteria.PUSHOUT) * reference.delay * 1e12 + TAIL_PS
         else:
             stop = drive.last_end() + 2 * _watch_ps(CONSTRAINT_LOAD_FF, max(constrained, related)) + TAIL_PS
-            key, waves = self.runner.waves(setup or self.setup, drive, CONSTRAINT_LOAD_FF, stop)
-            # judged from the first event, after any prelude has set the stored state
-            verdict = criteria.held(*self.window(drive, waves), vdd, drive.edges[-self.events].start * 1e-12, self.level)
+        key, waves = self.runner.waves(setup, drive, CONSTRAINT_LOAD_FF, stop)
+        time, output = self.runner.output(waves)
+        kept = self.window(drive, time)
+        if kept.sum() < 2:
+            raise RunFailed(f"run {key[:12]} holds no waveform before the clock's falling edge")
+        if self.capture:
+            verdict = criteria.captured(time[kept], output[kept], vdd, self.watched_edge(drive), bool(self.level),
+                                        reference)
+            margin = _search_margin(verdict, 1e12)
+        else:
+            # the output is judged from the first event, after any prelude has set the stored state, and the
+            # storage nodes from the start of a hold's change
+            change_s, clock_s = self.own_edge(drive).start * 1e-12, self.related_s(drive)
+            parked = self.kept_reference(constrained, related)
+            if self.job.kind == "hold":
+                start, steady_from = change_s, parked.quiet_s
+            else:
+                lag = (1 + criteria.PUSHOUT) * self.enabled(related) * 1e-12
+                start, steady_from = clock_s + lag, parked.related_s + lag
+            predicted, end = _predicted(parked, time, clock_s, change_s, start)
+            judged = _judged(parked, predicted, steady_from, vdd)
+            nodes = {name: values[kept] for name, values in self.runner.nodes(setup, waves).items()}
+            verdict = criteria.kept(time[kept], output[kept], vdd, drive.edges[-self.events].start * 1e-12, self.level,
+                                    nodes, {name: values[kept] for name, values in judged.items()}, (start, end))
             margin = _search_margin(verdict)
         return Probe(offset, verdict.passed, margin, key), drive, waves
 
+    def enabled(self, related):
+        """CLK to GCLK in ps with the enable kept, its change parked long after the clock. The latch of a
+        disabled gate must hold the off value by the time GCLK would otherwise have crossed 50 %, within the
+        pushout, because the AND gate shows it from then on."""
+        if related not in self.enables:
+            park = ramp(self.job.index[0][0]) + ramp(related) + PARK_PS
+            drive = self.stimulus(-park, self.job.index[0][0], related)
+            stop = drive.last_end() + 2 * _watch_ps(CONSTRAINT_LOAD_FF, related) + TAIL_PS
+            run, waves = self.runner.waves(self.setup, drive, CONSTRAINT_LOAD_FF, stop)
+            time, output = self.runner.output(waves)
+            kept = self.window(drive, time)
+            found = criteria.reference_of(time[kept], output[kept], self.runner.context.vdd, self.related_s(drive), True)
+            if found is None:
+                raise RunFailed(f"enabled run {run[:12]} of {self.job.ident} shows no GCLK pulse")
+            self.enables[related] = found.delay * 1e12
+        return self.enables[related]
+
     def reference_run(self, constrained, related):
+        if not self.capture:
+            return self.kept_reference(constrained, related).key
         return self.reference(constrained, related)[1]
 
 

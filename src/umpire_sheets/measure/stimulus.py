@@ -55,8 +55,8 @@ class Stimulus:
         for edge in self.on(pin):
             if edge.rising == bool(level):
                 raise StimulusError(f"{pin} {'rises' if edge.rising else 'falls'} at {edge.at_ps:.4g} ps from the level it already holds")
-            if previous is not None and edge.start < previous.end and edge.at_ps > previous.at_ps:
-                # a pulse shorter than its ramps turns where the two ramps meet, short of the rail
+            if previous is not None and edge.start <= previous.end and edge.at_ps > previous.at_ps:
+                # a pulse no longer than its ramps turns where the two ramps meet, at or short of the rail
                 points[-1] = _turn(previous, edge, vdd)
             else:
                 points.append((edge.start, level * vdd))
@@ -95,7 +95,7 @@ def place(events, initial, prelude=None, settle_ps=SETTLE_PS):
     asynchronous pin asserted from time zero and releases it early, so that the operating point fixes
     the stored state; a Prelude sets the state through the cell's own clock or transparent phase. The
     events then start a settling time later, which a caller lengthens where the prelude moves a loaded
-    output.
+    output or where the storage nodes must be at rest when the check begins.
     """
     initial = dict(initial)
     edges = []
@@ -119,7 +119,7 @@ def place(events, initial, prelude=None, settle_ps=SETTLE_PS):
         initial[pin] = asserted
         release = Edge(pin, LEAD_PS + ramp(PRELUDE_SLEW_PS) / 2, not asserted, PRELUDE_SLEW_PS)
         edges.append(release)
-        start = release.end + SETTLE_PS
+        start = release.end + settle_ps
     earliest = min(edge.start for edge in events)
     shift = start - earliest
     edges += [Edge(edge.pin, edge.at_ps + shift, edge.rising, edge.slew_ps) for edge in events]

@@ -1,11 +1,13 @@
 import re
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 import jinja2
 
 from ..measure.stimulus import Stimulus, pwl_text
 
 TMAX_PS = 1.0
+# the absolute current tolerance, ten times ngspice's 1e-12 A, chosen by the study in doc/abstol.rst
+ABSTOL = 1e-11
 _environment = jinja2.Environment(loader=jinja2.PackageLoader("umpire_sheets", "decks"), undefined=jinja2.StrictUndefined,
                                   keep_trailing_newline=True)
 
@@ -36,23 +38,27 @@ class Setup:
     level: str = ""
     tmax_ps: float = TMAX_PS
     watch_inputs: bool = False
-
-    def finer(self):
-        """The same setup with half the largest time step."""
-        return replace(self, tmax_ps=self.tmax_ps / 2)
+    storage: tuple[str, ...] = ()
+    abstol: float | None = ABSTOL
 
     def saves(self):
         nodes = [f"v({pin.lower()})" for pin in self.outputs]
         if self.watch_inputs:
             nodes += [f"v({pin.lower()})" for pin in self.inputs]
+        nodes += self.storage_vectors()
         if self.kind == "capacitance":
             nodes.append(f"i(v{self.pin.lower()})")
         return nodes
+
+    def storage_vectors(self):
+        """The storage nodes inside the cell instance, as ngspice names their vectors."""
+        return [f"v(xdut.{node.lower()})" for node in self.storage]
 
     def vectors(self):
         names = [f"v({pin.lower()})" for pin in self.outputs]
         if self.watch_inputs:
             names += [f"v({pin.lower()})" for pin in self.inputs]
+        names += self.storage_vectors()
         if self.kind == "capacitance":
             names.append(f"v{self.pin.lower()}#branch")
         return names
@@ -65,7 +71,8 @@ class Setup:
             models="MODELS" if canonical else self.models, netlist="NETLIST" if canonical else self.netlist,
             temp=f"{self.temp:g}", vdd=f"{self.vdd:g}", inputs=self.inputs, outputs=self.outputs, ports=self.ports,
             pwl={pin: pwl_text(stimulus.pwl(pin, self.vdd)) for pin in self.inputs},
-            load=f"{load_ff:.6g}", saves=self.saves(), stop=f"{stop_ps:.6g}", tmax=f"{self.tmax_ps:g}")
+            load=f"{load_ff:.6g}", saves=self.saves(), stop=f"{stop_ps:.6g}", tmax=f"{self.tmax_ps:g}",
+            options="" if self.abstol is None else f" abstol={self.abstol:g}")
 
     def commands(self, stimulus, load_ff, stop_ps):
         """Every altered value restated, then the transient."""

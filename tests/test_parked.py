@@ -1,0 +1,66 @@
+import numpy as np
+import pytest
+
+from umpire_sheets.measure.jobs import Parked, _predicted, _steady
+
+PS = 1e-12
+TIME = np.arange(0.0, 1000.5) * PS
+
+
+def kick(at_ps, height):
+    return np.interp(TIME, np.array([at_ps, at_ps + 5, at_ps + 30]) * PS, [0.0, height, 0.0])
+
+
+# parked run: clock at 300 ps with a 50 mV kick, its own edge starting at 600 ps with a 60 mV kick, at rest from 100 ps
+PARKED = Parked(TIME, {"n_a": 0.7 - kick(300, 0.05) - kick(600, 0.06)}, 300 * PS, 600 * PS, 100 * PS, 1000 * PS, "parked")
+
+
+def test_a_hold_is_predicted_from_both_of_its_edges():
+    # the run's clock at 400 ps and its own edge 10 ps later: the two kicks overlap
+    predicted, end = _predicted(PARKED, TIME, 400 * PS, 410 * PS, 410 * PS)
+    expected = 0.7 - kick(400, 0.05) - kick(410, 0.06)
+    assert np.max(np.abs(predicted["n_a"] - expected)) < 1e-9
+    # the parked run ends 400 ps after its own edge, sooner than 600 ps after its clock
+    assert end == pytest.approx(810 * PS)
+
+
+def test_a_setup_is_predicted_from_the_clock_alone():
+    parked = Parked(TIME, {"n_a": 0.7 - kick(300, 0.05) - kick(200, 0.06)}, 300 * PS, 200 * PS, 100 * PS, 1000 * PS, "parked")
+    predicted, end = _predicted(parked, TIME, 400 * PS, 380 * PS, 430 * PS)
+    assert np.max(np.abs(predicted["n_a"] - (0.7 - kick(400, 0.05) - kick(300, 0.06)))) < 1e-9
+    assert end == pytest.approx(1100 * PS)
+
+
+@pytest.mark.parametrize("start_ps, fails", [(199.0, True), (201.0, False)])
+def test_the_window_must_start_where_the_parked_run_rests(start_ps, fails):
+    # the parked run rests from 200 ps before its clock edge
+    if fails:
+        with pytest.raises(ValueError, match="rests only from -200 ps"):
+            _predicted(PARKED, TIME, 400 * PS, start_ps * PS, start_ps * PS)
+    else:
+        _predicted(PARKED, TIME, 400 * PS, start_ps * PS, start_ps * PS)
+
+
+def test_the_prediction_ends_at_the_parked_runs_next_event():
+    # a clock gate's parked run has its falling clock edge at 800 ps, 200 ps after its own edge
+    parked = Parked(PARKED.time, PARKED.nodes, 300 * PS, 600 * PS, 100 * PS, 800 * PS, "parked")
+    _, end = _predicted(parked, TIME, 400 * PS, 410 * PS, 410 * PS)
+    assert end == pytest.approx(610 * PS)
+
+
+def test_a_node_that_changes_level_in_the_parked_run_is_not_judged():
+    # n_b falls through half the supply at 350 ps, after the clock and before the run's own edge
+    flips = np.interp(TIME, np.array([340, 360]) * PS, [0.7, 0.0])
+    parked = Parked(TIME, PARKED.nodes | {"n_b": flips, "n_c": 0.34 + 0 * TIME}, 300 * PS, 600 * PS, 100 * PS,
+                    1000 * PS, "parked")
+    assert _steady(parked, 100 * PS, 0.7) == ["n_a", "n_c"]
+    # from 400 ps on, n_b rests too
+    assert _steady(parked, 400 * PS, 0.7) == ["n_a", "n_b", "n_c"]
+
+
+@pytest.mark.parametrize("level, steady", [(0.349, True), (0.351, False)])
+def test_half_the_supply_on_both_sides(level, steady):
+    # a bump from 0.33 V up to level: it crosses 0.35 V only past it
+    bumped = 0.33 + kick(500, level - 0.33)
+    parked = Parked(TIME, {"n_a": bumped}, 300 * PS, 600 * PS, 100 * PS, 1000 * PS, "parked")
+    assert (_steady(parked, 100 * PS, 0.7) == ["n_a"]) is steady

@@ -1,6 +1,6 @@
 # umpire-sheets
 
-Asynchronous-constraint datasheets for ASAP7 sequential cells: DFFASRHQNx1, DFFHQNx2, SDFHx1, DHLx1, DLLx1 and ICGx2, R flavour, at TT. The committed library in `lib/TT/` holds all but SDFHx1, whose build fails on one capacitance run (`signoff/pending`). Every recovery, removal, setup, hold and pulse-width number in the written Liberty is the passing end of a bracketed search over ngspice transients of the kit's extracted netlist, and each one traces back to the decks that produced it. ngspice 45 runs in-process through libngspice, with BSIM-CMG loaded from the kit's `bsimcmg.osdi`.
+Asynchronous-constraint datasheets for ASAP7 sequential cells: DFFASRHQNx1, DFFHQNx2, SDFHx1, DHLx1, DLLx1 and ICGx2, R flavour, at TT. The committed library in `lib/TT/` holds all six. Every recovery, removal, setup, hold and pulse-width number in the written Liberty is the passing end of a bracketed search over ngspice transients of the kit's extracted netlist, and each one traces back to the decks that produced it. ngspice 45 runs in-process through libngspice, with BSIM-CMG loaded from the kit's `bsimcmg.osdi`.
 
 ## Set-up
 
@@ -39,11 +39,14 @@ Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. SIGNOFF
 | `umpire-sheets paths LIB [LIB ...]` | OpenSTA arrivals against an ngspice run of whole paths through the flop, the latch and the clock gate, read from the Liberty files that hold them (10 %) |
 | `umpire-sheets yosys LIB [LIB ...]` | Yosys maps small designs onto the Liberty files |
 | `umpire-sheets kit LIB [LIB ...]` | the error of every table entry against the kit's table at the same index, with the median per arc class |
+| `umpire-sheets storage` | write `lib/storage_nodes.toml`, the nets of each cell's cross-coupled loops, which every kept-value check judges |
+| `umpire-sheets abstol` | the study of the decks' current tolerance against ngspice's default on every cell (`doc/abstol.rst`) |
+| `umpire-sheets floating` | the study of a capacitor on SDFHx1's floating nets (`doc/floating.rst`) |
 
-Every command that simulates (`char`, `refine`, `unseen`, `sweep`, `paths` and `tmax`) takes `--jobs N`, the number of worker processes, which defaults to the cores the process may use. `paths` makes its one ngspice run inside the command process, so there the count is only checked. `make gates JOBS=N` passes the count on to the gates.
+Every command that simulates (`char`, `refine`, `unseen`, `sweep`, `paths`, `tmax`, `abstol` and `floating`) takes `--jobs N`, the number of worker processes, which defaults to the cores the process may use. `paths` makes its one ngspice run inside the command process, so there the count is only checked. `make gates JOBS=N` passes the count on to the gates.
 
 A cells file, Liberty, corner, cell, cache, trace file or output folder that cannot be used stops the command before any simulation, with one line on stderr and exit status 2. A cell is refused when its class has no planner. The rising-edge flip-flop (with and without asynchronous pins), the latch and the latch-based clock gate have one; a falling-edge flip-flop has none yet.
 
 A library is written as `CELL.lib` only when it holds every kit timing group of the cell. Otherwise it is `CELL.partial.lib` (the committed DFFASRHQNx1 is one, because its non-sequential checks are not built), the CI sample is `CELL.sample.lib`, and an `--arcs` build is `CELL.arcs.lib` or `CELL.sample.arcs.lib`, so a narrowed build never replaces a whole one.
 
-The method, the budgets and the tmax study are in `doc/`, and the project's review table is `doc/design_review.rst`.
+The method, the budgets and the tmax, abstol and floating-net studies are in `doc/`, and the project's review table is `doc/design_review.rst`.
