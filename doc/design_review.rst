@@ -333,10 +333,10 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
      - Two ramps that meet turn at their shared point.
      - ``tests/test_stimulus.py::test_pulse_whose_ramps_meet_exactly_reaches_the_rail_once``
    * - R31
-     - With slow data the storage-node rule writes holds far above the kit's: DHLx1 D ``hold_falling`` rise at (320, 5) ps is -6.58 ps against the kit's -22.4 ps, and DFFHQNx2's static rise hold at (320, 5) ps 4.99 ps against -20.0 ps. The 400 ps data ramp starts while the latch is still open, so the storage node follows its first part. Found by the review of this change, by runs.
+     - With a slow constrained edge the storage-node rule writes holds and removals far above the kit's. DHLx1 D ``hold_falling`` rise at (320, 5) ps is -6.58 ps against the kit's -22.4 ps, because the 400 ps data ramp starts while the latch is still open and the storage node follows its first part. DFFASRHQNx1 RESETN ``removal_rising`` ``(D * SETN)`` at (320, 5) ps is 113.7 ps against 52.9 ps on the output alone (runs ``1e2ef1eb0205`` and ``94c2d8fc6789``), because RESETN is partly released before the clock edge. On the five cells of the last release the hold moved from 4.51 ps under the kit to 4.94 ps over it on the median, and the removal from +0.04 ps to +12.75 ps (``umpire-sheets kit``). Found by the review of this change, by runs.
      - low
-     - None. The rule is the specification's, and the stored value is disturbed by more than 10 % of the supply below these values. The kit comparison per class reports the shift.
-     - the kit comparison of the hold class in the closing note of this change
+     - None. The rule is the specification's, and the stored value is disturbed by more than 10 % of the supply below these values. Signoff still checks that every cell works at them (row R33).
+     - ``umpire-sheets kit`` on ``lib/TT/``, and the closing note of this change
    * - R32
      - A prelude's clock edges leave a slave node settling for about 100 ps: 50 ps after DFFHQNx2's prelude, ``N_M7_d`` stood 23 % of the supply from where the parked run, which rests far longer, predicted it, and fell to 3.4 % only about 86 ps after it. A static hold whose change starts soon after the prelude was failed by that tail, not by its change, so DFFHQNx2's D fall hold at (80, 10) ps came out 62.33 ps, where signoff finds the output working at 43.63 ps. Found by signoff's arcs check on this change, and by a run.
      - high

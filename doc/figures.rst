@@ -119,7 +119,7 @@ Gates
 First release at TT
 -------------------
 
-The committed library in ``lib/TT/`` holds five of the six cells of the first release, built by ``umpire-sheets char`` on the committed grid. DFFASRHQNx1 is written as ``.partial.lib``, because its twelve non-sequential groups are not built. SDFHx1 is not written, because one of its SI capacitance runs fails (row R19 of ``doc/design_review.rst``). Grid refinement was not run.
+The committed library in ``lib/TT/`` holds the six cells of the first release, built by ``umpire-sheets char`` on the committed grid with the kept-value rule on the storage nodes, the band rule for captures and ``abstol`` 1e-11. DFFASRHQNx1 is written as ``.partial.lib``, because its twelve non-sequential groups are not built. Grid refinement was not run.
 
 .. list-table::
    :header-rows: 1
@@ -131,83 +131,93 @@ The committed library in ``lib/TT/`` holds five of the six cells of the first re
      - Constraint entries
      - Runs per entry, median and 95th percentile
    * - DFFASRHQNx1 (partial)
-     - ``94c2d8fc6789``
+     - ``1e2ef1eb0205``
      - 40
-     - 3,814
+     - 3,792
      - 570
-     - 4, 10
+     - 4, 9
    * - DFFHQNx2
-     - ``994335a37a61``
+     - ``d83f452c1cc7``
      - 14
-     - 1,773
+     - 1,777
      - 334
-     - 5, 10
-   * - DHLx1
-     - ``dcaffcf6ccbc``
-     - 12
-     - 1,310
-     - 216
      - 4, 9
-   * - DLLx1
-     - ``562246c3db2d``
-     - 12
-     - 1,293
-     - 216
-     - 4, 9
-   * - ICGx2
-     - ``9b6c5332e388``
-     - 25
-     - 2,664
-     - 462
-     - 4, 11
-   * - SDFHx1, not written
-     -
+   * - SDFHx1
+     - ``8e0ff712e561``
      - 64
-     - not counted; every table but one capacitance is searched and cached
-     -
-     -
+     - 9,768
+     - 1,924
+     - 4, 9
+   * - DHLx1
+     - ``4cc1ce098b88``
+     - 12
+     - 1,403
+     - 216
+     - 4, 8
+   * - DLLx1
+     - ``f55442a4d5d2``
+     - 12
+     - 1,389
+     - 216
+     - 4, 8
+   * - ICGx2
+     - ``527f2a782e1e``
+     - 25
+     - 2,772
+     - 462
+     - 4, 10
 
-The five written cells take 10,854 runs in all. On this machine a run of DHLx1, DLLx1 or DFFHQNx2 costs about 0.7 to 1 s on one core, and their first builds took 116 to 246 s with 7 workers. An SDFHx1 run costs about 7 s (two SE hold runs took 19.4 s with the start-up of a session, against 6.7 s for DFFHQNx2), so its 36 setup and hold tables took close to two hours of 6 to 7 workers while a second build shared the machine. The first builds of the other cells shared it too, so their wall times are upper bounds.
+The six cells take 21,901 runs in all. At ``abstol`` 1e-11 an SDFHx1 run costs about 1.5 CPU-s, and its first build took 1,751 s with 8 workers on a machine shared with a test run. The sample twin is run ``dbb963f90d68``, 2,441 runs.
 
-Errors against the kit's tables at the same index, from ``umpire-sheets kit`` on the five committed libraries (delays and slews in per cent, constraints in ps, the sign being this library less the kit):
+Errors against the kit's tables at the same index, from ``umpire-sheets kit`` on the five cells of the earlier release, before this library (runs ``94c2d8fc6789``, ``994335a37a61``, ``dcaffcf6ccbc``, ``562246c3db2d`` and ``9b6c5332e388``) and in it, with SDFHx1 on its own (delays and slews in per cent, constraints in ps, the sign being this library less the kit).
 
 .. list-table::
    :header-rows: 1
 
    * - Class
      - Entries
-     - Median of the error's size
-     - Median error
+     - Before, median size and median error
+     - Now, median size and median error
+     - SDFHx1, median size and median error
    * - delay
      - 1,519
-     - 3.89 %
-     - +3.89 %
+     - 3.89 %, +3.89 %
+     - 3.89 %, +3.89 %
+     - 4.95 %, +4.95 %
    * - slew
      - 1,519
-     - 2.38 %
-     - +2.35 %
+     - 2.38 %, +2.35 %
+     - 2.38 %, +2.35 %
+     - 3.71 %, +3.71 %
    * - setup
      - 882
-     - 2.18 ps
-     - +0.01 ps
+     - 2.18 ps, +0.01 ps
+     - 3.59 ps, +2.52 ps
+     - 2.84 ps, -2.13 ps
    * - hold
      - 882
-     - 4.77 ps
-     - -4.51 ps
+     - 4.77 ps, -4.51 ps
+     - 6.66 ps, +4.94 ps
+     - 11.30 ps, +11.30 ps
    * - recovery
      - 196
-     - 3.14 ps
-     - -3.14 ps
+     - 3.14 ps, -3.14 ps
+     - 3.14 ps, -3.13 ps
+     -
    * - removal
      - 196
-     - 2.24 ps
-     - +0.04 ps
+     - 2.24 ps, +0.04 ps
+     - 12.75 ps, +12.75 ps
+     -
    * - pulse width
      - 133
-     - 1.05 ps
-     - -0.57 ps
+     - 1.05 ps, -0.57 ps
+     - 1.05 ps, -0.57 ps
+     - 1.05 ps, +0.05 ps
 
-The holds are shorter than the kit's, most of all ICGx2's (median -12.4 ps), whose disabled hold sits on the latch's cliff (row R9).
+The holds and removals moved from under the kit to over it, because a kept value now leaves every storage node within 10 % of the supply (rows 30 and R31 of ``doc/design_review.rst``). The setups moved up with the band rule (row 31).
+
+The release gates below were run on the earlier release and not again on this library.
 
 The release's unseen points (``make release-gates``: two off-grid pairs of every constraint table, six slews of every pulse table, and each unconditional table against the largest of its states) give 262 comparisons on the five libraries, all within 2 ps. The largest errors per cell are 0.91 ps (DFFASRHQNx1, D hold fall at (240, 200) ps), 0.82 ps (DFFHQNx2, D hold fall, same point), 0.45 ps (DHLx1, D setup fall), 0.37 ps (DLLx1, CLK low pulse with D low at 15 ps) and 1.62 ps (ICGx2, SE hold rise at (240, 200) ps).
 

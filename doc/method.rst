@@ -193,7 +193,7 @@ Accuracy gates and second computations
    * - kit median of delays and slews
      - signoff's ``reference`` check
      - ``signoff run signoff/umpire.toml``
-   * - unseen points: a direct search at (15, 30) ps and (240, 200) ps of every constraint table, and at 15, 45, 52.5, 55, 57.5 and 240 ps of every pulse table (a pulse compared as the larger of its direct tolerance and the slew); the unconditional table against the largest of its ``when`` states
+   * - unseen points: a direct search at (15, 30) ps and (240, 200) ps of every constraint table, and at 15, 45, 52.5, 55, 57.5 and 240 ps of every pulse table and at the centre of each interval of that table in which the written value goes from the tolerance to the floor (a pulse compared as the larger of its direct tolerance and the slew); the unconditional table against the largest of its ``when`` states
      - 2 ps from the Liberty interpolation; a planned table that the Liberty lacks fails by name
      - ``umpire-sheets unseen``
    * - timed paths on one netlist: CLK to QN into another flop's D, RESETN to QN with CLK high (max) and with CLK low (min), the port clock through the enabled ICGx2 into a flop's CLK and on to its QN (propagated clock), and DHLx1 CLK to Q at the opening edge and D to Q while open. OpenSTA reports the latch's D to Q as a path that starts at the latch with the D arrival as time given to the startpoint, so that delay is read from the latch/D point.
@@ -209,7 +209,7 @@ Accuracy gates and second computations
      - 2 % of the written ``(CLK * !RESETN)`` entry, rise and fall
      - ``tests/test_second_delay.py``
 
-The sweep shares the search's stimulus and deck templates and none of its measurement code. Each of its runs is the rendered deck with ``.meas`` lines added, run by ``ngspice -b`` in a folder of its own. The offset is read back from the measured 50 % crossings of the two inputs (or of the pulse's two edges). The verdict is the sweep's own arithmetic on the measured times, with the specification's figures stated again in ``gates/sweep.py``: a capture passes when the output's last 50 % crossing towards its new value lies within 1.1 times the reference delay of the watched edge, and no crossing of the 10 % band edge away from the new value follows it. A removal passes when the output's minimum and maximum stay within 10 % of the supply of its old level. The reference delay is the batch run's own, measured to the output's first 50 % crossing with the constrained event 300 ps away. A criterion error in ``measure/criteria.py`` therefore moves the Liberty and not the sweep (``[[fault]] pushout_doubled``).
+The sweep shares the search's stimulus and deck templates and none of its measurement code. Each of its runs is the rendered deck with ``.meas`` lines added, run by ``ngspice -b`` in a folder of its own. The offset is read back from the measured 50 % crossings of the two inputs (or of the pulse's two edges). The verdict is the sweep's own arithmetic on the measured times, with the specification's figures stated again in ``gates/sweep.py``: a capture passes when the output's last 50 % crossing towards its new value lies within 1.1 times the reference delay of the watched edge, its last entry into the band within 1.1 times the reference's band entry, and no crossing of the 10 % band edge away from the new value follows it. A removal passes when the output's minimum and maximum stay within 10 % of the supply of its old level and every storage node that keeps to one side of half the supply in a parked batch run stays within 10 % of the supply of what that run predicts for it, sampled with ``find ... at=`` every picosecond: the parked run's response to the clock up to its own release, plus its response to the release moved onto the run's. The reference delay and band entry are the batch run's own, measured to the output's first 50 % crossing and first band entry with the constrained event 300 ps away. A criterion error in ``measure/criteria.py`` therefore moves the Liberty and not the sweep (``[[fault]] pushout_doubled``, ``band_entry_ignored`` and ``storage_nodes_unjudged``).
 
 Yosys maps a small design of asynchronous and plain flops with ``dfflibmap`` onto the given libraries that hold DFFASRHQNx1 or DFFHQNx2 (``umpire-sheets yosys``). A second design instantiates DHLx1, DLLx1, SDFHx1 and ICGx2 by name and is read against the libraries that hold them, checked with ``hierarchy -check``. Each design takes in only the cells that the given libraries hold, and each of those must appear in its netlist. A library that holds none of the six cells, or that Yosys cannot read, fails the check.
 
