@@ -81,7 +81,7 @@ fault-sweep-removal:
 	$(UMPIRE) sweep $(SAMPLE) --only RESETN/removal_rising
 
 fault-sweep-clock:
-	$(UMPIRE) sweep $(SAMPLE) --only CLK/min_pulse_width
+	$(UMPIRE) sweep $(SAMPLE) --only CLK/min_pulse_width/rise_constraint
 
 # the [[fault]] catch for the fastest-state arcs: the min row of the timed-paths gate, counted on the flop line
 fault-paths: $(PATH_LIBS)

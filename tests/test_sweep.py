@@ -228,3 +228,37 @@ def test_an_undecided_entry_is_a_miss(tmp_path, monkeypatch, capsys):
     assert status == 1
     assert "MISS pulse" in shown and "no reference" in shown and "timestep too small" in shown
     assert "sweep: 0 passed, 1 failed" in shown
+
+
+def probes_of(boundary_ps, nominals):
+    return [sweep.Probe(at, at, at >= boundary_ps) for at in nominals]
+
+
+def run_against(boundary_ps, calls):
+    def run(index):
+        calls.append(index)
+        return sweep.Probe(index * sweep.STEP_PS, index * sweep.STEP_PS, index * sweep.STEP_PS >= boundary_ps)
+    return run
+
+
+SPAN = [at * sweep.STEP_PS for at in range(80, 97)]   # 20 to 24 ps
+
+
+@pytest.mark.parametrize("boundary_ps, more, found", [
+    (22.0, 0, 22.0),    # inside the span: nothing more is run
+    (27.3, 16, 27.5),   # 3.3 ps above its top: two further spans upwards
+    (15.1, 24, 15.25),  # below its bottom: spans downwards until a probe fails
+])
+def test_a_sweep_goes_on_until_it_holds_a_boundary(boundary_ps, more, found):
+    calls = []
+    extra = sweep.extended(probes_of(boundary_ps, SPAN), run_against(boundary_ps, calls), 8)
+    assert len(calls) == more
+    assert sweep.boundary([(probe.read_back, probe.passed) for probe in probes_of(boundary_ps, SPAN) + extra]) == found
+
+
+def test_a_sweep_stops_after_its_count_of_spans():
+    calls = []
+    extra = sweep.extended(probes_of(100.0, SPAN), run_against(100.0, calls), 8, spans=2)
+    assert len(calls) == 16
+    with pytest.raises(sweep.SweepError):
+        sweep.boundary([(probe.read_back, probe.passed) for probe in probes_of(100.0, SPAN) + extra])

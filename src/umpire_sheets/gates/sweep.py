@@ -22,6 +22,9 @@ from ..options import InputError, add_jobs
 
 STEP_PS = 0.25
 SPAN_PS = 2.0
+# a sweep whose span holds no boundary goes on in further spans towards it, so that a Liberty value far from the
+# cell's is measured rather than left undecided
+MORE_SPANS = 6
 # the passing end lies within the search bracket above the root, the sweep's first pass within one step
 TOLERANCE_PS = 0.75
 ENTRIES = (
@@ -337,15 +340,35 @@ class Entry:
 
     def sweep(self, at, value):
         reference_s = self.reference(at)
-        probes = []
-        for step in range(-int(SPAN_PS / STEP_PS), int(SPAN_PS / STEP_PS) + 1):
-            nominal = round(value / STEP_PS) * STEP_PS + step * STEP_PS
-            if self.job.kind == "pulse":
-                read_back, passed = self.pulse(nominal, at[0], reference_s)
-            else:
-                read_back, passed = self.asynchronous(nominal, *at, reference_s)
-            probes.append(Probe(nominal, read_back, passed))
-        return reference_s, probes
+        steps = int(SPAN_PS / STEP_PS)
+        first = round(value / STEP_PS) - steps
+        probes = [self.probe(first + step, at, reference_s) for step in range(2 * steps + 1)]
+        return reference_s, probes + extended(probes, lambda index: self.probe(index, at, reference_s), steps)
+
+    def probe(self, index, at, reference_s):
+        nominal = index * STEP_PS
+        if self.job.kind == "pulse":
+            read_back, passed = self.pulse(nominal, at[0], reference_s)
+        else:
+            read_back, passed = self.asynchronous(nominal, *at, reference_s)
+        return Probe(nominal, read_back, passed)
+
+
+def extended(probes, run, steps, spans=MORE_SPANS):
+    """Further spans of probes beyond the ends of a sweep that holds no passing end (upwards) or no failing one
+    (downwards), until one appears or the count of spans is spent."""
+    found = []
+    for _ in range(spans):
+        every = probes + found
+        indices = [round(probe.nominal / STEP_PS) for probe in every]
+        if not every[indices.index(max(indices))].passed:
+            start = max(indices) + 1
+        elif all(probe.passed for probe in every):
+            start = min(indices) - steps
+        else:
+            break
+        found += [run(index) for index in range(start, start + steps)]
+    return found
 
 
 def sweep_entry(context, job, at, value, folder):
