@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's review table. Rows 1 to 11 are the findings of the design review of the architecture, each with what the project does about it and the test or run that covers it. Rows 12 to 14 were found while the first cell was built. Rows 15 to 18 are the cases of a second reading of the architecture, found without simulation. Rows 19 to 22 are the faults that a review of the landed sample (run ``8261ae50583f``) found in the method, and rows R1 to R5 are the findings of the review of the change that repairs them. Rows 23 to 29 are the faults that a probe of the landed tree, used as a new user would, found in the gates, the file names, interrupts and input handling, and rows R6 to R8 are the findings of the review of their repair. Rows R9 to R15 are the findings of the review of the change that adds the five other cells (the cell classes, the stored-state preludes and the per-cell load index), made with the requirements, the architecture and the built tree, and each checked by a run or by reading as it says. Rows 30 to 32 are the faults of kept values judged on the output alone, of captures accepted while the output hangs and of SDFHx1's floating nets, found in the committed libraries of ``deffbd0``, and rows K1 and K2 are the traps of the new rule that the review of that change to the architecture found. Rows R20 to R33 are the findings of building that change, of the review of the built change made with the issue, the architecture and the tree, of its abstol study and of its run of signoff, each checked by a run or by reading as it says. A row whose part is not built yet says so and stands on ``signoff/pending``.
+This is the project's review table. Rows 1 to 11 are the findings of the design review of the architecture, each with what the project does about it and the test or run that covers it. Rows 12 to 14 were found while the first cell was built. Rows 15 to 18 are the cases of a second reading of the architecture, found without simulation. Rows 19 to 22 are the faults that a review of the landed sample (run ``8261ae50583f``) found in the method, and rows R1 to R5 are the findings of the review of the change that repairs them. Rows 23 to 29 are the faults that a probe of the landed tree, used as a new user would, found in the gates, the file names, interrupts and input handling, and rows R6 to R8 are the findings of the review of their repair. Rows R9 to R15 are the findings of the review of the change that adds the five other cells (the cell classes, the stored-state preludes and the per-cell load index), made with the requirements, the architecture and the built tree, and each checked by a run or by reading as it says. Rows 30 to 32 are the faults of kept values judged on the output alone, of captures accepted while the output hangs and of SDFHx1's floating nets, found in the committed libraries of ``deffbd0``, and rows K1 and K2 are the traps of the new rule that the review of that change to the architecture found. Rows R20 to R34 are the findings of building that change, of the review of the built change made with the issue, the architecture and the tree, of its abstol study and of its runs of signoff, each checked by a run or by reading as it says. A row whose part is not built yet says so and stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -347,3 +347,8 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
      - medium
      - ``signoff/umpire.toml`` declares the hold's definition under ``[models] differs``, so signoff still checks that the cell works at every hold but not how long it is. The SDFHx1 setup stands on ``signoff/pending`` with a ``tool:`` reason, because the 10 % push-out is the specification's, and a test of its own stands in.
      - ``signoff run signoff/umpire.toml`` in CI, ``tests/test_class_runs.py::test_scan_flop_setup_with_a_slow_d_is_the_ten_percent_pushout``
+   * - R34
+     - Both new faults were caught only because their sweeps could not decide: with the band entry ignored, the CLK high pulse at 20 ps was written 44.24 ps, and with the storage nodes left out, the RESETN removal at (20, 20) ps 28.75 ps, both more than 2 ps below the cell's boundary, so the ±2 ps span held no passing end and the entry was printed as a miss. An undecided sweep is no catch. Found in the faults log of a CI run of this change.
+     - high
+     - A sweep whose span holds no boundary goes on in further 2 ps spans towards it, at most six, so a Liberty value up to 14 ps from the cell's is measured. A clean entry costs no more runs.
+     - ``tests/test_sweep.py::test_a_sweep_goes_on_until_it_holds_a_boundary``, ``tests/test_sweep.py::test_a_sweep_stops_after_its_count_of_spans``, ``[[fault]] band_entry_ignored`` and ``storage_nodes_unjudged`` in CI

@@ -209,7 +209,7 @@ Accuracy gates and second computations
      - 2 % of the written ``(CLK * !RESETN)`` entry, rise and fall
      - ``tests/test_second_delay.py``
 
-The sweep shares the search's stimulus and deck templates and none of its measurement code. Each of its runs is the rendered deck with ``.meas`` lines added, run by ``ngspice -b`` in a folder of its own. The offset is read back from the measured 50 % crossings of the two inputs (or of the pulse's two edges). The verdict is the sweep's own arithmetic on the measured times, with the specification's figures stated again in ``gates/sweep.py``: a capture passes when the output's last 50 % crossing towards its new value lies within 1.1 times the reference delay of the watched edge, its last entry into the band within 1.1 times the reference's band entry, and no crossing of the 10 % band edge away from the new value follows it. A removal passes when the output's minimum and maximum stay within 10 % of the supply of its old level and every storage node that keeps to one side of half the supply in a parked batch run stays within 10 % of the supply of what that run predicts for it, sampled with ``find ... at=`` every picosecond: the parked run's response to the clock up to its own release, plus its response to the release moved onto the run's. The reference delay and band entry are the batch run's own, measured to the output's first 50 % crossing and first band entry with the constrained event 300 ps away. A criterion error in ``measure/criteria.py`` therefore moves the Liberty and not the sweep (``[[fault]] pushout_doubled``, ``band_entry_ignored`` and ``storage_nodes_unjudged``).
+The sweep shares the search's stimulus and deck templates and none of its measurement code. Each of its runs is the rendered deck with ``.meas`` lines added, run by ``ngspice -b`` in a folder of its own. The offset is read back from the measured 50 % crossings of the two inputs (or of the pulse's two edges). The verdict is the sweep's own arithmetic on the measured times, with the specification's figures stated again in ``gates/sweep.py``: a capture passes when the output's last 50 % crossing towards its new value lies within 1.1 times the reference delay of the watched edge, its last entry into the band within 1.1 times the reference's band entry, and no crossing of the 10 % band edge away from the new value follows it. A removal passes when the output's minimum and maximum stay within 10 % of the supply of its old level and every storage node that keeps to one side of half the supply in a parked batch run stays within 10 % of the supply of what that run predicts for it, sampled with ``find ... at=`` every picosecond: the parked run's response to the clock up to its own release, plus its response to the release moved onto the run's. The offsets step by 0.25 ps over 2 ps either side of the Liberty value, and a span that holds no boundary goes on in further 2 ps spans towards it, at most six. The reference delay and band entry are the batch run's own, measured to the output's first 50 % crossing and first band entry with the constrained event 300 ps away. A criterion error in ``measure/criteria.py`` therefore moves the Liberty and not the sweep (``[[fault]] pushout_doubled``, ``band_entry_ignored`` and ``storage_nodes_unjudged``).
 
 Yosys maps a small design of asynchronous and plain flops with ``dfflibmap`` onto the given libraries that hold DFFASRHQNx1 or DFFHQNx2 (``umpire-sheets yosys``). A second design instantiates DHLx1, DLLx1, SDFHx1 and ICGx2 by name and is read against the libraries that hold them, checked with ``hierarchy -check``. Each design takes in only the cells that the given libraries hold, and each of those must appear in its netlist. A library that holds none of the six cells, or that Yosys cannot read, fails the check.
 
