@@ -13,7 +13,7 @@ OTHER_LIBS = lib/TT/DFFHQNx2_ASAP7_75t_R.lib lib/TT/SDFHx1_ASAP7_75t_R.lib lib/T
 # the package is run from src, so that a patched copy of the tree runs its own code
 UMPIRE = PYTHONPATH=src $(PYTHON) -m umpire_sheets.cli
 
-.PHONY: install sample test gates twin grids release release-gates signoff fault-build fault-sweep fault-sweep-removal \
+.PHONY: install sample test gates kit pending twin grids release release-gates signoff fault-build fault-sweep fault-sweep-removal \
 	fault-sweep-clock fault-paths
 
 .venv/bin/python:
@@ -33,7 +33,10 @@ gates: $(PATH_LIBS)
 	$(UMPIRE) sweep $(SAMPLE) --jobs $(JOBS)
 	$(UMPIRE) paths $(SAMPLE) $(PATH_LIBS) --out-dir build/gates --jobs $(JOBS)
 	$(UMPIRE) yosys $(SAMPLE) $(OTHER_LIBS) --out-dir build/gates
-	$(UMPIRE) kit $(SAMPLE) $(OTHER_LIBS) --out build/gates
+
+# the errors against the kit's tables by arc class, from the reference check of the last signoff run
+kit:
+	$(UMPIRE) kit $(SAMPLE) $(OTHER_LIBS) --report build/signoff/umpire/report.json --out build/gates
 
 twin:
 	cp $(SAMPLE) lib/TT/
@@ -63,6 +66,10 @@ release-gates:
 
 signoff:
 	signoff run signoff/umpire.toml
+
+# no accuracy gate may stand on the list of open items
+pending:
+	PYTHONPATH=src $(PYTHON) -m umpire_sheets.gates.verdict signoff/pending
 
 # used by the [[fault]] entries: rebuild only the named tables from the cache, in signoff's copy of the tree,
 # and put the narrowed library where signoff reads DFFASRHQNx1, the sample at every landing and the committed

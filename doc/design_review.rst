@@ -352,3 +352,53 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
      - high
      - A sweep whose span holds no boundary goes on in further 2 ps spans towards it, at most six, so a Liberty value up to 14 ps from the cell's is measured. A clean entry costs no more runs.
      - ``tests/test_sweep.py::test_a_sweep_goes_on_until_it_holds_a_boundary``, ``tests/test_sweep.py::test_a_sweep_stops_after_its_count_of_spans``, ``[[fault]] band_entry_ignored`` and ``storage_nodes_unjudged`` in CI
+   * - R35
+     - An entry that a gate could not decide read as a measured miss. The sweep printed a failed entry as differing from it by more than 0.75 ps, the text that ``pushout_doubled`` and ``reset_pulse_wrong_edge`` look for, so a sweep that failed to run caught both faults. The timed-paths summary counted a missing number as outside 10 %, so ``fastest_state_dropped`` was caught by ``3 of 4 within 10 %`` whatever the cause. Found by a reading of the test suite and of the project's own checks at ``deffbd0``.
+     - high
+     - Every gate sorts its entries into within, measured past and undecided, and exits 0, 1 or 3. The measured-miss line is printed only for a measured miss and is the only text a ``[[fault]]`` catch looks for. A sweep whose probes cannot place the boundary is measured past only when they reach more than 0.75 ps beyond the Liberty value.
+     - ``tests/test_sweep.py::test_an_undecided_entry_fails_and_is_no_fault_catch``, ``test_a_measured_miss_is_the_fault_catch``, ``test_a_boundary_outside_the_probes_is_measured_only_past_the_tolerance``, ``tests/test_timed_paths.py::test_a_missing_number_is_undecided_and_no_fault_catch``, ``tests/test_verdict.py``
+   * - R36
+     - A gate with nothing to judge passed. ``unseen`` with no planned table printed ``0 passed, 0 failed`` and exited 0, and the signoff summary showed a check with no items as ``0 of 0``. Found by the same reading.
+     - medium
+     - A gate with nothing to judge fails with one line and exit 3. The summary shows such a check as judging nothing, with signoff's note.
+     - ``tests/test_unseen.py::test_nothing_to_judge_fails_with_one_line``, ``tests/test_timed_paths.py::test_an_empty_table_has_nothing_to_judge``, ``tests/test_signoff_summary.py::test_a_check_with_no_items_is_shown_as_judging_nothing``
+   * - R37
+     - ``spice/session.py`` exempted every ngspice line holding "warning" or "Note:" from its failure pattern, a singular-matrix warning among them, and no test covered the filter. A resistor with one node (``is not a valid resistor instance line, ignored``) passed too, and ngspice simulated the circuit without it. Found by the same reading.
+     - high
+     - The filter is a list of named patterns, each with its reason and a test on a line that ngspice printed (``tests/cases/spice/ngspice_lines.txt``, recorded from one table of each kind of every cell and from small decks that provoke each failure). A singular-matrix line fails the run. The one exception is ICGx2's first operating-point solve, which 24 of 79 recorded runs start singular on ``n.xdut.nm8#t`` or ``xdut.n_se_3``: those two lines pass only when ngspice then prints that dynamic gmin stepping completed, and the ICGx2 library built under the new filter equals the committed one. The two convergence messages that no deck provoked are tested on their text in ngspice's sources.
+     - ``tests/test_session_filter.py``
+   * - R38
+     - ``umpire-sheets kit`` compared every table entry with the kit's table itself, which is signoff's ``reference`` check, skipped tables the kit lacks without a word, and always exited 0. Found by the same reading.
+     - medium
+     - The command reads ``models/reference.CORNER.csv`` of the signoff run whose report lists the given Liberty files with the same SHA-256, and refuses any other run, a missing or garbled file, an unparsed row and a cell with no entry. It keeps the seven classes and adds histograms.
+     - ``tests/test_kit_median.py``, ``make kit`` in CI after signoff
+   * - R39
+     - ``tests/test_writer.py`` and ``tests/test_library_kinds.py`` tested that OpenSTA and Yosys read the written Liberty with no warning, which is signoff's ``liberty`` check, and two of them tested the tools' own warnings. Found by the same reading.
+     - low
+     - The tests are removed. Signoff's ``liberty`` check judges every written library in CI, and the project's own Yosys mapping of small designs stays.
+     - ``signoff run signoff/umpire.toml`` in CI, ``tests/test_yosys_map.py``
+   * - R40
+     - ``tests/test_writer.py`` wrote ``made_up_dffasrhqn.lib``, ``broken_timing_sense.lib`` and ``truncated.lib`` under ``tests/cases/liberty`` at every run, and ``tests/test_cli.py`` read them, so committed cases were the code's last output and a test run changed the tree. Found by the same reading.
+     - medium
+     - The cases are committed inputs, no test writes under the tree, and ``broken_timing_sense.lib`` is gone with the test that used it. ``.ci/run`` fails when ``git status`` is not clean after ``make test`` or when a tracked file is newer than the start of the tests.
+     - ``.ci/run``, stage "install and tests"
+   * - R41
+     - Four tests could not fail for the fault they named. ``tests/test_unseen.py`` stubbed the search with the Liberty's own value and compared the Liberty with itself, ``tests/test_gates.py`` checked that 0.75 is 0.5 plus 0.25, ``tests/test_classes.py`` asserted inside a loop over DFFHQNx2's setup jobs with no count, and ``tests/test_kit_median.py`` checked only an exit code, two words and a file. Found by the same reading.
+     - medium
+     - The unseen stub lands 1.99 and 2.01 ps from the Liberty on either side, and every written error must equal that shift. The sweep's tolerance is tested against the characteriser's own search and the sweep's probes on one made-up cell over many roots. The loops count their jobs first. The kit tests compare hand-computed medians.
+     - ``tests/test_unseen.py::test_direct_values_the_liberty_does_not_hold``, ``tests/test_gates.py::test_sweep_tolerance_covers_a_search_and_a_sweep_of_the_same_root``, ``tests/test_classes.py::test_flop_setup_starts_from_the_other_state``, ``tests/test_kit_median.py::test_figures_by_class_from_the_signoff_run``
+   * - R42
+     - ``gates/unseen.py`` listed 55 ps among its off-grid pulse points, but 55 ps is on the committed grid, and the test named for points off the grid asserted that it was on it. Found by the same reading.
+     - low
+     - 70 ps, the centre of the 60 to 80 ps interval, takes its place, and the test asserts that no unseen pulse point is on the grid.
+     - ``tests/test_gates.py::test_unseen_points_lie_off_the_grid_and_one_in_the_last_interval``
+   * - R43
+     - The sweep's 1 fs tolerance on a failure at the stop time was tested at exactly the stop and 250 ps away, never just inside and just past 1 fs. Found by the same reading.
+     - low
+     - The test takes 0.9 fs and 1.1 fs on both sides of the stop.
+     - ``tests/test_sweep.py::test_a_failure_within_1_fs_of_the_stop_is_the_last_step``
+   * - R44
+     - The ``.ci/run`` guard against an accuracy gate on ``signoff/pending`` was a regular expression of its own, so a gate added or renamed could stand on the list unseen. Found by the same reading.
+     - medium
+     - The gates and their pending keys are listed once in ``gates/verdict.py``, the gates print their names from it, and ``make pending`` reads it, refusing a garbled list.
+     - ``tests/test_verdict.py``, ``make pending`` in CI

@@ -215,6 +215,44 @@ Errors against the kit's tables at the same index, from ``umpire-sheets kit`` on
      - 1.05 ps, -0.57 ps
      - 1.05 ps, +0.05 ps
 
+The table above was made by the project's own comparison, which is gone. The same classes now come from signoff's: ``umpire-sheets kit`` on the report of ``signoff run signoff/umpire.toml --only reference`` (SHA-256 ``e0975080c154``), which judged the committed sample with the five other committed cells, gives the figures below (sample run ``dbb963f90d68`` for DFFASRHQNx1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class
+     - Entries
+     - Median size
+     - Median error
+   * - delay
+     - 2,597
+     - 4.15 %
+     - +4.15 %
+   * - slew
+     - 2,597
+     - 3.09 %
+     - +3.05 %
+   * - setup
+     - 1,568
+     - 3.24 ps
+     - +0.17 ps
+   * - hold
+     - 1,568
+     - 8.40 ps
+     - +8.00 ps
+   * - recovery
+     - 196
+     - 3.14 ps
+     - -3.13 ps
+   * - removal
+     - 196
+     - 12.75 ps
+     - +12.75 ps
+   * - pulse width
+     - 350
+     - 1.05 ps
+     - -0.39 ps
+
 The holds and removals moved from under the kit to over it, because a kept value now leaves every storage node within 10 % of the supply (rows 30 and R31 of ``doc/design_review.rst``). The setups moved up with the band rule (row 31).
 
 The release gates below were run on the earlier release and not again on this library.

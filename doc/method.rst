@@ -8,7 +8,7 @@ Netlist and simulator
 
 The cell's subcircuit and the ``PM_`` subcircuits it instantiates are cut from ``$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp``. Device lines get a leading ``N`` (ngspice needs it for an OSDI model) and lose ``W``, because BSIM-CMG takes the width from ``nfin``. Preparation can also place a capacitor to ground on every net that no extracted capacitor touches (SDFHx1's scan multiplexer stack nodes), at the value its study sets in ``doc/floating.rst``, which is none. Nothing else changes, so signoff, which simulates the kit's ``.sp`` with the same model cards, sees the same circuit.
 
-ngspice 45 runs in-process through libngspice, one session per worker process, with ``set num_threads=1`` and ``bsimcmg.osdi`` loaded. A deck template (``src/umpire_sheets/decks/``) holds the supplies, one PWL source per input, the cell and a load on its output, with ``.options klu method=gear abstol=1e-11``. The current tolerance is ten times ngspice's default, because at the default SDFHx1's leakage-only stack nodes keep Newton at 13 to 14 iterations a time point and end some runs with "timestep too small"; ``doc/abstol.rst`` shows that it moves no delay of any cell by more than 0.01 ps and no constraint by more than 0.06 ps. Between runs every PWL source and the load are restated with ``alter``, and the transient is ``tran 1p STOP 0 1p``; ``tmax`` is chosen in ``doc/tmax.rst``. A run fails on any ngspice error, a transient that stops early or a missing vector, and a failed run ends its table with an error that names the deck hash. There is one exception. At exactly the stop time, ngspice 45 can fail the very last step with "timestep too small": that run is kept as failed and the window is run again 1.37 ps longer, and a second failure fails the run. The same failure inside the window fails the run at once. It was once made again at half the ``tmax`` for SDFHx1, but at ``abstol`` 1e-11 no run of the six cells needs that (builds of this change).
+ngspice 45 runs in-process through libngspice, one session per worker process, with ``set num_threads=1`` and ``bsimcmg.osdi`` loaded. A deck template (``src/umpire_sheets/decks/``) holds the supplies, one PWL source per input, the cell and a load on its output, with ``.options klu method=gear abstol=1e-11``. The current tolerance is ten times ngspice's default, because at the default SDFHx1's leakage-only stack nodes keep Newton at 13 to 14 iterations a time point and end some runs with "timestep too small"; ``doc/abstol.rst`` shows that it moves no delay of any cell by more than 0.01 ps and no constraint by more than 0.06 ps. Between runs every PWL source and the load are restated with ``alter``, and the transient is ``tran 1p STOP 0 1p``; ``tmax`` is chosen in ``doc/tmax.rst``. A run fails on any ngspice line that a pattern of ``spice/session.py`` names as a failure (an error, a singular matrix, a time step too small, no convergence, an unknown or missing name, a dropped instance line), a transient that stops early or a missing vector, and a failed run ends its table with an error that names the deck hash. There is one exception. At exactly the stop time, ngspice 45 can fail the very last step with "timestep too small": that run is kept as failed and the window is run again 1.37 ps longer, and a second failure fails the run. The same failure inside the window fails the run at once. ICGx2's first operating-point solve can start singular on two named nodes and is then completed by dynamic gmin stepping, so those two lines pass when that completion follows them (row R37 of ``doc/design_review.rst``). It was once made again at half the ``tmax`` for SDFHx1, but at ``abstol`` 1e-11 no run of the six cells needs that (builds of this change).
 
 Runs are cached in ``build/cache.sqlite`` under the SHA-256 of the deck (with the model and netlist paths as placeholders), the alter and tran commands, and the hashes of the model card, the prepared netlist, the OSDI file and the ngspice version. Every worker reads the cache and writes each of its runs to it as the run ends.
 
@@ -193,8 +193,8 @@ Accuracy gates and second computations
    * - kit median of delays and slews
      - signoff's ``reference`` check
      - ``signoff run signoff/umpire.toml``
-   * - unseen points: a direct search at (15, 30) ps and (240, 200) ps of every constraint table, and at 15, 45, 52.5, 55, 57.5 and 240 ps of every pulse table and at the centre of each interval of that table in which the written value goes from the tolerance to the floor (a pulse compared as the larger of its direct tolerance and the slew); the unconditional table against the largest of its ``when`` states
-     - 2 ps from the Liberty interpolation; a planned table that the Liberty lacks fails by name
+   * - unseen points: a direct search at (15, 30) ps and (240, 200) ps of every constraint table, and at 15, 45, 52.5, 57.5, 70 and 240 ps of every pulse table and at the centre of each interval of that table in which the written value goes from the tolerance to the floor (a pulse compared as the larger of its direct tolerance and the slew); the unconditional table against the largest of its ``when`` states
+     - 2 ps from the Liberty interpolation; a planned table that the Liberty lacks is undecided by name
      - ``umpire-sheets unseen``
    * - timed paths on one netlist: CLK to QN into another flop's D, RESETN to QN with CLK high (max) and with CLK low (min), the port clock through the enabled ICGx2 into a flop's CLK and on to its QN (propagated clock), and DHLx1 CLK to Q at the opening edge and D to Q while open. OpenSTA reports the latch's D to Q as a path that starts at the latch with the D arrival as time given to the startpoint, so that delay is read from the latch/D point.
      - 10 % between OpenSTA's arrival and ngspice on every row, with the four DFFASRHQNx1 rows also counted on a line of their own
@@ -210,6 +210,10 @@ Accuracy gates and second computations
      - ``tests/test_second_delay.py``
 
 The sweep shares the search's stimulus and deck templates and none of its measurement code. Each of its runs is the rendered deck with ``.meas`` lines added, run by ``ngspice -b`` in a folder of its own. The offset is read back from the measured 50 % crossings of the two inputs (or of the pulse's two edges). The verdict is the sweep's own arithmetic on the measured times, with the specification's figures stated again in ``gates/sweep.py``: a capture passes when the output's last 50 % crossing towards its new value lies within 1.1 times the reference delay of the watched edge, its last entry into the band within 1.1 times the reference's band entry, and no crossing of the 10 % band edge away from the new value follows it. A removal passes when the output's minimum and maximum stay within 10 % of the supply of its old level and every storage node that keeps to one side of half the supply in a parked batch run stays within 10 % of the supply of what that run predicts for it, sampled with ``find ... at=`` every picosecond: the parked run's response to the clock up to its own release, plus its response to the release moved onto the run's. The offsets step by 0.25 ps over 2 ps either side of the Liberty value, and a span that holds no boundary goes on in further 2 ps spans towards it, at most six. The reference delay and band entry are the batch run's own, measured to the output's first 50 % crossing and first band entry with the constrained event 300 ps away. A criterion error in ``measure/criteria.py`` therefore moves the Liberty and not the sweep (``[[fault]] pushout_doubled``, ``band_entry_ignored`` and ``storage_nodes_unjudged``).
+
+Each gate sorts its entries into three outcomes: within the bound, measured past it, and undecided. An entry is undecided when a run failed, a number is missing on either side (a path that OpenSTA does not time, an ngspice output that never crosses), a planned table is absent, or the sweep's probes cannot place the boundary. A sweep whose probes all pass, or whose largest probe fails, is measured past the bound only when the probes reach more than 0.75 ps beyond the Liberty value, and is undecided otherwise. A gate with nothing to judge fails. The measured-miss line (for example ``measured more than 0.75 ps from the sweep``, or ``flop paths: 3 of 4 within 10 %, 1 measured past it``) is printed only when an entry was measured past the bound, and it is the text the ``[[fault]]`` catches look for, so a catch is never counted from a run that could not decide. The gates and the ``signoff/pending`` keys under which none of them may stand are listed once, in ``gates/verdict.py``, which the gates print their names from and which ``make pending`` reads.
+
+The errors against the kit's tables are signoff's own comparison. ``umpire-sheets kit`` reads ``models/reference.tt.csv`` of the signoff run whose report lists the given Liberty files with the same SHA-256, sorts the rows into delay, slew, setup, hold, recovery, removal and pulse width, and prints for each the count, the median magnitude and the median signed error (per cent for delays and slews, ps for constraints) with a histogram, naming the report and its digest. ``.ci/run`` runs it after signoff.
 
 Yosys maps a small design of asynchronous and plain flops with ``dfflibmap`` onto the given libraries that hold DFFASRHQNx1 or DFFHQNx2 (``umpire-sheets yosys``). A second design instantiates DHLx1, DLLx1, SDFHx1 and ICGx2 by name and is read against the libraries that hold them, checked with ``hierarchy -check``. Each design takes in only the cells that the given libraries hold, and each of those must appear in its netlist. A library that holds none of the six cells, or that Yosys cannot read, fails the check.
 

@@ -124,7 +124,9 @@ def test_flop_hold_is_searched_in_both_stored_states(cells, grids):
 
 def test_flop_setup_starts_from_the_other_state(cells, grids):
     flop = plan.flop_of(cells[NAMES["DFFHQNx2"]])
-    for job in jobs_of(cells, grids, "DFFHQNx2", "setup"):
+    setups = jobs_of(cells, grids, "DFFHQNx2", "setup")
+    assert sorted(job.group for job in setups) == ["fall_constraint", "rise_constraint"]
+    for job in setups:
         new = int(job.group == "rise_constraint")
         assert job.stored == 1 - flop.captured({"D": new})
         assert isinstance(job.prelude, Prelude) and job.prelude.toggles == ("CLK", "CLK")
@@ -207,6 +209,7 @@ def test_x2_cells_take_the_kit_load_index(cells):
 def test_delay_jobs_of_an_x2_cell_reach_its_max_capacitance(cells):
     grids = grid_file.load("lib/grids.toml", "TT", NAMES["DFFHQNx2"])
     delays = jobs_of(cells, grids, "DFFHQNx2", "delay")
+    assert len(delays) == 2
     assert all(job.index[1][-1] == cells[NAMES["DFFHQNx2"]].pins["QN"].max_capacitance for job in delays)
 
 
@@ -248,7 +251,9 @@ def test_every_minterm_of_a_pulse_when_gets_a_job(cells, grids):
 
 def test_gate_low_pulse_starts_from_the_other_enable(cells, grids):
     gate = plan.gate_of(cells[NAMES["ICGx2"]])
-    for job in jobs_of(cells, grids, "ICGx2", "pulse"):
+    pulses = jobs_of(cells, grids, "ICGx2", "pulse")
+    assert (len(pulses), sum(job.group == "rise_constraint" for job in pulses)) == (7, 3)
+    for job in pulses:
         if job.group == "rise_constraint":
             assert job.prelude is None
             continue

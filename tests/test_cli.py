@@ -16,7 +16,9 @@ CASES = ROOT / "tests" / "cases"
 SAMPLE = str(ROOT / "lib" / "TT" / "DFFASRHQNx1_ASAP7_75t_R.sample.lib")
 TRUNCATED = str(CASES / "liberty" / "truncated.lib")
 CORES = len(os.sched_getaffinity(0))
-SIMULATING = [["char"], ["unseen", SAMPLE], ["sweep", SAMPLE], ["paths", SAMPLE], ["tmax"], ["abstol"], ["floating"]]
+PATH_LIBS = [str(ROOT / "lib" / "TT" / f"{cell}_ASAP7_75t_R.lib") for cell in ("DHLx1", "ICGx2")]
+SIMULATING = [["char"], ["unseen", SAMPLE], ["sweep", SAMPLE], ["paths", SAMPLE, *PATH_LIBS], ["tmax"], ["abstol"],
+              ["floating"]]
 
 
 def one_error(capsys, argv):
@@ -163,7 +165,7 @@ def test_interrupt_outside_a_pool_is_one_line(monkeypatch, tmp_path, capsys):
         raise KeyboardInterrupt
 
     monkeypatch.setattr(timed_paths, "check", interrupted)
-    assert cli.main(["paths", SAMPLE, "--out-dir", str(tmp_path)]) == 130
+    assert cli.main(["paths", SAMPLE, *PATH_LIBS, "--out-dir", str(tmp_path)]) == 130
     assert capsys.readouterr().err == "umpire-sheets: interrupted\n"
 
 
@@ -219,7 +221,7 @@ def test_every_simulating_command_refuses_bad_jobs(capsys, argv, value):
 def workers(monkeypatch):
     """The worker count each command hands on, with its simulation replaced by a stub."""
     found = {}
-    row = {"ok": True, "note": ""}
+    row = {"ok": True, "outcome": "within", "note": ""}
 
     def characterise(corner, cells, out, count, *rest):
         found["char"] = count
@@ -271,8 +273,8 @@ def test_jobs_reach_the_workers(tmp_path, workers, given, expected):
         try:
             assert cli.main(argv + out + given) == 0
         except SystemExit as stopped:
-            # the paths stub stops the gate after the options are read
-            assert argv[0] == "paths" and stopped.code == 1
+            # the paths stub stops the gate, undecided, after the options are read
+            assert argv[0] == "paths" and stopped.code == 3
     assert workers == {"char": expected, "unseen": expected, "sweep": expected, "tmax": expected, "abstol": expected,
                        "floating": expected, "paths": None}
 

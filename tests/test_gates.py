@@ -1,9 +1,11 @@
+import numpy as np
 import pytest
 
 from umpire_sheets.gates import sweep, unseen
 from umpire_sheets.liberty.grids import load
 from umpire_sheets.liberty.reader import LibertyError, read_tables
 from umpire_sheets.liberty.tables import Table
+from umpire_sheets.measure.search import Probe, search
 
 SAMPLE = "lib/TT/DFFASRHQNx1_ASAP7_75t_R.sample.lib"
 CELL = "DFFASRHQNx1_ASAP7_75t_R"
@@ -27,8 +29,20 @@ def test_an_undecided_sweep_is_an_error(points):
         sweep.boundary(points)
 
 
-def test_sweep_tolerance_is_the_bracket_and_one_step():
-    assert sweep.TOLERANCE_PS == pytest.approx(0.5 + sweep.STEP_PS)
+def test_sweep_tolerance_covers_a_search_and_a_sweep_of_the_same_root():
+    # the characteriser's search and the sweep's grid of probes, on one made-up cell that passes from its root
+    worst = 0.0
+    steps = int(sweep.SPAN_PS / sweep.STEP_PS)
+    for root in np.arange(10.0, 12.0, 0.0173):
+        for predicted in (root - 3.1, root - 0.2, root, root + 0.37, root + 2.9):
+            written = search(lambda offset: Probe(offset, offset >= root, None, ""), predicted).value
+            first = round(written / sweep.STEP_PS) - steps
+            probes = [(index * sweep.STEP_PS, index * sweep.STEP_PS >= root) for index in range(first, first + 2 * steps + 1)]
+            found = sweep.boundary(probes)
+            assert sweep.agrees(written, found)
+            assert not sweep.agrees(found + sweep.TOLERANCE_PS + 0.01, found)
+            worst = max(worst, abs(written - found))
+    assert 0.2 < worst < sweep.TOLERANCE_PS
 
 
 def test_committed_sample_reads_back_with_rows_on_index_1():
@@ -49,8 +63,7 @@ def test_unseen_points_lie_off_the_grid_and_one_in_the_last_interval():
     for point in unseen.POINTS_2D:
         assert all(value not in axis for value, axis in zip(point, constraint))
     assert all(axis[-2] < value < axis[-1] for value, axis in zip(unseen.POINTS_2D[-1], constraint))
-    # 55 ps was the centre where the floor begins until the release made it a point of the grid
-    assert [point[0] for point in unseen.POINTS_1D if point[0] in pulse] == [55.0]
+    assert not [point for point in unseen.POINTS_1D if point[0] in pulse]
     assert pulse[-2] < unseen.POINTS_1D[-1][0] < pulse[-1]
 
 
@@ -59,7 +72,9 @@ def test_unseen_pulse_points_below_and_at_the_floor_interval():
     slews = [point[0] for point in unseen.POINTS_1D]
     # the lowest floored entry of the sample is at 40 ps, so 15 ps is measured, never floored
     assert slews[0] < 40.0
-    assert {45.0, 52.5, 57.5} <= set(slews) and {40.0, 50.0, 55.0, 60.0} <= set(pulse)
+    # 45, 52.5 and 57.5 ps are the centres of the grid's intervals from 40 to 60 ps
+    centres = {(low + high) / 2 for low, high in zip(pulse, pulse[1:]) if 40.0 <= low < 60.0}
+    assert centres == {45.0, 52.5, 57.5} <= set(slews)
 
 
 @pytest.mark.parametrize("path, cell", [("tests/cases/reader/missing.lib", CELL), ("tests/cases/reader/truncated.lib", CELL),

@@ -1,6 +1,3 @@
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -13,24 +10,8 @@ from umpire_sheets.kit.description import Pin
 from umpire_sheets.liberty.tables import PinCapacitance
 from umpire_sheets.liberty.writer import render_library
 
-REPORT_CELL = Path(__file__).parent / "cases" / "liberty" / "report_cell.tcl"
 ICG = "ICGx2_ASAP7_75t_R"
 TABLE = "L L L : - : L, L L H : - : H, L H L : - : H, L H H : - : H, H - - : - : N"
-
-
-def run_sta(path, cell):
-    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
-    environment = dict(os.environ, LIBERTY_FILE=str(path), LIBERTY_CELL=f"{library_name(cell)}/{cell}")
-    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(REPORT_CELL)],
-                            capture_output=True, text=True, env=environment, timeout=120)
-    return result.returncode, result.stdout + result.stderr
-
-
-def run_yosys(path):
-    assert shutil.which("yosys"), "yosys is not on PATH"
-    result = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"],
-                            capture_output=True, text=True, timeout=120)
-    return result.returncode, result.stdout + result.stderr
 
 
 def render(kinds_kit, kinds_templates, entry):
@@ -39,32 +20,6 @@ def render(kinds_kit, kinds_templates, entry):
 
 def parsed(path, cell):
     return select_cell(parse_liberty(Path(path).read_text()), cell)
-
-
-# tools read every kind
-
-@pytest.mark.parametrize("cell", KINDS)
-def test_opensta_reads_it(kinds_libraries, kinds_kit, cell):
-    code, output = run_sta(kinds_libraries[cell], cell)
-    assert code == 0, output
-    assert "Warning" not in output and "Error" not in output, output
-    assert f"Cell {cell}" in output
-    for arc in kinds_kit.cells[cell].arcs:
-        assert f"{arc.related_pin} -> {arc.pin}" in output
-
-
-@pytest.mark.parametrize("cell", KINDS)
-def test_yosys_reads_it(kinds_libraries, cell):
-    code, output = run_yosys(kinds_libraries[cell])
-    assert code == 0, output
-    assert "Warning" not in output and "ERROR" not in output, output
-
-
-def test_opensta_catches_a_short_statetable_row(kinds_libraries, tmp_path):
-    path = tmp_path / "short_row.lib"
-    path.write_text(kinds_libraries[ICG].read_text().replace(TABLE, TABLE.replace("L L H :", "L H :")))
-    _, output = run_sta(path, ICG)
-    assert "Warning" in output and "input values" in output
 
 
 # groups read back

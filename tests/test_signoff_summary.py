@@ -65,3 +65,13 @@ def test_failing_items_of_an_open_check_are_marked_pending(tmp_path):
     assert signoff_summary.main(arguments(path, out)) == 0
     assert "| liberty | ss/present | fail, on signoff/pending | corner ss has no lib |" in out.read_text()
 
+
+
+def test_a_check_with_no_items_is_shown_as_judging_nothing(tmp_path):
+    path = report(tmp_path, checks={"spec": {"status": "n/a", "seconds": 0.0, "items": [],
+                                             "notes": ["no [[spec]] row"]}})
+    out = tmp_path / "signoff.md"
+    signoff_summary.main(arguments(path, out))
+    text = out.read_text()
+    assert "| spec | n/a | none judged (no [[spec]] row) | 0 |" in text
+    assert "0 of 0" not in text

@@ -1,9 +1,11 @@
 import ast
 import shutil
+import tomllib
+from pathlib import Path
 
 import pytest
 
-from umpire_sheets.gates import sweep
+from umpire_sheets.gates import sweep, verdict
 from umpire_sheets.kit import paths
 
 VDD = 0.7
@@ -177,9 +179,15 @@ def test_parse_refuses_what_it_cannot_read(status, stdout, stderr):
         sweep.parse(status, stdout, stderr, WANTED, 500.0)
 
 
-def test_parse_gives_none_for_a_last_step_failure():
-    stderr = "doAnalyses: TRAN:  Timestep too small; time = 5e-10, timestep = 1.25e-22: trouble with node\n"
-    assert sweep.parse(0, "", stderr, WANTED, 500.0) is None
+@pytest.mark.parametrize("time, last", [("5e-10", True), ("4.999991e-10", True), ("5.000009e-10", True),
+                                        ("4.999989e-10", False), ("5.000011e-10", False), ("2.5e-10", False)])
+def test_a_failure_within_1_fs_of_the_stop_is_the_last_step(time, last):
+    stderr = f"doAnalyses: TRAN:  Timestep too small; time = {time}, timestep = 1.25e-22: trouble with node\n"
+    if last:
+        assert sweep.parse(0, "", stderr, WANTED, 500.0) is None
+    else:
+        with pytest.raises(sweep.SweepError):
+            sweep.parse(0, "", stderr, WANTED, 500.0)
 
 
 RC = """rc step for the batch reader
@@ -213,21 +221,82 @@ def test_the_sweep_judges_with_no_code_of_the_criteria_or_waveform_modules():
 SAMPLE = "lib/TT/DFFASRHQNx1_ASAP7_75t_R.sample.lib"
 
 
-def test_an_undecided_entry_is_a_miss(tmp_path, monkeypatch, capsys):
-    class Failing:
+def fault_says():
+    """Every text that a [[fault]] catch of signoff's configuration must find."""
+    return [fault["says"] for fault in tomllib.loads(Path("signoff/umpire.toml").read_text())["fault"] if "says" in fault]
+
+
+def run_main(tmp_path, monkeypatch, sweep_of):
+    class Stub:
         def __init__(self, context, job, batch):
             pass
 
         def sweep(self, at, value):
-            raise sweep.SweepError("ngspice stopped: timestep too small")
+            return sweep_of(value)
 
-    monkeypatch.setattr(sweep, "Entry", Failing)
+    monkeypatch.setattr(sweep, "Entry", Stub)
     monkeypatch.setattr(sweep, "run_tasks", lambda tasks, count: [function(*args) for function, args in tasks])
-    status = sweep.main([SAMPLE, "--only", "RESETN/min_pulse_width", "--out", str(tmp_path), "--jobs", "1"])
+    return sweep.main([SAMPLE, "--only", "RESETN/min_pulse_width", "--out", str(tmp_path), "--jobs", "1"])
+
+
+def test_an_undecided_entry_fails_and_is_no_fault_catch(tmp_path, monkeypatch, capsys):
+    def failing(value):
+        raise sweep.SweepError("ngspice stopped: timestep too small")
+
+    status = run_main(tmp_path, monkeypatch, failing)
     shown = capsys.readouterr().out
-    assert status == 1
-    assert "MISS pulse" in shown and "no reference" in shown and "timestep too small" in shown
-    assert "sweep: 0 passed, 1 failed" in shown
+    assert status == verdict.EXIT[verdict.UNDECIDED] == 3
+    assert "UNDECIDED pulse" in shown and "timestep too small" in shown
+    assert "sweep: FAIL, 1 of 1 entries undecided" in shown
+    says = fault_says()
+    assert len(says) == 5
+    assert not [text for text in says if text in shown]
+
+
+def test_a_measured_miss_is_the_fault_catch(tmp_path, monkeypatch, capsys):
+    # the cell passes from 3 ps above the Liberty value
+    def far(value):
+        probes = [sweep.Probe(value + offset, value + offset, offset >= 3.0) for offset in (-2.0, 0.0, 2.0, 3.0, 4.0)]
+        return (50e-12, 60e-12), probes
+
+    status = run_main(tmp_path, monkeypatch, far)
+    shown = capsys.readouterr().out
+    assert status == verdict.EXIT[verdict.PAST] == 1
+    assert "PAST pulse" in shown
+    assert "sweep: FAIL, 1 of 1 entries measured more than 0.75 ps from the sweep" in shown
+    assert "undecided" not in shown
+    assert "measured more than 0.75 ps from the sweep" in fault_says()
+
+
+def test_an_entry_within_the_tolerance_passes(tmp_path, monkeypatch, capsys):
+    def near(value):
+        return (50e-12, 60e-12), [sweep.Probe(value + offset, value + offset, offset >= 0.5) for offset in (-1.0, 0.0, 0.5, 1.0)]
+
+    assert run_main(tmp_path, monkeypatch, near) == 0
+    shown = capsys.readouterr().out
+    assert "sweep: 1 of 1 entries within 0.75 ps of the sweep" in shown and "sweep: PASS" in shown
+
+
+@pytest.mark.parametrize("points, outcome", [
+    # every probe passes: the boundary lies at or below the least one
+    ([(9.24, True), (12.0, True)], verdict.PAST),
+    ([(9.25, True), (12.0, True)], verdict.UNDECIDED),
+    # the largest probe fails: the boundary lies above it
+    ([(8.0, False), (10.75, False)], verdict.PAST),
+    ([(8.0, False), (10.74, False)], verdict.UNDECIDED),
+    ([], verdict.UNDECIDED),
+])
+def test_a_boundary_outside_the_probes_is_measured_only_past_the_tolerance(points, outcome):
+    found, boundary, note = sweep.judged(10.0, points)
+    assert found == outcome and boundary is None and note
+
+
+@pytest.mark.parametrize("points, outcome", [
+    ([(9.0, False), (10.75, True)], verdict.WITHIN), ([(9.0, False), (10.76, True)], verdict.PAST),
+    ([(9.0, False), (9.25, True)], verdict.WITHIN), ([(9.0, False), (9.24, True)], verdict.PAST),
+])
+def test_a_boundary_inside_the_probes_on_both_sides_of_the_tolerance(points, outcome):
+    assert sweep.judged(10.0, points)[:2] == (outcome, points[1][0])
 
 
 def probes_of(boundary_ps, nominals):

@@ -1,12 +1,13 @@
 import csv
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from umpire_sheets.gates import timed_paths
+from umpire_sheets.gates import timed_paths, verdict
 from umpire_sheets.gates.timed_paths import GateError, arrival, compare, parse_report, rows, sta_arrivals
 from umpire_sheets.kit.paths import liberty_path
 
@@ -88,25 +89,55 @@ def summary_of(failing=()):
     return timed_paths.summary(rows(sta, {key: 100.0 for key in keys}))
 
 
+def fault_says():
+    return [fault["says"] for fault in tomllib.loads(Path("signoff/umpire.toml").read_text())["fault"]
+            if fault["name"] == "fastest_state_dropped"]
+
+
 def test_summary_counts_the_flop_rows_apart():
-    # signoff's fastest_state_dropped fault is caught by this line: its min row fails by +28 %
+    # signoff's fastest_state_dropped fault is caught by the flop line: its min row fails by +28 %
     lines = summary_of([RESET_MIN])
-    assert lines == ["flop paths: 3 of 4 within 10 %", "clock gate paths: 2 of 2 within 10 %",
-                     "latch paths: 4 of 4 within 10 %", "timed paths: FAIL (9 of 10 within 10 %)"]
+    assert lines == ["flop paths: 3 of 4 within 10 %, 1 measured past it", "clock gate paths: 2 of 2 within 10 %",
+                     "latch paths: 4 of 4 within 10 %", "timed paths: 9 of 10 paths within 10 %",
+                     "timed paths: FAIL, 1 of 10 paths measured past 10 %"]
+    assert fault_says() == [lines[0]]
 
 
 def test_summary_without_a_fault():
     lines = summary_of()
     assert lines[0] == "flop paths: 4 of 4 within 10 %"
-    assert lines[-1] == "timed paths: pass (10 of 10 within 10 %)"
-    assert not any("3 of 4 within 10 %" in line for line in lines)
+    assert lines[-1] == "timed paths: PASS"
+    assert not any(says in line for line in lines for says in fault_says())
 
 
 def test_summary_of_a_failing_latch_row_leaves_the_flop_line():
     lines = summary_of([TRANSPARENT_RISE])
     assert lines[0] == "flop paths: 4 of 4 within 10 %"
-    assert lines[2] == "latch paths: 3 of 4 within 10 %"
-    assert lines[-1] == "timed paths: FAIL (9 of 10 within 10 %)"
+    assert lines[2] == "latch paths: 3 of 4 within 10 %, 1 measured past it"
+    assert lines[-1] == "timed paths: FAIL, 1 of 10 paths measured past 10 %"
+
+
+@pytest.mark.parametrize("missing", ["sta", "spice"])
+def test_a_missing_number_is_undecided_and_no_fault_catch(missing):
+    keys = FLOP_KEYS + NEW_KEYS
+    numbers = {"sta": {key: 100.0 for key in keys}, "spice": {key: 100.0 for key in keys}}
+    del numbers[missing][RESET_MIN]
+    lines = timed_paths.summary(rows(numbers["sta"], numbers["spice"]))
+    assert lines[0] == "flop paths: 3 of 4 within 10 %, 1 undecided"
+    assert lines[-1] == "timed paths: FAIL, 1 of 10 paths undecided"
+    assert not any(says in line for line in lines for says in fault_says())
+    assert verdict.exit_status([row["outcome"] for row in rows(numbers["sta"], numbers["spice"])]) == 3
+
+
+def test_a_zero_spice_number_is_undecided():
+    keys = FLOP_KEYS + NEW_KEYS
+    table = rows({key: 100.0 for key in keys}, {key: 100.0 for key in keys} | {RESET_MIN: 0.0})
+    row = next(row for row in table if (row["path"], row["edge"], row["delay"]) == RESET_MIN)
+    assert row["outcome"] == verdict.UNDECIDED and "no relative error" in row["note"]
+
+
+def test_an_empty_table_has_nothing_to_judge():
+    assert timed_paths.summary([])[-1] == "timed paths: FAIL, nothing to judge"
 
 
 # recorded OpenSTA output
@@ -306,9 +337,10 @@ def test_missing_one_of_several_liberty_files_fails(tmp_path):
 def test_cell_in_no_liberty_stops_the_command(tmp_path, capsys):
     with pytest.raises(SystemExit) as raised:
         timed_paths.main([str(STUBS[0]), str(STUBS[1]), "--out-dir", str(tmp_path)])
-    assert raised.value.code == 1
-    printed = capsys.readouterr().out.splitlines()
-    assert printed == ["timed paths: FAIL: ICGx2_ASAP7_75t_R of the netlist is in none of the given Liberty files"]
+    assert raised.value.code == 2
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert printed.err.splitlines() == ["timed paths: ICGx2_ASAP7_75t_R of the netlist is in none of the given Liberty files"]
     assert not (tmp_path / "timed_paths.csv").exists()
 
 
@@ -446,10 +478,10 @@ def test_largest_slew_keeps_clock_ramps_clear_of_data_ramps(pin):
 
 # real runs
 
-def test_missing_liberty_fails(tmp_path):
+def test_missing_liberty_is_refused(tmp_path):
     with pytest.raises(SystemExit) as raised:
         timed_paths.main([str(tmp_path / "none.lib"), "--out-dir", str(tmp_path)])
-    assert raised.value.code == 1
+    assert raised.value.code == 2
 
 
 def test_kit_liberty_through_opensta():
@@ -463,15 +495,17 @@ def test_gate_on_kit_liberty(tmp_path):
     # a separate process, because libngspice allows one session per process
     done = subprocess.run([sys.executable, "-m", "umpire_sheets.gates.timed_paths", str(liberty_path("TT")),
                            "--out-dir", str(tmp_path)], capture_output=True, text=True, timeout=180)
-    assert done.returncode == 1, done.stdout + done.stderr
+    # OpenSTA times no path through the kit's clock gate, so its two rows are undecided
+    assert done.returncode == 3, done.stdout + done.stderr
     with open(tmp_path / "timed_paths.csv") as handle:
         table = list(csv.DictReader(handle))
     assert [(row["path"], row["edge"], row["delay"]) for row in table] == [m.key for m in timed_paths.MEASURED]
     assert [row["ok"] for row in table] == ["True"] * 4 + ["False"] * 2 + ["True"] * 4
     assert all(float(row["spice_ps"]) > 0 for row in table)
     lines = done.stdout.splitlines()
-    assert lines[-4:] == ["flop paths: 4 of 4 within 10 %", "clock gate paths: 0 of 2 within 10 %",
-                          "latch paths: 4 of 4 within 10 %", "timed paths: FAIL (8 of 10 within 10 %)"]
+    assert lines[-5:] == ["flop paths: 4 of 4 within 10 %", "clock gate paths: 0 of 2 within 10 %, 2 undecided",
+                          "latch paths: 4 of 4 within 10 %", "timed paths: 8 of 10 paths within 10 %",
+                          "timed paths: FAIL, 2 of 10 paths undecided"]
 
 
 def test_unconstrained_report_of_a_library_without_setup_is_read():

@@ -1,3 +1,5 @@
+import csv
+
 import numpy as np
 import pytest
 
@@ -34,15 +36,19 @@ def setting():
     return char.Setting("TT", [CELL])
 
 
-def fake_execute(context, jobs, cache, workers):
-    # every direct search lands on the Liberty's own value, so only a missing table can fail
+def direct_search(shift_ps=0.0, error=None):
+    """A stand-in for the direct searches: each lands shift_ps below the Liberty's value, or fails."""
     tables = read_tables(SAMPLE, CELL)
-    outcomes = {}
-    for job in jobs:
-        key = (job.pin, job.related_pin, job.timing_type, job.when, job.group)
-        point = tuple(axis[0] for axis in job.index)
-        outcomes[job.ident] = Outcome(job.ident, np.array([lookup(tables[key], *point)]), None, [])
-    return outcomes, 0.0
+
+    def execute(context, jobs, cache, workers):
+        outcomes = {}
+        for job in jobs:
+            key = (job.pin, job.related_pin, job.timing_type, job.when, job.group)
+            point = tuple(axis[0] for axis in job.index)
+            value = lookup(tables[key], *point) - shift_ps
+            outcomes[job.ident] = Outcome(job.ident, np.array([value]), None, [], error=error)
+        return outcomes, 0.0
+    return execute
 
 
 def test_committed_sample_holds_every_planned_table(setting):
@@ -69,23 +75,42 @@ def test_whole_library_plans_setup_and_hold_in_both_stored_states(setting):
     assert len(planned[("D", "CLK", "hold_rising", None, "rise_constraint")]) == 2
 
 
-def test_one_table_deleted_fails_by_name(setting, tmp_path, monkeypatch, capsys):
+def test_one_table_deleted_is_undecided_by_name(setting, tmp_path, monkeypatch, capsys):
     liberty = tmp_path / "one_deleted.sample.lib"
     liberty.write_text(without_group(open(SAMPLE).read(), "recovery_rising", "(D * SETN)"))
     assert RECOVERY not in read_tables(liberty, CELL)
-    monkeypatch.setattr(char, "execute", fake_execute)
+    monkeypatch.setattr(char, "execute", direct_search(1.3))
 
     status = unseen.main([str(liberty), "--out", str(tmp_path)])
     shown = capsys.readouterr().out
-    assert status == 1
-    assert "MISS RESETN/CLK/recovery_rising/(D * SETN)/rise_constraint" in shown
-    assert "1 failed" in shown
+    assert status == 3
+    assert "UNDECIDED RESETN/CLK/recovery_rising/(D * SETN)/rise_constraint" in shown
+    assert "unseen points: FAIL, 1 of" in shown and "points undecided" in shown
 
 
-def test_full_sample_passes_with_equal_values(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(char, "execute", fake_execute)
-    assert unseen.main([SAMPLE, "--out", str(tmp_path)]) == 0
-    assert "0 failed" in capsys.readouterr().out
+@pytest.mark.parametrize("shift_ps, status", [(1.99, 0), (-1.99, 0), (2.01, 1), (-2.01, 1)])
+def test_direct_values_the_liberty_does_not_hold(tmp_path, monkeypatch, capsys, shift_ps, status):
+    monkeypatch.setattr(char, "execute", direct_search(shift_ps))
+    assert unseen.main([SAMPLE, "--out", str(tmp_path)]) == status
+    shown = capsys.readouterr().out
+    rows = list(csv.DictReader(open(tmp_path / "unseen.csv")))
+    assert len(rows) > 8 * 6
+    assert {round(float(row["error_ps"]), 6) for row in rows} == {shift_ps}
+    assert ("unseen points: PASS" in shown) is (status == 0)
+    assert ("measured more than 2 ps from a direct search" in shown) is (status == 1)
+
+
+def test_a_failed_direct_search_is_undecided(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(char, "execute", direct_search(error="ngspice stopped: timestep too small"))
+    assert unseen.main([SAMPLE, "--out", str(tmp_path)]) == 3
+    shown = capsys.readouterr().out
+    assert "UNDECIDED" in shown and "measured more than" not in shown
+
+
+def test_nothing_to_judge_fails_with_one_line(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(unseen, "planned_tables", lambda cell, grids, sample=True: {})
+    assert unseen.main([SAMPLE, "--out", str(tmp_path)]) == 3
+    assert capsys.readouterr().out.strip().splitlines() == ["unseen points: FAIL, nothing to judge"]
 
 
 @pytest.mark.parametrize("values", [[-24.0, -21.0], [-21.0, -24.0]])

@@ -1,6 +1,4 @@
 import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -11,9 +9,8 @@ from liberty.types import select_cell, select_pin
 from umpire_sheets.kit.description import Template
 from umpire_sheets.kit.liberty import read_library
 from umpire_sheets.liberty.tables import CellTables, PinCapacitance, Table, TimingGroup
-from umpire_sheets.liberty.writer import measured, render_library, write_library
+from umpire_sheets.liberty.writer import measured, render_library
 
-CASES = Path(__file__).parent / "cases" / "liberty"
 KIT = "platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"
 CELL = "DFFASRHQNx1_ASAP7_75t_R"
 NAME = "umpire_test_lib"
@@ -71,58 +68,6 @@ def cell_tables(kit, templates=None):
 def render(kit, entry=None, templates=None, comment=("made-up values for the writer tests",)):
     entry = entry or cell_tables(kit)
     return render_library(kit, NAME, [entry], list(comment), templates or kit.templates)
-
-
-@pytest.fixture(scope="module")
-def written(kit):
-    return write_library(CASES / "made_up_dffasrhqn.lib", kit, NAME, [cell_tables(kit)],
-                         ["made-up values for the writer tests"], kit.templates)
-
-
-def run_sta(path):
-    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
-    environment = dict(os.environ, LIBERTY_FILE=str(path), LIBERTY_CELL=f"{NAME}/{CELL}")
-    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(CASES / "report_cell.tcl")],
-                            capture_output=True, text=True, env=environment, timeout=120)
-    return result.returncode, result.stdout + result.stderr
-
-
-def run_yosys(path):
-    assert shutil.which("yosys"), "yosys is not on PATH"
-    result = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"],
-                            capture_output=True, text=True, timeout=120)
-    return result.returncode, result.stdout + result.stderr
-
-
-# tools read it
-
-def test_opensta_reads_it(written):
-    code, output = run_sta(written)
-    assert code == 0, output
-    assert "Warning" not in output and "Error" not in output, output
-    assert f"Cell {CELL}" in output and f"Library {NAME}" in output
-    assert "CLK -> QN" in output and "RESETN -> QN" in output and "SETN -> QN" in output
-
-
-def test_opensta_check_catches_a_bad_table(written):
-    broken = written.read_text().replace("timing_sense : non_unate", "timing_sense : sideways_unate")
-    path = CASES / "broken_timing_sense.lib"
-    path.write_text(broken)
-    _, output = run_sta(path)
-    assert "Warning" in output
-
-
-def test_yosys_reads_it(written):
-    code, output = run_yosys(written)
-    assert code == 0, output
-    assert "Warning" not in output and "ERROR" not in output, output
-
-
-def test_yosys_check_catches_a_truncated_file(written):
-    path = CASES / "truncated.lib"
-    path.write_text(written.read_text()[:-4])
-    code, output = run_yosys(path)
-    assert code != 0 or "ERROR" in output
 
 
 # values read back

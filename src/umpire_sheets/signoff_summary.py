@@ -48,7 +48,10 @@ def render(report, libraries, command):
     for name, check in report["checks"].items():
         items = check.get("items", [])
         passed = sum(item.get("status") == "pass" for item in items)
-        lines.append(f"| {name} | {check.get('status')} | {passed} of {len(items)} | {check.get('seconds', 0):.0f} |")
+        # a check with no items judged nothing; signoff gives its reason among the notes
+        counted = f"{passed} of {len(items)}" if items else "none judged" + "".join(
+            f" ({str(note).replace('|', '/')})" for note in check.get("notes", [])[:1])
+        lines.append(f"| {name} | {check.get('status')} | {counted} | {check.get('seconds', 0):.0f} |")
         # an open check is one whose every failing item stands on the pending list
         shown = "fail, on signoff/pending" if check.get("status") == "open" else None
         failing += [(name, item | ({"status": shown} if shown and item.get("status") == "fail" else {}))

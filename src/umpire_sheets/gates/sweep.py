@@ -19,6 +19,7 @@ from ..liberty.reader import LibertyError, read_tables
 from ..measure import jobs as measure, plan
 from ..measure.stimulus import ramp
 from ..options import InputError, add_jobs
+from . import verdict
 
 STEP_PS = 0.25
 SPAN_PS = 2.0
@@ -49,21 +50,49 @@ class SweepError(Exception):
     pass
 
 
+class Beyond(SweepError):
+    """Every probe passes (the boundary lies at or below the least offset run) or the largest fails (it lies
+    above the largest)."""
+
+    def __init__(self, message, below=None, above=None):
+        super().__init__(message)
+        self.below, self.above = below, above
+
+
 def boundary(points):
     """The least read-back offset that passes with every larger one passing, from (offset, passed) pairs."""
     if not points:
         raise SweepError("no run to judge")
     ordered = sorted(points)
     if all(passed for _, passed in ordered):
-        raise SweepError(f"every offset from {ordered[0][0]:.3f} ps passes, so the sweep holds no failure")
+        raise Beyond(f"every offset from {ordered[0][0]:.3f} ps passes, so the sweep holds no failure",
+                     below=ordered[0][0])
     if not ordered[-1][1]:
-        raise SweepError(f"the largest offset {ordered[-1][0]:.3f} ps fails, so the sweep holds no passing end")
+        raise Beyond(f"the largest offset {ordered[-1][0]:.3f} ps fails, so the sweep holds no passing end",
+                     above=ordered[-1][0])
     last_fail = max(at for at, (_, passed) in enumerate(ordered) if not passed)
     return ordered[last_fail + 1][0]
 
 
 def agrees(liberty_ps, sweep_ps, tolerance=TOLERANCE_PS):
     return abs(liberty_ps - sweep_ps) <= tolerance
+
+
+def judged(liberty_ps, points, tolerance=TOLERANCE_PS):
+    """The outcome of one entry, the boundary found (None when it lies outside the probes) and a note. A
+    boundary outside the probes is measured past the tolerance when the probes reach beyond it from the
+    Liberty value, and undecided otherwise."""
+    try:
+        found = boundary(points)
+    except Beyond as error:
+        if error.below is not None and liberty_ps - error.below > tolerance:
+            return verdict.PAST, None, str(error)
+        if error.above is not None and error.above - liberty_ps >= tolerance:
+            return verdict.PAST, None, str(error)
+        return verdict.UNDECIDED, None, str(error)
+    except SweepError as error:
+        return verdict.UNDECIDED, None, str(error)
+    return verdict.outcome(True, agrees(liberty_ps, found, tolerance)), found, ""
 
 
 # judging from .meas results, times in seconds
@@ -403,15 +432,12 @@ def check(liberty_path, corner="TT", cell=char.SAMPLE_CELL, workers=None, entrie
 
     results = []
     for (kind, ident, at, value), (reference_s, probes, runs, note) in zip(looked_up, done):
-        found, ok = None, False
+        found, outcome = None, verdict.UNDECIDED
         if not note:
-            try:
-                found = boundary([(probe.read_back, probe.passed) for probe in probes])
-                ok = agrees(value, found)
-            except SweepError as error:
-                note = str(error)
+            outcome, found, note = judged(value, [(probe.read_back, probe.passed) for probe in probes])
         shift = max((abs(probe.read_back - probe.nominal) for probe in probes), default=None)
-        results.append({"kind": kind, "table": ident, "at": at, "liberty_ps": value, "sweep_ps": found, "ok": ok,
+        results.append({"kind": kind, "table": ident, "at": at, "liberty_ps": value, "sweep_ps": found,
+                        "outcome": outcome, "ok": outcome == verdict.WITHIN,
                         "reference_ps": None if reference_s is None else reference_s[0] * 1e12,
                         "reference_band_ps": None if reference_s is None else reference_s[1] * 1e12,
                         "largest_readback_shift_ps": shift, "runs": runs, "note": note})
@@ -432,21 +458,19 @@ def main(argv=None):
         raise InputError(f"--only {options.only}: no sweep entry holds it")
     rows = check(options.liberty, options.corner, options.cell, options.jobs, entries, options.out)
     write_rows(Path(options.out) / "sweep.csv", rows)
-    misses = 0
     for row in rows:
         found = "none" if row["sweep_ps"] is None else f"{row['sweep_ps']:.3f} ps"
         measured = ("storage nodes against parked runs" if row["kind"] == "removal" else "no reference") if row["reference_ps"] is None else (
-            f"reference {row['reference_ps']:.2f} ps, band at {row['reference_band_ps']:.2f} ps")
+            f"reference {row['reference_ps']:.3f} ps, band at {row['reference_band_ps']:.3f} ps")
         if row["largest_readback_shift_ps"] is not None:
             measured += f", read-back shift up to {row['largest_readback_shift_ps']:.3f} ps"
-        print(f"{'ok  ' if row['ok'] else 'MISS'} {row['kind']:8s} {row['table']} at {row['at']}: Liberty {row['liberty_ps']:.3f} ps, "
+        print(f"{verdict.MARK[row['outcome']]} {row['kind']:8s} {row['table']} at {row['at']}: Liberty {row['liberty_ps']:.3f} ps, "
               f"sweep {found} ({measured}, {row['runs']} batch runs) {row['note']}")
-        misses += not row["ok"]
-    if misses:
-        print(f"sweep check: {misses} of {len(rows)} entries differ from the sweep by more than {TOLERANCE_PS:g} ps")
-    print(f"sweep: {len(rows) - misses} passed, {misses} failed")
-    return 1 if misses else 0
-
+    outcomes = [row["outcome"] for row in rows]
+    for line in verdict.lines("sweep", outcomes, "entries", f"{TOLERANCE_PS:g} ps of the sweep",
+                              f"measured more than {TOLERANCE_PS:g} ps from the sweep"):
+        print(line)
+    return verdict.exit_status(outcomes)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -17,6 +17,7 @@ from ..measure.waves import first_crossing
 from ..options import add_jobs
 from ..spice.decks import subckt_ports
 from ..spice.session import Session, SpiceError
+from . import verdict
 
 ROOT = Path(__file__).resolve().parents[3]
 SCRIPT = ROOT / "sta" / "timed_paths.tcl"
@@ -460,11 +461,14 @@ def rows(sta, spice):
         sta_ps = sta_ps if isinstance(sta_ps, float) else None
         spice_ps = spice_ps if isinstance(spice_ps, float) else None
         error_pct, ok = compare(sta_ps, spice_ps)
+        if error_pct is None and not notes:
+            notes.append(f"no relative error of {_cell(sta_ps)} ps against {_cell(spice_ps)} ps")
         if error_pct is not None and not ok:
             notes.append(f"beyond {TOLERANCE * 100:g} %")
+        outcome = verdict.outcome(error_pct is not None, ok)
         table.append({"group": measured.group, "path": measured.path, "edge": measured.edge,
                       "delay": measured.delay, "sta_ps": sta_ps, "spice_ps": spice_ps, "error_pct": error_pct,
-                      "ok": ok and not notes, "note": "; ".join(notes)})
+                      "outcome": outcome, "ok": outcome == verdict.WITHIN, "note": "; ".join(notes)})
     return table
 
 
@@ -487,12 +491,16 @@ def _cell(value):
     return str(value)
 
 
-def check(liberty_paths, out_dir, slew_ps=20.0, load_ff=2.0):
+def settings(slew_ps, load_ff):
     # the stimulus leaves 125 ps between a clock edge and the next D edge
     if not 0 < slew_ps <= MAX_SLEW_PS:
         raise GateError(f"slew {slew_ps:g} ps must be above 0 and at most {MAX_SLEW_PS:g} ps")
     if load_ff < 0:
         raise GateError(f"load {load_ff:g} fF is negative")
+
+
+def check(liberty_paths, out_dir, slew_ps=20.0, load_ff=2.0):
+    settings(slew_ps, load_ff)
     sta = sta_arrivals(run_sta(liberty_paths, slew_ps, load_ff))
     spice = spice_arrivals(out_dir, slew_ps, load_ff)
     table = rows(sta, spice)
@@ -501,16 +509,20 @@ def check(liberty_paths, out_dir, slew_ps=20.0, load_ff=2.0):
 
 
 def summary(table):
-    """One line for each group of rows, and the verdict over all of them."""
+    """One line for each group of rows, and the verdict over all of them. A row without both numbers is
+    undecided, never outside the tolerance."""
     lines = []
     for group in GROUPS:
-        members = [row for row in table if row["group"] == group]
-        passed = sum(row["ok"] for row in members)
-        lines.append(f"{group} paths: {passed} of {len(members)} within {TOLERANCE * 100:g} %")
-    failed = [row for row in table if not row["ok"]]
-    lines.append(f"timed paths: {'FAIL' if failed else 'pass'} ({len(table) - len(failed)} of {len(table)} within "
-                 f"{TOLERANCE * 100:g} %)")
-    return lines
+        members = [row["outcome"] for row in table if row["group"] == group]
+        within, past, undecided = verdict.counted(members)
+        line = f"{group} paths: {within} of {len(members)} within {TOLERANCE * 100:g} %"
+        if past:
+            line += f", {past} measured past it"
+        if undecided:
+            line += f", {undecided} undecided"
+        lines.append(line)
+    return lines + verdict.lines("paths", [row["outcome"] for row in table], "paths", f"{TOLERANCE * 100:g} %",
+                                 f"measured past {TOLERANCE * 100:g} %")
 
 
 def main(argv):
@@ -521,20 +533,29 @@ def main(argv):
     parser.add_argument("--load-ff", type=float, default=2.0)
     add_jobs(parser, help="worker processes, checked as for the other commands; the one ngspice run is made in this process")
     options = parser.parse_args(argv)
+
+    # inputs are refused before any run
+    try:
+        settings(options.slew_ps, options.load_ff)
+        liberty_cells(options.liberty)
+    except GateError as error:
+        print(f"timed paths: {error}", file=sys.stderr)
+        sys.exit(2)
+
     try:
         table = check(options.liberty, options.out_dir, options.slew_ps, options.load_ff)
     except (GateError, KitError, SpiceError, StimulusError, OSError) as error:
-        print(f"timed paths: FAIL: {error}")
-        sys.exit(1)
+        print(f"timed paths: FAIL, undecided: {error}")
+        sys.exit(verdict.EXIT[verdict.UNDECIDED])
 
     print(f"{'path':<15}{'edge':<6}{'delay':<7}{'sta ps':>9}{'spice ps':>10}{'error %':>9}  result")
     for row in table:
         print(f"{row['path']:<15}{row['edge']:<6}{row['delay']:<7}{_cell(row['sta_ps']):>9}"
               f"{_cell(row['spice_ps']):>10}{_cell(row['error_pct']):>9}  "
-              f"{'ok' if row['ok'] else 'FAIL ' + row['note']}")
+              f"{'ok' if row['ok'] else verdict.MARK[row['outcome']] + ' ' + row['note']}")
     for line in summary(table):
         print(line)
-    sys.exit(0 if all(row["ok"] for row in table) else 1)
+    sys.exit(verdict.exit_status([row["outcome"] for row in table]))
 
 
 if __name__ == "__main__":

@@ -11,13 +11,14 @@ from ..liberty.reader import read_tables
 from ..measure import plan
 from ..options import add_jobs
 from ..spice.cache import Cache
+from . import verdict
 
 LIMIT_PS = 2.0
-# the last point of each sits in the last interval of every axis; 15 ps lies below every pulse floor, and
-# 45, 52.5 and 57.5 ps are the centres of the intervals in which the floor begins for the clock's high pulse and
-# SETN low; 55 ps, once such a centre, is kept although it is now a grid point
+# the last point of each sits in the last interval of every axis; 15 ps lies below every pulse floor, 45, 52.5
+# and 57.5 ps are the centres of the intervals in which the floor begins for the clock's high pulse and SETN low,
+# and 70 ps lies above them
 POINTS_2D = ((15.0, 30.0), (240.0, 200.0))
-POINTS_1D = ((15.0,), (45.0,), (52.5,), (55.0,), (57.5,), (240.0,))
+POINTS_1D = ((15.0,), (45.0,), (52.5,), (57.5,), (70.0,), (240.0,))
 
 
 def _key(job):
@@ -89,8 +90,8 @@ def check(liberty_path, corner="TT", cell=char.SAMPLE_CELL, workers=None, out="b
     # the sample's file name says it holds the sample's tables only
     sample = ".sample." in Path(liberty_path).name
     searches, compared, missing = direct_jobs(setting.library.cells[cell], setting.grids, tables, sample)
-    rows = [{"table": _name(key), "point": None, "direct_ps": None, "liberty_ps": None, "error_ps": None, "ok": False,
-             "note": "planned table missing from the Liberty"} for key in missing]
+    rows = [{"table": _name(key), "point": None, "direct_ps": None, "liberty_ps": None, "error_ps": None,
+             "outcome": verdict.UNDECIDED, "note": "planned table missing from the Liberty"} for key in missing]
     if not searches:
         return rows
     cache = Cache(setting.cache_path)
@@ -102,7 +103,7 @@ def check(liberty_path, corner="TT", cell=char.SAMPLE_CELL, workers=None, out="b
             errors = [outcome.error for outcome in found if outcome.error]
             if errors:
                 rows.append({"table": _name(key), "point": point, "direct_ps": None, "liberty_ps": lookup(tables[key], *point),
-                             "error_ps": None, "ok": False, "note": errors[0]})
+                             "error_ps": None, "outcome": verdict.UNDECIDED, "note": errors[0]})
                 continue
             rows.append(largest_row(key, point, [float(outcome.values.flat[0]) for outcome in found], tables[key]))
     return rows
@@ -115,7 +116,7 @@ def _name(key):
 def _row(key, point, direct, liberty):
     ok, error = compare(direct, liberty)
     return {"table": _name(key), "point": point, "direct_ps": direct,
-            "liberty_ps": liberty, "error_ps": error, "ok": ok, "note": ""}
+            "liberty_ps": liberty, "error_ps": error, "outcome": verdict.outcome(True, ok), "note": ""}
 
 
 def main(argv=None):
@@ -127,15 +128,16 @@ def main(argv=None):
     parser.add_argument("--out", default="build/gates")
     options = parser.parse_args(argv)
     rows = check(options.liberty, options.corner, options.cell, options.jobs, options.out)
-    write_rows(Path(options.out) / "unseen.csv", rows)
-    misses = 0
+    if rows:
+        write_rows(Path(options.out) / "unseen.csv", rows)
     for row in rows:
         shown = ("missing" if row["point"] is None else "failed") if row["direct_ps"] is None else f"{row['direct_ps']:9.3f} {row['liberty_ps']:9.3f} {row['error_ps']:+7.3f}"
-        print(f"{'ok  ' if row['ok'] else 'MISS'} {row['table']:60s} at {row['point']}: {shown} {row['note']}")
-        misses += not row["ok"]
-    print(f"unseen points: {len(rows) - misses} passed, {misses} failed (direct search against the Liberty, limit {LIMIT_PS:g} ps)")
-    return 1 if misses else 0
-
+        print(f"{verdict.MARK[row['outcome']]} {row['table']:60s} at {row['point']}: {shown} {row['note']}")
+    outcomes = [row["outcome"] for row in rows]
+    for line in verdict.lines("unseen", outcomes, "points", f"{LIMIT_PS:g} ps of a direct search",
+                              f"measured more than {LIMIT_PS:g} ps from a direct search"):
+        print(line)
+    return verdict.exit_status(outcomes)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -7,8 +7,59 @@ from dataclasses import dataclass, field
 import numpy as np
 
 LIBRARY_NAMES = ("/usr/local/lib/libngspice.so", "libngspice.so.0", "libngspice.so")
-FAILURE = re.compile(r"error|too small|aborted|singular|not converge|cannot|unknown|no such", re.I)
-BENIGN = re.compile(r"Model issue on line|Note:|warning", re.I)
+
+
+@dataclass(frozen=True)
+class LinePattern:
+    name: str
+    regex: re.Pattern
+    fails: bool
+    reason: str
+    # a harmless line that passes only when a later line of the same output matches this
+    needs: re.Pattern | None = None
+
+
+# the first pattern that matches decides, so the harmless ones come first and the general error last
+LINE_PATTERNS = (
+    LinePattern("gmin_resolved_singular",
+                re.compile(r"^stderr Warning: singular matrix:\s+check node (n\.xdut\.nm8#t|xdut\.n_se_3)$"), False,
+                "the kit's ICGx2 starts its operating point singular on these two nodes, and dynamic gmin stepping "
+                "then completes it", re.compile(r"Dynamic gmin stepping completed")),
+    LinePattern("singular_matrix", re.compile(r"singular", re.I), True,
+                "a node without a DC path or a loop of voltage sources, even where the transient then runs"),
+    LinePattern("timestep_too_small", re.compile(r"timestep too small", re.I), True,
+                "the operating point failed or the transient stopped before its stop time"),
+    LinePattern("no_convergence", re.compile(r"not converge|non-convergence|without convergence", re.I), True,
+                "Newton iteration gave up"),
+    LinePattern("aborted", re.compile(r"\baborted\b", re.I), True, "the analysis was abandoned"),
+    LinePattern("no_such", re.compile(r"\bno such\b", re.I), True,
+                "an alter or a command names a device, parameter or command that is not there"),
+    LinePattern("unknown", re.compile(r"\bunknown\b", re.I), True,
+                "the deck names a subcircuit, device or parameter that ngspice does not know"),
+    LinePattern("cannot", re.compile(r"\bcan(not|'t)\b", re.I), True,
+                "a model or file is missing, or libngspice must be reset"),
+    LinePattern("dropped_instance", re.compile(r"is not a valid \S+ instance line", re.I), True,
+                "ngspice leaves the element out and simulates the rest of the circuit"),
+    LinePattern("error", re.compile(r"\berror", re.I), True, "the deck, a command or an analysis failed"),
+)
+
+
+def line_pattern(line):
+    return next((pattern for pattern in LINE_PATTERNS if pattern.regex.search(line)), None)
+
+
+def failure(line, later=()):
+    """The line, stripped, when it fails the load or run, else None; later holds the lines printed after it."""
+    pattern = line_pattern(line)
+    if pattern is None:
+        return None
+    if pattern.fails or (pattern.needs is not None and not any(pattern.needs.search(text) for text in later)):
+        return line.strip()
+    return None
+
+
+def failures(lines):
+    return [found for at, line in enumerate(lines) for found in [failure(line, lines[at + 1:])] if found]
 
 
 class SpiceError(Exception):
@@ -99,10 +150,10 @@ class Session:
             handle.write(deck_text)
         self.lines.clear()
         self.command(f"source {path}")
-        errors = [line for line in self.lines if FAILURE.search(line) and not BENIGN.search(line)]
+        errors = failures(self.lines)
         if errors:
             self.deck = None
-            raise SpiceError("the deck did not load: " + errors[0].strip())
+            raise SpiceError("the deck did not load: " + errors[0])
         self.deck = deck_text
 
     def vector(self, name):
@@ -121,7 +172,7 @@ class Session:
         try:
             for text in commands:
                 status = self.command(text)
-                errors = [line.strip() for line in self.lines if FAILURE.search(line) and not BENIGN.search(line)]
+                errors = failures(self.lines)
                 if status != 0 or errors:
                     return Run(False, errors[0] if errors else f"ngspice returned {status} on: {text}")
             waves = {"time": self.vector("time")}

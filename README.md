@@ -20,7 +20,7 @@ and one installs and runs the tests:
 | --- | --- |
 | ngspice 45 with libngspice | every transient |
 | the ASAP7 kit in `$PDK_ROOT` and the ORFS platform in `$FLOW_HOME` | netlists, model cards, Liberty header and structure |
-| OpenSTA (`sta`) | the timed-paths gate, reading every written Liberty |
+| OpenSTA (`sta`) | the timed-paths gate |
 | Yosys | the mapping check |
 | `signoff` | the project's sign-off, `signoff run signoff/umpire.toml` |
 
@@ -38,14 +38,16 @@ Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. SIGNOFF
 | `umpire-sheets sweep LIB` | brute-force offset sweeps as ngspice batch runs, read back and judged from their own `.meas` results, against the Liberty (0.75 ps; `--cell`, `--only` to select) |
 | `umpire-sheets paths LIB [LIB ...]` | OpenSTA arrivals against an ngspice run of whole paths through the flop, the latch and the clock gate, read from the Liberty files that hold them (10 %) |
 | `umpire-sheets yosys LIB [LIB ...]` | Yosys maps small designs onto the Liberty files |
-| `umpire-sheets kit LIB [LIB ...]` | the error of every table entry against the kit's table at the same index, with the median per arc class |
+| `umpire-sheets kit LIB [LIB ...]` | the errors against the kit's tables by arc class (delay, slew, setup, hold, recovery, removal, pulse width), medians and histograms, read from the reference check of the signoff run that judged exactly these Liberty files (`--report`, default `build/signoff/umpire/report.json`) |
 | `umpire-sheets storage` | write `lib/storage_nodes.toml`, the nets of each cell's cross-coupled loops, which every kept-value check judges |
 | `umpire-sheets abstol` | the study of the decks' current tolerance against ngspice's default on every cell (`doc/abstol.rst`) |
 | `umpire-sheets floating` | the study of a capacitor on SDFHx1's floating nets (`doc/floating.rst`) |
 
 Every command that simulates (`char`, `refine`, `unseen`, `sweep`, `paths`, `tmax`, `abstol` and `floating`) takes `--jobs N`, the number of worker processes, which defaults to the cores the process may use. `paths` makes its one ngspice run inside the command process, so there the count is only checked. `make gates JOBS=N` passes the count on to the gates.
 
-A cells file, Liberty, corner, cell, cache, trace file or output folder that cannot be used stops the command before any simulation, with one line on stderr and exit status 2. A cell is refused when its class has no planner. The rising-edge flip-flop (with and without asynchronous pins), the latch and the latch-based clock gate have one; a falling-edge flip-flop has none yet.
+A cells file, Liberty, corner, cell, cache, trace file or output folder that cannot be used stops the command before any simulation, with one line on stderr and exit status 2.
+
+The gates `unseen`, `sweep` and `paths` judge each entry as within the limit, measured past it, or undecided (a run that failed, a missing number or table, a boundary that the probes cannot place). Their exit status is 0 when every entry is within the limit, 1 when an entry was measured past it and none is undecided, and 3 when an entry is undecided or there is nothing to judge. An undecided entry never prints the measured-miss line that a planted fault's catch looks for. A cell is refused when its class has no planner. The rising-edge flip-flop (with and without asynchronous pins), the latch and the latch-based clock gate have one; a falling-edge flip-flop has none yet.
 
 A library is written as `CELL.lib` only when it holds every kit timing group of the cell. Otherwise it is `CELL.partial.lib` (the committed DFFASRHQNx1 is one, because its non-sequential checks are not built), the CI sample is `CELL.sample.lib`, and an `--arcs` build is `CELL.arcs.lib` or `CELL.sample.arcs.lib`, so a narrowed build never replaces a whole one.
 
