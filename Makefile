@@ -13,7 +13,7 @@ OTHER_LIBS = lib/TT/DFFHQNx2_ASAP7_75t_R.lib lib/TT/SDFHx1_ASAP7_75t_R.lib lib/T
 # the package is run from src, so that a patched copy of the tree runs its own code
 UMPIRE = PYTHONPATH=src $(PYTHON) -m umpire_sheets.cli
 
-.PHONY: install sample test gates kit pending twin grids release release-gates signoff fault-build fault-sweep fault-sweep-removal \
+.PHONY: install sample test gates kit pending twin bench grids release release-gates signoff fault-build fault-sweep fault-sweep-removal \
 	fault-sweep-clock fault-paths
 
 .venv/bin/python:
@@ -26,7 +26,7 @@ sample: install
 	$(UMPIRE) char --sample --jobs $(JOBS)
 
 test: install
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(JOBS)
 
 gates: $(PATH_LIBS)
 	$(UMPIRE) unseen $(SAMPLE) --jobs $(JOBS)
@@ -40,6 +40,12 @@ kit:
 
 twin:
 	cp $(SAMPLE) lib/TT/
+
+# the sample from an empty cache, for its cost figures
+bench: install
+	rm -rf build/bench
+	$(UMPIRE) char --sample --jobs $(JOBS) --out build/bench/lib --cache build/bench/cache.sqlite
+	$(UMPIRE) bench build/bench/lib/TT/DFFASRHQNx1_ASAP7_75t_R.sample.summary.json
 
 grids:
 	$(UMPIRE) grids --corners TT --out lib/grids.toml

@@ -10,6 +10,10 @@ The cell's subcircuit and the ``PM_`` subcircuits it instantiates are cut from `
 
 ngspice 45 runs in-process through libngspice, one session per worker process, with ``set num_threads=1`` and ``bsimcmg.osdi`` loaded. A deck template (``src/umpire_sheets/decks/``) holds the supplies, one PWL source per input, the cell and a load on its output, with ``.options klu method=gear abstol=1e-11``. The current tolerance is ten times ngspice's default, because at the default SDFHx1's leakage-only stack nodes keep Newton at 13 to 14 iterations a time point and end some runs with "timestep too small"; ``doc/abstol.rst`` shows that it moves no delay of any cell by more than 0.01 ps and no constraint by more than 0.06 ps. Between runs every PWL source and the load are restated with ``alter``, and the transient is ``tran 1p STOP 0 1p``; ``tmax`` is chosen in ``doc/tmax.rst``. A run fails on any ngspice line that a pattern of ``spice/session.py`` names as a failure (an error, a singular matrix, a time step too small, no convergence, an unknown or missing name, a dropped instance line), a transient that stops early or a missing vector, and a failed run ends its table with an error that names the deck hash. There is one exception. At exactly the stop time, ngspice 45 can fail the very last step with "timestep too small": that run is kept as failed and the window is run again 1.37 ps longer, and a second failure fails the run. The same failure inside the window fails the run at once. ICGx2's first operating-point solve can start singular on two named nodes and is then completed by dynamic gmin stepping, so those two lines pass when that completion follows them (row R37 of ``doc/design_review.rst``). It was once made again at half the ``tmax`` for SDFHx1, but at ``abstol`` 1e-11 no run of the six cells needs that (builds of this change).
 
+A plain operating point of these cells takes 360 to 500 Newton iterations, because direct Newton gives up and gmin stepping finishes it. Each run therefore starts from a kept operating point. It is solved once from a cold start, with ``op``, for each set of time-zero input levels, and kept in the cache under the hash of that deck and those levels (and of the instance parameters, when sensitivities alter them). Every run with those levels carries its node voltages as ``.nodeset`` lines, so Newton needs a few iterations, and the kept point is part of the run's deck and so of its cache key. Keying by the levels, not by whichever run a worker loads first, keeps builds with 2 and 8 workers byte-identical. The nodes set are the cell's own and its outputs, never a driven input, a supply or a device's internal node. A kept point that failed, cannot be read or holds an input away from the run's own level fails the run with one line. A flip-flop has two stable states at the same levels, and a run with and without the kept point reaches the same one (``tests/test_kept_point.py``).
+
+A delay run stops once its output has settled. Its window after the measured input edge is 1.5 times the delay and transition that the finished entries of its table predict, by the same extrapolation as the search's, plus 50 ps. A run whose output does not end in the band of its new rail, or shows no full edge, is made again with twice the window, at most three runs in all, and then fails. The first entry of a table, with nothing to predict from, takes the long window of two watch times and 100 ps. On the sample's slowest entry (CLK to QN rise at 320 ps and the largest load) the short window gives the long window's delay and slew within 0.001 ps (``tests/test_windows.py``).
+
 Runs are cached in ``build/cache.sqlite`` under the SHA-256 of the deck (with the model and netlist paths as placeholders), the alter and tran commands, and the hashes of the model card, the prepared netlist, the OSDI file and the ngspice version. Every worker reads the cache and writes each of its runs to it as the run ends.
 
 Stimulus
@@ -121,7 +125,7 @@ The storage nodes of each cell are the nets of its cross-coupled loops, found in
 Search
 ------
 
-The first entry of a table is predicted at 0 ps (a pulse at its own ramp); later entries are extrapolated from the finished ones in the table's fixed order, index 2 outer and index 1 inner. Two runs are placed 0.49 ps apart around the prediction. If they agree, the agreeing end steps outward by 1, 2, 4, 8 ps and so on until the ends differ. Inside the bracket, regula falsi with the Illinois rule is used where both ends carry a margin and bisection otherwise, until the bracket is narrower than 0.5 ps. More than 40 runs fail the search. The Liberty value is the passing end, and the regula falsi root is kept in the trace.
+The first entry of a table is predicted at 0 ps (a pulse at its own ramp); later entries are extrapolated from the finished ones in the table's fixed order, index 2 outer and index 1 inner. Two runs are placed 0.49 ps apart around the prediction. If they agree and both carry a margin, the next run goes where the line through their margins crosses zero, at most 8 ps beyond the pair (never below a pulse's floor), provided the line points away from the pair's verdict. If that run agrees too, or the pair has no usable margins, the agreeing end steps outward by 1, 2, 4, 8 ps and so on until the ends differ. Inside the bracket, regula falsi with the Illinois rule is used where both ends carry a margin and bisection otherwise, until the bracket is narrower than 0.5 ps. More than 40 runs fail the search. The Liberty value is the passing end, and the regula falsi root is kept in the trace.
 
 Tables
 ------

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -175,3 +177,21 @@ def test_a_narrowed_build_leaves_the_sample_alone(tmp_path, monkeypatch):
     assert sample.read_text() == "the whole sample\n"
     assert (tmp_path / "TT" / f"{DFF}.sample.arcs.lib").exists()
     assert (tmp_path / "TT" / f"{DFF}.sample.arcs.trace.json").exists()
+
+
+def test_a_narrowed_build_simulates_and_writes_only_the_capacitance_it_selects(tmp_path, monkeypatch):
+    simulated = []
+
+    def execute(context, chosen, cache, workers):
+        simulated.extend(job.ident for job in chosen)
+        return fake_execute(context, chosen, cache, workers)
+
+    monkeypatch.setattr(char, "execute", execute)
+    char.characterise("TT", [DFF], tmp_path, 1, sample=True, arcs=["CLK/QN/*", "D/capacitance"],
+                      cache_path=str(tmp_path / "cache.sqlite"))
+    assert [ident for ident in simulated if ident.endswith("/capacitance")] == ["D/capacitance"]
+    text = (tmp_path / "TT" / f"{DFF}.sample.arcs.lib").read_text()
+    assert "Pin capacitance not selected by --arcs, so not written: CLK, RESETN, SETN" in text.split("*/")[0]
+    pins = {name: block for name, block in re.findall(r"pin \((\w+)\) \{(.*?)\n    \}", text, re.S)}
+    assert "rise_capacitance" in pins["D"]
+    assert not [name for name in ("CLK", "RESETN", "SETN") if "capacitance :" in pins[name]]

@@ -1,5 +1,6 @@
 import concurrent.futures
 import multiprocessing
+import os
 
 import numpy as np
 import pytest
@@ -52,7 +53,7 @@ def measured(added_ff):
     of added_ff at the pin."""
     setting = char.Setting("TT", [DFF], cache_path="build/no-cache.sqlite")
     context = setting.context(DFF)
-    session = Session(context.osdi, "build/run/capacitance-check")
+    session = Session(context.osdi, f"build/run/capacitance-check-{os.getpid()}")
     job = Job("D/capacitance", "capacitance", "D", "", "", "capacitance", None, None, (), "", ())
     setup = jobs.Runner(context, session, None).setup("capacitance", job)
     edges = [Edge("D", 0.0, True, 20.0), Edge("D", ramp(20.0) + jobs.CAPACITANCE_GAP_PS, False, 20.0)]

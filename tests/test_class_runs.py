@@ -1,6 +1,7 @@
 import concurrent.futures
 import dataclasses
 import multiprocessing
+import os
 
 import pytest
 
@@ -15,7 +16,7 @@ def _runner(short):
     cell = short + FLAVOUR
     setting = char.Setting("TT", [cell], cache_path="build/no-cache.sqlite")
     context = setting.context(cell)
-    session = Session(context.osdi, f"build/run/class-check-{short}")
+    session = Session(context.osdi, f"build/run/class-check-{short}-{os.getpid()}")
     return setting, jobs.Runner(context, session, None)
 
 

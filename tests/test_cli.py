@@ -223,7 +223,7 @@ def workers(monkeypatch):
     found = {}
     row = {"ok": True, "outcome": "within", "note": ""}
 
-    def characterise(corner, cells, out, count, *rest):
+    def characterise(corner, cells, out, count, *rest, **options):
         found["char"] = count
 
     def unseen_check(liberty, corner, cell, count, out):

@@ -17,8 +17,9 @@ from umpire_sheets.spice.cache import Cache
 
 ROOT = Path(__file__).parents[1]
 GRIDS = Path(__file__).parent / "cases" / "interrupt" / "grids.toml"
-# one recovery entry (a search of 14 runs with its reference) and the 80 pin capacitance runs
-ARCS = "RESETN/recovery_rising/(D * SETN)"
+# one recovery entry (a search of 14 runs with its reference) and the 20 capacitance runs of CLK, two tables for
+# the two workers
+ARCS = "RESETN/recovery_rising/(D * SETN),CLK/capacitance"
 # fewer runs than either of the first two tables holds, so the interrupt cuts both short
 INTERRUPT_AT = 12
 HANG_GUARD_S = 900
@@ -139,7 +140,7 @@ def test_interrupted_build_resumes_from_its_runs(tmp_path):
     lines = (interrupted / "stderr").read_text().splitlines()
     assert len(lines) == 1, lines
     assert lines[0].startswith("umpire-sheets: interrupted; ")
-    assert f" {kept} runs " in lines[0] and "build/cache.sqlite" in lines[0]
+    assert f" {kept} runs and operating points " in lines[0] and "build/cache.sqlite" in lines[0]
 
     build(interrupted)
     resumed = json.loads(only(interrupted, "*.summary.json").read_text())
@@ -147,9 +148,10 @@ def test_interrupted_build_resumes_from_its_runs(tmp_path):
     whole = folder(tmp_path, "whole")
     build(whole)
     total = cached(whole)
-    assert json.loads(only(whole, "*.summary.json").read_text())["simulated"] == total
+    summary = json.loads(only(whole, "*.summary.json").read_text())
+    assert summary["simulated"] + summary["operating_points"] == total
     assert cached(interrupted) == total
-    assert resumed["simulated"] == total - kept
+    assert resumed["simulated"] + resumed["operating_points"] == total - kept
     for pattern in ("*.lib", "*.trace.json"):
         assert only(interrupted, pattern).name == only(whole, pattern).name
         assert only(interrupted, pattern).read_bytes() == only(whole, pattern).read_bytes()

@@ -33,11 +33,16 @@ def test_last_step_beyond_a_femtosecond_of_the_stop(away_s):
 
 
 class FakeSetup:
+    inputs, outputs = (), ("QN",)
+
     def __init__(self, tmax_ps=1.0):
         self.tmax_ps = tmax_ps
 
-    def render(self, canonical=False):
-        return f"deck at tmax {self.tmax_ps:g}p"
+    def render(self, canonical=False, stimulus=None, nodeset=(), save_all=False):
+        return f"deck at tmax {self.tmax_ps:g}p" + (" op" if save_all else "") + "".join(f" {node}={volts}" for node, volts in nodeset)
+
+    def point_commands(self, levels, load_ff):
+        return ["op"]
 
     def commands(self, stimulus, load_ff, stop_ps):
         return [f"tran 1p {stop_ps:.6g}p"]
@@ -52,6 +57,9 @@ class FakeSession:
     def __init__(self, *results):
         self.results, self.stops = list(results), []
 
+    def operating_point(self, deck, commands):
+        return Run(True, "", {"qn": np.array([0.7])})
+
     def run(self, deck, commands, stop_s, vectors):
         self.stops.append(stop_s)
         self.decks = getattr(self, "decks", []) + [deck]
@@ -59,7 +67,7 @@ class FakeSession:
 
 
 def run_waves(session, stop_ps):
-    runner = jobs.Runner(SimpleNamespace(hashes=()), session, None)
+    runner = jobs.Runner(SimpleNamespace(hashes=(), vdd=0.7), session, None)
     return runner.waves(FakeSetup(), None, 1.44, stop_ps)
 
 
@@ -142,13 +150,14 @@ def test_run_id_ignores_order_and_changes_with_any_input():
     assert len(char.run_id(parts)) == 12
 
 
-def test_select_keeps_capacitances_and_refuses_an_empty_choice():
+def test_select_takes_only_what_it_names_and_refuses_an_empty_choice():
     class Job:
         def __init__(self, ident, kind):
             self.ident, self.kind = ident, kind
 
     found = [Job("CLK/QN/rising_edge/cell_fall/x", "delay"), Job("D/capacitance", "capacitance")]
-    assert [job.ident for job in char.select(found, ["CLK/QN/*"])] == ["CLK/QN/rising_edge/cell_fall/x", "D/capacitance"]
+    assert [job.ident for job in char.select(found, ["CLK/QN/*"])] == ["CLK/QN/rising_edge/cell_fall/x"]
+    assert [job.ident for job in char.select(found, ["CLK/QN/*", "D/capacitance"])] == [job.ident for job in found]
     with pytest.raises(InputError, match="NOKIT"):
         char.select(found, ["NOKIT/*"])
 

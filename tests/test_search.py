@@ -1,6 +1,6 @@
 import pytest
 
-from umpire_sheets.measure.search import PAIR_PS, RUN_LIMIT, WIDTH_PS, Probe, SearchError, search
+from umpire_sheets.measure.search import PAIR_PS, RUN_LIMIT, WIDTH_PS, Probe, SearchError, search, secant
 
 
 def step(root, with_margin=True, runs=None):
@@ -85,8 +85,9 @@ def straight(root, runs):
 
 
 def test_forty_runs_pass_at_the_default_limit():
-    # outward steps to -1, -3, ... -(2**36 - 1) ps, the 36th failing; regula falsi on a straight margin
-    # lands on the root, and the guard puts the last run 0.125 ps below it: 2 + 36 + 2 runs
+    # a run on the margins' line, bounded to 8 ps below the pair, then outward steps to -9, -11, ...
+    # -(2**35 + 7) ps, the 35th failing; regula falsi on a straight margin lands on the root, and the guard puts
+    # the last run 0.125 ps below it: 2 + 1 + 35 + 2 runs
     root = -2.0 ** 35
     runs = []
     result = search(straight(root, runs), PAIR_PS / 2)
@@ -101,7 +102,7 @@ def test_forty_one_runs_exceed_the_default_limit():
     # one outward step more than above
     root = -2.0 ** 36
     runs = []
-    with pytest.raises(SearchError, match=r"within 40 runs \(fail end -137438953471\.0, pass end -68719476736\.0\)"):
+    with pytest.raises(SearchError, match=r"within 40 runs \(fail end -68719476743\.0, pass end -68719476736\.0\)"):
         search(straight(root, runs), PAIR_PS / 2)
     assert len(runs) == 40
     assert runs[-1] == root
@@ -141,3 +142,53 @@ def test_bracket_as_wide_as_width_searches_on():
     result = search(step(0.0, with_margin=False), 0.0, pair=WIDTH_PS)
     assert len(result.probes) > 2
     assert result.value - result.fail_end < WIDTH_PS
+
+
+# a run on the line through an agreeing pair's margins
+
+@pytest.mark.parametrize("first, second, found", [
+    # both pass, the margin growing with the offset: the line crosses zero 4 ps below the lower run
+    (Probe(10.0, True, 2.0, "a"), Probe(10.49, True, 2.245, "b"), 6.0),
+    (Probe(10.49, True, 2.245, "b"), Probe(10.0, True, 2.0, "a"), 6.0),
+    # both fail, the margin rising towards zero: 2 ps above the upper run
+    (Probe(10.0, False, -2.49, "a"), Probe(10.49, False, -2.0, "b"), 12.49),
+    (Probe(10.49, False, -2.0, "b"), Probe(10.0, False, -2.49, "a"), 12.49),
+    # far away: bounded to 8 ps beyond the pair
+    (Probe(10.0, True, 20.0, "a"), Probe(10.49, True, 20.01, "b"), 2.0),
+    (Probe(10.0, False, -20.01, "a"), Probe(10.49, False, -20.0, "b"), 18.49),
+])
+def test_secant_of_an_agreeing_pair_in_either_order(first, second, found):
+    assert secant(first, second) == pytest.approx(found)
+
+
+@pytest.mark.parametrize("first, second", [
+    # the line points back through the pair
+    (Probe(10.0, True, 2.245, "a"), Probe(10.49, True, 2.0, "b")),
+    (Probe(10.0, False, -2.0, "a"), Probe(10.49, False, -2.49, "b")),
+    # margins of unequal sign, in both orders: the crossing lies inside the pair
+    (Probe(10.0, True, -1.0, "a"), Probe(10.49, True, 2.0, "b")),
+    (Probe(10.49, True, 2.0, "b"), Probe(10.0, True, -1.0, "a")),
+    # equal or missing margins
+    (Probe(10.0, True, 2.0, "a"), Probe(10.49, True, 2.0, "b")),
+    (Probe(10.0, True, None, "a"), Probe(10.49, True, 2.0, "b")),
+])
+def test_no_secant_where_the_margins_cannot_place_it(first, second):
+    assert secant(first, second) is None
+
+
+@pytest.mark.parametrize("root", [-13.5, 3.7, 40.0])
+def test_an_agreeing_pair_with_margins_brackets_in_one_more_run(root):
+    runs = []
+    result = search(step(root, runs=runs), 0.0)
+    assert runs[2] == pytest.approx(max(min(root, 0.245 + 8.0), -0.245 - 8.0))
+    assert root <= result.value < root + 0.5
+    # the line may stop a rounding short of the root, and one outward step then brackets it
+    if abs(root) < 8.0:
+        assert len(runs) <= 5
+
+
+def test_the_secant_stops_at_the_floor():
+    runs = []
+    result = search(step(-30.0, runs=runs), 5.0, floor=1.0)
+    assert runs[:3] == pytest.approx([4.755, 5.245, 1.0])
+    assert result.value == 1.0 and result.fail_end is None

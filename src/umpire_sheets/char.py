@@ -92,13 +92,13 @@ def run_id(parts):
 
 
 def select(jobs, patterns):
-    """The tables whose names match a pattern; pin capacitances always, since a library needs them."""
+    """The tables whose names match a pattern, and nothing else: a narrowed build simulates only what it selects."""
     if not patterns:
         return jobs
     chosen = [job for job in jobs if any(fnmatch.fnmatchcase(job.ident, pattern) for pattern in patterns)]
     if not chosen:
         raise InputError(f"--arcs {','.join(patterns)} selects no table")
-    return chosen + [job for job in jobs if job.kind == "capacitance" and job not in chosen]
+    return chosen
 
 
 class Setting:
@@ -160,7 +160,7 @@ def characterise(corner_name, cells, out, workers, sample=False, arcs=None, cach
         if errors:
             failed += errors
             continue
-        tables = assemble(cell, chosen, outcomes, grids, templates)
+        tables = assemble(cell, chosen, outcomes, grids, templates, narrowed=bool(arcs))
         left_out, complete = coverage_lines(cell, tables.cell_tables, planned, sample, arcs, pending_keys)
         parts = liberty_parts(sample, arcs, complete)
         folder = out / corner.name
@@ -168,12 +168,14 @@ def characterise(corner_name, cells, out, workers, sample=False, arcs=None, cach
         stem = ".".join([name, *parts])
         liberty = folder / f"{stem}.lib"
         comment = header_lines(name, corner, ident, sample, arcs, version, plan.cell_class(cell)) + left_out
+        if tables.cell_tables.unselected:
+            comment += ["Pin capacitance not selected by --arcs, so not written: " + ", ".join(tables.cell_tables.unselected)]
         write_library(liberty, library, "_".join(["umpire", name, corner.name, *parts]), [tables.cell_tables],
                       comment, {key: type(templates[key])(key, templates[key].variables, grids[key]) for key in grids if key in templates})
         trace = {"run_id": ident, "cell": name, "corner": corner.name, "tables": tables.trace,
                  "jobs": {ident_: outcome.trace for ident_, outcome in outcomes.items()}}
         (folder / f"{stem}.trace.json").write_text(json.dumps(trace, indent=1, default=float) + "\n")
-        summary = summarise(outcomes, seconds, workers)
+        summary = summarise(outcomes, seconds, workers, {job.ident: job.kind for job in chosen})
         summary["run_id"] = ident
         (folder / f"{stem}.summary.json").write_text(json.dumps(summary, indent=1) + "\n")
         print(f"{liberty}: run {ident}, {summary['simulated']} runs simulated, {summary['cached']} from the cache, "
@@ -201,7 +203,8 @@ def execute(context, chosen, cache, workers):
     try:
         found = pool.run([(measure.run_job, (context, job)) for job in order], workers, report)
     except pool.Interrupted:
-        raise pool.Interrupted(f"{cache.count()} runs are in the cache {cache.path}, and the same command resumes from them") from None
+        raise pool.Interrupted(f"{cache.count()} runs and operating points are in the cache {cache.path}, and the same "
+                                   "command resumes from them") from None
     outcomes = {job.ident: outcome for job, outcome in zip(order, found)}
     return {job.ident: outcomes[job.ident] for job in chosen}, time.time() - started
 
@@ -245,7 +248,7 @@ class Assembled:
         self.cell_tables, self.trace = cell_tables, trace
 
 
-def assemble(cell, chosen, outcomes, grids, templates):
+def assemble(cell, chosen, outcomes, grids, templates, narrowed=False):
     by_ident = {job.ident: job for job in chosen}
     timing, trace = {}, {}
 
@@ -300,14 +303,17 @@ def assemble(cell, chosen, outcomes, grids, templates):
             add(pin, TimingGroup(pulses[0].related_pin, "min_pulse_width", None, None, None, tables),
                 {name: [f"{pin}/min_pulse_width/{name}/{group.when}" for group in pulses] for name in names})
 
-    capacitance = {}
+    capacitance, unselected = {}, []
     for pin in (name for name, value in cell.pins.items() if value.direction == "input"):
         job = by_ident.get(f"{pin}/capacitance")
         if job is None:
-            raise ValueError(f"no capacitance job for {pin}")
+            if not narrowed:
+                raise ValueError(f"no capacitance job for {pin}")
+            unselected.append(pin)
+            continue
         rise, fall = outcomes[job.ident].values
         capacitance[pin] = PinCapacitance((float(min(rise)), float(max(rise))), (float(min(fall)), float(max(fall))))
-    return Assembled(CellTables(cell, capacitance, timing), trace)
+    return Assembled(CellTables(cell, capacitance, timing, tuple(unselected)), trace)
 
 
 def liberty_parts(sample, arcs, complete):
@@ -387,16 +393,38 @@ def header_lines(name, corner, ident, sample, arcs, version, cell_class="asynchr
     ]
 
 
-def summarise(outcomes, seconds, workers):
+def percentiles(values):
+    """Median and 95th percentile, rounded to the precision the figures carry."""
+    if not values:
+        return None, None
+    return round(float(statistics.median(values)), 3), round(float(np.percentile(values, 95)), 3)
+
+
+def per_class(outcomes, kinds):
+    """Per job kind: runs simulated, CPU seconds a simulated run and runs per constraint entry, each as median
+    and 95th percentile."""
+    found = {}
+    for kind in sorted(set(kinds.values())):
+        chosen = [outcome for ident, outcome in outcomes.items() if kinds[ident] == kind]
+        seconds = [value for outcome in chosen for value in outcome.seconds]
+        entries = [len(entry["runs"]) for outcome in chosen for entry in outcome.trace if "bracket" in entry]
+        found[kind] = {"simulated": sum(outcome.simulated for outcome in chosen),
+                       "cpu_s_per_run": percentiles(seconds), "runs_per_entry": percentiles(entries)}
+    return found
+
+
+def summarise(outcomes, seconds, workers, kinds=None):
     per_entry = [len(entry["runs"]) for outcome in outcomes.values() for entry in outcome.trace if "bracket" in entry]
     simulated = sum(outcome.simulated for outcome in outcomes.values())
     return {
+        "per_class": per_class(outcomes, kinds or {}) if kinds else {},
         "tables": len(outcomes),
         "simulated": simulated,
         "cached": sum(outcome.cached for outcome in outcomes.values()),
+        "operating_points": sum(outcome.points for outcome in outcomes.values()),
         "constraint_entries": len(per_entry),
-        "runs_per_entry_median": statistics.median(per_entry) if per_entry else None,
-        "runs_per_entry_p95": float(np.percentile(per_entry, 95)) if per_entry else None,
+        "runs_per_entry_median": percentiles(per_entry)[0],
+        "runs_per_entry_p95": percentiles(per_entry)[1],
         "seconds": round(seconds, 1),
         "seconds_per_run": round(seconds * workers / simulated, 3) if simulated else None,
         "workers": workers,

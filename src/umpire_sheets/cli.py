@@ -34,7 +34,7 @@ def command_char(options):
     cells = char.read_cells(options.cells) if options.cells else [char.SAMPLE_CELL]
     arcs = [part for part in options.arcs.split(",") if part] if options.arcs else None
     output_folder(options.out, options.corner)
-    char.characterise(options.corner, cells, options.out, options.jobs, options.sample, arcs)
+    char.characterise(options.corner, cells, options.out, options.jobs, options.sample, arcs, cache_path=options.cache)
 
 
 def command_grids(options):
@@ -126,6 +126,7 @@ GATES = {
     "tmax": ("umpire_sheets.study", "the tmax accuracy study against a 0.1 ps step"),
     "abstol": ("umpire_sheets.solver", "the abstol study against ngspice's default on every cell"),
     "floating": ("umpire_sheets.floating", "the capacitance study for SDFHx1's floating scan stack nets"),
+    "bench": ("umpire_sheets.bench", "the cost figures of a build, from its summary"),
 }
 
 
@@ -160,6 +161,7 @@ def main(argv=None):
     add_jobs(char)
     char.add_argument("--sample", action="store_true", help="the CI sample's tables, written as CELL.sample.lib")
     char.add_argument("--arcs", help="comma-separated table patterns (fnmatch on table names)")
+    char.add_argument("--cache", default="build/cache.sqlite", help="the run cache")
     char.set_defaults(run=command_char)
 
     grids = commands.add_parser("grids", help="write the index grids from the kit templates")

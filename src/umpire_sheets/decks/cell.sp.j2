@@ -15,6 +15,13 @@ vss VSS 0 0
 xdut {{ ports | join(" ") }} {{ cell }}
 {% for pin in outputs %}cl{{ pin | lower }} {{ pin }} 0 {{ load }}f
 {% endfor %}
+{% if nodeset %}
+* operating point kept for the time-zero levels
+{% for node, volts in nodeset %}.nodeset v({{ node }})={{ volts }}
+{% endfor %}
+{% endif %}
+{% if saves %}
 .save {{ saves | join(" ") }}
+{% endif %}
 .tran 1p {{ stop }}p 0 {{ tmax }}p
 .end

@@ -1,3 +1,4 @@
+import os
 import re
 from pathlib import Path
 
@@ -135,5 +136,12 @@ def prepare(cell, kit_netlist_path, out_dir, floating_ff=FLOATING_FF):
         raise KitError(f"cannot read kit netlist {source_name} for {cell}: {error.strerror}") from None
     out_path = Path(out_dir) / f"{cell}.sp"
     out_path.parent.mkdir(parents=True, exist_ok=True)
-    out_path.write_text(prepare_text(kit_text, cell, source_name, floating_ff))
+    text = prepare_text(kit_text, cell, source_name, floating_ff)
+    if out_path.is_file() and out_path.read_text() == text:
+        return out_path
+
+    # written aside and renamed, so that a process running beside this one never reads half a netlist
+    aside = out_path.with_name(f".{out_path.name}.{os.getpid()}")
+    aside.write_text(text)
+    os.replace(aside, out_path)
     return out_path

@@ -52,3 +52,5 @@ class CellTables:
     cell: Cell
     capacitance: dict[str, PinCapacitance]
     timing: dict[str, list[TimingGroup]]
+    # inputs whose capacitance a narrowed build did not select, and so leaves out
+    unselected: tuple[str, ...] = ()

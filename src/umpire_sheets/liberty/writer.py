@@ -149,7 +149,7 @@ def _check(cells, templates):
             if pin not in cell.pins or cell.pins[pin].direction not in ("input", "inout"):
                 raise ValueError(f"{cell.name}: capacitance given for {pin}, which is no input")
         for pin in cell.pins.values():
-            if pin.direction in ("input", "inout") and pin.name not in entry.capacitance:
+            if pin.direction in ("input", "inout") and pin.name not in entry.capacitance and pin.name not in entry.unselected:
                 raise ValueError(f"{cell.name}: no capacitance for input {pin.name}")
 
         for pin, groups in entry.timing.items():

@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import time
 from dataclasses import dataclass
 
 import numpy as np
@@ -15,12 +16,19 @@ from .stimulus import PRELUDE_SLEW_PS, SETTLE_PS, Edge, Prelude, Stimulus, place
 
 PARK_PS = 100.0
 TAIL_PS = 100.0
+# a delay run's window after its input edge: 1.5 times the predicted delay and transition plus 50 ps, doubled
+# while the output has not reached its final band, three runs at most
+WINDOW_SHARE = 1.5
+WINDOW_MARGIN_PS = 50.0
+WINDOW_TRIES = 3
 CAPACITANCE_SLEW_PS = 20.0
 CAPACITANCE_GAP_PS = 600.0
 SETTLED_PS = 50.0
 KEPT_SETTLE_PS = 250.0
 SETTLED_SHARE = 0.002
 LONGER_PS = 1.37
+# a kept operating point must hold each input within this of the run's own time-zero level
+POINT_LEVEL_V = 1e-6
 LAST_STEP = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
 
 
@@ -57,6 +65,8 @@ class Outcome:
     simulated: int = 0
     cached: int = 0
     error: str | None = None
+    points: int = 0
+    seconds: tuple[float, ...] = ()
 
 
 _worker = {}
@@ -77,7 +87,9 @@ class Runner:
     def __init__(self, context, session, cache):
         self.context, self.session, self.cache = context, session, cache
         self.fresh = {}
-        self.simulated = self.cached = 0
+        self.simulated = self.cached = self.points = 0
+        # CPU seconds of each simulated run, for the benchmark
+        self.seconds = []
         self.inputs = dict(context.hashes)
 
     def setup(self, kind, job, kept=False):
@@ -109,20 +121,44 @@ class Runner:
 
     def _run(self, setup, stimulus, load_ff, stop_ps):
         commands = setup.commands(stimulus, load_ff, stop_ps)
-        key = run_key(setup.render(canonical=True), commands, self.inputs)
+        nodeset = self.kept_point(setup, stimulus, load_ff)
+        key = run_key(setup.render(canonical=True, nodeset=nodeset), commands, self.inputs)
+        found = self._stored(key)
+        if found is None:
+            started = time.process_time()
+            result = self.session.run(setup.render(nodeset=nodeset), commands, stop_ps * 1e-12, setup.vectors())
+            self.seconds.append(time.process_time() - started)
+            found = self._store(key, result)
+            self.simulated += 1
+        return key, found
+
+    def _stored(self, key, run=True):
         found = self.fresh.get(key)
         if found is None and self.cache is not None:
             found = self.cache.get(key)
-            if found is not None:
+            if found is not None and run:
                 self.cached += 1
+        return found
+
+    def _store(self, key, result):
+        found = (result.ok, result.message, result.waves)
+        self.fresh[key] = found
+        if self.cache is not None:
+            self.cache.put_many([(key, *found)])
+        return found
+
+    def kept_point(self, setup, stimulus, load_ff):
+        """The (node, volts) pairs of the operating point at the run's time-zero levels, solved from a cold start
+        once for those levels and kept in the cache, so that every run with them starts from it by .nodeset."""
+        levels = {pin: stimulus.initial[pin] for pin in setup.inputs}
+        commands = setup.point_commands(levels, load_ff)
+        key = run_key(setup.render(canonical=True, stimulus=Stimulus(levels), save_all=True), commands, self.inputs)
+        found = self._stored(key, run=False)
         if found is None:
-            result = self.session.run(setup.render(), commands, stop_ps * 1e-12, setup.vectors())
-            found = (result.ok, result.message, result.waves)
-            self.fresh[key] = found
-            self.simulated += 1
-            if self.cache is not None:
-                self.cache.put_many([(key, *found)])
-        return key, found
+            found = self._store(key, self.session.operating_point(
+                setup.render(stimulus=Stimulus(levels), save_all=True), commands))
+            self.points += 1
+        return kept_nodes(key, found, setup, levels, self.context.vdd)
 
     def output(self, waves):
         pin = next(name for name, value in self.context.cell.pins.items() if value.direction == "output")
@@ -130,6 +166,26 @@ class Runner:
 
     def nodes(self, setup, waves):
         return {node: waves[vector] for node, vector in zip(setup.storage, setup.storage_vectors())}
+
+
+def kept_nodes(key, found, setup, levels, vdd):
+    """The nodes of a kept operating point that a deck may set: the cell's own and its outputs, never a
+    driven input or a supply. The inputs it was solved at must be the run's own levels."""
+    try:
+        ok, message, waves = found
+        if not ok:
+            raise RunFailed(f"operating point {key[:12]} failed: {message}")
+        for pin in setup.inputs:
+            held = float(waves[pin.lower()][0])
+            if abs(held - levels[pin] * vdd) > POINT_LEVEL_V:
+                raise RunFailed(f"operating point {key[:12]} holds {pin} at {held:.4g} V, not at the run's level")
+        nodes = tuple((name, f"{float(values[0]):.9g}") for name, values in sorted(waves.items())
+                      if name.startswith("xdut.") or name in {pin.lower() for pin in setup.outputs})
+    except (KeyError, TypeError, ValueError, IndexError) as error:
+        raise RunFailed(f"operating point {key[:12]} cannot be read ({type(error).__name__}: {error})") from None
+    if not nodes or not all(math.isfinite(float(volts)) for _, volts in nodes):
+        raise RunFailed(f"operating point {key[:12]} holds no finite node voltage")
+    return nodes
 
 
 def _last_step(message, stop_ps):
@@ -182,8 +238,9 @@ def run_job(context, job):
     except Exception as error:
         # the runs made so far are already in the cache, failed ones as failed
         return Outcome(job.ident, None, None, [], runner.simulated, runner.cached,
-                       f"{type(error).__name__}: {error}")
-    return Outcome(job.ident, values, extra, trace, runner.simulated, runner.cached)
+                       f"{type(error).__name__}: {error}", runner.points, tuple(runner.seconds))
+    return Outcome(job.ident, values, extra, trace, runner.simulated, runner.cached, points=runner.points,
+                   seconds=tuple(runner.seconds))
 
 
 class AsynchronousTest:
@@ -654,26 +711,62 @@ TESTS = {"recovery": AsynchronousTest, "removal": AsynchronousTest, "pulse": Pul
          "hold": ClockedTest}
 
 
-def delay(runner, job):
+def delay_window(delays, transitions, index, at, load_ff, slew_ps):
+    """The window after the measured input edge: 1.5 times the delay and transition that the finished entries
+    of the table predict, plus a margin; the long window where nothing can be predicted yet."""
+    found_delay, found_slew = _predict(delays, index, at), _predict(transitions, index, at)
+    if found_delay is None or found_slew is None or not found_delay > 0 or not found_slew > 0:
+        return 2 * _watch_ps(load_ff, slew_ps) + TAIL_PS
+    return WINDOW_SHARE * (found_delay + found_slew) + WINDOW_MARGIN_PS
+
+
+def settled(time, values, vdd, rising, band=criteria.BAND):
+    """Whether the output ends the run inside the band of its new rail."""
+    return bool(len(values)) and bool(values[-1] >= (1 - band) * vdd if rising else values[-1] <= band * vdd)
+
+
+def windowed(run, event_ps, window_ps, done, tries=WINDOW_TRIES):
+    """Run over the window, and again with twice the window while the output has not settled, at most
+    tries runs in all."""
+    keys = []
+    for attempt in range(tries):
+        stop = event_ps + window_ps * 2 ** attempt
+        key, waves = run(stop)
+        keys.append(key)
+        if done(waves):
+            return keys, waves
+    raise RunFailed(f"runs {', '.join(key[:12] for key in keys)}: the output is not in its final band "
+                    f"{window_ps * 2 ** (tries - 1):g} ps after the input edge")
+
+
+def delay(runner, job, windows=None):
     setup = runner.setup("delay", job)
     rising = job.group == "cell_rise"
     related_rising = job.related_rising
     initial = job.levels | {job.related_pin: 0 if related_rising else 1}
     slews, loads = job.index
     delays, transitions, trace = np.full((len(slews), len(loads)), np.nan), np.full((len(slews), len(loads)), np.nan), []
+    vdd = runner.context.vdd
     for i, j in _order(job.index):
         # a prelude through the clock moves the loaded output, which must settle before the measured edge
         settle = SETTLE_PS + _watch_ps(loads[j], PRELUDE_SLEW_PS) if isinstance(job.prelude, Prelude) else SETTLE_PS
         drive, _ = place([Edge(job.related_pin, 0.0, related_rising, slews[i])], initial, job.prelude, settle)
         # the measured edge is the last; a prelude may have moved the same pin before it
         edge_s = drive.edges[-1].at_ps * 1e-12
-        stop = drive.last_end() + 2 * _watch_ps(loads[j], slews[i]) + TAIL_PS
-        key, waves = runner.waves(setup, drive, loads[j], stop)
-        found_delay, found_slew = criteria.delay_and_slew(*runner.output(waves), runner.context.vdd, edge_s, rising)
-        if found_delay is None or found_slew is None:
-            raise RunFailed(f"run {key[:12]} of {job.ident} shows no full output edge at slew {slews[i]} ps, load {loads[j]} fF")
+        window = delay_window(delays, transitions, job.index, (i, j), loads[j], slews[i]) if windows is None else windows[i, j]
+
+        def run(stop, drive=drive, load=loads[j]):
+            return runner.waves(setup, drive, load, stop)
+
+        def done(waves, edge_s=edge_s):
+            time, values = runner.output(waves)
+            found = criteria.delay_and_slew(time, values, vdd, edge_s, rising)
+            return None not in found and settled(time, values, vdd, rising)
+
+        keys, waves = windowed(run, drive.last_end(), window, done)
+        found_delay, found_slew = criteria.delay_and_slew(*runner.output(waves), vdd, edge_s, rising)
         delays[i, j], transitions[i, j] = found_delay * 1e12, found_slew * 1e12
-        trace.append({"at": [slews[i], loads[j]], "value": delays[i, j], "slew": transitions[i, j], "runs": [key]})
+        trace.append({"at": [slews[i], loads[j]], "value": delays[i, j], "slew": transitions[i, j], "runs": keys})
     return delays, transitions, trace
 
 

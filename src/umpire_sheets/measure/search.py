@@ -3,6 +3,8 @@ from dataclasses import dataclass, field
 PAIR_PS = 0.49
 WIDTH_PS = 0.5
 RUN_LIMIT = 40
+# the farthest a run placed on the line through an agreeing pair's margins may lie from the pair
+SECANT_PS = 8.0
 
 
 class SearchError(Exception):
@@ -53,10 +55,24 @@ def search(evaluate, predict, floor=None, width=WIDTH_PS, limit=RUN_LIMIT, pair=
     if first.passed and not second.passed:
         raise SearchError(f"passes at {first.offset:.4g} ps and fails at {second.offset:.4g} ps, so the test is not monotonic there")
 
-    # outward steps until the ends differ
     fail, passing = (first, second) if second.passed and not first.passed else (None, None)
     step = 1.0
     edge = first if first.passed else second
+
+    # an agreeing pair with margins: one run where the line through them crosses zero
+    guess = None if fail is not None else secant(first, second)
+    if guess is not None and floor is not None and guess < floor:
+        if edge.offset <= floor:
+            return Result(edge.offset, None, edge.offset, probes)
+        guess = floor
+    if guess is not None:
+        probe = run(guess)
+        if probe.passed != edge.passed:
+            fail, passing = (probe, edge) if edge.passed else (edge, probe)
+        else:
+            edge = probe
+
+    # outward steps until the ends differ
     while fail is None:
         if edge.passed:
             offset = edge.offset - step
@@ -98,6 +114,20 @@ def search(evaluate, predict, floor=None, width=WIDTH_PS, limit=RUN_LIMIT, pair=
                 pass_margin /= 2
             kept = "fail"
     return Result(passing.offset, fail.offset, _root(fail, passing), probes)
+
+
+def secant(first, second, reach=SECANT_PS):
+    """Where the line through an agreeing pair's margins crosses zero, beyond the pair on the side away from
+    its verdict and at most reach from it; None without two unequal margins or when the line points back."""
+    if first.margin is None or second.margin is None or first.margin == second.margin:
+        return None
+    low, high = sorted((first, second), key=lambda probe: probe.offset)
+    root = low.offset - low.margin * (high.offset - low.offset) / (high.margin - low.margin)
+    if low.passed and root < low.offset:
+        return max(root, low.offset - reach)
+    if not low.passed and root > high.offset:
+        return min(root, high.offset + reach)
+    return None
 
 
 def _root(fail, passing):

@@ -63,16 +63,25 @@ class Setup:
             names.append(f"v{self.pin.lower()}#branch")
         return names
 
-    def render(self, canonical=False, stimulus=None, load_ff=1.0, stop_ps=300.0):
-        """The deck, with paths as placeholders when canonical, so that its hash holds on any machine."""
+    def render(self, canonical=False, stimulus=None, load_ff=1.0, stop_ps=300.0, nodeset=(), save_all=False):
+        """The deck, with paths as placeholders when canonical, so that its hash holds on any machine; nodeset
+        holds (node, volts) pairs of a kept operating point, and save_all leaves every vector saved."""
         stimulus = stimulus or Stimulus({pin: 0 for pin in self.inputs})
         return _environment.get_template(f"{self.kind}.sp.j2").render(
             cell=self.cell, corner=self.corner, pin=self.pin, related_pin=self.related_pin, level=self.level,
             models="MODELS" if canonical else self.models, netlist="NETLIST" if canonical else self.netlist,
             temp=f"{self.temp:g}", vdd=f"{self.vdd:g}", inputs=self.inputs, outputs=self.outputs, ports=self.ports,
             pwl={pin: pwl_text(stimulus.pwl(pin, self.vdd)) for pin in self.inputs},
-            load=f"{load_ff:.6g}", saves=self.saves(), stop=f"{stop_ps:.6g}", tmax=f"{self.tmax_ps:g}",
-            options="" if self.abstol is None else f" abstol={self.abstol:g}")
+            load=f"{load_ff:.6g}", saves=[] if save_all else self.saves(), stop=f"{stop_ps:.6g}",
+            tmax=f"{self.tmax_ps:g}", options="" if self.abstol is None else f" abstol={self.abstol:g}",
+            nodeset=nodeset)
+
+    def point_commands(self, levels, load_ff):
+        """The operating point at the time-zero levels: every source held at its level, then op."""
+        lines = [f"alter @v{pin.lower()}[pwl] = [ 0p {levels[pin] * self.vdd:.6g} ]" for pin in self.inputs]
+        lines += [f"alter @cl{pin.lower()}[capacitance] = {load_ff:.6g}f" for pin in self.outputs]
+        lines.append("op")
+        return lines
 
     def commands(self, stimulus, load_ff, stop_ps):
         """Every altered value restated, then the transient."""

@@ -111,6 +111,9 @@ class Session:
         self._lib = ctypes.CDLL(library_path())
         self._lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         self._lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self._lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self._lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+        self._lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
 
         # the callbacks must outlive the library's use of them
         self._callbacks = (_SEND_CHAR(self._char), _SEND_STAT(lambda *args: 0), _EXIT(self._exit))
@@ -164,6 +167,31 @@ class Session:
         if not info.v_realdata or info.v_length <= 0:
             return None
         return np.ctypeslib.as_array(info.v_realdata, shape=(info.v_length,)).copy()
+
+    def names(self):
+        """The vectors of the current plot."""
+        found = self._lib.ngSpice_AllVecs(self._lib.ngSpice_CurPlot())
+        names = []
+        while found and found[len(names)]:
+            names.append(found[len(names)].decode())
+        return names
+
+    def operating_point(self, deck_text, commands):
+        """Apply the alter commands and the closing op command, and return every node voltage."""
+        self.load(deck_text)
+        self.lines.clear()
+        try:
+            for text in commands:
+                status = self.command(text)
+                errors = failures(self.lines)
+                if status != 0 or errors:
+                    return Run(False, errors[0] if errors else f"ngspice returned {status} on: {text}")
+            waves = {name: self.vector(name) for name in self.names() if "#" not in name}
+            if not waves or any(values is None or len(values) != 1 for values in waves.values()):
+                return Run(False, "the operating point holds no node voltages")
+            return Run(True, "", waves)
+        finally:
+            self.command("destroy all")
 
     def run(self, deck_text, commands, stop, vectors):
         """Apply the alter commands and the closing tran command, and return the named vectors."""

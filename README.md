@@ -8,7 +8,7 @@ On a fresh machine with the kit installed (`$PDK_ROOT`, `$FLOW_HOME`), one comma
 
     make sample
 
-and one installs and runs the tests:
+and one installs and runs the tests, spread over the cores with pytest-xdist (`JOBS=N` to set the count):
 
     make test
 
@@ -30,7 +30,7 @@ Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. SIGNOFF
 
 | Command | Job |
 | --- | --- |
-| `umpire-sheets char --corner TT --cells cells.txt --out build/lib` | characterise the listed cells at one corner (`--sample` for the CI sample's tables, `--arcs` to select tables) |
+| `umpire-sheets char --corner TT --cells cells.txt --out build/lib` | characterise the listed cells at one corner (`--sample` for the CI sample's tables, `--arcs` to select tables, `--cache` for another run cache) |
 | `umpire-sheets grids` | write `lib/grids.toml` from the kit templates |
 | `umpire-sheets refine --corner TT --cells cells.txt --lib build/lib` | add index points to `lib/grids.toml` where interpolation of the built constraint tables misses a direct search by more than 1 ps |
 | `umpire-sheets trace ID` | print the brackets and deck hashes behind a table |
@@ -40,6 +40,7 @@ Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. SIGNOFF
 | `umpire-sheets yosys LIB [LIB ...]` | Yosys maps small designs onto the Liberty files |
 | `umpire-sheets kit LIB [LIB ...]` | the errors against the kit's tables by arc class (delay, slew, setup, hold, recovery, removal, pulse width), medians and histograms, read from the reference check of the signoff run that judged exactly these Liberty files (`--report`, default `build/signoff/umpire/report.json`) |
 | `umpire-sheets storage` | write `lib/storage_nodes.toml`, the nets of each cell's cross-coupled loops, which every kept-value check judges |
+| `umpire-sheets bench SUMMARY` | the cost figures of a build from its `CELL.summary.json`: per class, the runs simulated, the CPU seconds a run and the runs a constraint entry (median and 95th percentile); `make bench` builds the sample from an empty cache into `build/bench` and prints them |
 | `umpire-sheets abstol` | the study of the decks' current tolerance against ngspice's default on every cell (`doc/abstol.rst`) |
 | `umpire-sheets floating` | the study of a capacitor on SDFHx1's floating nets (`doc/floating.rst`) |
 
@@ -48,6 +49,8 @@ Every command that simulates (`char`, `refine`, `unseen`, `sweep`, `paths`, `tma
 A cells file, Liberty, corner, cell, cache, trace file or output folder that cannot be used stops the command before any simulation, with one line on stderr and exit status 2.
 
 The gates `unseen`, `sweep` and `paths` judge each entry as within the limit, measured past it, or undecided (a run that failed, a missing number or table, a boundary that the probes cannot place). Their exit status is 0 when every entry is within the limit, 1 when an entry was measured past it and none is undecided, and 3 when an entry is undecided or there is nothing to judge. An undecided entry never prints the measured-miss line that a planted fault's catch looks for. A cell is refused when its class has no planner. The rising-edge flip-flop (with and without asynchronous pins), the latch and the latch-based clock gate have one; a falling-edge flip-flop has none yet.
+
+An `--arcs` build simulates only the tables it selects, pin capacitances included, and its header names the inputs whose capacitance it leaves out.
 
 A library is written as `CELL.lib` only when it holds every kit timing group of the cell. Otherwise it is `CELL.partial.lib` (the committed DFFASRHQNx1 is one, because its non-sequential checks are not built), the CI sample is `CELL.sample.lib`, and an `--arcs` build is `CELL.arcs.lib` or `CELL.sample.arcs.lib`, so a narrowed build never replaces a whole one.
 
