@@ -403,27 +403,27 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
      - The gates and their pending keys are listed once in ``gates/verdict.py``, the gates print their names from it, and ``make pending`` reads it, refusing a garbled list.
      - ``tests/test_verdict.py``, ``make pending`` in CI
    * - R45
-     - Every ``--arcs`` build added the four pin capacitance tables (80 runs at 2.1 to 2.3 CPU-s, because of two 600 ps gaps), and CI made about 480 such runs in test builds and fault builds. Found by a measurement of the cost.
+     - Every ``--arcs`` build added the four pin capacitance tables (80 runs at 2.1 to 2.3 CPU-s, because of two 600 ps gaps), and CI made about 480 such runs in test builds and fault builds. Found by the cost measurement of the architecture (section Budgets).
      - medium
      - A narrowed build simulates only the tables it selects. An input whose capacitance it did not select is written with none, and the header names it. A fault build judged by signoff therefore lacks pin capacitance, which fails signoff's ``liberty`` items in the fault's copy only, never the item a fault names.
      - ``tests/test_arcs.py::test_a_narrowed_build_simulates_and_writes_only_the_capacitance_it_selects``, ``tests/test_jobs.py::test_select_takes_only_what_it_names_and_refuses_an_empty_choice``
    * - R46
-     - Fault builds rebuilt more tables than their catches read: ``fastest_state_dropped`` built all 18 QN delay tables where the timed paths read the CLK and RESETN ones, and the two pulse faults both RESETN low pulses where the sweep reads one. Found by the same measurement.
+     - Fault builds rebuilt more tables than their catches read: ``fastest_state_dropped`` built all 18 QN delay tables where the timed paths read the CLK and RESETN ones, and the two pulse faults both RESETN low pulses where the sweep reads one. Found by the same cost measurement.
      - low
      - Each fault's build names the tables its catch reads, in a comment above it in ``signoff/umpire.toml``. The clock pulse fault keeps both of its groups, because a narrowed build writes a pulse group only with both.
      - the ``faults`` check of ``signoff run signoff/umpire.toml`` in CI
    * - R47
-     - A delay run lasted two watch times after its input edge, a 1,028 ps window on average over the sample's 882 delay runs against about 495 ps needed, at about 1.3 ms of CPU a picosecond. Found by the same measurement.
+     - A delay run lasted two watch times after its input edge, a 1,028 ps window on average over the sample's 882 delay runs against about 495 ps needed, at about 1.3 ms of CPU a picosecond. Found by the same cost measurement.
      - medium
      - The window is predicted from the table's finished entries (1.5 times the delay and transition plus 50 ps), and a run whose output has not reached its final band is made again with twice the window, at most three runs, then fails. A shortened window gives the same delay and slew within 0.001 ps on the sample's slowest entry.
      - ``tests/test_windows.py``
    * - R48
-     - Each run solved its operating point from a cold start, 360 to 500 Newton iterations, a third of a constraint run. A point kept from whichever run a worker loads first would depend on the worker count and the order of tables (``K4`` of the reviewed plan). Found by the same measurement.
+     - Each run found its operating point from a cold start, which the architecture (section Simulator) gives as 360 to 500 Newton iterations, a third of a constraint run. A point kept from whichever run a worker loads first would depend on the worker count and the order of tables (finding K4 of the design review). Found by the same cost measurement.
      - medium
      - The point is solved from a cold start once for each set of time-zero levels and kept in the cache under that key, and every run with those levels carries it as ``.nodeset`` lines, which makes it part of the run's key. A point that failed, cannot be read, or holds an input away from the run's level fails the run with one line.
      - ``tests/test_kept_point.py``, ``tests/test_determinism.py``
    * - R49
-     - A search whose first pair agreed stepped outward by 1, 2, 4 ps even when both runs carried a margin that placed the boundary, so recoveries took 3.97 runs an entry, removals 5.11 and pulses 6.17. Found by the same measurement.
+     - A search whose first pair agreed stepped outward by 1, 2, 4 ps even when both runs carried a margin that placed the boundary, so recoveries took 3.97 runs an entry, removals 5.11 and pulses 6.17. Found by the same cost measurement.
      - low
      - The next run goes where the line through the pair's margins crosses zero, at most 8 ps from the pair and never below a pulse's floor, and stepping outward resumes from it when it agrees too. A line that points back through the pair is not used.
      - ``tests/test_search.py::test_secant_of_an_agreeing_pair_in_either_order``, ``test_no_secant_where_the_margins_cannot_place_it``, ``test_an_agreeing_pair_with_margins_brackets_in_one_more_run``, ``test_the_secant_stops_at_the_floor``

@@ -178,23 +178,30 @@ class Session:
 
     def operating_point(self, deck_text, commands):
         """Apply the alter commands and the closing op command, and return every node voltage."""
-        self.load(deck_text)
-        self.lines.clear()
-        try:
-            for text in commands:
-                status = self.command(text)
-                errors = failures(self.lines)
-                if status != 0 or errors:
-                    return Run(False, errors[0] if errors else f"ngspice returned {status} on: {text}")
-            waves = {name: self.vector(name) for name in self.names() if "#" not in name}
-            if not waves or any(values is None or len(values) != 1 for values in waves.values()):
-                return Run(False, "the operating point holds no node voltages")
-            return Run(True, "", waves)
-        finally:
-            self.command("destroy all")
+        return self._analysis(deck_text, commands, self._point)
+
+    def _point(self):
+        waves = {name: self.vector(name) for name in self.names() if "#" not in name}
+        if not waves or any(values is None or len(values) != 1 for values in waves.values()):
+            return Run(False, "the operating point holds no node voltages")
+        return Run(True, "", waves)
 
     def run(self, deck_text, commands, stop, vectors):
         """Apply the alter commands and the closing tran command, and return the named vectors."""
+        return self._analysis(deck_text, commands, lambda: self._transient(stop, vectors))
+
+    def _transient(self, stop, vectors):
+        waves = {"time": self.vector("time")}
+        for name in vectors:
+            waves[name] = self.vector(name)
+        missing = [name for name, values in waves.items() if values is None]
+        if missing:
+            return Run(False, "no vector " + ", ".join(missing))
+        if waves["time"][-1] < stop * (1 - 1e-9):
+            return Run(False, f"the transient stopped at {waves['time'][-1]:.4g} s of {stop:.4g} s")
+        return Run(True, "", waves)
+
+    def _analysis(self, deck_text, commands, read):
         self.load(deck_text)
         self.lines.clear()
         try:
@@ -203,14 +210,6 @@ class Session:
                 errors = failures(self.lines)
                 if status != 0 or errors:
                     return Run(False, errors[0] if errors else f"ngspice returned {status} on: {text}")
-            waves = {"time": self.vector("time")}
-            for name in vectors:
-                waves[name] = self.vector(name)
-            missing = [name for name, values in waves.items() if values is None]
-            if missing:
-                return Run(False, "no vector " + ", ".join(missing))
-            if waves["time"][-1] < stop * (1 - 1e-9):
-                return Run(False, f"the transient stopped at {waves['time'][-1]:.4g} s of {stop:.4g} s")
-            return Run(True, "", waves)
+            return read()
         finally:
             self.command("destroy all")
