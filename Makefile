@@ -13,7 +13,7 @@ OTHER_LIBS = lib/TT/DFFHQNx2_ASAP7_75t_R.lib lib/TT/SDFHx1_ASAP7_75t_R.lib lib/T
 # the package is run from src, so that a patched copy of the tree runs its own code
 UMPIRE = PYTHONPATH=src $(PYTHON) -m umpire_sheets.cli
 
-.PHONY: install sample test gates kit pending twin bench grids release release-gates signoff fault-build fault-sweep fault-sweep-removal \
+.PHONY: install sample test gates kit pending twin bench grids release release-gates release-unseen release-signoff signoff fault-build fault-sweep fault-sweep-removal \
 	fault-sweep-clock fault-paths
 
 .venv/bin/python:
@@ -62,11 +62,21 @@ release: install
 # the committed whole DFFASRHQNx1 with the five other cells
 RELEASE_UNSEEN = DFFASRHQNx1_ASAP7_75t_R.partial DFFHQNx2_ASAP7_75t_R SDFHx1_ASAP7_75t_R DHLx1_ASAP7_75t_R \
 	DLLx1_ASAP7_75t_R ICGx2_ASAP7_75t_R
-release-gates:
+release-gates: release-unseen release-signoff
+
+release-unseen:
 	$(foreach lib,$(RELEASE_UNSEEN),$(UMPIRE) unseen lib/TT/$(lib).lib --cell $(basename $(lib)) --jobs $(JOBS) --out build/gates/release/$(basename $(lib)) &&) true
-	signoff run signoff/umpire.toml -D dff=lib/TT/DFFASRHQNx1_ASAP7_75t_R.partial.lib > build/signoff-release.log || true
-	tail -n 1 build/signoff-release.log
-	$(UMPIRE) signoff-summary build/signoff/umpire/report.json --out reports/signoff-release.md \
+
+# the summary reads only the report of this signoff run, and is written only when the run ends PASS or OPEN
+SIGNOFF_REPORT ?= build/signoff/umpire/report.json
+RELEASE_LOG ?= build/signoff-release.log
+RELEASE_SUMMARY ?= reports/signoff-release.md
+release-signoff:
+	rm -f $(SIGNOFF_REPORT) $(RELEASE_LOG)
+	signoff run signoff/umpire.toml -D dff=lib/TT/DFFASRHQNx1_ASAP7_75t_R.partial.lib > $(RELEASE_LOG); \
+		status=$$?; tail -n 1 $(RELEASE_LOG); \
+		tail -n 1 $(RELEASE_LOG) | grep -q "^SIGNOFF \(PASS\|OPEN\)" || { echo "signoff ended with status $$status and no PASS or OPEN" >&2; exit 1; }
+	$(UMPIRE) signoff-summary $(SIGNOFF_REPORT) --out $(RELEASE_SUMMARY) \
 		--command "signoff run signoff/umpire.toml -D dff=lib/TT/DFFASRHQNx1_ASAP7_75t_R.partial.lib" \
 		--lib $(addprefix lib/TT/,$(addsuffix .lib,$(RELEASE_UNSEEN)))
 

@@ -437,3 +437,33 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
      - medium
      - A narrowed build no longer simulates capacitance it did not select (row R45), so the fault builds only the CLK to QN delays its catch reads. The singular start under SS stays a failure. The SS corner is not characterised, and its row on ``signoff/pending`` names this.
      - the ``faults`` check of ``signoff run signoff/umpire.toml`` in CI
+   * - R52
+     - With an old report holding PASS and ``signoff`` not on PATH, the release target's signoff line failed, ``|| true`` hid it, and the summary printed SIGNOFF PASS and rewrote ``reports/signoff-release.md``. A report whose verdict said PASS while a check failed also gave PASS. Found by probes of every command with bad input at ``deffbd0``.
+     - high
+     - ``make release-signoff`` removes the old report first and stops unless signoff's last line is SIGNOFF PASS or SIGNOFF OPEN. The summary refuses a report whose verdict its checks do not give.
+     - ``tests/test_signoff_summary.py::test_the_release_stops_when_signoff_cannot_run_and_leaves_no_summary``, ``test_a_verdict_its_checks_do_not_give_is_refused``
+   * - R53
+     - Bad input was answered three ways: FAIL on stdout with exit 1, a traceback (a ``checks`` entry of the wrong type, a garbled ``--lib``, ``--out`` under a file), or a run that failed only at its end (``unseen``, ``sweep`` and ``tmax`` with ``--out`` under a file). ``sweep`` on a latch ended in a ValueError. Found by the same probes.
+     - medium
+     - Every command refuses bad input with one line on stderr and exit 2 before any run, an option parser of the project's own answers a bad option in one line, and every output folder is checked as an option. ``sweep`` refuses a cell that is not an asynchronous flip-flop by its class. The README states the exit codes once.
+     - ``tests/test_cli.py::test_an_output_folder_under_a_file_is_refused``, ``test_sweep_refuses_a_cell_of_another_class``, ``test_a_bad_option_is_one_line``, ``tests/test_signoff_summary.py::test_garbled_report_is_refused``, ``tests/test_yosys_map.py::test_a_library_without_the_cells_is_refused_in_one_line``
+   * - R54
+     - The command in every Liberty header could not be run: ``--cells`` named a cell where the option takes a file, and an ``--arcs`` pattern was unquoted. An ``--arcs`` build that selected one state of SETN's pulse wrote the unconditional group from that state alone. Found by the same probes.
+     - medium
+     - The header names the cells file by path and quotes every pattern. A narrowed build writes a group with no ``when`` only when every state of it was built, and otherwise names it in the header.
+     - ``tests/test_jobs.py::test_the_header_command_runs_as_written``, ``tests/test_arcs.py::test_a_narrowed_build_writes_an_unconditional_group_only_with_all_its_states``
+   * - R55
+     - A committed number could not be traced: ``lib/TT`` holds no trace, and ``trace ID --out lib`` found no table. ``trace SETN/capacitance`` also matched RESETN's table. Found by the same probes.
+     - medium
+     - ``trace`` matches a table name exactly or as a glob. On a library with no trace beside it, it rebuilds the matching tables into ``build/trace``, prints their runs, and fails when a rebuilt value differs from the committed one.
+     - ``tests/test_cli.py::test_trace_of_a_committed_sample_entry_rebuilds_its_table``, ``test_trace_matches_a_table_name_whole``
+   * - R56
+     - ``signoff/pending`` had no row for the study of flat derates against the root-sum-square sensitivity spread, which the specification names as later work, so the list could read empty while it was unbuilt. Found by the same probes.
+     - medium
+     - The specification's commands, checks, faults, cells, flavours, corners and later work are listed once in ``signoff/parts.toml``, and a test holds each either built or on the list, never both and never neither.
+     - ``tests/test_parts.py``
+   * - R57
+     - A build printed nothing until a table finished (over 4 minutes on one core), numbers came out at float precision (a 95th percentile of 12.099999999999998, brackets of 34.495000000000005), ``--help`` listed four commands, and the usage lines of ``paths`` and ``yosys`` named modules. Found by the same probes.
+     - low
+     - A progress line every 10 runs of a table, with its runs, those from the cache and the entries left; figures rounded to 0.001; ``--help`` lists every command; every usage line names ``umpire-sheets`` and its command.
+     - ``tests/test_jobs.py::test_a_progress_line_every_ten_runs_of_a_table``, ``tests/test_cli.py::test_trace_prints_a_good_file``

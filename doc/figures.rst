@@ -297,3 +297,62 @@ CI at commit ``83fe163``, on a clean clone under ``taskset -c 0,1`` with an empt
      - 35.201, 31.635
      - +0.58 %, +1.72 %
 
+
+Cost after the operating-point, window, search and narrowing changes
+--------------------------------------------------------------------
+
+Two ``.ci/run`` of commit ``92f0295`` on clean clones with an empty HOME, under ``taskset -c 0,1`` and ``taskset -c 2,3``, ran side by side with a third CI run on cores 4 to 7, so each measures 2 cores of a loaded machine. Both ended SIGNOFF OPEN with ``arcs`` 317 of 318 and the eight faults caught.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - First run, min
+     - Second run, min
+   * - install and tests (1,032 tests, 1 listed miss, pytest-xdist on 2 workers)
+     - 7.1
+     - 6.8
+   * - sample (2,293 runs, run ``73a648e05b62``)
+     - 17.9
+     - 17.5
+   * - gates
+     - 7.7
+     - 7.4
+   * - signoff, with its eight faults (774 s and 825 s)
+     - 15.2
+     - 16.0
+   * - all
+     - 48.0
+     - 47.7
+
+The sample's figures from its summary (``umpire-sheets bench``, first run), against the first release's measured costs of the architecture (section Budgets):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class
+     - Runs
+     - CPU-s a run, median and 95th percentile
+     - Runs an entry, median and 95th percentile
+   * - recovery
+     - 344
+     - 0.78, 1.33
+     - 3, 7
+   * - removal
+     - 451
+     - 0.78, 2.84
+     - 3, 6
+   * - pulse
+     - 536
+     - 0.52, 1.28
+     - 5, 12.05
+   * - delay
+     - 882
+     - 0.65, 1.83
+     -
+   * - capacitance
+     - 80
+     - 2.18, 2.58
+     -
+
+Before these changes the sample took 2,441 runs with 4 runs an entry on the median (run ``dbb963f90d68``), and the first release measured 0.45 CPU-s a constraint run and 1.6 CPU-s a delay run on average. A recovery table built alone on one core takes 175 runs at 0.36 CPU-s on the median, against 200 runs before, so the per-run figures above carry the load of the runs beside them. The 0.3 CPU-s target, the 9 min sample and the 30 min CI are not met and stand on ``signoff/pending``.

@@ -195,3 +195,25 @@ def test_a_narrowed_build_simulates_and_writes_only_the_capacitance_it_selects(t
     pins = {name: block for name, block in re.findall(r"pin \((\w+)\) \{(.*?)\n    \}", text, re.S)}
     assert "rise_capacitance" in pins["D"]
     assert not [name for name in ("CLK", "RESETN", "SETN") if "capacitance :" in pins[name]]
+
+
+@pytest.mark.parametrize("arcs, whole", [
+    (["SETN/min_pulse_width/fall_constraint/(CLK [*] RESETN)"], False),
+    (["SETN/min_pulse_width/*"], True),
+    (["RESETN/QN/preset/cell_rise/CLK1D1SETN1"], False),
+    (["RESETN/QN/*"], True),
+])
+def test_a_narrowed_build_writes_an_unconditional_group_only_with_all_its_states(tmp_path, monkeypatch, arcs, whole):
+    monkeypatch.setattr(char, "execute", fake_execute)
+    char.characterise("TT", [DFF], tmp_path, 1, sample=True, arcs=arcs, cache_path=str(tmp_path / "cache.sqlite"))
+    text = (tmp_path / "TT" / f"{DFF}.sample.arcs.lib").read_text()
+    header, body = text.split("*/", 1)
+    pin, timing_type, related = ("SETN", "min_pulse_width", "SETN") if arcs[0].startswith("SETN") else ("QN", "preset", "RESETN")
+    groups = re.findall(r'timing \(\) \{\n\s*related_pin : "(\w+)";\n(?:\s*timing_sense : \w+;\n)?\s*timing_type : (\w+);\n(\s*when : [^\n]*\n)?', body)
+    unconditional = [group for group in groups if group[:2] == (related, timing_type) and not group[2]]
+    conditional = [group for group in groups if group[:2] == (related, timing_type) and group[2]]
+    assert conditional
+    assert bool(unconditional) is whole
+    assert ("Unconditional groups left out" in header) is not whole
+    if not whole:
+        assert f"  {pin} {timing_type} from {related}" in header

@@ -294,12 +294,25 @@ GOOD = {"jobs": {"RESETN/recovery_rising": [
     "CLK/capacitance": [{"at": "CLK", "value": [0.5, 0.6], "runs": ["d" * 64]}]}}
 
 
-def test_trace_prints_a_good_file(tmp_path, capsys):
+@pytest.mark.parametrize("pattern", ["RESETN/recovery_rising", "*/recovery_*"])
+def test_trace_prints_a_good_file(tmp_path, capsys, pattern):
     path = trace_folder(tmp_path, json.dumps(GOOD))
-    assert cli.main(["trace", "recovery", "--out", str(tmp_path)]) == 0
+    assert cli.main(["trace", pattern, "--out", str(tmp_path)]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert printed[0] == f"{path}: RESETN/recovery_rising"
+    assert printed[1] == "  at [20.0, 20.0]: 12.500 ps, bracket [12.000, 12.500], root 12.200, 2 runs, reference aaaaaaaaaaaa"
     assert len(printed) == 4
+
+
+def test_trace_matches_a_table_name_whole(tmp_path):
+    found = {"SETN/capacitance": [{"at": "SETN", "value": [0.5, 0.6], "runs": ["d" * 64]}],
+             "RESETN/capacitance": [{"at": "RESETN", "value": [0.5, 0.6], "runs": ["e" * 64]}],
+             "RESETN/recovery_rising": [GOOD["jobs"]["RESETN/recovery_rising"][0] | {"bracket": [34.495000000000005, 34.99]}]}
+    path = tmp_path / "CELL.trace.json"
+    path.write_text(json.dumps({"jobs": found}))
+    assert [line for line in cli.trace_lines(path, "SETN/capacitance") if line.startswith(str(path))] == [f"{path}: SETN/capacitance"]
+    assert "bracket [34.495, 34.990]" in cli.trace_lines(path, "RESETN/recovery_rising")[1]
+    assert cli.trace_lines(path, "recovery") == []
 
 
 @pytest.mark.parametrize("content", [
@@ -315,7 +328,7 @@ def test_trace_prints_a_good_file(tmp_path, capsys):
 ], ids=["truncated", "empty", "list", "jobs-list", "no-jobs", "entries-text", "no-runs", "root-text", "short-run"])
 def test_trace_on_a_bad_file(tmp_path, capsys, content):
     path = trace_folder(tmp_path, content)
-    assert str(path) in one_error(capsys, ["trace", "recovery", "--out", str(tmp_path)])
+    assert str(path) in one_error(capsys, ["trace", "*recovery*", "--out", str(tmp_path)])
 
 
 def test_trace_without_a_match(tmp_path, capsys):
@@ -343,3 +356,67 @@ def test_malformed_cache_stops_a_gate_in_one_line(tmp_path, capsys, monkeypatch)
     monkeypatch.chdir(tmp_path)
     line = one_error(capsys, ["unseen", SAMPLE, "--jobs", "1", "--out", str(tmp_path / "gates")])
     assert "build/cache.sqlite" in line and "delete" in line
+
+
+@pytest.mark.parametrize("cell, kind", [("DHLx1", "latch"), ("ICGx2", "clock gate"), ("DFFHQNx2", "flip-flop")])
+def test_sweep_refuses_a_cell_of_another_class(tmp_path, capsys, cell, kind):
+    liberty = str(ROOT / "lib" / "TT" / f"{cell}_ASAP7_75t_R.lib")
+    line = one_error(capsys, ["sweep", liberty, "--cell", cell, "--jobs", "1", "--out", str(tmp_path / "out")])
+    assert line.endswith(f"{cell}_ASAP7_75t_R: the sweep judges the recovery, removal and pulses of an asynchronous "
+                         f"flip-flop, and this cell is a {kind}")
+    assert not (tmp_path / "out").exists()
+
+
+# an output folder under a file is refused before any run, by the option parser
+
+@pytest.mark.parametrize("argv, option", [
+    (["unseen", SAMPLE], "--out"), (["sweep", SAMPLE], "--out"), (["paths", SAMPLE, *PATH_LIBS], "--out-dir"),
+    (["yosys", SAMPLE], "--out-dir"), (["kit", SAMPLE], "--out"), (["tmax"], "--out"), (["abstol"], "--out"),
+    (["floating"], "--out"),
+])
+def test_an_output_folder_under_a_file_is_refused(tmp_path, capsys, monkeypatch, argv, option):
+    def no_run(*arguments, **keywords):
+        raise AssertionError("a run started")
+
+    for module, name in ((unseen, "check"), (sweep, "check"), (timed_paths, "check")):
+        monkeypatch.setattr(module, name, no_run)
+    (tmp_path / "file").write_text("")
+    with pytest.raises(SystemExit) as stopped:
+        cli.main([*argv, option, str(tmp_path / "file" / "out")])
+    assert stopped.value.code == 2
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    lines = printed.err.strip().splitlines()
+    assert len(lines) == 1 and "is a file, so the folder cannot be made" in lines[0]
+    assert lines[0].startswith(f"umpire-sheets {argv[0]}: ")
+
+
+def test_a_bad_option_is_one_line(capsys):
+    with pytest.raises(SystemExit) as stopped:
+        cli.main(["char", "--jobs", "none"])
+    assert stopped.value.code == 2
+    printed = capsys.readouterr()
+    assert printed.out == "" and len(printed.err.strip().splitlines()) == 1
+
+
+def test_trace_of_a_committed_sample_entry_rebuilds_its_table(tmp_path, capsys):
+    table = "SETN/min_pulse_width/fall_constraint/(CLK * RESETN)"
+    committed = tmp_path / "lib" / "TT" / Path(SAMPLE).name
+    committed.parent.mkdir(parents=True)
+    shutil.copy(SAMPLE, committed)
+    argv = ["trace", table, "--out", str(tmp_path / "lib"), "--rebuild", str(tmp_path / "rebuilt"),
+            "--cache", str(tmp_path / "cache.sqlite"), "--jobs", "1"]
+    assert cli.main(argv) == 0
+    shown = capsys.readouterr().out.splitlines()
+    assert f"{tmp_path / 'rebuilt' / 'TT' / 'DFFASRHQNx1_ASAP7_75t_R.sample.arcs.trace.json'}: {table}" in shown
+    assert sum(line.startswith("  at [") and "bracket [" in line for line in shown) == 10
+    assert shown[-1] == f"trace: the rebuilt tables equal {committed}"
+
+    # a committed value the rebuild does not give fails
+    text = committed.read_text()
+    start = text.index('when : "(CLK * RESETN)";', text.index("pin (SETN)"))
+    values = text.index("values (", start)
+    first = text[values:].split('"')[1].split(",")[0].strip()
+    committed.write_text(text[:values] + text[values:].replace(first, f"{float(first) + 1.0:.5g}", 1))
+    assert cli.main(argv) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == f"trace: FAIL, the rebuilt {table} differs from {committed}"

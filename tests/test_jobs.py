@@ -1,3 +1,4 @@
+import re
 from types import SimpleNamespace
 
 import numpy as np
@@ -167,5 +168,48 @@ def test_arcs_pattern_cannot_close_the_header_comment():
 
     lines = char.header_lines(char.SAMPLE_CELL, corner("TT"), "0" * 12, True, ["*/QN/*", "RESETN/*"], "ngspice-45")
     assert not any("*/" in line for line in lines)
-    assert "--arcs *[/]QN/*,RESETN/*" in lines[0]
+    assert "--arcs '*[/]QN/*,RESETN/*'" in lines[0]
     assert char.select([type("Job", (), {"ident": "RESETN/QN/preset/cell_rise/x", "kind": "delay"})()], ["*[/]QN/*"])
+
+
+@pytest.mark.parametrize("name, sample, arcs, cells_file", [
+    (char.SAMPLE_CELL, True, None, None),
+    (char.SAMPLE_CELL, True, ["RESETN/min_pulse_width/fall_constraint/(CLK [*] SETN)", "*/QN/*"], None),
+    ("DHLx1_ASAP7_75t_R", False, None, "lib/cells.txt"),
+    ("DHLx1_ASAP7_75t_R", False, ["D/setup_falling/*"], "lib/cells.txt"),
+])
+def test_the_header_command_runs_as_written(name, sample, arcs, cells_file):
+    import shlex
+
+    from umpire_sheets import cli
+    from umpire_sheets.kit.corners import corner
+
+    line = char.header_lines(name, corner("TT"), "0" * 12, sample, arcs, "ngspice-45", cells_file=cells_file)[0]
+    command = re.search(r"\((umpire-sheets char .*)\); do not edit\.$", line).group(1)
+    argv = shlex.split(command)
+    assert argv[:2] == ["umpire-sheets", "char"]
+    options = cli.command_parser().parse_args(argv[1:])
+    assert options.sample is sample and options.corner == "TT"
+    assert (options.cells is None and name == char.SAMPLE_CELL) or name in char.read_cells(options.cells)
+    chosen = [part for part in options.arcs.split(",")] if options.arcs else None
+    assert chosen == ([pattern.replace("*/", "*[/]") for pattern in arcs] if arcs else None)
+
+
+def test_a_build_of_the_package_interface_names_no_command():
+    from umpire_sheets.kit.corners import corner
+
+    line = char.header_lines("DHLx1_ASAP7_75t_R", corner("TT"), "0" * 12, False, None, "ngspice-45")[0]
+    assert "built through the package interface for DHLx1_ASAP7_75t_R" in line and "umpire-sheets char" not in line
+
+
+@pytest.mark.parametrize("runs, lines", [(9, 0), (10, 1), (21, 2)])
+def test_a_progress_line_every_ten_runs_of_a_table(capsys, runs, lines):
+    session = FakeSession(*[Run(True, "", WAVES)] * runs)
+    runner = jobs.Runner(SimpleNamespace(hashes=(), vdd=0.7), session, None)
+    runner.label, runner.entries = "RESETN/recovery_rising/(D * SETN)", (3, 49)
+    for stop_ps in range(runs):
+        runner.waves(FakeSetup(), None, 1.44, 100.0 + stop_ps)
+    shown = capsys.readouterr().out.splitlines()
+    assert len(shown) == lines
+    if lines:
+        assert shown[0] == "  RESETN/recovery_rising/(D * SETN): 10 runs, 0 of them from the cache; entry 4 of 49, 46 left"

@@ -139,12 +139,24 @@ def test_renamed_pin_fails(kinds_libraries, tmp_path):
 
 # command
 
-def test_command_fails_in_one_line(capsys, tmp_path):
+def test_a_library_without_the_cells_is_refused_in_one_line(capsys, tmp_path):
     with pytest.raises(SystemExit) as stopped:
         cli.main(["yosys", str(SAMPLE), str(CASES / "inverter_only.lib"), "--out-dir", str(tmp_path)])
+    assert stopped.value.code == 2
+    printed = capsys.readouterr()
+    assert printed.out == "" and printed.err.count("\n") == 1 and printed.err.startswith("yosys map: ")
+    assert not list(tmp_path.iterdir())
+
+
+def test_a_failed_mapping_fails_in_one_line(capsys, tmp_path, monkeypatch):
+    def unmapped(*arguments):
+        raise yosys_map.MappingError("flip-flops left unmapped after dfflibmap: $_DFF_P_")
+
+    monkeypatch.setattr(yosys_map, "run_yosys", unmapped)
+    with pytest.raises(SystemExit) as stopped:
+        cli.main(["yosys", str(SAMPLE), "--out-dir", str(tmp_path)])
     assert stopped.value.code == 1
-    output = capsys.readouterr().out
-    assert output.count("\n") == 1 and output.startswith("yosys map: FAIL: ")
+    assert capsys.readouterr().out == "yosys map: FAIL: flip-flops left unmapped after dfflibmap: $_DFF_P_\n"
 
 
 def test_command_passes(capsys, kinds_libraries, tmp_path):

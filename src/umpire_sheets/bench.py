@@ -1,9 +1,8 @@
-import argparse
 import json
 import sys
 from pathlib import Path
 
-from .options import InputError
+from .options import InputError, Parser
 
 FIGURES = ("simulated", "cpu_s_per_run", "runs_per_entry")
 
@@ -42,7 +41,7 @@ def lines(summary, classes, total):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="umpire-sheets bench", description="the cost figures of a build, from its summary")
+    parser = Parser(prog="umpire-sheets bench", description="the cost figures of a build, from its summary")
     parser.add_argument("summary", help="a CELL.summary.json that a build wrote")
     options = parser.parse_args(argv)
     for line in lines(*read_summary(options.summary)):

@@ -4,6 +4,7 @@ import hashlib
 import json
 import multiprocessing
 import resource
+import shlex
 import statistics
 import sys
 import time
@@ -130,7 +131,7 @@ class Setting:
 
 
 def characterise(corner_name, cells, out, workers, sample=False, arcs=None, cache_path=CACHE, grids_path=GRIDS,
-                 pending_path=PENDING):
+                 pending_path=PENDING, cells_file=None):
     pending_keys = coverage.read_pending(pending_path)
     setting = Setting(corner_name, cells, cache_path, grids_path)
     corner, library, grids, version = setting.corner, setting.library, setting.grids, setting.version
@@ -160,14 +161,17 @@ def characterise(corner_name, cells, out, workers, sample=False, arcs=None, cach
         if errors:
             failed += errors
             continue
-        tables = assemble(cell, chosen, outcomes, grids, templates, narrowed=bool(arcs))
+        tables = assemble(cell, chosen, outcomes, grids, templates, narrowed=bool(arcs), planned=planned)
         left_out, complete = coverage_lines(cell, tables.cell_tables, planned, sample, arcs, pending_keys)
         parts = liberty_parts(sample, arcs, complete)
         folder = out / corner.name
         folder.mkdir(parents=True, exist_ok=True)
         stem = ".".join([name, *parts])
         liberty = folder / f"{stem}.lib"
-        comment = header_lines(name, corner, ident, sample, arcs, version, plan.cell_class(cell)) + left_out
+        comment = header_lines(name, corner, ident, sample, arcs, version, plan.cell_class(cell), cells_file) + left_out
+        if tables.partial:
+            comment += ["Unconditional groups left out, because --arcs selected only some of their states:"]
+            comment += [f"  {group}" for group in tables.partial]
         if tables.cell_tables.unselected:
             comment += ["Pin capacitance not selected by --arcs, so not written: " + ", ".join(tables.cell_tables.unselected)]
         write_library(liberty, library, "_".join(["umpire", name, corner.name, *parts]), [tables.cell_tables],
@@ -197,8 +201,9 @@ def execute(context, chosen, cache, workers):
         nonlocal finished
         finished += 1
         state = f"failed: {outcome.error}" if outcome.error else "done"
+        left = len(order) - finished
         print(f"[{finished}/{len(order)}] {outcome.ident}: {outcome.simulated} runs, {outcome.cached} cached, {state}; "
-              f"{len(order) - finished} tables left", flush=True)
+              f"{left} {'table' if left == 1 else 'tables'} left", flush=True)
 
     try:
         found = pool.run([(measure.run_job, (context, job)) for job in order], workers, report)
@@ -244,13 +249,19 @@ def delay_group(arc, when, sdf_cond, chosen, outcomes):
 
 
 class Assembled:
-    def __init__(self, cell_tables, trace):
-        self.cell_tables, self.trace = cell_tables, trace
+    def __init__(self, cell_tables, trace, partial=()):
+        # the unconditional groups left out because a narrowed build holds only some of their states
+        self.cell_tables, self.trace, self.partial = cell_tables, trace, list(partial)
 
 
-def assemble(cell, chosen, outcomes, grids, templates, narrowed=False):
+def assemble(cell, chosen, outcomes, grids, templates, narrowed=False, planned=None):
     by_ident = {job.ident: job for job in chosen}
-    timing, trace = {}, {}
+    timing, trace, partial = {}, {}, []
+    missing = [job for job in (planned or chosen) if job.ident not in by_ident]
+
+    def whole(pin, related_pin, delay):
+        """Whether every planned state of a pin's arcs from the related pin, of one kind, was built."""
+        return not [job for job in missing if job.pin == pin and job.related_pin == related_pin and (job.kind == "delay") == delay]
 
     def table(template, values, index):
         return Table(template, index, values)
@@ -271,13 +282,18 @@ def assemble(cell, chosen, outcomes, grids, templates, narrowed=False):
                 groups.setdefault(job.group, []).append(job)
             if not groups or any(name not in groups for name in arc.tables):
                 continue
+            if not arc.when and not whole(arc.pin, arc.related_pin, False):
+                partial.append(f"{arc.pin} {arc.timing_type} from {arc.related_pin}")
+                continue
             tables = {name: table(arc.tables[name], worst([outcomes[job.ident].values for job in groups[name]]), groups[name][0].index)
                       for name in sorted(arc.tables)}
             add(arc.pin, TimingGroup(arc.related_pin, arc.timing_type, None, arc.when, arc.sdf_cond, tables),
                 {name: [job.ident for job in groups[name]] for name in tables})
         elif arc.timing_type in plan.DELAY_TYPES:
             found = delay_group(arc, arc.when, arc.sdf_cond, chosen, outcomes)
-            if found:
+            if found and not arc.when and not whole(arc.pin, arc.related_pin, True):
+                partial.append(f"{arc.pin} {arc.timing_type} from {arc.related_pin}")
+            elif found:
                 add(arc.pin, *found)
 
     # the project's own minterms where the kit lists no when for a delay arc of several side states
@@ -296,7 +312,10 @@ def assemble(cell, chosen, outcomes, grids, templates, narrowed=False):
     # an unconditional pulse width where the kit lists only conditional ones
     for pin, groups in list(timing.items()):
         pulses = [group for group in groups if group.timing_type == "min_pulse_width" and group.when]
-        if pulses and not any(group.timing_type == "min_pulse_width" and not group.when for group in groups):
+        if pulses and not any(group.timing_type == "min_pulse_width" and not group.when for group in groups) \
+                and not whole(pin, pulses[0].related_pin, False):
+            partial.append(f"{pin} min_pulse_width from {pulses[0].related_pin}")
+        elif pulses and not any(group.timing_type == "min_pulse_width" and not group.when for group in groups):
             names = sorted({name for group in pulses for name in group.tables})
             tables = {name: Table(pulses[0].tables[name].template, pulses[0].tables[name].index,
                                   worst([group.tables[name].values for group in pulses if name in group.tables])) for name in names}
@@ -313,7 +332,7 @@ def assemble(cell, chosen, outcomes, grids, templates, narrowed=False):
             continue
         rise, fall = outcomes[job.ident].values
         capacitance[pin] = PinCapacitance((float(min(rise)), float(max(rise))), (float(min(fall)), float(max(fall))))
-    return Assembled(CellTables(cell, capacitance, timing, tuple(unselected)), trace)
+    return Assembled(CellTables(cell, capacitance, timing, tuple(unselected)), trace, partial)
 
 
 def liberty_parts(sample, arcs, complete):
@@ -367,10 +386,21 @@ CLASS_LINES = {
 }
 
 
-def header_lines(name, corner, ident, sample, arcs, version, cell_class="asynchronous flip-flop"):
-    command = f"umpire-sheets char --corner {corner.name} --cells {name.removesuffix(FLAVOUR)}" + (" --sample" if sample else "")
+def build_command(name, corner, sample, arcs, cells_file=None):
+    """The command line, run from the checkout, that makes this build; None where the build came through the
+    package interface with no cells file."""
+    if cells_file is None and not (sample and name == SAMPLE_CELL):
+        return None
+    command = f"umpire-sheets char --corner {corner.name}"
+    command += f" --cells {shlex.quote(str(cells_file))}" if cells_file is not None else ""
+    command += " --sample" if sample else ""
     # fnmatch reads [/] as /, and the pattern can then never close the Liberty comment
-    command += f" --arcs {','.join(arcs).replace('*/', '*[/]')}" if arcs else ""
+    command += f" --arcs {shlex.quote(','.join(arcs).replace('*/', '*[/]'))}" if arcs else ""
+    return command
+
+
+def header_lines(name, corner, ident, sample, arcs, version, cell_class="asynchronous flip-flop", cells_file=None):
+    command = build_command(name, corner, sample, arcs, cells_file) or f"built through the package interface for {name}"
     return [
         f"Generated by umpire-sheets {__version__} ({command}); do not edit.",
         f"Run id {ident}. Simulator {version} through libngspice, BSIM-CMG through OSDI, .options klu method=gear abstol={ABSTOL:g}",

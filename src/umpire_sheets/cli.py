@@ -1,4 +1,5 @@
 import argparse
+import fnmatch
 import json
 import os
 import sys
@@ -9,7 +10,7 @@ from .kit.description import KitError
 from .liberty.coverage import CoverageError
 from .liberty.reader import LibertyError
 from .measure.plan import PlanError
-from .options import InputError, add_jobs
+from .options import InputError, Parser, add_jobs
 from .spice.cache import CacheError
 from .workers import Interrupted
 
@@ -34,7 +35,8 @@ def command_char(options):
     cells = char.read_cells(options.cells) if options.cells else [char.SAMPLE_CELL]
     arcs = [part for part in options.arcs.split(",") if part] if options.arcs else None
     output_folder(options.out, options.corner)
-    char.characterise(options.corner, cells, options.out, options.jobs, options.sample, arcs, cache_path=options.cache)
+    char.characterise(options.corner, cells, options.out, options.jobs, options.sample, arcs, cache_path=options.cache,
+                      cells_file=options.cells)
 
 
 def command_grids(options):
@@ -77,8 +79,12 @@ def command_refine(options):
     return release.refine(options.corner, char.read_cells(options.cells), options.lib, options.jobs, options.grids)
 
 
+def bracket(found):
+    return "[" + ", ".join("none" if end is None else f"{float(end):.3f}" for end in found) + "]"
+
+
 def trace_lines(path, ident):
-    """The printed runs of every job in one trace file whose name holds ident."""
+    """The printed runs of every job in one trace file whose name is ident, or matches it as a glob."""
     try:
         trace = json.loads(path.read_text())
     except (OSError, UnicodeDecodeError, ValueError) as error:
@@ -88,17 +94,17 @@ def trace_lines(path, ident):
     lines = []
     try:
         for job, entries in trace["jobs"].items():
-            if ident not in job:
+            if not fnmatch.fnmatchcase(job, ident):
                 continue
             lines.append(f"{path}: {job}")
             for entry in entries:
                 runs = entry["runs"]
                 if "bracket" in entry:
-                    floor = f" (tolerance {entry['tolerance']:.4f} ps, floor {entry['floor']:g} ps)" if "tolerance" in entry else ""
-                    lines.append(f"  at {entry['at']}: {entry['value']:.4f} ps{floor}, bracket {entry['bracket']}, "
-                                 f"root {entry['root']:.4f}, {len(runs)} runs, reference {entry['reference'][:12]}")
+                    floor = f" (tolerance {entry['tolerance']:.3f} ps, floor {entry['floor']:g} ps)" if "tolerance" in entry else ""
+                    lines.append(f"  at {entry['at']}: {entry['value']:.3f} ps{floor}, bracket {bracket(entry['bracket'])}, "
+                                 f"root {entry['root']:.3f}, {len(runs)} runs, reference {entry['reference'][:12]}")
                     for offset, passed, margin, key in runs:
-                        lines.append(f"    {offset:10.4f} ps {'pass' if passed else 'fail'} {key[:12]}")
+                        lines.append(f"    {offset:10.3f} ps {'pass' if passed else 'fail'} {key[:12]}")
                 else:
                     lines.append(f"  at {entry['at']}: {entry['value']}, runs {' '.join(key[:12] for key in runs)}")
     except (KeyError, TypeError, ValueError, AttributeError, IndexError) as error:
@@ -111,9 +117,54 @@ def command_trace(options):
     lines = []
     for path in sorted(folder.glob("*/*.trace.json")):
         lines += trace_lines(path, options.id)
-    if not lines:
-        raise InputError(f"no table in {folder} matches {options.id}")
-    print("\n".join(lines))
+    if lines:
+        print("\n".join(lines))
+        return 0
+    return rebuilt_trace(folder, options.id, options.jobs, Path(options.rebuild), options.cache)
+
+
+def literal(ident):
+    """A table name as an fnmatch pattern that matches it alone."""
+    return "".join(f"[{letter}]" if letter in "*?[" else letter for letter in ident)
+
+
+def rebuilt_trace(folder, ident, workers, out, cache):
+    """For a Liberty with no trace beside it (a committed library), rebuild the tables that match ident, one job
+    each, into out, print their runs, and fail when a rebuilt value differs from the committed one."""
+    from . import char
+    from .liberty.reader import read_tables
+    from .measure import plan
+
+    for liberty in sorted(folder.glob("*/*.lib")):
+        stem = liberty.name.removesuffix(".lib")
+        if (liberty.parent / f"{stem}.trace.json").exists() or ".arcs" in stem:
+            continue
+        cell, *parts = stem.split(".")
+        sample = "sample" in parts
+        setting = char.Setting(liberty.parent.name, [cell])
+        jobs = plan.cell_jobs(setting.library.cells[cell], setting.cell_grids[cell], sample)
+        chosen = [job for job in jobs if fnmatch.fnmatchcase(job.ident, ident)]
+        if not chosen:
+            continue
+        output_folder(out, liberty.parent.name)
+        char.characterise(liberty.parent.name, [cell], out, workers, sample, [literal(job.ident) for job in chosen],
+                          cache_path=cache)
+        built = ".".join([cell, *char.liberty_parts(sample, True, False)])
+        rebuilt = out / liberty.parent.name / f"{built}.lib"
+        committed, found = read_tables(liberty, cell), read_tables(rebuilt, cell)
+        print("\n".join(trace_lines(rebuilt.with_name(f"{built}.trace.json"), ident)))
+        differ = []
+        for job in chosen:
+            key = (job.pin, job.related_pin, job.timing_type, job.when, job.group)
+            if key not in committed or key not in found or committed[key].values.shape != found[key].values.shape \
+                    or not (committed[key].values == found[key].values).all():
+                differ.append(job.ident)
+        if differ:
+            print(f"trace: FAIL, the rebuilt {', '.join(differ)} differs from {liberty}")
+            return 1
+        print(f"trace: the rebuilt tables equal {liberty}")
+        return 0
+    raise InputError(f"no table in {folder} matches {ident}")
 
 
 GATES = {
@@ -151,7 +202,16 @@ def main(argv=None):
         import importlib
 
         return reported(importlib.import_module(GATES[argv[0]][0]).main, argv[1:])
-    parser = argparse.ArgumentParser(prog="umpire-sheets", epilog="gates: " + ", ".join(GATES))
+    options = command_parser().parse_args(argv)
+    return reported(options.run, options)
+
+
+def command_parser():
+    """The parser of the commands; the gates and studies of GATES parse their own options, and --help lists
+    them all."""
+    parser = Parser(prog="umpire-sheets", formatter_class=argparse.RawDescriptionHelpFormatter,
+                    epilog="more commands, each with its own --help:\n" + "\n".join(
+                        f"  {name:16s}{help}" for name, (_, help) in GATES.items()))
     commands = parser.add_subparsers(dest="command", required=True)
 
     char = commands.add_parser("char", help="characterise cells at one corner")
@@ -183,13 +243,15 @@ def main(argv=None):
     refine.add_argument("--grids", default="lib/grids.toml")
     refine.set_defaults(run=command_refine)
 
-    trace = commands.add_parser("trace", help="print the runs behind the tables whose name holds ID")
+    trace = commands.add_parser("trace", help="print the runs behind the tables whose name is ID, or matches it as a glob")
     trace.add_argument("id")
-    trace.add_argument("--out", default="build/lib")
+    trace.add_argument("--out", default="build/lib", help="folder of Liberty by corner; a committed one (lib) is rebuilt")
+    trace.add_argument("--rebuild", default="build/trace", help="where the tables of a committed library are rebuilt")
+    trace.add_argument("--cache", default="build/cache.sqlite", help="the run cache")
+    add_jobs(trace)
     trace.set_defaults(run=command_trace)
 
-    options = parser.parse_args(argv)
-    return reported(options.run, options)
+    return parser
 
 
 if __name__ == "__main__":

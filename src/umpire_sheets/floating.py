@@ -1,4 +1,3 @@
-import argparse
 import dataclasses
 import json
 import re
@@ -11,7 +10,7 @@ from . import char, workers as pool
 from .kit import paths
 from .kit.netlist import prepare
 from .measure import jobs as measure, plan
-from .options import add_jobs
+from .options import Parser, add_jobs, output_folder
 from .report import write_rows
 from .spice.cache import Cache, file_hash
 from .spice.decks import ABSTOL, TMAX_PS, subckt_ports
@@ -194,10 +193,10 @@ def chosen(summaries):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="umpire-sheets floating")
+    parser = Parser(prog="umpire-sheets floating")
     parser.add_argument("--corner", default="TT")
     add_jobs(parser)
-    parser.add_argument("--out", default="build/study")
+    parser.add_argument("--out", default="build/study", type=output_folder)
     parser.add_argument("--candidates", type=lambda text: tuple(float(part) for part in text.split(",")),
                         default=CANDIDATES_FF, help="comma-separated capacitances in fF; 0 adds none")
     parser.add_argument("--abstol", type=lambda text: None if text == "default" else float(text), default=ABSTOL,

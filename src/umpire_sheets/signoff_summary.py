@@ -1,8 +1,9 @@
-import argparse
 import json
 import re
 import sys
 from pathlib import Path
+
+from .options import InputError, Parser
 
 _RUN_ID = re.compile(r"Run id ([0-9a-f]{12})\.")
 ACCEPTED = ("PASS", "OPEN")
@@ -24,14 +25,39 @@ def read_report(path):
             raise SummaryError(f"{path}: the signoff report has no {key}")
     if not isinstance(report["checks"], dict) or not report["checks"]:
         raise SummaryError(f"{path}: the signoff report holds no check")
+    for name, check in report["checks"].items():
+        if not isinstance(check, dict) or not isinstance(check.get("items", []), list) \
+                or not all(isinstance(item, dict) for item in check.get("items", [])):
+            raise SummaryError(f"{path}: check {name} is not a table of items")
+    if not isinstance(report["figures"], dict) or not isinstance(report["not_run"], list):
+        raise SummaryError(f"{path}: the figures or the checks not run are garbled")
+    agrees(path, report)
     return report
+
+
+FAILED = ("fail", "error")
+
+
+def agrees(path, report):
+    """Refuse a verdict that the statuses of the checks do not give."""
+    statuses = [str(check.get("status")) for check in report["checks"].values()]
+    verdict = report["verdict"]
+    failed = [status for status in statuses if status in FAILED]
+    given = {"PASS": not failed and all(status in ("pass", "n/a") for status in statuses) and not report["not_run"],
+             "OPEN": not failed and "open" in statuses,
+             "FAIL": bool(failed),
+             "PARTIAL": bool(report["not_run"])}
+    if verdict not in given:
+        raise SummaryError(f"{path}: the verdict {verdict!r} is none of {', '.join(given)}")
+    if not given[verdict]:
+        raise SummaryError(f"{path}: the verdict {verdict} disagrees with its checks ({', '.join(sorted(set(statuses)))})")
 
 
 def run_id(liberty):
     try:
         found = _RUN_ID.search(Path(liberty).read_text())
-    except OSError as error:
-        raise SummaryError(f"{liberty}: cannot be read ({error.strerror})") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise SummaryError(f"{liberty}: cannot be read ({error})") from None
     if not found:
         raise SummaryError(f"{liberty}: no run id in its header")
     return found.group(1)
@@ -69,7 +95,7 @@ def render(report, libraries, command):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="umpire-sheets signoff-summary")
+    parser = Parser(prog="umpire-sheets signoff-summary")
     parser.add_argument("report")
     parser.add_argument("--lib", nargs="+", required=True, help="the Liberty files the run judged")
     parser.add_argument("--command", required=True, help="the signoff command line that made the report")
@@ -78,11 +104,12 @@ def main(argv=None):
     try:
         report = read_report(options.report)
         text = render(report, options.lib, options.command)
+        Path(options.out).parent.mkdir(parents=True, exist_ok=True)
+        Path(options.out).write_text(text)
     except SummaryError as error:
-        print(f"signoff summary: FAIL: {error}")
-        return 1
-    Path(options.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(options.out).write_text(text)
+        raise InputError(str(error)) from None
+    except OSError as error:
+        raise InputError(f"--out {options.out}: cannot be written ({error})") from None
     print(f"{options.out}: SIGNOFF {report['verdict']}")
     return 0 if report["verdict"] in ACCEPTED else 1
 

@@ -1,11 +1,10 @@
-import argparse
 import dataclasses
 import sys
 from pathlib import Path
 
 from . import char
 from .measure import plan
-from .options import add_jobs
+from .options import Parser, add_jobs, output_folder
 from .report import write_rows
 from .spice.cache import Cache
 from .spice.decks import ABSTOL
@@ -71,11 +70,11 @@ def run(corner="TT", workers=4, cells=CELLS):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="umpire-sheets abstol")
+    parser = Parser(prog="umpire-sheets abstol")
     parser.add_argument("--corner", default="TT")
     parser.add_argument("--cells", default=",".join(CELLS))
     add_jobs(parser)
-    parser.add_argument("--out", default="build/study")
+    parser.add_argument("--out", default="build/study", type=output_folder)
     options = parser.parse_args(argv)
     rows = run(options.corner, options.jobs, options.cells.split(","))
     write_rows(Path(options.out) / "abstol.csv", rows)

@@ -1,4 +1,3 @@
-import argparse
 import dataclasses
 import sys
 from pathlib import Path
@@ -6,7 +5,7 @@ from pathlib import Path
 from . import char
 from .report import write_rows
 from .measure import plan
-from .options import add_jobs
+from .options import Parser, add_jobs, output_folder
 from .spice.cache import Cache
 
 # 0.1 ps exactly ends some transients with "timestep too small" at their last point in ngspice 45
@@ -57,10 +56,10 @@ def _value(outcome):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="umpire-sheets tmax")
+    parser = Parser(prog="umpire-sheets tmax")
     parser.add_argument("--corner", default="TT")
     add_jobs(parser)
-    parser.add_argument("--out", default="build/study")
+    parser.add_argument("--out", default="build/study", type=output_folder)
     options = parser.parse_args(argv)
     rows = run(options.corner, options.jobs)
     write_rows(Path(options.out) / "tmax.csv", rows)

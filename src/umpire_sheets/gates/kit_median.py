@@ -1,4 +1,3 @@
-import argparse
 import csv
 import hashlib
 import json
@@ -8,7 +7,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from ..options import InputError
+from ..options import InputError, Parser, output_folder
 from ..report import write_rows
 from . import verdict
 
@@ -146,13 +145,13 @@ def bins(edges=EDGES):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="umpire-sheets kit",
+    parser = Parser(prog="umpire-sheets kit",
                                      description="errors against the kit's tables, by arc class, from a signoff run")
     parser.add_argument("liberty", nargs="+")
     parser.add_argument("--report", default="build/signoff/umpire/report.json",
                         help="report.json of the signoff run that judged these Liberty files")
     parser.add_argument("--corner", default="TT")
-    parser.add_argument("--out", default="build/gates")
+    parser.add_argument("--out", default="build/gates", type=output_folder)
     options = parser.parse_args(argv)
 
     report = read_report(options.report)

@@ -1,4 +1,3 @@
-import argparse
 import ctypes
 import dataclasses
 import math
@@ -18,7 +17,7 @@ from ..liberty.interpolate import lookup
 from ..liberty.reader import LibertyError, read_tables
 from ..measure import jobs as measure, plan
 from ..measure.stimulus import ramp
-from ..options import InputError, add_jobs
+from ..options import InputError, Parser, add_jobs, output_folder
 from . import verdict
 
 STEP_PS = 0.25
@@ -412,6 +411,10 @@ def sweep_entry(context, job, at, value, folder):
 
 def check(liberty_path, corner="TT", cell=char.SAMPLE_CELL, workers=None, entries=ENTRIES, out="build/gates"):
     setting = char.Setting(corner, [cell])
+    kind = plan.cell_class(setting.library.cells[cell])
+    if kind != "asynchronous flip-flop":
+        raise InputError(f"{cell}: the sweep judges the recovery, removal and pulses of an asynchronous flip-flop, "
+                         f"and this cell is a {kind}")
     context = setting.context(cell)
     tables = read_tables(liberty_path, cell)
     known = {job.ident: job for job in plan.sample_jobs(setting.library.cells[cell], setting.grids)}
@@ -445,13 +448,13 @@ def check(liberty_path, corner="TT", cell=char.SAMPLE_CELL, workers=None, entrie
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="umpire-sheets sweep")
+    parser = Parser(prog="umpire-sheets sweep")
     parser.add_argument("liberty")
     parser.add_argument("--corner", default="TT")
     parser.add_argument("--cell", type=char.full_name, default=char.SAMPLE_CELL)
     add_jobs(parser)
     parser.add_argument("--only", help="check only the entries whose table name holds this text")
-    parser.add_argument("--out", default="build/gates")
+    parser.add_argument("--out", default="build/gates", type=output_folder)
     options = parser.parse_args(argv)
     entries = tuple(entry for entry in ENTRIES if not options.only or options.only in entry[1])
     if not entries:

@@ -1,4 +1,3 @@
-import argparse
 import csv
 import os
 import re
@@ -14,7 +13,7 @@ from ..kit.netlist import prepare
 from ..kit.paths import models_path, netlist_path, osdi_path
 from ..measure.stimulus import Edge, Stimulus, StimulusError, pwl_text, ramp
 from ..measure.waves import first_crossing
-from ..options import add_jobs
+from ..options import Parser, add_jobs, output_folder
 from ..spice.decks import subckt_ports
 from ..spice.session import Session, SpiceError
 from . import verdict
@@ -526,9 +525,9 @@ def summary(table):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="timed_paths", description="OpenSTA arrivals against ngspice")
+    parser = Parser(prog="umpire-sheets paths", description="OpenSTA arrivals against ngspice")
     parser.add_argument("liberty", nargs="+")
-    parser.add_argument("--out-dir", default="build/gates")
+    parser.add_argument("--out-dir", default="build/gates", type=output_folder)
     parser.add_argument("--slew-ps", type=float, default=20.0)
     parser.add_argument("--load-ff", type=float, default=2.0)
     add_jobs(parser, help="worker processes, checked as for the other commands; the one ngspice run is made in this process")

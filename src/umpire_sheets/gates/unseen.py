@@ -1,4 +1,3 @@
-import argparse
 import dataclasses
 import os
 import sys
@@ -9,7 +8,7 @@ from ..report import write_rows
 from ..liberty.interpolate import lookup
 from ..liberty.reader import read_tables
 from ..measure import plan
-from ..options import add_jobs
+from ..options import Parser, add_jobs, output_folder
 from ..spice.cache import Cache
 from . import verdict
 
@@ -120,12 +119,12 @@ def _row(key, point, direct, liberty):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="umpire-sheets unseen")
+    parser = Parser(prog="umpire-sheets unseen")
     parser.add_argument("liberty")
     parser.add_argument("--corner", default="TT")
     parser.add_argument("--cell", type=char.full_name, default=char.SAMPLE_CELL)
     add_jobs(parser)
-    parser.add_argument("--out", default="build/gates")
+    parser.add_argument("--out", default="build/gates", type=output_folder)
     options = parser.parse_args(argv)
     rows = check(options.liberty, options.corner, options.cell, options.jobs, options.out)
     if rows:

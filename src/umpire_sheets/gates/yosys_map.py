@@ -1,10 +1,10 @@
-import argparse
 import json
 import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+from ..options import Parser, output_folder
 
 ROOT = Path(__file__).resolve().parents[3]
 DESIGNS = ROOT / "tests" / "cases" / "yosys"
@@ -137,10 +137,18 @@ def check(liberty_paths, out_dir):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="yosys_map", description="map small designs onto the Liberty files with yosys")
+    parser = Parser(prog="umpire-sheets yosys", description="map small designs onto the Liberty files with yosys")
     parser.add_argument("liberty", nargs="+")
-    parser.add_argument("--out-dir", default="build/gates")
+    parser.add_argument("--out-dir", default="build/gates", type=output_folder)
     options = parser.parse_args(argv)
+
+    # inputs are refused before yosys runs
+    try:
+        runs(options.liberty)
+    except (MappingError, OSError) as error:
+        print(f"yosys map: {error}", file=sys.stderr)
+        sys.exit(2)
+
     try:
         found = check(options.liberty, options.out_dir)
     except (MappingError, OSError) as error:

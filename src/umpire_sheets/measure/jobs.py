@@ -27,6 +27,8 @@ SETTLED_PS = 50.0
 KEPT_SETTLE_PS = 250.0
 SETTLED_SHARE = 0.002
 LONGER_PS = 1.37
+# a progress line every this many runs of a table
+PROGRESS_RUNS = 10
 # a kept operating point must hold each input within this of the run's own time-zero level
 POINT_LEVEL_V = 1e-6
 LAST_STEP = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
@@ -90,6 +92,8 @@ class Runner:
         self.simulated = self.cached = self.points = 0
         # CPU seconds of each simulated run, for the benchmark
         self.seconds = []
+        # the table and its entries done and in all, for the progress lines
+        self.label, self.entries = "", (0, 0)
         self.inputs = dict(context.hashes)
 
     def setup(self, kind, job, kept=False):
@@ -130,7 +134,14 @@ class Runner:
             self.seconds.append(time.process_time() - started)
             found = self._store(key, result)
             self.simulated += 1
+        self.progress()
         return key, found
+
+    def progress(self):
+        done = self.simulated + self.cached
+        if self.label and done and done % PROGRESS_RUNS == 0:
+            print(f"  {self.label}: {done} runs, {self.cached} of them from the cache; entry {self.entries[0] + 1} "
+                  f"of {self.entries[1]}, {self.entries[1] - self.entries[0]} left", flush=True)
 
     def _stored(self, key, run=True):
         found = self.fresh.get(key)
@@ -230,6 +241,7 @@ def _order(index):
 def run_job(context, job):
     session, cache = _session(context)
     runner = Runner(context, session, cache)
+    runner.label = job.ident
     try:
         if job.kind in TESTS:
             values, extra, trace = TESTS[job.kind](runner, job).table()
@@ -318,7 +330,8 @@ class AsynchronousTest:
     def table(self):
         index = self.job.index
         values, trace = np.full((len(index[0]), len(index[1])), np.nan), []
-        for at in _order(index):
+        for done, at in enumerate(_order(index)):
+            self.runner.entries = (done, len(_order(index)))
             constrained, related = self.entry(at)
             predicted = _predict(values, index, at)
             if predicted is None:
@@ -520,7 +533,8 @@ class PulseTest:
     def table(self):
         index = self.job.index[0]
         values, tolerance, trace = np.full(len(index), np.nan), np.full(len(index), np.nan), []
-        for at in _order((index,)):
+        for done, at in enumerate(_order((index,))):
+            self.runner.entries = (done, len(index))
             slew = index[at[0]]
             predicted = _predict(tolerance, (index,), at)
             if predicted is None:
@@ -747,7 +761,8 @@ def delay(runner, job, windows=None):
     slews, loads = job.index
     delays, transitions, trace = np.full((len(slews), len(loads)), np.nan), np.full((len(slews), len(loads)), np.nan), []
     vdd = runner.context.vdd
-    for i, j in _order(job.index):
+    for done, (i, j) in enumerate(_order(job.index)):
+        runner.entries = (done, len(slews) * len(loads))
         # a prelude through the clock moves the loaded output, which must settle before the measured edge
         settle = SETTLE_PS + _watch_ps(loads[j], PRELUDE_SLEW_PS) if isinstance(job.prelude, Prelude) else SETTLE_PS
         drive, _ = place([Edge(job.related_pin, 0.0, related_rising, slews[i])], initial, job.prelude, settle)
@@ -775,7 +790,9 @@ def capacitance(runner, job):
     setup = runner.setup("capacitance", job)
     slew = CAPACITANCE_SLEW_PS
     found, trace = {True: [], False: []}, []
-    for levels, start, prelude in capacitance_states(logic_of(runner.context.cell), job.pin):
+    states = list(capacitance_states(logic_of(runner.context.cell), job.pin))
+    for done, (levels, start, prelude) in enumerate(states):
+        runner.entries = (done, len(states))
         first = Edge(job.pin, 0.0, not start, slew)
         second = Edge(job.pin, ramp(slew) + CAPACITANCE_GAP_PS, bool(start), slew)
         drive, _ = place([first, second], levels | {job.pin: start}, prelude)

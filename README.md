@@ -33,7 +33,7 @@ Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. SIGNOFF
 | `umpire-sheets char --corner TT --cells cells.txt --out build/lib` | characterise the listed cells at one corner (`--sample` for the CI sample's tables, `--arcs` to select tables, `--cache` for another run cache) |
 | `umpire-sheets grids` | write `lib/grids.toml` from the kit templates |
 | `umpire-sheets refine --corner TT --cells cells.txt --lib build/lib` | add index points to `lib/grids.toml` where interpolation of the built constraint tables misses a direct search by more than 1 ps |
-| `umpire-sheets trace ID` | print the brackets and deck hashes behind a table |
+| `umpire-sheets trace ID` | print the brackets and deck hashes behind the tables whose name is ID or matches it as a glob; for a committed library (`--out lib`), with no trace beside it, the tables are rebuilt into `build/trace` first, and the command fails when a rebuilt value differs from the committed one |
 | `umpire-sheets unseen LIB` | direct searches at fixed off-grid points against the Liberty (2 ps) |
 | `umpire-sheets sweep LIB` | brute-force offset sweeps as ngspice batch runs, read back and judged from their own `.meas` results, against the Liberty (0.75 ps; `--cell`, `--only` to select) |
 | `umpire-sheets paths LIB [LIB ...]` | OpenSTA arrivals against an ngspice run of whole paths through the flop, the latch and the clock gate, read from the Liberty files that hold them (10 %) |
@@ -44,11 +44,21 @@ Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. SIGNOFF
 | `umpire-sheets abstol` | the study of the decks' current tolerance against ngspice's default on every cell (`doc/abstol.rst`) |
 | `umpire-sheets floating` | the study of a capacitor on SDFHx1's floating nets (`doc/floating.rst`) |
 
-Every command that simulates (`char`, `refine`, `unseen`, `sweep`, `paths`, `tmax`, `abstol` and `floating`) takes `--jobs N`, the number of worker processes, which defaults to the cores the process may use. `paths` makes its one ngspice run inside the command process, so there the count is only checked. `make gates JOBS=N` passes the count on to the gates.
+A build prints a line every 10 runs of a table, with its runs so far, those taken from the cache and the entries left, and a line as each table finishes. The header of every written Liberty names the command, run from the checkout, that rebuilds it.
 
-A cells file, Liberty, corner, cell, cache, trace file or output folder that cannot be used stops the command before any simulation, with one line on stderr and exit status 2.
+Every command that simulates (`char`, `refine`, `trace`, `unseen`, `sweep`, `paths`, `tmax`, `abstol` and `floating`) takes `--jobs N`, the number of worker processes, which defaults to the cores the process may use. `paths` makes its one ngspice run inside the command process, so there the count is only checked. `make gates JOBS=N` passes the count on to the gates.
 
-The gates `unseen`, `sweep` and `paths` judge each entry as within the limit, measured past it, or undecided (a run that failed, a missing number or table, a boundary that the probes cannot place). Their exit status is 0 when every entry is within the limit, 1 when an entry was measured past it and none is undecided, and 3 when an entry is undecided or there is nothing to judge. An undecided entry never prints the measured-miss line that a planted fault's catch looks for. A cell is refused when its class has no planner. The rising-edge flip-flop (with and without asynchronous pins), the latch and the latch-based clock gate have one; a falling-edge flip-flop has none yet.
+Every command answers in the same way:
+
+| Exit status | Meaning |
+| --- | --- |
+| 0 | done, and every judged entry within its limit |
+| 1 | a check or build ran and failed, with its own FAIL line on stdout |
+| 2 | input refused before any run (a missing, empty, truncated or garbled file, a bad option, corner or cell, an output folder that cannot be made), with one line on stderr |
+| 3 | a gate could not decide an entry (a run that failed, a missing number or table, a boundary the probes cannot place), or had nothing to judge |
+| 130 | interrupted |
+
+The gates `unseen`, `sweep` and `paths` judge each entry as within the limit, measured past it, or undecided. An undecided entry never prints the measured-miss line that a planted fault's catch looks for. `sweep` judges an asynchronous flip-flop and refuses a cell of any other class. A cell is refused when its class has no planner. The rising-edge flip-flop (with and without asynchronous pins), the latch and the latch-based clock gate have one; a falling-edge flip-flop has none yet.
 
 An `--arcs` build simulates only the tables it selects, pin capacitances included, and its header names the inputs whose capacitance it leaves out.
 
