@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -213,3 +214,17 @@ def test_a_progress_line_every_ten_runs_of_a_table(capsys, runs, lines):
     assert len(shown) == lines
     if lines:
         assert shown[0] == "  RESETN/recovery_rising/(D * SETN): 10 runs, 0 of them from the cache; entry 4 of 49, 46 left"
+
+
+@pytest.mark.parametrize("liberty", sorted(str(path) for path in Path("lib/TT").glob("*.lib")))
+def test_every_committed_header_names_a_command_that_runs(liberty):
+    import shlex
+
+    from umpire_sheets import cli
+
+    line = Path(liberty).read_text().split("\n", 3)[2]
+    command = re.search(r"\((umpire-sheets char .*)\); do not edit\.$", line).group(1)
+    options = cli.command_parser().parse_args(shlex.split(command)[1:])
+    cell = Path(liberty).name.split(".")[0]
+    assert options.sample is (".sample." in liberty)
+    assert (options.cells is None and cell == char.SAMPLE_CELL) or cell in char.read_cells(options.cells)

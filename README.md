@@ -8,7 +8,9 @@ On a fresh machine with the kit installed (`$PDK_ROOT`, `$FLOW_HOME`), one comma
 
     make sample
 
-and one installs and runs the tests, spread over the cores with pytest-xdist (`JOBS=N` to set the count):
+The sample is 2,293 runs (run `73a648e05b62`). It took 302 s on 8 cores in the CI run of commit `83340a2`, and 17.9 and 17.5 min on 2 cores in the two CI runs of commit `92f0295`, which shared the machine with a third.
+
+One more command installs and runs the tests, spread over the cores with pytest-xdist (`JOBS=N` to set the count):
 
     make test
 
