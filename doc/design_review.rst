@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's review table. Rows 1 to 11 are the findings of the design review of the architecture, each with what the project does about it and the test or run that covers it. Rows 12 to 14 were found while the first cell was built. Rows 15 to 18 are the cases of a second reading of the architecture, found without simulation. Rows 19 to 22 are the faults that a review of the landed sample (run ``8261ae50583f``) found in the method, and rows R1 to R5 are the findings of the review of the change that repairs them. Rows 23 to 29 are the faults that a probe of the landed tree, used as a new user would, found in the gates, the file names, interrupts and input handling, and rows R6 to R8 are the findings of the review of their repair. Rows R9 to R15 are the findings of the review of the change that adds the five other cells (the cell classes, the stored-state preludes and the per-cell load index), made with the requirements, the architecture and the built tree, and each checked by a run or by reading as it says. Rows 30 to 32 are the faults of kept values judged on the output alone, of captures accepted while the output hangs and of SDFHx1's floating nets, found in the committed libraries of ``deffbd0``, and rows K1 and K2 are the traps of the new rule that the review of that change to the architecture found. Rows R20 to R34 are the findings of building that change, of the review of the built change made with the issue, the architecture and the tree, of its abstol study and of its runs of signoff, each checked by a run or by reading as it says. A row whose part is not built yet says so and stands on ``signoff/pending``.
+This is the project's review table. Rows 1 to 11 are the findings of the design review of the architecture, each with what the project does about it and the test or run that covers it. Rows 12 to 14 were found while the first cell was built. Rows 15 to 18 are the cases of a second reading of the architecture, found without simulation. Rows 19 to 22 are the faults that a review of the landed sample (run ``8261ae50583f``) found in the method, and rows R1 to R5 are the findings of the review of the change that repairs them. Rows 23 to 29 are the faults that a probe of the landed tree, used as a new user would, found in the gates, the file names, interrupts and input handling, and rows R6 to R8 are the findings of the review of their repair. Rows R9 to R15 are the findings of the review of the change that adds the five other cells (the cell classes, the stored-state preludes and the per-cell load index), made with the requirements, the architecture and the built tree, and each checked by a run or by reading as it says. Rows 30 to 32 are the faults of kept values judged on the output alone, of captures accepted while the output hangs and of SDFHx1's floating nets, found in the committed libraries of ``deffbd0``, and rows K1 and K2 are the traps of the new rule that the review of that change to the architecture found. Rows R20 to R34 are the findings of building that change, of the review of the built change made with the issue, the architecture and the tree, of its abstol study and of its runs of signoff, each checked by a run or by reading as it says. Rows R35 to R57 are the findings of the three repairs that followed: three outcomes for every gate, the cost measurement of the architecture (section Budgets), and probes of every command with bad input. Rows R58 to R60 are the findings of the last two levers of that cost measurement. A row whose part is not built yet says so and stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -245,7 +245,7 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
    * - R18
      - SDFHx1's SI capacitance failed its settling check in four states (SE low, D high, SI rising while the mux does not select it): the last 50 ps of the 300 ps window held 0.20 to 0.26 % of the edge's charge against 0.2 %, decaying by about a fifth every 50 ps. Found by the release build.
      - medium
-     - The capacitance window is 600 ps for every pin and cell, which leaves such a tail near 0.06 %. The settling bound is unchanged.
+     - The capacitance window was made 600 ps for every pin and cell, which leaves such a tail near 0.06 %. Row R58 replaces it with a gap of 200 ps that doubles only while a pin current has not died away. The settling bound is unchanged.
      - ``tests/test_capacitance.py`` (settling just inside and past the bound, the 1.00 fF read-back), the capacitances of the committed library, SDFHx1's included
    * - R19
      - One SDFHx1 SI capacitance state (SE, D and CLK low, SI rising first, from the other stored state) fails with "timestep too small" on an internal node at every ``tmax`` tried (at 922 ps with 1 ps and 0.5 ps, at 591 ps with 0.9 ps, at 7 ps with 0.25 ps), in a worker and in a fresh process alike. The cell's build therefore fails, and no SDFHx1 Liberty is written.
@@ -467,3 +467,18 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
      - low
      - A progress line every 10 runs of a table, with its runs, those from the cache and the entries left; figures rounded to 0.001; ``--help`` lists every command; every usage line names ``umpire-sheets`` and its command.
      - ``tests/test_jobs.py::test_a_progress_line_every_ten_runs_of_a_table``, ``tests/test_cli.py::test_trace_prints_a_good_file``
+   * - R58
+     - Every capacitance run had two 600 ps gaps (2.18 CPU-s a run on the median in the sample), which only SDFHx1's SE and SI need: at 200 ps every other pin of the six cells passes the settling bound, and at 300 ps SDFHx1's SI still fails it. Found by the cost measurement of the architecture (section Budgets), with capacitance builds of the six cells at gaps of 100, 200 and 300 ps.
+     - low
+     - The gap is 200 ps, and a run in which an edge's current has not died away is made again with twice the gap, at most three runs (200, 400, 800 ps), then fails. A capacitance run of DFFASRHQNx1 takes 0.89 CPU-s on the median against 1.90 with the 600 ps gap, both built with 6 workers. The written capacitances of the six cells move by -0.92 to +0.03 % (SDFHx1's largest D fall capacitance the most), and the least ends of their ranges by -0.42 to +0.58 %, because the bound limits the current at the gap's end and not the charge still to come; ``doc/method.rst`` states this. No other figure changed.
+     - ``tests/test_capacitance.py::test_the_gap_doubles_while_the_current_flows``, ``test_a_third_unsettled_run_fails``, ``test_the_short_gap_counts_all_but_a_hundredth_of_the_long_gaps_charge``, the capacitances of the six committed cells of version 0.5.1
+   * - R59
+     - Removal was to narrow by bisection where regula falsi costs more, and neither cost had been counted. Found by the same cost measurement.
+     - low
+     - Bisection from a bracket takes a number of runs fixed by its width, so each summary now counts, per class, the runs regula falsi spent narrowing first brackets and the runs bisection would spend on the same brackets. In the six cells of version 0.5.1 regula falsi takes fewer in every class of every cell (DFFASRHQNx1, run ``963954d63049``: removal 0.55 against 0.87 runs an entry, recovery 0.44 against 0.69, pulse width 1.80 against 2.31) but ICGx2's setup (run ``245a1bd74055``: 1.04 against 0.93, 22 runs of the cell's 2,550). Removal therefore keeps regula falsi, no class narrows by bisection, and ``umpire-sheets bench`` prints both figures at every CI run.
+     - ``tests/test_search.py::test_narrowing_counts_runs_after_the_first_bracket_and_the_halvings_it_needs``, ``test_narrowing_at_the_width``, ``tests/test_bench.py``
+   * - R60
+     - A narrowed build of ICGx2 that did not select its CLK to GCLK delays failed with "kit timing groups not written and not on signoff/pending", because the kit's ``combinational_fall`` groups were compared with the planned arcs under their own timing type, while they are measured as the ``combinational`` arc. Found by the capacitance builds of row R58.
+     - low
+     - The comparison takes a group's timing type as it is measured, so such a group is named as not selected by ``--arcs``.
+     - ``tests/test_arcs.py::test_a_narrowed_build_names_an_unselected_one_edge_combinational_group_as_unselected``

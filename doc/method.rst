@@ -125,7 +125,7 @@ The storage nodes of each cell are the nets of its cross-coupled loops, found in
 Search
 ------
 
-The first entry of a table is predicted at 0 ps (a pulse at its own ramp); later entries are extrapolated from the finished ones in the table's fixed order, index 2 outer and index 1 inner. Two runs are placed 0.49 ps apart around the prediction. If they agree and both carry a margin, the next run goes where the line through their margins crosses zero, at most 8 ps beyond the pair (never below a pulse's floor), provided the line points away from the pair's verdict. If that run agrees too, or the pair has no usable margins, the agreeing end steps outward by 1, 2, 4, 8 ps and so on until the ends differ. Inside the bracket, regula falsi with the Illinois rule is used where both ends carry a margin and bisection otherwise, until the bracket is narrower than 0.5 ps. More than 40 runs fail the search. The Liberty value is the passing end, and the regula falsi root is kept in the trace.
+The first entry of a table is predicted at 0 ps (a pulse at its own ramp); later entries are extrapolated from the finished ones in the table's fixed order, index 2 outer and index 1 inner. Two runs are placed 0.49 ps apart around the prediction. If they agree and both carry a margin, the next run goes where the line through their margins crosses zero, at most 8 ps beyond the pair (never below a pulse's floor), provided the line points away from the pair's verdict. If that run agrees too, or the pair has no usable margins, the agreeing end steps outward by 1, 2, 4, 8 ps and so on until the ends differ. Inside the bracket, regula falsi with the Illinois rule is used where both ends carry a margin and bisection otherwise, until the bracket is narrower than 0.5 ps. Every build's summary counts, per class, the runs spent narrowing the first bracket and the runs bisection would spend on the same brackets (one run halves a bracket), and ``umpire-sheets bench`` prints both; in the six committed cells regula falsi takes fewer in every class (DFFASRHQNx1's removal 0.55 against 0.87 runs an entry, run ``963954d63049``) but ICGx2's setup (1.04 against 0.93, run ``245a1bd74055``), so no class narrows by bisection. More than 40 runs fail the search. The Liberty value is the passing end, and the regula falsi root is kept in the trace.
 
 Tables
 ------
@@ -161,7 +161,9 @@ Tables
      - a rising and a falling 20 ps edge in every side state: each level of the other inputs, both edge orders, and both stored states where no asserted pin or open latch fixes it (20 runs for each pin of DFFASRHQNx1)
      - the largest of each edge as ``rise_capacitance`` and ``fall_capacitance``, the larger as ``capacitance``, and the least and largest as ``rise_capacitance_range`` and ``fall_capacitance_range``
 
-A delay arc whose kit cell lists no ``when`` but which has several side states is written with the project's own minterms as ``when`` and ``sdf_cond``. The charge of a capacitance edge is integrated from the start of its ramp until 600 ps later, just before the next edge, and the run fails unless the last 50 ps hold less than 0.2 % of it. The window is that long because SDFHx1's SI, rising while SE is low and D high, still draws 0.26 % of its charge in the last 50 of 300 ps, decaying by a fifth every 50 ps.
+A delay arc whose kit cell lists no ``when`` but which has several side states is written with the project's own minterms as ``when`` and ``sdf_cond``. The charge of a capacitance edge is integrated from the start of its ramp until the end of a quiet gap of 200 ps, just before the next edge (after the second edge, until the run's end), and an edge whose last 50 ps hold 0.2 % or more of its charge has not settled. Such a run is made again with twice the gap, at most three runs (200, 400 and 800 ps), and a third unsettled run fails. Of the six cells only SDFHx1's SE and SI need the second run: SI, rising while SE is low and D high, still draws 0.26 % of its charge in the last 50 of 300 ps, decaying by a fifth every 50 ps.
+
+The settling bound limits the current at the end of the gap, not the charge still to come. Until version 0.5.1 every run had a 600 ps gap. Against the six cells of version 0.5.0 in ``lib/TT`` (commit ``a89c9b4``), the 0.5.1 libraries move the 51 written ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` figures by -0.92 to +0.03 %, -0.24 % on the median; the largest change is SDFHx1's D fall capacitance, 0.52744 against 0.53233 fF. The least ends of the ranges move by -0.42 to +0.58 %, because in some states the pin current reverses in the tail. One D state of DFFASRHQNx1 counts 0.89 % less charge with the 200 ps gap than with 600 ps (``tests/test_capacitance.py``). Signoff compares pin capacitance with ngspice within a factor of 1.35. Every other figure of the six libraries is the same byte for byte: ``git diff a89c9b4 -- lib/TT`` changes only the two header lines that name the version and run, and the pin capacitance lines.
 
 The build compares the kit cell's timing groups (pin, related pin, timing type and ``when``, matched by truth table) with the groups it writes. Every kit group that is not written is named in the Liberty header. A group that the sample leaves out on purpose (setup and hold of D) or that an ``--arcs`` build did not select is named as such, and every other one must stand on ``signoff/pending`` as ``project:arc:CELL/PIN/TIMING_TYPE/RELATED@WHEN``, or the build fails.
 

@@ -7,12 +7,15 @@ from umpire_sheets import char
 from umpire_sheets.kit import paths
 from umpire_sheets.kit.description import Arc
 from umpire_sheets.kit.liberty import read_library
+from umpire_sheets.liberty import grids as grid_file
 from umpire_sheets.liberty.coverage import CoverageError
 from umpire_sheets.liberty.tables import CellTables, TimingGroup
 from umpire_sheets.measure.jobs import Outcome
+from umpire_sheets.measure import plan
 from umpire_sheets.measure.plan import Job, sample_jobs
 
 DFF = "DFFASRHQNx1_ASAP7_75t_R"
+ICG = "ICGx2_ASAP7_75t_R"
 INDEX = ((5.0, 10.0), (0.72, 1.44))
 PRESET = Arc("QN", "RESETN", "preset", "negative_unate", "(CLK * SETN)", "(CLK & SETN)",
              {"cell_rise": "delay_template_7x7", "rise_transition": "delay_template_7x7"})
@@ -128,6 +131,16 @@ def test_own_minterms_where_the_kit_lists_no_when(kit_cell):
     slowest = next(group for group in groups if group.when is None)
     assert slowest.tables["cell_rise"].values[0, 0] == 61
     assert built.cell_tables.capacitance["D"].rise == (0.4, 0.5)
+
+
+def test_a_narrowed_build_names_an_unselected_one_edge_combinational_group_as_unselected():
+    # ICGx2's CLK to GCLK fall groups are combinational_fall in the kit and measured as the combinational arc
+    gate = read_library(paths.liberty_path("TT"), cells=[ICG]).cells[ICG]
+    planned = plan.cell_jobs(gate, grid_file.load(char.GRIDS, "TT", ICG), False)
+    tables = CellTables(ICG, {}, {})
+    lines, complete = char.coverage_lines(gate, tables, planned, False, ["ENA/capacitance"], set())
+    unselected = lines[lines.index("Kit timing groups not selected by --arcs:") + 1:]
+    assert any("/GCLK/combinational_fall/CLK" in line for line in unselected) and not complete
 
 
 def test_a_library_with_every_kit_group_is_complete(kit_cell):

@@ -1,6 +1,6 @@
 import pytest
 
-from umpire_sheets.measure.search import PAIR_PS, RUN_LIMIT, WIDTH_PS, Probe, SearchError, search, secant
+from umpire_sheets.measure.search import PAIR_PS, RUN_LIMIT, WIDTH_PS, Probe, SearchError, narrowing, search, secant
 
 
 def step(root, with_margin=True, runs=None):
@@ -192,3 +192,36 @@ def test_the_secant_stops_at_the_floor():
     result = search(step(-30.0, runs=runs), 5.0, floor=1.0)
     assert runs[:3] == pytest.approx([4.755, 5.245, 1.0])
     assert result.value == 1.0 and result.fail_end is None
+
+
+def probes(*pairs):
+    return [[offset, passed, None, f"k{at}"] for at, (offset, passed) in enumerate(pairs)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_narrowing_counts_runs_after_the_first_bracket_and_the_halvings_it_needs(order):
+    first = [(0.0, False), (1.0, True)][::order]
+    runs = probes(*first, (0.5, True), (0.25, False))
+    # a 1 ps bracket: two halvings reach 0.25 ps, under the 0.5 ps width; two runs narrowed it as run
+    assert narrowing(runs) == (2, 2)
+
+
+def test_narrowing_of_a_bracket_formed_by_an_outward_step():
+    runs = probes((2.0, False), (2.49, False), (3.49, False), (5.49, True), (4.2, True), (3.9, True))
+    # the first bracket is 3.49 to 5.49 ps; halving 2 ps to 1, 0.5 and 0.25 ps takes three runs
+    assert narrowing(runs) == (2, 3)
+
+
+@pytest.mark.parametrize("width, halvings", [(0.49, 0), (0.5, 1)])
+def test_narrowing_at_the_width(width, halvings):
+    assert narrowing(probes((1.0, False), (1.0 + width, True))) == (0, halvings)
+
+
+def test_an_entry_without_a_bracket_has_no_narrowing():
+    assert narrowing(probes((0.0, True), (0.49, True))) is None
+
+
+@pytest.mark.parametrize("runs", [probes((1.0, False), (0.5, True)), [[1.0]], [["one", True]]])
+def test_a_garbled_entry_is_refused(runs):
+    with pytest.raises((SearchError, ValueError, TypeError)):
+        narrowing(runs)

@@ -23,7 +23,7 @@ from .liberty.tables import CellTables, PinCapacitance, Table, TimingGroup
 from .liberty.writer import write_library
 from .measure import criteria, jobs as measure, plan
 from .measure.logic import evaluate
-from .measure.search import WIDTH_PS
+from .measure.search import WIDTH_PS, narrowing
 from .options import InputError
 from .spice.cache import Cache, file_hash
 from .spice.decks import ABSTOL, TMAX_PS, subckt_ports
@@ -356,7 +356,8 @@ def coverage_lines(cell, cell_tables, planned, sample, arcs, pending_keys):
     for group in absent:
         if sample and group.timing_type in SAMPLE_LEAVES_OUT:
             declared.append(group)
-        elif arcs and (group.pin, group.related_pin, group.timing_type) in planned_arcs:
+        elif arcs and (group.pin, group.related_pin,
+                       plan.MEASURED_AS.get(group.timing_type, group.timing_type)) in planned_arcs:
             unselected.append(group)
         else:
             owed.append(group)
@@ -432,14 +433,18 @@ def percentiles(values):
 
 def per_class(outcomes, kinds):
     """Per job kind: runs simulated, CPU seconds a simulated run and runs per constraint entry, each as median
-    and 95th percentile."""
+    and 95th percentile; and the runs spent narrowing first brackets, as run and as bisection would spend them."""
     found = {}
     for kind in sorted(set(kinds.values())):
         chosen = [outcome for ident, outcome in outcomes.items() if kinds[ident] == kind]
         seconds = [value for outcome in chosen for value in outcome.seconds]
         entries = [len(entry["runs"]) for outcome in chosen for entry in outcome.trace if "bracket" in entry]
+        narrowed = [pair for outcome in chosen for entry in outcome.trace if "bracket" in entry
+                    for pair in [narrowing(entry["runs"])] if pair is not None]
         found[kind] = {"simulated": sum(outcome.simulated for outcome in chosen),
-                       "cpu_s_per_run": percentiles(seconds), "runs_per_entry": percentiles(entries)}
+                       "cpu_s_per_run": percentiles(seconds), "runs_per_entry": percentiles(entries),
+                       "narrowing": {"entries": len(narrowed), "as_run": sum(run for run, _ in narrowed),
+                                     "bisection": sum(halved for _, halved in narrowed)}}
     return found
 
 

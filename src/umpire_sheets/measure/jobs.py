@@ -22,7 +22,10 @@ WINDOW_SHARE = 1.5
 WINDOW_MARGIN_PS = 50.0
 WINDOW_TRIES = 3
 CAPACITANCE_SLEW_PS = 20.0
-CAPACITANCE_GAP_PS = 600.0
+# the quiet time after each capacitance edge: 200 ps, doubled while a pin current has not died away, three runs
+# at most (SDFHx1's SE and SI need more than 200 ps; every other pin of the six cells settles within it)
+CAPACITANCE_GAP_PS = 200.0
+CAPACITANCE_TRIES = 3
 SETTLED_PS = 50.0
 KEPT_SETTLE_PS = 250.0
 SETTLED_SHARE = 0.002
@@ -36,6 +39,10 @@ LAST_STEP = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
 
 class RunFailed(Exception):
     pass
+
+
+class Unsettled(RunFailed):
+    """A pin current that has not died away by the end of its gap."""
 
 
 @dataclass(frozen=True)
@@ -794,17 +801,40 @@ def capacitance(runner, job):
     for done, (levels, start, prelude) in enumerate(states):
         runner.entries = (done, len(states))
         first = Edge(job.pin, 0.0, not start, slew)
-        second = Edge(job.pin, ramp(slew) + CAPACITANCE_GAP_PS, bool(start), slew)
-        drive, _ = place([first, second], levels | {job.pin: start}, prelude)
-        stop = drive.last_end() + CAPACITANCE_GAP_PS
-        key, waves = runner.waves(setup, drive, CONSTRAINT_LOAD_FF, stop)
-        charges = edge_charges(waves["time"], waves[f"v{job.pin.lower()}#branch"], drive.on(job.pin), stop)
-        for edge, charge in zip(drive.on(job.pin)[-2:], charges):
+
+        def run(gap, levels=levels, start=start, prelude=prelude):
+            second = Edge(job.pin, ramp(slew) + gap, bool(start), slew)
+            drive, _ = place([first, second], levels | {job.pin: start}, prelude)
+            stop = drive.last_end() + gap
+            key, waves = runner.waves(setup, drive, CONSTRAINT_LOAD_FF, stop)
+            edges = drive.on(job.pin)
+            return key, lambda: list(zip(edges[-2:], edge_charges(waves["time"], waves[f"v{job.pin.lower()}#branch"],
+                                                                  edges, stop)))
+
+        keys, gap, charges = gapped(run)
+        for edge, charge in charges:
             found[edge.rising].append(abs(charge) / runner.context.vdd * 1e15)
         trace.append({"at": [slew], "state": sorted(levels.items()), "start": start,
-                      "prelude": list(prelude) if prelude else None,
-                      "value": [found[first.rising][-1], found[second.rising][-1]], "runs": [key]})
+                      "prelude": list(prelude) if prelude else None, "gap": gap,
+                      "value": [found[first.rising][-1], found[not first.rising][-1]], "runs": keys})
     return np.array([found[True], found[False]]), None, trace
+
+
+def gapped(run, gap_ps=CAPACITANCE_GAP_PS, tries=CAPACITANCE_TRIES):
+    """Run with the gap, and again with twice the gap while a pin current has not died away, at most tries runs.
+
+    run(gap) returns the run's key and a function that gives its edges' charges or raises Unsettled.
+    """
+    keys = []
+    for attempt in range(tries):
+        gap = gap_ps * 2 ** attempt
+        key, charges = run(gap)
+        keys.append(key)
+        try:
+            return keys, gap, charges()
+        except Unsettled as error:
+            last = error
+    raise RunFailed(f"runs {', '.join(key[:12] for key in keys)}: {last} with a gap of {gap:g} ps")
 
 
 def edge_charges(time, current, edges, stop_ps):
@@ -818,8 +848,10 @@ def edge_charges(time, current, edges, stop_ps):
         charge = -np.trapezoid(current[window], time[window])
         tail = window & (time >= (end - SETTLED_PS) * 1e-12)
         late = -np.trapezoid(current[tail], time[tail])
-        if not charge or abs(late) > SETTLED_SHARE * abs(charge):
-            raise RunFailed(f"the pin current of the {'rising' if edge.rising else 'falling'} edge at {edge.at_ps:.4g} ps "
+        if not charge:
+            raise RunFailed(f"the {'rising' if edge.rising else 'falling'} edge at {edge.at_ps:.4g} ps draws no charge")
+        if abs(late) > SETTLED_SHARE * abs(charge):
+            raise Unsettled(f"the pin current of the {'rising' if edge.rising else 'falling'} edge at {edge.at_ps:.4g} ps "
                             f"has not settled: {abs(late):.3g} C in the last {SETTLED_PS:g} ps of {abs(charge):.3g} C")
         charges.append(charge)
     return charges

@@ -130,6 +130,27 @@ def secant(first, second, reach=SECANT_PS):
     return None
 
 
+def narrowing(runs, width=WIDTH_PS):
+    """The runs an entry spent narrowing its first bracket, and the runs bisection would spend on that bracket
+    (each run halves it until it is narrower than width); None for an entry that never held a bracket.
+
+    runs are the entry's probes in the order they ran, each as (offset, passed, ...).
+    """
+    passes, fails = [], []
+    for count, (offset, passed, *_) in enumerate(runs, start=1):
+        (passes if passed else fails).append(float(offset))
+        if passes and fails:
+            break
+    else:
+        return None
+    bracket, halvings = min(passes) - max(fails), 0
+    if bracket <= 0:
+        raise SearchError(f"a fail at {max(fails):.4g} ps lies above a pass at {min(passes):.4g} ps")
+    while bracket >= width:
+        bracket, halvings = bracket / 2, halvings + 1
+    return len(runs) - count, halvings
+
+
 def _root(fail, passing):
     if fail.margin is not None and passing.margin is not None and passing.margin != fail.margin:
         root = fail.offset - fail.margin * (passing.offset - fail.offset) / (passing.margin - fail.margin)

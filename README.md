@@ -42,7 +42,7 @@ Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. SIGNOFF
 | `umpire-sheets yosys LIB [LIB ...]` | Yosys maps small designs onto the Liberty files |
 | `umpire-sheets kit LIB [LIB ...]` | the errors against the kit's tables by arc class (delay, slew, setup, hold, recovery, removal, pulse width), medians and histograms, read from the reference check of the signoff run that judged exactly these Liberty files (`--report`, default `build/signoff/umpire/report.json`) |
 | `umpire-sheets storage` | write `lib/storage_nodes.toml`, the nets of each cell's cross-coupled loops, which every kept-value check judges |
-| `umpire-sheets bench SUMMARY` | the cost figures of a build from its `CELL.summary.json`: per class, the runs simulated, the CPU seconds a run and the runs a constraint entry (median and 95th percentile); `make bench` builds the sample from an empty cache into `build/bench` and prints them |
+| `umpire-sheets bench SUMMARY` | the cost figures of a build from its `CELL.summary.json`: per class, the runs simulated, the CPU seconds a run and the runs a constraint entry (median and 95th percentile), and the runs an entry spent narrowing its first bracket, as run and as bisection would spend them; `make bench` builds the sample from an empty cache into `build/bench` and prints them |
 | `umpire-sheets abstol` | the study of the decks' current tolerance against ngspice's default on every cell (`doc/abstol.rst`) |
 | `umpire-sheets floating` | the study of a capacitor on SDFHx1's floating nets (`doc/floating.rst`) |
 
