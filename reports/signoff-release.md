@@ -6,31 +6,32 @@ Verdict: SIGNOFF OPEN (signoff 1.6c).
 
 | Liberty | Run id |
 | --- | --- |
-| `lib/TT/DFFASRHQNx1_ASAP7_75t_R.partial.lib` | 94c2d8fc6789 |
-| `lib/TT/DFFHQNx2_ASAP7_75t_R.lib` | 994335a37a61 |
-| `lib/TT/DHLx1_ASAP7_75t_R.lib` | dcaffcf6ccbc |
-| `lib/TT/DLLx1_ASAP7_75t_R.lib` | 562246c3db2d |
-| `lib/TT/ICGx2_ASAP7_75t_R.lib` | 9b6c5332e388 |
+| `lib/TT/DFFASRHQNx1_ASAP7_75t_R.partial.lib` | 963954d63049 |
+| `lib/TT/DFFHQNx2_ASAP7_75t_R.lib` | 590ac7359091 |
+| `lib/TT/SDFHx1_ASAP7_75t_R.lib` | bf84ad7c98e6 |
+| `lib/TT/DHLx1_ASAP7_75t_R.lib` | b48bf4519c4b |
+| `lib/TT/DLLx1_ASAP7_75t_R.lib` | c16f5d477d3d |
+| `lib/TT/ICGx2_ASAP7_75t_R.lib` | 245a1bd74055 |
 
 | Check | Status | Items passed | Seconds |
 | --- | --- | --- | --- |
 | lock | pass | 2 of 2 | 0 |
-| logic | pass | 5 of 5 | 11 |
-| liberty | open | 19 of 22 | 2 |
-| arcs | pass | 240 of 240 | 25 |
-| reference | pass | 1 of 1 | 5 |
-| spec | n/a | 0 of 0 | 0 |
+| logic | pass | 6 of 6 | 49 |
+| liberty | open | 22 of 24 | 2 |
+| arcs | open | 325 of 326 | 75 |
+| reference | pass | 1 of 1 | 8 |
+| spec | n/a | none judged (the configuration has no [[spec]] row or [[bench]]) | 0 |
 | rebuilt | pass | 1 of 1 | 0 |
-| goals | n/a | 0 of 0 | 0 |
-| faults | pass | 6 of 6 | 462 |
+| goals | n/a | none judged (no [[goal]] has a bound) | 0 |
+| faults | pass | 8 of 8 | 826 |
 
 | Check | Item | Status | Text |
 | --- | --- | --- | --- |
-| liberty | SDFHx1_ASAP7_75t_R/tt/present | fail, on signoff/pending | SDFHx1_ASAP7_75t_R is not in the lib of corner tt |
 | liberty | ss/present | fail, on signoff/pending | corner ss has no lib, so nothing is judged at it |
 | liberty | ff/present | fail, on signoff/pending | corner ff has no lib, so nothing is judged at it |
+| arcs | SDFHx1_ASAP7_75t_R/tt/setup/CLK-D@(!SE&!SI)/fall | fail, on signoff/pending | the table gives 33.03 ps at slews CLK 5 ps, D 160 ps; in ngspice the cell still fails at 35.03 ps, from CLK=0 D=1 SE=0 SI=0 QN=0 |
 
 | Figure | Value |
 | --- | --- |
-| kit_median_error_tt_constraints_pct | 10.835367232645932 |
-| kit_median_error_tt_plain_pct | 3.6161890975957913 |
+| kit_median_error_tt_constraints_pct | 21.69713474136432 |
+| kit_median_error_tt_plain_pct | 3.729911029082649 |
