@@ -356,3 +356,113 @@ The sample's figures from its summary (``umpire-sheets bench``, first run), agai
      -
 
 Before these changes the sample took 2,441 runs with 4 runs an entry on the median (run ``dbb963f90d68``), and the first release measured 0.45 CPU-s a constraint run and 1.6 CPU-s a delay run on average. A recovery table built alone on one core takes 175 runs at 0.36 CPU-s on the median, against 200 runs before, so the per-run figures above carry the load of the runs beside them. The 0.3 CPU-s target, the 9 min sample and the 30 min CI are not met and stand on ``signoff/pending``.
+
+
+Cost after the capacitance gap
+------------------------------
+
+Version 0.5.1 measures pin capacitance with a 200 ps gap that doubles only while a pin current flows, and every summary carries the narrowing runs of each class (``doc/method.rst``, Capacitance and Search). Two ``.ci/run`` of commit ``6e9cbf1`` on clean clones with an empty HOME, under ``taskset -c 0,1`` and ``taskset -c 2,3``, ran side by side with a 4-worker build of SDFHx1's refinement searches on cores 4 to 7, so each measures 2 cores of a loaded machine, as the two runs of ``92f0295`` above did beside a third CI. Both were green and ended SIGNOFF OPEN with ``arcs`` 317 of 318 and the eight faults caught.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - First run, min
+     - Second run, min
+     - Runs of ``92f0295``, min
+   * - install and tests (1,144 tests, 1 listed miss, pytest-xdist on 2 workers)
+     - 6.4
+     - 6.4
+     - 7.1, 6.8
+   * - sample (2,293 runs, run ``5c01c94e3216``)
+     - 17.4
+     - 17.6
+     - 17.9, 17.5
+   * - gates
+     - 8.9
+     - 8.8
+     - 7.7, 7.4
+   * - signoff, with its eight faults (910 s and 922 s)
+     - 17.0
+     - 17.2
+     - 15.2, 16.0
+   * - all
+     - 49.6
+     - 50.0
+     - 48.0, 47.7
+
+The sample's figures from its summary (``umpire-sheets bench``, as ``.ci/run`` printed them in the first and second run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class
+     - Runs
+     - CPU-s a run, median and 95th percentile
+     - Runs an entry, median and 95th percentile
+     - Narrowing runs an entry, as run and by bisection
+   * - recovery
+     - 344
+     - 0.51, 1.07; 0.53, 0.97
+     - 3, 7
+     - 0.44, 0.69
+   * - removal
+     - 451
+     - 0.64, 2.43; 0.65, 2.50
+     - 3, 6
+     - 0.55, 0.87
+   * - pulse
+     - 536
+     - 0.69, 1.70; 0.64, 1.59
+     - 5, 12.05
+     - 1.80, 2.31
+   * - delay
+     - 882
+     - 0.86, 2.10; 0.90, 2.11
+     -
+     -
+   * - capacitance
+     - 80
+     - 0.96, 1.11; 0.96, 1.16
+     -
+     -
+
+A capacitance run costs 0.96 CPU-s against 2.18 before, which saves about 80 times 1.2 CPU-s, 1.6 CPU-min, a sample. The other classes moved up or down by as much as a quarter between the two pairs of runs, with the same runs and decks, because the load beside them differed; the stage times carry the same load, so the saving does not show in them. Narrowing by regula falsi costs fewer runs than bisection would in every class of the sample, so removal keeps it. The 0.3 CPU-s target, the 9 min sample and the 30 min CI are not met and stand on ``signoff/pending``.
+
+The release run of signoff on the six libraries of version 0.5.1 (``make release-signoff``, ``reports/signoff-release.md``) ended SIGNOFF OPEN: ``arcs`` 325 of 326, open only on the pending SDFHx1 setup, ``liberty`` open only on the SS and FF corners, ``logic`` 6 of 6 and the eight faults caught in 826 s on 4 workers. ``umpire-sheets kit`` on its report (SHA-256 ``2b37636a6278``) gives, over the six cells (delays and slews in per cent, constraints in ps, the sign being this library less the kit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class
+     - Entries
+     - Median size
+     - Median error
+   * - delay
+     - 2,597
+     - 4.15 %
+     - +4.15 %
+   * - slew
+     - 2,597
+     - 3.09 %
+     - +3.05 %
+   * - setup
+     - 1,764
+     - 3.25 ps
+     - -0.06 ps
+   * - hold
+     - 1,764
+     - 8.62 ps
+     - +8.48 ps
+   * - recovery
+     - 196
+     - 3.05 ps
+     - -2.94 ps
+   * - removal
+     - 196
+     - 12.80 ps
+     - +12.80 ps
+   * - pulse width
+     - 350
+     - 1.05 ps
+     - -0.39 ps

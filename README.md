@@ -8,7 +8,7 @@ On a fresh machine with the kit installed (`$PDK_ROOT`, `$FLOW_HOME`), one comma
 
     make sample
 
-The sample is 2,293 runs (run `73a648e05b62`). It took 302 s on 8 cores in the CI run of commit `83340a2`, and 17.9 and 17.5 min on 2 cores in the two CI runs of commit `92f0295`, which shared the machine with a third.
+The sample is 2,293 runs (run `5c01c94e3216`). It took 17.4 and 17.6 min on 2 cores in the two CI runs of commit `6e9cbf1`, which shared the machine with a 4-worker build.
 
 One more command installs and runs the tests, spread over the cores with pytest-xdist (`JOBS=N` to set the count):
 
