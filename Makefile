@@ -50,10 +50,11 @@ bench: install
 grids:
 	$(UMPIRE) grids --corners TT --out lib/grids.toml
 
-# the sample is rebuilt as well, so that the committed sample stays on the committed grids
+# the sample is rebuilt as well, so that the committed sample stays on the committed grids; only the pulse-width
+# template is refined, since the refined constraint template would take CI past its bound (signoff/pending)
 release: install
 	$(UMPIRE) char --corner TT --cells lib/cells.txt --out build/lib --jobs $(JOBS)
-	$(UMPIRE) refine --corner TT --cells lib/cells.txt --lib build/lib --jobs $(JOBS)
+	$(UMPIRE) refine --corner TT --cells lib/cells.txt --lib build/lib --jobs $(JOBS) --template mpw_constraint_template_7x7
 	$(UMPIRE) char --corner TT --cells lib/cells.txt --out build/lib --jobs $(JOBS)
 	$(UMPIRE) char --sample --jobs $(JOBS)
 	cp $(RELEASE_LIBS) $(SAMPLE) lib/TT/

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's review table. Rows 1 to 11 are the findings of the design review of the architecture, each with what the project does about it and the test or run that covers it. Rows 12 to 14 were found while the first cell was built. Rows 15 to 18 are the cases of a second reading of the architecture, found without simulation. Rows 19 to 22 are the faults that a review of the landed sample (run ``8261ae50583f``) found in the method, and rows R1 to R5 are the findings of the review of the change that repairs them. Rows 23 to 29 are the faults that a probe of the landed tree, used as a new user would, found in the gates, the file names, interrupts and input handling, and rows R6 to R8 are the findings of the review of their repair. Rows R9 to R15 are the findings of the review of the change that adds the five other cells (the cell classes, the stored-state preludes and the per-cell load index), made with the requirements, the architecture and the built tree, and each checked by a run or by reading as it says. Rows 30 to 32 are the faults of kept values judged on the output alone, of captures accepted while the output hangs and of SDFHx1's floating nets, found in the committed libraries of ``deffbd0``, and rows K1 and K2 are the traps of the new rule that the review of that change to the architecture found. Rows R20 to R34 are the findings of building that change, of the review of the built change made with the issue, the architecture and the tree, of its abstol study and of its runs of signoff, each checked by a run or by reading as it says. Rows R35 to R57 are the findings of the three repairs that followed: three outcomes for every gate, the cost measurement of the architecture (section Budgets), and probes of every command with bad input. Rows R58 to R60 are the findings of the last two levers of that cost measurement. A row whose part is not built yet says so and stands on ``signoff/pending``.
+This is the project's review table. Rows 1 to 11 are the findings of the design review of the architecture, each with what the project does about it and the test or run that covers it. Rows 12 to 14 were found while the first cell was built. Rows 15 to 18 are the cases of a second reading of the architecture, found without simulation. Rows 19 to 22 are the faults that a review of the landed sample (run ``8261ae50583f``) found in the method, and rows R1 to R5 are the findings of the review of the change that repairs them. Rows 23 to 29 are the faults that a probe of the landed tree, used as a new user would, found in the gates, the file names, interrupts and input handling, and rows R6 to R8 are the findings of the review of their repair. Rows R9 to R15 are the findings of the review of the change that adds the five other cells (the cell classes, the stored-state preludes and the per-cell load index), made with the requirements, the architecture and the built tree, and each checked by a run or by reading as it says. Rows 30 to 32 are the faults of kept values judged on the output alone, of captures accepted while the output hangs and of SDFHx1's floating nets, found in the committed libraries of ``deffbd0``, and rows K1 and K2 are the traps of the new rule that the review of that change to the architecture found. Rows R20 to R34 are the findings of building that change, of the review of the built change made with the issue, the architecture and the tree, of its abstol study and of its runs of signoff, each checked by a run or by reading as it says. Rows R35 to R57 are the findings of the three repairs that followed: three outcomes for every gate, the cost measurement of the architecture (section Budgets), and probes of every command with bad input. Rows R58 to R60 are the findings of the last two levers of that cost measurement. Rows R61 to R63 were found by the first refinement searches of the release (``make release``). A row whose part is not built yet says so and stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -482,3 +482,18 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
      - low
      - The comparison takes a group's timing type as it is measured, so such a group is named as not selected by ``--arcs``.
      - ``tests/test_arcs.py::test_a_narrowed_build_names_an_unselected_one_edge_combinational_group_as_unselected``
+   * - R61
+     - A disabled clock gate's kept value was judged up to the clock's falling 50 % crossing, while the architecture (section Measurements) ends the check window before any later clock edge reopens a latch, and ICGx2's latch reopens as the clock falls. Off the grid, at a clock slew of 7.5 ps, the falling ramp kicks the latch node ``n_m3_d`` to -0.073 V before its 50 % crossing, 10.5 % of the supply from the parked run's prediction, so SE's disabled setup at (120 ps, 7.5 ps) failed at every offset up to 99 ns and the refinement searches of ICGx2 ran on with ever longer windows. Found by the refinement searches of the six cells of version 0.5.1.
+     - high
+     - The clock gate's window ends where the clock's falling ramp starts, for the kept values and the captures alike. ICGx2 rebuilt: only the four disabled setup and hold tables and their unconditional worst move, by -0.58 to +0.45 ps (ENA's disabled hold rise at (80 ps, 5 ps) the most, -27.677 to -28.256 ps), and no delay, capture, pulse width or capacitance moves (run ``245a1bd74055`` of version 0.5.1 against the same code with the new window).
+     - ``tests/test_class_runs.py::test_gate_disabled_setup_is_judged_before_the_clock_falls`` (fails with the window to the 50 % crossing), the ICGx2 library of version 0.5.2
+   * - R62
+     - ``umpire-sheets refine`` wrote the grid file back without its cells sections, so the first refinement dropped DFFHQNx2's and ICGx2's own delay loads (1.44 to 92.16 fF), and every later build of those cells would have used the template's loads. Found by the same searches.
+     - high
+     - The cells sections are read before any search and written back as they were.
+     - ``tests/test_refine.py::test_command_keeps_the_cells_own_index_values`` (fails without the fix)
+   * - R63
+     - The refinement of the architecture (section Grid) cannot be applied within CI's bound. Its 2,799 direct searches on the six cells of version 0.5.1 miss the 1 ps limit in 11 of the 12 intervals of the shared constraint template and 3 of the 9 of the pulse template, by 1.05 to 4.33 ps, so the constraint template would grow from 7 by 7 to 13 by 12 points and the pulse template from 10 to 13. The sample searches the same committed grid, so its recovery and removal tables would grow from 196 to 624 entries and the sample from 2,293 to about 4,200 runs, about 32 min on 2 cores at the measured 2,293 runs in 17.5 min, which takes ``.ci/run`` from 50 min to about 65 min against its 60 min bound, before the fault builds that read those tables grow too. DFFASRHQNx1 refined on its own misses still gains 7 constraint points and 2 pulse points. Found by running the refinement.
+     - high
+     - For the constraint template, none in this change: its grid is left as it was and its refinement stands on ``signoff/pending`` with these figures. The pulse template's refinement is applied (30, 57.5 and 70 ps), which adds 24 entries to the sample; ``umpire-sheets refine`` takes ``--template`` to refine one template. The design has to choose between a grid per table (Liberty allows an index in each table), a sample on a grid of its own, or a second look at the 1 ps limit next to the 0.5 ps bracket, which lets a table entry and a direct search each sit up to 0.5 ps on the passing side.
+     - the refinement report in ``doc/figures.rst`` (section Release refinement: the pulse grid refined, the constraint grid not); ``tests/test_refine.py::test_command_refines_only_the_named_template``

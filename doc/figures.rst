@@ -466,3 +466,69 @@ The release run of signoff on the six libraries of version 0.5.1 (``make release
      - 350
      - 1.05 ps
      - -0.39 ps
+
+
+Release refinement: the pulse grid refined, the constraint grid not
+-------------------------------------------------------------------
+
+``umpire-sheets refine --corner TT --cells lib/cells.txt`` ran on the six libraries of version 0.5.1, with ICGx2 rebuilt on the window of review row R61. It made 2,799 direct searches, one at the centre of every grid cell of every constraint and pulse-width table (DFFASRHQNx1 432, DFFHQNx2 252, SDFHx1 1,440, DHLx1 162, DLLx1 162, ICGx2 351), each compared with the bilinear interpolation of the written table there. Its report gives the worst miss of each interval over every table of a template:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Template, axis
+     - Interval, ps
+     - Worst miss, ps
+     - Where
+   * - constraint, index_1
+     - 5-10, 10-20, 20-40, 40-80, 80-160, 160-320
+     - 1.19, 1.37, 1.19, 1.88, 1.49, 1.65
+     - SDFHx1 SI and SE setups, ICGx2 SE disabled setup
+   * - constraint, index_2
+     - 5-10, 10-20, 20-40, 40-80, 80-160, 160-320
+     - 1.10, 1.19, 0.96, 1.37, 1.88, 1.65
+     - SDFHx1 SE hold and setup, ICGx2 ENA disabled hold (20-40), ICGx2 SE disabled setup
+   * - pulse width, index_1
+     - 20-40, 55-60, 60-80
+     - 4.33, 1.05, 1.60
+     - ICGx2 disabled CLK low pulse at 30 ps, DFFASRHQNx1 CLK high pulse at 57.5 ps and SETN pulse at 70 ps
+
+The other six intervals of the pulse template miss by 0.92 ps or less. With the 1 ps limit the constraint template would gain 11 points (7 by 7 to 13 by 12) and the pulse template 3 (10 to 13), in one release run of the two allowed. Refined on each cell's own misses, DFFASRHQNx1 gains 7 constraint and 2 pulse points, DFFHQNx2 3 and 1, SDFHx1 11 and 1, DHLx1 none and 1, DLLx1 2 and 1, ICGx2 10 and 1.
+
+The sample searches the committed grid, so with the constraint template refined its four recovery and removal tables would grow from 196 to 624 entries. With its runs scaled by its entries (795 recovery and removal runs now) and its measured 2,293 runs in 17.5 min on 2 cores, it would take about 4,200 runs and 32 min, and ``.ci/run`` about 65 min against its 60 min bound. The constraint template is therefore left as it was, and its refinement stands on ``signoff/pending`` (review row R63). The pulse template's refinement costs little and is applied: ``umpire-sheets refine --template mpw_constraint_template_7x7`` wrote 30, 57.5 and 70 ps into ``lib/grids.toml``, the six cells and the sample were rebuilt on it as version 0.5.2, and the sample's eight pulse tables grew from 80 to 104 entries. Without the 30 ps point, the release's unseen points found DFFHQNx2's CLK low pulse with D high at 30 ps 2.48 ps over the table (32.477 against 30.000 ps, where the table joins two floored entries), past the 2 ps limit. The same run found rows R61 and R62.
+
+The six cells of version 0.5.2 were built with ``umpire-sheets char --corner TT --cells lib/cells.txt --jobs 8`` on this grid, from a cache that held the constraint runs of a build on the old pulse grid, and the sample twin from the same cache:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Library
+     - Run
+     - Runs
+   * - DFFASRHQNx1, partial
+     - ``6f002a56e159``
+     - 3,589
+   * - DFFHQNx2
+     - ``3fbe450b5489``
+     - 1,703
+   * - SDFHx1
+     - ``ea8570c98d55``
+     - 8,877
+   * - DHLx1
+     - ``59bc19c1afd5``
+     - 1,301
+   * - DLLx1
+     - ``5e2c3e29768b``
+     - 1,287
+   * - ICGx2
+     - ``41b263652c3a``
+     - 2,531
+   * - sample twin
+     - ``08e0bdad7e70``
+     - 2,373
+
+Against version 0.5.1 (``read_tables`` over every table of the seven files): every delay, slew, capacitance and constraint table is the same, but ICGx2's four disabled setup and hold tables and their unconditional worst (row R61, -0.58 to +0.45 ps); the pulse tables gained 30, 57.5 and 70 ps, and at their old points they move by at most 0.35 ps (DFFASRHQNx1's SETN low pulse), within the 0.5 ps bracket, because each entry's search starts from a prediction made from the entries finished before it. The sample's pulse tables take 616 runs against 536, at 4 runs an entry on the median against 5.
+
+The release's unseen points (``make release-unseen JOBS=4`` on the seven committed files of version 0.5.2, 902 s) give 425 comparisons, all within 2 ps: DFFASRHQNx1 122, DFFHQNx2 53, SDFHx1 116, DHLx1 32, DLLx1 32 and ICGx2 70. The largest errors per cell (the table less the direct search) are 1.23 ps (DFFASRHQNx1, SETN low pulse with CLK high at 65 ps), 1.42 ps (DFFHQNx2, CLK low pulse with D low at 35 ps), 1.38 ps (SDFHx1, CLK high pulse at 35 ps), 1.34 ps (DHLx1, CLK high pulse with D low at 35 ps), 1.29 ps (DLLx1, CLK low pulse with D high at 35 ps) and -1.45 ps (ICGx2, SE's disabled setup rise at (240, 200) ps, the one of them on the optimistic side). The pulse entries at 35 ps lie in the new interval from 30 to 40 ps, where the floor begins.
+
+The release run of signoff on these libraries (``make release-signoff``, ``reports/signoff-release.md``, report SHA-256 ``1a22979c90e7``) ended SIGNOFF OPEN: ``arcs`` 325 of 326, open only on the pending SDFHx1 setup; ``liberty`` open only on the SS and FF corners; ``logic`` 6 of 6; ``rebuilt`` 1 of 1; and the eight faults caught in 717 s. ``umpire-sheets kit`` on its report gives the same figures as for version 0.5.1 above for every class but the pulse widths, which now count 455 entries with a median size of 0.83 ps and a median error of -0.41 ps.

@@ -71,13 +71,13 @@ Criteria
      - a kept value, with the storage nodes judged from the start of D's change
    * - clock-gate setup and hold, enabled
      - GCLK rises with CLK and stays high until CLK falls
-     - a capture, timed from the CLK rise, on the waveform up to CLK's falling 50 % crossing
+     - a capture, timed from the CLK rise, on the waveform up to the start of CLK's falling ramp
    * - clock-gate hold, disabled
      - GCLK stays low
-     - a kept value on the waveform up to CLK's falling 50 % crossing, with the storage nodes judged from the start of the enable's change
+     - a kept value on the waveform up to the start of CLK's falling ramp, with the storage nodes judged from the start of the enable's change
    * - clock-gate setup, disabled
      - GCLK stays low, and the latch has taken the off value when it closes
-     - a kept value on the waveform up to CLK's falling 50 % crossing, with the storage nodes judged from 1.1 times the enabled CLK to GCLK delay after CLK's rising 50 % crossing
+     - a kept value on the waveform up to the start of CLK's falling ramp, with the storage nodes judged from 1.1 times the enabled CLK to GCLK delay after CLK's rising 50 % crossing
    * - latch pulse (the open phase)
      - Q takes the new D
      - a capture, timed from the opening edge, and Q holds after the latch closes
@@ -169,7 +169,7 @@ The build compares the kit cell's timing groups (pin, related pin, timing type a
 
 A library is written as ``CELL.lib`` only when it holds every kit timing group of the cell. A build without ``--sample`` that lacks any group is written as ``CELL.partial.lib``, the sample as ``CELL.sample.lib``, and an ``--arcs`` build as ``CELL.arcs.lib`` or ``CELL.sample.arcs.lib``, so a narrowed build never replaces a whole one. The header of each names the groups it lacks.
 
-The index values come from ``lib/grids.toml``, written from the kit templates by ``umpire-sheets grids``, with 50, 55 and 60 ps added to the pulse-width grid where the floor begins (55 ps for DFFHQNx2's clock high pulse). Every build searches exactly the committed points. A table is one job, so the written values do not depend on the worker count. Every entry is traced in ``CELL.trace.json`` beside the Liberty in the build folder, with its bracket, root estimate, and the deck hash of each run; ``umpire-sheets trace`` prints them.
+The index values come from ``lib/grids.toml``, written from the kit templates by ``umpire-sheets grids``, with 50, 55 and 60 ps added to the pulse-width grid where the floor begins (55 ps for DFFHQNx2's clock high pulse). The release refinement (``umpire-sheets refine --template mpw_constraint_template_7x7``) added 30, 57.5 and 70 ps to the pulse-width grid, where interpolation missed a direct search by 4.33, 1.05 and 1.60 ps; the constraint grid is not refined (``doc/figures.rst``, section Release refinement, measured and not applied). Every build searches exactly the committed points. A table is one job, so the written values do not depend on the worker count. Every entry is traced in ``CELL.trace.json`` beside the Liberty in the build folder, with its bracket, root estimate, and the deck hash of each run; ``umpire-sheets trace`` prints them.
 
 Grid refinement
 ---------------
@@ -199,7 +199,7 @@ Accuracy gates and second computations
    * - kit median of delays and slews
      - signoff's ``reference`` check
      - ``signoff run signoff/umpire.toml``
-   * - unseen points: a direct search at (15, 30) ps and (240, 200) ps of every constraint table, and at 15, 45, 52.5, 57.5, 70 and 240 ps of every pulse table and at the centre of each interval of that table in which the written value goes from the tolerance to the floor (a pulse compared as the larger of its direct tolerance and the slew); the unconditional table against the largest of its ``when`` states
+   * - unseen points: a direct search at (15, 30) ps and (240, 200) ps of every constraint table, and at 15, 45, 52.5, 56.25, 58.75, 65 and 240 ps of every pulse table and at the centre of each interval of that table in which the written value goes from the tolerance to the floor (a pulse compared as the larger of its direct tolerance and the slew); the unconditional table against the largest of its ``when`` states
      - 2 ps from the Liberty interpolation; a planned table that the Liberty lacks is undecided by name
      - ``umpire-sheets unseen``
    * - timed paths on one netlist: CLK to QN into another flop's D, RESETN to QN with CLK high (max) and with CLK low (min), the port clock through the enabled ICGx2 into a flop's CLK and on to its QN (propagated clock), and DHLx1 CLK to Q at the opening edge and D to Q while open. OpenSTA reports the latch's D to Q as a path that starts at the latch with the D arrival as time given to the startpoint, so that delay is read from the latch/D point.

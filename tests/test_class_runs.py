@@ -126,6 +126,38 @@ def test_gate_disabled_hold_keeps_a_picosecond_of_margin():
     assert peak < 0.1, f"written {value:.3f} ps, and GCLK reaches {100 * peak:.1f} % of the supply at {value - 1.0:.3f} ps"
 
 
+
+def _gate_setup_long_before(short, ident, offset, constrained, related):
+    """Whether a clock-gate trial passes, where the check's window ends against the clock's falling ramp, and
+    the largest departure of a storage node from the parked run's prediction over the first half of that ramp,
+    a share of the supply."""
+    setting, runner = _runner(short)
+    job = dataclasses.replace(_job(setting, short, ident), index=((constrained,), (related,)))
+    test = jobs.TESTS[job.kind](runner, job)
+    probe, drive, waves = test.trial(offset, constrained, related)
+    time = waves["time"]
+    closing = next(edge for edge in drive.edges[-test.events:] if edge.pin == "CLK" and not edge.rising)
+    clock_s = test.related_s(drive)
+    start = clock_s + 1.1 * test.enabled(related) * 1e-12
+    predicted, _ = jobs._predicted(test.kept_reference(constrained, related), time, clock_s,
+                                   test.own_edge(drive).start * 1e-12, start)
+    ramp = (time > closing.start * 1e-12) & (time <= closing.at_ps * 1e-12)
+    nodes = runner.nodes(test.setup, waves)
+    kick = max(float(abs(nodes[name][ramp] - predicted[name][ramp]).max()) for name in nodes) / runner.context.vdd
+    last = float(time[test.window(drive, time)][-1])
+    return probe.passed, kick, last, closing.start * 1e-12
+
+
+def test_gate_disabled_setup_is_judged_before_the_clock_falls():
+    # row R61: with the window up to the falling clock's 50 % crossing, this setup failed at every offset up to
+    # 99 ns on n_m3_d's 10.5 % kick from that ramp, and the refinement search stepped outward without end
+    passed, kick, last, closing = in_child(_gate_setup_long_before, "ICGx2", "SE/setup_rising/!ENA/fall_constraint",
+                                           200.0, 120.0, 7.5)
+    assert last <= closing
+    assert kick > 0.1, f"the falling clock moves a latch node {100 * kick:.1f} % of the supply before its 50 % crossing"
+    assert passed
+
+
 # listed misses: each fails today and is named in doc/design_review.rst
 
 

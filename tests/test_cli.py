@@ -9,6 +9,7 @@ import pytest
 from umpire_sheets import char, cli, floating, solver, study
 from umpire_sheets.gates import sweep, timed_paths, unseen
 from umpire_sheets.options import jobs
+from umpire_sheets.liberty.grids import load as load_grids
 from umpire_sheets.spice.cache import Cache, CacheError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -409,7 +410,10 @@ def test_trace_of_a_committed_sample_entry_rebuilds_its_table(tmp_path, capsys):
     assert cli.main(argv) == 0
     shown = capsys.readouterr().out.splitlines()
     assert f"{tmp_path / 'rebuilt' / 'TT' / 'DFFASRHQNx1_ASAP7_75t_R.sample.arcs.trace.json'}: {table}" in shown
-    assert sum(line.startswith("  at [") and "bracket [" in line for line in shown) == 10
+    # one traced entry for each slew of the committed pulse grid
+    slews = load_grids("lib/grids.toml", "TT")["mpw_constraint_template_7x7"][0]
+    assert len(slews) == 13
+    assert sum(line.startswith("  at [") and "bracket [" in line for line in shown) == len(slews)
     assert shown[-1] == f"trace: the rebuilt tables equal {committed}"
 
     # a committed value the rebuild does not give fails

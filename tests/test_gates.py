@@ -72,9 +72,9 @@ def test_unseen_pulse_points_below_and_at_the_floor_interval():
     slews = [point[0] for point in unseen.POINTS_1D]
     # the lowest floored entry of the sample is at 40 ps, so 15 ps is measured, never floored
     assert slews[0] < 40.0
-    # 45, 52.5 and 57.5 ps are the centres of the grid's intervals from 40 to 60 ps
+    # 45, 52.5, 56.25 and 58.75 ps are the centres of the grid's intervals from 40 to 60 ps
     centres = {(low + high) / 2 for low, high in zip(pulse, pulse[1:]) if 40.0 <= low < 60.0}
-    assert centres == {45.0, 52.5, 57.5} <= set(slews)
+    assert centres == {45.0, 52.5, 56.25, 58.75} <= set(slews)
 
 
 @pytest.mark.parametrize("path, cell", [("tests/cases/reader/missing.lib", CELL), ("tests/cases/reader/truncated.lib", CELL),

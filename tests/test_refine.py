@@ -346,6 +346,48 @@ def test_command_refines_the_template_that_misses(built, monkeypatch, capsys):
     assert "constraint_template_7x7 index_1: 1 of 6 intervals miss; gained 30; refused none; refined 1 of 2 times" in shown
 
 
+
+def test_command_keeps_the_cells_own_index_values(built, monkeypatch):
+    # row R62: the first release refinement wrote the grid file without its cells sections, which dropped the
+    # x2 cells' own loads
+    found = grids.read(built / "grids.toml")
+    cells = grids.read_cells(ROOT / "lib" / "grids.toml")
+    assert cells["TT"], "the committed grid file holds cells sections"
+    (built / "grids.toml").write_text(grids.render(found, cells))
+    monkeypatch.setattr(char, "execute", faking({(RECOVERY, (30.0, 240.0)): 1.5}))
+    assert cli.main(arguments(built)) == 0
+    assert grids.read_cells(built / "grids.toml") == cells
+    assert grids.read(built / "grids.toml")["TT"]["constraint_template_7x7"].refined == (1, 1)
+
+
+PULSE = "CLK/min_pulse_width/rise_constraint/(D * RESETN * SETN)"
+
+
+def test_command_refines_only_the_named_template(built, monkeypatch, capsys):
+    before = grids.read(built / "grids.toml")["TT"]
+    slews = before["mpw_constraint_template_7x7"].index[0]
+    centre = (slews[2] + slews[3]) / 2
+    searched = []
+
+    def execute(context, jobs, cache, workers):
+        searched.extend(job.template for job in jobs)
+        return faking({(RECOVERY, (30.0, 240.0)): 1.5, (PULSE, (centre,)): 1.5})(context, jobs, cache, workers)
+    monkeypatch.setattr(char, "execute", execute)
+    assert cli.main(arguments(built) + ["--template", "mpw_constraint_template_7x7"]) == 0
+
+    after = grids.read(built / "grids.toml")["TT"]
+    assert set(searched) == {"mpw_constraint_template_7x7"}
+    assert after["constraint_template_7x7"] == before["constraint_template_7x7"]
+    assert after["mpw_constraint_template_7x7"].index == (tuple(sorted(slews + (centre,))),)
+    assert after["mpw_constraint_template_7x7"].refined == (1,)
+    assert "constraint_template_7x7 index_1" not in capsys.readouterr().out.replace("mpw_constraint_template_7x7", "")
+
+
+def test_command_refuses_an_unknown_template_before_any_search(built, monkeypatch, capsys):
+    monkeypatch.setattr(char, "execute", lambda *arguments: pytest.fail("searched"))
+    line = one_error(capsys, arguments(built) + ["--template", "nokit_template"])
+    assert "no template nokit_template at TT" in line
+
 def test_command_without_misses_keeps_the_grid(built, monkeypatch):
     before = grids.read(built / "grids.toml")
     monkeypatch.setattr(char, "execute", faking())
@@ -415,9 +457,9 @@ def test_partial_liberty_is_read(built, monkeypatch, capsys):
 
 def test_jobs_reach_the_search(monkeypatch):
     found = {}
-    monkeypatch.setattr(release, "refine", lambda corner, cells, lib, count, grids_path: found.update(jobs=count))
+    monkeypatch.setattr(release, "refine", lambda corner, cells, lib, count, grids_path, templates: found.update(jobs=count, templates=templates))
     assert cli.main(["refine", "--cells", str(CELLS), "--jobs", "3"]) == 0
-    assert found == {"jobs": 3}
+    assert found == {"jobs": 3, "templates": None}
 
 
 @pytest.mark.parametrize("value", ["0", "three"])

@@ -76,7 +76,8 @@ def command_storage(options):
 def command_refine(options):
     from . import char, release
 
-    return release.refine(options.corner, char.read_cells(options.cells), options.lib, options.jobs, options.grids)
+    return release.refine(options.corner, char.read_cells(options.cells), options.lib, options.jobs, options.grids,
+                          options.template)
 
 
 def bracket(found):
@@ -241,6 +242,8 @@ def command_parser():
     refine.add_argument("--lib", default="build/lib", help="folder of the built Liberty, by corner")
     add_jobs(refine)
     refine.add_argument("--grids", default="lib/grids.toml")
+    refine.add_argument("--template", action="append", metavar="NAME",
+                        help="search and refine only this template, again for more (default: every constraint template)")
     refine.set_defaults(run=command_refine)
 
     trace = commands.add_parser("trace", help="print the runs behind the tables whose name is ID, or matches it as a glob")

@@ -107,11 +107,18 @@ def report_rows(template, index, worst, result):
     return rows
 
 
-def refine(corner_name, cells, lib, workers, grids_path=char.GRIDS):
+def refine(corner_name, cells, lib, workers, grids_path=char.GRIDS, templates=None):
+    """Search the centres of every constraint table of the cells, or only of the tables on the named templates,
+    and add the midpoints that the release's limit asks for to those templates."""
     setting = char.Setting(corner_name, cells, grids_path=grids_path)
     corner = setting.corner.name
     folder = Path(lib) / corner
     everything = grid_file.read(grids_path)
+    unknown = sorted(set(templates or ()) - set(everything.get(corner, {})))
+    if unknown:
+        raise InputError(f"{grids_path}: no template {', '.join(unknown)} at {corner}")
+    # the cells' own index values are written back as they were read
+    own = grid_file.read_cells(grids_path)
 
     # every Liberty and table before the first run
     work = []
@@ -119,6 +126,9 @@ def refine(corner_name, cells, lib, workers, grids_path=char.GRIDS):
         path = folder / f"{name}.lib"
         tables = liberty_tables(path, name)
         jobs, planned = planned_tables(setting.library.cells[name], setting.grids, tables, path, grids_path)
+        if templates:
+            jobs = [job for job in jobs if job.template in templates]
+            planned = {key: found for key, found in planned.items() if found[0].template in templates}
         work.append((name, tables, planned, direct_jobs(jobs, tables)))
     if not any(direct for *_, direct in work):
         raise InputError(f"no constraint table with an interval to refine in {', '.join(cells)}")
@@ -161,7 +171,7 @@ def refine(corner_name, cells, lib, workers, grids_path=char.GRIDS):
 
     report = write_rows(folder / "refine.csv", rows)
     try:
-        Path(grids_path).write_text(grid_file.render(everything))
+        Path(grids_path).write_text(grid_file.render(everything, own))
     except OSError as error:
         raise InputError(f"{grids_path}: cannot write the grid file ({error.strerror})") from None
 

@@ -13,11 +13,12 @@ from ..spice.cache import Cache
 from . import verdict
 
 LIMIT_PS = 2.0
-# the last point of each sits in the last interval of every axis; 15 ps lies below every pulse floor, 45, 52.5
-# and 57.5 ps are the centres of the intervals in which the floor begins for the clock's high pulse and SETN low,
-# and 70 ps lies above them
+# the last point of each sits in the last interval of every axis; 15 ps lies below every pulse floor, 45, 52.5,
+# 56.25 and 58.75 ps are the centres of the intervals from 40 to 60 ps, in which the floor begins for the clock's
+# high pulse and SETN low, and 65 ps lies above them; none is a point of the pulse grid, to which the release
+# refinement added 30, 57.5 and 70 ps
 POINTS_2D = ((15.0, 30.0), (240.0, 200.0))
-POINTS_1D = ((15.0,), (45.0,), (52.5,), (57.5,), (70.0,), (240.0,))
+POINTS_1D = ((15.0,), (45.0,), (52.5,), (56.25,), (58.75,), (65.0,), (240.0,))
 
 
 def _key(job):

@@ -621,9 +621,14 @@ class ClockedTest(AsynchronousTest):
         return self.related_s(drive)
 
     def window(self, drive, time):
-        """The part of a run that the check judges: a clock gate's ends at the clock's falling edge."""
+        """The part of a run that the check judges: a clock gate's ends where the clock's falling edge starts,
+        because that edge reopens the latch, and its coupling kicks the latch node by as much as 10 % of the
+        supply before its 50 % crossing (about -0.07 V on ICGx2's n_m3_d at 7.5 ps), which no parked run
+        predicts."""
         if self.gate:
-            return time <= self.event(drive, self.logic.clock, not self.clock_rising)
+            closing = next(edge for edge in drive.edges[-self.events:]
+                           if edge.pin == self.logic.clock and edge.rising != self.clock_rising)
+            return time <= closing.start * 1e-12
         return np.ones(len(time), dtype=bool)
 
     def reference_key(self, constrained, related):

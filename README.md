@@ -8,13 +8,13 @@ On a fresh machine with the kit installed (`$PDK_ROOT`, `$FLOW_HOME`), one comma
 
     make sample
 
-The sample is 2,293 runs (run `5c01c94e3216`). It took 17.4 and 17.6 min on 2 cores in the two CI runs of commit `6e9cbf1`, which shared the machine with a 4-worker build.
+The sample is 2,373 runs (run `08e0bdad7e70`, version 0.5.2, on the refined pulse grid). The 2,293 runs of version 0.5.1 (run `5c01c94e3216`) took 17.4 and 17.6 min on 2 cores in the two CI runs of commit `6e9cbf1`, which shared the machine with a 4-worker build.
 
 One more command installs and runs the tests, spread over the cores with pytest-xdist (`JOBS=N` to set the count):
 
     make test
 
-`make release` builds the whole first release (the six cells of `lib/cells.txt`), refines the grids, rebuilds the cells and the sample on them, and copies the libraries to `lib/TT/`. `make release-gates` then runs the unseen points of every committed table and the release run of signoff, whose summary goes to `reports/`.
+`make release` builds the whole first release (the six cells of `lib/cells.txt`), refines the grids, rebuilds the cells and the sample on them, and copies the libraries to `lib/TT/`. `make release-gates` then runs the unseen points of every committed table and the release run of signoff, whose summary goes to `reports/`. The committed libraries are on a grid whose pulse-width template is refined and whose constraint template is not: refining the constraint template would take CI past its 60 min bound (`doc/figures.rst`, section Release refinement: the pulse grid refined, the constraint grid not; `signoff/pending`). Until that is settled, `make release` refines only the pulse-width template.
 
 ## Tools the project needs
 
@@ -34,7 +34,7 @@ Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. SIGNOFF
 | --- | --- |
 | `umpire-sheets char --corner TT --cells cells.txt --out build/lib` | characterise the listed cells at one corner (`--sample` for the CI sample's tables, `--arcs` to select tables, `--cache` for another run cache) |
 | `umpire-sheets grids` | write `lib/grids.toml` from the kit templates |
-| `umpire-sheets refine --corner TT --cells cells.txt --lib build/lib` | add index points to `lib/grids.toml` where interpolation of the built constraint tables misses a direct search by more than 1 ps |
+| `umpire-sheets refine --corner TT --cells cells.txt --lib build/lib [--template NAME]` | add index points to `lib/grids.toml` where interpolation of the built constraint tables, or of those on the named template, misses a direct search by more than 1 ps |
 | `umpire-sheets trace ID` | print the brackets and deck hashes behind the tables whose name is ID or matches it as a glob; for a committed library (`--out lib`), with no trace beside it, the tables are rebuilt into `build/trace` first, and the command fails when a rebuilt value differs from the committed one |
 | `umpire-sheets unseen LIB` | direct searches at fixed off-grid points against the Liberty (2 ps) |
 | `umpire-sheets sweep LIB` | brute-force offset sweeps as ngspice batch runs, read back and judged from their own `.meas` results, against the Liberty (0.75 ps; `--cell`, `--only` to select) |

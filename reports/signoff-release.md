@@ -6,24 +6,24 @@ Verdict: SIGNOFF OPEN (signoff 1.6c).
 
 | Liberty | Run id |
 | --- | --- |
-| `lib/TT/DFFASRHQNx1_ASAP7_75t_R.partial.lib` | 963954d63049 |
-| `lib/TT/DFFHQNx2_ASAP7_75t_R.lib` | 590ac7359091 |
-| `lib/TT/SDFHx1_ASAP7_75t_R.lib` | bf84ad7c98e6 |
-| `lib/TT/DHLx1_ASAP7_75t_R.lib` | b48bf4519c4b |
-| `lib/TT/DLLx1_ASAP7_75t_R.lib` | c16f5d477d3d |
-| `lib/TT/ICGx2_ASAP7_75t_R.lib` | 245a1bd74055 |
+| `lib/TT/DFFASRHQNx1_ASAP7_75t_R.partial.lib` | 6f002a56e159 |
+| `lib/TT/DFFHQNx2_ASAP7_75t_R.lib` | 3fbe450b5489 |
+| `lib/TT/SDFHx1_ASAP7_75t_R.lib` | ea8570c98d55 |
+| `lib/TT/DHLx1_ASAP7_75t_R.lib` | 59bc19c1afd5 |
+| `lib/TT/DLLx1_ASAP7_75t_R.lib` | 5e2c3e29768b |
+| `lib/TT/ICGx2_ASAP7_75t_R.lib` | 41b263652c3a |
 
 | Check | Status | Items passed | Seconds |
 | --- | --- | --- | --- |
 | lock | pass | 2 of 2 | 0 |
-| logic | pass | 6 of 6 | 49 |
+| logic | pass | 6 of 6 | 22 |
 | liberty | open | 22 of 24 | 2 |
-| arcs | open | 325 of 326 | 75 |
-| reference | pass | 1 of 1 | 8 |
+| arcs | open | 325 of 326 | 57 |
+| reference | pass | 1 of 1 | 7 |
 | spec | n/a | none judged (the configuration has no [[spec]] row or [[bench]]) | 0 |
 | rebuilt | pass | 1 of 1 | 0 |
 | goals | n/a | none judged (no [[goal]] has a bound) | 0 |
-| faults | pass | 8 of 8 | 826 |
+| faults | pass | 8 of 8 | 717 |
 
 | Check | Item | Status | Text |
 | --- | --- | --- | --- |
@@ -33,5 +33,5 @@ Verdict: SIGNOFF OPEN (signoff 1.6c).
 
 | Figure | Value |
 | --- | --- |
-| kit_median_error_tt_constraints_pct | 21.69713474136432 |
+| kit_median_error_tt_constraints_pct | 20.877525214329353 |
 | kit_median_error_tt_plain_pct | 3.729911029082649 |
