@@ -150,7 +150,7 @@ def _gate_setup_long_before(short, ident, offset, constrained, related):
 
 def test_gate_disabled_setup_is_judged_before_the_clock_falls():
     # row R61: with the window up to the falling clock's 50 % crossing, this setup failed at every offset up to
-    # 99 ns on n_m3_d's 10.5 % kick from that ramp, and the refinement search stepped outward without end
+    # 99 ns on n_m3_d's 10.5 % kick from that ramp, and the refinement search stepped outward to offsets of 100 ns
     passed, kick, last, closing = in_child(_gate_setup_long_before, "ICGx2", "SE/setup_rising/!ENA/fall_constraint",
                                            200.0, 120.0, 7.5)
     assert last <= closing

@@ -380,7 +380,7 @@ def test_command_refines_only_the_named_template(built, monkeypatch, capsys):
     assert after["constraint_template_7x7"] == before["constraint_template_7x7"]
     assert after["mpw_constraint_template_7x7"].index == (tuple(sorted(slews + (centre,))),)
     assert after["mpw_constraint_template_7x7"].refined == (1,)
-    assert "constraint_template_7x7 index_1" not in capsys.readouterr().out.replace("mpw_constraint_template_7x7", "")
+    assert not [line for line in capsys.readouterr().out.splitlines() if line.strip().startswith("constraint_template_7x7")]
 
 
 def test_command_refuses_an_unknown_template_before_any_search(built, monkeypatch, capsys):

@@ -622,9 +622,8 @@ class ClockedTest(AsynchronousTest):
 
     def window(self, drive, time):
         """The part of a run that the check judges: a clock gate's ends where the clock's falling edge starts,
-        because that edge reopens the latch, and its coupling kicks the latch node by as much as 10 % of the
-        supply before its 50 % crossing (about -0.07 V on ICGx2's n_m3_d at 7.5 ps), which no parked run
-        predicts."""
+        because that edge reopens the latch, and its coupling kicks the latch node before its 50 % crossing
+        (to -0.073 V on ICGx2's n_m3_d at 7.5 ps, 10.5 % of the supply), which no parked run predicts."""
         if self.gate:
             closing = next(edge for edge in drive.edges[-self.events:]
                            if edge.pin == self.logic.clock and edge.rising != self.clock_rising)
