@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's review table. Rows 1 to 11 are the findings of the design review of the architecture, each with what the project does about it and the test or run that covers it. Rows 12 to 14 were found while the first cell was built. Rows 15 to 18 are the cases of a second reading of the architecture, found without simulation. Rows 19 to 22 are the faults that a review of the landed sample (run ``8261ae50583f``) found in the method, and rows R1 to R5 are the findings of the review of the change that repairs them. Rows 23 to 29 are the faults that a probe of the landed tree, used as a new user would, found in the gates, the file names, interrupts and input handling, and rows R6 to R8 are the findings of the review of their repair. Rows R9 to R15 are the findings of the review of the change that adds the five other cells (the cell classes, the stored-state preludes and the per-cell load index), made with the requirements, the architecture and the built tree, and each checked by a run or by reading as it says. Rows 30 to 32 are the faults of kept values judged on the output alone, of captures accepted while the output hangs and of SDFHx1's floating nets, found in the committed libraries of ``deffbd0``, and rows K1 and K2 are the traps of the new rule that the review of that change to the architecture found. Rows R20 to R34 are the findings of building that change, of the review of the built change made with the issue, the architecture and the tree, of its abstol study and of its runs of signoff, each checked by a run or by reading as it says. Rows R35 to R57 are the findings of the three repairs that followed: three outcomes for every gate, the cost measurement of the architecture (section Budgets), and probes of every command with bad input. Rows R58 to R60 are the findings of the last two levers of that cost measurement. Rows R61 to R63 were found by the first refinement searches of the release (``make release``). A row whose part is not built yet says so and stands on ``signoff/pending``.
+This is the project's review table. Rows 1 to 11 are the findings of the design review of the architecture, each with what the project does about it and the test or run that covers it. Rows 12 to 14 were found while the first cell was built. Rows 15 to 18 are the cases of a second reading of the architecture, found without simulation. Rows 19 to 22 are the faults that a review of the landed sample (run ``8261ae50583f``) found in the method, and rows R1 to R5 are the findings of the review of the change that repairs them. Rows 23 to 29 are the faults that a probe of the landed tree, used as a new user would, found in the gates, the file names, interrupts and input handling, and rows R6 to R8 are the findings of the review of their repair. Rows R9 to R15 are the findings of the review of the change that adds the five other cells (the cell classes, the stored-state preludes and the per-cell load index), made with the requirements, the architecture and the built tree, and each checked by a run or by reading as it says. Rows 30 to 32 are the faults of kept values judged on the output alone, of captures accepted while the output hangs and of SDFHx1's floating nets, found in the committed libraries of ``deffbd0``, and rows K1 and K2 are the traps of the new rule that the review of that change to the architecture found. Rows R20 to R34 are the findings of building that change, of the review of the built change made with the issue, the architecture and the tree, of its abstol study and of its runs of signoff, each checked by a run or by reading as it says. Rows R35 to R57 are the findings of the three repairs that followed: three outcomes for every gate, the cost measurement of the architecture (section Budgets), and probes of every command with bad input. Rows R58 to R60 are the findings of the last two levers of that cost measurement. Rows R61 to R63 were found by the first refinement searches of the release (``make release``). Row R64 is the fault of checks written too soon after their prelude, rows S1 to S5 are the findings of the review of the settled-history rule that answers it (architecture, section Stimulus and thresholds), and rows R65 to R72 were found while that rule was built and studied. A row whose part is not built yet says so and stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -340,7 +340,7 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
    * - R32
      - A prelude's clock edges leave a slave node settling for about 100 ps: 50 ps after DFFHQNx2's prelude, ``N_M7_d`` stood 23 % of the supply from where the parked run, which rests far longer, predicted it, and fell to 3.4 % only about 86 ps after it. A static hold whose change starts soon after the prelude was failed by that tail, not by its change, so DFFHQNx2's D fall hold at (80, 10) ps came out 62.33 ps, where signoff finds the output working at 43.63 ps. Found by signoff's arcs check on this change, and by a run.
      - high
-     - The check events of a kept value start 250 ps after its prelude (the events of a capture keep 50 ps), and an asynchronous pin's prelude takes the same settling time as a clocked one.
+     - The check events of a kept value start 250 ps after its prelude (the events of a capture keep 50 ps), and an asynchronous pin's prelude takes the same settling time as a clocked one. Superseded in version 0.6.0 by the history rule (rows R64 and R66): every check starts at its class's history, and a kept value's parked run shares it.
      - ``tests/test_stimulus.py::test_events_start_the_settling_time_after_either_kind_of_prelude``, the static hold tables of DFFASRHQNx1, DFFHQNx2 and SDFHx1 in ``lib/TT/``
    * - R33
      - Signoff's arcs check counts a hold as working with no glitch and under 1 % push-out on the output, and a setup likewise, and fails a table entry that is more than 30 % longer than that. Every hold judged on the storage nodes is longer by design, so 18 hold items failed as too much (DHLx1 D fall at (10, 40) ps: 9.15 ps written, the output working at 5.45 ps). One SDFHx1 setup with a 160 ps D ramp, written at 9.8 % push-out, still pushed out 6.7 % 2 ps later, which signoff reads as not working. Found by signoff on this change.
@@ -497,3 +497,73 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
      - high
      - For the constraint template, none in this change: its grid is left as it was and its refinement stands on ``signoff/pending`` with these figures. The pulse template's refinement is applied (30, 57.5 and 70 ps), which adds 24 entries to the sample; ``umpire-sheets refine`` takes ``--template`` to refine one template. The design has to choose between a grid per table (Liberty allows an index in each table), a sample on a grid of its own, or a second look at the 1 ps limit next to the 0.5 ps bracket, which lets a table entry and a direct search each sit up to 0.5 ps on the passing side.
      - the refinement report in ``doc/figures.rst`` (section Release refinement: the pulse grid refined, the constraint grid not); ``tests/test_refine.py::test_command_refines_only_the_named_template``
+   * - R64
+     - A capture's events started 50 ps after the last edge of its prelude, before the cell had settled, so setups were written up to 12 ps optimistic: SDFHx1's D fall setup under (!SE * !SI) at (20, 20) ps was 4.84 ps after the project's prelude and 11.6 to 12.1 ps with D held 50 to 1,000 ps (the kit 8.67 ps), and DFFHQNx2's D fall setup 0.05 ps against 1.68 ps. Signoff's arcs check found SDFHx1's D setup at (160, 5) ps still failing 2 ps above the table, and the ``tool:`` row on ``signoff/pending`` blamed signoff's criterion. Found by decks and a measurement that share no code with the project's.
+     - high
+     - ``umpire-sheets history`` finds every check class's value at 50, 300 and 1,000 ps of history, doubled on until two successive values agree within 0.1 ps, and from the operating point, with searches closed to 0.05 ps, and writes ``lib/history.toml``, the history each class is built at: the shortest where its values fall as the history lengthens, else the settled one, which is the operating point where it agrees with the longest settled transient within 0.1 ps. The six cells and the sample were rebuilt on it as version 0.6.0: SDFHx1's D fall setup under (!SE * !SI) at (20, 20) ps is 8.19 ps and at (160, 5) ps 37.91 ps, where signoff's arcs check now finds the cell working, so the ``tool:`` row is gone.
+     - the history study (``doc/history.rst``), ``tests/test_history.py``, ``tests/test_history_runs.py::test_the_scan_flop_se_rise_setup_by_the_rule_agrees_with_its_longest_settled_history``, the libraries of version 0.6.0 and their comparison with 0.5.2 in ``doc/figures.rst``
+   * - S1
+     - The operating point is not the worst history for a hold: a recent change of D lets a later D edge pass faster, so a toggling hold can be larger after a short history, and a start from the operating point would lower it.
+     - high
+     - The study records per class whether the value grows or falls with the history, and a class that falls is built at the shortest history.
+     - ``tests/test_history.py::test_values_that_fall_with_the_history_build_at_the_shortest``, ``test_a_class_that_falls_needs_no_settled_history``, ``test_a_mixed_class_follows_the_largest_move_in_either_order``; the direction of every class in ``doc/history.rst``
+   * - S2
+     - Without a prelude the stored state would live only in the kept operating point's nodesets, which the sweep's batch decks never carry, so their cold operating point would pick the state and the RESETN pulse entry might never move.
+     - high
+     - The deck writes the stored state as ``.ic`` lines on the loops closed at its levels, and a run whose output is not at the stored level 1 ps in fails with one line.
+     - ``tests/test_history_runs.py::test_the_sweeps_batch_deck_of_the_reset_pulse_starts_in_the_stored_state``, ``tests/test_history.py::test_a_run_whose_output_is_not_at_the_stored_level_1_ps_in_fails_in_one_line``, signoff ``faults`` in CI
+   * - S3
+     - A 0.1 ps rule read off 0.5 ps brackets: a 0.02 ps move can read as 0.25 ps and a 0.3 ps move as none.
+     - medium
+     - The study's searches close to 0.05 ps; the tables keep 0.5 ps.
+     - the study's figures in ``doc/history.rst``, each a passing end of a 0.05 ps bracket with its run
+   * - S4
+     - SDFHx1's figures are not settled at 1,000 ps (SE rise setup 30.57, 31.07 and 31.32 ps at 50, 300 and 1,000 ps), so a rule that stops at 1,000 ps, or a test that compares the operating point with 1,000 ps, fails on a correct build.
+     - medium
+     - Histories double until two successive values agree within 0.1 ps, four doublings at most, and the operating point is adopted only where it agrees with the longest settled transient.
+     - ``tests/test_history.py::test_an_entry_still_moving_0_11_ps_doubles_on``, ``test_an_entry_that_never_settles_stops_after_its_doublings_and_fails_a_growing_class``, ``tests/test_history_runs.py::test_the_scan_flop_se_rise_setup_by_the_rule_agrees_with_its_longest_settled_history``
+   * - S5
+     - One stored bit set on every listed node cannot hold a toggling hold's state, where the open master follows D while the slave holds the other value: a nodeset pulls the master to D, and an initial condition releases a clamped master into a swing 10 ps before the clock.
+     - medium
+     - Only the loops closed at the time-zero levels are set. ``lib/storage_nodes.toml`` records each loop's role and its high node, which ``umpire-sheets storage`` finds by force runs.
+     - ``tests/test_history.py::test_a_toggling_hold_sets_the_slave_and_leaves_its_open_master_to_d``, ``tests/test_history_runs.py::test_a_toggling_hold_starts_with_its_master_following_d_and_its_slave_holding_the_other_value``, ``tests/test_storage_force.py``
+   * - R65
+     - A ``.nodeset`` on the stored nodes does not hold a loop (DFFHQNx2's slave went back to the cold point's state at CLK low, D low), and ``.ic`` from a cold start passes singular steps before source stepping completes the point (DFFHQNx2, ``n.xdut.nm10#di``), which the run's line filter fails. Found while the start from the operating point was built.
+     - medium
+     - The stored state's point is the first time point of a 1 ps transient whose stored nodes are held by ``.ic`` and whose other nodes start from the levels' cold point. A singular step of that point passes only where gmin or source stepping then completes it (ICGx2 with its latch held high, ``n.xdut.nm6#di``); every other singular line still fails.
+     - ``tests/test_session_filter.py::test_a_held_stored_state_passes_a_singular_step_only_when_stepping_completes_it``, ``tests/test_kept_point.py``
+   * - R66
+     - A kept value's parked run had its check events both ramps plus 100 ps later than the run, so after a transient history a node still settling from the prelude was predicted at another phase of its settling and counted as a disturbance: ICGx2's disabled ENA hold at (40, 40) ps read -3.58 ps at a 50 ps history against -27.15 ps with the fix. Found by the history study's first runs.
+     - high
+     - The parked run keeps the run's history, a kept value places its clock edge (not its earliest edge) the stated time after the prelude, and the prediction starts where the parked run's prelude ends, or at any time before its first edge where it starts from the operating point.
+     - ``tests/test_stimulus.py::test_an_anchor_keeps_the_clock_edge_the_settling_time_after_the_prelude``, ``tests/test_parked.py``, the study's kept-value figures
+   * - R67
+     - A removal's output was judged from time zero, so a prelude that sets the asserted state through the output failed every offset ("the output moves 101.7 % of the supply"). Found by the same runs.
+     - medium
+     - The output is judged from the clock edge, as a hold's is from its first check edge.
+     - the study's removal figures in ``doc/history.rst``
+   * - R68
+     - 50 ps after a prelude that asserts RESETN, DFFASRHQNx1's QN is still rising (its RESETN to QN delay is about 61 ps), so no removal offset can pass and the search runs outward to the end of its windows. Found by the same runs.
+     - low
+     - The study records such a history as undecided, counts it towards the doublings, and rules on the histories it decided; a check whose start from the operating point cannot be decided fails the study.
+     - ``tests/test_history.py::test_an_undecided_history_counts_towards_the_doublings_and_the_shortest_decided_one_rules``
+   * - R69
+     - Some entries never settle within four doublings: DFFHQNx2's toggling D hold at (320, 320) ps falls by about 0.13 ps a doubling (-4.81, -4.99, -5.12 and -5.25 ps at 300, 1,000, 2,000 and 4,000 ps) towards -5.92 ps from the operating point, so a study that required every entry to settle would never end. Found by the study.
+     - medium
+     - An entry stops doubling after four doublings (16,000 ps) and stays unsettled. A class whose values fall needs no settled history, because its shortest history rules; a class that grows or stays flat with an unsettled entry fails the study.
+     - ``tests/test_history.py::test_a_class_that_falls_needs_no_settled_history``, ``test_an_entry_that_never_settles_stops_after_its_doublings_and_fails_a_growing_class``
+   * - R70
+     - The test of the fix asks that SDFHx1's SE rise setup under (D * !SI) at (20, 20) ps, built by the rule and from the study's longest settled history, agree within 0.1 ps. The entry never settles: the rule builds it from the operating point at 25.92 ps, and a 16,000 ps history, the longest the study simulated, gives 24.68 ps, 1.24 ps lower and still creeping up by about 0.35 ps a doubling (row R69). Found by the test.
+     - low
+     - None in the method: the operating point is the limit the transient approaches and the more restrictive value. The test stays in as a listed miss.
+     - ``tests/test_history_runs.py::test_the_scan_flop_se_rise_setup_by_the_rule_agrees_with_its_longest_settled_history`` (strict xfail), ``project:miss:R70`` on ``signoff/pending``
+   * - R71
+     - With the clock edge of a kept value placed the history after the prelude, a slow constrained ramp starts before it: SDFHx1's static holds at (80, 5) and (160, 5) ps, whose D ramp starts 97 ps before its 50 % point, put the change before the end of a 50 ps history's prelude at every offset, and a search that wandered to -53 ps stopped the table with "the parked run rests only from". Found by the rebuild of version 0.6.0.
+     - high
+     - The anchored clock edge comes later by half the difference of the ramps where the constrained ramp is the slower (none at the study's equal slews), a run whose window would start before the prelude ends fails without a margin so the search goes on, and a search whose failing end is such a run fails its table with one line, never writing a boundary that the history cut off.
+     - ``tests/test_stimulus.py::test_room_puts_a_slow_change_at_zero_offset_the_history_after_the_prelude``, ``tests/test_parked.py::test_a_kept_search_that_passes_before_rest_on_its_way_keeps_its_boundary``, ``test_a_kept_search_whose_boundary_lies_before_the_prelude_ends_cannot_be_decided``, the hold tables of version 0.6.0
+   * - R72
+     - The study rules each class on the first ``when`` state of one table, and the other states follow that rule unstudied. SDFHx1's SE fall setup is built from the operating point, which its (D * !SI) table supports, while its (!D * SI) table at (320, 80) ps stands 3.23 ps below version 0.5.2's value after 50 ps (the unconditional table, the larger of the two states, does not move down). Found by comparing the rebuilt libraries with version 0.5.2 (``umpire-sheets moves``).
+     - medium
+     - None in this change: every state of every class would take the study from 1,502 searches to about 3,000. The row stands on ``signoff/pending`` as ``project:method:history-states``.
+     - the comparison in ``doc/figures.rst`` (section Version 0.6.0)

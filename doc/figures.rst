@@ -532,3 +532,107 @@ Against version 0.5.1 (``read_tables`` over every table of the seven files): eve
 The release's unseen points (``make release-unseen JOBS=4`` on the seven committed files of version 0.5.2, 902 s) give 425 comparisons, all within 2 ps: DFFASRHQNx1 122, DFFHQNx2 53, SDFHx1 116, DHLx1 32, DLLx1 32 and ICGx2 70. The largest errors per cell (the table less the direct search) are 1.23 ps (DFFASRHQNx1, SETN low pulse with CLK high at 65 ps), 1.42 ps (DFFHQNx2, CLK low pulse with D low at 35 ps), 1.38 ps (SDFHx1, CLK high pulse at 35 ps), 1.34 ps (DHLx1, CLK high pulse with D low at 35 ps), 1.29 ps (DLLx1, CLK low pulse with D high at 35 ps) and -1.45 ps (ICGx2, SE's disabled setup rise at (240, 200) ps, the one of them on the optimistic side). The pulse entries at 35 ps lie in the new interval from 30 to 40 ps, where the floor begins.
 
 The release run of signoff on these libraries (``make release-signoff``, ``reports/signoff-release.md``, report SHA-256 ``1a22979c90e7``) ended SIGNOFF OPEN: ``arcs`` 325 of 326, open only on the pending SDFHx1 setup; ``liberty`` open only on the SS and FF corners; ``logic`` 6 of 6; ``rebuilt`` 1 of 1; and the eight faults caught in 717 s. ``umpire-sheets kit`` on its report gives the same figures as for version 0.5.1 above for every class but the pulse widths, which now count 455 entries with a median size of 0.83 ps and a median error of -0.41 ps.
+
+Version 0.6.0: every check from its most restrictive history
+------------------------------------------------------------
+
+Version 0.6.0 builds every check at the history that the history study (``doc/history.rst``) found most restrictive for its class, as ``lib/history.toml`` gives it, from the operating point with the stored state held on the closed loops or a stated time after a prelude. The six cells were built with ``umpire-sheets char --corner TT --cells lib/cells.txt --jobs 8`` on the committed grid, in three passes over one run cache as the rule and the anchoring of kept values were settled (rows R66, R71), and the sample twin with ``umpire-sheets char --sample --jobs 8`` from the same cache:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty
+     - Run id
+     - Runs, simulated and from the cache
+   * - DFFASRHQNx1 (partial)
+     - ``3eaf661567c5``
+     - 3,596
+   * - DFFHQNx2
+     - ``a70a84aca028``
+     - 1,693
+   * - SDFHx1
+     - ``8716e1afc287``
+     - 8,843
+   * - DHLx1
+     - ``6e43c8784c0e``
+     - 1,298
+   * - DLLx1
+     - ``8692e21b536c``
+     - 1,286
+   * - ICGx2
+     - ``2bd86e0626af``
+     - 2,529
+   * - DFFASRHQNx1 sample twin
+     - ``966cc2ed9aab``
+     - 2,379
+
+A start from the operating point simulates no prelude. At the shortest history, 50 ps, the prelude and its settling take 51 to 56 ps of every run where an asynchronous pin or a latch sets the state, 112 ps for DFFASRHQNx1's recovery and removal and DFFHQNx2's checks, 169 ps for DFFHQNx2's clock pulses and 225 ps for SDFHx1's checks, the time from zero to the first check edge less the 10 ps lead. A check built at a settled history of 300 or 1,000 ps spends that much again.
+
+Against version 0.5.2 (``umpire-sheets moves`` over the seven files, every table of each compared on its own index), no delay, slew or capacitance moves, and the constraint classes move as below (the sign being version 0.6.0 less 0.5.2):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Class
+     - Median move
+     - Largest up, table and point
+     - Largest down
+   * - DFFASRHQNx1
+     - removal
+     - +0.86 ps
+     - +2.43 ps, RESETN removal at (320, 80) ps
+     - none
+   * - DFFASRHQNx1
+     - hold
+     - -0.00 ps
+     - +0.40 ps, D hold fall at (320, 10) ps
+     - -0.23 ps
+   * - DFFASRHQNx1
+     - setup, recovery, pulse width
+     - 0.00 ps
+     - +0.03 ps
+     - -0.20 ps (RESETN low pulse with CLK low at 20 ps)
+   * - DFFHQNx2
+     - setup
+     - -0.03 ps
+     - +2.00 ps, D setup fall at (5, 5) ps
+     - -0.43 ps
+   * - DFFHQNx2
+     - hold
+     - +0.04 ps
+     - +0.88 ps, D hold fall at (320, 10) ps
+     - -0.33 ps
+   * - SDFHx1
+     - setup
+     - 0.00 ps
+     - +5.53 ps, D setup fall under (!SE * SI) at (160, 40) ps
+     - -3.23 ps, SE setup fall under (!D * SI) at (320, 80) ps (row R72)
+   * - SDFHx1
+     - hold
+     - +0.01 ps
+     - +1.65 ps, D hold fall at (160, 40) ps
+     - -0.51 ps
+   * - DHLx1
+     - hold
+     - +0.95 ps
+     - +1.86 ps, D hold rise at (160, 40) ps
+     - none
+   * - DLLx1
+     - hold
+     - +0.96 ps
+     - +3.24 ps, D hold rise at (160, 160) ps
+     - none
+   * - ICGx2
+     - hold
+     - +1.14 ps
+     - +3.09 ps, ENA hold fall at (160, 320) ps
+     - -0.01 ps
+   * - ICGx2
+     - setup, pulse width
+     - 0.00 ps
+     - +0.25 ps (CLK high pulse at 5 ps)
+     - -0.38 ps (SE setup fall at (160, 320) ps)
+
+DHLx1's and DLLx1's setups and pulse widths, and DFFHQNx2's and SDFHx1's pulse widths, do not move, because their classes are built from the operating point where version 0.5.2 had no prelude, or at the 50 ps that version 0.5.2 used. The entries of the issue that found the fault move towards the kit's: SDFHx1's D fall setup under (!SE * !SI) at (20, 20) ps from 4.84 to 8.19 ps (the kit 8.67 ps) and at (160, 5) ps from 33.03 to 37.91 ps, and its SE rise setup under (D * !SI) at (20, 20) ps from 22.19 to 26.34 ps (the kit 28.92 ps). DFFHQNx2's D fall setup is built at 300 ps, because its operating point lies 2.87 ps below its settled transient; at (20, 20) ps it is 1.49 ps (the kit 3.21 ps).
+

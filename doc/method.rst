@@ -12,6 +12,8 @@ ngspice 45 runs in-process through libngspice, one session per worker process, w
 
 A plain operating point of these cells takes 360 to 500 Newton iterations, because direct Newton gives up and gmin stepping finishes it. Each run therefore starts from a kept operating point. It is solved once from a cold start, with ``op``, for each set of time-zero input levels, and kept in the cache under the hash of that deck and those levels (and of the instance parameters, when sensitivities alter them). Every run with those levels carries its node voltages as ``.nodeset`` lines, so Newton needs a few iterations, and the kept point is part of the run's deck and so of its cache key. Keying by the levels, not by whichever run a worker loads first, keeps builds with 2 and 8 workers byte-identical. The nodes set are the cell's own and its outputs, never a driven input, a supply or a device's internal node. A kept point that failed, cannot be read or holds an input away from the run's own level fails the run with one line. A flip-flop has two stable states at the same levels, and a run with and without the kept point reaches the same one (``tests/test_kept_point.py``).
 
+A start from the operating point with a stored state keeps a second point for those levels and that state. A ``.nodeset`` alone does not hold a loop (DFFHQNx2's slave returned to the cold point's state), and ``.ic`` from a cold start passes singular steps before source stepping completes it, so the point is solved as the first time point of a 1 ps transient whose stored nodes are held by ``.ic`` and whose other nodes start from the cold point. Where its first Newton steps are singular and gmin or source stepping then completes the point, the warning does not fail it (ICGx2's latch held high starts singular on ``n.xdut.nm6#di``); any other singular step, and every singular step of a transient, still fails. The run's deck keeps the ``.ic`` lines and sets every other node from this point.
+
 A delay run stops once its output has settled. Its window after the measured input edge is 1.5 times the delay and transition that the finished entries of its table predict, by the same extrapolation as the search's, plus 50 ps. A run whose output does not end in the band of its new rail, or shows no full edge, is made again with twice the window, at most three runs in all, and then fails. The first entry of a table, with nothing to predict from, takes the long window of two watch times and 100 ps. On the sample's slowest entry (CLK to QN rise at 320 ps and the largest load) the short window gives the long window's delay and slew within 0.001 ps (``tests/test_windows.py``).
 
 Runs are cached in ``build/cache.sqlite`` under the SHA-256 of the deck (with the model and netlist paths as placeholders), the alter and tran commands, and the hashes of the model card, the prepared netlist, the OSDI file and the ngspice version. Every worker reads the cache and writes each of its runs to it as the run ends.
@@ -21,21 +23,25 @@ Stimulus
 
 Inputs are straight ramps between the rails. A slew index is the 10 to 90 % time, so the full ramp lasts slew / 0.8, and every event time is the 50 % point of its ramp. Two edges of one pin that overlap (a pulse shorter than its ramps) turn where the two ramps meet, which keeps the 50 % crossings the stated width apart.
 
-A stored state is set before the events by a prelude of 5 ps edges, 50 ps apart, and the events follow 50 ps after its last edge.
+Every check starts from a stored state, which the check then keeps or replaces, and its value depends on how long its inputs have held their levels before its first edge, because slow internal nodes remember the last edges (SDFHx1's unextracted scan-multiplexer nets and the slave nodes a clock edge leaves settling). Each check class of each cell is therefore built at the history the history study (``doc/history.rst``) found most restrictive, and ``lib/history.toml``, which the study writes, gives it.
+
+A start from the operating point has no prelude. The check's own levels hold from time zero, and the stored state is written into the deck as ``.ic`` lines on every loop that is closed at those levels: the slave of a flip-flop while CLK is low, both loops while CLK is high, and a latch's loop (the clock gate's too) while its clock is off the open level. An open loop follows its input, so it is never set. A toggling hold thus starts with its open master following the old D while its slave holds the other value. The ``.ic`` lines hold their nodes through the transient's own operating point and let them go at time zero, and a run whose output does not show the stored level within 10 % of the supply 1 ps in fails with one line. Checks that start open (a latch's setup and hold at its closing edge, and the clock gate's enabled and disabled setups and holds, whose clock is low) set nothing.
+
+A transient history sets the stored state with a prelude of 5 ps edges, 50 ps apart, and the check's first edge follows the stated time after the prelude's last edge. A kept value places its clock edge, not its earliest edge, at that time, so that its parked run, whose own change comes after the clock, shares the run's history. Where the constrained ramp is the slower, the clock edge comes later by half the difference of the two ramps, so that a change at zero offset starts no earlier than the history after the prelude. The earliest edge still starts at least 1 ps after the prelude. A kept-value run whose window would start before the parked run's prelude ends fails without a margin, because its change then comes before the history and far before the clock, and a search whose failing end is such a run cannot be decided at that history and fails its table (review rows R66 and R71).
 
 .. list-table::
    :header-rows: 1
 
    * - Cell class
-     - Prelude
+     - Prelude of a transient history
    * - flip-flop with asynchronous pins (DFFASRHQNx1)
-     - the pin that forces the wanted state is held asserted from time zero and released
+     - the pin that forces the wanted state is held asserted from time zero and released; for recovery and removal, the other asynchronous pin is asserted from time zero, released, and the check's own pin then asserted
    * - flip-flop (DFFHQNx2, SDFHx1)
      - the data pins start at levels that capture the wanted state, CLK makes one full pulse, and the data pins return to the check's own levels
    * - latch (DHLx1, DLLx1)
-     - CLK starts at its open level with D at the wanted state, closes, and D returns; a check that starts open needs none
+     - CLK starts at its open level with D at the wanted state, closes, and D returns; a check that starts open has D start at its new level and return to the old one
    * - clock gate (ICGx2)
-     - CLK starts low with the enable pins at levels that latch the wanted enable, rises, and the enable pins return; a check that starts with CLK low needs none
+     - CLK starts low with the enable pins at levels that latch the wanted enable, rises, and the enable pins return; a check that starts with CLK low has its pin start at its new level and return
 
 The measured edges of a check are always its own, never one of the prelude's, so a prelude that moves the clock cannot shift a delay.
 
@@ -95,32 +101,42 @@ A capture is judged on the output alone. Its 50 % crossing is not enough, becaus
 
 A kept value is judged on the output and on the cell's storage nodes, because the stored value can sit behind a buffer or an AND gate that the output never shows. At holds written on the output alone, DHLx1's storage node dipped to 40 % of the supply and the latch node of ICGx2 reached 69 % of the supply 0.45 ps before GCLK made a full pulse. A kept value therefore passes when the output never moves more than 10 % of the supply from its old rail and every judged storage node stays within 10 % of the supply of what a parked reference run predicts for it, at each instant of the check's window.
 
-The parked run has the constrained edge far from the clock edge (both ramps plus 100 ps after it, or before it for a setup), and its check events come a further both ramps plus 100 ps after the prelude, so that it rests in the stored state over a long stretch before them. It is made at each pair of slews, because the constrained edge's own coupling onto the nodes depends on its slew. For a hold or a removal the prediction is the parked run's response to the clock edge, aligned on the run's clock edge, up to the start of its own constrained edge, plus its response to that edge, aligned on the run's constrained edge. The coupling of either edge onto a node therefore never counts as a disturbance: the clock's feedthrough alone lifts DHLx1's storage node about 10 % over the rail, and the release of SETN moves a node of DFFASRHQNx1 by 8.4 % even 100 ps after the clock. A node that crosses half the supply anywhere in the parked run after its rest (a master latch that takes the new D at the clock edge while the slave is held by an asynchronous pin) is not judged, since its own legitimate edge would only differ by a time shift, and the choice never depends on the offset being tried. A check that would judge no node fails.
+The parked run has the constrained edge far from the clock edge (both ramps plus 100 ps after it, or before it for a setup) and the run's own history, so that a node still settling from a prelude settles alike in both. It is made at each pair of slews, because the constrained edge's own coupling onto the nodes depends on its slew. For a hold or a removal the prediction is the parked run's response to the clock edge, aligned on the run's clock edge, up to the start of its own constrained edge, plus its response to that edge, aligned on the run's constrained edge. The coupling of either edge onto a node therefore never counts as a disturbance: the clock's feedthrough alone lifts DHLx1's storage node about 10 % over the rail, and the release of SETN moves a node of DFFASRHQNx1 by 8.4 % even 100 ps after the clock. A node that crosses half the supply anywhere in the parked run after its first check edge (a master latch that takes the new D at the clock edge while the slave is held by an asynchronous pin) is not judged, since its own legitimate edge would only differ by a time shift, and the choice never depends on the offset being tried. A check that would judge no node fails.
 
-The window of the nodes starts at the start of the constrained edge for a hold and a removal. It ends where the run ends, or where the parked run meets a later event of its own (the clock gate's falling clock edge, which would reopen its latch). A hold whose change starts before the parked run's rest would begin fails, so no part of a window is ever judged against a prelude.
+The window of the nodes starts at the start of the constrained edge for a hold and a removal. It ends where the run ends, or where the parked run meets a later event of its own (the clock gate's falling clock edge, which would reopen its latch). A hold whose change starts, on the parked run's axis, before the end of that run's prelude fails, so no part of a window is ever judged against a prelude; a parked run that starts from the operating point predicts any time before its first edge.
 
 A disabled clock gate's setup is a kept value whose latch must take a new value, and so is its disabled low clock pulse. Their nodes are judged from the clock's rising 50 % crossing plus 1.1 times the CLK to GCLK delay of a run in which the enable is kept, because the AND gate shows the latch from then on, and only the clock's alignment is used. ICGx2 ENA ``setup_rising`` fall at (10, 10) ps is 40.69 ps on this rule (run ``527f2a782e1e``), against 52.48 ps when the nodes were judged from the closing edge itself, where the latch node still stood at 26 % of the supply and was settling.
 
 Storage nodes
 -------------
 
-The storage nodes of each cell are the nets of its cross-coupled loops, found in the prepared netlist by ``umpire-sheets storage`` and listed in ``lib/storage_nodes.toml``, which the command writes and which the build reads (a missing or garbled file, a cell without an entry, or a node the netlist lacks stops it with one line). Nodes joined by an extracted-net instance (``PM_``) are one net. A transistor drives the nets reached from its source and drain through channels, where the rails, the ports and every net on a gate stop the search, so series stacks are crossed and transmission gates are not. The net on the gate points to every net the transistor drives, and each strongly connected component of two or more nets is a loop. A net is named by its first source or drain node in netlist order.
+The storage nodes of each cell are the nets of its cross-coupled loops, found in the prepared netlist by ``umpire-sheets storage`` and listed in ``lib/storage_nodes.toml``, which the command writes and which the build reads. Nodes joined by an extracted-net instance (``PM_``) are one net. A transistor drives the nets reached from its source and drain through channels, where the rails, the ports and every net on a gate stop the search, so series stacks are crossed and transmission gates are not. The net on the gate points to every net the transistor drives, and each strongly connected component of two or more nets is a loop. A net is named by its first source or drain node in netlist order.
+
+The command then gives each loop a role and a high node from force runs at TT, in which D (ENA for ICGx2) is held at 1, the clock is left at each level in turn, and every node is pulled to the other rail for 45 ps through a switch placed inside the cell. A loop is a flip-flop's master when each of its nodes turns the output over for good with CLK high, and its slave when they do so with CLK low. A latch's loop does so under the level that closes the latch. The high node is the node of the loop that is high while the cell stores 1, that is while the output shows 1 (for ICGx2, while the latched enable is 1), and it is read as the node that stands at the output's level just before the force. The file records them as ``roles`` and ``high``, one for each loop. A missing or garbled file, a cell without an entry, a node the netlist lacks, a role other than master, slave or latch, or a high node outside its loop stops the build with one line.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Loops
+     - High nodes
    * - DFFASRHQNx1
      - master ``N_M3_d``, ``N_M8_d``; slave ``N_M9_d``, ``N_M14_d``
+     - ``N_M3_d``, ``N_M14_d``
    * - DFFHQNx2
      - master ``N_M3_d``, ``N_M6_d``; slave ``N_M7_d``, ``N_M10_d``
+     - ``N_M3_d``, ``N_M10_d``
    * - SDFHx1
      - master ``N_M6_d``, ``N_M9_d``; slave ``N_M10_d``, ``N_M13_d``
-   * - DHLx1, DLLx1, ICGx2
+     - ``N_M6_d``, ``N_M13_d``
+   * - DHLx1, DLLx1
      - latch ``N_M3_d``, ``N_M6_d``
+     - ``N_M6_d``
+   * - ICGx2
+     - latch ``N_M3_d``, ``N_M6_d``
+     - ``N_M3_d``
 
-``tests/test_storage_force.py`` pulls each listed node to the other rail for 45 ps through a switch placed inside the cell, with the clock at the level that closes its loop, and the output must flip and stay flipped. A kept-value deck saves these nodes beside the output.
+``tests/test_storage_force.py`` repeats the force runs with the data pin at 0 and at 1 against the committed file. Every node of a loop must turn the output over under its role's clock level, the nodes of a loop must not all do so under the other level, and the high node must stand at the output's level with the other node at the opposite rail. In the three flip-flops with D at 1 and CLK high, pulling the slave node beside the master-to-slave transmission gate (``N_M9_d``, ``N_M7_d``, ``N_M10_d``) low also turns QN over, because it drives the closed master through the open gate, and the test expects exactly these three cases. A kept-value deck saves the storage nodes beside the output.
 
 Search
 ------

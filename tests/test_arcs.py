@@ -10,7 +10,7 @@ from umpire_sheets.kit.liberty import read_library
 from umpire_sheets.liberty import grids as grid_file
 from umpire_sheets.liberty.coverage import CoverageError
 from umpire_sheets.liberty.tables import CellTables, TimingGroup
-from umpire_sheets.measure.jobs import Outcome
+from umpire_sheets.measure.runner import Outcome
 from umpire_sheets.measure import plan
 from umpire_sheets.measure.plan import Job, sample_jobs
 

@@ -3,7 +3,7 @@ import json
 import pytest
 
 from umpire_sheets import bench, char
-from umpire_sheets.measure.jobs import Outcome
+from umpire_sheets.measure.runner import Outcome
 from umpire_sheets.options import InputError
 
 

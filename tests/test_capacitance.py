@@ -6,8 +6,9 @@ import numpy as np
 import pytest
 
 from umpire_sheets import char
-from umpire_sheets.measure import jobs
-from umpire_sheets.measure.jobs import RunFailed, Unsettled, edge_charges, gapped
+from umpire_sheets.measure import measured
+from umpire_sheets.measure.runner import RunFailed, Runner, Unsettled
+from umpire_sheets.measure.measured import edge_charges, gapped
 from umpire_sheets.measure.plan import CONSTRAINT_LOAD_FF, Job
 from umpire_sheets.measure.stimulus import Edge, place, ramp
 from umpire_sheets.spice.session import Session
@@ -87,14 +88,14 @@ def test_a_failure_other_than_an_unsettled_current_is_not_run_again():
         gapped(run)
 
 
-def measured(added_ff, gap=jobs.CAPACITANCE_GAP_PS):
+def measured(added_ff, gap=measured.CAPACITANCE_GAP_PS):
     """Charge over swing of a D rise and fall with CLK low and the flop holding QN low, with a capacitor
     of added_ff at the pin, and the given quiet time after each edge."""
     setting = char.Setting("TT", [DFF], cache_path="build/no-cache.sqlite")
     context = setting.context(DFF)
     session = Session(context.osdi, f"build/run/capacitance-check-{os.getpid()}")
     job = Job("D/capacitance", "capacitance", "D", "", "", "capacitance", None, None, (), "", ())
-    setup = jobs.Runner(context, session, None).setup("capacitance", job)
+    setup = Runner(context, session, None).setup("capacitance", job)
     edges = [Edge("D", 0.0, True, 20.0), Edge("D", ramp(20.0) + gap, False, 20.0)]
     drive, _ = place(edges, {"CLK": 0, "D": 0, "RESETN": 1, "SETN": 1}, ("SETN", 0))
     stop = drive.last_end() + gap

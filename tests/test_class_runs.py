@@ -6,7 +6,8 @@ import os
 import pytest
 
 from umpire_sheets import char
-from umpire_sheets.measure import jobs, plan
+from umpire_sheets.measure import checks
+from umpire_sheets.measure.runner import Runner
 from umpire_sheets.spice.session import Session
 
 FLAVOUR = "_ASAP7_75t_R"
@@ -17,16 +18,16 @@ def _runner(short):
     setting = char.Setting("TT", [cell], cache_path="build/no-cache.sqlite")
     context = setting.context(cell)
     session = Session(context.osdi, f"build/run/class-check-{short}-{os.getpid()}")
-    return setting, jobs.Runner(context, session, None)
+    return setting, Runner(context, session, None)
 
 
 def _job(setting, short, ident):
-    return next(job for job in plan.cell_jobs(setting.library.cells[short + FLAVOUR], setting.grids) if job.ident == ident)
+    return next(job for job in setting.jobs(short + FLAVOUR) if job.ident == ident)
 
 
 def _trials(short, ident, cases):
     setting, runner = _runner(short)
-    test = jobs.TESTS[_job(setting, short, ident).kind](runner, _job(setting, short, ident))
+    test = checks.TESTS[_job(setting, short, ident).kind](runner, _job(setting, short, ident))
     return [test.trial(*case)[0].passed for case in cases]
 
 
@@ -34,7 +35,7 @@ def _entry(short, ident, constrained, related):
     setting, runner = _runner(short)
     job = _job(setting, short, ident)
     job = dataclasses.replace(job, index=((constrained,), (related,)))
-    values, _, trace = jobs.TESTS[job.kind](runner, job).table()
+    values, _, trace = checks.TESTS[job.kind](runner, job).table()
     return float(values[0, 0]), len(trace[0]["runs"])
 
 
@@ -81,7 +82,7 @@ def _hold_margin(short, ident, constrained, related, earlier):
     much earlier."""
     setting, runner = _runner(short)
     job = dataclasses.replace(_job(setting, short, ident), index=((constrained,), (related,)))
-    test = jobs.TESTS[job.kind](runner, job)
+    test = checks.TESTS[job.kind](runner, job)
     value = float(test.table()[0][0, 0])
     _, drive, waves = test.trial(value - earlier, constrained, related)
     time, output = runner.output(waves)
@@ -94,13 +95,13 @@ def _kept_entry(short, ident, constrained, related):
     run's prediction there over the check's window, a share of the supply, taken from the waveforms."""
     setting, runner = _runner(short)
     job = dataclasses.replace(_job(setting, short, ident), index=((constrained,), (related,)))
-    test = jobs.TESTS[job.kind](runner, job)
+    test = checks.TESTS[job.kind](runner, job)
     value = float(test.table()[0][0, 0])
     _, drive, waves = test.trial(value, constrained, related)
     time = waves["time"]
     change_s, clock_s = test.own_edge(drive).start * 1e-12, test.related_s(drive)
     start = change_s if job.kind == "hold" else clock_s + 1.1 * test.enabled(related) * 1e-12
-    predicted, end = jobs._predicted(test.kept_reference(constrained, related), time, clock_s, change_s, start)
+    predicted, end = checks._predicted(test.kept_reference(constrained, related), time, clock_s, change_s, start)
     inside = (time >= start) & (time <= end) & test.window(drive, time)
     nodes = runner.nodes(test.setup, waves)
     return value, max(float(abs(nodes[name][inside] - predicted[name][inside]).max()) for name in nodes) / runner.context.vdd
@@ -133,13 +134,13 @@ def _gate_setup_long_before(short, ident, offset, constrained, related):
     a share of the supply."""
     setting, runner = _runner(short)
     job = dataclasses.replace(_job(setting, short, ident), index=((constrained,), (related,)))
-    test = jobs.TESTS[job.kind](runner, job)
+    test = checks.TESTS[job.kind](runner, job)
     probe, drive, waves = test.trial(offset, constrained, related)
     time = waves["time"]
     closing = next(edge for edge in drive.edges[-test.events:] if edge.pin == "CLK" and not edge.rising)
     clock_s = test.related_s(drive)
     start = clock_s + 1.1 * test.enabled(related) * 1e-12
-    predicted, _ = jobs._predicted(test.kept_reference(constrained, related), time, clock_s,
+    predicted, _ = checks._predicted(test.kept_reference(constrained, related), time, clock_s,
                                    test.own_edge(drive).start * 1e-12, start)
     ramp = (time > closing.start * 1e-12) & (time <= closing.at_ps * 1e-12)
     nodes = runner.nodes(test.setup, waves)
@@ -176,12 +177,12 @@ def _written_setup(short, ident, constrained, related):
     tables = read_tables(f"lib/TT/{short}{FLAVOUR}.lib", short + FLAVOUR)
     table = tables[(job.pin, job.related_pin, job.timing_type, job.when, job.group)]
     value = float(table.values[table.index[0].index(constrained), table.index[1].index(related)])
-    test = jobs.TESTS[job.kind](runner, job)
+    test = checks.TESTS[job.kind](runner, job)
     return value, [test.trial(offset, constrained, related)[0].passed for offset in (value, value - 0.5)]
 
 
 def test_scan_flop_setup_with_a_slow_d_is_the_ten_percent_pushout():
-    # the entry that signoff judges by its own 1 % push-out (signoff/pending); the written value is the passing
-    # end of the specification's 10 % and half a picosecond less fails it
+    # the entry that signoff failed by its own 1 % push-out until version 0.6.0 built it from the operating point;
+    # the written value is the passing end of the specification's 10 % and half a picosecond less fails it
     value, passed = in_child(_written_setup, "SDFHx1", "D/setup_rising/(!SE * !SI)/fall_constraint", 160.0, 5.0)
     assert passed == [True, False], f"written {value:.3f} ps"

@@ -143,11 +143,13 @@ def test_scan_flop_follows_the_kit_when_list(cells, grids):
     assert len(jobs_of(cells, grids, "SDFHx1", "hold")) == 2 * len(setups)
 
 
-def test_latch_and_gate_checks_have_no_prelude(cells, grids):
+def test_latch_and_gate_checks_start_open_and_a_transient_history_moves_their_pin_last(cells, grids):
     for short, edge in (("DHLx1", "falling"), ("DLLx1", "rising"), ("ICGx2", "rising")):
         found = [job for job in jobs_of(cells, grids, short) if job.kind in ("setup", "hold")]
         assert len(found) == (4 if short != "ICGx2" else 8)
-        assert all(job.prelude is None and job.timing_type.endswith(edge) for job in found)
+        assert all(job.timing_type.endswith(edge) and job.stored is None for job in found)
+        # the pin starts at its new level and returns to the old one
+        assert all(job.prelude == Prelude(((job.pin, int(job.group == "rise_constraint")),)) for job in found)
 
 
 def test_gate_delays(cells, grids):
@@ -254,9 +256,12 @@ def test_gate_low_pulse_starts_from_the_other_enable(cells, grids):
     pulses = jobs_of(cells, grids, "ICGx2", "pulse")
     assert (len(pulses), sum(job.group == "rise_constraint" for job in pulses)) == (7, 3)
     for job in pulses:
-        if job.group == "rise_constraint":
-            assert job.prelude is None
-            continue
         start = dict(job.prelude.start)
+        assert gate.enable(start) == 1 - gate.enable(job.levels | {"CLK": 0})
+        if job.group == "rise_constraint":
+            # before a high pulse the latch is open, so only a transient history moves the enable pins
+            assert job.stored is None
+            continue
+        assert job.stored == 1 - gate.enable(job.levels | {"CLK": 0})
         assert start["CLK"] == 0 and job.prelude.start[0] == ("CLK", 0)
         assert gate.enable(start) == 1 - gate.enable(job.levels | {"CLK": 0})

@@ -33,6 +33,7 @@ def folder(tmp_path, name):
     (found / "signoff").mkdir()
     shutil.copy(GRIDS, found / "lib" / "grids.toml")
     shutil.copy(ROOT / "lib" / "storage_nodes.toml", found / "lib" / "storage_nodes.toml")
+    shutil.copy(ROOT / "lib" / "history.toml", found / "lib" / "history.toml")
     shutil.copy(ROOT / "signoff" / "pending", found / "signoff" / "pending")
     return found
 

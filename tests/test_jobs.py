@@ -6,18 +6,20 @@ import numpy as np
 import pytest
 
 from umpire_sheets import char
-from umpire_sheets.measure import jobs
+from umpire_sheets.measure import checks
+from umpire_sheets.measure.stimulus import Stimulus
+from umpire_sheets.measure.runner import LONGER_PS, RunFailed, Runner, _last_step
 from umpire_sheets.options import InputError
 from umpire_sheets.spice.session import Run, Session
 
 
 def test_last_step_failure_is_recognised_only_at_the_stop_time():
     message = 'stderr doAnalyses: TRAN:  Timestep too small; time = 1.578e-09, timestep = 6.25e-25: trouble with node "vclk#branch"'
-    assert jobs._last_step(message, 1578)
-    assert not jobs._last_step(message, 1579)
-    assert not jobs._last_step(message.replace("1.578e-09", "1.2e-09"), 1578)
-    assert not jobs._last_step("stderr Error: no such vector", 1578)
-    assert not jobs._last_step(None, 1578)
+    assert _last_step(message, 1578)
+    assert not _last_step(message, 1579)
+    assert not _last_step(message.replace("1.578e-09", "1.2e-09"), 1578)
+    assert not _last_step("stderr Error: no such vector", 1578)
+    assert not _last_step(None, 1578)
 
 
 def last_step_message(time_s):
@@ -26,12 +28,12 @@ def last_step_message(time_s):
 
 @pytest.mark.parametrize("away_s", [0.0, 0.9e-15, -0.9e-15])
 def test_last_step_within_a_femtosecond_of_the_stop(away_s):
-    assert jobs._last_step(last_step_message(1578e-12 + away_s), 1578)
+    assert _last_step(last_step_message(1578e-12 + away_s), 1578)
 
 
 @pytest.mark.parametrize("away_s", [1.1e-15, -1.1e-15])
 def test_last_step_beyond_a_femtosecond_of_the_stop(away_s):
-    assert not jobs._last_step(last_step_message(1578e-12 + away_s), 1578)
+    assert not _last_step(last_step_message(1578e-12 + away_s), 1578)
 
 
 class FakeSetup:
@@ -43,8 +45,11 @@ class FakeSetup:
     def render(self, canonical=False, stimulus=None, nodeset=(), save_all=False):
         return f"deck at tmax {self.tmax_ps:g}p" + (" op" if save_all else "") + "".join(f" {node}={volts}" for node, volts in nodeset)
 
-    def point_commands(self, levels, load_ff):
+    def point_commands(self, levels, load_ff, stored=False):
         return ["op"]
+
+    def stored_lines(self, stimulus):
+        return []
 
     def commands(self, stimulus, load_ff, stop_ps):
         return [f"tran 1p {stop_ps:.6g}p"]
@@ -59,7 +64,7 @@ class FakeSession:
     def __init__(self, *results):
         self.results, self.stops = list(results), []
 
-    def operating_point(self, deck, commands):
+    def operating_point(self, deck, commands, stepped=False):
         return Run(True, "", {"qn": np.array([0.7])})
 
     def run(self, deck, commands, stop_s, vectors):
@@ -69,8 +74,8 @@ class FakeSession:
 
 
 def run_waves(session, stop_ps):
-    runner = jobs.Runner(SimpleNamespace(hashes=(), vdd=0.7), session, None)
-    return runner.waves(FakeSetup(), None, 1.44, stop_ps)
+    runner = Runner(SimpleNamespace(hashes=(), vdd=0.7), session, None)
+    return runner.waves(FakeSetup(), Stimulus({}), 1.44, stop_ps)
 
 
 WAVES = {"time": np.array([0.0, 1.0]), "v(qn)": np.array([0.0, 0.7])}
@@ -81,30 +86,30 @@ def test_last_step_failure_is_run_once_more_a_little_longer(stop_ps):
     session = FakeSession(Run(False, last_step_message(1578e-12)), Run(True, "", WAVES))
     _, waves = run_waves(session, stop_ps)
     assert waves is WAVES
-    assert session.stops == pytest.approx([1578e-12, (1578 + jobs.LONGER_PS) * 1e-12], rel=1e-12)
+    assert session.stops == pytest.approx([1578e-12, (1578 + LONGER_PS) * 1e-12], rel=1e-12)
 
 
 @pytest.mark.parametrize("at_s", [1578e-12 - 1.1e-15, 461e-12])
 def test_failure_inside_the_window_is_not_run_again(at_s):
     # the half-tmax retry is gone, since no run of the six cells at abstol 1e-11 needed it
     session = FakeSession(Run(False, last_step_message(at_s)), Run(True, "", WAVES))
-    with pytest.raises(jobs.RunFailed, match="Timestep too small"):
+    with pytest.raises(RunFailed, match="Timestep too small"):
         run_waves(session, 1578.0)
     assert len(session.stops) == 1
 
 
-@pytest.mark.parametrize("second_s", [1578e-12, (1578 + jobs.LONGER_PS) * 1e-12])
+@pytest.mark.parametrize("second_s", [1578e-12, (1578 + LONGER_PS) * 1e-12])
 def test_second_last_step_failure_fails(second_s):
     session = FakeSession(Run(False, last_step_message(1578e-12)), Run(False, last_step_message(second_s)),
                           Run(True, "", WAVES))
-    with pytest.raises(jobs.RunFailed, match="Timestep too small"):
+    with pytest.raises(RunFailed, match="Timestep too small"):
         run_waves(session, 1578.0)
     assert len(session.stops) == 2
 
 
 def test_other_failure_is_not_run_again():
     session = FakeSession(Run(False, "stderr Error: no such vector"), Run(True, "", WAVES))
-    with pytest.raises(jobs.RunFailed, match="no such vector"):
+    with pytest.raises(RunFailed, match="no such vector"):
         run_waves(session, 1578.0)
     assert len(session.stops) == 1
 
@@ -134,15 +139,15 @@ def test_transient_ending_short_of_the_stop_fails():
 def test_prediction_follows_the_table_order():
     index = ((5.0, 10.0, 20.0), (5.0, 10.0, 20.0))
     done = np.full((3, 3), np.nan)
-    assert jobs._predict(done, index, (0, 0)) is None
+    assert checks._predict(done, index, (0, 0)) is None
     done[0, 0], done[1, 0] = -10.0, -12.0
-    assert jobs._predict(done, index, (1, 0)) == -10.0
-    assert jobs._predict(done, index, (2, 0)) == pytest.approx(-16.0)
+    assert checks._predict(done, index, (1, 0)) == -10.0
+    assert checks._predict(done, index, (2, 0)) == pytest.approx(-16.0)
     done[2, 0] = -16.0
-    assert jobs._predict(done, index, (0, 1)) == -10.0
+    assert checks._predict(done, index, (0, 1)) == -10.0
     done[0, 1] = -11.0
-    assert jobs._predict(done, index, (1, 1)) == pytest.approx(-13.0)
-    assert [at for at in jobs._order(index)][:4] == [(0, 0), (1, 0), (2, 0), (0, 1)]
+    assert checks._predict(done, index, (1, 1)) == pytest.approx(-13.0)
+    assert [at for at in checks._order(index)][:4] == [(0, 0), (1, 0), (2, 0), (0, 1)]
 
 
 def test_run_id_ignores_order_and_changes_with_any_input():
@@ -206,10 +211,10 @@ def test_a_build_of_the_package_interface_names_no_command():
 @pytest.mark.parametrize("runs, lines", [(9, 0), (10, 1), (21, 2)])
 def test_a_progress_line_every_ten_runs_of_a_table(capsys, runs, lines):
     session = FakeSession(*[Run(True, "", WAVES)] * runs)
-    runner = jobs.Runner(SimpleNamespace(hashes=(), vdd=0.7), session, None)
+    runner = Runner(SimpleNamespace(hashes=(), vdd=0.7), session, None)
     runner.label, runner.entries = "RESETN/recovery_rising/(D * SETN)", (3, 49)
     for stop_ps in range(runs):
-        runner.waves(FakeSetup(), None, 1.44, 100.0 + stop_ps)
+        runner.waves(FakeSetup(), Stimulus({}), 1.44, 100.0 + stop_ps)
     shown = capsys.readouterr().out.splitlines()
     assert len(shown) == lines
     if lines:

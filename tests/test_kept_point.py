@@ -1,4 +1,5 @@
 import concurrent.futures
+import dataclasses
 import multiprocessing
 import os
 
@@ -6,8 +7,8 @@ import numpy as np
 import pytest
 
 from umpire_sheets import char
-from umpire_sheets.measure import jobs, plan
-from umpire_sheets.measure.jobs import RunFailed, kept_nodes
+from umpire_sheets.measure import checks, plan
+from umpire_sheets.measure.runner import RunFailed, Runner, kept_nodes
 from umpire_sheets.measure.stimulus import Stimulus
 from umpire_sheets.spice.decks import Setup
 from umpire_sheets.spice.session import Session
@@ -58,9 +59,9 @@ def test_the_kept_point_is_part_of_the_run_deck():
 def _with_and_without():
     setting = char.Setting("TT", [CELL], cache_path="build/no-cache.sqlite")
     context = setting.context(CELL)
-    runner = jobs.Runner(context, Session(context.osdi, f"build/run/kept-check-{os.getpid()}"), None)
-    job = next(job for job in plan.sample_jobs(setting.library.cells[CELL], setting.grids) if job.kind == "recovery")
-    test = jobs.TESTS["recovery"](runner, job)
+    runner = Runner(context, Session(context.osdi, f"build/run/kept-check-{os.getpid()}"), None)
+    job = dataclasses.replace(next(job for job in setting.jobs(CELL, sample=True) if job.kind == "recovery"), history=None)
+    test = checks.TESTS["recovery"](runner, job)
     found = {}
     for name, offset in (("near", 0.0), ("far", 30.0)):
         drive = test.stimulus(offset, 20.0, 20.0)
@@ -78,8 +79,8 @@ def test_a_run_reaches_the_same_state_with_and_without_the_kept_point():
     # libngspice allows one session per process
     with concurrent.futures.ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn")) as pool:
         found, points = pool.submit(_with_and_without).result()
-    # both runs of the table start from one point, solved once
-    assert points == 1
+    # both runs of the table start from the stored state's point, solved once from the levels' cold point
+    assert points == 2
     for (kept_ok, kept_time, kept_qn), (cold_ok, cold_time, cold_qn) in found.values():
         assert kept_ok and cold_ok
         assert abs(kept_qn[0] - cold_qn[0]) < 2e-7

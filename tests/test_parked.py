@@ -1,7 +1,10 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
-from umpire_sheets.measure.jobs import Parked, _predicted, _steady
+from umpire_sheets.measure.checks import BeforeRest, ClockedTest, Parked, _predicted, _steady
+from umpire_sheets.measure.search import Probe
 
 PS = 1e-12
 TIME = np.arange(0.0, 1000.5) * PS
@@ -12,7 +15,8 @@ def kick(at_ps, height):
 
 
 # parked run: clock at 300 ps with a 50 mV kick, its own edge starting at 600 ps with a 60 mV kick, at rest from 100 ps
-PARKED = Parked(TIME, {"n_a": 0.7 - kick(300, 0.05) - kick(600, 0.06)}, 300 * PS, 600 * PS, 100 * PS, 1000 * PS, "parked")
+PARKED = Parked(TIME, {"n_a": 0.7 - kick(300, 0.05) - kick(600, 0.06)}, 300 * PS, 600 * PS, 100 * PS, 1000 * PS, "parked",
+                100 * PS)
 
 
 def test_a_hold_is_predicted_from_both_of_its_edges():
@@ -33,7 +37,7 @@ def test_a_setup_is_predicted_from_the_clock_alone():
 
 @pytest.mark.parametrize("start_ps, fails", [(199.0, True), (201.0, False)])
 def test_the_window_must_start_where_the_parked_run_rests(start_ps, fails):
-    # the parked run rests from 200 ps before its clock edge
+    # the parked run's prelude ends 200 ps before its clock edge
     if fails:
         with pytest.raises(ValueError, match="rests only from -200 ps"):
             _predicted(PARKED, TIME, 400 * PS, start_ps * PS, start_ps * PS)
@@ -64,3 +68,37 @@ def test_half_the_supply_on_both_sides(level, steady):
     bumped = 0.33 + kick(500, level - 0.33)
     parked = Parked(TIME, {"n_a": bumped}, 300 * PS, 600 * PS, 100 * PS, 1000 * PS, "parked")
     assert (_steady(parked, 100 * PS, 0.7) == ["n_a"]) is steady
+
+
+def test_a_parked_run_from_the_operating_point_predicts_any_time_before_its_first_event():
+    parked = Parked(PARKED.time, PARKED.nodes, 300 * PS, 600 * PS, 100 * PS, 1000 * PS, "parked")
+    predicted, _ = _predicted(parked, TIME, 400 * PS, 150 * PS, 150 * PS)
+    assert predicted["n_a"][0] == pytest.approx(0.7)
+
+
+class _Kept(ClockedTest):
+    """A kept value whose runs before a boundary fail, and before a prelude's end fail unjudged."""
+
+    def __init__(self, boundary, rest):
+        self.job = SimpleNamespace(index=((40.0,), (40.0,)), hint=0.0, width=0.5, history=50.0)
+        self.runner = SimpleNamespace(entries=None)
+        self.before_rest, self.boundary, self.rest = set(), boundary, rest
+
+    def trial(self, offset, constrained, related, setup=None):
+        if offset < self.rest:
+            self.before_rest.add(offset)
+            return Probe(offset, False, None, "k" * 64), None, None
+        return Probe(offset, offset >= self.boundary, None, "k" * 64), None, None
+
+    def reference_run(self, constrained, related):
+        return "r" * 64
+
+
+def test_a_kept_search_that_passes_before_rest_on_its_way_keeps_its_boundary():
+    values, _, trace = _Kept(boundary=11.0, rest=-45.0).table()
+    assert 11.0 <= values[0, 0] < 11.5
+
+
+def test_a_kept_search_whose_boundary_lies_before_the_prelude_ends_cannot_be_decided():
+    with pytest.raises(BeforeRest, match="before the prelude of the 50 ps history ends"):
+        _Kept(boundary=-67.0, rest=-45.0).table()

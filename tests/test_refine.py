@@ -13,7 +13,7 @@ from umpire_sheets.liberty.interpolate import lookup
 from umpire_sheets.liberty.reader import read_tables
 from umpire_sheets.liberty.tables import Table
 from umpire_sheets.measure import plan
-from umpire_sheets.measure.jobs import Outcome
+from umpire_sheets.measure.runner import Outcome
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -285,8 +285,8 @@ def without_group(text, timing_type, when):
 def built(tmp_path, monkeypatch):
     """A build folder holding the committed sample as the cell's Liberty, and its grid file counted from zero.
     The sample holds no setup or hold, so the planned tables are the sample's."""
-    monkeypatch.setattr(plan, "constraint_jobs", lambda cell, grid: [
-        job for job in plan.cell_jobs(cell, grid, sample=True) if job.kind not in ("delay", "capacitance")])
+    monkeypatch.setattr(plan, "constraint_jobs", lambda cell, grid, histories=None: [
+        job for job in plan.cell_jobs(cell, grid, sample=True, histories=histories) if job.kind not in ("delay", "capacitance")])
     folder = tmp_path / "lib" / "TT"
     folder.mkdir(parents=True)
     shutil.copy(SAMPLE, folder / f"{CELL}.lib")

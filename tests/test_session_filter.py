@@ -119,3 +119,20 @@ def test_a_floating_node_fails_the_run_and_an_undefined_subckt_the_load(tmp_path
     assert not ok
     assert message == "stderr Warning: singular matrix:  check node b"
     assert loaded == "the deck did not load: stderr Error: unknown subckt: x1 a 0 nokitcell"
+
+
+SOURCE = ["stderr Warning: Dynamic gmin stepping failed", "stderr Note: Starting source stepping",
+          "stderr Note: Source stepping completed"]
+
+
+@pytest.mark.parametrize("after, stepped, failed", [
+    (COMPLETED, True, False),
+    (SOURCE, True, False),
+    (COMPLETED, False, True),
+    (COMPLETED[:1], True, True),
+    (["stderr Warning: Dynamic gmin stepping failed"], True, True),
+    ([], True, True),
+])
+def test_a_held_stored_state_passes_a_singular_step_only_when_stepping_completes_it(after, stepped, failed):
+    line = "stderr Warning: singular matrix:  check node n.xdut.nm6#di"
+    assert (failures([line] + after, stepped) == [line]) is failed

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from umpire_sheets.measure.stimulus import LEAD_PS, Edge, Prelude, Stimulus, StimulusError, place, ramp
+from umpire_sheets.measure.stimulus import ANCHOR_GAP_PS, LEAD_PS, Edge, Prelude, Stimulus, StimulusError, place, ramp
 from umpire_sheets.measure.waves import crossings
 
 VDD = 0.7
@@ -99,3 +99,31 @@ def test_events_start_the_settling_time_after_either_kind_of_prelude(prelude, se
     stimulus, _ = place(events, {"CLK": 0, "D": 0, "RESETN": 1, "SETN": 1}, prelude, settle)
     last_prelude = stimulus.edges[-3]
     assert stimulus.edges[-2].start == pytest.approx(last_prelude.end + settle)
+
+
+def test_an_anchor_keeps_the_clock_edge_the_settling_time_after_the_prelude():
+    prelude = Prelude((("D", 1),), ("CLK", "CLK"))
+    initial = {"CLK": 0, "D": 0}
+    for before in (0.0, 20.0, 40.0):
+        clock, change = Edge("CLK", 0.0, True, 20.0), Edge("D", -before, True, 20.0)
+        stimulus, _ = place([clock, change], initial, prelude, 300.0, anchor=clock)
+        last = max(edge.end for edge in stimulus.edges[:-2])
+        assert stimulus.edges[-2].start == pytest.approx(last + 300.0)
+    # an edge that would start within a picosecond of the prelude moves the anchor later
+    clock, change = Edge("CLK", 0.0, True, 20.0), Edge("D", -400.0, True, 20.0)
+    stimulus, _ = place([clock, change], initial, prelude, 300.0, anchor=clock)
+    last = max(edge.end for edge in stimulus.edges[:-2])
+    assert stimulus.edges[-1].start == pytest.approx(last + ANCHOR_GAP_PS)
+    # without a prelude the earliest edge starts at the lead, as without an anchor
+    stimulus, _ = place([clock, change], initial, None, 300.0, anchor=clock)
+    assert stimulus.edges[-1].start == pytest.approx(LEAD_PS)
+
+
+def test_room_puts_a_slow_change_at_zero_offset_the_history_after_the_prelude():
+    prelude = Prelude((("D", 1),), ("CLK", "CLK"))
+    clock, change = Edge("CLK", 0.0, True, 5.0), Edge("D", 0.0, True, 160.0)
+    room = (ramp(160.0) - ramp(5.0)) / 2
+    stimulus, _ = place([clock, change], {"CLK": 0, "D": 0}, prelude, 50.0, anchor=clock, room_ps=room)
+    last = max(edge.end for edge in stimulus.edges[:-2])
+    assert stimulus.edges[-1].start == pytest.approx(last + 50.0)
+    assert stimulus.edges[-2].start == pytest.approx(last + 50.0 + room)

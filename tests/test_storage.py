@@ -75,7 +75,10 @@ def test_flip_flops_have_master_and_slave(prepared):
 
 
 def test_committed_file_is_current(prepared):
-    found = {cell: storage.loops(text, cell) for cell, text in prepared.items()}
+    found = {cell: storage.loop_roles(COMMITTED, cell, text) for cell, text in prepared.items()}
+    assert {cell: [list(loop.nodes) for loop in loops] for cell, loops in found.items()} == \
+        {cell: storage.loops(text, cell) for cell, text in prepared.items()}, \
+        "lib/storage_nodes.toml is stale; run `umpire-sheets storage`"
     assert COMMITTED.read_text() == storage.render(found), "lib/storage_nodes.toml is stale; run `umpire-sheets storage`"
 
 
@@ -94,12 +97,49 @@ def test_every_node_is_in_its_netlist(prepared):
 
 # the storage file
 
-def test_load_reads_every_loop(tmp_path):
-    path = tmp_path / "storage.toml"
-    path.write_text(storage.render({"PAIR": storage.loops(case("pair.sp"), "PAIR"),
-                                    "JOINED": storage.loops(case("joined.sp"), "JOINED")}))
+def test_load_reads_every_loop():
+    path = CASES / "roles.toml"
     assert storage.load(path, "JOINED", case("joined.sp")) == ["b1", "a1", "b2", "a2"]
     assert storage.load(path, "PAIR") == ["N_M0_d", "N_M2_d"]
+
+
+def test_loop_roles_reads_each_loop_in_file_order():
+    path = CASES / "roles.toml"
+    assert storage.loop_roles(path, "JOINED", case("joined.sp")) == [
+        storage.Loop("master", ("b1", "a1"), "a1"),
+        storage.Loop("slave", ("b2", "a2"), "b2"),
+    ]
+    assert storage.loop_roles(path, "PAIR") == [storage.Loop("latch", ("N_M0_d", "N_M2_d"), "N_M2_d")]
+
+
+def test_render_writes_what_loop_roles_reads(tmp_path):
+    path = tmp_path / "storage.toml"
+    found = {cell: storage.loop_roles(CASES / "roles.toml", cell) for cell in ("JOINED", "PAIR")}
+    path.write_text(storage.render(found))
+    assert {cell: storage.loop_roles(path, cell) for cell in found} == found
+    assert storage.load(path, "JOINED") == ["b1", "a1", "b2", "a2"]
+
+
+LOOPS = 'loops = [["b1", "a1"], ["b2", "a2"]]\n'
+
+
+@pytest.mark.parametrize("text, message", [
+    (LOOPS + 'high = ["a1", "b2"]\n', "has no roles"),
+    (LOOPS + 'roles = ["master", "slave"]\n', "has no high"),
+    (LOOPS + 'roles = ["master"]\nhigh = ["a1", "b2"]\n', "roles must be a list of names, one for each loop"),
+    (LOOPS + 'roles = "master"\nhigh = ["a1", "b2"]\n', "roles must be a list of names, one for each loop"),
+    (LOOPS + 'roles = ["master", "slave"]\nhigh = ["a1", "b2", "a2"]\n', "high must be a list of names, one for each loop"),
+    (LOOPS + 'roles = ["master", "keeper"]\nhigh = ["a1", "b2"]\n', "role 'keeper' of loop 2 is none of master, slave, latch"),
+    (LOOPS + 'roles = ["master", 2]\nhigh = ["a1", "b2"]\n', "roles must be a list of names, one for each loop"),
+    (LOOPS + 'roles = ["master", "slave"]\nhigh = ["a2", "b2"]\n', r"high node 'a2' is not in loop 1 \(b1, a1\)"),
+], ids=["no roles", "no high", "short roles", "flat roles", "long high", "unknown role", "number", "high elsewhere"])
+def test_bad_roles_are_refused(tmp_path, text, message):
+    path = tmp_path / "storage.toml"
+    path.write_text("[JOINED]\n" + text)
+    with pytest.raises(KitError, match=message) as error:
+        storage.loop_roles(path, "JOINED", case("joined.sp"))
+    assert one_line(error)
+    assert storage.load(path, "JOINED") == ["b1", "a1", "b2", "a2"]
 
 
 @pytest.mark.parametrize("text, message", [

@@ -8,7 +8,7 @@ from umpire_sheets.gates import unseen
 from umpire_sheets.liberty.interpolate import lookup
 from umpire_sheets.liberty.reader import read_tables
 from umpire_sheets.liberty.tables import Table
-from umpire_sheets.measure.jobs import Outcome
+from umpire_sheets.measure.runner import Outcome
 
 SAMPLE = "lib/TT/DFFASRHQNx1_ASAP7_75t_R.sample.lib"
 CELL = "DFFASRHQNx1_ASAP7_75t_R"
@@ -108,7 +108,7 @@ def test_a_failed_direct_search_is_undecided(tmp_path, monkeypatch, capsys):
 
 
 def test_nothing_to_judge_fails_with_one_line(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(unseen, "planned_tables", lambda cell, grids, sample=True: {})
+    monkeypatch.setattr(unseen, "planned_tables", lambda cell, grids, sample=True, histories=None: {})
     assert unseen.main([SAMPLE, "--out", str(tmp_path)]) == 3
     assert capsys.readouterr().out.strip().splitlines() == ["unseen points: FAIL, nothing to judge"]
 

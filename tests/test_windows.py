@@ -7,8 +7,9 @@ import numpy as np
 import pytest
 
 from umpire_sheets import char
-from umpire_sheets.measure import jobs, plan
-from umpire_sheets.measure.jobs import RunFailed, delay_window, settled, windowed
+from umpire_sheets.measure import checks, measured, plan
+from umpire_sheets.measure.runner import RunFailed, Runner
+from umpire_sheets.measure.measured import delay_window, settled, windowed
 from umpire_sheets.spice.session import Session
 
 VDD = 0.7
@@ -67,15 +68,15 @@ def test_the_window_of_an_entry_comes_from_the_finished_ones():
 def _slowest(window):
     setting = char.Setting("TT", [CELL], cache_path="build/no-cache.sqlite")
     context = setting.context(CELL)
-    runner = jobs.Runner(context, Session(context.osdi, f"build/run/window-check-{os.getpid()}"), None)
+    runner = Runner(context, Session(context.osdi, f"build/run/window-check-{os.getpid()}"), None)
     job = next(job for job in plan.sample_jobs(setting.library.cells[CELL], setting.grids)
                if job.ident == "CLK/QN/rising_edge/cell_rise/D0RESETN1SETN1")
     slews, loads = job.index
     job = dataclasses.replace(job, index=((slews[-1],), (loads[-1],)))
-    long = 2 * jobs._watch_ps(loads[-1], slews[-1]) + jobs.TAIL_PS
-    delays, transitions, trace = jobs.delay(runner, job, windows=np.array([[long]]))
-    short = jobs.WINDOW_SHARE * (delays[0, 0] + transitions[0, 0]) + jobs.WINDOW_MARGIN_PS
-    again, again_transitions, again_trace = jobs.delay(runner, job, windows=np.array([[short]]))
+    long = 2 * checks._watch_ps(loads[-1], slews[-1]) + checks.TAIL_PS
+    delays, transitions, trace = measured.delay(runner, job, windows=np.array([[long]]))
+    short = measured.WINDOW_SHARE * (delays[0, 0] + transitions[0, 0]) + measured.WINDOW_MARGIN_PS
+    again, again_transitions, again_trace = measured.delay(runner, job, windows=np.array([[short]]))
     return long, short, (delays[0, 0], transitions[0, 0]), (again[0, 0], again_transitions[0, 0]), again_trace
 
 

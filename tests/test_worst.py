@@ -6,7 +6,7 @@ import pytest
 from umpire_sheets.char import assemble, slowest, worst
 from umpire_sheets.kit.description import Arc
 from umpire_sheets.liberty.tables import PinCapacitance
-from umpire_sheets.measure.jobs import Outcome
+from umpire_sheets.measure.runner import Outcome
 from umpire_sheets.measure.plan import Job
 
 FIRST = np.array([[1.0, 5.0], [3.0, 2.0]])

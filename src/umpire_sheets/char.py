@@ -21,7 +21,7 @@ from .kit import storage
 from .liberty import coverage, grids as grid_file
 from .liberty.tables import CellTables, PinCapacitance, Table, TimingGroup
 from .liberty.writer import write_library
-from .measure import criteria, jobs as measure, plan
+from .measure import criteria, history, jobs as measure, plan
 from .measure.logic import evaluate
 from .measure.search import WIDTH_PS, narrowing
 from .options import InputError
@@ -34,6 +34,7 @@ SAMPLE_CELL = "DFFASRHQNx1" + FLAVOUR
 CACHE = "build/cache.sqlite"
 GRIDS = "lib/grids.toml"
 STORAGE = "lib/storage_nodes.toml"
+HISTORY = "lib/history.toml"
 PENDING = "signoff/pending"
 # the sample leaves setup and hold of D out on purpose; the whole library holds them
 SAMPLE_LEAVES_OUT = ("setup_rising", "hold_rising")
@@ -105,7 +106,8 @@ def select(jobs, patterns):
 class Setting:
     """The kit, grids and simulator facts of one cell at one corner."""
 
-    def __init__(self, corner_name, cells, cache_path=CACHE, grids_path=GRIDS, storage_path=STORAGE):
+    def __init__(self, corner_name, cells, cache_path=CACHE, grids_path=GRIDS, storage_path=STORAGE,
+                 history_path=HISTORY):
         self.corner = find_corner(corner_name)
         self.library = read_library(paths.liberty_path(self.corner), cells)
         for name in cells:
@@ -118,16 +120,23 @@ class Setting:
         self.version = ngspice_version(self.osdi, "build/run")
         self.cache_path = cache_path
         self.storage_path = storage_path
+        # without a rule file (the history study) every check starts from the operating point unless its job says
+        self.histories = {name: history.load(history_path, name) if history_path else None for name in cells}
+
+    def jobs(self, name, sample=False):
+        """Every table of a cell's build, each check at the history its class is built at."""
+        return plan.cell_jobs(self.library.cells[name], self.cell_grids[name], sample, self.histories[name])
 
     def context(self, name):
         netlist = prepare(name, paths.netlist_path(), "build/netlists")
         nodes = storage.load(self.storage_path, name, Path(netlist).read_text())
+        loops = storage.loop_roles(self.storage_path, name, Path(netlist).read_text())
         hashes = {"models": file_hash(paths.models_path(self.corner)), "netlist": file_hash(netlist), "osdi": file_hash(self.osdi),
                   "ngspice": self.version}
         return measure.Context(self.library.cells[name], self.corner.name, self.corner.vdd, self.corner.temp,
                                str(paths.models_path(self.corner)), str(netlist), self.osdi,
                                tuple(subckt_ports(Path(netlist).read_text(), name)), tuple(sorted(hashes.items())),
-                               self.cache_path, "build/run", TMAX_PS, tuple(nodes))
+                               self.cache_path, "build/run", TMAX_PS, tuple(nodes), loops=tuple(loops))
 
 
 def characterise(corner_name, cells, out, workers, sample=False, arcs=None, cache_path=CACHE, grids_path=GRIDS,
@@ -142,7 +151,7 @@ def characterise(corner_name, cells, out, workers, sample=False, arcs=None, cach
         missing = {table for arc in library.cells[name].arcs for table in arc.tables.values()} - set(grids) - {"scalar"}
         if missing:
             raise InputError(f"{grids_path}: no grid for template {', '.join(sorted(missing))}")
-        select(plan.cell_jobs(library.cells[name], setting.cell_grids[name], sample), arcs)
+        select(setting.jobs(name, sample), arcs)
 
     cache = Cache(cache_path)
     failed = []
@@ -151,9 +160,10 @@ def characterise(corner_name, cells, out, workers, sample=False, arcs=None, cach
         context = setting.context(name)
         hashes = dict(context.hashes)
         templates = library.templates
-        planned = plan.cell_jobs(cell, setting.cell_grids[name], sample)
+        planned = setting.jobs(name, sample)
         chosen = select(planned, arcs)
         ident = run_id(hashes | {"kit": file_hash(paths.liberty_path(corner)), "grids": Path(grids_path).read_text(),
+                                 "histories": json.dumps(setting.histories[name], sort_keys=True),
                                  "version": __version__, "cell": name, "sample": sample, "arcs": ",".join(arcs or []),
                                  "tmax": TMAX_PS, "abstol": ABSTOL})
         outcomes, seconds = execute(context, chosen, cache, workers)
@@ -168,7 +178,8 @@ def characterise(corner_name, cells, out, workers, sample=False, arcs=None, cach
         folder.mkdir(parents=True, exist_ok=True)
         stem = ".".join([name, *parts])
         liberty = folder / f"{stem}.lib"
-        comment = header_lines(name, corner, ident, sample, arcs, version, plan.cell_class(cell), cells_file) + left_out
+        comment = header_lines(name, corner, ident, sample, arcs, version, plan.cell_class(cell), cells_file,
+                               history_lines(setting.histories[name], chosen)) + left_out
         if tables.partial:
             comment += ["Unconditional groups left out, because --arcs selected only some of their states:"]
             comment += [f"  {group}" for group in tables.partial]
@@ -400,7 +411,26 @@ def build_command(name, corner, sample, arcs, cells_file=None):
     return command
 
 
-def header_lines(name, corner, ident, sample, arcs, version, cell_class="asynchronous flip-flop", cells_file=None):
+def history_lines(histories, chosen):
+    """The history of each check class the build holds, as the rule file gives it."""
+    classes = sorted({job.check for job in chosen if job.check})
+    if histories is None or not classes:
+        return []
+    shown = [f"{name} {'operating point' if histories[name] is None else f'{histories[name]:g} ps'}" for name in classes]
+    lines = ["Each check starts from the history its class is built at (lib/history.toml, doc/history.rst): the operating",
+             "point of its own levels with the stored state held on its closed loops, or the stated time from the last",
+             "edge of a prelude that sets the stored state to its first edge:"]
+    row = ""
+    for part in shown:
+        if row and len(row) + len(part) + 2 > 100:
+            lines.append(row + ",")
+            row = ""
+        row = f"{row}, {part}" if row else f"  {part}"
+    return lines + [row + "."]
+
+
+def header_lines(name, corner, ident, sample, arcs, version, cell_class="asynchronous flip-flop", cells_file=None,
+                 histories=()):
     command = build_command(name, corner, sample, arcs, cells_file) or f"built through the package interface for {name}"
     return [
         f"Generated by umpire-sheets {__version__} ({command}); do not edit.",
@@ -414,6 +444,7 @@ def header_lines(name, corner, ident, sample, arcs, version, cell_class="asynchr
         f"Constraint load {plan.CONSTRAINT_LOAD_FF:g} fF. tmax {TMAX_PS:g} ps, within 0.03 ps of a 0.099 ps step on CLK to QN",
         "and on a recovery entry (tmax study, doc/tmax.rst).",
         *([] if sample else CLASS_LINES[cell_class]),
+        *histories,
         "Inputs are straight ramps between the rails; no normalized_driver_waveform is given.",
         "A pulse width is the larger of the measured tolerance and the slew index, so every written pulse reaches",
         "90 % of the supply (a low pulse 10 %) before it turns; the tolerance itself is kept in the trace.",

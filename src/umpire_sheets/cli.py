@@ -60,13 +60,18 @@ def command_grids(options):
 
 
 def command_storage(options):
+    import tempfile
+
     from . import char
-    from .kit import netlist, paths, storage
+    from .gates.sweep import Batch
+    from .kit import force, netlist, paths, storage
 
     found = {}
-    for cell in char.read_cells(options.cells):
-        prepared = netlist.prepare(cell, paths.netlist_path(), "build/netlists")
-        found[cell] = storage.loops(prepared.read_text(), cell)
+    with tempfile.TemporaryDirectory(prefix="storage-") as folder:
+        batch = Batch(paths.osdi_path(), folder)
+        for cell in char.read_cells(options.cells):
+            text = netlist.prepare(cell, paths.netlist_path(), "build/netlists").read_text()
+            found[cell] = force.find_roles(batch, text, cell, storage.loops(text, cell))
     try:
         Path(options.out).write_text(storage.render(found))
     except OSError as error:
@@ -134,7 +139,6 @@ def rebuilt_trace(folder, ident, workers, out, cache):
     each, into out, print their runs, and fail when a rebuilt value differs from the committed one."""
     from . import char
     from .liberty.reader import read_tables
-    from .measure import plan
 
     for liberty in sorted(folder.glob("*/*.lib")):
         stem = liberty.name.removesuffix(".lib")
@@ -143,7 +147,7 @@ def rebuilt_trace(folder, ident, workers, out, cache):
         cell, *parts = stem.split(".")
         sample = "sample" in parts
         setting = char.Setting(liberty.parent.name, [cell])
-        jobs = plan.cell_jobs(setting.library.cells[cell], setting.cell_grids[cell], sample)
+        jobs = setting.jobs(cell, sample)
         chosen = [job for job in jobs if fnmatch.fnmatchcase(job.ident, ident)]
         if not chosen:
             continue
@@ -178,7 +182,9 @@ GATES = {
     "tmax": ("umpire_sheets.study", "the tmax accuracy study against a 0.1 ps step"),
     "abstol": ("umpire_sheets.solver", "the abstol study against ngspice's default on every cell"),
     "floating": ("umpire_sheets.floating", "the capacitance study for SDFHx1's floating scan stack nets"),
+    "history": ("umpire_sheets.history_study", "the study of each check class against how long its inputs held their levels"),
     "bench": ("umpire_sheets.bench", "the cost figures of a build, from its summary"),
+    "moves": ("umpire_sheets.moves", "the largest moves per arc class between two builds of a cell's Liberty"),
 }
 
 
@@ -231,7 +237,8 @@ def command_parser():
     grids.add_argument("--out", default="lib/grids.toml")
     grids.set_defaults(run=command_grids)
 
-    storage = commands.add_parser("storage", help="write the storage nodes of each cell from its prepared netlist")
+    storage = commands.add_parser("storage", help="write the storage nodes of each cell from its prepared netlist, "
+                                     "with each loop's role and high node from force runs")
     storage.add_argument("--cells", default="lib/cells.txt")
     storage.add_argument("--out", default="lib/storage_nodes.toml")
     storage.set_defaults(run=command_storage)

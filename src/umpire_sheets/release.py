@@ -40,13 +40,13 @@ def liberty_tables(path, cell):
         raise InputError(str(error)) from None
 
 
-def planned_tables(cell, grids, tables, path, grids_path):
+def planned_tables(cell, grids, tables, path, grids_path, histories=None):
     """The constraint jobs of a cell and its tables, each with the jobs whose worst it holds: one table
     for each when, and the unconditional table, where the Liberty holds one, as the worst of every state."""
     unknown = {template for arc in cell.arcs for template in arc.tables.values()} - set(grids) - {"scalar"}
     if unknown:
         raise InputError(f"{grids_path}: no grid for template {', '.join(sorted(unknown))}")
-    jobs = plan.constraint_jobs(cell, grids)
+    jobs = plan.constraint_jobs(cell, grids, histories)
     if len({job.ident for job in jobs}) != len(jobs):
         raise ValueError(f"{cell.name}: two constraint jobs share a name")
     planned = {}
@@ -125,7 +125,8 @@ def refine(corner_name, cells, lib, workers, grids_path=char.GRIDS, templates=No
     for name in cells:
         path = folder / f"{name}.lib"
         tables = liberty_tables(path, name)
-        jobs, planned = planned_tables(setting.library.cells[name], setting.grids, tables, path, grids_path)
+        jobs, planned = planned_tables(setting.library.cells[name], setting.grids, tables, path, grids_path,
+                                       setting.histories[name])
         if templates:
             jobs = [job for job in jobs if job.template in templates]
             planned = {key: found for key, found in planned.items() if found[0].template in templates}

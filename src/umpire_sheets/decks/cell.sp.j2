@@ -15,6 +15,11 @@ vss VSS 0 0
 xdut {{ ports | join(" ") }} {{ cell }}
 {% for pin in outputs %}cl{{ pin | lower }} {{ pin }} 0 {{ load }}f
 {% endfor %}
+{% if stored %}
+* stored state
+{% for node, volts in stored %}.ic v({{ node }})={{ volts }}
+{% endfor %}
+{% endif %}
 {% if nodeset %}
 * operating point kept for the time-zero levels
 {% for node, volts in nodeset %}.nodeset v({{ node }})={{ volts }}

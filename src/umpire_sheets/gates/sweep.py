@@ -417,7 +417,7 @@ def check(liberty_path, corner="TT", cell=char.SAMPLE_CELL, workers=None, entrie
                          f"and this cell is a {kind}")
     context = setting.context(cell)
     tables = read_tables(liberty_path, cell)
-    known = {job.ident: job for job in plan.sample_jobs(setting.library.cells[cell], setting.grids)}
+    known = {job.ident: job for job in setting.jobs(cell, sample=True)}
 
     # every entry is looked up before the first run starts
     tasks, looked_up = [], []

@@ -37,11 +37,11 @@ def floor_points(table):
     return points + [((slews[-2] + slews[-1]) / 2,)]
 
 
-def planned_tables(cell, grids, sample=True):
+def planned_tables(cell, grids, sample=True, histories=None):
     """Every constraint table the Liberty must hold, each with the jobs whose largest it is: a table for each
     when, and the unconditional table of each arc as the largest of its states. A flip-flop's hold table is
     the larger of its two stored states."""
-    jobs = [job for job in plan.cell_jobs(cell, grids, sample) if job.kind not in ("delay", "capacitance")]
+    jobs = [job for job in plan.cell_jobs(cell, grids, sample, histories) if job.kind not in ("delay", "capacitance")]
     planned = {}
     for job in jobs:
         planned.setdefault(_key(job), []).append(job)
@@ -53,11 +53,11 @@ def planned_tables(cell, grids, sample=True):
     return planned | whole
 
 
-def direct_jobs(cell, grids, tables, sample=True):
+def direct_jobs(cell, grids, tables, sample=True, histories=None):
     """A one-entry job at each fixed off-grid point of every planned job, the planned tables with their
     points, and the planned tables the Liberty lacks."""
     searches, compared, missing = {}, {}, []
-    for key, jobs in sorted(planned_tables(cell, grids, sample).items(), key=lambda item: str(item[0])):
+    for key, jobs in sorted(planned_tables(cell, grids, sample, histories).items(), key=lambda item: str(item[0])):
         if key not in tables:
             missing.append(key)
             continue
@@ -89,7 +89,8 @@ def check(liberty_path, corner="TT", cell=char.SAMPLE_CELL, workers=None, out="b
     tables = read_tables(liberty_path, cell)
     # the sample's file name says it holds the sample's tables only
     sample = ".sample." in Path(liberty_path).name
-    searches, compared, missing = direct_jobs(setting.library.cells[cell], setting.grids, tables, sample)
+    searches, compared, missing = direct_jobs(setting.library.cells[cell], setting.grids, tables, sample,
+                                              setting.histories[cell])
     rows = [{"table": _name(key), "point": None, "direct_ps": None, "liberty_ps": None, "error_ps": None,
              "outcome": verdict.UNDECIDED, "note": "planned table missing from the Liberty"} for key in missing]
     if not searches:

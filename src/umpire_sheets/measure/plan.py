@@ -1,3 +1,4 @@
+import dataclasses
 from dataclasses import dataclass, field
 
 import re
@@ -39,7 +40,13 @@ class Job:
     hint: float | None = None
     width: float = 0.5
     related_rising: bool = True
+    # the value the closed loops hold before the check: the output's level, or a clock gate's latched enable
     stored: int | None = None
+    # the check class whose history rule the job follows
+    check: str = ""
+    # ps from the prelude's last edge to the check's first edge; None starts from the operating point of the
+    # check's own levels with the stored state written into the deck
+    history: float | None = None
 
     @property
     def levels(self):
@@ -254,8 +261,11 @@ def asynchronous_jobs(cell, grids):
                 continue
             kind = arc.timing_type.split("_")[0]
             template = arc.tables["rise_constraint"]
+            # a transient history asserts the pin after the other one has set the opposite state
+            prelude = Prelude(((flop.other_async(arc.pin), 0), (arc.pin, 1)))
             jobs.append(Job(_ident(arc.pin, arc.timing_type, arc.when), kind, arc.pin, arc.related_pin, arc.timing_type,
-                            "rise_constraint", arc.when, arc.sdf_cond, tuple(sorted(levels.items())), template, grids[template]))
+                            "rise_constraint", arc.when, arc.sdf_cond, tuple(sorted(levels.items())), template, grids[template],
+                            prelude, stored=flop.asserted[arc.pin], check=f"{kind}_{arc.pin}"))
     return jobs
 
 
@@ -270,29 +280,43 @@ def pulse_jobs(cell, grids):
         for group, template in sorted(arc.tables.items()):
             for state in states:
                 levels = {pin: 1 for pin in free} | state
-                prelude = _pulse_prelude(logic, arc.pin, group, levels)
+                prelude, stored = _pulse_prelude(logic, arc.pin, group, levels)
                 side = "".join(f"{name}{level}" for name, level in sorted(state.items())) if len(states) > 1 else ""
                 jobs.append(Job(_ident(arc.pin, "min_pulse_width", group, arc.when, side), "pulse", arc.pin,
                                 arc.related_pin, "min_pulse_width", group, arc.when, arc.sdf_cond,
-                                tuple(sorted(levels.items())), template, grids[template], prelude))
+                                tuple(sorted(levels.items())), template, grids[template], prelude, stored=stored,
+                                check=_pulse_class(logic, arc.pin, group, levels)))
     return jobs
 
 
+def _pulse_class(logic, pin, group, levels):
+    name = f"{pin}_pulse_{'high' if group == 'rise_constraint' else 'low'}"
+    if isinstance(logic, Gate) and group == "fall_constraint":
+        name += "_enabled" if logic.enable(levels | {logic.clock: 0}) else "_disabled"
+    return name
+
+
 def _pulse_prelude(logic, pin, group, levels):
-    """The stored state before a pulse, opposite to what the pulse must bring about; levels may be set here."""
+    """The stored state before a pulse, opposite to what the pulse must bring about, as the prelude that sets it
+    and as its value (None where no loop holds it); levels may be set here."""
     high = group == "rise_constraint"
     if isinstance(logic, Gate):
-        # a low pulse opens the latch, which must then take the side state's enable in place of the other one
-        return None if high else logic.prelude_for_enable(1 - logic.enable(levels | {logic.clock: 0}))
+        other = 1 - logic.enable(levels | {logic.clock: 0})
+        # a low pulse opens the latch, which must then take the side state's enable in place of the other one;
+        # before a high pulse the open latch follows its enable pins, which a transient history moves last
+        return logic.prelude_for_enable(other), None if high else other
     if isinstance(logic, Latch):
-        return logic.prelude_for(1 - logic.passed(levels))
+        stored = 1 - logic.passed(levels)
+        return logic.prelude_for(stored), stored
     if pin == logic.clock:
-        return logic.prelude_for(1 - logic.captured(levels))
+        stored = 1 - logic.captured(levels)
+        return logic.prelude_for(stored), stored
     # the data level that the released flop would capture against the asserted value
-    prelude = logic.prelude_for(1 - logic.asserted[pin])
+    stored = 1 - logic.asserted[pin]
+    prelude = logic.prelude_for(stored)
     levels[logic.data] = next(level for level in (0, 1)
                               if logic.captured(levels | {logic.data: level}) != logic.asserted[pin])
-    return prelude
+    return prelude, stored
 
 
 def clocked_jobs(cell, grids):
@@ -314,8 +338,21 @@ def clocked_jobs(cell, grids):
                 for stored, variant, prelude in _clocked_variants(logic, kind, arc.pin, group, levels):
                     jobs.append(Job(_ident(arc.pin, arc.timing_type, arc.when, group, side, variant), kind, arc.pin,
                                     arc.related_pin, arc.timing_type, group, arc.when, arc.sdf_cond,
-                                    tuple(sorted(levels.items())), template, grids[template], prelude, stored=stored))
+                                    tuple(sorted(levels.items())), template, grids[template], prelude, stored=stored,
+                                    check=_clocked_class(logic, kind, arc.pin, group, levels, variant)))
     return jobs
+
+
+def _clocked_class(logic, kind, pin, group, levels, variant):
+    """The check class with the pin and the edge, which the history study rules on one by one: the tables of
+    one class move with the history in opposite senses (SDFHx1's D fall setup grows, its SI fall setup stays
+    flat with its operating point 3 ps below)."""
+    rising = group == "rise_constraint"
+    edge = "rise" if rising else "fall"
+    if isinstance(logic, Gate):
+        expected = int(rising) if kind == "setup" else int(not rising)
+        return f"{kind}_{'enabled' if logic.enable(levels | {pin: expected, logic.clock: 0}) else 'disabled'}_{pin}_{edge}"
+    return "_".join(part for part in (kind, variant, pin, edge) if part)
 
 
 def _matters(logic, pin, levels):
@@ -332,10 +369,10 @@ def _clocked_variants(logic, kind, pin, group, levels):
     A flip-flop's setup starts from the state opposite to the new capture, so that the capture shows as a
     QN edge. Its hold is searched in both stored states, since holding a value that toggles QN can need
     longer than holding one that leaves QN alone; the larger is written. A latch and a clock gate start
-    open, so the operating point stores the old value.
+    open, so no loop holds a value, and a transient history moves the constrained pin to its old level last.
     """
     if not isinstance(logic, Flop):
-        return [(None, "", None)]
+        return [(None, "", Prelude(((pin, int(group == "rise_constraint")),)))]
     rising = group == "rise_constraint"
     if kind == "setup":
         stored = 1 - logic.captured(levels | {pin: int(rising)})
@@ -461,20 +498,34 @@ def capacitance_jobs(cell):
             for pin in logic_of(cell).inputs]
 
 
-def sample_jobs(cell, grids):
-    return asynchronous_jobs(cell, grids) + pulse_jobs(cell, grids) + delay_jobs(cell, grids) + capacitance_jobs(cell)
+def with_history(jobs, histories):
+    """Each check at the history of its class: histories maps a class to its ps, or to None for the start from
+    the operating point. Without a rule every check starts from the operating point."""
+    if histories is None:
+        return jobs
+    found = []
+    for job in jobs:
+        if job.check and job.check not in histories:
+            raise PlanError(f"no history for the {job.check} checks")
+        found.append(dataclasses.replace(job, history=histories[job.check]) if job.check else job)
+    return found
 
 
-def cell_jobs(cell, grids, sample=False):
+def sample_jobs(cell, grids, histories=None):
+    return with_history(asynchronous_jobs(cell, grids) + pulse_jobs(cell, grids) + delay_jobs(cell, grids)
+                        + capacitance_jobs(cell), histories)
+
+
+def cell_jobs(cell, grids, sample=False, histories=None):
     """Every table of the cell's whole library, or of the CI sample, which leaves setup and hold out."""
     if sample:
-        return sample_jobs(cell, grids)
+        return sample_jobs(cell, grids, histories)
     logic = logic_of(cell)
     found = clocked_jobs(cell, grids) + pulse_jobs(cell, grids) + delay_jobs(cell, grids) + capacitance_jobs(cell)
     if isinstance(logic, Flop) and logic.asserted:
         found = asynchronous_jobs(cell, grids) + found
-    return found
+    return with_history(found, histories)
 
 
-def constraint_jobs(cell, grids):
-    return [job for job in cell_jobs(cell, grids) if job.kind not in ("delay", "capacitance")]
+def constraint_jobs(cell, grids, histories=None):
+    return [job for job in cell_jobs(cell, grids, histories=histories) if job.kind not in ("delay", "capacitance")]

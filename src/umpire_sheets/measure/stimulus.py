@@ -4,6 +4,7 @@ SLEW_SPAN = 0.8
 LEAD_PS = 10.0
 SETTLE_PS = 50.0
 PRELUDE_SLEW_PS = 5.0
+ANCHOR_GAP_PS = 1.0
 
 
 class StimulusError(ValueError):
@@ -33,13 +34,17 @@ class Edge:
 
 @dataclass
 class Stimulus:
-    """Input levels at time zero and the edges after it, in ps."""
+    """Input levels at time zero and the edges after it, in ps. A start from the operating point writes the
+    stored state as (node, level) pairs, and shows is the output level it gives at time zero."""
 
     initial: dict[str, int]
     edges: list[Edge] = field(default_factory=list)
+    stored: tuple[tuple[str, int], ...] = ()
+    shows: int | None = None
 
     def shifted(self, by_ps):
-        return Stimulus(dict(self.initial), [Edge(e.pin, e.at_ps + by_ps, e.rising, e.slew_ps) for e in self.edges])
+        return Stimulus(dict(self.initial), [Edge(e.pin, e.at_ps + by_ps, e.rising, e.slew_ps) for e in self.edges],
+                        self.stored, self.shows)
 
     def on(self, pin):
         return [edge for edge in self.edges if edge.pin == pin]
@@ -88,14 +93,16 @@ class Prelude:
         return iter((list(self.start), list(self.toggles)))
 
 
-def place(events, initial, prelude=None, settle_ps=SETTLE_PS):
+def place(events, initial, prelude=None, settle_ps=SETTLE_PS, anchor=None, room_ps=0.0):
     """Put relative events on an absolute time axis.
 
     The events are Edges with times relative to any origin. A prelude (pin, asserted level) holds an
     asynchronous pin asserted from time zero and releases it early, so that the operating point fixes
     the stored state; a Prelude sets the state through the cell's own clock or transparent phase. The
     events then start a settling time later, which a caller lengthens where the prelude moves a loaded
-    output or where the storage nodes must be at rest when the check begins.
+    output or where the storage nodes must be at rest when the check begins. An anchor (one of the events)
+    starts room_ps after that time in place of the earliest event, so that a check whose own edge moves
+    before its clock edge keeps the clock edge at one time after the prelude.
     """
     initial = dict(initial)
     edges = []
@@ -122,6 +129,10 @@ def place(events, initial, prelude=None, settle_ps=SETTLE_PS):
         start = release.end + settle_ps
     earliest = min(edge.start for edge in events)
     shift = start - earliest
+    if anchor is not None and edges:
+        # the anchor comes the settling time after the prelude, unless an edge before it would then start
+        # within a picosecond of the prelude's end
+        shift = max(start + room_ps - anchor.start, max(edge.end for edge in edges) + ANCHOR_GAP_PS - earliest)
     edges += [Edge(edge.pin, edge.at_ps + shift, edge.rising, edge.slew_ps) for edge in events]
     return Stimulus(initial, edges), shift
 

@@ -74,13 +74,19 @@ class Setup:
             pwl={pin: pwl_text(stimulus.pwl(pin, self.vdd)) for pin in self.inputs},
             load=f"{load_ff:.6g}", saves=[] if save_all else self.saves(), stop=f"{stop_ps:.6g}",
             tmax=f"{self.tmax_ps:g}", options="" if self.abstol is None else f" abstol={self.abstol:g}",
-            nodeset=nodeset)
+            stored=self.stored_lines(stimulus), nodeset=nodeset)
 
-    def point_commands(self, levels, load_ff):
-        """The operating point at the time-zero levels: every source held at its level, then op."""
+    def stored_lines(self, stimulus):
+        """The stored state as (node, volts) for .ic, held through the operating point and let go at time zero."""
+        return [(f"xdut.{node.lower()}", f"{level * self.vdd:g}") for node, level in stimulus.stored]
+
+    def point_commands(self, levels, load_ff, stored=False):
+        """The operating point at the time-zero levels: every source held at its level, then op. A stored state
+        is held by .ic lines, which only a transient's own operating point honours, so there the point is the
+        first time point of a 1 ps transient."""
         lines = [f"alter @v{pin.lower()}[pwl] = [ 0p {levels[pin] * self.vdd:.6g} ]" for pin in self.inputs]
         lines += [f"alter @cl{pin.lower()}[capacitance] = {load_ff:.6g}f" for pin in self.outputs]
-        lines.append("op")
+        lines.append(f"tran 1p 1p 0 {self.tmax_ps:g}p" if stored else "op")
         return lines
 
     def commands(self, stimulus, load_ff, stop_ps):

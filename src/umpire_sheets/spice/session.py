@@ -44,13 +44,23 @@ LINE_PATTERNS = (
 )
 
 
-def line_pattern(line):
-    return next((pattern for pattern in LINE_PATTERNS if pattern.regex.search(line)), None)
+# a stored state is solved with its nodes held by .ic, whose first Newton steps can be singular on any node of the
+# held loop; such a step is harmless where a stepping method then completes the point, which the run's output
+# check at 1 ps then confirms
+STEPPED = LinePattern("stepped_singular", re.compile(r"^stderr Warning: singular matrix:\s+check node \S+$"), False,
+                      "a held stored state's operating point passes a singular step that gmin or source stepping "
+                      "then completes", re.compile(r"(Dynamic gmin|True gmin|Source) stepping completed"))
 
 
-def failure(line, later=()):
-    """The line, stripped, when it fails the load or run, else None; later holds the lines printed after it."""
-    pattern = line_pattern(line)
+def line_pattern(line, stepped=False):
+    patterns = ((STEPPED,) if stepped else ()) + LINE_PATTERNS
+    return next((pattern for pattern in patterns if pattern.regex.search(line)), None)
+
+
+def failure(line, later=(), stepped=False):
+    """The line, stripped, when it fails the load or run, else None; later holds the lines printed after it, and
+    stepped admits the singular steps of a held stored state's operating point."""
+    pattern = line_pattern(line, stepped)
     if pattern is None:
         return None
     if pattern.fails or (pattern.needs is not None and not any(pattern.needs.search(text) for text in later)):
@@ -58,8 +68,8 @@ def failure(line, later=()):
     return None
 
 
-def failures(lines):
-    return [found for at, line in enumerate(lines) for found in [failure(line, lines[at + 1:])] if found]
+def failures(lines, stepped=False):
+    return [found for at, line in enumerate(lines) for found in [failure(line, lines[at + 1:], stepped)] if found]
 
 
 class SpiceError(Exception):
@@ -176,15 +186,16 @@ class Session:
             names.append(found[len(names)].decode())
         return names
 
-    def operating_point(self, deck_text, commands):
+    def operating_point(self, deck_text, commands, stepped=False):
         """Apply the alter commands and the closing op command, and return every node voltage."""
-        return self._analysis(deck_text, commands, self._point)
+        return self._analysis(deck_text, commands, self._point, stepped)
 
     def _point(self):
-        waves = {name: self.vector(name) for name in self.names() if "#" not in name}
-        if not waves or any(values is None or len(values) != 1 for values in waves.values()):
+        # an op gives one value a node, a transient's operating point is its first time point
+        waves = {name: self.vector(name) for name in self.names() if "#" not in name and name != "time"}
+        if not waves or any(values is None or len(values) < 1 for values in waves.values()):
             return Run(False, "the operating point holds no node voltages")
-        return Run(True, "", waves)
+        return Run(True, "", {name: values[:1] for name, values in waves.items()})
 
     def run(self, deck_text, commands, stop, vectors):
         """Apply the alter commands and the closing tran command, and return the named vectors."""
@@ -201,13 +212,13 @@ class Session:
             return Run(False, f"the transient stopped at {waves['time'][-1]:.4g} s of {stop:.4g} s")
         return Run(True, "", waves)
 
-    def _analysis(self, deck_text, commands, read):
+    def _analysis(self, deck_text, commands, read, stepped=False):
         self.load(deck_text)
         self.lines.clear()
         try:
             for text in commands:
                 status = self.command(text)
-                errors = failures(self.lines)
+                errors = failures(self.lines, stepped)
                 if status != 0 or errors:
                     return Run(False, errors[0] if errors else f"ngspice returned {status} on: {text}")
             return read()

@@ -1,6 +1,6 @@
 # umpire-sheets
 
-Asynchronous-constraint datasheets for ASAP7 sequential cells: DFFASRHQNx1, DFFHQNx2, SDFHx1, DHLx1, DLLx1 and ICGx2, R flavour, at TT. The committed library in `lib/TT/` holds all six. Every recovery, removal, setup, hold and pulse-width number in the written Liberty is the passing end of a bracketed search over ngspice transients of the kit's extracted netlist, and each one traces back to the decks that produced it. ngspice 45 runs in-process through libngspice, with BSIM-CMG loaded from the kit's `bsimcmg.osdi`.
+Asynchronous-constraint datasheets for ASAP7 sequential cells: DFFASRHQNx1, DFFHQNx2, SDFHx1, DHLx1, DLLx1 and ICGx2, R flavour, at TT. The committed library in `lib/TT/` holds all six. Every recovery, removal, setup, hold and pulse-width number in the written Liberty is the passing end of a bracketed search over ngspice transients of the kit's extracted netlist, and each one traces back to the decks that produced it. Every check starts from the history that gives its class the most restrictive value, from the operating point of its own levels with the stored state held on its loops or a stated time after a prelude, as the history study (`doc/history.rst`) found and `lib/history.toml` records. ngspice 45 runs in-process through libngspice, with BSIM-CMG loaded from the kit's `bsimcmg.osdi`.
 
 ## Set-up
 
@@ -41,14 +41,16 @@ Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. SIGNOFF
 | `umpire-sheets paths LIB [LIB ...]` | OpenSTA arrivals against an ngspice run of whole paths through the flop, the latch and the clock gate, read from the Liberty files that hold them (10 %) |
 | `umpire-sheets yosys LIB [LIB ...]` | Yosys maps small designs onto the Liberty files |
 | `umpire-sheets kit LIB [LIB ...]` | the errors against the kit's tables by arc class (delay, slew, setup, hold, recovery, removal, pulse width), medians and histograms, read from the reference check of the signoff run that judged exactly these Liberty files (`--report`, default `build/signoff/umpire/report.json`) |
-| `umpire-sheets storage` | write `lib/storage_nodes.toml`, the nets of each cell's cross-coupled loops, which every kept-value check judges |
+| `umpire-sheets storage` | write `lib/storage_nodes.toml`, the nets of each cell's cross-coupled loops that every kept-value check judges, with the role and high node of each loop from force runs |
 | `umpire-sheets bench SUMMARY` | the cost figures of a build from its `CELL.summary.json`: per class, the runs simulated, the CPU seconds a run and the runs a constraint entry (median and 95th percentile), and the runs an entry spent narrowing its first bracket, as run and as bisection would spend them; `make bench` builds the sample from an empty cache into `build/bench` and prints them |
 | `umpire-sheets abstol` | the study of the decks' current tolerance against ngspice's default on every cell (`doc/abstol.rst`) |
 | `umpire-sheets floating` | the study of a capacitor on SDFHx1's floating nets (`doc/floating.rst`) |
+| `umpire-sheets history` | the study of every check class against how long its inputs held their levels before the check (50, 300 and 1,000 ps, doubled on until settled, and the operating point), which writes `lib/history.toml`, the history each class is built at (`doc/history.rst`) |
+| `umpire-sheets moves OLD NEW [OLD NEW ...]` | the largest moves per arc class between two builds of a cell's Liberty, table by table, with where each lies; a table only in one file or on another index is listed (`doc/figures.rst` compares version 0.6.0 with 0.5.2 with it) |
 
 A build prints a line every 10 runs of a table, with its runs so far, those taken from the cache and the entries left, and a line as each table finishes. The header of every written Liberty names the command, run from the checkout, that rebuilds it.
 
-Every command that simulates (`char`, `refine`, `trace`, `unseen`, `sweep`, `paths`, `tmax`, `abstol` and `floating`) takes `--jobs N`, the number of worker processes, which defaults to the cores the process may use. `paths` makes its one ngspice run inside the command process, so there the count is only checked. `make gates JOBS=N` passes the count on to the gates.
+Every command that simulates (`char`, `refine`, `trace`, `unseen`, `sweep`, `paths`, `tmax`, `abstol`, `floating` and `history`) takes `--jobs N`, the number of worker processes, which defaults to the cores the process may use. `paths` makes its one ngspice run inside the command process, so there the count is only checked. `make gates JOBS=N` passes the count on to the gates.
 
 Every command answers in the same way:
 
