@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's review table. Rows 1 to 11 are the findings of the design review of the architecture, each with what the project does about it and the test or run that covers it. Rows 12 to 14 were found while the first cell was built. Rows 15 to 18 are the cases of a second reading of the architecture, found without simulation. Rows 19 to 22 are the faults that a review of the landed sample (run ``8261ae50583f``) found in the method, and rows R1 to R5 are the findings of the review of the change that repairs them. Rows 23 to 29 are the faults that a probe of the landed tree, used as a new user would, found in the gates, the file names, interrupts and input handling, and rows R6 to R8 are the findings of the review of their repair. Rows R9 to R15 are the findings of the review of the change that adds the five other cells (the cell classes, the stored-state preludes and the per-cell load index), made with the requirements, the architecture and the built tree, and each checked by a run or by reading as it says. Rows 30 to 32 are the faults of kept values judged on the output alone, of captures accepted while the output hangs and of SDFHx1's floating nets, found in the committed libraries of ``deffbd0``, and rows K1 and K2 are the traps of the new rule that the review of that change to the architecture found. Rows R20 to R34 are the findings of building that change, of the review of the built change made with the issue, the architecture and the tree, of its abstol study and of its runs of signoff, each checked by a run or by reading as it says. Rows R35 to R57 are the findings of the three repairs that followed: three outcomes for every gate, the cost measurement of the architecture (section Budgets), and probes of every command with bad input. Rows R58 to R60 are the findings of the last two levers of that cost measurement. Rows R61 to R63 were found by the first refinement searches of the release (``make release``). Row R64 is the fault of checks written too soon after their prelude, rows S1 to S5 are the findings of the review of the settled-history rule that answers it (architecture, section Stimulus and thresholds), and rows R65 to R72 were found while that rule was built and studied. A row whose part is not built yet says so and stands on ``signoff/pending``.
+This is the project's review table. Rows 1 to 11 are the findings of the design review of the architecture, each with what the project does about it and the test or run that covers it. Rows 12 to 14 were found while the first cell was built. Rows 15 to 18 are the cases of a second reading of the architecture, found without simulation. Rows 19 to 22 are the faults that a review of the landed sample (run ``8261ae50583f``) found in the method, and rows R1 to R5 are the findings of the review of the change that repairs them. Rows 23 to 29 are the faults that a probe of the landed tree, used as a new user would, found in the gates, the file names, interrupts and input handling, and rows R6 to R8 are the findings of the review of their repair. Rows R9 to R15 are the findings of the review of the change that adds the five other cells (the cell classes, the stored-state preludes and the per-cell load index), made with the requirements, the architecture and the built tree, and each checked by a run or by reading as it says. Rows 30 to 32 are the faults of kept values judged on the output alone, of captures accepted while the output hangs and of SDFHx1's floating nets, found in the committed libraries of ``deffbd0``, and rows K1 and K2 are the traps of the new rule that the review of that change to the architecture found. Rows R20 to R34 are the findings of building that change, of the review of the built change made with the issue, the architecture and the tree, of its abstol study and of its runs of signoff, each checked by a run or by reading as it says. Rows R35 to R57 are the findings of the three repairs that followed: three outcomes for every gate, the cost measurement of the architecture (section Budgets), and probes of every command with bad input. Rows R58 to R60 are the findings of the last two levers of that cost measurement. Rows R61 to R63 were found by the first refinement searches of the release (``make release``). Row R64 is the fault of checks written too soon after their prelude, rows S1 to S5 are the findings of the review of the settled-history rule that answers it (architecture, section Stimulus and thresholds), and rows R65 to R73 were found while that rule was built and studied. A row whose part is not built yet says so and stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -567,3 +567,8 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
      - medium
      - None in this change: every state of every class would take the study from 1,502 searches to about 3,000. The row stands on ``signoff/pending`` as ``project:method:history-states``.
      - the comparison in ``doc/figures.rst`` (section Version 0.6.0)
+   * - R73
+     - With RESETN's removal built 300 ps after a prelude that asserts RESETN, the sweep took the prelude's asserting edge for the release and read QN's extremes over the whole run, prelude included, so every offset failed and the sweep measured the removal past 0.75 ps (no passing end up to 47.5 ps). The reset pulse fault's patch no longer applied to the split ``measure/checks.py``, and signoff's faults check failed on it. Found by the release run of signoff on version 0.6.0.
+     - high
+     - The sweep takes the pin's last edge as the release and reads the output's extremes from the clock edge; it then places the removal at 33.500 ps against the Liberty's 33.574 ps. The patch was made again on the split file, and a test applies every fault patch to the tree.
+     - ``tests/test_sweep.py::test_a_removals_extremes_are_read_from_the_clock_edge_after_its_history``, ``tests/test_layout.py::test_every_fault_patch_applies_to_the_tree``, ``umpire-sheets sweep`` in CI, signoff ``faults``

@@ -1,3 +1,4 @@
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -15,3 +16,10 @@ def test_every_fault_patch_says_it_is_deliberate():
     assert len(patches) == 8
     for patch in patches:
         assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+
+
+def test_every_fault_patch_applies_to_the_tree():
+    # a patch whose context has moved fails only inside signoff's fault run, long after the tests
+    for patch in sorted(Path("tests/faults").glob("*.patch")):
+        done = subprocess.run(["git", "apply", "--check", str(patch)], capture_output=True, text=True)
+        assert done.returncode == 0, f"{patch}: {done.stderr.strip()}"

@@ -331,3 +331,9 @@ def test_a_sweep_stops_after_its_count_of_spans():
     assert len(calls) == 16
     with pytest.raises(sweep.SweepError):
         sweep.boundary([(probe.read_back, probe.passed) for probe in probes_of(100.0, SPAN) + extra])
+
+
+def test_a_removals_extremes_are_read_from_the_clock_edge_after_its_history():
+    # a prelude that asserts the pin moves the output before the check, which the extremes must not see
+    found = sweep.measures("QN", True, 0.7, 372e-12)
+    assert found["low"] == "min v(qn) from=3.72e-10" and found["high"] == "max v(qn) from=3.72e-10"

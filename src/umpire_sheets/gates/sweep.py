@@ -169,8 +169,9 @@ def measures(output, rising, vdd, after_s):
         "arrival": f"when {node}={vdd / 2:g} {toward}=last",
         "inside": f"when {node}={band_level:g} {toward}=last",
         "outside": f"when {node}={band_level:g} {away}=last",
-        "low": f"min {node}",
-        "high": f"max {node}",
+        # from the watched edge, after any prelude of the history has moved the output
+        "low": f"min {node} from={after_s:.6g}",
+        "high": f"max {node} from={after_s:.6g}",
     }
 
 
@@ -289,7 +290,8 @@ class Entry:
         stop = drive.last_end() + WINDOW_PS
         if not recovery:
             # the storage nodes are sampled from the start of the release to the end of the run
-            release = next(edge for edge in drive.edges if edge.pin == self.job.pin)
+            # the release is the pin's last edge; a history's prelude may have asserted the same pin before it
+            release = drive.on(self.job.pin)[-1]
             instants = _samples(release.start, stop)
             wanted |= node_measures(self.setup.storage_vectors(), [at * 1e-12 for at in instants])
         found = self.batch.run(self.deck(drive, stop), wanted, stop)
@@ -311,7 +313,7 @@ class Entry:
         and the nodes that keep to one side of half the supply from its clock edge on, which alone are judged."""
         drive = self.test.stimulus(ramp(constrained) + ramp(related) + PARK_PS, constrained, related)
         clock = next(edge for edge in drive.edges if edge.pin == self.flop.clock)
-        rest = next(edge for edge in drive.edges if edge.pin == self.job.pin).start
+        rest = drive.on(self.job.pin)[-1].start
         stop = drive.last_end() + WINDOW_PS
         by_clock = [min(at - clock_ps + clock.at_ps, rest) for at in instants]
         by_release = [max(at - release_ps + rest, rest) for at in instants]
