@@ -636,3 +636,63 @@ Against version 0.5.2 (``umpire-sheets moves`` over the seven files, every table
 
 DHLx1's and DLLx1's setups and pulse widths, and DFFHQNx2's and SDFHx1's pulse widths, do not move, because their classes are built from the operating point where version 0.5.2 had no prelude, or at the 50 ps that version 0.5.2 used. The entries of the issue that found the fault move towards the kit's: SDFHx1's D fall setup under (!SE * !SI) at (20, 20) ps from 4.84 to 8.19 ps (the kit 8.67 ps) and at (160, 5) ps from 33.03 to 37.91 ps, and its SE rise setup under (D * !SI) at (20, 20) ps from 22.19 to 26.34 ps (the kit 28.92 ps). DFFHQNx2's D fall setup is built at 300 ps, because its operating point lies 2.87 ps below its settled transient; at (20, 20) ps it is 1.49 ps (the kit 3.21 ps).
 
+The release run of signoff on the six libraries of version 0.6.0 (``make release-signoff``, ``reports/signoff-release.md``) ended SIGNOFF OPEN: ``arcs`` 326 of 326, with SDFHx1's D fall setup at (160, 5) ps, which failed it in versions 0.5.1 and 0.5.2, now passing; ``liberty`` open only on the SS and FF corners; ``logic`` 6 of 6; and the eight faults caught in 521 s on 6 cores. Signoff's arcs check first failed DFFASRHQNx1's SETN removal at (SETN 10 ps, CLK 5 ps), 38.67 ps written against QN working at 27.07 ps (37.64 ps in version 0.5.2), because a removal is a kept value judged on the storage nodes too, so ``signoff/umpire.toml`` declares the removal's definition under ``[models] differs`` beside the hold's, and signoff still checks that the cell works at every removal.
+
+``umpire-sheets kit`` on the report of that run (SHA-256 ``77bd178cd98d``) against the same on version 0.5.2 (``signoff run signoff/umpire.toml --only reference`` on the committed files of version 0.5.2, SHA-256 ``cf58034fb728``), over the six cells (delays and slews in per cent, constraints in ps, the sign being the library less the kit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class
+     - Entries
+     - Median magnitude, 0.5.2
+     - Median signed, 0.5.2
+     - Median magnitude, 0.6.0
+     - Median signed, 0.6.0
+   * - delay
+     - 2,597
+     - 4.15 %
+     - +4.15 %
+     - 4.15 %
+     - +4.15 %
+   * - slew
+     - 2,597
+     - 3.09 %
+     - +3.05 %
+     - 3.09 %
+     - +3.05 %
+   * - setup
+     - 1,764
+     - 3.25 ps
+     - -0.06 ps
+     - 2.89 ps
+     - +0.09 ps
+   * - hold
+     - 1,764
+     - 8.62 ps
+     - +8.48 ps
+     - 8.76 ps
+     - +8.74 ps
+   * - recovery
+     - 196
+     - 3.05 ps
+     - -2.94 ps
+     - 3.05 ps
+     - -2.94 ps
+   * - removal
+     - 196
+     - 12.80 ps
+     - +12.80 ps
+     - 13.96 ps
+     - +13.96 ps
+   * - pulse width
+     - 455
+     - 0.83 ps
+     - -0.41 ps
+     - 0.80 ps
+     - -0.41 ps
+
+The setups moved towards the kit's, and the holds and removals, already above it under the kept-value rule, moved further up by their shortest histories.
+
+``.ci/run`` of commit ``fcab61b`` on a clean clone with an empty HOME, under ``taskset -c 0,1``, beside the release run of signoff on cores 2 to 7 for its first 13 min, was green in 29.1 min against the 30 min target and the 60 min bound (37.9 min for version 0.5.2 on an idle machine, 49.6 and 50.0 min for 0.5.1 beside other builds): install and tests 6.1 min (1,234 passed, 2 listed misses), the sample 10.0 min (2,379 runs, 592 s of build), the gates 4.0 min (106 of 106 unseen points, 4 of 4 sweep entries, 10 of 10 timed paths) and signoff 9.0 min (``arcs`` 318 of 318, the eight faults caught in 476 s). The sample's runs cost 0.32 (recovery) to 0.63 CPU-s (removal) on the median, a delay run 0.40 and a capacitance run 0.35 CPU-s, against 0.51 to 0.69, 0.86 to 0.90 and 0.96 CPU-s in the runs of version 0.5.1 beside a 4-worker build; the sample's recovery, most of its pulses and part of its removals now start from the operating point.
+

@@ -8,7 +8,7 @@ On a fresh machine with the kit installed (`$PDK_ROOT`, `$FLOW_HOME`), one comma
 
     make sample
 
-The sample is 2,373 runs (run `08e0bdad7e70`, version 0.5.2, on the refined pulse grid). The 2,293 runs of version 0.5.1 (run `5c01c94e3216`) took 17.4 and 17.6 min on 2 cores in the two CI runs of commit `6e9cbf1`, which shared the machine with a 4-worker build.
+The sample is 2,379 runs (run `966cc2ed9aab`, version 0.6.0, on the refined pulse grid). They took 10.0 min on 2 cores (592 s of build) in the `.ci/run` of commit `fcab61b`, whose whole run took 29.1 min.
 
 One more command installs and runs the tests, spread over the cores with pytest-xdist (`JOBS=N` to set the count):
 

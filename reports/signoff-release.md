@@ -6,32 +6,31 @@ Verdict: SIGNOFF OPEN (signoff 1.6c).
 
 | Liberty | Run id |
 | --- | --- |
-| `lib/TT/DFFASRHQNx1_ASAP7_75t_R.partial.lib` | 6f002a56e159 |
-| `lib/TT/DFFHQNx2_ASAP7_75t_R.lib` | 3fbe450b5489 |
-| `lib/TT/SDFHx1_ASAP7_75t_R.lib` | ea8570c98d55 |
-| `lib/TT/DHLx1_ASAP7_75t_R.lib` | 59bc19c1afd5 |
-| `lib/TT/DLLx1_ASAP7_75t_R.lib` | 5e2c3e29768b |
-| `lib/TT/ICGx2_ASAP7_75t_R.lib` | 41b263652c3a |
+| `lib/TT/DFFASRHQNx1_ASAP7_75t_R.partial.lib` | 3eaf661567c5 |
+| `lib/TT/DFFHQNx2_ASAP7_75t_R.lib` | a70a84aca028 |
+| `lib/TT/SDFHx1_ASAP7_75t_R.lib` | 8716e1afc287 |
+| `lib/TT/DHLx1_ASAP7_75t_R.lib` | 6e43c8784c0e |
+| `lib/TT/DLLx1_ASAP7_75t_R.lib` | 8692e21b536c |
+| `lib/TT/ICGx2_ASAP7_75t_R.lib` | 2bd86e0626af |
 
 | Check | Status | Items passed | Seconds |
 | --- | --- | --- | --- |
 | lock | pass | 2 of 2 | 0 |
-| logic | pass | 6 of 6 | 22 |
-| liberty | open | 22 of 24 | 2 |
-| arcs | open | 325 of 326 | 57 |
-| reference | pass | 1 of 1 | 7 |
+| logic | pass | 6 of 6 | 12 |
+| liberty | open | 22 of 24 | 1 |
+| arcs | pass | 326 of 326 | 37 |
+| reference | pass | 1 of 1 | 4 |
 | spec | n/a | none judged (the configuration has no [[spec]] row or [[bench]]) | 0 |
 | rebuilt | pass | 1 of 1 | 0 |
 | goals | n/a | none judged (no [[goal]] has a bound) | 0 |
-| faults | pass | 8 of 8 | 717 |
+| faults | pass | 8 of 8 | 521 |
 
 | Check | Item | Status | Text |
 | --- | --- | --- | --- |
 | liberty | ss/present | fail, on signoff/pending | corner ss has no lib, so nothing is judged at it |
 | liberty | ff/present | fail, on signoff/pending | corner ff has no lib, so nothing is judged at it |
-| arcs | SDFHx1_ASAP7_75t_R/tt/setup/CLK-D@(!SE&!SI)/fall | fail, on signoff/pending | the table gives 33.03 ps at slews CLK 5 ps, D 160 ps; in ngspice the cell still fails at 35.03 ps, from CLK=0 D=1 SE=0 SI=0 QN=0 |
 
 | Figure | Value |
 | --- | --- |
-| kit_median_error_tt_constraints_pct | 20.877525214329353 |
+| kit_median_error_tt_constraints_pct | 18.92496384128935 |
 | kit_median_error_tt_plain_pct | 3.729911029082649 |
