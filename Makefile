@@ -6,14 +6,15 @@ RELEASE_LIBS = build/lib/TT/DFFASRHQNx1_ASAP7_75t_R.partial.lib build/lib/TT/DFF
 	build/lib/TT/SDFHx1_ASAP7_75t_R.lib build/lib/TT/DHLx1_ASAP7_75t_R.lib build/lib/TT/DLLx1_ASAP7_75t_R.lib \
 	build/lib/TT/ICGx2_ASAP7_75t_R.lib
 # the latch and clock gate of the timed-paths netlist, beside the sample
-PATH_LIBS = lib/TT/DHLx1_ASAP7_75t_R.lib lib/TT/ICGx2_ASAP7_75t_R.lib
+GATE_LIB = lib/TT/ICGx2_ASAP7_75t_R.lib
+PATH_LIBS = lib/TT/DHLx1_ASAP7_75t_R.lib $(GATE_LIB)
 # the committed Liberty of the cells that CI judges together with the fresh sample
 OTHER_LIBS = lib/TT/DFFHQNx2_ASAP7_75t_R.lib lib/TT/SDFHx1_ASAP7_75t_R.lib lib/TT/DHLx1_ASAP7_75t_R.lib \
 	lib/TT/DLLx1_ASAP7_75t_R.lib lib/TT/ICGx2_ASAP7_75t_R.lib
 # the package is run from src, so that a patched copy of the tree runs its own code
 UMPIRE = PYTHONPATH=src $(PYTHON) -m umpire_sheets.cli
 
-.PHONY: install sample test gates kit pending twin bench grids release release-gates release-unseen release-signoff signoff fault-build fault-sweep fault-sweep-removal \
+.PHONY: install sample test gates kit pending twin bench grids release release-gates release-unseen release-signoff signoff fault-build fault-build-gate fault-sweep fault-sweep-gate \
 	fault-sweep-clock fault-paths
 
 .venv/bin/python:
@@ -30,7 +31,7 @@ test: install
 
 gates: $(PATH_LIBS)
 	$(UMPIRE) unseen $(SAMPLE) --jobs $(JOBS)
-	$(UMPIRE) sweep $(SAMPLE) --jobs $(JOBS)
+	$(UMPIRE) sweep $(SAMPLE) --gate $(GATE_LIB) --jobs $(JOBS)
 	$(UMPIRE) paths $(SAMPLE) $(PATH_LIBS) --out-dir build/gates --jobs $(JOBS)
 	$(UMPIRE) yosys $(SAMPLE) $(OTHER_LIBS) --out-dir build/gates
 
@@ -100,9 +101,19 @@ fault-build:
 fault-sweep:
 	$(UMPIRE) sweep $(SAMPLE) --only RESETN/min_pulse_width
 
-# the [[fault]] catches for the storage nodes of a kept value and for the band entry of a capture
-fault-sweep-removal:
-	$(UMPIRE) sweep $(SAMPLE) --only RESETN/removal_rising
+# the [[fault]] catch for the latch nodes of a kept value: the clock gate's ENA hold group alone is built, into
+# build/fault, and put where the sweep reads the clock gate, in signoff's copy of the tree; CI never builds the cell
+# otherwise, so every run of it is simulated
+fault-build-gate:
+	mkdir -p build/fault
+	echo ICGx2_ASAP7_75t_R > build/fault/cells.txt
+	$(UMPIRE) char --cells build/fault/cells.txt --out build/fault --jobs $(JOBS) --arcs 'ENA/hold_rising/*'
+	cp build/fault/TT/ICGx2_ASAP7_75t_R.arcs.lib $(GATE_LIB)
+
+fault-sweep-gate:
+	$(UMPIRE) sweep $(SAMPLE) --gate $(GATE_LIB) --only ENA/hold_rising
+
+# the [[fault]] catch for the band entry of a capture
 
 fault-sweep-clock:
 	$(UMPIRE) sweep $(SAMPLE) --only CLK/min_pulse_width/rise_constraint

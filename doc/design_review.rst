@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's review table. Rows 1 to 11 are the findings of the design review of the architecture, each with what the project does about it and the test or run that covers it. Rows 12 to 14 were found while the first cell was built. Rows 15 to 18 are the cases of a second reading of the architecture, found without simulation. Rows 19 to 22 are the faults that a review of the landed sample (run ``8261ae50583f``) found in the method, and rows R1 to R5 are the findings of the review of the change that repairs them. Rows 23 to 29 are the faults that a probe of the landed tree, used as a new user would, found in the gates, the file names, interrupts and input handling, and rows R6 to R8 are the findings of the review of their repair. Rows R9 to R15 are the findings of the review of the change that adds the five other cells (the cell classes, the stored-state preludes and the per-cell load index), made with the requirements, the architecture and the built tree, and each checked by a run or by reading as it says. Rows 30 to 32 are the faults of kept values judged on the output alone, of captures accepted while the output hangs and of SDFHx1's floating nets, found in the committed libraries of ``deffbd0``, and rows K1 and K2 are the traps of the new rule that the review of that change to the architecture found. Rows R20 to R34 are the findings of building that change, of the review of the built change made with the issue, the architecture and the tree, of its abstol study and of its runs of signoff, each checked by a run or by reading as it says. Rows R35 to R57 are the findings of the three repairs that followed: three outcomes for every gate, the cost measurement of the architecture (section Budgets), and probes of every command with bad input. Rows R58 to R60 are the findings of the last two levers of that cost measurement. Rows R61 to R63 were found by the first refinement searches of the release (``make release``). Row R64 is the fault of checks written too soon after their prelude, rows S1 to S5 are the findings of the review of the settled-history rule that answers it (architecture, section Stimulus and thresholds), and rows R65 to R73 were found while that rule was built and studied. A row whose part is not built yet says so and stands on ``signoff/pending``.
+This is the project's review table. Rows 1 to 11 are the findings of the design review of the architecture, each with what the project does about it and the test or run that covers it. Rows 12 to 14 were found while the first cell was built. Rows 15 to 18 are the cases of a second reading of the architecture, found without simulation. Rows 19 to 22 are the faults that a review of the landed sample (run ``8261ae50583f``) found in the method, and rows R1 to R5 are the findings of the review of the change that repairs them. Rows 23 to 29 are the faults that a probe of the landed tree, used as a new user would, found in the gates, the file names, interrupts and input handling, and rows R6 to R8 are the findings of the review of their repair. Rows R9 to R15 are the findings of the review of the change that adds the five other cells (the cell classes, the stored-state preludes and the per-cell load index), made with the requirements, the architecture and the built tree, and each checked by a run or by reading as it says. Rows 30 to 32 are the faults of kept values judged on the output alone, of captures accepted while the output hangs and of SDFHx1's floating nets, found in the committed libraries of ``deffbd0``, and rows K1 and K2 are the traps of the new rule that the review of that change to the architecture found. Rows R20 to R34 are the findings of building that change, of the review of the built change made with the issue, the architecture and the tree, of its abstol study and of its runs of signoff, each checked by a run or by reading as it says. Rows R35 to R57 are the findings of the three repairs that followed: three outcomes for every gate, the cost measurement of the architecture (section Budgets), and probes of every command with bad input. Rows R58 to R60 are the findings of the last two levers of that cost measurement. Rows R61 to R63 were found by the first refinement searches of the release (``make release``). Row R64 is the fault of checks written too soon after their prelude, rows S1 to S5 are the findings of the review of the settled-history rule that answers it (architecture, section Stimulus and thresholds), and rows R65 to R73 were found while that rule was built and studied. Rows H3, H5, H6, H8 and H9 are the findings of the review of the kept-value rule per class (removal and the flip-flop holds on QN, the latches on their nodes), and row R74 was found while it was built. A row whose part is not built yet says so and stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -572,3 +572,33 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
      - high
      - The sweep takes the pin's last edge as the release and reads the output's extremes from the clock edge; it then places the removal at 33.500 ps against the Liberty's 33.574 ps. The patch was made again on the split file, and a test applies every fault patch to the tree.
      - ``tests/test_sweep.py::test_a_removals_extremes_are_read_from_the_clock_edge_after_its_history``, ``tests/test_layout.py::test_every_fault_patch_applies_to_the_tree``, ``umpire-sheets sweep`` in CI, signoff ``faults``
+   * - H3
+     - A departure measured from the parked run's prediction counts an open master following a slow input as a disturbance, so removals and flip-flop holds stood up to 62 ps above the kit's at slow slews (DFFASRHQNx1 RESETN removal at (320, 320) ps 151.13 ps against 88.99 ps, version 0.5.2), and DFFASRHQNx1's slave node in contention with the reset sits at 35 % of the supply in the parked run itself, so no fixed node level judges a removal.
+     - medium
+     - A removal is judged on QN alone, the failed capture. A flip-flop's static hold is judged on QN alone, and the written hold is the larger of it and the toggling capture. Every latch (DHLx1, DLLx1, ICGx2) keeps the output and the prediction within 10 %, because fixed node levels wrote ICGx2's disabled ENA hold 8.1 to 31.5 ps below the kit's at the study's five points while DHLx1's fall holds stand 8.8 to 45.4 ps above it on the present rule; one rule for both stands on ``signoff/pending`` as ``project:method:latch-rule``.
+     - ``tests/test_recorded.py::test_recorded_removal_passes_on_qn_while_its_slave_node_leaves_its_rail``, ``test_recorded_removal_qn_scaled_to_each_side_of_the_band``, ``test_recorded_static_flop_hold_failed_by_the_node_rule_passes_on_qn``, ``test_recorded_latch_hold_with_no_node_judged_fails``, ``tests/test_worst.py::test_flop_hold_is_the_larger_of_its_static_and_toggling_states_either_order``, the kept-value study in ``doc/method.rst`` with both latch rules at five slew pairs, the libraries of version 0.6.1
+   * - H5
+     - With removal judged on QN alone the ``storage_nodes_unjudged`` fault cannot move the sweep's removal entry, and the sweep judged no latch or clock gate.
+     - medium
+     - The sweep gains ICGx2's disabled ENA hold at (20, 20) ps, with its own parked run and ``.meas`` samples of the latch nodes, GCLK's extremes up to the start of the clock's fall, and the latch rule stated again in its own code. Measured with the project's one-entry searches at (20, 20) ps, the fault moves that entry from -20.14 to -36.63 ps and DHLx1's D fall hold from 4.31 to -9.66 ps, so the catch moved to the clock gate. The sweep places the committed entry at -20.250 ps against the Liberty's -20.184 ps, and under the fault the written -36.722 ps is measured past 0.75 ps, every offset up to -22.750 ps failing.
+     - ``tests/test_sweep.py`` (the prediction, its sampling and missing values, the gate's window, the gate's Liberty required), signoff ``faults`` in CI
+   * - H6
+     - A removal judged on QN is written at the passing end of a 0.5 ps bracket near a full flip, so a solver setting that moves the flip could put the written value on the failing side of another simulation.
+     - medium
+     - The study searched the flip again at ``tmax`` 0.099 ps and at ``abstol`` 1e-12: it moves by at most 0.150 and 0.035 ps. At eight of ten points the written value at a 0.05 ps bracket lies within 0.16 ps of the flip, and at RESETN (320, 5) and (320, 320) ps 9.79 and 5.28 ps above it, where QN moves past 10 % and returns. Signoff's simulation at every written removal is the cross-check.
+     - the kept-value study in ``doc/method.rst`` (flip distance and flip moves); signoff ``arcs`` on the removals of the release run and of CI
+   * - H8
+     - The clock gate's rule was justified by "ENA moves while the latch is closed", which is false for its disabled setup, its low pulse and every negative disabled hold.
+     - medium
+     - The reason is restated in the Liberty header, ``doc/method.rst`` and the code: a latch's output shows its node only past the inverter's threshold, and GCLK sits behind an AND gate. The study covers DLLx1 and the clock gate's disabled setup and low pulse under both latch rules and on the output alone: the disabled setup on the present rule stands 5.66 to 7.69 ps above its output-alone boundary.
+     - the kept-value study in ``doc/method.rst``
+   * - H9
+     - The moved storage catch reads an ICGx2 table that CI never builds, so its fault build simulates every run of it, and the patch's first lines still said the sweep judges the removal's storage nodes.
+     - medium
+     - The fault build (``make fault-build-gate``) narrows to ICGx2's ENA hold group, whose two tables a narrowed build writes together, into ``build/fault``, and puts it where the sweep reads the clock gate in signoff's copy of the tree: 490 runs, 746 s on the one core that signoff gives each fault in the release run. Its time is counted in the signoff stage of CI. The patch's first lines say what it now does.
+     - signoff ``faults`` time in the CI of this change (``doc/figures.rst``, section Version 0.6.1); ``tests/test_layout.py::test_every_fault_patch_applies_to_the_tree``
+   * - R74
+     - The history each class is built at (``lib/history.toml``) was studied while removals and the flip-flops' static holds were judged on their storage nodes. On QN alone their values may settle at another history, and the rule may no longer give their most restrictive value. Found by reading the rule file against the new criteria.
+     - low
+     - None in this change, which builds on the history repair's rule as it stands: the removal classes and the static holds keep the histories the study gave them (the operating point, 50 or 300 ps). The written flip-flop holds were the toggling capture at every point of the kept-value study, whose history is unaffected. The study of those classes on the new rule stands on ``signoff/pending`` as ``project:method:history-kept-rule``.
+     - ``signoff/pending``

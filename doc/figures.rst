@@ -696,3 +696,137 @@ The setups moved towards the kit's, and the holds and removals, already above it
 
 ``.ci/run`` of commit ``fcab61b`` on a clean clone with an empty HOME, under ``taskset -c 0,1``, beside the release run of signoff on cores 2 to 7 for its first 13 min, was green in 29.1 min against the 30 min target and the 60 min bound (37.9 min for version 0.5.2 on an idle machine, 49.6 and 50.0 min for 0.5.1 beside other builds): install and tests 6.1 min (1,234 passed, 2 listed misses), the sample 10.0 min (2,379 runs, 592 s of build), the gates 4.0 min (106 of 106 unseen points, 4 of 4 sweep entries, 10 of 10 timed paths) and signoff 9.0 min (``arcs`` 318 of 318, the eight faults caught in 476 s). The sample's runs cost 0.32 (recovery) to 0.63 CPU-s (removal) on the median, a delay run 0.40 and a capacitance run 0.35 CPU-s, against 0.51 to 0.69, 0.86 to 0.90 and 0.96 CPU-s in the runs of version 0.5.1 beside a 4-worker build; the sample's recovery, most of its pulses and part of its removals now start from the operating point.
 
+
+Version 0.6.1: removal and the flip-flop holds judged on QN
+-----------------------------------------------------------
+
+Version 0.6.1 judges a removal and a flip-flop's static hold on QN alone, and keeps the latch nodes for the latch holds and the disabled clock gate (``doc/method.rst``, Criteria and Kept-value study). The six cells were built with ``umpire-sheets char --corner TT --cells lib/cells.txt`` on the committed grid, from an empty cache: DFFASRHQNx1, DFFHQNx2 and SDFHx1 with 5 workers, and DHLx1, DLLx1 and ICGx2 with 3 workers from a copy of the same tree whose cells file listed only those three, so their header names the same command. The sample twin was built with ``umpire-sheets char --sample --jobs 5`` from the first cache, every run of it cached. The pulse grid was not refined again, as for version 0.6.0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty
+     - Run id
+     - Runs
+     - Build time
+   * - DFFASRHQNx1 (partial)
+     - ``1491af48f4f6``
+     - 3,798
+     - 809 s
+   * - DFFHQNx2
+     - ``3d1d09b5e824``
+     - 1,850
+     - 369 s
+   * - SDFHx1
+     - ``390f1dd7b922``
+     - 9,840
+     - 3,449 s
+   * - DHLx1
+     - ``49207ac213cd``
+     - 1,298
+     - 269 s
+   * - DLLx1
+     - ``ea2b28b2440a``
+     - 1,286
+     - 284 s
+   * - ICGx2
+     - ``af8ba75bd282``
+     - 2,529
+     - 1,356 s
+   * - DFFASRHQNx1 sample twin
+     - ``981fa8dfb249``
+     - 2,441
+     - from the cache
+
+The build times carry the load of the runs beside them (the kept-value study, the other build and the test suite). Against version 0.6.0 (``umpire-sheets moves`` over the seven files), only the removals and the flip-flop holds move, and every move is downward. DHLx1, DLLx1 and ICGx2 differ from version 0.6.0 in their header alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Class
+     - Entries
+     - Median move
+     - Largest move, table and point
+   * - DFFASRHQNx1
+     - removal
+     - 196
+     - -12.35 ps
+     - -62.45 ps, RESETN removal at (320, 20) ps
+   * - DFFASRHQNx1
+     - hold
+     - 196
+     - -11.44 ps
+     - -39.90 ps, D hold rise at (320, 320) ps
+   * - DFFHQNx2
+     - hold
+     - 98
+     - -8.98 ps
+     - -32.36 ps, D hold rise at (320, 5) ps
+   * - SDFHx1
+     - hold
+     - 882
+     - -9.86 ps
+     - -51.24 ps, D hold rise at (320, 320) ps
+
+The sample's removals take 522 runs on QN alone, against 460 with their parked runs in version 0.6.0, because a margin on QN saturates near the output's flip and regula falsi narrows them in 2.29 runs an entry against 1.80 by bisection.
+
+The release run of signoff on the six libraries (``make release-signoff``, ``reports/signoff-release.md``) ended SIGNOFF OPEN: ``arcs`` 326 of 326, ``liberty`` open only on the SS and FF corners, ``logic`` 6 of 6 and the eight faults caught in 994 s. ``signoff/umpire.toml`` now declares only the hold's definition under ``[models] differs``. Run without any ``differs`` (``signoff run`` with ``--only arcs`` on a copy of the configuration), ``arcs`` passed 318 of 326, and the eight it failed were all latch and clock-gate holds that signoff judged longer than the cell needs (DHLx1's D hold fall at (D 10 ps, CLK 40 ps) 9.44 ps against 5.746 ps, ICGx2's ENA hold with SE low at (ENA 10 ps, CLK 20 ps) -17.45 ps against -22.69 ps). No removal and no flip-flop hold failed, so the removal's entry was taken out of ``differs``.
+
+The storage-node fault is now caught by the sweep's ICGx2 entry. Its build, ``make fault-build-gate``, simulated the 490 runs of ICGx2's ENA hold group in 746 s on the one core that signoff gives each fault, and wrote the disabled hold at (20, 20) ps as -36.722 ps, which the sweep measured past 0.75 ps (every offset up to -22.750 ps failing, against -20.250 ps for the committed -20.184 ps).
+
+``umpire-sheets kit`` on the report of that run (SHA-256 ``68620b148de3``), against version 0.6.0 (report ``77bd178cd98d``), over the six cells (delays and slews in per cent, constraints in ps, the sign being the library less the kit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class
+     - Entries
+     - Median magnitude, 0.6.0
+     - Median signed, 0.6.0
+     - Median magnitude, 0.6.1
+     - Median signed, 0.6.1
+   * - delay
+     - 2,597
+     - 4.15 %
+     - +4.15 %
+     - 4.15 %
+     - +4.15 %
+   * - slew
+     - 2,597
+     - 3.09 %
+     - +3.05 %
+     - 3.09 %
+     - +3.05 %
+   * - setup
+     - 1,764
+     - 2.89 ps
+     - +0.09 ps
+     - 2.89 ps
+     - +0.09 ps
+   * - hold
+     - 1,764
+     - 8.76 ps
+     - +8.74 ps
+     - 3.21 ps
+     - +0.63 ps
+   * - recovery
+     - 196
+     - 3.05 ps
+     - -2.94 ps
+     - 3.05 ps
+     - -2.94 ps
+   * - removal
+     - 196
+     - 13.96 ps
+     - +13.96 ps
+     - 2.02 ps
+     - +0.74 ps
+   * - pulse width
+     - 455
+     - 0.80 ps
+     - -0.41 ps
+     - 0.80 ps
+     - -0.41 ps
+
+The holds still count 54 entries 20 ps or more above the kit's, all in the latch tables judged on their latch nodes (DHLx1 25, DLLx1 29; row H3).

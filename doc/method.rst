@@ -27,7 +27,7 @@ Every check starts from a stored state, which the check then keeps or replaces, 
 
 A start from the operating point has no prelude. The check's own levels hold from time zero, and the stored state is written into the deck as ``.ic`` lines on every loop that is closed at those levels: the slave of a flip-flop while CLK is low, both loops while CLK is high, and a latch's loop (the clock gate's too) while its clock is off the open level. An open loop follows its input, so it is never set. A toggling hold thus starts with its open master following the old D while its slave holds the other value. The ``.ic`` lines hold their nodes through the transient's own operating point and let them go at time zero, and a run whose output does not show the stored level within 10 % of the supply 1 ps in fails with one line. Checks that start open (a latch's setup and hold at its closing edge, and the clock gate's enabled and disabled setups and holds, whose clock is low) set nothing.
 
-A transient history sets the stored state with a prelude of 5 ps edges, 50 ps apart, and the check's first edge follows the stated time after the prelude's last edge. A kept value places its clock edge, not its earliest edge, at that time, so that its parked run, whose own change comes after the clock, shares the run's history. Where the constrained ramp is the slower, the clock edge comes later by half the difference of the two ramps, so that a change at zero offset starts no earlier than the history after the prelude. The earliest edge still starts at least 1 ps after the prelude. A kept-value run whose window would start before the parked run's prelude ends fails without a margin, because its change then comes before the history and far before the clock, and a search whose failing end is such a run cannot be decided at that history and fails its table (review rows R66 and R71).
+A transient history sets the stored state with a prelude of 5 ps edges, 50 ps apart, and the check's first edge follows the stated time after the prelude's last edge. A kept value places its clock edge, not its earliest edge, at that time, so that its parked run, whose own change comes after the clock, shares the run's history, and a removal and a flip-flop's static hold keep that placement although they are judged on QN alone. Where the constrained ramp is the slower, the clock edge comes later by half the difference of the two ramps, so that a change at zero offset starts no earlier than the history after the prelude. The earliest edge still starts at least 1 ps after the prelude. A kept-value run whose change would start before the prelude ends (on the parked run's axis, where a parked run is made) fails without a margin, because its change then comes before the history and far before the clock, and a search whose failing end is such a run cannot be decided at that history and fails its table (review rows R66 and R71).
 
 .. list-table::
    :header-rows: 1
@@ -62,19 +62,19 @@ Criteria
      - a capture, with the delays taken from the asserting edge
    * - removal
      - QN keeps the asserted value
-     - a kept value: QN never moves more than 10 % of the supply from it, and the storage nodes stay with the reference from the start of the release
+     - QN never moves more than 10 % of the supply from its asserted rail from the clock edge to the end of the window, the failed capture. No storage node is judged
    * - flip-flop setup
      - QN takes the new D (SE, SI), starting from the other state
      - a capture, with the delays taken from the clock edge
    * - flip-flop hold
      - QN takes the old D, searched twice: with QN already at that value and with QN at the other one
-     - static: a kept value, with QN judged from the first check edge and the storage nodes from the start of D's change; toggling: a capture. The larger of the two is written
+     - static: QN never moves more than 10 % of the supply from its rail from the first check edge on, with no storage node judged; toggling: a capture. The larger of the two is written
    * - latch setup at the closing edge
      - Q takes the new D and keeps it after the latch closes
      - a capture, with the delays timed from D's 50 % point and the reference run's D moved long before the closing edge
    * - latch hold at the closing edge
      - Q keeps the old D
-     - a kept value, with the storage nodes judged from the start of D's change
+     - a kept value on Q and the latch nodes, the nodes judged from the start of D's change
    * - clock-gate setup and hold, enabled
      - GCLK rises with CLK and stays high until CLK falls
      - a capture, timed from the CLK rise, on the waveform up to the start of CLK's falling ramp
@@ -99,13 +99,410 @@ Criteria
 
 A capture is judged on the output alone. Its 50 % crossing is not enough, because an output can cross 50 % in time and then hang near mid-rail: DFFHQNx2's CLK high pulses near the width that the 50 % rule alone wrote entered their band 135 to 233 ps after the edge, against 72 to 84 ps in the reference run, and 0.125 ps narrower QN moved about 66 % and fell back. The band entry is the last crossing into the band, and the reference run's is its first.
 
-A kept value is judged on the output and on the cell's storage nodes, because the stored value can sit behind a buffer or an AND gate that the output never shows. At holds written on the output alone, DHLx1's storage node dipped to 40 % of the supply and the latch node of ICGx2 reached 69 % of the supply 0.45 ps before GCLK made a full pulse. A kept value therefore passes when the output never moves more than 10 % of the supply from its old rail and every judged storage node stays within 10 % of the supply of what a parked reference run predicts for it, at each instant of the check's window.
+A removal and a flip-flop's static hold are judged on QN alone. A removal states its criterion as a failed capture, and in DFFASRHQNx1 the slave node in contention with the reset sits at 35 % of the supply in the parked run itself, so no storage-node level can judge it. The flip-flop hold takes its margin from its toggling state, a capture with the 10 % pushout, whose value is written wherever it is the larger. Judged against the parked run's prediction, both counted an open master following a slow input as a disturbance and stood up to 62 ps above the kit's at slow slews (DFFASRHQNx1 RESETN removal at (320, 320) ps 151 ps against 89 ps, version 0.5.2). On QN alone a removal lies within 0.16 ps of a full flip of the output at eight of the study's ten points, so the kept-value study below gives that distance and how far the flip moves under the solver settings of the ``tmax`` and ``abstol`` studies, and signoff's own simulation at every written removal is the cross-check. A flip-flop's static hold on QN alone lies within 0.05 ps of its full upset, and below its toggling capture at every point of the study.
 
-The parked run has the constrained edge far from the clock edge (both ramps plus 100 ps after it, or before it for a setup) and the run's own history, so that a node still settling from a prelude settles alike in both. It is made at each pair of slews, because the constrained edge's own coupling onto the nodes depends on its slew. For a hold or a removal the prediction is the parked run's response to the clock edge, aligned on the run's clock edge, up to the start of its own constrained edge, plus its response to that edge, aligned on the run's constrained edge. The coupling of either edge onto a node therefore never counts as a disturbance: the clock's feedthrough alone lifts DHLx1's storage node about 10 % over the rail, and the release of SETN moves a node of DFFASRHQNx1 by 8.4 % even 100 ps after the clock. A node that crosses half the supply anywhere in the parked run after its first check edge (a master latch that takes the new D at the clock edge while the slave is held by an asynchronous pin) is not judged, since its own legitimate edge would only differ by a time shift, and the choice never depends on the offset being tried. A check that would judge no node fails.
+A latch hold and a disabled clock gate are judged on their output and their latch nodes, because a latch's output shows its node only past the inverter's threshold and GCLK sits behind an AND gate. At holds written on the output alone, DHLx1's storage node dipped to 40 % of the supply and the latch node of ICGx2 reached 69 % of the supply 0.45 ps before GCLK made a full pulse. Such a check passes when the output never moves more than 10 % of the supply from its old rail and every judged latch node stays within 10 % of the supply of what a parked reference run predicts for it, at each instant of the check's window. The rule counts an open latch following its input as a disturbance too, and stands above the kit's on DHLx1's holds, but judged at fixed node levels instead ICGx2's disabled ENA hold came below the kit's, so the rule stays for every latch until one rule serves both cells (kept-value study below).
 
-The window of the nodes starts at the start of the constrained edge for a hold and a removal. It ends where the run ends, or where the parked run meets a later event of its own (the clock gate's falling clock edge, which would reopen its latch). A hold whose change starts, on the parked run's axis, before the end of that run's prelude fails, so no part of a window is ever judged against a prelude; a parked run that starts from the operating point predicts any time before its first edge.
+The parked run has the constrained edge far from the clock edge (both ramps plus 100 ps after it, or before it for a setup) and the run's own history, so that a node still settling from a prelude settles alike in both. It is made at each pair of slews, because the constrained edge's own coupling onto the nodes depends on its slew. For a hold the prediction is the parked run's response to the clock edge, aligned on the run's clock edge, up to the start of its own constrained edge, plus its response to that edge, aligned on the run's constrained edge. The coupling of either edge onto a node therefore never counts as a disturbance: the clock's feedthrough alone lifts DHLx1's storage node about 10 % over the rail, and the release of SETN moved a node of DFFASRHQNx1 by 8.4 % even 100 ps after the clock when removals were judged on their nodes. A node that crosses half the supply anywhere in the parked run after its first check edge (for a disabled setup or low pulse, after the start of its window) is not judged, since its own legitimate edge would only differ by a time shift, and the choice never depends on the offset being tried. A check that would judge no node fails.
+
+The window of the nodes starts at the start of the constrained edge for a hold. It ends where the run ends, or where the parked run meets a later event of its own (the clock gate's falling clock edge, which would reopen its latch). A hold whose change starts, on the parked run's axis, before the end of that run's prelude fails, so no part of a window is ever judged against a prelude; a parked run that starts from the operating point predicts any time before its first edge.
 
 A disabled clock gate's setup is a kept value whose latch must take a new value, and so is its disabled low clock pulse. Their nodes are judged from the clock's rising 50 % crossing plus 1.1 times the CLK to GCLK delay of a run in which the enable is kept, because the AND gate shows the latch from then on, and only the clock's alignment is used. ICGx2 ENA ``setup_rising`` fall at (10, 10) ps is 40.69 ps on this rule (run ``527f2a782e1e``), against 52.48 ps when the nodes were judged from the closing edge itself, where the latch node still stood at 26 % of the supply and was settling.
+
+Kept-value study
+----------------
+
+A removal and a flip-flop's static hold are judged on QN alone, while a latch hold and a disabled clock gate are also judged on their latch nodes against a parked reference run. The kept-value study (``umpire-sheets kept``) measures what each of these rules gives beside the rule of version 0.6.0, the full upset of the output, simpler rules for the latch nodes and the kit's value. It was run as ``umpire-sheets kept --jobs 2`` at TT, with the build's constraint load, ``tmax`` 1 ps and ``abstol`` 1e-11, and on a run cache of its own (``build/study/kept-cache.sqlite``). Each check starts from the history its class is built at (``lib/history.toml``). Every value is a one-entry search at one point, closed to a bracket of 0.05 ps and started from the committed version 0.6.0 value where that library holds the table. The points are the slew pairs (constrained, related) (5, 5), (40, 40), (320, 5), (5, 320) and (320, 320) ps, and the clock gate's low pulse is searched at its own slews of 5, 40 and 320 ps.
+
+The rules are given in the table below. Each passes over the window of the present rule of its check, which for a clock gate's setup and hold ends where the clock's falling edge starts. A full flip and a full upset are the same rule, and their passing end is the last offset short of the output's change to its other rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Passes when
+   * - written, present rule
+     - the build's own rule: QN within 10 % of the supply of its old rail for a removal and a flip-flop's static hold, and for a latch hold and a disabled clock gate the output held there too and every latch node that keeps its level in the parked run within 10 % of the supply of that run's prediction
+   * - old rule
+     - the rule of version 0.6.0, the latch rule above applied to a removal and a flip-flop's static hold, with the storage nodes saved in the deck
+   * - full flip, full upset
+     - the output never enters the band within 10 % of the supply of its other rail
+   * - fixed levels
+     - the output held within 10 % of the supply, and every storage node that the parked run shows on one side of half the supply at or below 40 % of the supply if low and at or above 60 % if high, over the window in which the present rule judges the nodes
+   * - output alone
+     - the output held within 10 % of the supply of its old rail
+   * - toggling capture
+     - the flip-flop's toggling hold, a capture judged as in the build
+
+A flip-flop's written hold is the larger of its static output boundary and its toggling capture. The full flip of a removal was searched again at ``tmax`` 0.099 ps (tmax study) and at ``abstol`` 1e-12, ngspice's default (abstol study), each starting from the flip at the build's settings, and its move is the flip there less the flip at the build's settings. The kit's value is the ASAP7 kit Liberty's table for the same pin, related pin, timing type, ``when`` and group, read at the point with the project's table lookup. It is used for comparison only. A pulse value is the measured tolerance, before the full-swing floor, and the Liberty writes the larger of the tolerance and the slew (320 ps at the 320 ps slew).
+
+The study made 202 searches, and its cache holds 2,201 transient runs, of which 4 failed their last step at the stop time and were run again 1.37 ps longer as in the build. No search was undecided. The run took 35 minutes on two workers and took from the cache the runs of an earlier trial of the same code at (40, 40) ps and at the 40 ps pulse. Its rows are ``build/study/kept.csv``. Each value below is in ps and is followed by the first 12 hex digits of the deck hash of the run at its passing end. A difference computed from two searches is given without a run, and one within 0.05 ps, of either sign, lies inside the searches' brackets.
+
+Removal of DFFASRHQNx1 (``RESETN/removal_rising/(D * SETN)`` and ``SETN/removal_rising/(!D * RESETN)``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin and point (ps)
+     - Written
+     - Old rule
+     - Full flip
+     - Written minus flip
+     - Flip move at tmax 0.099 ps
+     - Flip move at abstol 1e-12
+     - Kit
+   * - RESETN (5, 5)
+     - ``21.100`` (``77786f566aa6``)
+     - ``25.300`` (``dd93ab64b0a8``)
+     - ``21.042`` (``428ca3eca518``)
+     - +0.058
+     - +0.150
+     - +0.028
+     - 23.653
+   * - RESETN (40, 40)
+     - ``37.803`` (``db1fe03da9e3``)
+     - ``44.473`` (``f902b19a5863``)
+     - ``37.650`` (``7d49494e8c94``)
+     - +0.153
+     - -0.006
+     - +0.035
+     - 37.461
+   * - RESETN (320, 5)
+     - ``53.526`` (``a29a4fdb076b``)
+     - ``115.809`` (``0b734c8d07ee``)
+     - ``43.738`` (``a0369a01fa52``)
+     - +9.788
+     - +0.074
+     - -0.016
+     - 53.591
+   * - RESETN (5, 320)
+     - ``72.182`` (``08bc167acbcb``)
+     - ``77.548`` (``251de7529f88``)
+     - ``72.136`` (``ea393c9e23f3``)
+     - +0.045
+     - +0.042
+     - -0.012
+     - 67.048
+   * - RESETN (320, 320)
+     - ``94.455`` (``da8bb4f10e65``)
+     - ``153.556`` (``d3699357cc72``)
+     - ``89.171`` (``ca944d7d6115``)
+     - +5.283
+     - -0.013
+     - +0.006
+     - 88.991
+   * - SETN (5, 5)
+     - ``29.192`` (``8ce40c3cdbc1``)
+     - ``39.585`` (``7240248e2adc``)
+     - ``29.204`` (``0dd1480634e1``)
+     - -0.012
+     - -0.076
+     - -0.018
+     - 27.068
+   * - SETN (40, 40)
+     - ``31.606`` (``823d288a9344``)
+     - ``44.826`` (``e7693f5ef516``)
+     - ``31.600`` (``10246022f89a``)
+     - +0.006
+     - -0.050
+     - -0.017
+     - 31.094
+   * - SETN (320, 5)
+     - ``-2.368`` (``b13a38a8627f``)
+     - ``26.683`` (``25f3d67e084c``)
+     - ``-2.367`` (``489a090c13e9``)
+     - -0.001
+     - +0.047
+     - +0.022
+     - 1.757
+   * - SETN (5, 320)
+     - ``77.032`` (``1b3709910515``)
+     - ``87.581`` (``00415b0a5eae``)
+     - ``77.033`` (``2c4997d3da24``)
+     - -0.001
+     - -0.149
+     - +0.026
+     - 67.850
+   * - SETN (320, 320)
+     - ``43.581`` (``e6f30538a1a1``)
+     - ``75.021`` (``91263a725f03``)
+     - ``43.571`` (``ca2789c33fe1``)
+     - +0.010
+     - -0.017
+     - +0.026
+     - 42.539
+
+Hold of D rising (rise constraint) of the flip-flops, under ``(RESETN * SETN)`` for DFFASRHQNx1 and ``(!SE * !SI)`` for SDFHx1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and point (ps)
+     - Static output boundary
+     - Full upset
+     - Toggling capture
+     - Old rule
+     - Written (larger of static and toggling)
+     - Kit
+   * - DFFASRHQNx1 (5, 5)
+     - ``-11.197`` (``4cf732aa2815``)
+     - ``-11.238`` (``c55e3dab16b7``)
+     - ``-7.056`` (``ba04c1def11b``)
+     - ``1.972`` (``1b18be4a1be8``)
+     - ``-7.056`` (``ba04c1def11b``)
+     - -2.926
+   * - DFFASRHQNx1 (40, 40)
+     - ``-11.816`` (``6767c62ed4b6``)
+     - ``-11.838`` (``6f82076e6140``)
+     - ``-8.870`` (``e47476181f5c``)
+     - ``6.032`` (``f971ec3d860e``)
+     - ``-8.870`` (``e47476181f5c``)
+     - -8.242
+   * - DFFASRHQNx1 (320, 5)
+     - ``-44.558`` (``4e28936b3efc``)
+     - ``-44.578`` (``7159f7b5a846``)
+     - ``-36.952`` (``b748131a3689``)
+     - ``1.459`` (``fb041014e63d``)
+     - ``-36.952`` (``b748131a3689``)
+     - -28.717
+   * - DFFASRHQNx1 (5, 320)
+     - ``12.019`` (``25e5502eca00``)
+     - ``12.002`` (``42cd0c19104b``)
+     - ``12.405`` (``62fa8f20ae17``)
+     - ``34.791`` (``de5026165946``)
+     - ``12.405`` (``62fa8f20ae17``)
+     - 8.580
+   * - DFFASRHQNx1 (320, 320)
+     - ``-13.269`` (``71074c423d8c``)
+     - ``-13.263`` (``0b065ce02828``)
+     - ``-11.177`` (``8ac0b7cc83a4``)
+     - ``28.302`` (``867ee1c759ba``)
+     - ``-11.177`` (``8ac0b7cc83a4``)
+     - -9.215
+   * - DFFHQNx2 (5, 5)
+     - ``-7.605`` (``b24ac3817b02``)
+     - ``-7.610`` (``838e32e1abd6``)
+     - ``-3.794`` (``df4635bcfac9``)
+     - ``2.000`` (``0f6c805bba7a``)
+     - ``-3.794`` (``df4635bcfac9``)
+     - -0.722
+   * - DFFHQNx2 (40, 40)
+     - ``-9.190`` (``39a46fd780a7``)
+     - ``-9.217`` (``407d2f762097``)
+     - ``-4.361`` (``ef791867edd8``)
+     - ``5.767`` (``f412c485d865``)
+     - ``-4.361`` (``ef791867edd8``)
+     - -4.883
+   * - DFFHQNx2 (320, 5)
+     - ``-37.766`` (``72a317a74011``)
+     - ``-37.756`` (``4532a6748ebf``)
+     - ``-27.498`` (``ff4107e874e8``)
+     - ``5.036`` (``51c6b054885e``)
+     - ``-27.498`` (``ff4107e874e8``)
+     - -20.030
+   * - DFFHQNx2 (5, 320)
+     - ``12.161`` (``9ad5b843521e``)
+     - ``12.169`` (``f91ae7a19526``)
+     - ``15.988`` (``523181d3bd69``)
+     - ``31.934`` (``8a3d06797eee``)
+     - ``15.988`` (``523181d3bd69``)
+     - 9.471
+   * - DFFHQNx2 (320, 320)
+     - ``-10.185`` (``c6a274973276``)
+     - ``-10.198`` (``45e5cc0536a0``)
+     - ``-4.640`` (``083aa65faa68``)
+     - ``26.376`` (``5a7e0272611e``)
+     - ``-4.640`` (``083aa65faa68``)
+     - -1.842
+   * - SDFHx1 (5, 5)
+     - ``-17.147`` (``96c0106513d9``)
+     - ``-17.154`` (``fcd4da7bbde4``)
+     - ``-12.393`` (``4254da6765f5``)
+     - ``-0.964`` (``b1410d37da75``)
+     - ``-12.393`` (``4254da6765f5``)
+     - -8.328
+   * - SDFHx1 (40, 40)
+     - ``-18.272`` (``f8adb6fbebb6``)
+     - ``-18.248`` (``31d7554c73b5``)
+     - ``-14.288`` (``6b78107ebad3``)
+     - ``2.770`` (``b9747501be64``)
+     - ``-14.288`` (``6b78107ebad3``)
+     - -14.375
+   * - SDFHx1 (320, 5)
+     - ``-60.666`` (``7e094f08a34f``)
+     - ``-60.655`` (``e406e665ba3e``)
+     - ``-51.980`` (``813932b45ac5``)
+     - ``-9.661`` (``b10c7bdc4cef``)
+     - ``-51.980`` (``813932b45ac5``)
+     - -42.003
+   * - SDFHx1 (5, 320)
+     - ``2.565`` (``d97e8a106474``)
+     - ``2.562`` (``cbe8c8facbe4``)
+     - ``5.386`` (``5b6d5b1c1a5e``)
+     - ``28.568`` (``bbd027a03aac``)
+     - ``5.386`` (``5b6d5b1c1a5e``)
+     - 0.175
+   * - SDFHx1 (320, 320)
+     - ``-31.199`` (``48bf1e7f9dee``)
+     - ``-31.195`` (``5b937eda702b``)
+     - ``-26.709`` (``ca9ae38a63b7``)
+     - ``24.328`` (``249a77555912``)
+     - ``-26.709`` (``ca9ae38a63b7``)
+     - -25.505
+
+Latch holds (``D/hold_falling/fall_constraint`` of DHLx1, ``D/hold_rising/fall_constraint`` of DLLx1) and the disabled clock gate of ICGx2 (``ENA/hold_rising/!SE/rise_constraint``, ``ENA/setup_rising/!SE/fall_constraint`` and ``CLK/min_pulse_width/fall_constraint/(!ENA * !SE)``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check and point (ps)
+     - Present rule
+     - Fixed levels
+     - Output alone
+     - Full upset
+     - Kit
+   * - DHLx1 D fall hold (5, 5)
+     - ``2.204`` (``58d2b88d4810``)
+     - ``-4.056`` (``9a4398146f1a``)
+     - ``-8.691`` (``81507ae539b8``)
+     - ``-11.640`` (``4bcb0ea7ef9f``)
+     - -6.550
+   * - DHLx1 D fall hold (40, 40)
+     - ``7.866`` (``5ac9dff25094``)
+     - ``-5.143`` (``2ca3d127c376``)
+     - ``-11.168`` (``c45d0f0ee822``)
+     - ``-14.368`` (``c0b900f7396d``)
+     - -10.000
+   * - DHLx1 D fall hold (320, 5)
+     - ``6.516`` (``94818e0b2c67``)
+     - ``-16.273`` (``b7b40ce92aa8``)
+     - ``-16.273`` (``b7b40ce92aa8``)
+     - ``-35.190`` (``0b50a0588227``)
+     - -34.962
+   * - DHLx1 D fall hold (5, 320)
+     - ``34.140`` (``582a0bf8a824``)
+     - ``17.380`` (``02ec8bf6276b``)
+     - ``9.953`` (``eb6bf0baf28f``)
+     - ``5.567`` (``eba90d5b2768``)
+     - 13.933
+   * - DHLx1 D fall hold (320, 320)
+     - ``30.928`` (``f8e6948fac0a``)
+     - ``-4.905`` (``dabd26df3d94``)
+     - ``-16.256`` (``9e2f8594cd2a``)
+     - ``-23.704`` (``a3f61a4ce633``)
+     - -14.479
+   * - DLLx1 D fall hold (5, 5)
+     - ``9.816`` (``93e8173a0d66``)
+     - ``3.350`` (``cc26a0fc7447``)
+     - ``0.014`` (``8bb37e522bc7``)
+     - ``-1.972`` (``325b29278660``)
+     - 2.489
+   * - DLLx1 D fall hold (40, 40)
+     - ``14.238`` (``7618c7ed3f16``)
+     - ``6.264`` (``436b52a47df8``)
+     - ``1.873`` (``8aa73c5b6efa``)
+     - ``-0.356`` (``46be2e5ebb60``)
+     - 3.750
+   * - DLLx1 D fall hold (320, 5)
+     - ``-0.077`` (``449d393c551a``)
+     - ``-16.078`` (``e4b983052f0b``)
+     - ``-16.078`` (``e4b983052f0b``)
+     - ``-35.119`` (``86733d1595e2``)
+     - -32.935
+   * - DLLx1 D fall hold (5, 320)
+     - ``50.994`` (``fe04eb9a41d0``)
+     - ``44.754`` (``c1e0cb99aaab``)
+     - ``40.937`` (``c1182f6d2457``)
+     - ``39.161`` (``0d9fb0fac000``)
+     - 33.949
+   * - DLLx1 D fall hold (320, 320)
+     - ``50.204`` (``b81ed46d4ada``)
+     - ``20.803`` (``9f7383f803fe``)
+     - ``9.059`` (``0a03581834d9``)
+     - ``3.649`` (``cbc41d9eaeb4``)
+     - 6.520
+   * - ICGx2 disabled ENA hold (5, 5)
+     - ``-12.651`` (``467330e9f768``)
+     - ``-18.041`` (``f3a5015a6e92``)
+     - ``-29.182`` (``ae5cc58985f2``)
+     - ``-29.191`` (``06aa46af4a0e``)
+     - -9.916
+   * - ICGx2 disabled ENA hold (40, 40)
+     - ``-28.067`` (``c3ebf6028f32``)
+     - ``-39.614`` (``30a614933dfa``)
+     - ``-46.914`` (``7cdd58937ba4``)
+     - ``-46.903`` (``ad0debdc677d``)
+     - -29.844
+   * - ICGx2 disabled ENA hold (320, 5)
+     - ``-45.005`` (``7204d62bf186``)
+     - ``-54.334`` (``e20dcc0cbc01``)
+     - ``-66.662`` (``064d24dc32b4``)
+     - ``-66.700`` (``1ee977c4bb84``)
+     - -35.784
+   * - ICGx2 disabled ENA hold (5, 320)
+     - ``-33.262`` (``e234fd94efa9``)
+     - ``-68.093`` (``18619e9e0c1c``)
+     - ``-82.076`` (``6b475209653f``)
+     - ``-82.079`` (``038e180d25dc``)
+     - -45.548
+   * - ICGx2 disabled ENA hold (320, 320)
+     - ``-67.137`` (``94889114f09d``)
+     - ``-102.870`` (``35504805d9b3``)
+     - ``-117.247`` (``54873d3f826c``)
+     - ``-117.253`` (``2684ffd6701f``)
+     - -71.416
+   * - ICGx2 disabled ENA setup (5, 5)
+     - ``40.523`` (``75bfe85b3dc9``)
+     - ``35.049`` (``d8d1765ec44a``)
+     - ``33.006`` (``a47fbb4c7c19``)
+     - ``33.021`` (``0afa2175dded``)
+     - 33.818
+   * - ICGx2 disabled ENA setup (40, 40)
+     - ``44.618`` (``ed8a2ca6880c``)
+     - ``39.858`` (``7d2f54d78ff2``)
+     - ``38.960`` (``ef4e58fc133b``)
+     - ``38.962`` (``856c775c37fd``)
+     - 39.062
+   * - ICGx2 disabled ENA setup (320, 5)
+     - ``89.398`` (``8cf28eec696d``)
+     - ``83.772`` (``08b33312924f``)
+     - ``81.704`` (``53d37a71e18e``)
+     - ``81.725`` (``743a559a3f3b``)
+     - 80.094
+   * - ICGx2 disabled ENA setup (5, 320)
+     - ``35.433`` (``ec197e3436a0``)
+     - ``30.009`` (``cd1b0684db4e``)
+     - ``29.248`` (``4240a4cff338``)
+     - ``29.243`` (``41765e162cf2``)
+     - 38.347
+   * - ICGx2 disabled ENA setup (320, 320)
+     - ``81.648`` (``d694416a16ec``)
+     - ``75.733`` (``d95f93e20a3e``)
+     - ``74.948`` (``f739be12af32``)
+     - ``74.938`` (``06a0b2ca02e6``)
+     - 76.627
+   * - ICGx2 disabled CLK low pulse (5)
+     - ``27.146`` (``e7cc3c5d2e9b``)
+     - ``21.538`` (``bd69bbab671a``)
+     - ``19.446`` (``064b9827656e``)
+     - ``19.464`` (``13e034d63ea9``)
+     - 20.142
+   * - ICGx2 disabled CLK low pulse (40)
+     - ``31.300`` (``6166ad7cd7be``)
+     - ``31.300`` (``66e5b17579a5``)
+     - ``31.300`` (``66e5b17579a5``)
+     - ``26.139`` (``ef4ee577fada``)
+     - 40.283
+   * - ICGx2 disabled CLK low pulse (320)
+     - ``70.299`` (``491ffe79f7e6``)
+     - ``70.299`` (``491ffe79f7e6``)
+     - ``70.299`` (``491ffe79f7e6``)
+     - ``63.124`` (``4341203a0021``)
+     - 321.045
+
+The rule of version 0.6.0 lies 4.200 to 62.283 ps above the written removal (RESETN at (5, 5) and at (320, 5) ps) and 5.794 to 51.037 ps above the written flip-flop hold (DFFHQNx2 at (5, 5) and SDFHx1 at (320, 320) ps). A flip-flop's static output boundary and its full upset agree within 0.05 ps at every point, and the toggling capture lies above the static boundary at every point, by 0.386 to 10.268 ps, so the written hold is the toggling capture throughout. The removal's full flip moves by at most 0.150 ps at ``tmax`` 0.099 ps (RESETN at (5, 5) ps) and by at most 0.035 ps at ``abstol`` 1e-12. A written removal in the Liberty is the passing end of a 0.5 ps bracket, so it stands up to 0.5 ps further above the flip than the study's value, and signoff's own simulation at every written removal is the cross-check in CI. Where the two lie 5 to 10 ps apart (RESETN at (320, 5) and (320, 320) ps), QN moves more than 10 % of the supply and returns without flipping, and the kit's value lies within 0.1 ps of the written one at (320, 5) ps. For the latch and clock-gate checks, fixed levels and the output alone never lie above the present rule, and they agree with it within 0.001 ps only for the clock gate's low pulse at 40 and 320 ps.
+
+The written value less the kit's ranges from -4.125 ps (SETN at (320, 5) ps) to +9.182 ps (SETN at (5, 320) ps) for removal, from -9.977 ps (SDFHx1 at (320, 5) ps) to +6.517 ps (DFFHQNx2 at (5, 320) ps) for the flip-flop holds, and from -9.221 ps (ICGx2's disabled ENA hold at (320, 5) ps) to +45.407 ps (DHLx1 at (320, 320) ps) for the latch and clock-gate checks, the low pulse taken at its written width. The written value lies farthest from the full flip for DHLx1 at (320, 320) ps (54.632 ps), for removal at RESETN (320, 5) ps (9.788 ps), and for the flip-flops' static hold at DFFASRHQNx1 (5, 5) ps (0.041 ps).
 
 Storage nodes
 -------------
@@ -141,7 +538,7 @@ The command then gives each loop a role and a high node from force runs at TT, i
 Search
 ------
 
-The first entry of a table is predicted at 0 ps (a pulse at its own ramp); later entries are extrapolated from the finished ones in the table's fixed order, index 2 outer and index 1 inner. Two runs are placed 0.49 ps apart around the prediction. If they agree and both carry a margin, the next run goes where the line through their margins crosses zero, at most 8 ps beyond the pair (never below a pulse's floor), provided the line points away from the pair's verdict. If that run agrees too, or the pair has no usable margins, the agreeing end steps outward by 1, 2, 4, 8 ps and so on until the ends differ. Inside the bracket, regula falsi with the Illinois rule is used where both ends carry a margin and bisection otherwise, until the bracket is narrower than 0.5 ps. Every build's summary counts, per class, the runs spent narrowing the first bracket and the runs bisection would spend on the same brackets (one run halves a bracket), and ``umpire-sheets bench`` prints both; in the six committed cells regula falsi takes fewer in every class (DFFASRHQNx1's removal 0.55 against 0.87 runs an entry, run ``963954d63049``) but ICGx2's setup (1.04 against 0.93, run ``245a1bd74055``), so no class narrows by bisection. More than 40 runs fail the search. The Liberty value is the passing end, and the regula falsi root is kept in the trace.
+The first entry of a table is predicted at 0 ps (a pulse at its own ramp); later entries are extrapolated from the finished ones in the table's fixed order, index 2 outer and index 1 inner. Two runs are placed 0.49 ps apart around the prediction. If they agree and both carry a margin, the next run goes where the line through their margins crosses zero, at most 8 ps beyond the pair (never below a pulse's floor), provided the line points away from the pair's verdict. If that run agrees too, or the pair has no usable margins, the agreeing end steps outward by 1, 2, 4, 8 ps and so on until the ends differ. Inside the bracket, regula falsi with the Illinois rule is used where both ends carry a margin and bisection otherwise, until the bracket is narrower than 0.5 ps. Every build's summary counts, per class, the runs spent narrowing the first bracket and the runs bisection would spend on the same brackets (one run halves a bracket), and ``umpire-sheets bench`` prints both; in the six cells of version 0.5.1 regula falsi took fewer in every class (DFFASRHQNx1's removal 0.55 against 0.87 runs an entry, run ``963954d63049``) but ICGx2's setup (1.04 against 0.93, run ``245a1bd74055``), so no class narrows by bisection. Judged on QN alone, a removal's margin saturates near the output's flip, and the sample's removals now take 2.29 runs an entry against 1.80 by bisection (run ``981fa8dfb249``); they still narrow by regula falsi, and the cost is counted in the sample's runs. More than 40 runs fail the search. The Liberty value is the passing end, and the regula falsi root is kept in the trace.
 
 Tables
 ------

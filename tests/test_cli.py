@@ -231,9 +231,9 @@ def workers(monkeypatch):
         found["unseen"] = count
         return [row | {"table": "t", "point": (1.0,), "direct_ps": 1.0, "liberty_ps": 1.0, "error_ps": 0.0}]
 
-    def sweep_check(liberty, corner, cell, count, entries, out):
+    def sweep_check(liberty, corner, cell, count, entries, out, gate):
         found["sweep"] = count
-        return [row | {"kind": "pulse", "table": "t", "at": (1.0,), "liberty_ps": 1.0, "sweep_ps": 1.0,
+        return [row | {"kind": "pulse", "cell": cell, "table": "t", "at": (1.0,), "liberty_ps": 1.0, "sweep_ps": 1.0,
                        "reference_ps": 50.0, "reference_band_ps": 60.0, "largest_readback_shift_ps": 0.0, "runs": 1}]
 
     def study_run(corner, count):
@@ -303,6 +303,12 @@ def test_trace_prints_a_good_file(tmp_path, capsys, pattern):
     assert printed[0] == f"{path}: RESETN/recovery_rising"
     assert printed[1] == "  at [20.0, 20.0]: 12.500 ps, bracket [12.000, 12.500], root 12.200, 2 runs, reference aaaaaaaaaaaa"
     assert len(printed) == 4
+
+
+def test_trace_names_a_removal_judged_on_its_output_alone(tmp_path):
+    removal = {"jobs": {"RESETN/removal_rising": [dict(GOOD["jobs"]["RESETN/recovery_rising"][0], reference="")]}}
+    path = trace_folder(tmp_path, json.dumps(removal))
+    assert cli.trace_lines(path, "RESETN/removal_rising")[1].endswith("2 runs, judged on the output alone")
 
 
 def test_trace_matches_a_table_name_whole(tmp_path):

@@ -3,7 +3,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from umpire_sheets.measure.checks import BeforeRest, ClockedTest, Parked, _predicted, _steady
+from umpire_sheets.measure.checks import BeforeRest, ClockedTest, Parked, _in_prelude, _predicted, _steady
+from umpire_sheets.measure.stimulus import Edge, Stimulus
 from umpire_sheets.measure.search import Probe
 
 PS = 1e-12
@@ -102,3 +103,16 @@ def test_a_kept_search_that_passes_before_rest_on_its_way_keeps_its_boundary():
 def test_a_kept_search_whose_boundary_lies_before_the_prelude_ends_cannot_be_decided():
     with pytest.raises(BeforeRest, match="before the prelude of the 50 ps history ends"):
         _Kept(boundary=-67.0, rest=-45.0).table()
+
+
+def drive_with_prelude(prelude_end_ps):
+    """Two check events after a prelude whose last edge ends at prelude_end_ps (a 5 ps ramp is 6.25 ps long)."""
+    prelude = [Edge("SETN", prelude_end_ps - 3.125, True, 5.0)] if prelude_end_ps is not None else []
+    return Stimulus({"CLK": 0, "SETN": 0}, prelude + [Edge("CLK", 400.0, True, 5.0), Edge("SETN", 420.0, True, 5.0)])
+
+
+@pytest.mark.parametrize("prelude_end_ps, inside", [(300.01, True), (299.99, False), (None, False)])
+def test_a_change_judged_on_the_output_alone_must_start_after_the_prelude(prelude_end_ps, inside):
+    # the change starts at 300 ps
+    drive = drive_with_prelude(prelude_end_ps)
+    assert _in_prelude(drive, 2, 300.0) is inside

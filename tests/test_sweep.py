@@ -231,7 +231,7 @@ def run_main(tmp_path, monkeypatch, sweep_of):
         def __init__(self, context, job, batch):
             pass
 
-        def sweep(self, at, value):
+        def sweep(self, kind, at, value):
             return sweep_of(value)
 
     monkeypatch.setattr(sweep, "Entry", Stub)
@@ -337,3 +337,44 @@ def test_a_removals_extremes_are_read_from_the_clock_edge_after_its_history():
     # a prelude that asserts the pin moves the output before the check, which the extremes must not see
     found = sweep.measures("QN", True, 0.7, 372e-12)
     assert found["low"] == "min v(qn) from=3.72e-10" and found["high"] == "max v(qn) from=3.72e-10"
+
+
+def test_a_clock_gates_extremes_end_where_its_clock_falls():
+    found = sweep.extremes("GCLK", 3.72e-10, 4.5e-10)
+    assert found == {"low": "min v(gclk) from=3.72e-10 to=4.5e-10", "high": "max v(gclk) from=3.72e-10 to=4.5e-10"}
+
+
+# a parked run sampled at 0, 1 and 2 ps: node 0 steps 0.1, 0.3, 0.2 V, node 1 rests at 0.7 V
+PARKED = {"n0_0": 0.1, "n0_1": 0.3, "n0_2": 0.2, "n1_0": 0.7, "n1_1": 0.7, "n1_2": 0.7}
+
+
+def test_a_prediction_adds_the_response_to_the_change_to_the_response_to_the_clock():
+    predicted = sweep.predict(PARKED, 2, [0.0, 1.0, 2.0], [0.5, 1.0], [1.5, 2.0], 1.0)
+    # node 0: 0.2 (by the clock) + 0.25 (by the change) - 0.3 (at rest); then 0.3 + 0.2 - 0.3
+    assert predicted["n0_0"] == pytest.approx(0.15) and predicted["n0_1"] == pytest.approx(0.2)
+    assert predicted["n1_0"] == pytest.approx(0.7) and predicted["n1_1"] == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("by_clock, by_change", [([0.5, 1.0], [0.5, 2.0]), ([0.5, 1.0], [-0.01, 1.0])])
+def test_a_prediction_is_only_read_where_the_parked_run_was_sampled(by_clock, by_change):
+    if max(by_change) <= 2.0 and min(by_change) >= 0.0:
+        sweep.predict(PARKED, 2, [0.0, 1.0, 2.0], by_clock, by_change, 1.0)
+    else:
+        with pytest.raises(sweep.SweepError):
+            sweep.predict(PARKED, 2, [0.0, 1.0, 2.0], by_clock, by_change, 1.0)
+
+
+def test_a_prediction_past_the_end_of_the_parked_run_is_an_error():
+    with pytest.raises(sweep.SweepError):
+        sweep.predict(PARKED, 2, [0.0, 1.0, 2.0], [2.01], [1.0], 1.0)
+
+
+def test_a_parked_node_not_measured_is_an_error():
+    with pytest.raises(sweep.SweepError):
+        sweep.predict(PARKED | {"n1_1": None}, 2, [0.0, 1.0, 2.0], [0.5], [1.0], 1.0)
+
+
+def test_the_gate_entry_needs_the_gates_liberty(tmp_path):
+    entries = tuple(entry for entry in sweep.ENTRIES if entry[1] == sweep.GATE)
+    with pytest.raises(sweep.InputError, match="--gate"):
+        sweep.check(SAMPLE, entries=entries, out=str(tmp_path))

@@ -117,3 +117,20 @@ def test_unconditional_pulse_width_is_the_worst_when_either_order(reverse):
     groups = {group.when: group for group in built(cell_of(arcs), found).cell_tables.timing["CLK"]}
     assert np.array_equal(groups[None].tables["rise_constraint"].values, [30.0, 24.0, 41.0])
     assert np.array_equal(groups[None].tables["fall_constraint"].values, [19.0, 25.0, 42.0])
+
+
+def flop_hold(variant, values):
+    job = Job(f"D/hold_rising/rise_constraint/{variant}", "hold", "D", "CLK", "hold_rising", "rise_constraint", None,
+              None, (), "constraint_template_2x2", ((5.0, 10.0), (5.0, 10.0)), stored=int(variant == "static"))
+    return job, values
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_flop_hold_is_the_larger_of_its_static_and_toggling_states_either_order(reverse):
+    # the static state on QN alone lies above the toggling capture at two entries and below it at the others
+    arcs = [Arc("D", "CLK", "hold_rising", None, None, None, {"rise_constraint": "constraint_template_2x2"})]
+    found = [flop_hold("static", [[-8.8, 12.2], [1.5, -9.0]]), flop_hold("toggle", [[-4.2, 9.5], [3.0, -9.5]])]
+    if reverse:
+        found = found[::-1]
+    group = built(cell_of(arcs), found).cell_tables.timing["D"][0]
+    assert np.array_equal(group.tables["rise_constraint"].values, [[-4.2, 12.2], [3.0, -9.0]])

@@ -108,7 +108,8 @@ def trace_lines(path, ident):
                 if "bracket" in entry:
                     floor = f" (tolerance {entry['tolerance']:.3f} ps, floor {entry['floor']:g} ps)" if "tolerance" in entry else ""
                     lines.append(f"  at {entry['at']}: {entry['value']:.3f} ps{floor}, bracket {bracket(entry['bracket'])}, "
-                                 f"root {entry['root']:.3f}, {len(runs)} runs, reference {entry['reference'][:12]}")
+                                 f"root {entry['root']:.3f}, {len(runs)} runs, "
+                                 f"{'reference ' + entry['reference'][:12] if entry['reference'] else 'judged on the output alone'}")
                     for offset, passed, margin, key in runs:
                         lines.append(f"    {offset:10.3f} ps {'pass' if passed else 'fail'} {key[:12]}")
                 else:
@@ -183,6 +184,7 @@ GATES = {
     "abstol": ("umpire_sheets.solver", "the abstol study against ngspice's default on every cell"),
     "floating": ("umpire_sheets.floating", "the capacitance study for SDFHx1's floating scan stack nets"),
     "history": ("umpire_sheets.history_study", "the study of each check class against how long its inputs held their levels"),
+    "kept": ("umpire_sheets.kept_study", "the study of removal, hold and disabled clock-gate values under each kept-value rule"),
     "bench": ("umpire_sheets.bench", "the cost figures of a build, from its summary"),
     "moves": ("umpire_sheets.moves", "the largest moves per arc class between two builds of a cell's Liberty"),
 }

@@ -27,11 +27,15 @@ SPAN_PS = 2.0
 MORE_SPANS = 6
 # the passing end lies within the search bracket above the root, the sweep's first pass within one step
 TOLERANCE_PS = 0.75
+# the gate entry is the kept value that the storage-node rule moves most at 20 ps slews: judged on GCLK alone,
+# ICGx2's disabled ENA hold falls from -20.14 to -36.63 ps, DHLx1's D fall hold from 4.31 to -9.66 ps
+GATE = "ICGx2_ASAP7_75t_R"
 ENTRIES = (
-    ("recovery", "RESETN/recovery_rising/(D * SETN)", (20.0, 20.0)),
-    ("removal", "RESETN/removal_rising/(D * SETN)", (20.0, 20.0)),
-    ("pulse", "RESETN/min_pulse_width/fall_constraint/(CLK * SETN)", (20.0,)),
-    ("pulse", "CLK/min_pulse_width/rise_constraint/(D * RESETN * SETN)", (20.0,)),
+    ("recovery", None, "RESETN/recovery_rising/(D * SETN)", (20.0, 20.0)),
+    ("removal", None, "RESETN/removal_rising/(D * SETN)", (20.0, 20.0)),
+    ("pulse", None, "RESETN/min_pulse_width/fall_constraint/(CLK * SETN)", (20.0,)),
+    ("pulse", None, "CLK/min_pulse_width/rise_constraint/(D * RESETN * SETN)", (20.0,)),
+    ("gate hold", GATE, "ENA/hold_rising/!SE/rise_constraint", (20.0, 20.0)),
 )
 
 # the capture rule of the specification, stated again here: the sweep judges its runs with its own
@@ -41,6 +45,7 @@ BAND = 0.10
 PARK_PS = 300.0
 WINDOW_PS = 400.0
 SAMPLE_PS = 1.0
+EARLY_PS = 100.0
 LONGER_PS = 1.37
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -155,6 +160,12 @@ def steady(found, nodes, vdd):
         if not low < vdd / 2 < high:
             judged.append(node)
     return judged
+
+
+def extremes(output, from_s, to_s):
+    """The output's least and greatest value over a window."""
+    node, span = f"v({output.lower()})", f"from={from_s:.6g} to={to_s:.6g}"
+    return {"low": f"min {node} {span}", "high": f"max {node} {span}"}
 
 
 def measures(output, rising, vdd, after_s):
@@ -275,25 +286,20 @@ class Entry:
         self.setup = dataclasses.replace(self.test.setup, watch_inputs=True, models=os.path.abspath(context.models),
                                          netlist=os.path.abspath(context.netlist))
         self.job, self.batch, self.vdd = job, batch, context.vdd
-        self.flop = plan.flop_of(context.cell)
-        self.output = self.flop.output
+        self.logic = plan.logic_of(context.cell)
+        self.output = self.logic.output
+        self.parked_runs = {}
 
     def deck(self, drive, stop_ps):
         return self.setup.render(stimulus=drive, load_ff=plan.CONSTRAINT_LOAD_FF, stop_ps=math.ceil(stop_ps))
 
     def asynchronous(self, offset, constrained, related, reference_s=None):
         drive = self.test.stimulus(offset, constrained, related)
-        clock = next(edge for edge in drive.edges if edge.pin == self.flop.clock)
-        wanted = {"clock": crossing(self.flop.clock, self.vdd, True), "release": crossing(self.job.pin, self.vdd, True)}
+        clock = next(edge for edge in drive.edges if edge.pin == self.logic.clock)
+        wanted = {"clock": crossing(self.logic.clock, self.vdd, True), "release": crossing(self.job.pin, self.vdd, True)}
         recovery = self.job.kind == "recovery"
         wanted |= measures(self.output, bool(self.test.new), self.vdd, clock.start * 1e-12)
         stop = drive.last_end() + WINDOW_PS
-        if not recovery:
-            # the storage nodes are sampled from the start of the release to the end of the run
-            # the release is the pin's last edge; a history's prelude may have asserted the same pin before it
-            release = drive.on(self.job.pin)[-1]
-            instants = _samples(release.start, stop)
-            wanted |= node_measures(self.setup.storage_vectors(), [at * 1e-12 for at in instants])
         found = self.batch.run(self.deck(drive, stop), wanted, stop)
         if found["clock"] is None or found["release"] is None:
             raise SweepError(f"{self.job.ident}: an input never crosses 50 %")
@@ -302,39 +308,64 @@ class Entry:
             if reference_s is None:
                 return read_back, found, found["clock"]
             return read_back, capture(found | {"edge": found["clock"]}, reference_s, bool(self.test.new), self.vdd)
-        predicted, judged = self.parked(constrained, related, clock.at_ps, release.start, instants)
-        return read_back, (hold(found, self.vdd, self.test.asserted)
-                           and stored(found, predicted, judged, len(instants), self.vdd))
+        # a removal keeps QN at its asserted rail from the clock edge on, the failed capture; no node is judged
+        return read_back, hold(found, self.vdd, self.test.asserted)
 
-    def parked(self, constrained, related, clock_ps, release_ps, instants):
-        """What a removal run with the release 300 ps after the clock predicts for each storage node at each
-        instant of a run whose clock is at clock_ps and whose release starts at release_ps (its response to
-        the clock up to the start of its own release, plus its response to the release moved onto the run's),
-        and the nodes that keep to one side of half the supply from its clock edge on, which alone are judged."""
-        drive = self.test.stimulus(ramp(constrained) + ramp(related) + PARK_PS, constrained, related)
-        clock = next(edge for edge in drive.edges if edge.pin == self.flop.clock)
-        rest = drive.on(self.job.pin)[-1].start
+    def gate_hold(self, offset, constrained, related):
+        """A disabled clock gate's hold: GCLK stays low, and every latch node that keeps its level in a parked run
+        stays with what that run predicts for it, both up to the start of the clock's falling ramp, since that
+        edge reopens the latch."""
+        drive = self.test.stimulus(offset, constrained, related)
+        clock, change, closing = self.gate_events(drive)
+        wanted = {"clock": crossing(self.logic.clock, self.vdd, True, clock.start * 1e-12),
+                  "change": crossing(self.job.pin, self.vdd, change.rising, change.start * 1e-12)}
+        wanted |= extremes(self.output, min(clock.start, change.start) * 1e-12, closing.start * 1e-12)
+        parked = self.gate_parked(constrained, related)
+        end = min(closing.start, clock.at_ps + parked["until"] - parked["clock"],
+                  change.start + parked["until"] - parked["rest"])
+        instants = _samples(change.start, end)
+        if not instants:
+            raise SweepError(f"{self.job.ident}: the window from the change to the clock's fall holds no instant")
+        wanted |= node_measures(self.setup.storage_vectors(), [at * 1e-12 for at in instants])
         stop = drive.last_end() + WINDOW_PS
-        by_clock = [min(at - clock_ps + clock.at_ps, rest) for at in instants]
-        by_release = [max(at - release_ps + rest, rest) for at in instants]
-        needed = sorted(set(by_clock + by_release + [rest]))
-        if needed[-1] >= stop:
-            raise SweepError(f"{self.job.ident}: the parked run ends before the window")
-        vectors = self.setup.storage_vectors()
-        wanted = node_measures(vectors, [at * 1e-12 for at in needed])
-        for node, vector in enumerate(vectors):
-            span = f"from={clock.start * 1e-12:.6g} to={(stop - SAMPLE_PS) * 1e-12:.6g}"
-            wanted |= {f"lo{node}": f"min {vector} {span}", f"hi{node}": f"max {vector} {span}"}
         found = self.batch.run(self.deck(drive, stop), wanted, stop)
-        where = {at: number for number, at in enumerate(needed)}
-        predicted = {}
-        for node in range(len(vectors)):
-            value = {at: found[f"n{node}_{number}"] for at, number in where.items()}
-            if None in value.values():
-                raise SweepError(f"{self.job.ident}: the parked run lacks storage node {node} at an instant")
-            for instant, (early, late) in enumerate(zip(by_clock, by_release)):
-                predicted[f"n{node}_{instant}"] = value[early] + value[late] - value[rest]
-        return predicted, steady(found, len(vectors), self.vdd)
+        if found["clock"] is None or found["change"] is None:
+            raise SweepError(f"{self.job.ident}: an input never crosses 50 %")
+        read_back = (found["change"] - found["clock"]) * 1e12
+        predicted = predict(parked["found"], len(self.setup.storage_vectors()), parked["instants"],
+                            [min(at - clock.at_ps + parked["clock"], parked["rest"]) for at in instants],
+                            [max(at - change.start + parked["rest"], parked["rest"]) for at in instants], parked["rest"])
+        judged = steady(parked["found"], len(self.setup.storage_vectors()), self.vdd)
+        return read_back, (hold(found, self.vdd, 0) and stored(found, predicted, judged, len(instants), self.vdd))
+
+    def gate_events(self, drive):
+        """The check's clock rise, the enable's change and the clock's fall, never an edge of the history."""
+        own = drive.edges[-3:]
+        clock = next(edge for edge in own if edge.pin == self.logic.clock and edge.rising)
+        closing = next(edge for edge in own if edge.pin == self.logic.clock and not edge.rising)
+        change = next(edge for edge in own if edge.pin == self.job.pin)
+        return clock, change, closing
+
+    def gate_parked(self, constrained, related):
+        """The parked run of a disabled gate's hold: the enable's change long after the clock's rise, with the clock
+        held high until that change has settled. Its storage nodes are sampled every SAMPLE_PS, as often as the
+        simulator's own largest step, from up to EARLY_PS before its clock edge (never inside the history's prelude)
+        to the start of its clock's fall; their extremes are taken from its clock edge on."""
+        key = (constrained, related)
+        if key not in self.parked_runs:
+            drive = self.test.parked_stimulus(ramp(constrained) + ramp(related) + PARK_PS, constrained, related)
+            clock, change, closing = self.gate_events(drive)
+            stop = drive.last_end() + WINDOW_PS
+            begin = max([clock.start - EARLY_PS] + [edge.end for edge in drive.edges[:-3]])
+            instants = _samples(begin, closing.start)
+            vectors = self.setup.storage_vectors()
+            wanted = node_measures(vectors, [at * 1e-12 for at in instants])
+            for node, vector in enumerate(vectors):
+                span = f"from={clock.start * 1e-12:.6g} to={closing.start * 1e-12:.6g}"
+                wanted |= {f"lo{node}": f"min {vector} {span}", f"hi{node}": f"max {vector} {span}"}
+            self.parked_runs[key] = {"found": self.batch.run(self.deck(drive, stop), wanted, stop), "instants": instants,
+                                     "clock": clock.at_ps, "rest": change.start, "until": closing.start}
+        return self.parked_runs[key]
 
     def pulse(self, width, slew, reference_s=None):
         drive, _ = self.test.stimulus(width, slew)
@@ -354,10 +385,11 @@ class Entry:
             return read_back, found, found["edge"]
         return read_back, capture(found, reference_s, self.test.rising, self.vdd)
 
-    def reference(self, at):
+    def reference(self, at, kind):
         """The delay to the output's first 50 % crossing and to its first entry into the band, with the
-        constrained event far away; None for a removal, which is judged against parked runs of its own."""
-        if self.job.kind == "removal":
+        constrained event far away; None for a removal, judged on QN alone, and a gate's hold, judged against
+        parked runs of its own."""
+        if kind in ("removal", "gate hold"):
             return None
         if self.job.kind == "pulse":
             _, found, edge = self.pulse(ramp(at[0]) + PARK_PS, at[0])
@@ -368,20 +400,50 @@ class Entry:
             raise SweepError(f"{self.job.ident}: the reference run shows no full output edge")
         return found["first"] - edge, found["entry"] - edge
 
-    def sweep(self, at, value):
-        reference_s = self.reference(at)
+    def sweep(self, kind, at, value):
+        reference_s = self.reference(at, kind)
         steps = int(SPAN_PS / STEP_PS)
         first = round(value / STEP_PS) - steps
-        probes = [self.probe(first + step, at, reference_s) for step in range(2 * steps + 1)]
-        return reference_s, probes + extended(probes, lambda index: self.probe(index, at, reference_s), steps)
+        probes = [self.probe(kind, first + step, at, reference_s) for step in range(2 * steps + 1)]
+        return reference_s, probes + extended(probes, lambda index: self.probe(kind, index, at, reference_s), steps)
 
-    def probe(self, index, at, reference_s):
+    def probe(self, kind, index, at, reference_s):
         nominal = index * STEP_PS
-        if self.job.kind == "pulse":
+        if kind == "pulse":
             read_back, passed = self.pulse(nominal, at[0], reference_s)
+        elif kind == "gate hold":
+            read_back, passed = self.gate_hold(nominal, *at)
         else:
             read_back, passed = self.asynchronous(nominal, *at, reference_s)
         return Probe(nominal, read_back, passed)
+
+
+def predict(found, nodes, instants, by_clock, by_change, rest):
+    """What a parked run predicts for each node at each instant of a run: its response to the clock up to the
+    start of its own change, plus its response to that change moved onto the run's own, so that the change's
+    own coupling is never counted. found holds the parked run's node values at its instants."""
+    where = {at: number for number, at in enumerate(instants)}
+    predicted = {}
+    for node in range(nodes):
+        for instant, (early, late) in enumerate(zip(by_clock, by_change)):
+            values = [_at(found, node, where, instants, at) for at in (early, late, rest)]
+            predicted[f"n{node}_{instant}"] = values[0] + values[1] - values[2]
+    return predicted
+
+
+def _at(found, node, where, instants, at):
+    """A parked node's value at a time, between its two nearest samples."""
+    if not instants[0] <= at <= instants[-1]:
+        raise SweepError(f"the parked run was not sampled at {at:.3f} ps")
+    after = next(number for number, time in enumerate(instants) if time >= at)
+    before = max(after - 1, 0)
+    low, high = found.get(f"n{node}_{before}"), found.get(f"n{node}_{after}")
+    if low is None or high is None:
+        raise SweepError(f"storage node {node} was not measured at every instant of the parked run")
+    if after == before:
+        return high
+    share = (at - instants[before]) / (instants[after] - instants[before])
+    return low + share * (high - low)
 
 
 def extended(probes, run, steps, spans=MORE_SPANS):
@@ -401,47 +463,58 @@ def extended(probes, run, steps, spans=MORE_SPANS):
     return found
 
 
-def sweep_entry(context, job, at, value, folder):
+def sweep_entry(context, job, kind, at, value, folder):
     """The reference delay and the probes of one entry, or the reason the sweep could not decide it."""
     batch = Batch(context.osdi, folder)
     try:
-        reference_s, probes = Entry(context, job, batch).sweep(at, value)
+        reference_s, probes = Entry(context, job, batch).sweep(kind, at, value)
     except SweepError as error:
         return None, [], batch.runs, str(error)
     return reference_s, probes, batch.runs, ""
 
 
-def check(liberty_path, corner="TT", cell=char.SAMPLE_CELL, workers=None, entries=ENTRIES, out="build/gates"):
-    setting = char.Setting(corner, [cell])
-    kind = plan.cell_class(setting.library.cells[cell])
-    if kind != "asynchronous flip-flop":
-        raise InputError(f"{cell}: the sweep judges the recovery, removal and pulses of an asynchronous flip-flop, "
-                         f"and this cell is a {kind}")
-    context = setting.context(cell)
-    tables = read_tables(liberty_path, cell)
-    known = {job.ident: job for job in setting.jobs(cell, sample=True)}
+CLASSES = {None: "asynchronous flip-flop", GATE: "clock gate"}
+JUDGES = {None: "the recovery, removal and pulses of an asynchronous flip-flop", GATE: "the disabled hold of a clock gate"}
 
-    # every entry is looked up before the first run starts
+
+def check(liberty_path, corner="TT", cell=char.SAMPLE_CELL, workers=None, entries=ENTRIES, out="build/gates",
+          gate_path=None):
+    """The flip-flop entries read liberty_path for cell, the clock gate's entry gate_path."""
+    libraries = {}
+
+    # every entry is looked up, in order, before the first run starts
     tasks, looked_up = [], []
-    for number, (kind, ident, at) in enumerate(entries):
+    for number, (kind, owner, ident, at) in enumerate(entries):
+        name = owner or cell
+        if name not in libraries:
+            setting = char.Setting(corner, [name])
+            found = plan.cell_class(setting.library.cells[name])
+            if found != CLASSES[owner]:
+                raise InputError(f"{name}: the sweep judges {JUDGES[owner]}, and this cell is a {found}")
+            path = liberty_path if owner is None else gate_path
+            if path is None:
+                raise InputError(f"the entry {ident} of {name} needs the clock gate's Liberty, given by --gate")
+            libraries[name] = (setting.context(name), read_tables(path, name), path,
+                               {job.ident: job for job in setting.jobs(name, sample=owner is None)})
+        context, tables, path, known = libraries[name]
         job = known.get(ident)
         if job is None:
-            raise KitError(f"{cell}: the kit arcs hold no table {ident} to sweep")
+            raise KitError(f"{name}: the kit arcs hold no table {ident} to sweep")
         key = (job.pin, job.related_pin, job.timing_type, job.when, job.group)
         if key not in tables:
-            raise LibertyError(f"{liberty_path}: no table for {ident}")
+            raise LibertyError(f"{path}: no table for {ident}")
         value = lookup(tables[key], *at)
-        looked_up.append((kind, ident, at, value))
-        tasks.append((sweep_entry, (context, job, at, value, str(Path(out) / "sweep" / f"entry-{number}"))))
+        looked_up.append((kind, name, ident, at, value))
+        tasks.append((sweep_entry, (context, job, kind, at, value, str(Path(out) / "sweep" / f"entry-{number}"))))
     done = run_tasks(tasks, min(workers or len(os.sched_getaffinity(0)), len(tasks)))
 
     results = []
-    for (kind, ident, at, value), (reference_s, probes, runs, note) in zip(looked_up, done):
+    for (kind, name, ident, at, value), (reference_s, probes, runs, note) in zip(looked_up, done):
         found, outcome = None, verdict.UNDECIDED
         if not note:
             outcome, found, note = judged(value, [(probe.read_back, probe.passed) for probe in probes])
         shift = max((abs(probe.read_back - probe.nominal) for probe in probes), default=None)
-        results.append({"kind": kind, "table": ident, "at": at, "liberty_ps": value, "sweep_ps": found,
+        results.append({"kind": kind, "cell": name, "table": ident, "at": at, "liberty_ps": value, "sweep_ps": found,
                         "outcome": outcome, "ok": outcome == verdict.WITHIN,
                         "reference_ps": None if reference_s is None else reference_s[0] * 1e12,
                         "reference_band_ps": None if reference_s is None else reference_s[1] * 1e12,
@@ -449,28 +522,32 @@ def check(liberty_path, corner="TT", cell=char.SAMPLE_CELL, workers=None, entrie
     return results
 
 
+JUDGED = {"removal": "QN alone", "gate hold": "GCLK and latch nodes against parked runs"}
+
+
 def main(argv=None):
     parser = Parser(prog="umpire-sheets sweep")
     parser.add_argument("liberty")
+    parser.add_argument("--gate", help="Liberty of the clock gate whose disabled hold is swept")
     parser.add_argument("--corner", default="TT")
     parser.add_argument("--cell", type=char.full_name, default=char.SAMPLE_CELL)
     add_jobs(parser)
     parser.add_argument("--only", help="check only the entries whose table name holds this text")
     parser.add_argument("--out", default="build/gates", type=output_folder)
     options = parser.parse_args(argv)
-    entries = tuple(entry for entry in ENTRIES if not options.only or options.only in entry[1])
+    entries = tuple(entry for entry in ENTRIES if not options.only or options.only in entry[2])
     if not entries:
         raise InputError(f"--only {options.only}: no sweep entry holds it")
-    rows = check(options.liberty, options.corner, options.cell, options.jobs, entries, options.out)
+    rows = check(options.liberty, options.corner, options.cell, options.jobs, entries, options.out, options.gate)
     write_rows(Path(options.out) / "sweep.csv", rows)
     for row in rows:
         found = "none" if row["sweep_ps"] is None else f"{row['sweep_ps']:.3f} ps"
-        measured = ("storage nodes against parked runs" if row["kind"] == "removal" else "no reference") if row["reference_ps"] is None else (
+        measured = JUDGED.get(row["kind"], "no reference") if row["reference_ps"] is None else (
             f"reference {row['reference_ps']:.3f} ps, band at {row['reference_band_ps']:.3f} ps")
         if row["largest_readback_shift_ps"] is not None:
             measured += f", read-back shift up to {row['largest_readback_shift_ps']:.3f} ps"
-        print(f"{verdict.MARK[row['outcome']]} {row['kind']:8s} {row['table']} at {row['at']}: Liberty {row['liberty_ps']:.3f} ps, "
-              f"sweep {found} ({measured}, {row['runs']} batch runs) {row['note']}")
+        print(f"{verdict.MARK[row['outcome']]} {row['kind']:9s} {row['cell']} {row['table']} at {row['at']}: "
+              f"Liberty {row['liberty_ps']:.3f} ps, sweep {found} ({measured}, {row['runs']} batch runs) {row['note']}")
     outcomes = [row["outcome"] for row in rows]
     for line in verdict.lines("sweep", outcomes, "entries", f"{TOLERANCE_PS:g} ps of the sweep",
                               f"measured more than {TOLERANCE_PS:g} ps from the sweep"):

@@ -57,7 +57,8 @@ class AsynchronousTest:
     def __init__(self, runner, job):
         self.runner, self.job = runner, job
         self.flop = flop_of(runner.context.cell)
-        self.setup = runner.setup(job.kind, job, kept=job.kind == "removal")
+        # a removal is judged on QN alone (the specification's failed-capture check), so no storage node is saved
+        self.setup = runner.setup(job.kind, job)
         self.asserted = self.flop.asserted[job.pin]
         self.new = self.flop.captured(job.levels)
         self.initial = job.levels | {job.pin: 0, self.flop.clock: 0}
@@ -118,16 +119,13 @@ class AsynchronousTest:
             verdict = criteria.captured(time, output, self.runner.context.vdd, clock_s, bool(self.new), reference)
             margin = _search_margin(verdict, 1e12)
         else:
-            start, parked = self.own_edge(drive).start * 1e-12, self.kept_reference(constrained, related)
-            if _before_rest(parked, clock_s, start):
+            if _in_prelude(drive, self.events, self.own_edge(drive).start):
                 self.before_rest.add(offset)
                 return Probe(offset, False, None, key), drive, waves
-            predicted, end = _predicted(parked, time, clock_s, start, start)
-            # the output is judged from the clock edge, after any history has set the asserted state
+            # QN within the band of its asserted rail from the clock edge, after any history has set the asserted
+            # state, to the end of the window
             first = drive.edges[-self.events].start * 1e-12
-            verdict = criteria.kept(time, output, self.runner.context.vdd, first, self.asserted,
-                                    self.runner.nodes(setup, waves),
-                                    _judged(parked, predicted, parked.quiet_s, self.runner.context.vdd), (start, end))
+            verdict = criteria.held(time, output, self.runner.context.vdd, first, self.asserted)
             margin = _search_margin(verdict)
         return Probe(offset, verdict.passed, margin, key), drive, waves
 
@@ -152,9 +150,10 @@ class AsynchronousTest:
         return values, None, trace
 
     def reference_run(self, constrained, related):
-        """The deck hash of the reference run that an entry was judged against."""
+        """The deck hash of the reference run that an entry was judged against; none for a removal, which is
+        judged on QN alone."""
         if self.job.kind == "removal":
-            return self.kept_reference(constrained, related).key
+            return ""
         return self.reference(self.job.index[0][0], related)[1]
 
 
@@ -399,7 +398,11 @@ class ClockedTest(AsynchronousTest):
         else:
             self.level = self.logic.enable(job.levels | {job.pin: expected, self.logic.clock: 0})
             self.capture = bool(self.level)
-        self.setup = runner.setup(job.kind, job, kept=not self.capture)
+        # a flip-flop's static hold is judged on QN alone; a latch's hold and a disabled clock gate also on the
+        # latch nodes, because the latch's output shows its node only past the inverter's threshold and GCLK sits
+        # behind an AND gate
+        self.on_output = not self.capture and isinstance(self.logic, Flop)
+        self.setup = runner.setup(job.kind, job, kept=not self.capture and not self.on_output)
         self.gate = isinstance(self.logic, Gate)
         self.events = 3 if self.gate else 2
         self.before_rest = set()
@@ -482,6 +485,13 @@ class ClockedTest(AsynchronousTest):
             verdict = criteria.captured(time[kept], output[kept], vdd, self.watched_edge(drive), bool(self.level),
                                         reference)
             margin = _search_margin(verdict, 1e12)
+        elif self.on_output:
+            if _in_prelude(drive, self.events, self.own_edge(drive).start):
+                self.before_rest.add(offset)
+                return Probe(offset, False, None, key), drive, waves
+            # QN within the band of its old rail from the first event, after any history has set the stored state
+            verdict = criteria.held(time, output, vdd, drive.edges[-self.events].start * 1e-12, self.level)
+            margin = _search_margin(verdict)
         else:
             # the output is judged from the first event, after any history has set the stored state, and the
             # storage nodes from the start of a hold's change
@@ -521,6 +531,8 @@ class ClockedTest(AsynchronousTest):
         return self.enables[related]
 
     def reference_run(self, constrained, related):
+        if self.on_output:
+            return ""
         if not self.capture:
             return self.kept_reference(constrained, related).key
         return self.reference(constrained, related)[1]
@@ -537,6 +549,14 @@ def _before_rest(parked, related_s, start_s):
     before the stated history and, for a hold or a removal, far before the clock, so the run fails without a
     margin and the search goes on; a search whose boundary ends there cannot be decided at this history."""
     return start_s - related_s + parked.related_s < parked.rest_s
+
+
+def _in_prelude(drive, events, start_ps):
+    """Whether a check's own change, judged on its output alone, would start before the last edge of its history's
+    prelude has ended. Such a change comes before the stated history, so the run fails without a margin and the
+    search goes on; a search whose boundary ends there cannot be decided at this history."""
+    prelude = drive.edges[:-events]
+    return bool(prelude) and start_ps < max(edge.end for edge in prelude)
 
 
 def _search_margin(verdict, scale=1.0):

@@ -1,5 +1,5 @@
-"""Records the waveforms that tests/test_recorded.py judges: PYTHONPATH=src python tests/cases/measure/record.py,
-from the project's root, writes the CSV files beside this script. A kept value's file holds each storage node
+"""Records the waveforms that tests/test_recorded.py judges: PYTHONPATH=src python tests/cases/measure/record.py
+[NAME ...], from the project's root, writes the CSV files beside this script. A kept value's file holds each storage node
 beside the parked run's prediction for it."""
 
 import dataclasses
@@ -19,6 +19,10 @@ CASES = {
     "dhlx1_hold": ("DHLx1", "D/hold_falling/rise_constraint", (5.0, 5.0), 2.5),
     # a clock high pulse at the width that the 50 % rule alone wrote, where QN hangs near mid-rail
     "dffhqnx2_high_pulse": ("DFFHQNx2", "CLK/min_pulse_width/rise_constraint/D", (10.0,), 50.24),
+    # a removal at its written value, where the slave node in contention with the reset leaves its rail
+    "dffasrhqnx1_removal": ("DFFASRHQNx1", "RESETN/removal_rising/(D * SETN)", (40.0, 40.0), 37.9),
+    # a static flop hold just inside its QN boundary, where the open master follows D
+    "dffhqnx2_static_hold": ("DFFHQNx2", "D/hold_rising/rise_constraint/static", (40.0, 40.0), -8.5),
 }
 
 
@@ -48,12 +52,15 @@ def record(name, short, ident, at, offset, session):
         time, output = runner.output(waves)
         write(FOLDER / f"{name}.csv", {"time": time * 1e12, "output": output}, comment)
         return
+    # judged on QN alone, these runs save no storage node unless asked to, and the file keeps them beside it
+    if not test.setup.storage:
+        test.setup = runner.setup(job.kind, job, kept=True)
     _, drive, waves = test.trial(offset, *at)
     change = test.own_edge(drive).start * 1e-12
     time, output = runner.output(waves)
     predicted, end = checks._predicted(test.kept_reference(*at), time, test.related_s(drive), change, change)
     comment.append(f"from {drive.edges[-test.events].start:.6g} nodes from {change * 1e12:.6g} to {end * 1e12:.6g} "
-                   f"old level {test.level}")
+                   f"old level {test.asserted if job.kind == 'removal' else test.level}")
     nodes = runner.nodes(test.setup, waves)
     write(FOLDER / f"{name}.csv", {"time": time * 1e12, "output": output} | nodes
           | {f"{node}_predicted": values for node, values in predicted.items()}, comment)
@@ -61,7 +68,10 @@ def record(name, short, ident, at, offset, session):
 
 def main():
     session = None
+    chosen = sys.argv[1:] or list(CASES)
     for name, (short, ident, at, offset) in CASES.items():
+        if name not in chosen:
+            continue
         if session is None:
             setting = char.Setting("TT", [short + char.FLAVOUR], cache_path="build/no-cache.sqlite")
             session = Session(setting.osdi, "build/run/record")

@@ -37,20 +37,21 @@ Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. SIGNOFF
 | `umpire-sheets refine --corner TT --cells cells.txt --lib build/lib [--template NAME]` | add index points to `lib/grids.toml` where interpolation of the built constraint tables, or of those on the named template, misses a direct search by more than 1 ps |
 | `umpire-sheets trace ID` | print the brackets and deck hashes behind the tables whose name is ID or matches it as a glob; for a committed library (`--out lib`), with no trace beside it, the tables are rebuilt into `build/trace` first, and the command fails when a rebuilt value differs from the committed one |
 | `umpire-sheets unseen LIB` | direct searches at fixed off-grid points against the Liberty (2 ps) |
-| `umpire-sheets sweep LIB` | brute-force offset sweeps as ngspice batch runs, read back and judged from their own `.meas` results, against the Liberty (0.75 ps; `--cell`, `--only` to select) |
+| `umpire-sheets sweep LIB --gate GATE_LIB` | brute-force offset sweeps as ngspice batch runs, read back and judged from their own `.meas` results, against the Liberty (0.75 ps): the sample's RESETN recovery, removal and low pulse and its CLK high pulse from `LIB`, and ICGx2's disabled ENA hold from `GATE_LIB` (`--cell`, `--only` to select) |
 | `umpire-sheets paths LIB [LIB ...]` | OpenSTA arrivals against an ngspice run of whole paths through the flop, the latch and the clock gate, read from the Liberty files that hold them (10 %) |
 | `umpire-sheets yosys LIB [LIB ...]` | Yosys maps small designs onto the Liberty files |
 | `umpire-sheets kit LIB [LIB ...]` | the errors against the kit's tables by arc class (delay, slew, setup, hold, recovery, removal, pulse width), medians and histograms, read from the reference check of the signoff run that judged exactly these Liberty files (`--report`, default `build/signoff/umpire/report.json`) |
-| `umpire-sheets storage` | write `lib/storage_nodes.toml`, the nets of each cell's cross-coupled loops that every kept-value check judges, with the role and high node of each loop from force runs |
+| `umpire-sheets storage` | write `lib/storage_nodes.toml`, the nets of each cell's cross-coupled loops, which a latch hold and a disabled clock gate judge, with the role and high node of each loop from force runs |
 | `umpire-sheets bench SUMMARY` | the cost figures of a build from its `CELL.summary.json`: per class, the runs simulated, the CPU seconds a run and the runs a constraint entry (median and 95th percentile), and the runs an entry spent narrowing its first bracket, as run and as bisection would spend them; `make bench` builds the sample from an empty cache into `build/bench` and prints them |
 | `umpire-sheets abstol` | the study of the decks' current tolerance against ngspice's default on every cell (`doc/abstol.rst`) |
 | `umpire-sheets floating` | the study of a capacitor on SDFHx1's floating nets (`doc/floating.rst`) |
 | `umpire-sheets history` | the study of every check class against how long its inputs held their levels before the check (50, 300 and 1,000 ps, doubled on until settled, and the operating point), which writes `lib/history.toml`, the history each class is built at (`doc/history.rst`) |
+| `umpire-sheets kept` | the study of the kept-value rules at five slew pairs: removal and the flip-flop holds on QN alone against the rule of version 0.6.0 and the full flip, the latch holds and the disabled clock gate against fixed node levels, the output alone and the full upset, each beside the kit's value, into `build/study/kept.csv` from its own cache `build/study/kept-cache.sqlite` |
 | `umpire-sheets moves OLD NEW [OLD NEW ...]` | the largest moves per arc class between two builds of a cell's Liberty, table by table, with where each lies; a table only in one file or on another index is listed (`doc/figures.rst` compares version 0.6.0 with 0.5.2 with it) |
 
 A build prints a line every 10 runs of a table, with its runs so far, those taken from the cache and the entries left, and a line as each table finishes. The header of every written Liberty names the command, run from the checkout, that rebuilds it.
 
-Every command that simulates (`char`, `refine`, `trace`, `unseen`, `sweep`, `paths`, `tmax`, `abstol`, `floating` and `history`) takes `--jobs N`, the number of worker processes, which defaults to the cores the process may use. `paths` makes its one ngspice run inside the command process, so there the count is only checked. `make gates JOBS=N` passes the count on to the gates.
+Every command that simulates (`char`, `refine`, `trace`, `unseen`, `sweep`, `paths`, `tmax`, `abstol`, `floating`, `history` and `kept`) takes `--jobs N`, the number of worker processes, which defaults to the cores the process may use. `paths` makes its one ngspice run inside the command process, so there the count is only checked. `make gates JOBS=N` passes the count on to the gates.
 
 Every command answers in the same way:
 
@@ -62,7 +63,7 @@ Every command answers in the same way:
 | 3 | a gate could not decide an entry (a run that failed, a missing number or table, a boundary the probes cannot place), or had nothing to judge |
 | 130 | interrupted |
 
-The gates `unseen`, `sweep` and `paths` judge each entry as within the limit, measured past it, or undecided. An undecided entry never prints the measured-miss line that a planted fault's catch looks for. `sweep` judges an asynchronous flip-flop and refuses a cell of any other class. A cell is refused when its class has no planner. The rising-edge flip-flop (with and without asynchronous pins), the latch and the latch-based clock gate have one; a falling-edge flip-flop has none yet.
+The gates `unseen`, `sweep` and `paths` judge each entry as within the limit, measured past it, or undecided. An undecided entry never prints the measured-miss line that a planted fault's catch looks for. `sweep` judges an asynchronous flip-flop and the clock gate ICGx2, and refuses a cell of any other class in their place. A cell is refused when its class has no planner. The rising-edge flip-flop (with and without asynchronous pins), the latch and the latch-based clock gate have one; a falling-edge flip-flop has none yet.
 
 An `--arcs` build simulates only the tables it selects, pin capacitances included, and its header names the inputs whose capacitance it leaves out.
 

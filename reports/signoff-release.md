@@ -6,24 +6,24 @@ Verdict: SIGNOFF OPEN (signoff 1.6c).
 
 | Liberty | Run id |
 | --- | --- |
-| `lib/TT/DFFASRHQNx1_ASAP7_75t_R.partial.lib` | 3eaf661567c5 |
-| `lib/TT/DFFHQNx2_ASAP7_75t_R.lib` | a70a84aca028 |
-| `lib/TT/SDFHx1_ASAP7_75t_R.lib` | 8716e1afc287 |
-| `lib/TT/DHLx1_ASAP7_75t_R.lib` | 6e43c8784c0e |
-| `lib/TT/DLLx1_ASAP7_75t_R.lib` | 8692e21b536c |
-| `lib/TT/ICGx2_ASAP7_75t_R.lib` | 2bd86e0626af |
+| `lib/TT/DFFASRHQNx1_ASAP7_75t_R.partial.lib` | 1491af48f4f6 |
+| `lib/TT/DFFHQNx2_ASAP7_75t_R.lib` | 3d1d09b5e824 |
+| `lib/TT/SDFHx1_ASAP7_75t_R.lib` | 390f1dd7b922 |
+| `lib/TT/DHLx1_ASAP7_75t_R.lib` | 49207ac213cd |
+| `lib/TT/DLLx1_ASAP7_75t_R.lib` | ea2b28b2440a |
+| `lib/TT/ICGx2_ASAP7_75t_R.lib` | af8ba75bd282 |
 
 | Check | Status | Items passed | Seconds |
 | --- | --- | --- | --- |
 | lock | pass | 2 of 2 | 0 |
-| logic | pass | 6 of 6 | 12 |
-| liberty | open | 22 of 24 | 1 |
-| arcs | pass | 326 of 326 | 37 |
-| reference | pass | 1 of 1 | 4 |
+| logic | pass | 6 of 6 | 25 |
+| liberty | open | 22 of 24 | 2 |
+| arcs | pass | 326 of 326 | 69 |
+| reference | pass | 1 of 1 | 9 |
 | spec | n/a | none judged (the configuration has no [[spec]] row or [[bench]]) | 0 |
 | rebuilt | pass | 1 of 1 | 0 |
 | goals | n/a | none judged (no [[goal]] has a bound) | 0 |
-| faults | pass | 8 of 8 | 521 |
+| faults | pass | 8 of 8 | 994 |
 
 | Check | Item | Status | Text |
 | --- | --- | --- | --- |
@@ -32,5 +32,5 @@ Verdict: SIGNOFF OPEN (signoff 1.6c).
 
 | Figure | Value |
 | --- | --- |
-| kit_median_error_tt_constraints_pct | 18.92496384128935 |
+| kit_median_error_tt_constraints_pct | 12.500491487437582 |
 | kit_median_error_tt_plain_pct | 3.729911029082649 |
