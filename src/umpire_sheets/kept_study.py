@@ -189,13 +189,7 @@ class FixedHold(ClockedTest):
         kept = self.window(drive, time)
         if kept.sum() < 2:
             raise RunFailed(f"run {key[:12]} holds no waveform before the clock's falling edge")
-        change_s, clock_s = self.own_edge(drive).start * 1e-12, self.related_s(drive)
-        parked = self.kept_reference(constrained, related)
-        if self.job.kind == "hold":
-            start, steady_from = change_s, parked.quiet_s
-        else:
-            lag = (1 + criteria.PUSHOUT) * self.enabled(related) * 1e-12
-            start, steady_from = clock_s + lag, parked.related_s + lag
+        parked, start, steady_from, change_s, clock_s = self.node_window(drive, constrained, related)
         if _before_rest(parked, clock_s, start):
             self.before_rest.add(offset)
             return Probe(offset, False, None, key), drive, waves

@@ -493,15 +493,8 @@ class ClockedTest(AsynchronousTest):
             verdict = criteria.held(time, output, vdd, drive.edges[-self.events].start * 1e-12, self.level)
             margin = _search_margin(verdict)
         else:
-            # the output is judged from the first event, after any history has set the stored state, and the
-            # storage nodes from the start of a hold's change
-            change_s, clock_s = self.own_edge(drive).start * 1e-12, self.related_s(drive)
-            parked = self.kept_reference(constrained, related)
-            if self.job.kind == "hold":
-                start, steady_from = change_s, parked.quiet_s
-            else:
-                lag = (1 + criteria.PUSHOUT) * self.enabled(related) * 1e-12
-                start, steady_from = clock_s + lag, parked.related_s + lag
+            # the output is judged from the first event, after any history has set the stored state
+            parked, start, steady_from, change_s, clock_s = self.node_window(drive, constrained, related)
             if _before_rest(parked, clock_s, start):
                 self.before_rest.add(offset)
                 return Probe(offset, False, None, key), drive, waves
@@ -512,6 +505,17 @@ class ClockedTest(AsynchronousTest):
                                     nodes, {name: values[kept] for name, values in judged.items()}, (start, end))
             margin = _search_margin(verdict)
         return Probe(offset, verdict.passed, margin, key), drive, waves
+
+    def node_window(self, drive, constrained, related):
+        """A latch's kept value: its parked run, where the window of its nodes starts, where the parked run chooses
+        them from, and the run's own change and clock edge, in seconds. A hold's nodes are judged from the start of
+        its change, a disabled clock gate's setup's from 1.1 times the enabled CLK to GCLK delay after the clock."""
+        change_s, clock_s = self.own_edge(drive).start * 1e-12, self.related_s(drive)
+        parked = self.kept_reference(constrained, related)
+        if self.job.kind == "hold":
+            return parked, change_s, parked.quiet_s, change_s, clock_s
+        lag = (1 + criteria.PUSHOUT) * self.enabled(related) * 1e-12
+        return parked, clock_s + lag, parked.related_s + lag, change_s, clock_s
 
     def enabled(self, related):
         """CLK to GCLK in ps with the enable kept, its change parked long after the clock. The latch of a
