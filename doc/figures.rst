@@ -830,3 +830,6 @@ The storage-node fault is now caught by the sweep's ICGx2 entry. Its build, ``ma
      - -0.41 ps
 
 The holds still count 54 entries 20 ps or more above the kit's, all in the latch tables judged on their latch nodes (DHLx1 25, DLLx1 29; row H3).
+
+``.ci/run`` of commit ``9604207`` on a clean clone with an empty HOME, under ``taskset -c 0,1``, was green in 50.1 min against the 30 min target and the 60 min bound: install and tests 11.8 min (1,261 passed, 2 listed misses), the sample 17.1 min (2,441 runs, 1,011 s of build), the gates 4.9 min (106 of 106 unseen points, 5 of 5 sweep entries, 10 of 10 timed paths) and signoff 16.3 min (``arcs`` 318 of 318, the eight faults caught in 880 s). The storage fault's build simulated ICGx2's ENA hold group, 490 runs, in 604 s on the one core that signoff gives it, and its sweep 66 batch runs. The sample's unchanged delay decks cost 0.67 CPU-s a run in that run against 0.40 in the run of commit ``fcab61b``, and its capacitance runs 0.59 against 0.35, so the machine ran about 1.7 times slower than for version 0.6.0's figures, and the stage times carry that. The removal runs cost 1.00 CPU-s on the median.
+

@@ -122,8 +122,8 @@ class AsynchronousTest:
             if _in_prelude(drive, self.events, self.own_edge(drive).start):
                 self.before_rest.add(offset)
                 return Probe(offset, False, None, key), drive, waves
-            # QN within the band of its asserted rail from the clock edge, after any history has set the asserted
-            # state, to the end of the window
+            # QN within the band of its asserted rail from the first check edge, after any history has set the
+            # asserted state, to the end of the window
             first = drive.edges[-self.events].start * 1e-12
             verdict = criteria.held(time, output, self.runner.context.vdd, first, self.asserted)
             margin = _search_margin(verdict)

@@ -8,7 +8,7 @@ On a fresh machine with the kit installed (`$PDK_ROOT`, `$FLOW_HOME`), one comma
 
     make sample
 
-The sample is 2,379 runs (run `966cc2ed9aab`, version 0.6.0, on the refined pulse grid). They took 10.0 min on 2 cores (592 s of build) in the `.ci/run` of commit `fcab61b`, whose whole run took 29.1 min.
+The sample is 2,441 runs (run `981fa8dfb249`, version 0.6.1, on the refined pulse grid). They took 17.1 min on 2 cores (1,011 s of build) in the `.ci/run` of commit `9604207`, whose whole run took 50.1 min.
 
 One more command installs and runs the tests, spread over the cores with pytest-xdist (`JOBS=N` to set the count):
 
@@ -47,7 +47,7 @@ Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. SIGNOFF
 | `umpire-sheets floating` | the study of a capacitor on SDFHx1's floating nets (`doc/floating.rst`) |
 | `umpire-sheets history` | the study of every check class against how long its inputs held their levels before the check (50, 300 and 1,000 ps, doubled on until settled, and the operating point), which writes `lib/history.toml`, the history each class is built at (`doc/history.rst`) |
 | `umpire-sheets kept` | the study of the kept-value rules at five slew pairs: removal and the flip-flop holds on QN alone against the rule of version 0.6.0 and the full flip, the latch holds and the disabled clock gate against fixed node levels, the output alone and the full upset, each beside the kit's value, into `build/study/kept.csv` from its own cache `build/study/kept-cache.sqlite` |
-| `umpire-sheets moves OLD NEW [OLD NEW ...]` | the largest moves per arc class between two builds of a cell's Liberty, table by table, with where each lies; a table only in one file or on another index is listed (`doc/figures.rst` compares version 0.6.0 with 0.5.2 with it) |
+| `umpire-sheets moves OLD NEW [OLD NEW ...]` | the largest moves per arc class between two builds of a cell's Liberty, table by table, with where each lies; a table only in one file or on another index is listed (`doc/figures.rst` compares version 0.6.1 with 0.6.0 with it) |
 
 A build prints a line every 10 runs of a table, with its runs so far, those taken from the cache and the entries left, and a line as each table finishes. The header of every written Liberty names the command, run from the checkout, that rebuilds it.
 
