@@ -602,3 +602,8 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
      - low
      - None in this change, which builds on the history repair's rule as it stands: the removal classes and the static holds keep the histories the study gave them (the operating point, 50 or 300 ps). The written flip-flop holds were the toggling capture at every point of the kept-value study, whose history is unaffected. The study of those classes on the new rule stands on ``signoff/pending`` as ``project:method:history-kept-rule``.
      - ``signoff/pending``
+   * - R75
+     - Setups after a clock capture at the check's own levels lay 2.34 to 4.41 ps above version 0.6.1.
+     - high
+     - None yet: listed miss.
+     - ``umpire-sheets clocked``; ``tests/test_clocked_runs.py``

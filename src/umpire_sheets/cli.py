@@ -176,6 +176,7 @@ def rebuilt_trace(folder, ident, workers, out, cache):
 GATES = {
     "unseen": ("umpire_sheets.gates.unseen", "direct searches at fixed off-grid points against the Liberty"),
     "sweep": ("umpire_sheets.gates.sweep", "brute-force offset sweeps read back from the waveforms"),
+    "clocked": ("umpire_sheets.gates.clocked", "setups searched after a clock capture at the check's own levels"),
     "paths": ("umpire_sheets.gates.timed_paths", "OpenSTA arrivals against an ngspice run of whole paths"),
     "yosys": ("umpire_sheets.gates.yosys_map", "Yosys maps small designs onto the Liberty files"),
     "kit": ("umpire_sheets.gates.kit_median", "errors against the kit's tables, by arc class"),

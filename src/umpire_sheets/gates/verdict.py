@@ -20,6 +20,7 @@ class Gate:
 ACCURACY = {
     "unseen": Gate("unseen points", ("project:check:unseen",)),
     "sweep": Gate("sweep", ("project:check:sweep",)),
+    "clocked": Gate("clocked setups", ("project:check:clocked",)),
     "paths": Gate("timed paths", ("project:check:paths", "project:check:timed-paths")),
     "kit": Gate("kit median", ("project:check:kit", "project:check:kit-median", "umpire:reference")),
 }

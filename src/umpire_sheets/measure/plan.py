@@ -498,22 +498,104 @@ def capacitance_jobs(cell):
             for pin in logic_of(cell).inputs]
 
 
-def with_history(jobs, histories):
-    """Each check at the history of its class: histories maps a class to its ps, or to None for the start from
-    the operating point. Without a rule every check starts from the operating point."""
+@dataclass(frozen=True)
+class Clocked:
+    """A clock history: the cell rests with its clock at the other level, the stored value on its closed loops,
+    until every node has settled, as after the long phase of a clock that runs; then the clock returns to the
+    check's level, and the check's first edge comes ps after that edge."""
+
+    ps: float
+
+
+ASYNC_KINDS = ("recovery", "removal")
+
+
+def check_levels(job):
+    """The levels the inputs hold when a check begins, the constrained pin at its old level and the clock apart."""
+    levels = job.levels
+    if job.kind in CLOCKED_KINDS:
+        levels = levels | {job.pin: int(job.group != "rise_constraint")}
+    elif job.kind in ASYNC_KINDS:
+        # before its pin is asserted, the flip-flop holds what the clock captures at the check's levels
+        levels = levels | {job.pin: 1}
+    return levels
+
+
+CLOCKED_KINDS = ("setup", "hold")
+
+
+def _keeper(logic):
+    """The data or enable pins, and the value that the clock's closing edge stores from them."""
+    if isinstance(logic, Flop):
+        return list(logic.data_pins), logic.captured
+    if isinstance(logic, Latch):
+        return [logic.data], logic.passed
+    return list(logic.enables), lambda levels: logic.enable(levels | {logic.clock: 0})
+
+
+def clock_prelude(logic, job, initial_clock):
+    """The prelude of a clock history. The operating point holds the clock at the level other than
+    initial_clock, the check's own, and the value the check starts from on every loop closed there: the job's
+    stored value, or the one the check's levels give where no loop holds one, or, before an asynchronous pin is
+    asserted, the one the clock captures. Then the clock returns, which closes the flip-flop's master or opens a
+    latch; where that edge captures or closes instead, the data or enable pins first take the fewest levels that
+    store the value again, and return after it. An asynchronous pin is asserted last, as in the class's own
+    prelude."""
+    pins, gives = _keeper(logic)
+    levels = check_levels(job)
+    if job.kind in ASYNC_KINDS:
+        held = gives(levels)
+    else:
+        held = gives(levels) if job.stored is None else job.stored
+    other = 1 - initial_clock
+    # the return edge stores the data: the flip-flop's rising edge, or the closing edge of a latch or gate
+    closing = initial_clock == 1 if isinstance(logic, Flop) else initial_clock != logic.open_level
+    moved = ()
+    if closing and gives(levels) != held:
+        choices = [found for found in minterms(None, pins) if gives(levels | found) == held]
+        if not choices:
+            raise PlanError(f"{job.ident}: no level of {', '.join(pins)} stores {held} at the clock's return")
+        best = min(choices, key=lambda found: sum(found[pin] != levels[pin] for pin in pins))
+        moved = tuple((pin, level) for pin, level in best.items() if level != levels[pin])
+    start = ((logic.clock, other),) + moved
+    if job.kind in ASYNC_KINDS:
+        start += ((job.pin, 1),)
+    return Prelude(start, held=held)
+
+
+def initial_clock(logic, job):
+    """The clock's level when a check begins: off its edge for a setup, hold, recovery or removal, and for a
+    pulse of the clock at the level the pulse leaves; for a pulse of another pin its level in the when state."""
+    if job.kind in CLOCKED_KINDS or job.kind in ASYNC_KINDS:
+        return int(not job.timing_type.endswith("_rising")) if job.kind in CLOCKED_KINDS else 0
+    if job.pin == logic.clock:
+        return 0 if job.group == "rise_constraint" else 1
+    return job.levels[logic.clock]
+
+
+def with_history(jobs, histories, logic=None):
+    """Each check at the history of its class: histories maps a class to its ps after the class's own prelude,
+    to a Clocked history, or to None for the start from the operating point. Without a rule every check starts
+    from the operating point."""
     if histories is None:
         return jobs
     found = []
     for job in jobs:
         if job.check and job.check not in histories:
             raise PlanError(f"no history for the {job.check} checks")
-        found.append(dataclasses.replace(job, history=histories[job.check]) if job.check else job)
+        chosen = histories.get(job.check) if job.check else None
+        if isinstance(chosen, Clocked):
+            if logic is None:
+                raise PlanError(f"the clock history of the {job.check} checks needs the cell's logic")
+            found.append(dataclasses.replace(job, history=chosen.ps, prelude=clock_prelude(logic, job, initial_clock(logic, job))))
+        else:
+            found.append(dataclasses.replace(job, history=chosen) if job.check else job)
     return found
 
 
 def sample_jobs(cell, grids, histories=None):
     return with_history(asynchronous_jobs(cell, grids) + pulse_jobs(cell, grids) + delay_jobs(cell, grids)
-                        + capacitance_jobs(cell), histories)
+                        + capacitance_jobs(cell), histories, logic_of(cell))
 
 
 def cell_jobs(cell, grids, sample=False, histories=None):
@@ -524,7 +606,7 @@ def cell_jobs(cell, grids, sample=False, histories=None):
     found = clocked_jobs(cell, grids) + pulse_jobs(cell, grids) + delay_jobs(cell, grids) + capacitance_jobs(cell)
     if isinstance(logic, Flop) and logic.asserted:
         found = asynchronous_jobs(cell, grids) + found
-    return with_history(found, histories)
+    return with_history(found, histories, logic)
 
 
 def constraint_jobs(cell, grids, histories=None):

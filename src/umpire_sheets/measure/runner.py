@@ -11,7 +11,7 @@ from ..spice.decks import ABSTOL, Setup
 from ..spice.session import Session
 from . import criteria
 from .plan import Flop, Latch
-from .stimulus import Stimulus, place
+from .stimulus import Prelude, Stimulus, place
 
 LONGER_PS = 1.37
 # a progress line every this many runs of a table
@@ -248,9 +248,14 @@ def stored_state(logic, loops, levels, value):
 def start(logic, loops, job, events, initial, anchor=None, room_ps=0.0):
     """The events after the check's history: the prelude's last edge job.history ps before the first of them
     (before the anchor, where one is given), or, where the history is None, the operating point of the check's
-    own levels with the stored state held on its closed loops."""
+    own levels with the stored state held on its closed loops. A clock history's prelude starts from the
+    operating point of its own levels with its value held."""
     if job.history is not None:
-        return place(events, initial, job.prelude, job.history, anchor, room_ps)[0]
+        drive = place(events, initial, job.prelude, job.history, anchor, room_ps)[0]
+        if isinstance(job.prelude, Prelude) and job.prelude.held is not None:
+            # a clock history starts from the operating point of its prelude's levels with its value held
+            drive.stored, drive.shows = stored_state(logic, loops, drive.initial, job.prelude.held)
+        return drive
     drive = place(events, initial)[0]
     drive.stored, drive.shows = stored_state(logic, loops, initial, job.stored)
     return drive

@@ -84,13 +84,22 @@ def pwl_text(points):
 @dataclass(frozen=True)
 class Prelude:
     """Levels held from time zero, pins toggled one after another, and then every pin that differs from the
-    test's own initial level returned to it, in the order of start."""
+    test's own initial level returned to it, in the order of start. Where held is set, the run starts from the
+    operating point of the start levels with that value held on every loop closed at them, as a cell whose clock
+    has rested at its other level long enough for every node to settle there."""
 
     start: tuple[tuple[str, int], ...]
     toggles: tuple[str, ...] = ()
+    held: int | None = None
+    # from the end of one edge of the prelude to the start of the next
+    gap_ps: float = SETTLE_PS
 
     def __iter__(self):
         return iter((list(self.start), list(self.toggles)))
+
+    def steps(self, initial):
+        """(pin, level to reach or None to toggle) in order."""
+        return [(pin, None) for pin in self.toggles] + [(pin, initial[pin]) for pin, _ in self.start]
 
 
 def place(events, initial, prelude=None, settle_ps=SETTLE_PS, anchor=None, room_ps=0.0):
@@ -109,18 +118,17 @@ def place(events, initial, prelude=None, settle_ps=SETTLE_PS, anchor=None, room_
     start = LEAD_PS
     if isinstance(prelude, Prelude):
         levels = initial | dict(prelude.start)
-        steps = [(pin, None) for pin in prelude.toggles] + [(pin, initial[pin]) for pin, _ in prelude.start]
         at = LEAD_PS
-        for pin, wanted in steps:
+        for pin, wanted in prelude.steps(initial):
             level = 1 - levels[pin] if wanted is None else wanted
             if level == levels[pin]:
                 continue
             edge = Edge(pin, at + ramp(PRELUDE_SLEW_PS) / 2, bool(level), PRELUDE_SLEW_PS)
             edges.append(edge)
             levels[pin] = level
-            at = edge.end + SETTLE_PS
+            at = edge.end + prelude.gap_ps
         initial |= dict(prelude.start)
-        start = at - SETTLE_PS + settle_ps if edges else at
+        start = edges[-1].end + settle_ps if edges else at
     elif prelude:
         pin, asserted = prelude
         initial[pin] = asserted
