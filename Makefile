@@ -32,6 +32,7 @@ test: install
 gates: $(PATH_LIBS)
 	$(UMPIRE) unseen $(SAMPLE) --jobs $(JOBS)
 	$(UMPIRE) sweep $(SAMPLE) --gate $(GATE_LIB) --jobs $(JOBS)
+	$(UMPIRE) clocked --jobs $(JOBS)
 	$(UMPIRE) paths $(SAMPLE) $(PATH_LIBS) --out-dir build/gates --jobs $(JOBS)
 	$(UMPIRE) yosys $(SAMPLE) $(OTHER_LIBS) --out-dir build/gates
 

@@ -240,8 +240,8 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
    * - R17
      - One of SDFHx1's 32 SE capacitance states (SI, D and CLK low, SE rising first, QN stored high) failed at 461 ps with "timestep too small" on an internal node, which failed the whole cell. The same run passes with a ``tmax`` of 0.5 or 0.9 ps. Found by the release build.
      - medium
-     - A run that failed with "timestep too small" inside its window was made once more with half the ``tmax``. That retry is gone: at ``abstol`` 1e-11 (row 32) no run of the six cells' builds needed it, so such a failure now fails the run at once.
-     - ``tests/test_jobs.py::test_failure_inside_the_window_is_not_run_again``, the six builds of row 32
+     - A run that fails with "timestep too small" inside its window is made once more with half the ``tmax``, and a second failure fails it. The retry was dropped while no build needed it at ``abstol`` 1e-11 (row 32); version 0.6.2 needs it again, for SDFHx1's D fall setups and ICGx2's enabled SE setup at a 1,000 ps clock history (run ``f2594c71b2bc`` lost its step at 1.0983 ns, where CLK's ramp ends while D's runs, and passes at 0.5 ps).
+     - ``tests/test_jobs.py::test_failure_inside_the_window_is_run_once_more_with_half_the_largest_step``, ``test_a_second_failure_inside_the_window_fails``, the builds of version 0.6.2
    * - R18
      - SDFHx1's SI capacitance failed its settling check in four states (SE low, D high, SI rising while the mux does not select it): the last 50 ps of the 300 ps window held 0.20 to 0.26 % of the edge's charge against 0.2 %, decaying by about a fifth every 50 ps. Found by the release build.
      - medium
@@ -605,5 +605,5 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
    * - R75
      - Setups after a clock capture at the check's own levels lay 2.34 to 4.41 ps above version 0.6.1.
      - high
-     - None yet: listed miss.
-     - ``umpire-sheets clocked``; ``tests/test_clocked_runs.py``
+     - Clock histories studied for every class; 22 classes built at one (``lib/clock.toml``), version 0.6.2.
+     - ``umpire-sheets clocked`` in CI; ``tests/test_clocked_runs.py``

@@ -833,3 +833,162 @@ The holds still count 54 entries 20 ps or more above the kit's, all in the latch
 
 ``.ci/run`` of commit ``9604207`` on a clean clone with an empty HOME, under ``taskset -c 0,1``, was green in 50.1 min against the 30 min target and the 60 min bound: install and tests 11.8 min (1,261 passed, 2 listed misses), the sample 17.1 min (2,441 runs, 1,011 s of build), the gates 4.9 min (106 of 106 unseen points, 5 of 5 sweep entries, 10 of 10 timed paths) and signoff 16.3 min (``arcs`` 318 of 318, the eight faults caught in 880 s). The storage fault's build simulated ICGx2's ENA hold group, 490 runs, in 604 s on the one core that signoff gives it, and its sweep 66 batch runs. The sample's unchanged delay decks cost 0.67 CPU-s a run in that run against 0.40 in the run of commit ``fcab61b``, and its capacitance runs 0.59 against 0.35, so the machine ran about 1.7 times slower than for version 0.6.0's figures, and the stage times carry that. The removal runs cost 1.00 CPU-s on the median.
 
+Version 0.6.2: clock histories
+------------------------------
+
+Version 0.6.2 builds the 22 check classes that ``lib/clock.toml`` lists at a clock history, where the cell rests with its clock at the other level and the stored value held, and the check begins 50, 300 or 1,000 ps after the clock returns (``doc/history.rst``, Clock histories); every other class keeps the history of version 0.6.1. The six cells were built with ``umpire-sheets char --corner TT --cells lib/cells.txt`` on the committed grid, from a cache that held only the clock history study's runs: SDFHx1 with 5 workers, and the other five with 3 workers, each from a copy of the same tree whose cells file listed only the cells it built, so every header names the same command. The first pass failed three tables, SDFHx1's D fall setups under ``(!SE * !SI)`` and ``(!SE * SI)`` and ICGx2's enabled SE setup, on a run that lost its step inside its window; SDFHx1 and ICGx2 were built again with 4 workers each once such a run is made again with half the ``tmax`` (row R17), every other run taken from the cache. The sample twin was built with ``umpire-sheets char --sample --jobs 2``, every run of it cached. The pulse grid was not refined again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty
+     - Run id
+     - Runs
+     - Build time
+   * - DFFASRHQNx1 (partial)
+     - ``a8d48cba65c0``
+     - 3,752
+     - 1,353 s
+   * - DFFHQNx2
+     - ``d95257e98627``
+     - 1,849
+     - 538 s
+   * - SDFHx1
+     - ``b7f4f75810ae``
+     - 9,720
+     - 2,560 s for the first pass, 234 s for the second (177 runs)
+   * - DHLx1
+     - ``853b30fba0e6``
+     - 1,298
+     - 215 s
+   * - DLLx1
+     - ``583ece7d37d3``
+     - 1,291
+     - 225 s
+   * - ICGx2
+     - ``c514e21cbeb6``
+     - 2,523
+     - 200 s for the second pass (113 runs)
+   * - DFFASRHQNx1 sample twin
+     - ``99bd2835e349``
+     - 2,438
+     - from the cache
+
+The build times carry the load of the builds beside them. Against version 0.6.1 (``umpire-sheets moves`` over the seven files), only setups, holds and DFFASRHQNx1's CLK low pulse move; a median over a class counts its tables that do not move:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Class
+     - Entries
+     - Median move
+     - Largest up, largest down, and where the largest lies
+   * - DFFASRHQNx1
+     - setup
+     - 196
+     - +1.02 ps
+     - +5.71 ps, none; D setup fall at (320, 160) ps
+   * - DFFASRHQNx1
+     - hold
+     - 196
+     - +0.73 ps
+     - +2.23 ps, -0.66 ps; D hold rise at (80, 320) ps
+   * - DFFASRHQNx1 (and its sample)
+     - pulse width
+     - 156
+     - 0.00 ps
+     - +1.29 ps, -0.60 ps; CLK low pulse at 5 ps
+   * - DFFHQNx2
+     - setup
+     - 98
+     - 0.00 ps
+     - +1.72 ps, -0.14 ps; D setup fall at (320, 160) ps
+   * - DFFHQNx2
+     - hold
+     - 98
+     - 0.00 ps
+     - +0.48 ps, -0.25 ps; D hold rise at (10, 20) ps
+   * - SDFHx1
+     - setup
+     - 882
+     - 0.00 ps
+     - +2.52 ps, -0.90 ps; D setup fall at (10, 20) ps
+   * - SDFHx1
+     - hold
+     - 882
+     - +0.09 ps
+     - +2.38 ps, -0.42 ps; SI hold rise under ``(D * SE)`` at (5, 5) ps
+   * - DHLx1
+     - setup
+     - 98
+     - 0.00 ps
+     - +0.47 ps, -0.37 ps; D setup rise at (10, 20) ps
+   * - DLLx1
+     - setup
+     - 98
+     - +0.14 ps
+     - +4.18 ps, none; D setup fall at (320, 10) ps
+   * - ICGx2
+     - setup
+     - 392
+     - 0.00 ps
+     - +1.56 ps, -0.14 ps; ENA setup rise at (10, 320) ps
+
+An entry moves down where its class's mean rises but the entry itself lies lower at the clock history than at its own (doc/history.rst, Clock histories). The clocked gate (``umpire-sheets clocked``) on the rebuilt libraries measures every entry within 2 ps: DFFASRHQNx1's D fall setup at (20, 20) ps 2.704 ps after a capture pulse against 3.872 ps written (run ``019ad92c4cab``) and at (320, 320) ps -12.707 against -11.506 ps (``a3e8c1b8460e``), SDFHx1's under ``(!SE * SI)`` 15.768 against 15.113 ps (``ca1d3da91d3c``), and DLLx1's 8.149 against 8.520 ps (``cab0b87df529``). On version 0.6.1 it measured them 2.34 to 4.41 ps past the Liberty.
+
+The release run of signoff on the six libraries (``make release-signoff``, ``reports/signoff-release.md``) ended SIGNOFF OPEN: ``arcs`` 326 of 326, ``liberty`` open only on the SS and FF corners, ``logic`` 6 of 6 and the eight faults caught in 659 s. ``signoff/umpire.toml`` declares only the hold classes under ``differs``, as in version 0.6.1; the raised setups pass signoff's check 30 % short of them as they stand.
+
+``umpire-sheets kit`` on the report of that run (SHA-256 ``2b7e79b3d2e2``), against version 0.6.1 (report ``68620b148de3``), over the six cells (delays and slews in per cent, constraints in ps, the sign being the library less the kit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class
+     - Entries
+     - Median magnitude, 0.6.1
+     - Median signed, 0.6.1
+     - Median magnitude, 0.6.2
+     - Median signed, 0.6.2
+   * - delay
+     - 2,597
+     - 4.15 %
+     - +4.15 %
+     - 4.15 %
+     - +4.15 %
+   * - slew
+     - 2,597
+     - 3.09 %
+     - +3.05 %
+     - 3.09 %
+     - +3.05 %
+   * - setup
+     - 1,764
+     - 2.89 ps
+     - +0.09 ps
+     - 2.70 ps
+     - +0.56 ps
+   * - hold
+     - 1,764
+     - 3.21 ps
+     - +0.63 ps
+     - 3.08 ps
+     - +0.78 ps
+   * - recovery
+     - 196
+     - 3.05 ps
+     - -2.94 ps
+     - 3.05 ps
+     - -2.94 ps
+   * - removal
+     - 196
+     - 2.02 ps
+     - +0.74 ps
+     - 2.02 ps
+     - +0.74 ps
+   * - pulse width
+     - 455
+     - 0.80 ps
+     - -0.41 ps
+     - 0.83 ps
+     - -0.41 ps

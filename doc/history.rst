@@ -417,3 +417,157 @@ The table gives, for each class, the entry that moves most between its shortest 
 The largest effects are where the architecture expected them. SDFHx1's D fall hold (static, under (!SE * SI)) falls by 8.15 ps from 50 to 16,000 ps at (320, 320) ps and stands 4.86 ps lower still from the operating point, and its D fall setup grows by 3.13 ps and its SE rise setup by 2.99 ps, with their operating points another 1.90 and 1.68 ps up. ICGx2's disabled setups grow by 8.2 and 8.8 ps at (5, 5) ps, almost all of it between 50 and 300 ps. Twenty-one classes move by no more than 0.1 ps at every entry.
 
 Eleven searches were undecided. Eight at 50 ps: DFFASRHQNx1's RESETN removal at (5, 5), (40, 40), (320, 320) and (5, 320) ps, where QN is still rising from the prelude's asserting edge when the clock comes (review row R68), ICGx2's disabled ENA and SE holds at (320, 320) ps, and SDFHx1's static SE holds under (D * !SI) at (320, 5) ps, whose boundaries (near -68 ps for ICGx2) lie where the change would start before the prelude ends on the parked run's axis (review rows R66 and R71). Three at long histories, where a run stopped with "timestep too small": SDFHx1's static D fall hold at (320, 5) ps after 16,000 ps, ICGx2's disabled ENA hold at (320, 5) ps after 4,000 ps and its enabled SE fall hold at (320, 320) ps after 8,000 ps. Each of the three falls with the history and is ruled on its shorter histories.
+
+Clock histories
+---------------
+
+No prelude above ends with a clock edge at the check's own levels, as in a cell whose clock runs: DFFASRHQNx1 sets its stored state with SETN or RESETN, DFFHQNx2 and SDFHx1 capture through the first data levels that give it and move the pins back, and a latch's setup and hold start open from time zero. The clock history study (``umpire-sheets clock-history``) adds, for every class, the history in which the clock sets the state. The run starts from the operating point of the check's own levels with the clock at its other level and the stored value held on every loop closed there (a flip-flop with CLK high, a latch and the clock gate closed), the limit of a clock that has rested in its long phase until every node has settled. The clock then returns with a 5 ps edge, and the check's first edge comes 50, 300 or 1,000 ps later. Where the return itself captures or closes (a flip-flop's low clock pulse, a latch's or the clock gate's pulse that starts closed), the data or enable pins rest at the fewest levels that store the value and return after the clock; a recovery or removal rests released and asserts its pin last (``doc/method.rst``, section Stimulus). A clock edge that merely repeats a capture moves nodes that only leakage then restores: after one capture pulse at the check's levels the clocked gate (``doc/method.rst``, section Accuracy gates) found DFFASRHQNx1's D fall setup under ``(RESETN * SETN)`` at (20, 20) ps at 2.72 ps (run ``dcf670fa86ea``), 2.46 ps above version 0.6.1, which built it from the operating point.
+
+The study searches the same entries as the history study, at the same points and to the same 0.05 ps bracket, hinted with the committed value: once at the history ``lib/history.toml`` gives the class and once at each of the three clock histories. A clock history at which no offset passes, or whose verdict stays the same over the search's 12 outward steps, is undecided and left out of the class's means. For each class it takes the mean of its entries at each clock history decided at every entry, and the clock history chosen is the shortest whose mean lies within 0.1 ps of the largest, since the values still creep from 300 to 1,000 ps (SDFHx1's D fall setup under ``(!SE * SI)`` at (5, 5) ps: 14.31, 16.09 and 16.55 ps) and every 1,000 ps of history lengthens every run of the class. The class is built at that clock history where its mean lies more than 0.1 ps above the mean of the same entries at its own history, and ``lib/clock.toml`` lists it; every other class keeps its own history, and the file names it in a comment with both means.
+
+The study ran as ``umpire-sheets clock-history --jobs 6 --lib LIB`` on the six cells of ``lib/cells.txt`` at TT, after the history study's rule file of version 0.6.0, with ``LIB`` a folder holding the version 0.6.1 libraries, whose values are the first guesses: 1,156 searches on 289 entries in one round, from a run cache that held the runs of two earlier starts of the same study on the same guesses. Its rows are ``build/study/clock.csv``. Fourteen searches were undecided, all at clock histories: DFFASRHQNx1's RESETN removal at 50 ps at four points, as at its own 50 ps history (review row R68), and at 50 ps ICGx2's disabled ENA and SE setups at four points each, whose verdict stays a failure over the search's 12 outward steps, and its disabled ENA and SE holds at (320, 320) ps, whose boundary lies where the change would start before the clock returns.
+
+Of the 63 classes, 22 are built at a clock history: 16 at 50 ps, 2 at 300 ps and 4 at 1,000 ps. They are the three flip-flops' D fall setups, SDFHx1's SE rise setup, DLLx1's D fall and DHLx1's D rise setups, ICGx2's enabled ENA and SE setups, 13 flip-flop hold classes (3 of DFFASRHQNx1, 2 of DFFHQNx2, 8 of SDFHx1) and DFFASRHQNx1's CLK low pulse. No recovery, removal, latch hold, clock-gate hold or clock-gate pulse class moves. Against the entries at their own history, the clocked classes' means rise by 0.11 to 3.96 ps, and single entries move by -0.48 to +5.60 ps. The table gives each clocked class with the entry that rises most.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 8 10 24 32
+
+   * - Cell
+     - Class
+     - Built at
+     - Own history
+     - Mean of the studied entries in ps: own; clock at 50, 300, 1000 ps
+     - Largest rise at an entry: table and point, own value and clock value in ps, with their passing runs
+   * - DFFASRHQNx1
+     - ``CLK_pulse_low``
+     - clock 50 ps
+     - operating point
+     - 53.51; 53.99, 53.96, 53.93
+     - ``CLK/min_pulse_width/fall_constraint/(D * RESETN * SETN)`` at (5) ps: 26.48 (``452df06e9cdb``) and 27.59 (``4f92a133f2ed``), +1.11
+   * - DFFASRHQNx1
+     - ``hold_static_D_rise``
+     - clock 50 ps
+     - operating point
+     - -13.76; -12.89, -13.19, -13.35
+     - ``D/hold_rising/(RESETN * SETN)/rise_constraint/static`` at (5, 320) ps: 12.02 (``25e5502eca00``) and 13.47 (``b6fdd0130763``), +1.45
+   * - DFFASRHQNx1
+     - ``hold_toggle_D_fall``
+     - clock 50 ps
+     - 50 ps
+     - 25.85; 26.10, 25.84, 25.71
+     - ``D/hold_rising/(RESETN * SETN)/fall_constraint/toggle`` at (40, 40) ps: 16.45 (``f7759a6a3580``) and 17.12 (``b318f050b039``), +0.67
+   * - DFFASRHQNx1
+     - ``hold_toggle_D_rise``
+     - clock 50 ps
+     - 50 ps
+     - -10.33; -9.04, -9.47, -9.64
+     - ``D/hold_rising/(RESETN * SETN)/rise_constraint/toggle`` at (5, 5) ps: -7.06 (``ba04c1def11b``) and -5.46 (``73785f77fc8a``), +1.59
+   * - DFFASRHQNx1
+     - ``setup_D_fall``
+     - clock 300 ps
+     - operating point
+     - -5.26; -1.37, -1.30, -1.26
+     - ``D/setup_rising/(RESETN * SETN)/fall_constraint`` at (320, 320) ps: -17.16 (``c5df1bdcf4b9``) and -11.55 (``431a9d98d27e``), +5.60
+   * - DFFHQNx2
+     - ``hold_static_D_rise``
+     - clock 50 ps
+     - operating point
+     - -10.52; -9.47, -9.72, -9.89
+     - ``D/hold_rising/rise_constraint/static`` at (5, 320) ps: 12.18 (``ba382db5d2e9``) and 13.72 (``3ee477c8e25c``), +1.54
+   * - DFFHQNx2
+     - ``hold_toggle_D_rise``
+     - clock 50 ps
+     - 50 ps
+     - -4.85; -4.74, -5.05, -5.24
+     - ``D/hold_rising/rise_constraint/toggle`` at (5, 5) ps: -3.79 (``da80522eb148``) and -3.45 (``665d0f8e3bb6``), +0.34
+   * - DFFHQNx2
+     - ``setup_D_fall``
+     - clock 300 ps
+     - 300 ps
+     - -3.53; -2.77, -2.67, -2.63
+     - ``D/setup_rising/fall_constraint`` at (320, 320) ps: -14.53 (``7ed6448615e4``) and -13.25 (``5fada0dc8e2b``), +1.27
+   * - DHLx1
+     - ``setup_D_rise``
+     - clock 50 ps
+     - operating point
+     - -2.21; -2.09, -2.04, -2.00
+     - ``D/setup_falling/rise_constraint`` at (320, 320) ps: -12.40 (``4b4efbd1f7c0``) and -12.09 (``bfd0f4a18990``), +0.30
+   * - DLLx1
+     - ``setup_D_fall``
+     - clock 50 ps
+     - operating point
+     - 5.38; 7.95, 7.99, 8.02
+     - ``D/setup_rising/fall_constraint`` at (320, 5) ps: 49.57 (``e8c2b2478ec7``) and 53.68 (``0a7f20799cf7``), +4.11
+   * - ICGx2
+     - ``setup_enabled_ENA_rise``
+     - clock 1000 ps
+     - operating point
+     - 79.07; 79.41, 79.54, 79.65
+     - ``ENA/setup_rising/!SE/rise_constraint`` at (5, 320) ps: 95.49 (``01667056d74e``) and 96.65 (``79b162d355f7``), +1.16
+   * - ICGx2
+     - ``setup_enabled_SE_rise``
+     - clock 1000 ps
+     - operating point
+     - 80.94; 81.30, 81.42, 81.53
+     - ``SE/setup_rising/!ENA/rise_constraint`` at (5, 320) ps: 95.92 (``2ff78e4289d4``) and 97.07 (``f0a1210c6228``), +1.16
+   * - SDFHx1
+     - ``hold_static_D_rise``
+     - clock 50 ps
+     - 50 ps
+     - -25.61; -24.47, -24.92, -25.04
+     - ``D/hold_rising/(!SE * SI)/rise_constraint/static`` at (5, 5) ps: -17.94 (``8fc5b9dc666f``) and -16.00 (``c095ee927a2e``), +1.94
+   * - SDFHx1
+     - ``hold_static_SE_fall``
+     - clock 50 ps
+     - 300 ps
+     - -47.80; -46.61, -47.26, -47.45
+     - ``SE/hold_rising/(D * !SI)/fall_constraint/static`` at (5, 5) ps: -33.37 (``3ba5f4304d35``) and -30.88 (``afd6336e7809``), +2.48
+   * - SDFHx1
+     - ``hold_static_SI_rise``
+     - clock 50 ps
+     - 50 ps
+     - -20.15; -19.43, -19.78, -19.88
+     - ``SI/hold_rising/(D * SE)/rise_constraint/static`` at (5, 5) ps: -14.74 (``2ec4cc64bf13``) and -13.46 (``80e091753983``), +1.29
+   * - SDFHx1
+     - ``hold_toggle_D_fall``
+     - clock 50 ps
+     - 50 ps
+     - 12.66; 12.79, 11.86, 11.17
+     - ``D/hold_rising/(!SE * SI)/fall_constraint/toggle`` at (5, 5) ps: 3.60 (``10aee550faef``) and 4.12 (``912809b389cb``), +0.52
+   * - SDFHx1
+     - ``hold_toggle_D_rise``
+     - clock 50 ps
+     - 50 ps
+     - -19.97; -19.51, -20.17, -20.29
+     - ``D/hold_rising/(!SE * SI)/rise_constraint/toggle`` at (5, 5) ps: -12.03 (``f787ba66bd75``) and -10.12 (``a019bc72e137``), +1.92
+   * - SDFHx1
+     - ``hold_toggle_SE_fall``
+     - clock 50 ps
+     - 50 ps
+     - -43.95; -43.30, -43.67, -43.87
+     - ``SE/hold_rising/(D * !SI)/fall_constraint/toggle`` at (5, 5) ps: -28.17 (``d45720c1a477``) and -27.03 (``ed0c3c1f2b38``), +1.14
+   * - SDFHx1
+     - ``hold_toggle_SI_fall``
+     - clock 50 ps
+     - 50 ps
+     - 12.36; 12.61, 12.08, 11.66
+     - ``SI/hold_rising/(D * SE)/fall_constraint/toggle`` at (5, 5) ps: 4.17 (``5d4bba84d759``) and 4.82 (``c9a3649ea26b``), +0.65
+   * - SDFHx1
+     - ``hold_toggle_SI_rise``
+     - clock 50 ps
+     - 50 ps
+     - -15.24; -14.45, -15.03, -15.16
+     - ``SI/hold_rising/(D * SE)/rise_constraint/toggle`` at (5, 5) ps: -10.26 (``88128f1e3cce``) and -8.07 (``b1487c74471c``), +2.19
+   * - SDFHx1
+     - ``setup_D_fall``
+     - clock 1000 ps
+     - operating point
+     - 8.42; 8.34, 9.22, 9.70
+     - ``D/setup_rising/(!SE * SI)/fall_constraint`` at (5, 5) ps: 14.14 (``59a4c375c794``) and 16.55 (``32f4b4e4a426``), +2.40
+   * - SDFHx1
+     - ``setup_SE_rise``
+     - clock 1000 ps
+     - operating point
+     - 26.30; 26.33, 26.86, 27.22
+     - ``SE/setup_rising/(D * !SI)/rise_constraint`` at (5, 5) ps: 26.60 (``a40fcf21a704``) and 28.54 (``56f6e00db970``), +1.95

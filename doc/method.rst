@@ -8,7 +8,7 @@ Netlist and simulator
 
 The cell's subcircuit and the ``PM_`` subcircuits it instantiates are cut from ``$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp``. Device lines get a leading ``N`` (ngspice needs it for an OSDI model) and lose ``W``, because BSIM-CMG takes the width from ``nfin``. Preparation can also place a capacitor to ground on every net that no extracted capacitor touches (SDFHx1's scan multiplexer stack nodes), at the value its study sets in ``doc/floating.rst``, which is none. Nothing else changes, so signoff, which simulates the kit's ``.sp`` with the same model cards, sees the same circuit.
 
-ngspice 45 runs in-process through libngspice, one session per worker process, with ``set num_threads=1`` and ``bsimcmg.osdi`` loaded. A deck template (``src/umpire_sheets/decks/``) holds the supplies, one PWL source per input, the cell and a load on its output, with ``.options klu method=gear abstol=1e-11``. The current tolerance is ten times ngspice's default, because at the default SDFHx1's leakage-only stack nodes keep Newton at 13 to 14 iterations a time point and end some runs with "timestep too small"; ``doc/abstol.rst`` shows that it moves no delay of any cell by more than 0.01 ps and no constraint by more than 0.06 ps. Between runs every PWL source and the load are restated with ``alter``, and the transient is ``tran 1p STOP 0 1p``; ``tmax`` is chosen in ``doc/tmax.rst``. A run fails on any ngspice line that a pattern of ``spice/session.py`` names as a failure (an error, a singular matrix, a time step too small, no convergence, an unknown or missing name, a dropped instance line), a transient that stops early or a missing vector, and a failed run ends its table with an error that names the deck hash. There is one exception. At exactly the stop time, ngspice 45 can fail the very last step with "timestep too small": that run is kept as failed and the window is run again 1.37 ps longer, and a second failure fails the run. The same failure inside the window fails the run at once. ICGx2's first operating-point solve can start singular on two named nodes and is then completed by dynamic gmin stepping, so those two lines pass when that completion follows them (row R37 of ``doc/design_review.rst``). It was once made again at half the ``tmax`` for SDFHx1, but at ``abstol`` 1e-11 no run of the six cells needs that (builds of this change).
+ngspice 45 runs in-process through libngspice, one session per worker process, with ``set num_threads=1`` and ``bsimcmg.osdi`` loaded. A deck template (``src/umpire_sheets/decks/``) holds the supplies, one PWL source per input, the cell and a load on its output, with ``.options klu method=gear abstol=1e-11``. The current tolerance is ten times ngspice's default, because at the default SDFHx1's leakage-only stack nodes keep Newton at 13 to 14 iterations a time point and end some runs with "timestep too small"; ``doc/abstol.rst`` shows that it moves no delay of any cell by more than 0.01 ps and no constraint by more than 0.06 ps. Between runs every PWL source and the load are restated with ``alter``, and the transient is ``tran 1p STOP 0 1p``; ``tmax`` is chosen in ``doc/tmax.rst``. A run fails on any ngspice line that a pattern of ``spice/session.py`` names as a failure (an error, a singular matrix, a time step too small, no convergence, an unknown or missing name, a dropped instance line), a transient that stops early or a missing vector, and a failed run ends its table with an error that names the deck hash. There is one exception. At exactly the stop time, ngspice 45 can fail the very last step with "timestep too small": that run is kept as failed and the window is run again 1.37 ps longer, and a second failure fails the run. The same failure inside the window, where ngspice loses its step at the corner of a ramp, is kept as failed and the run is made once more with half the ``tmax``, and a second failure fails the run (row R17 of ``doc/design_review.rst``). ICGx2's first operating-point solve can start singular on two named nodes and is then completed by dynamic gmin stepping, so those two lines pass when that completion follows them (row R37 of ``doc/design_review.rst``). It was once made again at half the ``tmax`` for SDFHx1, but at ``abstol`` 1e-11 no run of the six cells needs that (builds of this change).
 
 A plain operating point of these cells takes 360 to 500 Newton iterations, because direct Newton gives up and gmin stepping finishes it. Each run therefore starts from a kept operating point. It is solved once from a cold start, with ``op``, for each set of time-zero input levels, and kept in the cache under the hash of that deck and those levels (and of the instance parameters, when sensitivities alter them). Every run with those levels carries its node voltages as ``.nodeset`` lines, so Newton needs a few iterations, and the kept point is part of the run's deck and so of its cache key. Keying by the levels, not by whichever run a worker loads first, keeps builds with 2 and 8 workers byte-identical. The nodes set are the cell's own and its outputs, never a driven input, a supply or a device's internal node. A kept point that failed, cannot be read or holds an input away from the run's own level fails the run with one line. A flip-flop has two stable states at the same levels, and a run with and without the kept point reaches the same one (``tests/test_kept_point.py``).
 
@@ -23,25 +23,32 @@ Stimulus
 
 Inputs are straight ramps between the rails. A slew index is the 10 to 90 % time, so the full ramp lasts slew / 0.8, and every event time is the 50 % point of its ramp. Two edges of one pin that overlap (a pulse shorter than its ramps) turn where the two ramps meet, which keeps the 50 % crossings the stated width apart.
 
-Every check starts from a stored state, which the check then keeps or replaces, and its value depends on how long its inputs have held their levels before its first edge, because slow internal nodes remember the last edges (SDFHx1's unextracted scan-multiplexer nets and the slave nodes a clock edge leaves settling). Each check class of each cell is therefore built at the history the history study (``doc/history.rst``) found most restrictive, and ``lib/history.toml``, which the study writes, gives it.
+Every check starts from a stored state, which the check then keeps or replaces, and its value depends on how long its inputs have held their levels before its first edge, because slow internal nodes remember the last edges (SDFHx1's unextracted scan-multiplexer nets and the slave nodes a clock edge leaves settling). Each check class of each cell is therefore built at the history the history studies (``doc/history.rst``) found most restrictive: ``lib/history.toml`` gives the operating point or a time after the class's own prelude, and ``lib/clock.toml`` lists the classes built at a clock history instead.
 
 A start from the operating point has no prelude. The check's own levels hold from time zero, and the stored state is written into the deck as ``.ic`` lines on every loop that is closed at those levels: the slave of a flip-flop while CLK is low, both loops while CLK is high, and a latch's loop (the clock gate's too) while its clock is off the open level. An open loop follows its input, so it is never set. A toggling hold thus starts with its open master following the old D while its slave holds the other value. The ``.ic`` lines hold their nodes through the transient's own operating point and let them go at time zero, and a run whose output does not show the stored level within 10 % of the supply 1 ps in fails with one line. Checks that start open (a latch's setup and hold at its closing edge, and the clock gate's enabled and disabled setups and holds, whose clock is low) set nothing.
 
 A transient history sets the stored state with a prelude of 5 ps edges, 50 ps apart, and the check's first edge follows the stated time after the prelude's last edge. A kept value places its clock edge, not its earliest edge, at that time, so that its parked run, whose own change comes after the clock, shares the run's history, and a removal and a flip-flop's static hold keep that placement although they are judged on QN alone. Where the constrained ramp is the slower, the clock edge comes later by half the difference of the two ramps, so that a change at zero offset starts no earlier than the history after the prelude. The earliest edge still starts at least 1 ps after the prelude. A kept-value run whose change would start before the prelude ends (on the parked run's axis, where a parked run is made) fails without a margin, because its change then comes before the history and far before the clock, and a search whose failing end is such a run cannot be decided at that history and fails its table (review rows R66 and R71).
+
+A clock history starts from the operating point of the check's own levels with the clock at its other level and the stored value held by ``.ic`` on every loop closed there, as a cell whose clock has rested in its long phase until every node has settled: a flip-flop with CLK high (both loops), a latch and the clock gate closed. The clock then returns to the check's level with a 5 ps edge, which closes a flip-flop's master or opens a latch, and the check's first edge follows the stated time after it. Where the return itself captures or closes (a flip-flop's low clock pulse, whose CLK starts high, or a latch's and the clock gate's pulses that start closed), the data or enable pins rest at the fewest levels that store the value again and return after the clock. Before a recovery or removal the flip-flop rests released, holding what the clock captures at the check's levels, and the check's own pin is asserted last, as in its own prelude. Where no loop is closed at the resting levels (a latch resting open), nothing is held and the inputs fix the state. The clocked gate (``umpire-sheets clocked``, section Accuracy gates) searches setups after an ordinary capture pulse instead.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell class
      - Prelude of a transient history
+     - Clock history (``lib/clock.toml``)
    * - flip-flop with asynchronous pins (DFFASRHQNx1)
      - the pin that forces the wanted state is held asserted from time zero and released; for recovery and removal, the other asynchronous pin is asserted from time zero, released, and the check's own pin then asserted
+     - CLK rests high with both loops holding the wanted state and falls; a low CLK pulse rests low with D at a level that captures the wanted state, rises and D returns; a recovery or removal rests released, CLK falls, and its pin is then asserted
    * - flip-flop (DFFHQNx2, SDFHx1)
      - the data pins start at levels that capture the wanted state, CLK makes one full pulse, and the data pins return to the check's own levels
+     - CLK rests high with both loops holding the wanted state and falls; a low CLK pulse rests low with the fewest data pins at levels that capture it, rises and the pins return
    * - latch (DHLx1, DLLx1)
      - CLK starts at its open level with D at the wanted state, closes, and D returns; a check that starts open has D start at its new level and return to the old one
+     - CLK rests at its closing level with the loop holding what D gives at the check's levels and opens; a pulse that opens the latch rests open with D at the wanted state, closes and D returns
    * - clock gate (ICGx2)
      - CLK starts low with the enable pins at levels that latch the wanted enable, rises, and the enable pins return; a check that starts with CLK low has its pin start at its new level and return
+     - CLK rests high with the latch holding the enable of the check's levels and falls; a low pulse rests low with the fewest enable pins at levels that latch the wanted enable, rises and the pins return
 
 The measured edges of a check are always its own, never one of the prelude's, so a prelude that moves the clock cannot shift a delay.
 
@@ -538,7 +545,7 @@ The command then gives each loop a role and a high node from force runs at TT, i
 Search
 ------
 
-The first entry of a table is predicted at 0 ps (a pulse at its own ramp); later entries are extrapolated from the finished ones in the table's fixed order, index 2 outer and index 1 inner. Two runs are placed 0.49 ps apart around the prediction. If they agree and both carry a margin, the next run goes where the line through their margins crosses zero, at most 8 ps beyond the pair (never below a pulse's floor), provided the line points away from the pair's verdict. If that run agrees too, or the pair has no usable margins, the agreeing end steps outward by 1, 2, 4, 8 ps and so on until the ends differ. Inside the bracket, regula falsi with the Illinois rule is used where both ends carry a margin and bisection otherwise, until the bracket is narrower than 0.5 ps. Every build's summary counts, per class, the runs spent narrowing the first bracket and the runs bisection would spend on the same brackets (one run halves a bracket), and ``umpire-sheets bench`` prints both; in the six cells of version 0.5.1 regula falsi took fewer in every class (DFFASRHQNx1's removal 0.55 against 0.87 runs an entry, run ``963954d63049``) but ICGx2's setup (1.04 against 0.93, run ``245a1bd74055``), so no class narrows by bisection. Judged on QN alone, a removal's margin saturates near the output's flip, and the sample's removals now take 2.29 runs an entry against 1.80 by bisection (run ``981fa8dfb249``); they still narrow by regula falsi, and the cost is counted in the sample's runs. More than 40 runs fail the search. The Liberty value is the passing end, and the regula falsi root is kept in the trace.
+The first entry of a table is predicted at 0 ps (a pulse at its own ramp); later entries are extrapolated from the finished ones in the table's fixed order, index 2 outer and index 1 inner. Two runs are placed 0.49 ps apart around the prediction. If they agree and both carry a margin, the next run goes where the line through their margins crosses zero, at most 8 ps beyond the pair (never below a pulse's floor), provided the line points away from the pair's verdict. If that run agrees too, or the pair has no usable margins, the agreeing end steps outward by 1, 2, 4, 8 ps and so on until the ends differ. Inside the bracket, regula falsi with the Illinois rule is used where both ends carry a margin and bisection otherwise, until the bracket is narrower than 0.5 ps. Every build's summary counts, per class, the runs spent narrowing the first bracket and the runs bisection would spend on the same brackets (one run halves a bracket), and ``umpire-sheets bench`` prints both; in the six cells of version 0.5.1 regula falsi took fewer in every class (DFFASRHQNx1's removal 0.55 against 0.87 runs an entry, run ``963954d63049``) but ICGx2's setup (1.04 against 0.93, run ``245a1bd74055``), so no class narrows by bisection. Judged on QN alone, a removal's margin saturates near the output's flip, and the sample's removals now take 2.29 runs an entry against 1.80 by bisection (run ``981fa8dfb249``); they still narrow by regula falsi, and the cost is counted in the sample's runs. More than 40 runs fail the search, and so does a verdict that stays the same over 12 outward steps (4,095 ps beyond the first pair), since every later run would be longer still and no table holds such a value. The Liberty value is the passing end, and the regula falsi root is kept in the trace.
 
 Tables
 ------
@@ -621,6 +628,9 @@ Accuracy gates and second computations
    * - second computation: offsets swept in 0.25 ps steps for recovery and removal of RESETN at (20, 20) ps and for the RESETN and CLK pulses at 20 ps, where no entry is floored, each run as an ngspice batch deck outside the loaded session and read only through its ``.meas`` results
      - 0.75 ps between the first passing read-back offset and the Liberty value
      - ``umpire-sheets sweep``
+   * - clocked setups: DFFASRHQNx1's D fall setup under ``(RESETN * SETN)`` at (20, 20) and (320, 320) ps, SDFHx1's under ``(!SE * SI)`` and DLLx1's at (20, 20) ps, each searched with the build's search and criteria after the stored value was captured by one clock pulse at the check's own levels (a latch closed and opened again), from the operating point of those levels, 150 ps between the pulse's edges and 1,000 ps before the check's first edge; no build history reproduces this start
+     - 2 ps from the committed Liberty in ``lib/TT``
+     - ``umpire-sheets clocked``
    * - second computation of pin capacitance: a second simulation with 1.00 fF added at D (CLK low, QN low)
      - the added capacitor reads back within 2 % on both edges
      - ``tests/test_capacitance.py``

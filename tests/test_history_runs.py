@@ -23,9 +23,9 @@ def _in_child(function, *arguments):
         return pool.submit(function, *arguments).result()
 
 
-def _setting(short):
+def _setting(short, clock_path=char.CLOCK_HISTORY):
     cell = short + FLAVOUR
-    setting = char.Setting("TT", [cell], cache_path="build/no-cache.sqlite")
+    setting = char.Setting("TT", [cell], cache_path="build/no-cache.sqlite", clock_path=clock_path)
     return cell, setting, setting.context(cell)
 
 
@@ -72,7 +72,8 @@ def test_the_sweeps_batch_deck_of_the_reset_pulse_starts_in_the_stored_state(tmp
 
 
 def _scan_setup(history_ps):
-    cell, setting, context = _setting("SDFHx1")
+    # the rule of the history study alone, which R70 is about; lib/clock.toml builds the class at a clock history
+    cell, setting, context = _setting("SDFHx1", clock_path=None)
     runner = Runner(context, Session(context.osdi, f"build/run/history-scan-{os.getpid()}"), None)
     job = next(job for job in setting.jobs(cell) if job.ident == "SE/setup_rising/(D * !SI)/rise_constraint")
     if history_ps != "rule":
@@ -83,7 +84,7 @@ def _scan_setup(history_ps):
 
 
 @pytest.mark.xfail(strict=True, reason="review row R70: the entry has not settled at 16,000 ps, 1.24 ps below its "
-                                        "operating point, which the rule builds it at")
+                                        "operating point, which the history study's rule gives it")
 def test_the_scan_flop_se_rise_setup_by_the_rule_agrees_with_its_longest_settled_history():
     ruled, by_rule = _in_child(_scan_setup, "rule")
     _, longest = _in_child(_scan_setup, SCAN_SETUP_LONGEST_PS)

@@ -34,6 +34,7 @@ def folder(tmp_path, name):
     shutil.copy(GRIDS, found / "lib" / "grids.toml")
     shutil.copy(ROOT / "lib" / "storage_nodes.toml", found / "lib" / "storage_nodes.toml")
     shutil.copy(ROOT / "lib" / "history.toml", found / "lib" / "history.toml")
+    shutil.copy(ROOT / "lib" / "clock.toml", found / "lib" / "clock.toml")
     shutil.copy(ROOT / "signoff" / "pending", found / "signoff" / "pending")
     return found
 

@@ -1,4 +1,5 @@
 import re
+from dataclasses import dataclass
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -36,11 +37,10 @@ def test_last_step_beyond_a_femtosecond_of_the_stop(away_s):
     assert not _last_step(last_step_message(1578e-12 + away_s), 1578)
 
 
+@dataclass
 class FakeSetup:
     inputs, outputs = (), ("QN",)
-
-    def __init__(self, tmax_ps=1.0):
-        self.tmax_ps = tmax_ps
+    tmax_ps: float = 1.0
 
     def render(self, canonical=False, stimulus=None, nodeset=(), save_all=False):
         return f"deck at tmax {self.tmax_ps:g}p" + (" op" if save_all else "") + "".join(f" {node}={volts}" for node, volts in nodeset)
@@ -90,12 +90,20 @@ def test_last_step_failure_is_run_once_more_a_little_longer(stop_ps):
 
 
 @pytest.mark.parametrize("at_s", [1578e-12 - 1.1e-15, 461e-12])
-def test_failure_inside_the_window_is_not_run_again(at_s):
-    # the half-tmax retry is gone, since no run of the six cells at abstol 1e-11 needed it
+def test_failure_inside_the_window_is_run_once_more_with_half_the_largest_step(at_s):
     session = FakeSession(Run(False, last_step_message(at_s)), Run(True, "", WAVES))
-    with pytest.raises(RunFailed, match="Timestep too small"):
+    _, waves = run_waves(session, 1578.0)
+    assert waves is WAVES
+    assert session.stops == pytest.approx([1578e-12, 1578e-12], rel=1e-12)
+    assert session.decks[0].startswith("deck at tmax 1p") and session.decks[1].startswith("deck at tmax 0.5p")
+
+
+def test_a_second_failure_inside_the_window_fails():
+    session = FakeSession(Run(False, last_step_message(461e-12)), Run(False, last_step_message(462e-12)),
+                          Run(True, "", WAVES))
+    with pytest.raises(RunFailed, match="Timestep too small; time = 4.62e-10"):
         run_waves(session, 1578.0)
-    assert len(session.stops) == 1
+    assert len(session.stops) == 2
 
 
 @pytest.mark.parametrize("second_s", [1578e-12, (1578 + LONGER_PS) * 1e-12])

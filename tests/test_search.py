@@ -44,7 +44,7 @@ def test_pair_narrower_than_width_stops():
 def test_always_failing_gives_up():
     runs = []
     with pytest.raises(SearchError):
-        search(step(float("inf"), with_margin=False, runs=runs), 0.0)
+        search(step(float("inf"), with_margin=False, runs=runs), 0.0, outward_steps=64)
     assert len(runs) == 40
 
 
@@ -90,12 +90,12 @@ def test_forty_runs_pass_at_the_default_limit():
     # the last run 0.125 ps below it: 2 + 1 + 35 + 2 runs
     root = -2.0 ** 35
     runs = []
-    result = search(straight(root, runs), PAIR_PS / 2)
+    result = search(straight(root, runs), PAIR_PS / 2, outward_steps=64)
     assert len(result.probes) == len(runs) == RUN_LIMIT == 40
     assert result.bracket == (root - 0.125, root)
 
     with pytest.raises(SearchError):
-        search(straight(root, []), PAIR_PS / 2, limit=39)
+        search(straight(root, []), PAIR_PS / 2, limit=39, outward_steps=64)
 
 
 def test_forty_one_runs_exceed_the_default_limit():
@@ -103,11 +103,11 @@ def test_forty_one_runs_exceed_the_default_limit():
     root = -2.0 ** 36
     runs = []
     with pytest.raises(SearchError, match=r"within 40 runs \(fail end -68719476743\.0, pass end -68719476736\.0\)"):
-        search(straight(root, runs), PAIR_PS / 2)
+        search(straight(root, runs), PAIR_PS / 2, outward_steps=64)
     assert len(runs) == 40
     assert runs[-1] == root
 
-    result = search(straight(root, []), PAIR_PS / 2, limit=41)
+    result = search(straight(root, []), PAIR_PS / 2, limit=41, outward_steps=64)
     assert len(result.probes) == 41
     assert result.bracket == (root - 0.125, root)
 
@@ -116,10 +116,23 @@ def test_forty_one_runs_exceed_the_default_limit():
 def test_bisection_takes_an_odd_number_of_runs(root, needed):
     # k outward steps leave a bracket of 2**(k - 1) ps, which takes k + 1 halvings, so 2k + 3 runs and
     # never exactly 40
-    result = search(step(root, with_margin=False), PAIR_PS / 2, limit=needed)
+    result = search(step(root, with_margin=False), PAIR_PS / 2, limit=needed, outward_steps=64)
     assert len(result.probes) == needed
     with pytest.raises(SearchError):
-        search(step(root, with_margin=False), PAIR_PS / 2, limit=needed - 1)
+        search(step(root, with_margin=False), PAIR_PS / 2, limit=needed - 1, outward_steps=64)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_verdict_kept_over_twelve_outward_steps_fails_the_search_either_way(sign):
+    # without margins the pair at -0.245 and 0.245 ps steps out by 1, 2, ... 2048 ps, to 4095.245 ps beyond the pair
+    reach = PAIR_PS / 2 + 4095.0
+    root = sign * (reach - 0.01)
+    result = search(step(root, with_margin=False), 0.0)
+    assert result.fail_end < root <= result.value
+    runs = []
+    with pytest.raises(SearchError, match=f"stays {'fail' if sign > 0 else 'pass'} over 12 outward steps"):
+        search(step(sign * (reach + 0.01), with_margin=False, runs=runs), 0.0)
+    assert len(runs) == 2 + 12
 
 
 # first pair and bracket width

@@ -35,6 +35,7 @@ CACHE = "build/cache.sqlite"
 GRIDS = "lib/grids.toml"
 STORAGE = "lib/storage_nodes.toml"
 HISTORY = "lib/history.toml"
+CLOCK_HISTORY = "lib/clock.toml"
 PENDING = "signoff/pending"
 # the sample leaves setup and hold of D out on purpose; the whole library holds them
 SAMPLE_LEAVES_OUT = ("setup_rising", "hold_rising")
@@ -107,7 +108,7 @@ class Setting:
     """The kit, grids and simulator facts of one cell at one corner."""
 
     def __init__(self, corner_name, cells, cache_path=CACHE, grids_path=GRIDS, storage_path=STORAGE,
-                 history_path=HISTORY):
+                 history_path=HISTORY, clock_path=CLOCK_HISTORY):
         self.corner = find_corner(corner_name)
         self.library = read_library(paths.liberty_path(self.corner), cells)
         for name in cells:
@@ -122,6 +123,9 @@ class Setting:
         self.storage_path = storage_path
         # without a rule file (the history study) every check starts from the operating point unless its job says
         self.histories = {name: history.load(history_path, name) if history_path else None for name in cells}
+        if history_path and clock_path:
+            self.histories = {name: history.merged(found, history.load_clock(clock_path, name))
+                              for name, found in self.histories.items()}
 
     def jobs(self, name, sample=False):
         """Every table of a cell's build, each check at the history its class is built at."""
@@ -163,7 +167,7 @@ def characterise(corner_name, cells, out, workers, sample=False, arcs=None, cach
         planned = setting.jobs(name, sample)
         chosen = select(planned, arcs)
         ident = run_id(hashes | {"kit": file_hash(paths.liberty_path(corner)), "grids": Path(grids_path).read_text(),
-                                 "histories": json.dumps(setting.histories[name], sort_keys=True),
+                                 "histories": json.dumps(_histories(setting.histories[name]), sort_keys=True),
                                  "version": __version__, "cell": name, "sample": sample, "arcs": ",".join(arcs or []),
                                  "tmax": TMAX_PS, "abstol": ABSTOL})
         outcomes, seconds = execute(context, chosen, cache, workers)
@@ -412,15 +416,28 @@ def build_command(name, corner, sample, arcs, cells_file=None):
     return command
 
 
+def _histories(histories):
+    return None if histories is None else {name: history.text(value) for name, value in histories.items()}
+
+
+def _history_text(value):
+    if value is None:
+        return "operating point"
+    if isinstance(value, plan.Clocked):
+        return f"clock {value.ps:g} ps"
+    return f"{value:g} ps"
+
+
 def history_lines(histories, chosen):
     """The history of each check class the build holds, as the rule file gives it."""
     classes = sorted({job.check for job in chosen if job.check})
     if histories is None or not classes:
         return []
-    shown = [f"{name} {'operating point' if histories[name] is None else f'{histories[name]:g} ps'}" for name in classes]
+    shown = [f"{name} {_history_text(histories[name])}" for name in classes]
     lines = ["Each check starts from the history its class is built at (lib/history.toml, doc/history.rst): the operating",
-             "point of its own levels with the stored state held on its closed loops, or the stated time from the last",
-             "edge of a prelude that sets the stored state to its first edge:"]
+             "point of its own levels with the stored state held on its closed loops, the stated time from the last",
+             "edge of a prelude that sets the stored state to its first edge, or (clock) the stated time from the clock's",
+             "return after resting at its other level with the stored value held:"]
     row = ""
     for part in shown:
         if row and len(row) + len(part) + 2 > 100:

@@ -9,7 +9,7 @@ from .kit.corners import corner as find_corner
 from .kit.description import KitError
 from .liberty.coverage import CoverageError
 from .liberty.reader import LibertyError
-from .measure.plan import PlanError
+from .measure.classes import PlanError
 from .options import InputError, Parser, add_jobs
 from .spice.cache import CacheError
 from .workers import Interrupted
@@ -185,6 +185,7 @@ GATES = {
     "abstol": ("umpire_sheets.solver", "the abstol study against ngspice's default on every cell"),
     "floating": ("umpire_sheets.floating", "the capacitance study for SDFHx1's floating scan stack nets"),
     "history": ("umpire_sheets.history_study", "the study of each check class against how long its inputs held their levels"),
+    "clock-history": ("umpire_sheets.clock_study", "the study of each check class after its clock has rested at its other level"),
     "kept": ("umpire_sheets.kept_study", "the study of removal, hold and disabled clock-gate values under each kept-value rule"),
     "bench": ("umpire_sheets.bench", "the cost figures of a build, from its summary"),
     "moves": ("umpire_sheets.moves", "the largest moves per arc class between two builds of a cell's Liberty"),

@@ -5,7 +5,7 @@ from pathlib import Path
 from . import char, workers as pool
 from .liberty.interpolate import lookup
 from .liberty.reader import LibertyError, read_tables
-from .measure import history, jobs as measure
+from .measure import history, jobs as measure, plan
 from .options import Parser, add_jobs, output_folder
 from .report import write_rows
 from .spice.cache import Cache
@@ -32,11 +32,16 @@ def points(job):
     return list(POINTS + UNEQUAL)
 
 
-def variant(job, point, history_ps, hint):
-    """The one-entry job of a table at one point and one history, hinted with the committed value there."""
+def variant(job, point, history_ps, hint, logic=None):
+    """The one-entry job of a table at one point and one history, hinted with the committed value there; with
+    the cell's logic, at the clock history of that many ps."""
     label = "dc" if history_ps is None else f"{history_ps:g}"
-    return dataclasses.replace(job, ident=f"{job.ident}@{'/'.join(f'{x:g}' for x in point)}@{label}",
-                               index=tuple((x,) for x in point), width=FINE_PS, hint=hint, history=history_ps)
+    found = dataclasses.replace(job, ident=f"{job.ident}@{'/'.join(f'{x:g}' for x in point)}@{label}",
+                                index=tuple((x,) for x in point), width=FINE_PS, hint=hint, history=history_ps)
+    if logic is None:
+        return found
+    return dataclasses.replace(found, ident=f"{found.ident}@clock",
+                               prelude=plan.clock_prelude(logic, job, plan.initial_clock(logic, job)))
 
 
 def committed(liberty, cell, job, point):

@@ -3,7 +3,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import criteria
-from .plan import CONSTRAINT_LOAD_FF, Flop, Gate, Latch, flop_of, logic_of
+from .classes import Flop, Gate, Latch, flop_of, logic_of
+from .plan import CONSTRAINT_LOAD_FF
 from .runner import RunFailed, start
 from .search import Probe, search
 from .stimulus import Edge, ramp

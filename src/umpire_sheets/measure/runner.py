@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 import re
@@ -10,10 +11,12 @@ from ..spice.cache import Cache, run_key
 from ..spice.decks import ABSTOL, Setup
 from ..spice.session import Session
 from . import criteria
-from .plan import Flop, Latch
+from .classes import Flop, Latch
 from .stimulus import Prelude, Stimulus, place
 
 LONGER_PS = 1.37
+# the largest step of a run made again after ngspice lost its step inside the window is the deck's over this
+SHORTER = 2
 # a progress line every this many runs of a table
 PROGRESS_RUNS = 10
 # a kept operating point must hold each input within this of the run's own time-zero level
@@ -114,6 +117,12 @@ class Runner:
             # ngspice 45 can fail the very last step of a window with "timestep too small" at exactly
             # the stop time; the run is kept as failed and the window is run again a little longer
             key, (ok, message, waves) = self._run(setup, stimulus, load_ff, stop_ps + LONGER_PS)
+        elif not ok and LAST_STEP.search(message or ""):
+            # it can also lose its step inside the window, at the corner of a ramp (SDFHx1 at 1.0983 ns, where
+            # CLK's ramp ends while D's runs); the run is kept as failed and made once more with half the largest
+            # step, which the tmax study bounds
+            key, (ok, message, waves) = self._run(dataclasses.replace(setup, tmax_ps=setup.tmax_ps / SHORTER),
+                                                  stimulus, load_ff, stop_ps)
         if not ok:
             raise RunFailed(f"run {key[:12]} failed: {message}")
         if stimulus.shows is not None:

@@ -3,6 +3,9 @@ from dataclasses import dataclass, field
 PAIR_PS = 0.49
 WIDTH_PS = 0.5
 RUN_LIMIT = 40
+# outward steps from the first pair, doubling from 1 ps: together 4,095 ps, beyond every value a table holds, so a
+# test that keeps its verdict that far never brackets, and its runs, which lengthen with the offset, stay short
+OUTWARD_STEPS = 12
 # the farthest a run placed on the line through an agreeing pair's margins may lie from the pair
 SECANT_PS = 8.0
 
@@ -31,11 +34,12 @@ class Result:
         return self.fail_end, self.value
 
 
-def search(evaluate, predict, floor=None, width=WIDTH_PS, limit=RUN_LIMIT, pair=PAIR_PS):
+def search(evaluate, predict, floor=None, width=WIDTH_PS, limit=RUN_LIMIT, pair=PAIR_PS, outward_steps=OUTWARD_STEPS):
     """Smallest passing offset of a test that passes above its root and fails below it.
 
     evaluate(offset) returns a Probe. The result is the passing end of a bracket narrower than width,
-    reached within limit runs; with a floor, a passing floor ends the search at the floor.
+    reached within limit runs and outward_steps steps out from the first pair; with a floor, a passing floor
+    ends the search at the floor.
     """
     probes = []
 
@@ -73,7 +77,12 @@ def search(evaluate, predict, floor=None, width=WIDTH_PS, limit=RUN_LIMIT, pair=
             edge = probe
 
     # outward steps until the ends differ
+    outward = 0
     while fail is None:
+        if outward == outward_steps:
+            raise SearchError(f"the verdict stays {'pass' if edge.passed else 'fail'} over {outward_steps} outward steps, "
+                              f"to {edge.offset:.4g} ps")
+        outward += 1
         if edge.passed:
             offset = edge.offset - step
             if floor is not None and offset < floor:

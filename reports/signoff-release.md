@@ -6,24 +6,24 @@ Verdict: SIGNOFF OPEN (signoff 1.6c).
 
 | Liberty | Run id |
 | --- | --- |
-| `lib/TT/DFFASRHQNx1_ASAP7_75t_R.partial.lib` | 1491af48f4f6 |
-| `lib/TT/DFFHQNx2_ASAP7_75t_R.lib` | 3d1d09b5e824 |
-| `lib/TT/SDFHx1_ASAP7_75t_R.lib` | 390f1dd7b922 |
-| `lib/TT/DHLx1_ASAP7_75t_R.lib` | 49207ac213cd |
-| `lib/TT/DLLx1_ASAP7_75t_R.lib` | ea2b28b2440a |
-| `lib/TT/ICGx2_ASAP7_75t_R.lib` | af8ba75bd282 |
+| `lib/TT/DFFASRHQNx1_ASAP7_75t_R.partial.lib` | a8d48cba65c0 |
+| `lib/TT/DFFHQNx2_ASAP7_75t_R.lib` | d95257e98627 |
+| `lib/TT/SDFHx1_ASAP7_75t_R.lib` | b7f4f75810ae |
+| `lib/TT/DHLx1_ASAP7_75t_R.lib` | 853b30fba0e6 |
+| `lib/TT/DLLx1_ASAP7_75t_R.lib` | 583ece7d37d3 |
+| `lib/TT/ICGx2_ASAP7_75t_R.lib` | c514e21cbeb6 |
 
 | Check | Status | Items passed | Seconds |
 | --- | --- | --- | --- |
 | lock | pass | 2 of 2 | 0 |
-| logic | pass | 6 of 6 | 25 |
+| logic | pass | 6 of 6 | 27 |
 | liberty | open | 22 of 24 | 2 |
-| arcs | pass | 326 of 326 | 69 |
+| arcs | pass | 326 of 326 | 55 |
 | reference | pass | 1 of 1 | 9 |
 | spec | n/a | none judged (the configuration has no [[spec]] row or [[bench]]) | 0 |
 | rebuilt | pass | 1 of 1 | 0 |
 | goals | n/a | none judged (no [[goal]] has a bound) | 0 |
-| faults | pass | 8 of 8 | 994 |
+| faults | pass | 8 of 8 | 659 |
 
 | Check | Item | Status | Text |
 | --- | --- | --- | --- |
@@ -32,5 +32,5 @@ Verdict: SIGNOFF OPEN (signoff 1.6c).
 
 | Figure | Value |
 | --- | --- |
-| kit_median_error_tt_constraints_pct | 12.500491487437582 |
+| kit_median_error_tt_constraints_pct | 12.347343683784738 |
 | kit_median_error_tt_plain_pct | 3.729911029082649 |
