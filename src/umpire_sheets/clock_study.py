@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from . import char, workers as pool
-from .history_study import committed, passing_run, points, studied, variant
+from .history_study import passing_run, row, studied_tables, variant
 from .measure import history, jobs as measure, plan
 from .options import Parser, add_jobs, output_folder
 from .report import write_rows
@@ -19,12 +19,7 @@ def run(cells, corner="TT", workers=4, lib="lib", rules=char.HISTORY):
     setting = char.Setting(corner, cells, history_path=rules, clock_path=None)
     contexts = {name: setting.context(name) for name in cells}
     logics = {name: plan.logic_of(setting.library.cells[name]) for name in cells}
-    tables = {}
-    for name in cells:
-        liberty = next(iter(sorted(Path(lib, corner).glob(f"{name}*.lib"), key=lambda path: len(path.name))), None)
-        for job in studied(setting.jobs(name)):
-            for point in points(job):
-                tables[name, job.ident, point] = (job, None if liberty is None else committed(liberty, name, job, point))
+    tables = studied_tables(setting, cells, corner, lib)
     waiting = [(key, None) for key in tables] + [(key, at) for key in tables for at in history.HISTORIES_PS]
     tasks = []
     for key, at in waiting:
@@ -65,13 +60,9 @@ def rules(tables, own, clocks):
 def rows(tables, own, clocks, runs):
     result = []
     for key, (job, _) in tables.items():
-        name, ident, point = key
         own_label = "dc" if job.history is None else f"{job.history:g}"
-        for at, value in [(None, own[key])] + sorted(clocks[key].items()):
-            result.append({"cell": name, "class": job.check, "table": ident, "point": "/".join(f"{x:g}" for x in point),
-                           "history": own_label if at is None else f"clock {at:g}",
-                           "value_ps": "undecided" if value is None else f"{value:.3f}",
-                           "run": runs[key, at] if value is None else runs[key, at][:12]})
+        result += [row(key, job, own_label if at is None else f"clock {at:g}", value, runs[key, at])
+                   for at, value in [(None, own[key])] + sorted(clocks[key].items())]
     return result
 
 

@@ -65,15 +65,29 @@ def passing_run(outcome):
     return float(value), key
 
 
-def run(cells, corner="TT", workers=4, lib="lib"):
-    setting = char.Setting(corner, cells, history_path=None)
-    contexts = {name: setting.context(name) for name in cells}
+def studied_tables(setting, cells, corner, lib):
+    """Every studied entry, (cell, table, point), to its job and the committed value there, its first guess."""
     tables = {}
     for name in cells:
         liberty = next(iter(sorted(Path(lib, corner).glob(f"{name}*.lib"), key=lambda path: len(path.name))), None)
         for job in studied(setting.jobs(name)):
             for point in points(job):
                 tables[name, job.ident, point] = (job, None if liberty is None else committed(liberty, name, job, point))
+    return tables
+
+
+def row(key, job, label, value, run_key):
+    """One search of a study as a row: the passing run's hash, or the reason no value was decided."""
+    name, ident, point = key
+    return {"cell": name, "class": job.check, "table": ident, "point": "/".join(f"{x:g}" for x in point),
+            "history": label, "value_ps": "undecided" if value is None else f"{value:.3f}",
+            "run": run_key if value is None else run_key[:12]}
+
+
+def run(cells, corner="TT", workers=4, lib="lib"):
+    setting = char.Setting(corner, cells, history_path=None)
+    contexts = {name: setting.context(name) for name in cells}
+    tables = studied_tables(setting, cells, corner, lib)
 
     found = {key: {} for key in tables}
     keys = {key: {} for key in tables}
@@ -118,16 +132,8 @@ def rules(tables, found):
 
 
 def rows(tables, found, keys):
-    result = []
-    for key, (job, _) in tables.items():
-        name, ident, point = key
-        for history_ps in sorted(found[key], key=lambda at: -1 if at is None else at):
-            value = found[key][history_ps]
-            result.append({"cell": name, "class": job.check, "table": ident, "point": "/".join(f"{x:g}" for x in point),
-                           "history": "dc" if history_ps is None else f"{history_ps:g}",
-                           "value_ps": "undecided" if value is None else f"{value:.3f}",
-                           "run": keys[key][history_ps] if value is None else keys[key][history_ps][:12]})
-    return result
+    return [row(key, job, "dc" if at is None else f"{at:g}", found[key][at], keys[key][at])
+            for key, (job, _) in tables.items() for at in sorted(found[key], key=lambda at: -1 if at is None else at)]
 
 
 def main(argv=None):

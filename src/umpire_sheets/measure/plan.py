@@ -312,6 +312,7 @@ class Clocked:
 
 
 ASYNC_KINDS = ("recovery", "removal")
+CLOCKED_KINDS = ("setup", "hold")
 
 
 def check_levels(job):
@@ -323,9 +324,6 @@ def check_levels(job):
         # before its pin is asserted, the flip-flop holds what the clock captures at the check's levels
         levels = levels | {job.pin: 1}
     return levels
-
-
-CLOCKED_KINDS = ("setup", "hold")
 
 
 def _keeper(logic):
@@ -347,10 +345,7 @@ def clock_prelude(logic, job, initial_clock):
     prelude."""
     pins, gives = _keeper(logic)
     levels = check_levels(job)
-    if job.kind in ASYNC_KINDS:
-        held = gives(levels)
-    else:
-        held = gives(levels) if job.stored is None else job.stored
+    held = gives(levels) if job.kind in ASYNC_KINDS or job.stored is None else job.stored
     other = 1 - initial_clock
     # the return edge stores the data: the flip-flop's rising edge, or the closing edge of a latch or gate
     closing = initial_clock == 1 if isinstance(logic, Flop) else initial_clock != logic.open_level
@@ -370,8 +365,10 @@ def clock_prelude(logic, job, initial_clock):
 def initial_clock(logic, job):
     """The clock's level when a check begins: off its edge for a setup, hold, recovery or removal, and for a
     pulse of the clock at the level the pulse leaves; for a pulse of another pin its level in the when state."""
-    if job.kind in CLOCKED_KINDS or job.kind in ASYNC_KINDS:
-        return int(not job.timing_type.endswith("_rising")) if job.kind in CLOCKED_KINDS else 0
+    if job.kind in CLOCKED_KINDS:
+        return int(not job.timing_type.endswith("_rising"))
+    if job.kind in ASYNC_KINDS:
+        return 0
     if job.pin == logic.clock:
         return 0 if job.group == "rise_constraint" else 1
     return job.levels[logic.clock]
@@ -391,7 +388,8 @@ def with_history(jobs, histories, logic=None):
         if isinstance(chosen, Clocked):
             if logic is None:
                 raise PlanError(f"the clock history of the {job.check} checks needs the cell's logic")
-            found.append(dataclasses.replace(job, history=chosen.ps, prelude=clock_prelude(logic, job, initial_clock(logic, job))))
+            prelude = clock_prelude(logic, job, initial_clock(logic, job))
+            found.append(dataclasses.replace(job, history=chosen.ps, prelude=prelude))
         else:
             found.append(dataclasses.replace(job, history=chosen) if job.check else job)
     return found

@@ -262,7 +262,6 @@ def start(logic, loops, job, events, initial, anchor=None, room_ps=0.0):
     if job.history is not None:
         drive = place(events, initial, job.prelude, job.history, anchor, room_ps)[0]
         if isinstance(job.prelude, Prelude) and job.prelude.held is not None:
-            # a clock history starts from the operating point of its prelude's levels with its value held
             drive.stored, drive.shows = stored_state(logic, loops, drive.initial, job.prelude.held)
         return drive
     drive = place(events, initial)[0]

@@ -97,10 +97,6 @@ class Prelude:
     def __iter__(self):
         return iter((list(self.start), list(self.toggles)))
 
-    def steps(self, initial):
-        """(pin, level to reach or None to toggle) in order."""
-        return [(pin, None) for pin in self.toggles] + [(pin, initial[pin]) for pin, _ in self.start]
-
 
 def place(events, initial, prelude=None, settle_ps=SETTLE_PS, anchor=None, room_ps=0.0):
     """Put relative events on an absolute time axis.
@@ -118,8 +114,9 @@ def place(events, initial, prelude=None, settle_ps=SETTLE_PS, anchor=None, room_
     start = LEAD_PS
     if isinstance(prelude, Prelude):
         levels = initial | dict(prelude.start)
+        steps = [(pin, None) for pin in prelude.toggles] + [(pin, initial[pin]) for pin, _ in prelude.start]
         at = LEAD_PS
-        for pin, wanted in prelude.steps(initial):
+        for pin, wanted in steps:
             level = 1 - levels[pin] if wanted is None else wanted
             if level == levels[pin]:
                 continue
