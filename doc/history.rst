@@ -425,7 +425,7 @@ No prelude above ends with a clock edge at the check's own levels, as in a cell 
 
 The study searches the same entries as the history study, at the same points and to the same 0.05 ps bracket, hinted with the committed value: once at the history ``lib/history.toml`` gives the class and once at each of the three clock histories. A clock history at which no offset passes, or whose verdict stays the same over the search's 12 outward steps, is undecided and left out of the class's means. For each class it takes the mean of its entries at each clock history decided at every entry, and the clock history chosen is the shortest whose mean lies within 0.1 ps of the largest, since the values still creep from 300 to 1,000 ps (SDFHx1's D fall setup under ``(!SE * SI)`` at (5, 5) ps: 14.31, 16.09 and 16.55 ps) and every 1,000 ps of history lengthens every run of the class. The class is built at that clock history where its mean lies more than 0.1 ps above the mean of the same entries at its own history, and ``lib/clock.toml`` lists it; every other class keeps its own history, and the file names it in a comment with both means.
 
-The study ran as ``umpire-sheets clock-history --jobs 6 --lib LIB`` on the six cells of ``lib/cells.txt`` at TT, after the history study's rule file of version 0.6.0, with ``LIB`` a folder holding the version 0.6.1 libraries, whose values are the first guesses: 1,156 searches on 289 entries in one round, from a run cache that held the runs of two earlier starts of the same study on the same guesses. Its rows are ``build/study/clock.csv``. Fourteen searches were undecided, all at clock histories: DFFASRHQNx1's RESETN removal at 50 ps at four points, as at its own 50 ps history (review row R68), and at 50 ps ICGx2's disabled ENA and SE setups at four points each, whose verdict stays a failure over the search's 12 outward steps, and its disabled ENA and SE holds at (320, 320) ps, whose boundary lies where the change would start before the clock returns.
+The study ran as ``umpire-sheets clock-history --jobs 6 --lib LIB`` on the six cells of ``lib/cells.txt`` at TT, after the history study's rule file of version 0.6.0, with ``LIB`` a folder holding the version 0.6.1 libraries, whose values are the first guesses: 1,156 searches on 289 entries in one round, from a run cache that held the runs of three earlier starts of the same study, two of them on the same guesses, so that its own runs were mostly taken from the cache. Its rows are ``build/study/clock.csv``. Fourteen searches were undecided, all at clock histories: DFFASRHQNx1's RESETN removal at 50 ps at four points, as at its own 50 ps history (review row R68), and at 50 ps ICGx2's disabled ENA and SE setups at four points each, whose verdict stays a failure over the search's 12 outward steps, and its disabled ENA and SE holds at (320, 320) ps, whose boundary lies where the change would start before the clock returns.
 
 Of the 63 classes, 22 are built at a clock history: 16 at 50 ps, 2 at 300 ps and 4 at 1,000 ps. They are the three flip-flops' D fall setups, SDFHx1's SE rise setup, DLLx1's D fall and DHLx1's D rise setups, ICGx2's enabled ENA and SE setups, 13 flip-flop hold classes (3 of DFFASRHQNx1, 2 of DFFHQNx2, 8 of SDFHx1) and DFFASRHQNx1's CLK low pulse. No recovery, removal, latch hold, clock-gate hold or clock-gate pulse class moves. Against the entries at their own history, the clocked classes' means rise by 0.11 to 3.96 ps, and single entries move by -0.48 to +5.60 ps. The table gives each clocked class with the entry that rises most.
 

@@ -23,7 +23,7 @@ from .unseen import LIMIT_PS, compare
 PULSE_GAP_PS = 150.0
 # from the end of the capture pulse to the check's first edge, inside the 0.5 to 4 ns of a clocked cycle
 CAPTURED_PS = 1000.0
-# the search's bracket, a fifth of the limit's tenth
+# the search's bracket, a twentieth of the limit
 WIDTH_PS = 0.1
 ENTRIES = (
     ("DFFASRHQNx1_ASAP7_75t_R", "D/setup_rising/(RESETN * SETN)/fall_constraint", (20.0, 20.0)),
@@ -76,14 +76,15 @@ def searches(setting, entries, lib):
         if key not in tables:
             raise LibertyError(f"{path}: no table for {ident}")
         logic = plan.logic_of(setting.library.cells[cell])
+        liberty = float(lookup(tables[key], *point))
         one = dataclasses.replace(captured(logic, job), ident=f"{ident}@{','.join(f'{x:g}' for x in point)}@captured",
-                                  index=tuple((x,) for x in point), hint=float(lookup(tables[key], *point)), width=WIDTH_PS)
-        found.append((cell, ident, point, one, float(lookup(tables[key], *point))))
+                                  index=tuple((x,) for x in point), hint=liberty, width=WIDTH_PS)
+        found.append((cell, ident, point, one, liberty))
     return found
 
 
 def row(cell, ident, point, outcome, liberty):
-    """One entry's row: the search's failing end, where the capture first misses, against the Liberty."""
+    """One entry's row: the search's passing end, as a build writes it, and the run there, against the Liberty."""
     if outcome.error:
         return {"cell": cell, "table": ident, "point": point, "direct_ps": None, "liberty_ps": liberty, "error_ps": None,
                 "outcome": verdict.UNDECIDED, "run": "", "note": outcome.error}
