@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's review table. Rows 1 to 11 are the findings of the design review of the architecture, each with what the project does about it and the test or run that covers it. Rows 12 to 14 were found while the first cell was built. Rows 15 to 18 are the cases of a second reading of the architecture, found without simulation. Rows 19 to 22 are the faults that a review of the landed sample (run ``8261ae50583f``) found in the method, and rows R1 to R5 are the findings of the review of the change that repairs them. Rows 23 to 29 are the faults that a probe of the landed tree, used as a new user would, found in the gates, the file names, interrupts and input handling, and rows R6 to R8 are the findings of the review of their repair. Rows R9 to R15 are the findings of the review of the change that adds the five other cells (the cell classes, the stored-state preludes and the per-cell load index), made with the requirements, the architecture and the built tree, and each checked by a run or by reading as it says. Rows 30 to 32 are the faults of kept values judged on the output alone, of captures accepted while the output hangs and of SDFHx1's floating nets, found in the committed libraries of ``deffbd0``, and rows K1 and K2 are the traps of the new rule that the review of that change to the architecture found. Rows R20 to R34 are the findings of building that change, of the review of the built change made with the issue, the architecture and the tree, of its abstol study and of its runs of signoff, each checked by a run or by reading as it says. Rows R35 to R57 are the findings of the three repairs that followed: three outcomes for every gate, the cost measurement of the architecture (section Budgets), and probes of every command with bad input. Rows R58 to R60 are the findings of the last two levers of that cost measurement. Rows R61 to R63 were found by the first refinement searches of the release (``make release``). Row R64 is the fault of checks written too soon after their prelude, rows S1 to S5 are the findings of the review of the settled-history rule that answers it (architecture, section Stimulus and thresholds), and rows R65 to R73 were found while that rule was built and studied. Rows H3, H5, H6, H8 and H9 are the findings of the review of the kept-value rule per class (removal and the flip-flop holds on QN, the latches on their nodes), and row R74 was found while it was built. A row whose part is not built yet says so and stands on ``signoff/pending``.
+This is the project's review table. Rows 1 to 11 are the findings of the design review of the architecture, each with what the project does about it and the test or run that covers it. Rows 12 to 14 were found while the first cell was built. Rows 15 to 18 are the cases of a second reading of the architecture, found without simulation. Rows 19 to 22 are the faults that a review of the landed sample (run ``8261ae50583f``) found in the method, and rows R1 to R5 are the findings of the review of the change that repairs them. Rows 23 to 29 are the faults that a probe of the landed tree, used as a new user would, found in the gates, the file names, interrupts and input handling, and rows R6 to R8 are the findings of the review of their repair. Rows R9 to R15 are the findings of the review of the change that adds the five other cells (the cell classes, the stored-state preludes and the per-cell load index), made with the requirements, the architecture and the built tree, and each checked by a run or by reading as it says. Rows 30 to 32 are the faults of kept values judged on the output alone, of captures accepted while the output hangs and of SDFHx1's floating nets, found in the committed libraries of ``deffbd0``, and rows K1 and K2 are the traps of the new rule that the review of that change to the architecture found. Rows R20 to R34 are the findings of building that change, of the review of the built change made with the issue, the architecture and the tree, of its abstol study and of its runs of signoff, each checked by a run or by reading as it says. Rows R35 to R57 are the findings of the three repairs that followed: three outcomes for every gate, the cost measurement of the architecture (section Budgets), and probes of every command with bad input. Rows R58 to R60 are the findings of the last two levers of that cost measurement. Rows R61 to R63 were found by the first refinement searches of the release (``make release``). Row R64 is the fault of checks written too soon after their prelude, rows S1 to S5 are the findings of the review of the settled-history rule that answers it (architecture, section Stimulus and thresholds), and rows R65 to R73 were found while that rule was built and studied. Rows H3, H5, H6, H8 and H9 are the findings of the review of the kept-value rule per class (removal and the flip-flop holds on QN, the latches on their nodes), and row R74 was found while it was built. Rows R75 and R76 are setups after a clock capture that the committed libraries missed. A row whose part is not built yet says so and stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -606,4 +606,9 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
      - Setups after a clock capture at the check's own levels lay 2.34 to 4.41 ps above version 0.6.1.
      - high
      - Clock histories studied for every class; 22 classes built at one (``lib/clock.toml``), version 0.6.2.
+     - ``umpire-sheets clocked`` in CI; ``tests/test_clocked_runs.py``
+   * - R76
+     - SDFHx1's SE fall setup under ``(!D * SI)`` at (20, 20) ps stood 2.62 ps below a search after a clock capture in version 0.6.2: the studies ruled its class on the ``(D * !SI)`` state alone.
+     - high
+     - None yet: listed miss.
      - ``umpire-sheets clocked`` in CI; ``tests/test_clocked_runs.py``

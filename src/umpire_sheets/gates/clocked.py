@@ -29,6 +29,7 @@ ENTRIES = (
     ("DFFASRHQNx1_ASAP7_75t_R", "D/setup_rising/(RESETN * SETN)/fall_constraint", (20.0, 20.0)),
     ("DFFASRHQNx1_ASAP7_75t_R", "D/setup_rising/(RESETN * SETN)/fall_constraint", (320.0, 320.0)),
     ("SDFHx1_ASAP7_75t_R", "D/setup_rising/(!SE * SI)/fall_constraint", (20.0, 20.0)),
+    ("SDFHx1_ASAP7_75t_R", "SE/setup_rising/(!D * SI)/fall_constraint", (20.0, 20.0)),
     ("DLLx1_ASAP7_75t_R", "D/setup_rising/fall_constraint", (20.0, 20.0)),
 )
 
