@@ -501,7 +501,7 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
      - A capture's events started 50 ps after the last edge of its prelude, before the cell had settled, so setups were written up to 12 ps optimistic: SDFHx1's D fall setup under (!SE * !SI) at (20, 20) ps was 4.84 ps after the project's prelude and 11.6 to 12.1 ps with D held 50 to 1,000 ps (the kit 8.67 ps), and DFFHQNx2's D fall setup 0.05 ps against 1.68 ps. Signoff's arcs check found SDFHx1's D setup at (160, 5) ps still failing 2 ps above the table, and the ``tool:`` row on ``signoff/pending`` blamed signoff's criterion. Found by decks and a measurement that share no code with the project's.
      - high
      - ``umpire-sheets history`` finds every check class's value at 50, 300 and 1,000 ps of history, doubled on until two successive values agree within 0.1 ps, and from the operating point, with searches closed to 0.05 ps, and writes ``lib/history.toml``, the history each class is built at: the shortest where its values fall as the history lengthens, else the settled one, which is the operating point where it agrees with the longest settled transient within 0.1 ps. The six cells and the sample were rebuilt on it as version 0.6.0: SDFHx1's D fall setup under (!SE * !SI) at (20, 20) ps is 8.19 ps and at (160, 5) ps 37.91 ps, where signoff's arcs check now finds the cell working, so the ``tool:`` row is gone.
-     - the history study (``doc/history.rst``), ``tests/test_history.py``, ``tests/test_history_runs.py::test_the_scan_flop_se_rise_setup_by_the_rule_agrees_with_its_longest_settled_history``, the libraries of version 0.6.0 and their comparison with 0.5.2 in ``doc/figures.rst``
+     - the history study (``doc/history.rst``), ``tests/test_history.py``, ``tests/test_history_runs.py::test_the_scan_flop_se_rise_setup_by_the_rule_agrees_with_its_longest_settled_history``, the libraries of version 0.6.0 and their comparison with 0.5.2 in ``doc/versions.rst``
    * - S1
      - The operating point is not the worst history for a hold: a recent change of D lets a later D edge pass faster, so a toggling hold can be larger after a short history, and a start from the operating point would lower it.
      - high
@@ -565,8 +565,8 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
    * - R72
      - The study rules each class on the first ``when`` state of one table, and the other states follow that rule unstudied. SDFHx1's SE fall setup is built from the operating point, which its (D * !SI) table supports, while its (!D * SI) table at (320, 80) ps stands 3.23 ps below version 0.5.2's value after 50 ps (the unconditional table, the larger of the two states, does not move down). Found by comparing the rebuilt libraries with version 0.5.2 (``umpire-sheets moves``).
      - medium
-     - None in this change: every state of every class would take the study from 1,502 searches to about 3,000. The row stands on ``signoff/pending`` as ``project:method:history-states``.
-     - the comparison in ``doc/figures.rst`` (section Version 0.6.0)
+     - Version 0.6.3: each side state of a class is a class of its own (``plan.by_state``), and both history studies rule every state on its own entries, 457 entries against 289. SDFHx1's SE fall setup under (!D * SI) is built at 300 ps by the history study and at a 1,000 ps clock history by the clock history study.
+     - the studies of version 0.6.3 (``doc/history.rst``); ``tests/test_classes.py`` (the states' classes), ``tests/test_history.py`` (every table studied, two tables of one class refused)
    * - R73
      - With RESETN's removal built 300 ps after a prelude that asserts RESETN, the sweep took the prelude's asserting edge for the release and read QN's extremes over the whole run, prelude included, so every offset failed and the sweep measured the removal past 0.75 ps (no passing end up to 47.5 ps). The reset pulse fault's patch no longer applied to the split ``measure/checks.py``, and signoff's faults check failed on it. Found by the release run of signoff on version 0.6.0.
      - high
@@ -596,12 +596,12 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
      - The moved storage catch reads an ICGx2 table that CI never builds, so its fault build simulates every run of it, and the patch's first lines still said the sweep judges the removal's storage nodes.
      - medium
      - The fault build (``make fault-build-gate``) narrows to ICGx2's ENA hold group, whose two tables a narrowed build writes together, into ``build/fault``, and puts it where the sweep reads the clock gate in signoff's copy of the tree: 490 runs, 746 s on the one core that signoff gives each fault in the release run. Its time is counted in the signoff stage of CI. The patch's first lines say what it now does.
-     - signoff ``faults`` time in the CI of this change (``doc/figures.rst``, section Version 0.6.1); ``tests/test_layout.py::test_every_fault_patch_applies_to_the_tree``
+     - signoff ``faults`` time in the CI of this change (``doc/versions.rst``, section Version 0.6.1); ``tests/test_layout.py::test_every_fault_patch_applies_to_the_tree``
    * - R74
      - The history each class is built at (``lib/history.toml``) was studied while removals and the flip-flops' static holds were judged on their storage nodes. On QN alone their values may settle at another history, and the rule may no longer give their most restrictive value. Found by reading the rule file against the new criteria.
      - low
-     - None in this change, which builds on the history repair's rule as it stands: the removal classes and the static holds keep the histories the study gave them (the operating point, 50 or 300 ps). The written flip-flop holds were the toggling capture at every point of the kept-value study, whose history is unaffected. The study of those classes on the new rule stands on ``signoff/pending`` as ``project:method:history-kept-rule``.
-     - ``signoff/pending``
+     - None in this change, which builds on the history repair's rule as it stands: the removal classes and the static holds keep the histories the study gave them (the operating point, 50 or 300 ps). The written flip-flop holds were the toggling capture at every point of the kept-value study, whose history is unaffected. Version 0.6.3 studies them again on QN alone, with every state a class of its own, and builds each at the history that study gives: DFFHQNx2's static D fall hold moved from the operating point to 50 ps.
+     - the history study of version 0.6.3 (``doc/history.rst``)
    * - R75
      - Setups after a clock capture at the check's own levels lay 2.34 to 4.41 ps above version 0.6.1.
      - high
@@ -610,5 +610,5 @@ This is the project's review table. Rows 1 to 11 are the findings of the design 
    * - R76
      - SDFHx1's SE fall setup under ``(!D * SI)`` at (20, 20) ps stood 2.62 ps below a search after a clock capture in version 0.6.2: the studies ruled its class on the ``(D * !SI)`` state alone.
      - high
-     - None yet: listed miss.
+     - Each side state a class of its own, ruled by both studies (row R72); version 0.6.3 builds the table at a 1,000 ps clock history: 10.80 ps against the search's 10.82 ps.
      - ``umpire-sheets clocked`` in CI; ``tests/test_clocked_runs.py``

@@ -265,3 +265,42 @@ def test_gate_low_pulse_starts_from_the_other_enable(cells, grids):
         assert job.stored == 1 - gate.enable(job.levels | {"CLK": 0})
         assert start["CLK"] == 0 and job.prelude.start[0] == ("CLK", 0)
         assert gate.enable(start) == 1 - gate.enable(job.levels | {"CLK": 0})
+
+
+# a check class split by its states
+
+def _state_job(ident, state, check="setup_SE_fall"):
+    return plan.Job(ident, "setup", "SE", "CLK", "setup_rising", "fall_constraint", None, None, state, "t", (),
+                    check=check)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_class_of_two_states_is_named_by_the_levels_in_which_they_differ_in_either_order(order):
+    states = [(("D", 1), ("SI", 0), ("X", 1)), (("D", 0), ("SI", 1), ("X", 1))]
+    jobs = [_state_job(f"j{index}", states[index]) for index in order]
+    found = {job.ident: job.check for job in plan.by_state(jobs)}
+    assert found == {"j0": "setup_SE_fall_D1SI0", "j1": "setup_SE_fall_D0SI1"}
+
+
+def test_a_class_of_one_state_keeps_its_name_and_a_job_without_a_class_is_left_alone():
+    one = _state_job("a", (("D", 1),), check="setup_D_fall")
+    bare = plan.Job("b", "delay", "QN", "CLK", "rising_edge", "cell_rise", None, None, (("D", 0),), "t", ())
+    assert plan.by_state([one, bare]) == [one, bare]
+
+
+def test_the_scan_flops_se_fall_setup_states_are_classes_of_their_own(cells, grids):
+    found = {job.ident: job.check for job in jobs_of(cells, grids, "SDFHx1", "setup") if job.pin == "SE"}
+    assert found["SE/setup_rising/(D * !SI)/fall_constraint"] == "setup_SE_fall_D1SI0"
+    assert found["SE/setup_rising/(!D * SI)/fall_constraint"] == "setup_SE_fall_D0SI1"
+    # every job of the scan flop's pulses is a class of its own, named by its D, SE and SI levels
+    pulses = [job for job in jobs_of(cells, grids, "SDFHx1", "pulse")]
+    assert len({job.check for job in pulses}) == len(pulses) == 16
+    assert {job.check for job in jobs_of(cells, grids, "DLLx1", "pulse")} == {"CLK_pulse_low_D0", "CLK_pulse_low_D1"}
+
+
+def test_the_samples_classes_are_named_as_in_the_whole_library(cells, grids):
+    cell = cells[NAMES["DFFASRHQNx1"]]
+    whole = {job.ident: job.check for job in plan.cell_jobs(cell, grids) if job.check}
+    sample = {job.ident: job.check for job in plan.cell_jobs(cell, grids, sample=True) if job.check}
+    assert sample and all(whole[ident] == check for ident, check in sample.items())
+    assert sample["RESETN/min_pulse_width/fall_constraint/(CLK * SETN)"] == "RESETN_pulse_low_CLK1"

@@ -1,3 +1,5 @@
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -261,6 +263,18 @@ def test_the_study_reads_a_pulse_at_its_tolerance_not_its_floor():
     assert passing_run(SimpleNamespace(trace=[entry])) == (39.0, "b" * 64)
     with pytest.raises(HistoryError, match="no passing run at the passing end 39.000 ps"):
         passing_run(SimpleNamespace(ident="pulse", trace=[entry | {"runs": entry["runs"][::2]}]))
+
+
+def test_the_study_takes_every_table_of_a_check_and_refuses_two_tables_of_one_class():
+    from umpire_sheets.history_study import studied
+    first = Job("a", "setup", "SE", "CLK", "setup_rising", "fall_constraint", None, None, (("D", 1),), "t", (),
+                check="setup_SE_fall_D1")
+    second = Job("b", "setup", "SE", "CLK", "setup_rising", "fall_constraint", None, None, (("D", 0),), "t", (),
+                 check="setup_SE_fall_D0")
+    delay = Job("c", "delay", "QN", "CLK", "rising_edge", "cell_rise", None, None, (), "t", ())
+    assert studied([first, delay, second]) == [first, second]
+    with pytest.raises(HistoryError, match="more than one table of the setup_SE_fall_D1 checks"):
+        studied([first, dataclasses.replace(second, check="setup_SE_fall_D1")])
 
 
 class _Session:

@@ -18,12 +18,14 @@ FINE_PS = 0.05
 
 
 def studied(jobs):
-    """One table of each check class, pin and edge: the first state of each in the plan's order."""
-    chosen = {}
-    for job in jobs:
-        if job.check:
-            chosen.setdefault((job.check, job.pin, job.group), job)
-    return list(chosen.values())
+    """Every table of a check: each state of a class is a class of its own (plan.by_state), so each is ruled on
+    its own entries. Two tables of one class would be ruled together, which the plan never gives, so it fails."""
+    found = [job for job in jobs if job.check]
+    classes = [job.check for job in found]
+    shared = sorted({check for check in classes if classes.count(check) > 1})
+    if shared:
+        raise history.HistoryError(f"more than one table of the {', '.join(shared)} checks")
+    return found
 
 
 def points(job):

@@ -374,6 +374,27 @@ def initial_clock(logic, job):
     return job.levels[logic.clock]
 
 
+def by_state(jobs):
+    """Each check class split by its states where it holds more than one, since the states of one class can ask
+    for different histories: SDFHx1's SE fall setup under (D * !SI) is most restrictive from the operating point
+    and under (!D * SI) after a clock capture. A class of one state keeps its name; each state of the others is
+    named by the levels in which the class's states differ (setup_SE_fall_D0SI1, CLK_pulse_low_D1)."""
+    states = {}
+    for job in jobs:
+        if job.check:
+            states.setdefault(job.check, set()).add(job.state)
+    found = []
+    for job in jobs:
+        seen = [dict(state) for state in states.get(job.check, ())]
+        if len(seen) < 2:
+            found.append(job)
+            continue
+        differing = sorted({pin for levels in seen for pin in levels if len({other.get(pin) for other in seen}) > 1})
+        suffix = "".join(f"{pin}{job.levels.get(pin, '')}" for pin in differing)
+        found.append(dataclasses.replace(job, check=f"{job.check}_{suffix}"))
+    return found
+
+
 def with_history(jobs, histories, logic=None):
     """Each check at the history of its class: histories maps a class to its ps after the class's own prelude,
     to a Clocked history, or to None for the start from the operating point. Without a rule every check starts
@@ -396,8 +417,8 @@ def with_history(jobs, histories, logic=None):
 
 
 def sample_jobs(cell, grids, histories=None):
-    return with_history(asynchronous_jobs(cell, grids) + pulse_jobs(cell, grids) + delay_jobs(cell, grids)
-                        + capacitance_jobs(cell), histories, logic_of(cell))
+    return with_history(by_state(asynchronous_jobs(cell, grids) + pulse_jobs(cell, grids) + delay_jobs(cell, grids)
+                                 + capacitance_jobs(cell)), histories, logic_of(cell))
 
 
 def cell_jobs(cell, grids, sample=False, histories=None):
@@ -408,7 +429,7 @@ def cell_jobs(cell, grids, sample=False, histories=None):
     found = clocked_jobs(cell, grids) + pulse_jobs(cell, grids) + delay_jobs(cell, grids) + capacitance_jobs(cell)
     if isinstance(logic, Flop) and logic.asserted:
         found = asynchronous_jobs(cell, grids) + found
-    return with_history(found, histories, logic)
+    return with_history(by_state(found), histories, logic)
 
 
 def constraint_jobs(cell, grids, histories=None):

@@ -8,7 +8,7 @@ On a fresh machine with the kit installed (`$PDK_ROOT`, `$FLOW_HOME`), one comma
 
     make sample
 
-The sample is 2,438 runs (run `99bd2835e349`, version 0.6.2, on the refined pulse grid). The 2,441 runs of version 0.6.1's sample took 17.1 min on 2 cores (1,011 s of build) in the `.ci/run` of commit `9604207`, whose whole run took 50.1 min.
+The sample is 2,437 runs (run `5a9ad37a0d93`, version 0.6.3, on the refined pulse grid). The 2,441 runs of version 0.6.1's sample took 17.1 min on 2 cores (1,011 s of build) in the `.ci/run` of commit `9604207`, whose whole run took 50.1 min.
 
 One more command installs and runs the tests, spread over the cores with pytest-xdist (`JOBS=N` to set the count):
 
@@ -49,7 +49,7 @@ Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. SIGNOFF
 | `umpire-sheets history` | the study of every check class against how long its inputs held their levels before the check (50, 300 and 1,000 ps, doubled on until settled, and the operating point), which writes `lib/history.toml`, the history each class is built at (`doc/history.rst`) |
 | `umpire-sheets clock-history` | the study of every check class after its clock has rested at its other level with the stored value held and returned 50, 300 or 1,000 ps before the check, against the history `lib/history.toml` gives it, which writes `lib/clock.toml`, the classes built at a clock history (`doc/history.rst`) |
 | `umpire-sheets kept` | the study of the kept-value rules at five slew pairs: removal and the flip-flop holds on QN alone against the rule of version 0.6.0 and the full flip, the latch holds and the disabled clock gate against fixed node levels, the output alone and the full upset, each beside the kit's value, into `build/study/kept.csv` from its own cache `build/study/kept-cache.sqlite` |
-| `umpire-sheets moves OLD NEW [OLD NEW ...]` | the largest moves per arc class between two builds of a cell's Liberty, table by table, with where each lies; a table only in one file or on another index is listed (`doc/figures.rst` compares version 0.6.1 with 0.6.0 with it) |
+| `umpire-sheets moves OLD NEW [OLD NEW ...]` | the largest moves per arc class between two builds of a cell's Liberty, table by table, with where each lies; a table only in one file or on another index is listed (`doc/versions.rst` compares each version from 0.6.0 on with the one before it) |
 
 A build prints a line every 10 runs of a table, with its runs so far, those taken from the cache and the entries left, and a line as each table finishes. The header of every written Liberty names the command, run from the checkout, that rebuilds it.
 

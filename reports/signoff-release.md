@@ -6,24 +6,24 @@ Verdict: SIGNOFF OPEN (signoff 1.6c).
 
 | Liberty | Run id |
 | --- | --- |
-| `lib/TT/DFFASRHQNx1_ASAP7_75t_R.partial.lib` | a8d48cba65c0 |
-| `lib/TT/DFFHQNx2_ASAP7_75t_R.lib` | d95257e98627 |
-| `lib/TT/SDFHx1_ASAP7_75t_R.lib` | b7f4f75810ae |
-| `lib/TT/DHLx1_ASAP7_75t_R.lib` | 853b30fba0e6 |
-| `lib/TT/DLLx1_ASAP7_75t_R.lib` | 583ece7d37d3 |
-| `lib/TT/ICGx2_ASAP7_75t_R.lib` | c514e21cbeb6 |
+| `lib/TT/DFFASRHQNx1_ASAP7_75t_R.partial.lib` | dbbeedd345d5 |
+| `lib/TT/DFFHQNx2_ASAP7_75t_R.lib` | 8743b2690eb7 |
+| `lib/TT/SDFHx1_ASAP7_75t_R.lib` | e880e08864ae |
+| `lib/TT/DHLx1_ASAP7_75t_R.lib` | 9c8589ba2fea |
+| `lib/TT/DLLx1_ASAP7_75t_R.lib` | 827c886a4d5e |
+| `lib/TT/ICGx2_ASAP7_75t_R.lib` | bfda1825e09b |
 
 | Check | Status | Items passed | Seconds |
 | --- | --- | --- | --- |
 | lock | pass | 2 of 2 | 0 |
-| logic | pass | 6 of 6 | 27 |
-| liberty | open | 22 of 24 | 2 |
-| arcs | pass | 326 of 326 | 55 |
-| reference | pass | 1 of 1 | 9 |
+| logic | pass | 6 of 6 | 11 |
+| liberty | open | 22 of 24 | 1 |
+| arcs | pass | 326 of 326 | 26 |
+| reference | pass | 1 of 1 | 3 |
 | spec | n/a | none judged (the configuration has no [[spec]] row or [[bench]]) | 0 |
 | rebuilt | pass | 1 of 1 | 0 |
 | goals | n/a | none judged (no [[goal]] has a bound) | 0 |
-| faults | pass | 8 of 8 | 659 |
+| faults | pass | 8 of 8 | 289 |
 
 | Check | Item | Status | Text |
 | --- | --- | --- | --- |
@@ -32,5 +32,5 @@ Verdict: SIGNOFF OPEN (signoff 1.6c).
 
 | Figure | Value |
 | --- | --- |
-| kit_median_error_tt_constraints_pct | 12.347343683784738 |
+| kit_median_error_tt_constraints_pct | 12.321501711223256 |
 | kit_median_error_tt_plain_pct | 3.729911029082649 |
