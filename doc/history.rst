@@ -6,7 +6,7 @@ A check's value depends on how long its inputs have held their levels before its
 Method
 ------
 
-A class is a check kind with its constrained pin and edge, and a flip-flop's hold is split by its stored state (``hold_static_D_rise``, ``setup_SE_rise``); a pulse class is its pin and level, and a clock-gate class says whether the gate is enabled. Where the plan searches a class in more than one side state (a ``when`` of the kit, or a minterm of a pulse's ``when``), each state is a class of its own, named by the levels in which the states differ (``setup_SE_fall_D0SI1``, ``CLK_pulse_low_D1``), since the states of one class can ask for different histories: SDFHx1's SE fall setup under ``(D * !SI)`` stands highest from the operating point and under ``(!D * SI)`` after a clock capture (review row R76). Every table of every class is studied, at (5, 5), (40, 40) and (320, 320) ps of its table, and at its unequal corners (320, 5) and (5, 320) ps, where a slow constrained ramp meets a fast clock and a kept value's change can start far before its clock edge (5, 40 and 320 ps for a pulse). At each point the study searches the value with the inputs at their check levels for 50, 300 and 1,000 ps after the last edge of the prelude that sets the stored state, and from the operating point of the check's own levels with the stored state held on its closed loops. An entry whose last two values differ by more than 0.1 ps is searched again at twice the longest history, four doublings at most (16,000 ps). Every search closes its bracket to 0.05 ps, a tenth of the tables' 0.5 ps, so that a 0.1 ps agreement can be read off it, and starts from the committed library's value at the point. A pulse is studied at its measured tolerance, before the full-swing floor. A history at which no offset passes (the cell still answers its prelude when the check begins) is recorded as undecided.
+A class is a check kind with its constrained pin and edge, and a flip-flop's hold is split by its stored state (``hold_static_D_rise``, ``setup_SE_rise``); a pulse class is its pin and level, and a clock-gate class says whether the gate is enabled. Where a class is searched in more than one side state (a ``when`` of the kit, or a minterm of a pulse's ``when``), each state is a class of its own, named by the levels in which the states differ (``setup_SE_fall_D0SI1``, ``CLK_pulse_low_D1``), since the states of one class can ask for different histories: SDFHx1's SE fall setup under ``(D * !SI)`` stands highest from the operating point and under ``(!D * SI)`` after a clock capture (review row R76). Every table of every class is studied, at (5, 5), (40, 40) and (320, 320) ps of its table, and at its unequal corners (320, 5) and (5, 320) ps, where a slow constrained ramp meets a fast clock and a kept value's change can start far before its clock edge (5, 40 and 320 ps for a pulse). At each point the study searches the value with the inputs at their check levels for 50, 300 and 1,000 ps after the last edge of the prelude that sets the stored state, and from the operating point of the check's own levels with the stored state held on its closed loops. An entry whose last two values differ by more than 0.1 ps is searched again at twice the longest history, four doublings at most (16,000 ps). Every search closes its bracket to 0.05 ps, a tenth of the tables' 0.5 ps, so that a 0.1 ps agreement can be read off it, and starts from the committed library's value at the point. A pulse is studied at its measured tolerance, before the full-swing floor. A history at which no offset passes (the cell still answers its prelude when the check begins) is recorded as undecided.
 
 A class's direction is read from each entry's move, the value at the longest decided history less the value at the shortest: it grows where an entry moves up by more than 0.1 ps and none down, falls in the opposite case, is flat where none moves by more than 0.1 ps, and is mixed otherwise. Each class is built at the history that gives its most restrictive values:
 
@@ -21,7 +21,7 @@ The first of these departs from the architecture's wording in one respect. Most 
 Results
 -------
 
-The study ran as ``umpire-sheets history --jobs 7`` on the six cells of ``lib/cells.txt``, with the committed version 0.6.2 values as first guesses, from an empty run cache, in 83 min: 2,287 searches in five rounds (1,828, 143, 109, 106 and 101), 457 entries, of which 97 were still moving by more than 0.1 ps after four doublings. Its rows are ``build/study/history.csv``. Of the 107 classes, 40 fall and are built at 50 ps, and 3 fall and are built at 300 ps because 50 ps was undecided at an entry (DFFASRHQNx1's RESETN removal and ICGx2's disabled ENA and SE holds). 41 are built at the operating point: 20 flat, 20 growing and one mixed (DHLx1's D rise setup, which grows by 0.35 ps at (5, 5) ps and falls by 0.15 ps at (5, 320) ps, where its operating point stands 0.14 ps below the 50 ps value). The other 23 have an operating point more than 0.1 ps below their transient and are built at their settled history: 50 ps for 15 flat classes and for SDFHx1's static SI rise hold with D high, which grows by 0.10 ps; 300 ps for DFFHQNx2's D fall setup and SDFHx1's SE fall setup under ``(!D * SI)`` and SI fall setup with D low; and 1,000 ps for ICGx2's three enabled low pulses and SDFHx1's CLK high pulse with D and SE low and SI high. A state's rule can differ from its neighbour's: SDFHx1's SE fall setup is built from the operating point under ``(D * !SI)`` and at 300 ps under ``(!D * SI)``, where the operating point stands 3.16 ps below the settled transient, and five SDFHx1 CLK high pulse states are built from the operating point or at 1,000 ps while the other three fall and are built at 50 ps. Of the classes that the plan searches in one state only, one moved against version 0.6.2: DFFHQNx2's static D fall hold now falls by 0.81 ps and is built at 50 ps, where version 0.6.2 started it from the operating point. The static holds and removals are judged on QN alone since version 0.6.1, and this is the first history study of them on that rule.
+The study ran as ``umpire-sheets history --jobs 7`` on the six cells of ``lib/cells.txt``, with the committed version 0.6.2 values as first guesses, from an empty run cache, in 83 min: 2,287 searches in five rounds (1,828, 143, 109, 106 and 101), 457 entries, of which 97 were still moving by more than 0.1 ps after four doublings. Its rows are ``build/study/history.csv``. Of the 107 classes, 40 fall and are built at 50 ps, and 3 fall and are built at 300 ps because 50 ps was undecided at an entry (DFFASRHQNx1's RESETN removal and ICGx2's disabled ENA and SE holds). 41 are built at the operating point: 20 flat, 20 growing and one mixed (DHLx1's D rise setup, which grows by 0.35 ps at (5, 5) ps and falls by 0.15 ps at (5, 320) ps, where its operating point stands 0.14 ps below the 50 ps value). The other 23 have an operating point more than 0.1 ps below their transient and are built at their settled history: 50 ps for 15 flat classes and for SDFHx1's static SI rise hold with D high, which grows by 0.10 ps; 300 ps for DFFHQNx2's D fall setup and SDFHx1's SE fall setup under ``(!D * SI)`` and SI fall setup with D low; and 1,000 ps for ICGx2's three enabled low pulses and SDFHx1's CLK high pulse with D and SE low and SI high. A state's rule can differ from its neighbour's: SDFHx1's SE fall setup is built from the operating point under ``(D * !SI)`` and at 300 ps under ``(!D * SI)``, where the operating point stands 3.16 ps below the settled transient, and five SDFHx1 CLK high pulse states are built from the operating point or at 1,000 ps while the other three fall and are built at 50 ps. Of the classes searched in one state only, one moved against version 0.6.2: DFFHQNx2's static D fall hold now falls by 0.81 ps and is built at 50 ps, where version 0.6.2 started it from the operating point. The static holds and removals are judged on QN alone since version 0.6.1, and this is the first history study of them on that rule.
 
 The table gives, for each class, the entry that moves most between its shortest and longest decided histories, every value of that entry, and the run at the passing end of each search (the first 12 hex digits of its deck hash in ``build/cache.sqlite``).
 

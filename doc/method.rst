@@ -23,7 +23,7 @@ Stimulus
 
 Inputs are straight ramps between the rails. A slew index is the 10 to 90 % time, so the full ramp lasts slew / 0.8, and every event time is the 50 % point of its ramp. Two edges of one pin that overlap (a pulse shorter than its ramps) turn where the two ramps meet, which keeps the 50 % crossings the stated width apart.
 
-Every check starts from a stored state, which the check then keeps or replaces, and its value depends on how long its inputs have held their levels before its first edge, because slow internal nodes remember the last edges (SDFHx1's unextracted scan-multiplexer nets and the slave nodes a clock edge leaves settling). Each check class of each cell, where the plan searches a class in more than one side state each state a class of its own, is therefore built at the history the history studies (``doc/history.rst``) found most restrictive: ``lib/history.toml`` gives the operating point or a time after the class's own prelude, and ``lib/clock.toml`` lists the classes built at a clock history instead.
+Every check starts from a stored state, which the check then keeps or replaces, and its value depends on how long its inputs have held their levels before its first edge, because slow internal nodes remember the last edges (SDFHx1's unextracted scan-multiplexer nets and the slave nodes a clock edge leaves settling). Each check class of each cell, each side state of a class searched in more than one a class of its own, is therefore built at the history the history studies (``doc/history.rst``) found most restrictive: ``lib/history.toml`` gives the operating point or a time after the class's own prelude, and ``lib/clock.toml`` lists the classes built at a clock history instead.
 
 A start from the operating point has no prelude. The check's own levels hold from time zero, and the stored state is written into the deck as ``.ic`` lines on every loop that is closed at those levels: the slave of a flip-flop while CLK is low, both loops while CLK is high, and a latch's loop (the clock gate's too) while its clock is off the open level. An open loop follows its input, so it is never set. A toggling hold thus starts with its open master following the old D while its slave holds the other value. The ``.ic`` lines hold their nodes through the transient's own operating point and let them go at time zero, and a run whose output does not show the stored level within 10 % of the supply 1 ps in fails with one line. Checks that start open (a latch's setup and hold at its closing edge, and the clock gate's enabled and disabled setups and holds, whose clock is low) set nothing.
 

@@ -502,7 +502,7 @@ ICGx2 moves nowhere. Every other table of the six cells is as in version 0.6.2. 
 
 The clocked gate (``umpire-sheets clocked``) on the rebuilt libraries measures every entry within 2 ps: SDFHx1's SE fall setup under ``(!D * SI)`` at (20, 20) ps 10.822 ps after a capture pulse against 10.802 ps written (run ``f6b66a07870d``), where version 0.6.2 wrote 8.211 ps, and the four earlier entries as in version 0.6.2 (+1.168, +1.201, -0.655 and +0.371 ps).
 
-The release run of signoff on the six libraries (``make release-signoff``, ``reports/signoff-release.md``) ended SIGNOFF OPEN: ``arcs`` 326 of 326, ``liberty`` open only on the SS and FF corners, ``logic`` 6 of 6 and the eight faults caught in 289 s.
+The release run of signoff on the six libraries (``make release-signoff``, ``reports/signoff-release.md``) ended SIGNOFF OPEN: ``arcs`` 326 of 326, ``liberty`` open only on the SS and FF corners, ``logic`` 6 of 6 and the eight faults caught in 289 s. The release's unseen points (``make release-unseen``) found 425 of 425 points within 2 ps of a direct search: 122 of DFFASRHQNx1, 53 of DFFHQNx2, 116 of SDFHx1, 32 each of DHLx1 and DLLx1, and 70 of ICGx2.
 
 ``umpire-sheets kit`` on the report of that run (SHA-256 ``7207e5e52ec1``), against version 0.6.2 (report ``2b7e79b3d2e2``), over the six cells (delays and slews in per cent, constraints in ps, the sign being the library less the kit):
 

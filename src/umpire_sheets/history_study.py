@@ -19,7 +19,7 @@ FINE_PS = 0.05
 
 def studied(jobs):
     """Every table of a check: each state of a class is a class of its own (plan.by_state), so each is ruled on
-    its own entries. Two tables of one class would be ruled together, which the plan never gives, so it fails."""
+    its own entries. Two tables of one class would be ruled together; no cell's jobs hold two, so it fails."""
     found = [job for job in jobs if job.check]
     classes = [job.check for job in found]
     shared = sorted({check for check in classes if classes.count(check) > 1})
